@@ -16,7 +16,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 UI = 1e-9
 PERIOD = 2e-9
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)")
-ERRORS = re.compile(r"^error|fatal|singular matrix|timestep too small|could not find|"
+# Gmin and source stepping print singular-matrix warnings and recover, so only lines that end
+# or void an analysis count as errors.
+ERRORS = re.compile(r"^error|fatal|timestep too small|could not find|simulation\(s\) aborted|"
                     r"no such|unknown subckt|failed", re.IGNORECASE)
 
 # Ladder: RefH = vmid + VDD*(LADDER_BASE + LADDER_SPAN*n/63), RefL likewise below vmid
@@ -24,7 +26,7 @@ LADDER_BASE = 0.16
 LADDER_SPAN = 0.14
 
 # Bench bias currents into each block's ibias pin
-IBIAS = {"fe": 20e-6, "dl": 20e-6, "ck": 20e-6}
+IBIAS = {"fe": 1e-6, "dl": 20e-6, "ck": 20e-6}
 
 # Sampling window: settling after a node transition and hold before the next one
 SETTLE = 200e-12
@@ -73,6 +75,7 @@ def simulate(env, name, body, expect):
     deck = [f"* {name}",
             f".include {env['header']}",
             f".include {env['netlist']}",
+            ".options klu",
             body,
             ".end"]
     path = os.path.join(folder, "deck.sp")
@@ -195,13 +198,13 @@ def measure_delays(env):
             "xl1 ck1 0 cap_cmim w=3.2u l=3.2u",
             "xe0 ev0 0 cap_cmim w=4.1u l=4.1u",
             "xe1 ev1 0 cap_cmim w=4.1u l=4.1u",
-            ".tran 5p 16n",
-            ".meas tran tck when v(ck)='vdd/2' rise=5",
-            ".meas tran tck1 when v(ckb)='vdd/2' rise=5",
-            ".meas tran t0 when v(ck0)='vdd/2' rise=1 td=tck",
-            ".meas tran t1 when v(ck1)='vdd/2' rise=1 td=tck1",
-            ".meas tran te when v(ev0)='vdd/2' rise=1 td=tck",
-            ".meas tran tef when v(ev0)='vdd/2' fall=1 td=te",
+            ".tran 10p 12n",
+            ".meas tran tck when v(ck)='vdd/2' rise=4",
+            ".meas tran tck1 when v(ckb)='vdd/2' rise=4",
+            ".meas tran t0 when v(ck0)='vdd/2' rise=4",
+            ".meas tran t1 when v(ck1)='vdd/2' rise=4",
+            ".meas tran te when v(ev0)='vdd/2' rise=4",
+            ".meas tran tef when v(ev0)='vdd/2' fall=4",
         ])
         f, _ = simulate(env, f"delay_{code:02d}", body, ["tck", "tck1", "t0", "t1", "te", "tef"])
         delays.append(f["t0"] - f["tck"])
@@ -214,8 +217,8 @@ def measure_delays(env):
 def measure_timing(env):
     """Forwarded clock path delay and the transmit latency from the die clock to txp."""
     vdd = env["vdd"]
-    pattern = prbs7(40, 0x35)
-    words = [pattern[4 * k:4 * k + 4] for k in range(10)]
+    pattern = prbs7(80, 0x35)
+    words = [pattern[4 * k:4 * k + 4] for k in range(20)]
     data = []
     for lane_bit in range(4):
         tl = [(0.0, 0)]
@@ -240,21 +243,21 @@ def measure_timing(env):
         "xrx ckpr cknr ib ckr ckbr vddr 0 clk_rx",
         "xlr ckr 0 cap_cmim w=5.2u l=5.2u",
         "xlrb ckbr 0 cap_cmim w=5.2u l=5.2u",
-        ".tran 5p 50n",
-        ".meas tran tck when v(ck)='vdd/2' rise=15",
-        ".meas tran tckr when v(ckr)='vdd/2' rise=1 td=tck",
-        ".meas tran tdiv when v(ck250)='vdd/2' rise=1 td=tck",
-        ".meas tran ttx1 when v(txp)='vdd/2' cross=1 td=tck",
-        ".meas tran ttx2 when v(txp)='vdd/2' cross=2 td=tck",
-        ".meas tran ttx3 when v(txp)='vdd/2' cross=3 td=tck",
-        ".meas tran ckr_high trig v(ckr) val='vdd/2' rise=1 td=tck targ v(ckr) val='vdd/2' fall=1 td=tckr",
+        ".tran 5p 80n",
+        ".meas tran tck when v(ck)='vdd/2' rise=30",
+        ".meas tran tckr when v(ckr)='vdd/2' rise=1 td=58.5n",
+        ".meas tran tdiv when v(ck250)='vdd/2' rise=1 td=58.5n",
+        ".meas tran ttx1 when v(txp)='vdd/2' cross=1 td=58.5n",
+        ".meas tran ttx2 when v(txp)='vdd/2' cross=2 td=58.5n",
+        ".meas tran ttx3 when v(txp)='vdd/2' cross=3 td=58.5n",
+        ".meas tran ckr_avg avg v(ckr) from=60n to=76n",
     ])
-    f, _ = simulate(env, "timing", body, ["tck", "tckr", "tdiv", "ttx1", "ttx2", "ttx3", "ckr_high"])
+    f, _ = simulate(env, "timing", body, ["tck", "tckr", "tdiv", "ttx1", "ttx2", "ttx3", "ckr_avg"])
     clock_delay = (f["tckr"] - f["tck"]) % PERIOD
     divider = (f["tdiv"] - f["tck"]) % PERIOD
     phases = [((f[k] - f["tck"]) % UI) for k in ("ttx1", "ttx2", "ttx3")]
     tx = circular_mean(phases, UI)
-    return clock_delay, divider, tx, f["ckr_high"] / PERIOD
+    return clock_delay, divider, tx, f["ckr_avg"] / vdd
 
 
 def circular_mean(values, period):
@@ -263,19 +266,17 @@ def circular_mean(values, period):
     return (math.atan2(s, c) / (2 * math.pi) * period) % period
 
 
-def frontend_pair(vdd, cnode, codes_h, codes_l, tie_h=(0, 0), tie_l=(0, 0), fast=(0, 0), ev="0"):
-    """Both dies' ladders and front ends on the bond's data electrodes, aggressors held at 0."""
+def frontend_pair(vdd, cnode, refh, refl, tie_h=(0, 0), tie_l=(0, 0), fast=(0, 0), ev="0"):
+    """Both dies' front ends on the bond's data electrodes, aggressors held at 0. The references
+    and vmid come from bench sources through the ladder's output resistance, with its decoupling."""
     lines = [includes(), supplies(vdd)]
     for d, side in ((0, "l"), (1, "r")):
-        hb, lb = bits_of(codes_h[d], 6), bits_of(codes_l[d], 6)
-        rh = " ".join(f"{side}rh{i}" for i in range(6))
-        rl = " ".join(f"{side}rl{i}" for i in range(6))
-        for i in range(6):
-            lines.append(static_pin(f"{side}rh{i}", hb[i], vdd))
-            lines.append(static_pin(f"{side}rl{i}", lb[i], vdd))
         trims = " ".join("0" for _ in range(24))
+        for net, value in ((f"refh{side}", f"{{vdd/2+{refh[d]:.5g}}}"), (f"refl{side}", f"{{vdd/2-{refl[d]:.5g}}}"),
+                           (f"vmid{side}", "{vdd/2}")):
+            lines += [f"v{net} {net}_s 0 dc {value}", f"r{net} {net}_s {net} 3.7k",
+                      f"xc{net} {net} 0 cap_cmim w=25.8u l=25.8u"]
         lines += [
-            f"xlad{side} {rh} {rl} refh{side} refl{side} vmid{side} vdd{side} 0 ref_ladder",
             f"iib{side} vddb ib{side} dc {IBIAS['fe']}",
             f"xfe{side} txp{side} pad{side} vmid{side} ib{side} fast{side} tieh{side} tiel{side} "
             f"refh{side} refl{side} {ev} {ev} {trims} qn0{side} qn1{side} qp0{side} qp1{side} vdd{side} 0 rx_frontend",
@@ -299,8 +300,7 @@ def frontend_pair(vdd, cnode, codes_h, codes_l, tie_h=(0, 0), tie_l=(0, 0), fast
 def measure_link(env, cnode):
     """Own echo and far step at die L's node, drivers stepping one at a time, far node live."""
     vdd = env["vdd"]
-    mid = ladder_code(0.265 * vdd / 1.2, vdd)
-    lines = frontend_pair(vdd, cnode, (mid, mid), (mid, mid))
+    lines = frontend_pair(vdd, cnode, (0.22 * vdd,) * 2, (0.22 * vdd,) * 2)
     lines += [
         logic_pwl("sl", [(0.0, 0), (5e-9, 1)], vdd),
         logic_pwl("sr", [(0.0, 0), (15e-9, 1)], vdd),
@@ -321,12 +321,10 @@ def measure_link(env, cnode):
 def measure_clamp(env, cnode, fast):
     """Clamp time constant: both nodes tied above vmid, released, and the decay fitted."""
     vdd = env["vdd"]
-    hi = ladder_code(0.2 * vdd, vdd)
-    lo = ladder_code(0.2 * vdd, vdd)
-    span = 300e-9 if fast else 3e-6
+    span = 300e-9 if fast else 1e-6
     t0 = 20e-9
     tie = [logic_pwl(f"tieh{s}", [(0.0, 1), (t0, 0)], vdd) for s in "lr"]
-    lines = frontend_pair(vdd, cnode, (hi, hi), (lo, lo), tie_h=tie, fast=(fast, fast))
+    lines = frontend_pair(vdd, cnode, (0.04,) * 2, (0.04,) * 2, tie_h=tie, fast=(fast, fast))
     lines += [
         "vsl sl 0 dc 0", "vsr sr 0 dc 0",
         f".tran {span / 2000:.3e} {t0 + span:.4e}",
@@ -345,13 +343,11 @@ def measure_slicer_input(env):
     """Node capacitance of the four slicer inputs (with tie switches and clamp), by charge on a pad ramp."""
     vdd = env["vdd"]
     lines = [includes(), supplies(vdd)]
-    rh = " ".join(f"rh{i}" for i in range(6)); rl = " ".join(f"rl{i}" for i in range(6))
-    mid = ladder_code(0.265 * vdd / 1.2, vdd)
-    for i, b in enumerate(bits_of(mid, 6)):
-        lines.append(static_pin(f"rh{i}", b, vdd)); lines.append(static_pin(f"rl{i}", b, vdd))
+    for net, value in (("refh", "{vdd/2+0.265}"), ("refl", "{vdd/2-0.265}"), ("vmid", "{vdd/2}")):
+        lines += [f"v{net} {net}_s 0 dc {value}", f"r{net} {net}_s {net} 3.7k",
+                  f"xc{net} {net} 0 cap_cmim w=25.8u l=25.8u"]
     trims = " ".join("0" for _ in range(24))
     lines += [
-        f"xlad {rh} {rl} refh refl vmid vddl 0 ref_ladder",
         f"iib vddb ib dc {IBIAS['fe']}",
         "vtxp txp 0 dc 0",
         f"xfe txp pad vmid ib 0 0 0 refh refl 0 0 {trims} qn0 qn1 qp0 qp1 vddl 0 rx_frontend",
@@ -365,6 +361,54 @@ def measure_slicer_input(env):
     ]
     f, _ = simulate(env, "slicer_input", "\n".join(lines), ["q", "qr"])
     return f
+
+
+def measure_offsets(env, trial=8):
+    """Systematic offset of the N and P slicers by a slow node ramp through their references, with
+    phase 0 at trim 0 and phase 1 at +trial LSBs, so one pair of runs gives offset and trim step."""
+    vdd = env["vdd"]
+    t0, span, sweep = 10e-9, 200e-9, 0.04
+    resolution = sweep * PERIOD / span / trial
+    result = {}
+    for kind, level in (("n", 0.265), ("p", -0.265)):
+        lines = [includes(), supplies(vdd)]
+        for net, value in (("refh", "{vdd/2+0.265}"), ("refl", "{vdd/2-0.265}"), ("vmid", "{vdd/2}")):
+            lines += [f"v{net} {net}_s 0 dc {value}", f"r{net} {net}_s {net} 3.7k",
+                      f"xc{net} {net} 0 cap_cmim w=25.8u l=25.8u"]
+        trims = []
+        for slicer in ("n0", "n1", "p0", "p1"):
+            code = trial if slicer.endswith("1") else 0
+            trims += [f"t{slicer}_{i}" for i in range(6)]
+            for i, b in enumerate(trim_bits(code)):
+                lines.append(static_pin(f"t{slicer}_{i}", b, vdd))
+        start = vdd / 2 + level - sweep / 2
+        lines += [
+            f"iib vddb ib dc {IBIAS['fe']}",
+            "vtxp txp 0 dc 0",
+            f"xfe txp pad vmid ib 0 0 0 refh refl ev0 ev1 {' '.join(trims)} qn0 qn1 qp0 qp1 vddl 0 rx_frontend",
+            f"vpad pad_s 0 pwl(0 {start:.5g} {t0:.4e} {start:.5g} {t0 + span:.4e} {start + sweep:.5g})",
+            "rpad pad_s pad 100",
+            f"vev0 ev0_s 0 pulse(0 {vdd} 2n 50p 50p 450p 2n)",
+            f"vev1 ev1_s 0 pulse(0 {vdd} 3n 50p 50p 450p 2n)",
+            "rev0 ev0_s ev0 100", "rev1 ev1_s ev1 100",
+            f".tran 20p {t0 + span + 2e-9:.4e}",
+            f".meas tran f0 when v(q{kind}0)='vdd/2' rise=1 td={t0 + 4e-9:.4e}",
+            f".meas tran f1 when v(q{kind}1)='vdd/2' rise=1 td={t0 + 4e-9:.4e}",
+            f".meas tran ref find v(ref{'h' if kind == 'n' else 'l'}) at={t0:.4e}",
+        ]
+        f, _ = simulate(env, f"offset_{kind}", "\n".join(lines), ["f0", "f1", "ref"])
+        for phase, first in (("0", 2e-9), ("1", 3e-9)):
+            decided = first + math.floor((f["f" + phase] - first - 150e-12) / PERIOD) * PERIOD + 25e-12
+            node = start + sweep * (decided - t0) / span
+            result[kind + phase] = node - f["ref"]
+    lsb_n = (result["n1"] - result["n0"]) / trial
+    lsb_p = (result["p1"] - result["p0"]) / trial
+    # A trim whose step is below the ramp's resolution stays at zero.
+    def code(offset, lsb):
+        return round(-offset / lsb) if lsb > resolution else 0
+    return {"offset_n_mv": result["n0"] * 1e3, "offset_p_mv": result["p0"] * 1e3,
+            "trim_lsb_n_mv": lsb_n * 1e3, "trim_lsb_p_mv": lsb_p * 1e3,
+            "trim_n": code(result["n0"], lsb_n), "trim_p": code(result["p0"], lsb_p)}
 
 
 # Code choice from the block figures
@@ -425,6 +469,8 @@ def characterise(env):
     out["far_step_mv"] = far * 1e3
     out["a"], out["b"] = own / vdd, far / vdd
 
+    out.update(measure_offsets(env))
+
     out["tau_slow_us"] = measure_clamp(env, out["cnode"], 0) * 1e6
     out["tau_fast_ns"] = measure_clamp(env, out["cnode"], 1) * 1e9
     out["node_total_ff"] = out["cnode"] * 1e15 + out["slicer_in_ff"]
@@ -446,26 +492,31 @@ def characterise(env):
 MODEL_FIGURES = ["delay_span_ps", "delay_step_max_ps", "delay_step_min_ps", "ev_width_min_ps",
                  "ev_width_max_ps", "phase_spacing_err_ps", "clock_path_ps", "tx_latency_ps",
                  "rx_clock_duty_pct", "own_echo_mv", "far_step_mv", "tau_slow_us", "tau_fast_ns",
-                 "slicer_in_ff", "node_total_ff"]
+                 "slicer_in_ff", "node_total_ff", "offset_n_mv", "offset_p_mv", "trim_lsb_n_mv",
+                 "trim_lsb_p_mv"]
 
 
 def print_model(out):
     for k in MODEL_FIGURES:
         print(f"{k} = {out[k]:.4g}")
-    for k in ("ref_code", "restore_code", "delay_code_l", "delay_code_r"):
+    for k in ("ref_code", "restore_code", "delay_code_l", "delay_code_r", "trim_n", "trim_p"):
         print(f"{k} = {out[k]}")
 
 
 # Transistor lane
 
-T_RST = 5.5e-9          # dividers leave reset between two die-clock rising edges
-T_FIRST = 6.5e-9        # first die-clock rising edge after reset
+# Start-up. Die L's dividers leave reset at once, die R's once the forwarded clock has settled
+# from the operating point, where it stood still. Each die's transmit flip-flops hold their
+# operating-point state until ck250 runs, so the drivers reach 0 only two ck250 periods later,
+# and every driver edge before that kicks the RefL line through the tie switch. The tie opens
+# once the line has settled again.
+T_RST = {"l": 3.5e-9, "r": 13.5e-9}     # between two die-clock rising edges
 DATA_AFTER = 1.2e-9     # the logic's registers change this long after ck250 rises
-T_RELEASE = 14e-9       # tie switch opens
-T_PRBS_WORD = 3         # first ck250 period that carries PRBS7
-T_COMPARE = 45e-9       # pipelines full; bits and eye are judged from here
-T_STOP = 185e-9
-RX_EDGE = "fall"        # rx_demux12 outputs are stable around ck250's falling edge
+T_RELEASE = 45e-9       # tie switch opens
+T_PRBS = T_RELEASE + 3e-9    # first ck250 rising edge on or after this carries PRBS7
+T_COMPARE = T_PRBS + 25e-9   # pipelines full; bits and eye are judged from here
+T_STOP = T_COMPARE + 136e-9
+RX_EDGE = "rise"        # rx_demux12 outputs change after ck250 falls and are sampled on its rising edge
 SEEDS = {"l": 0x7F, "r": 0x2A}
 AGGRESSOR_SEEDS = {"l_sa": 0x11, "l_sb": 0x5C, "r_sa": 0x33, "r_sb": 0x66}
 
@@ -478,21 +529,23 @@ def lane_deck(env, ch, trims):
              supplies(vdd), "vvmidb vmidb 0 dc {vdd/2}",
              clock_pair("ckl", "ckbl", vdd, 0.5e-9)]
     sent = {}
-    words = int((T_STOP - T_FIRST) / (2 * PERIOD)) + 1
     for side in "lr":
         shift = 0.0 if side == "l" else ch["clock_delay"]
         p = f"{side}_"
-        lines.append(logic_pwl(p + "rst", [(0.0, 1), (T_RST + shift, 0)], vdd))
+        lines.append(logic_pwl(p + "rst", [(0.0, 1), (T_RST[side] + shift, 0)], vdd))
+
+        # ck250 rises on the first die-clock rising edge after reset, then every 4 ns
+        first = T_RST[side] + shift + PERIOD / 2 + ch["divider"]
+        word = math.ceil((T_PRBS + shift - first) / (2 * PERIOD))
+        words = int((T_STOP + shift - first) / (2 * PERIOD)) + 1
 
         # PRBS7 words on the logic's four streams, d0 first on the wire
-        count = 4 * (words - T_PRBS_WORD)
-        bits = prbs7(count, SEEDS[side])
+        bits = prbs7(4 * (words - word), SEEDS[side])
         sent[side] = bits
         for j in range(4):
             tl = [(0.0, 0)]
-            for k in range(T_PRBS_WORD, words):
-                t = T_FIRST + shift + ch["divider"] + 2 * PERIOD * k + DATA_AFTER
-                tl.append((t, bits[4 * (k - T_PRBS_WORD) + j]))
+            for k in range(word, words):
+                tl.append((first + 2 * PERIOD * k + DATA_AFTER, bits[4 * (k - word) + j]))
             lines.append(logic_pwl(p + f"d{j}", tl, vdd))
 
         # start-up: node tied to the RefL line at the restore code, then released
@@ -517,10 +570,9 @@ def lane_deck(env, ch, trims):
         # aggressors switch with this die's own bits
         for agg in ("sa", "sb"):
             abits = prbs7(int(T_STOP / UI), AGGRESSOR_SEEDS[p + agg])
-            start = T_FIRST + shift + 2 * PERIOD * T_PRBS_WORD
             tl = [(0.0, 0)]
             k = 0
-            t = start + ch["tx"] - 40e-12
+            t = first - ch["divider"] + 2 * PERIOD * word + ch["tx"] - 40e-12
             while t < T_STOP:
                 tl.append((t, abits[k]))
                 k += 1
@@ -535,7 +587,7 @@ def lane_deck(env, ch, trims):
     lines += [
         ".options method=gear",
         ".control",
-        f"tran 5p {T_STOP:.4e}",
+        f"tran 20p {T_STOP:.4e}",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata rx.txt {rx}",
@@ -563,7 +615,7 @@ def run_measure(args):
 
 
 def run_lane(env, ch):
-    trims = {s: {f"t{k}{ph}": 0 for k in "np" for ph in "01"} for s in "lr"}
+    trims = {s: {f"t{k}{ph}": ch["trim_" + k] for k in "np" for ph in "01"} for s in "lr"}
     body, sent = lane_deck(env, ch, trims)
     _, folder = simulate(env, "lane", body, [])
     for side, bits in sent.items():

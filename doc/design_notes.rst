@@ -1,0 +1,161 @@
+Design notes
+============
+
+Each note is a failure met while designing a block or a bench, with its cause and the fix that
+went in. Open items say so.
+
+Transmit path
+-------------
+
+clk_div2 edge skew
+   The first cut had 110 ps between q and qb. Small slave pass gates (0.5 um) drove the output
+   inverters, and the next-state NOR loaded only one side. We widened the slave pass gates (2.5 um
+   PMOS, 0.8 um NMOS), strengthened the master inverters and moved the NOR to q. The skew is now at
+   most 15 ps at every corner.
+
+txp fall later than rise
+   At tt txp fell 34 ps later than it rose, mostly because the inverter after the mux pass gate saw
+   a slow rising input, and partly because the last NMOS was weak. Its NMOS went from 0.5 to 0.8 um
+   and the last NMOS from 7 to 8.5 um. The difference is now within 9 ps.
+
+UI split read from one edge class
+   With the first PRBS seed every rising txp edge in the checked window was launched by the falling
+   clock edge, so the driver's rise and fall delay difference looked like a 55 ps UI mismatch. The
+   tx_path testbench now sorts edges by launching clock edge and direction, and a seed that fills
+   all four classes is used.
+
+Receive path
+------------
+
+Phase 1 retimed on ck0
+   Retiming phase 1 on ck0 made r1 change exactly where every ck250 edge falls, so rx_demux12
+   could never sample it. Phase 1 is now retimed on the following ck1 edge, and all four rx_pick
+   outputs change together halfway between ck250 edges.
+
+Precharged flip-flop glitch
+   A precharged TSPC flip-flop glitches just after its clock edge. Phase 1's own-bit sampler and its
+   retiming flip-flops share the ck1 edge, so the select glitched while the retiming stage was still
+   closing. Those three stages are static latch pairs.
+
+Latch-pair race at the inactive edge
+   In a latch-pair flip-flop the master opens while the slave is still closing. Latch pairs are used
+   only where the data are quiet at that edge, so phase 0's retiming stays TSPC.
+
+Ladder settling
+   With 4/2 um selector switches a full-scale code step settled in 48 ns at ss_hot. The switches are
+   now 6/3 um. The slowest step is now one LSB across the MSB (code 31 to 32), 53.5 ns at ss_hot,
+   because taking the other half of the tree kicks vmid by about 30 mV. This is thin against the
+   64 ns settling time of a scan point and is still open.
+
+Ladder operating point
+   Newton failed from the default start at every code, with singular-matrix warnings at the rppd
+   internal nodes. The ladder testbench solves one operating point per code with noopiter.
+
+Front end
+---------
+
+Clamp rectification
+   A single subthreshold MOS leg conducts exponentially whenever the node swings below vmid and
+   becomes its source, so it rectifies the 265 mV echo and would walk the baseline up by about
+   250 mV. The slow leg is two mirrored NMOS-PMOS series pairs biased from replicas on vmid, which
+   limit the current to about 3 nA either way. The price is a weak restoring force under balanced
+   data, so any imbalance drifts the baseline (27% at ss_hot, +2.98 against -3.94 nA). The link
+   model must carry this large-signal current.
+
+Slicer hysteresis
+   The SR latch's input capacitance depended on the stored bit and loaded the comparator outputs
+   unequally, which gave over 8 mV of hysteresis. Buffer inverters now sit between the StrongARM
+   and a NOR latch.
+
+Offset trim
+   Trim devices gated from VDD gave 12 mV for a minimum device, and weights scaled by channel length
+   were not monotonic because their capacitance outweighed their current. The N trim uses binary
+   copies of the input device behind minimum switches. Because it shares the tail, the trim current
+   depends on the input common mode and sign 1 is about 1.4 times stronger than sign 0. Open.
+
+PMOS slicer at ss_cold
+   At 1.14 V and -40 C a PMOS StrongARM has no latch overdrive left and did not decide within the
+   evaluation pulse, so the P slicers are double-tail comparators. In that stage a current trim on
+   the integrating nodes moves the threshold only 2 to 5 mV over the whole code and is not
+   monotonic. Open, and the reason the lane's P trim may stay at zero.
+
+Slow decisions
+   A 5 mV input takes 410 ps at tt and up to 650 ps at ss from ev to the latch output, against
+   250 ps planned (185 ps of regeneration, 100 ps of buffer and latch). rx_pick retimes a full UI
+   later, so the lane still works. Open.
+
+Reference kick from the other phase
+   The phase-1 N slicer shows -4 to -5 mV of systematic offset at trim 0, because phase 0's reset
+   kicks the RefH line half a UI earlier. The trim takes it out in the lane.
+
+Tie switch size and what the slice adds to the node
+   A 0.5 um RefH tie PMOS took 34 ns to settle at tt, 2 um takes 14 to 19.5 ns and still misses
+   20 ns at ss_cold. The tie switch junctions are most of the 6.6 to 7.9 fF the slice adds to the
+   node beyond the slicer inputs, against 4 fF budgeted (about 1 mV of eye). Open.
+
+Clocking
+--------
+
+Delay beyond one period misread
+   Above 2 ns of delay, a crossing measured after the input edge picked up the previous cycle's
+   output edge. Delays are now paired by edge count, because the line starts with its output low.
+
+Stage swallowing the clock
+   With the MSB's eight load units on one starved stage, its ramp took nearly the whole 1 ns half
+   period and the edge was lost. The loads are spread over three stage pairs (5, 6 and 4 units).
+
+Step ratio between ss and ff
+   In the first cut the starved ramps tracked C V / I within about 1.1 between ss_cold and ff_cold,
+   but cmim loads add their own 10% spread and the inverters that sense the ramps sit close to
+   threshold at 1.14 V and -40 C, so the ss/ff step ratio came out near 1.5 and codes 14 and 15 were
+   lost at ss_cold. The loads are now NMOS gates switched through their source and drain, whose
+   charge above threshold shrinks at ss, and each edge passes three starved stages of five units.
+   The span is 1112 to 1161 ps over the four corners and the largest step at ss is 98.8 ps.
+
+Bias line pumped by gate kicks
+   The 2/1 um starving sources fell into deep triode while their stage was off and kicked the bias
+   line when it turned on, so the ramp current ran 20% higher at ff_cold than at ss_cold with only
+   96 fF of decoupling. Short 0.5 um sources and 600 fF of decoupling fixed it.
+
+Heavy and light load units
+   At equal size the MSB's units were worth only 7.0 to 7.4 units, because the ramp on a stage that
+   already carries load slows less per unit added. The MSB units are 0.81 um wide instead of 0.76.
+   A unit on a loaded stage still adds only 55 to 70% of what it adds alone, which gives alternating
+   steps of about 55 and 100 ps. A cure needs one bit per stage and more stages.
+
+Select lines bumped by the loads
+   The ramp's displacement current lifted the load select lines by up to 80 mV through minimum code
+   inverters. The code inverters have 2 um NMOS.
+
+Forwarded clock start-up
+   When the clock starts from rest, each transmit electrode's mean level steps by about 0.3 V, which
+   reaches the far pads as a differential offset as large as the signal. The first clk_rx held its
+   pads with a long transmission gate and took 28.6 ns at tt to recover, and never recovered within
+   40 ns at ss. Each pad is now held at 0.65 VDD by an rhigh divider with a Thevenin resistance of
+   12 kohm (tau about 3 ns), and the receiver toggles cleanly within 4.4 to 8.6 ns.
+
+Forwarded clock duty and skew
+   Duty and edge skew depended on inverter trip points that move at ss (60% duty at ss_hot, 110 ps
+   skew at ss_cold). The receiver now uses two mirror-loaded comparators with swapped inputs and a
+   cross-coupled output pair. Duty is 49.3 to 50.7% and the skew at most 21 ps.
+
+Benches
+-------
+
+Lane start-up left the node 100 mV low
+   The first lane run released the tie 6 ns after reset. Each die's transmit flip-flops hold their
+   operating-point state until ck250 runs, so the drivers were still toggling until two ck250
+   periods after reset, and every edge pushed about 240 fC through the tie switch into the RefL
+   line's 1 pF. At release the line, and with it the node, was still 73 to 85 mV low, and the
+   node's mean error over the compared bits read 100 mV, with 16 errors. The lane now releases die
+   L's dividers at once and die R's once the forwarded clock runs, and opens the tie 20 ns after
+   the last driver edge. Note that a die held in reset does not hold its driver at 0 until ck250
+   has run twice, because tx_mux42's second-half flip-flop has no reset.
+
+Measures that reference measures
+   ngspice in hsa mode does not accept a measured value as td in a later .meas line. The lane
+   bench's characterisation decks measure from fixed times and pair edges by count.
+
+Maximum time step
+   ngspice limits the time step to the print step, so a 5 ps print step made a block bench three
+   times slower than 20 ps for a 1.5 ps change in latency. The lane deck prints at 20 ps.
