@@ -363,11 +363,11 @@ def measure_slicer_input(env):
     return f
 
 
-def measure_offsets(env, trial=8):
+def measure_offsets(env, trial=4):
     """Systematic offset of the N and P slicers by a slow node ramp through their references, with
     phase 0 at trim 0 and phase 1 at +trial LSBs, so one pair of runs gives offset and trim step."""
     vdd = env["vdd"]
-    t0, span, sweep = 10e-9, 200e-9, 0.04
+    t0, span, sweep = 10e-9, 200e-9, 0.06
     resolution = sweep * PERIOD / span / trial
     result = {}
     for kind, level in (("n", 0.265), ("p", -0.265)):
