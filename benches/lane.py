@@ -28,9 +28,12 @@ LADDER_SPAN = 0.14
 # Bench bias currents into each block's ibias pin
 IBIAS = {"fe": 1e-6, "dl": 20e-6, "ck": 20e-6}
 
-# Sampling window: settling after a node transition and hold before the next one
+# Sampling window: settling after a node transition, and how long the slicers keep integrating
+# after their evaluation edge, which a following transition must leave alone. The own echo is
+# five times the far step, so it needs the longer hold.
 SETTLE = 200e-12
-HOLD = 60e-12
+HOLD_OWN = 250e-12
+HOLD_FAR = 150e-12
 
 
 class BenchError(Exception):
@@ -71,11 +74,15 @@ def simulate(env, name, body, expect):
     """Runs one deck in its own folder and returns its printed figures; every name in expect must appear."""
     folder = os.path.join(env["dir"], name)
     os.makedirs(folder, exist_ok=True)
+
+    # At ss_cold the node between clk_div2's stacked next-state PMOS floats in reset and stalls the
+    # operating point. rshunt puts 10 Tohm from every node to ground, a time constant of seconds
+    # on the floating node and about a millionth of the clamp's conductance.
     spiceinit(folder)
     deck = [f"* {name}",
             f".include {env['header']}",
             f".include {env['netlist']}",
-            ".options klu",
+            ".options klu rshunt=1e13",
             body,
             ".end"]
     path = os.path.join(folder, "deck.sp")
@@ -420,9 +427,9 @@ def best_phase(own, far):
     for step in range(1000):
         phase = step * UI / 1000
         margins = []
-        for t in (own, far):
+        for t, hold in ((own, HOLD_OWN), (far, HOLD_FAR)):
             since = (phase - t) % UI
-            margins += [since - SETTLE, (UI - since) - HOLD]
+            margins += [since - SETTLE, (UI - since) - hold]
         m = min(margins)
         if m > best_margin:
             best, best_margin = phase, m

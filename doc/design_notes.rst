@@ -152,6 +152,13 @@ Lane start-up left the node 100 mV low
    the last driver edge. Note that a die held in reset does not hold its driver at 0 until ck250
    has run twice, because tx_mux42's second-half flip-flop has no reset.
 
+Operating point at ss_cold
+   The lane's operating point failed at ss_cold through gmin and source stepping, with trouble at
+   the node between clk_div2's two stacked next-state PMOS. In reset with q high both are off, and
+   at -40 C their leakage leaves the node floating. The lane bench runs with rshunt of 10 Tohm,
+   which gives that node a time constant of seconds and adds about a millionth of the clamp's
+   conductance to the floating receiver node.
+
 Measures that reference measures
    ngspice in hsa mode does not accept a measured value as td in a later .meas line. The lane
    bench's characterisation decks measure from fixed times and pair edges by count.

@@ -46,20 +46,26 @@ class Codes(unittest.TestCase):
 
 
 class Window(unittest.TestCase):
-    def test_best_phase_between_transitions(self):
-        # own at 0 ps, far at 500 ps: two equal windows, each split between settling and hold
+    def test_best_phase_before_far_edge(self):
+        # own at 0 ps, far at 500 ps: the window that ends on the far edge wins, because the own
+        # echo needs the longer hold
         phase, margin = lane.best_phase(0.0, 500e-12)
-        expected = (500e-12 - lane.SETTLE - lane.HOLD) / 2
+        expected = (500e-12 - lane.SETTLE - lane.HOLD_FAR) / 2
         self.assertAlmostEqual(margin, expected, delta=2e-12)
-        self.assertTrue(min(abs(phase - (lane.SETTLE + expected) - k * 500e-12) for k in (0, 1)) < 2e-12, phase)
+        self.assertAlmostEqual(phase, lane.SETTLE + expected, delta=2e-12)
 
-    def test_best_phase_order_of_edges(self):
-        # unequal gaps in both orders: the wider gap wins either way
-        p1, m1 = lane.best_phase(100e-12, 400e-12)
-        p2, m2 = lane.best_phase(400e-12, 100e-12)
-        self.assertAlmostEqual(p1, p2, delta=2e-12)
-        self.assertAlmostEqual(m1, m2, delta=2e-12)
-        self.assertTrue(400e-12 < p1 < 1100e-12 or p1 < 100e-12)
+    def test_best_phase_edges_swapped(self):
+        # the same edges the other way round: the window after the own edge still wins
+        phase, margin = lane.best_phase(500e-12, 0.0)
+        expected = (500e-12 - lane.SETTLE - lane.HOLD_FAR) / 2
+        self.assertAlmostEqual(margin, expected, delta=2e-12)
+        self.assertAlmostEqual(phase, 500e-12 + lane.SETTLE + expected, delta=2e-12)
+
+    def test_best_phase_keeps_own_hold(self):
+        # a wide window that ends on an own edge loses to a narrower one that ends on a far edge
+        phase, margin = lane.best_phase(0.0, 480e-12)
+        self.assertAlmostEqual(margin, (480e-12 - lane.SETTLE - lane.HOLD_FAR) / 2, delta=2e-12)
+        self.assertLess(phase, 480e-12 - lane.HOLD_FAR + 2e-12)
 
     def test_choose_delay_code_nearest_modulo(self):
         strobes = [1.0e-9 + k * 80e-12 for k in range(16)]
