@@ -75,9 +75,10 @@ def simulate(env, name, body, expect):
     folder = os.path.join(env["dir"], name)
     os.makedirs(folder, exist_ok=True)
 
-    # At ss_cold the node between clk_div2's stacked next-state PMOS floats in reset and stalls the
-    # operating point. rshunt puts 10 Tohm from every node to ground, a time constant of seconds
-    # on the floating node and about a millionth of the clamp's conductance.
+    # At -40 C nodes between off devices (clk_div2's stacked next-state PMOS in reset, the ladder's
+    # unselected branches) float and stall the operating point. rshunt puts 10 Tohm from every
+    # node to ground, a time constant of seconds on the receiver node and about a millionth of the
+    # clamp's conductance. It does not yet make the lane converge at ss_cold and ff_cold.
     spiceinit(folder)
     deck = [f"* {name}",
             f".include {env['header']}",

@@ -152,12 +152,24 @@ Lane start-up left the node 100 mV low
    the last driver edge. Note that a die held in reset does not hold its driver at 0 until ck250
    has run twice, because tx_mux42's second-half flip-flop has no reset.
 
-Operating point at ss_cold
-   The lane's operating point failed at ss_cold through gmin and source stepping, with trouble at
+Sampling phase next to the own edge
+   With the first code choice, which kept 200 ps of settling after any node transition and 60 ps
+   before the next, die R at tt sampled 134 ps before its own transition. The StrongARMs keep
+   integrating for well over 100 ps after the evaluation edge, so the 530 mV own step reached them
+   and they read 1 for 9 far zeros in 136 bits, while the eye at the sampling instant was 64 mV.
+   Die L, which sampled 192 ps before a far transition, was error-free. The code choice now keeps
+   250 ps clear before an own transition and 150 ps before a far one.
+
+Operating point at the cold corners
+   The lane's operating point fails at ss_cold through gmin and source stepping, with trouble at
    the node between clk_div2's two stacked next-state PMOS. In reset with q high both are off, and
-   at -40 C their leakage leaves the node floating. The lane bench runs with rshunt of 10 Tohm,
-   which gives that node a time constant of seconds and adds about a millionth of the clamp's
-   conductance to the floating receiver node.
+   at -40 C their leakage leaves the node floating; the ladder's unselected pass-gate branches
+   float the same way. An rshunt of 10 Tohm from every node to ground (a time constant of seconds
+   on the floating receiver node, about a millionth of the clamp's conductance) let a one-off copy
+   of the ss_cold deck converge, but in the lane run it did not, and it made ff_cold fail as well.
+   Values from 1e9 to 1e13 ohm converged or failed with no order. Open: the lane gives no figure at
+   ss_cold and ff_cold. The next step is to give the stacked and tree nodes a defined level in
+   reset, or to start the transient from a solved state of the blocks.
 
 Measures that reference measures
    ngspice in hsa mode does not accept a measured value as td in a later .meas line. The lane

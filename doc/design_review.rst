@@ -26,7 +26,9 @@ signoff/pending.
        vmid - (a+b)V/2, release, then PRBS. The lane starts at the release with the restore code
        computed from the characterised a and b.
      - Lane bench prints node_error_mv, the node's mean error against the picked reference over the
-       compared bits. Run at tt (see README). The model run with 1 us of reset skew is not built.
+       compared bits, at every corner (README table). The first lane run caught a 100 mV error
+       from a release before the RefL line had settled (design notes). The model run with 1 us of
+       reset skew is not built.
    * - R2
      - Each slicer's reset edge is the other phase's sampling edge, and the reset kick (up to 10 mV)
        depends on the previous decision.
@@ -41,8 +43,9 @@ signoff/pending.
      - fails eye_slow
      - Replica-biased MOS clamp leg with its gate from the bench current, tau between 3 and 30 us,
        switched fast leg for start-up.
-     - Model bench prints tau_slow_us and tau_fast_ns at every corner. The model's wander is not
-       built.
+     - Model bench prints tau_slow_us and tau_fast_ns at every corner (README table). The clamp
+       limits its current to about 3 nA either way, so its restoring force under data is weak; the
+       model's wander is not built.
    * - R4
      - A four-entry FIFO of 4-bit entries loses every word at every corner.
      - breaks the lane
@@ -54,7 +57,9 @@ signoff/pending.
      - fails eye_slow
      - The bond model carries 150 fF less the slicer inputs' node capacitance, measured at each
        corner.
-     - Model and lane benches print slicer_in_ff and node_total_ff at every corner.
+     - Model and lane benches print slicer_in_ff and node_total_ff at every corner (README table).
+       What the slice adds beyond the slicer inputs is 6.6 to 7.9 fF against 4 fF budgeted
+       (rx_frontend_clamp testbench); open.
    * - R6
      - At ss the default codes leave RefH 16.6 mV off centre, no phase is error-free, and the coarse
        search has no next step.

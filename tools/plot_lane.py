@@ -59,7 +59,7 @@ def main():
         ax.set_xlabel("time from sampling edge (ps)")
     axes[0].set_ylabel("node (mV)")
     fig.tight_layout()
-    fig.savefig(out, dpi=90)
+    fig.savefig(out, dpi=72)
 
 
 if __name__ == "__main__":

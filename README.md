@@ -22,11 +22,48 @@ of coupling capacitors.
 
 ## Results
 
-Every figure comes from transistor-level ngspice on schematic netlists (no block is drawn yet),
-with the run that made it. Only a `signoff run` whose last line is SIGNOFF PASS is signed off;
-today's verdict is OPEN, and everything unmet or unbuilt is listed in `signoff/pending`.
+Every figure comes from transistor-level ngspice on schematic netlists (no block is drawn yet).
+Only a `signoff run` whose last line is SIGNOFF PASS is signed off; today's verdict is OPEN, and
+everything unmet or unbuilt is listed in `signoff/pending`.
 
-RESULTS_TABLE
+The figures below come from one `signoff run signoff/lane.toml` (benches `model` and `lane`), run
+by `.ci/run` on a clean clone of commit 137f2f1; later commits change only comments, documents, the plot script
+and the pending list. The lane simulates 209 ns per corner:
+both dies, the forwarded clock, four aggressor electrodes, and 136 bits compared in each direction
+from the release. A short transistor run proves no low error rate, and ngspice's devices are
+silent in transient, so "0 errors" means 0 of the 136 bits compared.
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Bit errors, both ways (lane) | 0 | 0 | 0 | no figure | no figure |
+| Bits compared each way (lane) | 127 | 136 | 136 | no figure | no figure |
+| Far-data eye at the node, worst phase (lane) | 60 at ss | 64.8 mV | 53.6 mV | no figure | no figure |
+| Sampling margin, worst phase (lane) | | 24.9 mV | 18.9 mV | | |
+| Node mean error at the eye centre, R1 (lane) | | 8.4 mV | 9.1 mV | | |
+| Energy per bit per direction (lane) | 4 (stretch 2) | 1.24 pJ | 1.11 pJ | | |
+| Delay span, 16 codes (model) | 1000 | 1135 ps | 1111 ps | 1160 ps | 1139 ps |
+| Largest delay step (model) | 100 at ss (plan) | 101.5 ps | 98.1 ps | 99.4 ps | 96.3 ps |
+| Evaluation pulse width (model) | 400 to 600 (plan) | 527-535 ps | 577-583 ps | 567-574 ps | 497-505 ps |
+| Forwarded clock path delay (model) | | 501 ps | 688 ps | 658 ps | 393 ps |
+| Own echo / far step at the node (model) | | 535 / 114 mV | 541 / 102 mV | 541 / 101 mV | 523 / 125 mV |
+| Slow / fast clamp time constant (model) | 3 to 30 us (plan) | 7.8 us / 130 ns | 9.9 us / 167 ns | 8.8 us / 413 ns | 6.4 us / 106 ns |
+| Slicer inputs on the node; node total, R5 (model) | 150 total | 12.4; 150 fF | 12.3; 150 fF | 12.3; 150 fF | 12.6; 150 fF |
+
+At ss_cold and ff_cold the lane's operating point does not converge, so those corners give no
+lane figure; this is the first open item in `signoff/pending` and in the design notes. The eye at
+ss_hot misses the specification's 60 mV. Energy counts both dies' slices, the forwarded clock and
+the bench bias currents at VDD, over 2 Gb/s; the logic is not included. The ss_hot lane took
+1351 s of CPU in ngspice and the tt lane 1609 s, plus about 4 minutes of block characterisation
+each.
+
+![Floating nodes at tt, folded on the phase-0 evaluation edge](doc/eye_tt.png)
+
+The plot is made by `tools/plot_lane.py` from the tt lane run above.
+
+Not built yet, and listed in `signoff/pending`: the SystemVerilog logic, the C++ link model, the
+drawn front end, the mismatch offset bench, the OpenROAD flow and the four planted faults. Until
+the logic exists, the lane bench derives the restore, reference and delay codes and the slicer
+trims from block simulations at the same corner.
 
 ## Sign-off
 
@@ -50,12 +87,13 @@ The machine needs ngspice (with OSDI), the IHP SG13G2 kit under `$PDK_ROOT`, g++
 `signoff`. Two commands do the rest:
 
 ```
-make lane      # the typical-corner lane with its figures (about TIME_TT)
+make lane      # the typical-corner lane with its figures (about 30 minutes on one core)
 make test      # measurement program and bench tests
 ```
 
 `.ci/run` installs missing packages, runs `make test`, prints `signoff/pending` and runs
-`signoff run` on every configuration in `signoff/`.
+`signoff run` on every configuration in `signoff/`. The plot script needs matplotlib
+(`pip install matplotlib`); nothing in CI uses it.
 
 ## Layout of the repository
 
