@@ -25,6 +25,12 @@ ERRORS = re.compile(r"^error|fatal|timestep too small|could not find|simulation\
 LADDER_BASE = 0.16
 LADDER_SPAN = 0.14
 
+# The front end's driving capacitor (cap_cmim w and l); the bench copies it where it needs an equal C_D
+CD_SIZE = "w=11.5u l=11.5u"
+
+# References for block characterisation at the nominal echo
+NOMINAL_REFERENCES = [("refh", "{vdd/2+0.265}"), ("refl", "{vdd/2-0.265}"), ("vmid", "{vdd/2}")]
+
 # Bench bias currents into each block's ibias pin
 IBIAS = {"fe": 1e-6, "dl": 20e-6, "ck": 20e-6}
 
@@ -146,6 +152,16 @@ def logic_pwl(net, times_levels, vdd, edge=50e-12, resistance=200):
     return "\n".join(lines)
 
 
+def reference_lines(levels):
+    """Bench stand-ins for the ladder's outputs: a source through the ladder's output resistance,
+    with its 1 pF decoupling. levels: [(net, value), ...]."""
+    lines = []
+    for net, value in levels:
+        lines += [f"v{net} {net}_s 0 dc {value}", f"r{net} {net}_s {net} 3.7k",
+                  f"xc{net} {net} 0 cap_cmim w=25.8u l=25.8u"]
+    return lines
+
+
 def static_pin(net, level, vdd):
     return f"v{net}_src {net}_s 0 dc {level * vdd}\nr{net}_src {net}_s {net} 1k"
 
@@ -243,7 +259,7 @@ def measure_timing(env):
         "xmux42 d0 d1 d2 d3 ck250 ck250b e0 e1 vddl 0 tx_mux42",
         "xmux21 e0 e1 ck ckb s vddl 0 tx_mux21",
         "xdrv s txp vddl 0 tx_driver",
-        "xcd txp node cap_cmim w=11.5u l=11.5u",
+        f"xcd txp node cap_cmim {CD_SIZE}",
         "cnode node 0 380f",
         "rnode node 0 100meg",
         "xtx ck ckb ckpl cknl vddl 0 clk_tx",
@@ -280,10 +296,9 @@ def frontend_pair(vdd, cnode, refh, refl, tie_h=(0, 0), tie_l=(0, 0), fast=(0, 0
     lines = [includes(), supplies(vdd)]
     for d, side in ((0, "l"), (1, "r")):
         trims = " ".join("0" for _ in range(24))
-        for net, value in ((f"refh{side}", f"{{vdd/2+{refh[d]:.5g}}}"), (f"refl{side}", f"{{vdd/2-{refl[d]:.5g}}}"),
-                           (f"vmid{side}", "{vdd/2}")):
-            lines += [f"v{net} {net}_s 0 dc {value}", f"r{net} {net}_s {net} 3.7k",
-                      f"xc{net} {net} 0 cap_cmim w=25.8u l=25.8u"]
+        lines += reference_lines([(f"refh{side}", f"{{vdd/2+{refh[d]:.5g}}}"),
+                                  (f"refl{side}", f"{{vdd/2-{refl[d]:.5g}}}"),
+                                  (f"vmid{side}", "{vdd/2}")])
         lines += [
             f"iib{side} vddb ib{side} dc {IBIAS['fe']}",
             f"xfe{side} txp{side} pad{side} vmid{side} ib{side} fast{side} tieh{side} tiel{side} "
@@ -351,15 +366,13 @@ def measure_slicer_input(env):
     """Node capacitance of the four slicer inputs (with tie switches and clamp), by charge on a pad ramp."""
     vdd = env["vdd"]
     lines = [includes(), supplies(vdd)]
-    for net, value in (("refh", "{vdd/2+0.265}"), ("refl", "{vdd/2-0.265}"), ("vmid", "{vdd/2}")):
-        lines += [f"v{net} {net}_s 0 dc {value}", f"r{net} {net}_s {net} 3.7k",
-                  f"xc{net} {net} 0 cap_cmim w=25.8u l=25.8u"]
+    lines += reference_lines(NOMINAL_REFERENCES)
     trims = " ".join("0" for _ in range(24))
     lines += [
         f"iib vddb ib dc {IBIAS['fe']}",
         "vtxp txp 0 dc 0",
         f"xfe txp pad vmid ib 0 0 0 refh refl 0 0 {trims} qn0 qn1 qp0 qp1 vddl 0 rx_frontend",
-        "xcdref txpr padr cap_cmim w=11.5u l=11.5u",
+        f"xcdref txpr padr cap_cmim {CD_SIZE}",
         "vtxpr txpr 0 dc 0",
         "vpad pad 0 pwl(0 {vdd/2-0.05} 1n {vdd/2-0.05} 2n {vdd/2+0.05})",
         "vpadr padr 0 pwl(0 {vdd/2-0.05} 1n {vdd/2-0.05} 2n {vdd/2+0.05})",
@@ -380,9 +393,7 @@ def measure_offsets(env, trial=4):
     result = {}
     for kind, level in (("n", 0.265), ("p", -0.265)):
         lines = [includes(), supplies(vdd)]
-        for net, value in (("refh", "{vdd/2+0.265}"), ("refl", "{vdd/2-0.265}"), ("vmid", "{vdd/2}")):
-            lines += [f"v{net} {net}_s 0 dc {value}", f"r{net} {net}_s {net} 3.7k",
-                      f"xc{net} {net} 0 cap_cmim w=25.8u l=25.8u"]
+        lines += reference_lines(NOMINAL_REFERENCES)
         trims = []
         for slicer in ("n0", "n1", "p0", "p1"):
             code = trial if slicer.endswith("1") else 0
@@ -662,7 +673,8 @@ def run_lane(env, ch):
     result["node_error_mv"] = max(abs(result[f"offset_{s}{p}_mv"]) for s in "lr" for p in "01")
 
     supply = os.path.join(folder, "supply.txt")
-    bias = sum(IBIAS.values()) * 2 * env["vdd"] - IBIAS["ck"] * env["vdd"]
+    # front end and delay line on each die, clock receiver on die R
+    bias = (2 * IBIAS["fe"] + 2 * IBIAS["dl"] + IBIAS["ck"]) * env["vdd"]
     powers = 0.0
     for side in "lr":
         e = run_measure(["energy", supply, "--current", f"i(vvdd{side})", "--volts", f"{env['vdd']}",
