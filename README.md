@@ -27,8 +27,8 @@ Only a `signoff run` whose last line is SIGNOFF PASS is signed off; today's verd
 everything unmet or unbuilt is listed in `signoff/pending`.
 
 The figures below come from one `signoff run signoff/lane.toml` (benches `model` and `lane`), run
-by `.ci/run` on a clean clone of commit 137f2f1; later commits change only comments, documents, the plot script
-and the pending list. The lane simulates 209 ns per corner:
+by `.ci/run` on a clean clone of commit 137f2f1; later commits change only comments, documents, the plot script,
+the pending list and a refactor of the bench that writes the same decks. The lane simulates 209 ns per corner:
 both dies, the forwarded clock, four aggressor electrodes, and 136 bits compared in each direction
 from the release. A short transistor run proves no low error rate, and ngspice's devices are
 silent in transient, so "0 errors" means 0 of the 136 bits compared.
