@@ -1,13 +1,24 @@
 CXX ?= g++
 CXXFLAGS ?= -O2 -std=c++17 -Wall -Wextra
 PYTHON ?= python3
+export TMPDIR ?= /tmp
+
+ALL_TARGETS = build/measure
+TEST_TARGETS = test-measure test-bench
 
 MEASURE_SOURCES = tools/measure/measure.cpp
 MEASURE_HEADERS = tools/measure/measure.h
 
-.PHONY: all measure test test-measure test-bench lane model signoff
+.PHONY: all measure test test-measure test-bench lane model-tt signoff
 
-all: measure
+# default goal before the fragments add theirs
+all:
+
+include rtl/rtl.mk
+include model/model.mk
+include tests/logic.mk
+
+all: $(ALL_TARGETS)
 
 measure: build/measure
 
@@ -25,14 +36,14 @@ test-measure: build/measure build/measure_test
 test-bench:
 	$(PYTHON) -m unittest tests/test_lane_bench.py
 
-test: test-measure test-bench
+test: $(TEST_TARGETS)
 
-# the typical lane with its figures
-lane: build/measure
+# the typical corner's benches with their figures
+lane: all
 	signoff sim signoff/lane.toml lane --corner tt
 
-model: build/measure
+model-tt: all
 	signoff sim signoff/lane.toml model --corner tt
 
-signoff: build/measure
+signoff: all
 	signoff run signoff/lane.toml

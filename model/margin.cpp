@@ -1,0 +1,179 @@
+// Lane comparison
+#include "margin.h"
+
+#include <algorithm>
+#include <ostream>
+
+#include "report.h"
+
+namespace linkmodel {
+
+namespace {
+
+const char* side_name[2] = {"l", "r"};
+
+std::vector<double> crossings(const ParameterFile& file, const std::string& name) {
+    std::vector<double> times = file.array(name, 0, 0);
+    for (std::size_t i = 1; i < times.size(); ++i)
+        if (!(times[i] > times[i - 1]))
+            throw ParameterError(file.source + ": line " + std::to_string(file.entry(name).line) +
+                                 ": '" + name + "' must rise strictly");
+    return times;
+}
+
+Driver driver_from(const std::vector<double>& times) {
+    Driver d;
+    int level = 0;
+    for (double t : times) {
+        level ^= 1;
+        d.schedule(t, level);
+    }
+    return d;
+}
+
+}  // namespace
+
+LaneCodes load_lane_codes(const ParameterFile& file) {
+    LaneCodes c;
+    c.restore_code = file.integer("restore_code", 0, codes - 1);
+    const char* trims[4] = {"trim_n0_", "trim_n1_", "trim_p0_", "trim_p1_"};
+    for (int s = 0; s < 2; ++s) {
+        std::string side = side_name[s];
+        c.refh_code[s] = file.integer("refh_code_" + side, 0, codes - 1);
+        c.refl_code[s] = file.integer("refl_code_" + side, 0, codes - 1);
+        c.delay_code[s] = file.integer("delay_code_" + side, 0, delay_codes - 1);
+        for (int k = 0; k < 4; ++k)
+            c.trim[s][k] = file.integer(trims[k] + side, 0, codes - 1);
+    }
+    return c;
+}
+
+LaneStimulus load_lane_stimulus(const ParameterFile& file) {
+    LaneStimulus s;
+    s.t_release = file.scalar("t_release");
+    s.t_refl_change = file.scalar("t_refl_change");
+    s.t_compare = file.scalar("t_compare");
+    s.t_stop = file.scalar("t_stop");
+    if (!(s.t_stop > s.t_compare) || s.t_compare < s.t_release)
+        throw ParameterError(file.source + ": the window t_compare to t_stop must lie after t_release");
+    for (int d = 0; d < 2; ++d) {
+        std::string side = side_name[d];
+        s.clock[d] = crossings(file, "clock_" + side);
+        if (s.clock[d].empty())
+            throw ParameterError(file.source + ": 'clock_" + side + "' holds no edge");
+        s.own[d] = crossings(file, "own_" + side);
+        s.aggressor[d][0] = crossings(file, "agg_" + side + "_a");
+        s.aggressor[d][1] = crossings(file, "agg_" + side + "_b");
+    }
+    return s;
+}
+
+LaneMargin lane_margin(const Parameters& p, const LaneCodes& codes_in, const LaneStimulus& s) {
+    Driver own[2] = {driver_from(s.own[0]), driver_from(s.own[1])};
+    Driver aggressor[2][2] = {{driver_from(s.aggressor[0][0]), driver_from(s.aggressor[0][1])},
+                              {driver_from(s.aggressor[1][0]), driver_from(s.aggressor[1][1])}};
+    Aggressors seen[2];
+    for (int d = 0; d < 2; ++d) {
+        seen[d].near_side = {&aggressor[d][0], &aggressor[d][1]};
+        seen[d].far_side = {&aggressor[1 - d][0], &aggressor[1 - d][1]};
+    }
+
+    // tied to the RefL line at the restore code until the release, both drivers at 0
+    double V0[2];
+    ReferenceLine refh[2], refl[2];
+    for (int d = 0; d < 2; ++d) {
+        double tied = p.refl_level[codes_in.restore_code];
+        V0[d] = tied - (node_voltage(p, 0.0, own[d], own[1 - d], seen[d], s.t_release));
+        refh[d].settle_at(p.refh_level[codes_in.refh_code[d]]);
+        refl[d].settle_at(tied);
+        refl[d].change(p.refl_level[codes_in.refl_code[d]], s.t_refl_change, p.ladder_tau);
+    }
+
+    struct Instant {
+        double time;
+        int die;
+        int phase;
+    };
+    std::vector<Instant> instants;
+    for (int d = 0; d < 2; ++d)
+        for (double edge : s.clock[d])
+            for (int phase = 0; phase < 2; ++phase) {
+                double t = edge + p.delay_ev[codes_in.delay_code[d]] + phase * p.ui;
+                if (t >= s.t_compare && t <= s.t_stop)
+                    instants.push_back({t, d, phase});
+            }
+    std::sort(instants.begin(), instants.end(),
+              [](const Instant& x, const Instant& y) { return x.time < y.time; });
+
+    EyeStats stats[2][2];
+    double clamp_time = s.t_release + p.ui / 2;
+    auto drift_until = [&](double t) {
+        for (; clamp_time <= t; clamp_time += p.ui)
+            for (int d = 0; d < 2; ++d) {
+                double node = node_voltage(p, V0[d], own[d], own[1 - d], seen[d], clamp_time);
+                V0[d] = drift_mean(p, V0[d], node, false, p.ui);
+            }
+    };
+
+    for (const Instant& at : instants) {
+        drift_until(at.time);
+        int d = at.die;
+        int own_bit = own[d].level_at(at.time);
+        int far_bit = own[1 - d].level_at(at.time);
+        double node = node_voltage(p, V0[d], own[d], own[1 - d], seen[d], at.time);
+        double reference = own_bit ? refh[d].at(at.time) : refl[d].at(at.time);
+        stats[d][at.phase].add(own_bit, far_bit, node - reference);
+    }
+    drift_until(s.t_stop);
+
+    LaneMargin result;
+    std::vector<EyeResult> all;
+    for (int d = 0; d < 2; ++d) {
+        for (int phase = 0; phase < 2; ++phase) {
+            result.phase[d][phase] = stats[d][phase].result(
+                std::string("die ") + (d ? "R" : "L") + " phase " + std::to_string(phase));
+            all.push_back(result.phase[d][phase]);
+        }
+        result.node_error[d] = data_mean(p, V0[d], 2) - p.vmid;
+    }
+    result.worst = worst_of(all);
+    return result;
+}
+
+int run_margin(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {
+    try {
+        Options o = Options::parse(args, {"codes", "bits"});
+        if (o.positional.size() != 1)
+            throw UsageError("margin takes one parameter file");
+        Parameters p = read_parameters(o.positional.front());
+        LaneCodes c = load_lane_codes(read_parameter_file(o.text("codes")));
+        LaneStimulus s = load_lane_stimulus(read_parameter_file(o.text("bits")));
+        LaneMargin m = lane_margin(p, c, s);
+
+        print_figure(out, "margin_mv", m.worst.margin * 1e3);
+        print_figure(out, "eye_mv", m.worst.eye * 1e3);
+        for (int d = 0; d < 2; ++d)
+            for (int phase = 0; phase < 2; ++phase) {
+                std::string tag = std::string(side_name[d]) + std::to_string(phase);
+                const EyeResult& r = m.phase[d][phase];
+                print_figure(out, "margin_" + tag + "_mv", r.margin * 1e3);
+                print_figure(out, "eye_" + tag + "_mv", r.eye * 1e3);
+                print_figure(out, "eye_own1_" + tag + "_mv", r.eye_own1 * 1e3);
+                print_figure(out, "eye_own0_" + tag + "_mv", r.eye_own0 * 1e3);
+                print_figure(out, "offset_" + tag + "_mv", r.offset * 1e3);
+            }
+        for (int d = 0; d < 2; ++d)
+            print_figure(out, std::string("node_error_") + side_name[d] + "_mv", m.node_error[d] * 1e3);
+        print_integer(out, "samples", m.worst.samples);
+        return 0;
+    } catch (const UsageError& e) {
+        err << "link_model margin: " << e.what() << "\n"
+            << "usage: link_model margin PARAMS --codes CODES --bits BITS\n";
+        return 2;
+    } catch (const std::exception& e) {
+        err << "link_model margin: " << e.what() << "\n";
+        return 1;
+    }
+}
+
+}  // namespace linkmodel

@@ -1,0 +1,44 @@
+// Lane comparison: the model's node on the transistor lane's own edges and codes
+#pragma once
+
+#include <array>
+#include <iosfwd>
+#include <string>
+#include <vector>
+
+#include "parameters.h"
+#include "physics.h"
+
+namespace linkmodel {
+
+struct LaneCodes {
+    int restore_code = 0;
+    std::array<int, 2> refh_code{}, refl_code{}, delay_code{};
+    std::array<std::array<int, 4>, 2> trim{};  // n0 n1 p0 p1, per die
+};
+
+struct LaneStimulus {
+    double t_release = 0.0;
+    double t_refl_change = 0.0;
+    double t_compare = 0.0;
+    double t_stop = 0.0;
+    std::array<std::vector<double>, 2> clock;  // rising 50% crossings of each die's clock
+    std::array<std::vector<double>, 2> own;    // each die's txp crossings, a rise first
+    std::array<std::array<std::vector<double>, 2>, 2> aggressor;  // [die][a, b]
+};
+
+LaneCodes load_lane_codes(const ParameterFile& file);
+LaneStimulus load_lane_stimulus(const ParameterFile& file);
+
+struct LaneMargin {
+    std::array<std::array<EyeResult, 2>, 2> phase;  // [die][phase]
+    EyeResult worst;
+    std::array<double, 2> node_error{};  // V0-based mean error at t_stop, per die
+};
+
+LaneMargin lane_margin(const Parameters& p, const LaneCodes& codes, const LaneStimulus& stimulus);
+
+// link_model margin PARAMS --codes CODES --bits BITS
+int run_margin(const std::vector<std::string>& args, std::ostream& out, std::ostream& err);
+
+}  // namespace linkmodel

@@ -1,0 +1,61 @@
+// Transmit word source: fixed levels, PRBS7, marker and start words, scrambled user words
+
+module slice_tx_word
+  import slice_pkg::*;
+(
+  input  logic       clk_i,
+  input  logic       rst_ni,
+  input  tx_mode_e   mode_i,
+  input  logic       load_seed_i,
+  input  logic [6:0] seed_i,
+  input  logic [7:0] user_word_i,
+  output logic [7:0] word_o,
+  output logic       toggle_o
+);
+
+  logic [6:0] lfsr_q, lfsr_d, lfsr_now;
+  logic [7:0] word_q, word_d;
+  logic       toggle_q;
+
+  // The seed takes effect in the cycle it is loaded. The start word preloads the scrambler,
+  // so the first user word after it is scrambled from ScrambleSeed on both dies.
+  always_comb begin
+    lfsr_now = load_seed_i ? seed_i : lfsr_q;
+    lfsr_d   = lfsr_now;
+    word_d   = '0;
+    unique case (mode_i)
+      TxZero:   word_d = 8'h00;
+      TxOnes:   word_d = 8'hFF;
+      TxMarker: word_d = MarkerWord;
+      TxStart: begin
+        word_d = StartWord;
+        lfsr_d = ScrambleSeed;
+      end
+      TxPrbs: begin
+        word_d = prbs7_word(lfsr_now);
+        lfsr_d = prbs7_after(word_d);
+      end
+      TxUser: begin
+        word_d = user_word_i ^ prbs7_word(lfsr_now);
+        lfsr_d = prbs7_after(prbs7_word(lfsr_now));
+      end
+      default: word_d = 8'h00;
+    endcase
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      lfsr_q   <= PrbsSeedReset;
+      word_q   <= '0;
+      toggle_q <= 1'b0;
+    end else begin
+      lfsr_q   <= lfsr_d;
+      word_q   <= word_d;
+      toggle_q <= ~toggle_q;
+    end
+  end
+
+  assign word_o   = word_q;
+  assign toggle_o = toggle_q;
+
+endmodule

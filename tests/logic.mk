@@ -1,0 +1,1 @@
+# Logic bench and Icarus reset test

@@ -1,0 +1,855 @@
+// Link model tests
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <map>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "link.h"
+#include "margin.h"
+#include "parameters.h"
+#include "physics.h"
+#include "stand_in_logic.h"
+
+using namespace linkmodel;
+
+namespace {
+
+int passed = 0;
+int failed = 0;
+
+void check(bool ok, const std::string& what) {
+    if (ok) {
+        ++passed;
+    } else {
+        ++failed;
+        std::cout << "FAIL " << what << "\n";
+    }
+}
+
+std::string show(double v) {
+    char text[40];
+    std::snprintf(text, sizeof text, "%.6g", v);
+    return text;
+}
+
+void near(double got, double want, double tolerance, const std::string& what) {
+    check(std::fabs(got - want) <= tolerance, what + ": got " + show(got) + ", want " + show(want));
+}
+
+void fails_naming(const std::function<void()>& action, const std::vector<std::string>& words,
+                  const std::string& what) {
+    try {
+        action();
+        check(false, what + ": no error");
+    } catch (const std::exception& e) {
+        std::string message = e.what();
+        for (const std::string& w : words)
+            check(message.find(w) != std::string::npos,
+                  what + ": message '" + message + "' lacks '" + w + "'");
+    }
+}
+
+// Synthetic set as name -> text, so a test can change or drop one name
+std::map<std::string, std::string> synthetic_names() {
+    return {
+        {"synthetic", "1"}, {"corner", "test"}, {"vdd", "1.2"}, {"ui", "1e-9"},
+        {"a", "0.44"}, {"b", "0.09"}, {"settle_tau", "30e-12"},
+        {"xtalk_near", "12e-3"}, {"xtalk_far", "4.5e-3"},
+        {"clamp_g", "4e-8"}, {"fast_g", "2e-6"}, {"node_cap", "400e-15"},
+        {"vmid", "0.6"}, {"ladder_tau", "2e-9"},
+        {"offset_zero_n0", "4e-3"}, {"offset_zero_n1", "-3e-3"},
+        {"offset_zero_p0", "1e-3"}, {"offset_zero_p1", "-2e-3"},
+        {"trim_lsb_n0", "1.5e-3"}, {"trim_lsb_n1", "1.4e-3"},
+        {"trim_lsb_p0", "1.3e-3"}, {"trim_lsb_p1", "1.2e-3"},
+        {"delay_zero", "0.85e-9"}, {"delay_step", "75e-12"},
+        {"clock_path", "0.5e-9"}, {"tx_latency", "0.3e-9"},
+    };
+}
+
+std::string as_text(const std::map<std::string, std::string>& names) {
+    std::ostringstream out;
+    for (const auto& [name, value] : names)
+        out << name << " = " << value << "\n";
+    return out.str();
+}
+
+Parameters parse(const std::string& text) {
+    std::istringstream in(text);
+    return load_parameters(parse_parameter_file(in, "test.txt"));
+}
+
+Parameters synthetic(std::map<std::string, std::string> changes = {}) {
+    auto names = synthetic_names();
+    for (const auto& [name, value] : changes)
+        names[name] = value;
+    return parse(as_text(names));
+}
+
+std::string join(const std::vector<double>& values) {
+    std::ostringstream out;
+    out.precision(12);
+    for (double v : values)
+        out << " " << v;
+    return out.str();
+}
+
+template <std::size_t N>
+std::vector<double> vec(const std::array<double, N>& a) {
+    return std::vector<double>(a.begin(), a.end());
+}
+
+// The characterised names, as the bench writes them
+std::map<std::string, std::string> characterised_names(const Parameters& p) {
+    std::map<std::string, std::string> n;
+    auto number = [](double v) {
+        std::ostringstream out;
+        out.precision(12);
+        out << v;
+        return out.str();
+    };
+    n["corner"] = "tt";
+    n["vdd"] = number(p.vdd);
+    n["ui"] = number(p.ui);
+    n["step_dt"] = number(p.step_dt);
+    n["own_rise"] = join(p.own_rise.values);
+    n["own_fall"] = join(p.own_fall.values);
+    n["far_rise"] = join(p.far_rise.values);
+    n["far_fall"] = join(p.far_fall.values);
+    n["xtalk_near_rise"] = join(p.xtalk_near_rise.values);
+    n["xtalk_far_rise"] = join(p.xtalk_far_rise.values);
+    n["clamp_dv"] = join(p.clamp_dv);
+    n["clamp_i"] = join(p.clamp_i);
+    n["fast_i"] = join(p.fast_i);
+    n["node_cap"] = number(p.node_cap);
+    n["vmid"] = number(p.vmid);
+    n["refh_level"] = join(vec(p.refh_level));
+    n["refl_level"] = join(vec(p.refl_level));
+    n["ladder_tau"] = number(p.ladder_tau);
+    const char* offsets[4] = {"offset_n0", "offset_n1", "offset_p0", "offset_p1"};
+    for (int s = 0; s < 4; ++s)
+        n[offsets[s]] = join(vec(p.offset[s]));
+    n["delay_ev"] = join(vec(p.delay_ev));
+    n["ev_width"] = number(p.ev_width);
+    n["clock_path"] = number(p.clock_path);
+    n["tx_latency"] = number(p.tx_latency);
+    return n;
+}
+
+std::vector<double> split_numbers(const std::string& text) {
+    std::istringstream in(text);
+    std::vector<double> out;
+    double v;
+    while (in >> v)
+        out.push_back(v);
+    return out;
+}
+
+// Parameter reader
+
+void test_reader() {
+    Parameters s = synthetic();
+    auto names = characterised_names(s);
+    Parameters c = parse(as_text(names));
+    check(!c.synthetic, "characterised file read as characterised");
+    near(c.aV(), 0.44 * 1.2, 1e-12, "characterised own echo");
+    near(c.bV(), 0.09 * 1.2, 1e-12, "characterised far step");
+    check(c.restore_code == s.restore_code, "restore code the same from both sets");
+    near(c.delay_ev[15], s.delay_ev[15], 1e-21, "delay_ev read");
+
+    for (const char* name : {"clamp_i", "delay_ev", "corner", "own_fall", "tx_latency", "offset_p1"}) {
+        auto less = names;
+        less.erase(name);
+        fails_naming([&] { parse(as_text(less)); }, {"missing", name}, std::string("missing ") + name);
+    }
+
+    auto short_offset = names;
+    auto values = split_numbers(short_offset["offset_n0"]);
+    values.pop_back();
+    short_offset["offset_n0"] = join(values);
+    fails_naming([&] { parse(as_text(short_offset)); }, {"offset_n0", "63", "64"}, "offset_n0 of 63 values");
+
+    auto long_delay = names;
+    long_delay["delay_ev"] += " 2e-9";
+    fails_naming([&] { parse(as_text(long_delay)); }, {"delay_ev", "17", "16"}, "delay_ev of 17 values");
+
+    auto uneven_clamp = names;
+    values = split_numbers(uneven_clamp["fast_i"]);
+    values.pop_back();
+    uneven_clamp["fast_i"] = join(values);
+    fails_naming([&] { parse(as_text(uneven_clamp)); }, {"fast_i"}, "fast_i shorter than clamp_dv");
+
+    auto garbled = names;
+    garbled["vdd"] = "1.2x";
+    fails_naming([&] { parse(as_text(garbled)); }, {"vdd", "1.2x"}, "garbled vdd");
+
+    auto garbled_entry = names;
+    values = split_numbers(garbled_entry["refh_level"]);
+    std::string text;
+    for (std::size_t i = 0; i < values.size(); ++i)
+        text += i == 7 ? " 0.7q" : " " + show(values[i]);
+    garbled_entry["refh_level"] = text;
+    fails_naming([&] { parse(as_text(garbled_entry)); }, {"refh_level", "0.7q", "index 7"},
+                 "garbled refh_level entry");
+
+    auto not_a_number = names;
+    not_a_number["node_cap"] = "nan";
+    fails_naming([&] { parse(as_text(not_a_number)); }, {"node_cap"}, "node_cap of nan");
+
+    fails_naming([&] { parse(""); }, {"test.txt", "empty"}, "empty file");
+    fails_naming([&] { parse("# only a comment\n\n"); }, {"empty"}, "file of comments");
+    fails_naming([&] { parse(as_text(names) + "vdd 1.2\n"); }, {"line", "no '='"}, "line without =");
+    fails_naming([&] { parse(as_text(names) + "vdd = 1.3\n"); }, {"vdd", "given again"},
+                 "name given twice");
+    fails_naming([&] { read_parameters("/nonexistent/link_params.txt"); },
+                 {"/nonexistent/link_params.txt", "cannot open"}, "missing file");
+
+    // a compact set is taken only when it says so, never as a fallback
+    auto compact = synthetic_names();
+    compact.erase("synthetic");
+    fails_naming([&] { parse(as_text(compact)); }, {"missing parameter", "step_dt"},
+                 "synthetic names without synthetic = 1");
+    auto compact_missing = synthetic_names();
+    compact_missing.erase("a");
+    fails_naming([&] { parse(as_text(compact_missing)); }, {"missing parameter 'a'"}, "synthetic without a");
+    auto compact_garbled = synthetic_names();
+    compact_garbled["trim_lsb_p1"] = "1.2e-3e";
+    fails_naming([&] { parse(as_text(compact_garbled)); }, {"trim_lsb_p1", "1.2e-3e"},
+                 "synthetic with a garbled LSB");
+}
+
+void test_synthetic_expansion() {
+    Parameters p = synthetic();
+    near(p.refh_level[63], 0.6 + 1.2 * 0.30, 1e-12, "RefH at code 63");
+    near(p.refl_level[0], 0.6 - 1.2 * 0.16, 1e-12, "RefL at code 0");
+    near(p.offset[slicer_n0][5], 4e-3 + 5 * 1.5e-3, 1e-12, "n0 trim +5 raises the threshold");
+    near(p.offset[slicer_n0][33], 4e-3 - 1.5e-3, 1e-12, "n0 trim code 33 (sign 1, 1 LSB) lowers it");
+    near(p.offset[slicer_p1][63], -2e-3 - 31 * 1.2e-3, 1e-12, "p1 trim code 63");
+    near(p.delay_ev[15], 0.85e-9 + 15 * 75e-12, 1e-21, "delay at code 15");
+    near(p.clamp_i.front(), 4e-8 * 0.6, 1e-15, "linear clamp pushes up below vmid");
+    // vmid - (a+b)V/2 less 12 + 4.5 mV of mean crosstalk is 0.2655 V, so
+    // 0.16 + 0.14 n/63 = 0.27875 gives n = 53.44
+    check(p.restore_code == 53, "restore code 53, got " + std::to_string(p.restore_code));
+}
+
+// Node
+
+void test_node() {
+    Parameters p = synthetic();
+    const double V0 = 0.3;
+    Driver own, far, idle;
+    Aggressors none;
+    own.schedule(1e-9, 1);
+    near(node_voltage(p, V0, own, idle, none, 0.999e-9), V0, 1e-12, "node before the own step");
+    near(node_voltage(p, V0, own, idle, none, 1.03e-9), V0 + p.aV() * (1 - std::exp(-1.0)), 1e-6,
+         "own step one settling tau after its crossing");
+    near(node_voltage(p, V0, own, idle, none, 4e-9), V0 + 0.44 * 1.2, 1e-9, "own step settles to aV");
+    own.schedule(5e-9, 0);
+    near(node_voltage(p, V0, own, idle, none, 5.03e-9), V0 + p.aV() * std::exp(-1.0), 1e-6,
+         "own fall one tau after its crossing");
+    near(node_voltage(p, V0, own, idle, none, 9e-9), V0, 1e-9, "own fall settles back to V0");
+
+    far.schedule(2e-9, 1);
+    near(node_voltage(p, V0, idle, far, none, 6e-9), V0 + 0.09 * 1.2, 1e-9, "far step settles to bV");
+    near(node_voltage(p, V0, idle, far, none, 6e-9, 0.0), V0, 1e-12, "far scale 0 removes the far step");
+
+    Driver near_side, far_side;
+    Aggressors neighbours;
+    neighbours.near_side = {&near_side};
+    neighbours.far_side = {&far_side};
+    near_side.schedule(1e-9, 1);
+    near(node_voltage(p, V0, idle, idle, neighbours, 5e-9), V0 + 12e-3, 1e-9, "near neighbour crosstalk");
+    far_side.schedule(1.5e-9, 1);
+    near(node_voltage(p, V0, idle, idle, neighbours, 5e-9), V0 + 16.5e-3, 1e-9,
+         "near and far neighbour crosstalk");
+    near_side.schedule(6e-9, 0);
+    near(node_voltage(p, V0, idle, idle, neighbours, 10e-9), V0 + 4.5e-3, 1e-9,
+         "a neighbour's fall takes its crosstalk away");
+    near(data_mean(p, V0, 2), V0 + (0.44 + 0.09) * 1.2 / 2 + 16.5e-3, 1e-12, "data mean of the node");
+
+    // unequal rise and fall responses leave no residue once the driver is back at 0
+    Parameters u = p;
+    u.own_fall.values.back() = -0.52;
+    u.own_fall.values[u.own_fall.values.size() - 2] = -0.52;
+    Driver pulse;
+    pulse.schedule(1e-9, 1);
+    pulse.schedule(2e-9, 0);
+    near(own_echo(u, pulse, 8e-9), 0.0, 1e-12, "asymmetric own step returns to 0");
+
+    // forgotten crossings keep their level
+    Driver history;
+    history.schedule(1e-9, 1);
+    history.schedule(2e-9, 0);
+    history.schedule(3e-9, 1);
+    history.forget_before(2.5e-9);
+    check(history.level_at(2.6e-9) == 0 && history.level_at(3.1e-9) == 1, "level kept after forgetting");
+    near(own_echo(p, history, 9e-9), p.aV(), 1e-9, "echo after forgetting old crossings");
+}
+
+// Clamp
+
+// V0 released 20 mV above its centre with both drivers at 0; tau fitted after one nominal tau
+double fitted_tau(const Parameters& p, bool fast_on, double nominal) {
+    double V0 = p.vmid + 0.02;
+    const double dt = 1e-9;
+    long steps = static_cast<long>(nominal / dt);
+    for (long i = 0; i < steps; ++i)
+        V0 = drift_mean(p, V0, V0, fast_on, dt);
+    double ratio = (V0 - p.vmid) / 0.02;
+    return ratio > 0.0 && ratio < 1.0 ? -nominal / std::log(ratio) : -1.0;
+}
+
+bool decays_with(const Parameters& p, bool fast_on, double tau) {
+    return std::fabs(fitted_tau(p, fast_on, tau) - tau) < 0.03 * tau;
+}
+
+void test_clamp() {
+    Parameters p = synthetic();
+    double tau = 400e-15 / 4e-8;
+    near(fitted_tau(p, false, tau), tau, 0.01 * tau, "linear clamp decays with node_cap / g");
+    check(decays_with(p, false, tau), "decay check passes the right sign");
+    double tau_fast = 400e-15 / (4e-8 + 2e-6);
+    near(fitted_tau(p, true, tau_fast), tau_fast, 0.01 * tau_fast, "fast leg adds its conductance");
+
+    Parameters swapped = p;
+    for (double& i : swapped.clamp_i)
+        i = -i;
+    check(!decays_with(swapped, false, tau), "decay check fails a clamp of swapped sign");
+    Parameters doubled = p;
+    for (double& i : doubled.clamp_i)
+        i *= 2;
+    check(!decays_with(doubled, false, tau), "decay check fails a clamp twice as strong");
+
+    ClampFigures linear = clamp_large_signal(p, false);
+    check(linear.found, "linear clamp has a restoring zero");
+    near(linear.mean_error, 0.0, 1e-6, "linear clamp centres the data mean");
+    near(linear.tau, tau, 0.005 * tau, "large-signal tau of a linear clamp");
+
+    Parameters offset = p;
+    for (std::size_t k = 0; k < offset.clamp_dv.size(); ++k)
+        offset.clamp_i[k] = -4e-8 * (offset.clamp_dv[k] - 0.005);
+    near(clamp_large_signal(offset, false).mean_error, 0.005, 1e-5, "clamp centred 5 mV high");
+
+    // twice the conductance above vmid: the mean settles (g1 - g2) aV / (2 (g1 + g2)) off
+    Parameters bent = p;
+    const double g1 = 4e-8, g2 = 8e-8;
+    for (std::size_t k = 0; k < bent.clamp_dv.size(); ++k) {
+        double dv = bent.clamp_dv[k];
+        bent.clamp_i[k] = dv < 0 ? -g1 * dv : -g2 * dv;
+    }
+    ClampFigures kinked = clamp_large_signal(bent, false);
+    near(kinked.mean_error, (g1 - g2) * p.aV() / (2 * (g1 + g2)), 2e-4, "kinked clamp settles off centre");
+    near(kinked.tau, 400e-15 / ((g1 + g2) / 2), 0.02 * 400e-15 / ((g1 + g2) / 2), "kinked clamp tau");
+
+    check(!clamp_large_signal(swapped, false).found, "a clamp of swapped sign has no restoring zero");
+
+    // a clamp limited to 3 nA that is stronger below vmid walks the mean up
+    Parameters limited = p;
+    for (std::size_t k = 0; k < limited.clamp_dv.size(); ++k) {
+        double dv = limited.clamp_dv[k];
+        limited.clamp_i[k] = dv < 0 ? 3e-9 * std::tanh(-dv / 0.02) : -2.2e-9 * std::tanh(dv / 0.02);
+    }
+    ClampFigures walking = clamp_large_signal(limited, false);
+    check(walking.found && walking.mean_error > 0.05, "saturating clamp settles far from the centre");
+}
+
+// Ladder and slicers
+
+void test_ladder_and_slicers() {
+    ReferenceLine line;
+    line.settle_at(0.40);
+    near(line.at(5e-9), 0.40, 1e-12, "settled line");
+    line.change(0.45, 10e-9, 20e-9);
+    near(line.at(9e-9), 0.40, 1e-12, "line before its code change");
+    near(line.at(30e-9), 0.45 - 0.05 * std::exp(-1.0), 1e-9, "line one tau after the change");
+    line.change(0.40, 30e-9, 20e-9);
+    near(line.at(50e-9), 0.40 + 0.05 * (1 - std::exp(-1.0)) * std::exp(-1.0), 1e-9,
+         "change during settling starts from the present level");
+
+    Parameters p = synthetic();
+    check(picked_slicer(1, 0) == slicer_n0 && picked_slicer(1, 1) == slicer_n1, "own 1 picks N");
+    check(picked_slicer(0, 0) == slicer_p0 && picked_slicer(0, 1) == slicer_p1, "own 0 picks P");
+    near(slicer_offset(p, slicer_p0, 2), 1e-3 + 2 * 1.3e-3, 1e-12, "p0 offset at trim 2");
+    check(slicer_decision(0.501, 0.5, 0.0, 0.0), "node above the reference decides 1");
+    check(!slicer_decision(0.501, 0.5, 0.002, 0.0), "the offset raises the threshold");
+    check(slicer_decision(0.501, 0.5, 0.002, 0.0015), "noise adds to the node");
+}
+
+// Eye and rate
+
+void test_eye() {
+    EyeStats e;
+    e.add(0, 1, 0.030);
+    e.add(1, 1, 0.050);
+    e.add(0, 0, -0.040);
+    e.add(1, 0, -0.020);
+    EyeResult r = e.result("eye");
+    near(r.eye, 0.050, 1e-12, "known eye");
+    near(r.margin, 0.020, 1e-12, "margin on the far-0 side");
+    near(r.eye_own1, 0.070, 1e-12, "own-1 class eye");
+    near(r.eye_own0, 0.070, 1e-12, "own-0 class eye");
+
+    EyeStats f;
+    f.add(0, 1, 0.015);
+    f.add(1, 1, 0.050);
+    f.add(0, 0, -0.040);
+    f.add(1, 0, -0.025);
+    near(f.result("eye").margin, 0.015, 1e-12, "margin on the far-1 side");
+
+    EyeResult small = r, large = r;
+    small.margin = 0.010;
+    small.eye = 0.030;
+    large.margin = 0.020;
+    large.eye = 0.025;
+    near(worst_of({small, large}).margin, 0.010, 1e-12, "worst margin, smaller first");
+    near(worst_of({large, small}).margin, 0.010, 1e-12, "worst margin, smaller last");
+    near(worst_of({small, large}).eye, 0.025, 1e-12, "worst eye taken on its own, larger margin first");
+    near(worst_of({large, small}).eye, 0.025, 1e-12, "worst eye taken on its own, larger margin last");
+
+    EyeStats missing;
+    missing.add(0, 0, -0.01);
+    missing.add(1, 1, 0.01);
+    missing.add(1, 0, -0.01);
+    fails_naming([&] { missing.result("phase 0"); }, {"phase 0", "own bit 0 and far bit 1"}, "empty class");
+}
+
+void test_rate() {
+    near(log10_q(0.0), std::log10(0.5), 1e-12, "Q(0)");
+    near(log10_q(3.0), std::log10(1.3498980316e-3), 1e-8, "Q(3)");
+    near(log10_q(40.0), -349.4357, 2e-3, "Q(40) from the asymptotic series");
+    near(log10_q(29.99999), log10_q(30.00001), 1e-3, "Q continuous where the series takes over");
+
+    ErrorRate mixed;
+    mixed.add(0.0, 1e-3);
+    mixed.add(0.040, 1e-3);
+    near(mixed.log10_rate(), std::log10(0.25), 1e-9, "rate of one sample at 0 and one at 40 sigma");
+
+    ErrorRate a, b, c, d;
+    a.add(0.003, 1e-3);
+    b.add(0.006, 1e-3);
+    b.add(0.006, 1e-3);
+    c = a;
+    c.merge(b);
+    d = b;
+    d.merge(a);
+    double expected = std::log10((std::pow(10.0, log10_q(3)) + 2 * std::pow(10.0, log10_q(6))) / 3);
+    near(c.log10_rate(), expected, 1e-9, "merged rates, larger first");
+    near(d.log10_rate(), expected, 1e-9, "merged rates, larger last");
+    ErrorRate none;
+    fails_naming([&] { none.log10_rate(); }, {"no sample"}, "rate of nothing");
+}
+
+// Lane comparison
+
+std::vector<int> prbs7(int count, uint8_t state) {
+    std::vector<int> bits;
+    for (int i = 0; i < count; ++i) {
+        int bit = ((state >> 6) ^ (state >> 5)) & 1;
+        state = static_cast<uint8_t>(((state << 1) | bit) & 0x7F);
+        bits.push_back(bit);
+    }
+    return bits;
+}
+
+std::vector<double> crossings_of(const std::vector<int>& bits, double first) {
+    std::vector<double> out;
+    int level = 0;
+    for (std::size_t k = 0; k < bits.size(); ++k)
+        if (bits[k] != level) {
+            level = bits[k];
+            out.push_back(first + static_cast<double>(k) * 1e-9);
+        }
+    return out;
+}
+
+struct MarginCase {
+    std::string params, codes, stimulus;
+};
+
+// No clamp, no crosstalk and sampling well inside the settled window, so each class sits at
+// V0 + {0, aV, bV, (a+b)V} against its reference
+MarginCase write_margin_case(const std::string& folder, int refl_shift_l, int refl_shift_r) {
+    MarginCase files{folder + "/margin_params.txt", folder + "/margin_codes.txt",
+                     folder + "/margin_stimulus.txt"};
+    auto names = synthetic_names();
+    names["clamp_g"] = "0";
+    names["fast_g"] = "0";
+    std::ofstream(files.params) << as_text(names);
+    Parameters p = synthetic(names);
+
+    std::ofstream codes(files.codes);
+    codes << "restore_code = " << p.restore_code << "\n";
+    int shift[2] = {refl_shift_l, refl_shift_r};
+    int delay[2] = {10, 3};
+    for (int d = 0; d < 2; ++d) {
+        std::string s = d ? "_r" : "_l";
+        codes << "refh_code" << s << " = 27\nrefl_code" << s << " = " << 27 + shift[d] << "\n"
+              << "delay_code" << s << " = " << delay[d] << "\n";
+        for (const char* t : {"trim_n0", "trim_n1", "trim_p0", "trim_p1"})
+            codes << t << s << " = 0\n";
+    }
+
+    std::vector<double> clock_l, clock_r;
+    for (int k = 0; k <= 160; ++k) {
+        clock_l.push_back(k * 2e-9);
+        clock_r.push_back(k * 2e-9 + 0.5e-9);
+    }
+    std::vector<int> data_l(20, 0), data_r(20, 0);
+    for (int bit : prbs7(280, 0x7F))
+        data_l.push_back(bit);
+    for (int bit : prbs7(280, 0x35))
+        data_r.push_back(bit);
+    std::ofstream s(files.stimulus);
+    s << "t_release = 10e-9\nt_refl_change = 11e-9\nt_compare = 60e-9\nt_stop = 290e-9\n";
+    s << "clock_l =" << join(clock_l) << "\nclock_r =" << join(clock_r) << "\n";
+    s << "own_l =" << join(crossings_of(data_l, 0.3e-9)) << "\n";
+    s << "own_r =" << join(crossings_of(data_r, 0.8e-9)) << "\n";
+    s << "agg_l_a =\nagg_l_b =\nagg_r_a =\nagg_r_b =\n";
+    return files;
+}
+
+EyeResult expected_eye(const Parameters& p, int refl_code) {
+    double V0 = p.refl_level[p.restore_code];
+    double refh = p.refh_level[27], refl = p.refl_level[refl_code];
+    double far1 = std::min(V0 + p.bV() - refl, V0 + p.aV() + p.bV() - refh);
+    double far0 = std::max(V0 - refl, V0 + p.aV() - refh);
+    EyeResult r;
+    r.margin = std::min(far1, -far0);
+    r.eye = far1 - far0;
+    return r;
+}
+
+std::map<std::string, double> figures(const std::string& text) {
+    std::map<std::string, double> out;
+    std::istringstream in(text);
+    std::string line;
+    while (std::getline(in, line)) {
+        std::size_t eq = line.find(" = ");
+        if (eq != std::string::npos && line[0] != '#')
+            out[line.substr(0, eq)] = std::atof(line.c_str() + eq + 3);
+    }
+    return out;
+}
+
+void test_lane_margin(const std::string& folder) {
+    Parameters p = synthetic({{"clamp_g", "0"}, {"fast_g", "0"}});
+    for (int order = 0; order < 2; ++order) {
+        int shift_l = order ? 3 : 0, shift_r = order ? 0 : 3;
+        MarginCase c = write_margin_case(folder, shift_l, shift_r);
+        std::ostringstream out, err;
+        int status = run_margin({c.params, "--codes", c.codes, "--bits", c.stimulus}, out, err);
+        check(status == 0, "margin command runs: " + err.str());
+        auto f = figures(out.str());
+        double good = expected_eye(p, 27).margin, bad = expected_eye(p, 30).margin;
+        std::string which = order ? "die L shifted" : "die R shifted";
+        near(f["margin_mv"], std::min(good, bad) * 1e3, 0.05, "worst margin, " + which);
+        near(f[order ? "margin_l0_mv" : "margin_r1_mv"], bad * 1e3, 0.05, "shifted die's margin, " + which);
+        near(f[order ? "margin_r0_mv" : "margin_l1_mv"], good * 1e3, 0.05, "other die's margin, " + which);
+        double eye = std::min(expected_eye(p, 27).eye, expected_eye(p, 30).eye);
+        near(f["eye_mv"], eye * 1e3, 0.05, "worst eye, " + which);
+        check(eye < p.bV() - 1e-3, "classes off their references narrow the merged eye below bV");
+        check(f["samples"] > 400, "samples judged");
+    }
+
+    MarginCase c = write_margin_case(folder, 0, 0);
+    std::string text;
+    {
+        std::ifstream in(c.stimulus);
+        std::stringstream all;
+        all << in.rdbuf();
+        text = all.str();
+    }
+    std::string without = text.substr(0, text.find("clock_r")) + text.substr(text.find("own_l"));
+    std::ofstream(c.stimulus) << without;
+    std::ostringstream out, err;
+    check(run_margin({c.params, "--codes", c.codes, "--bits", c.stimulus}, out, err) != 0 &&
+              err.str().find("clock_r") != std::string::npos,
+          "margin fails naming a missing clock_r: " + err.str());
+
+    std::ofstream(c.stimulus) << text << "t_stop = 3e-7\n";
+    std::ostringstream out2, err2;
+    check(run_margin({c.params, "--codes", c.codes, "--bits", c.stimulus}, out2, err2) != 0,
+          "margin fails on a stimulus with t_stop twice");
+    std::ostringstream out3, err3;
+    check(run_margin({c.params, "--bits", c.stimulus}, out3, err3) == 2 &&
+              err3.str().find("--codes") != std::string::npos,
+          "margin fails without --codes");
+}
+
+// Link timing through the stand-in logic
+
+struct StandInLane {
+    std::vector<StandInLogic*> logic;
+};
+
+LinkOptions quiet_options(double skew) {
+    LinkOptions o;
+    o.lanes = 1;
+    o.noise = 0.0;
+    o.jitter = 0.0;
+    o.skew = skew;
+    o.presets = false;
+    return o;
+}
+
+// errors of the best alignment of received against sent, over the last bits received
+long best_alignment_errors(const std::vector<int>& received, const std::vector<int>& sent, long count) {
+    long best = count;
+    if (static_cast<long>(received.size()) < count)
+        return best;
+    long start = static_cast<long>(received.size()) - count;
+    for (long offset = 0; offset + count <= static_cast<long>(sent.size()); ++offset) {
+        long errors = 0;
+        for (long k = 0; k < count && errors < best; ++k)
+            errors += received[start + k] != sent[offset + k];
+        best = std::min(best, errors);
+    }
+    return best;
+}
+
+void test_reset_skew() {
+    Parameters p = synthetic();
+    LogicFactory factory = [] { return std::make_unique<StandInLogic>(StandInLogic::Settings{}); };
+    for (double skew : {0.0, 1e-6}) {
+        Link link(p, quiet_options(skew), factory);
+        link.run_until(0.0);
+        double gap = link.die(0, die_r).release_time() - link.die(0, die_l).release_time();
+        near(gap, skew, 8.6e-9, "die R released the skew after die L");
+        check(link.die(0, die_l).release_time() >= 100e-9, "die L released after its clocks run");
+    }
+}
+
+void test_register_port() {
+    Parameters p = synthetic();
+    std::vector<StandInLogic*> made;
+    LogicFactory factory = [&] {
+        auto logic = std::make_unique<StandInLogic>(StandInLogic::Settings{});
+        made.push_back(logic.get());
+        return logic;
+    };
+    Link link(p, quiet_options(0.0), factory);
+    link.run_until(link.die(0, die_r).release_time() + 50e-9);
+    link.die(0, die_r).write_register(0x03, 0x42);
+    link.die(0, die_r).write_register(0x05, 0x11);
+    link.run_words(4);
+    const auto& writes = made[1]->writes;
+    check(writes.size() == 2 && writes[0].address == 0x03 && writes[0].value == 0x42 &&
+              writes[1].address == 0x05 && writes[1].value == 0x11,
+          "two writes, each taken at exactly one clk_i edge, got " + std::to_string(writes.size()));
+    check(made[0]->writes.empty(), "the other die sees no write");
+    double before = link.now();
+    check(link.die(0, die_r).read_register(0x21) == (0x21 ^ 0x5A), "registered read returns its address");
+    check(link.now() > before && link.now() < before + 20e-9, "a read takes at most two word cycles");
+}
+
+void test_link_timing() {
+    Parameters p = synthetic({{"clamp_g", "0"}, {"fast_g", "0"}});
+    for (int bad = 0; bad < 2; ++bad) {
+        std::vector<StandInLogic*> made;
+        int codes_for[2] = {bad ? 6 : 10, 3};
+        uint8_t seeds[2] = {0x7F, 0x35};
+        int made_count = 0;
+        LogicFactory factory = [&]() {
+            StandInLogic::Settings s;
+            int side = made_count++ % 2;
+            s.refh_code = 27;
+            s.refl_code = 27;
+            s.restore_code = p.restore_code;
+            s.delay_code = codes_for[side];
+            s.release_words = 20;
+            s.prbs_words = 22;
+            s.seed = seeds[side];
+            auto logic = std::make_unique<StandInLogic>(s);
+            made.push_back(logic.get());
+            return logic;
+        };
+        Link link(p, quiet_options(0.0), factory);
+        link.run_until(link.die(0, die_l).release_time() + 180e-9);
+        check(!link.die(0, die_l).tied(), "tie released after 20 words");
+        near(link.die(0, die_l).mean_level(), p.refl_level[p.restore_code], 1e-9,
+             "V0 at the tie release is the restore level");
+        link.run_until(3e-6);
+
+        long errors_r = best_alignment_errors(made[1]->received, made[0]->sent, 1000);
+        long errors_l = best_alignment_errors(made[0]->received, made[1]->sent, 1000);
+        long own_l = best_alignment_errors(made[0]->received_own, made[0]->sent, 1000);
+        if (!bad) {
+            check(errors_r == 0, "die R receives die L's PRBS7 without error, got " + std::to_string(errors_r));
+            check(errors_l == 0, "die L receives die R's PRBS7 without error, got " + std::to_string(errors_l));
+            check(own_l == 0, "own bits handed over with their decisions, got " + std::to_string(own_l));
+            check(link.die(0, die_l).statistics().bits == 0, "no statistics unless collecting");
+        } else {
+            check(errors_l > 100, "sampling on the own crossing gives errors, got " + std::to_string(errors_l));
+            check(errors_r == 0, "the other die is unaffected, got " + std::to_string(errors_r));
+        }
+    }
+}
+
+// Lanes stopped after training: detached neighbours keep driving, a fed lane keeps its nodes
+void test_detach() {
+    Parameters p = synthetic({{"clamp_g", "0"}, {"fast_g", "0"}});
+    std::vector<StandInLogic*> made;
+    LogicFactory factory = [&]() {
+        StandInLogic::Settings s;
+        int side = static_cast<int>(made.size() % 2);
+        s.refh_code = 27;
+        s.refl_code = 27;
+        s.restore_code = p.restore_code;
+        s.delay_code = side ? 3 : 10;
+        s.release_words = 20;
+        s.prbs_words = 22;
+        s.seed = static_cast<uint8_t>(0x11 + 9 * made.size());
+        auto logic = std::make_unique<StandInLogic>(s);
+        made.push_back(logic.get());
+        return logic;
+    };
+    LinkOptions o = quiet_options(0.0);
+    o.lanes = 3;
+    Link link(p, o, factory);
+    check(link.neighbours(0).size() == 2, "three lanes make a ring");
+    link.run_until(1.5e-6);
+    link.detach(1);
+    link.detach(2);
+    double stopped = link.die(1, die_l).last_sample(0).time;
+    std::size_t sent = made[2]->sent.size();
+    link.run_until(3e-6);
+    check(link.die(1, die_l).last_sample(0).time == stopped, "a detached lane decides no more");
+    check(made[2]->sent.size() == sent, "a detached lane's logic stops");
+    check(best_alignment_errors(made[1]->received, made[0]->sent, 1000) == 0,
+          "lane 0 still error-free beside PRBS7 neighbours");
+
+    link.die(0, die_r).collect(true);
+    link.feed_prbs(0, true);
+    link.run_until(4e-6);
+    DieStatistics& st = link.die(0, die_r).statistics();
+    check(st.bits > 950 && st.errors == 0, "a fed lane keeps deciding, got " + std::to_string(st.bits) +
+                                                 " bits and " + std::to_string(st.errors) + " errors");
+    check(link.die(0, die_r).statistics().eye[0].samples() > 450, "a fed lane keeps its eye");
+}
+
+// Node mean under PRBS7 both ways with a linear clamp: it settles where the clamp's current
+// averages to zero over PRBS7's 64 ones and 63 zeros, (a+b)V / 254 below the data mean's centre
+void test_link_clamp() {
+    const double tau = 0.5e-6;
+    Parameters p = synthetic({{"clamp_g", show(400e-15 / tau)}, {"fast_g", "0"}});
+    for (int sign = 0; sign < 2; ++sign) {
+        Parameters q = p;
+        if (sign)
+            for (double& i : q.clamp_i)
+                i = -i;
+        int made_count = 0;
+        LogicFactory factory = [&]() {
+            StandInLogic::Settings s;
+            int side = made_count++ % 2;
+            s.refh_code = 27;
+            s.refl_code = 27;
+            s.restore_code = p.restore_code - 10;
+            s.delay_code = side ? 3 : 10;
+            s.release_words = 20;
+            s.prbs_words = 20;
+            s.seed = side ? 0x35 : 0x7F;
+            return std::make_unique<StandInLogic>(s);
+        };
+        Link link(q, quiet_options(0.0), factory);
+        Die& d = link.die(0, die_l);
+        link.run_until(d.release_time() + 160e-9 + 8e-9);
+        double start = data_mean(q, d.mean_level(), 0) - q.vmid;
+        link.run_until(d.release_time() + 160e-9 + 8 * tau);
+        d.collect(true);
+        link.run_for(1e-6);
+        double settled = d.statistics().mean_sum / d.statistics().mean_count - q.vmid;
+        double expected = -(q.aV() + q.bV()) / 254;
+        if (!sign) {
+            check(start > 0.008, "restore code 10 steps high (less the 16.5 mV of neighbours a lone lane lacks) starts the data mean high, got " + show(start));
+            near(settled, expected, 0.5e-3, "node mean settles where PRBS7 puts it");
+        } else {
+            check(std::fabs(settled - expected) > 5e-3, "a clamp of swapped sign does not settle there");
+        }
+    }
+}
+
+// The executable, for the messages a bench sees
+
+int run_program(const std::string& command, const std::string& folder, std::string& output) {
+    std::string file = folder + "/program_output.txt";
+    int status = std::system((command + " > " + file + " 2>&1").c_str());
+    std::ifstream in(file);
+    std::stringstream all;
+    all << in.rdbuf();
+    output = all.str();
+    return status;
+}
+
+void test_program(const std::string& program, const std::string& folder) {
+    std::string output;
+    auto names = characterised_names(synthetic());
+    names.erase("ladder_tau");
+    std::ofstream(folder + "/missing_params.txt") << as_text(names);
+    int status = run_program(program + " train " + folder + "/missing_params.txt", folder, output);
+    check(status != 0 && output.find("ladder_tau") != std::string::npos,
+          "train exits non-zero naming ladder_tau: " + output);
+
+    std::ofstream(folder + "/empty_params.txt") << "";
+    status = run_program(program + " train " + folder + "/empty_params.txt", folder, output);
+    check(status != 0 && output.find("empty") != std::string::npos, "train refuses an empty file: " + output);
+
+    status = run_program(program + " train " + folder + "/empty_params.txt --lanes x", folder, output);
+    check(status != 0 && output.find("--lanes") != std::string::npos, "train refuses a garbled option: " + output);
+
+    // one lane through training with the Verilated logic, both ways, then user words and PRBS7
+    std::ofstream(folder + "/train_params.txt") << as_text(synthetic_names());
+    status = run_program(program + " train " + folder + "/train_params.txt --lanes 1 --wander-us 20",
+                         folder, output);
+    auto t = figures(output);
+    check(status == 0, "train of one lane exits 0: " + output);
+    check(t["dies_trained"] == 2 && t["error_l"] == 0 && t["error_r"] == 0, "both dies trained");
+    check(t["train_us"] > 25 && t["train_us"] < 50, "training time " + show(t["train_us"]) + " us");
+    check(t["user_words"] > 4000 && t["user_word_errors"] == 0, "user words 0x00 arrive intact");
+    check(t["bits_compared"] > 70000 && t["bit_errors"] == 0, "PRBS7 and user bits without error");
+    check(t.count("ber_estimate") && t.count("node_wander_mv") && t.count("margin_mv") &&
+              t.count("clamp_tau_us") && t["bits_per_cpu_s"] > 0,
+          "train prints every figure");
+    near(t["clamp_tau_us"], 400e-15 / 4e-8 * 1e6, 0.01 * 10, "train prints the clamp's tau");
+
+    MarginCase c = write_margin_case(folder, 0, 0);
+    status = run_program(program + " margin " + c.params + " --codes " + c.codes + " --bits " + c.stimulus, folder, output);
+    auto f = figures(output);
+    check(status == 0 && f.count("margin_mv") && f.count("eye_mv"), "margin through the program: " + output);
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    std::string program = argc > 1 ? argv[1] : "";
+    std::string folder = argc > 2 ? argv[2] : "build/model/test";
+    if (std::system(("mkdir -p " + folder).c_str()) != 0) {
+        std::cout << "cannot make the scratch folder " << folder << "\n";
+        return 1;
+    }
+
+    test_reader();
+    test_synthetic_expansion();
+    test_node();
+    test_clamp();
+    test_ladder_and_slicers();
+    test_eye();
+    test_rate();
+    test_lane_margin(folder);
+    test_reset_skew();
+    test_register_port();
+    test_link_timing();
+    test_detach();
+    test_link_clamp();
+    if (program.empty())
+        check(false, "no link_model program given, so its command line was not tested");
+    else
+        test_program(program, folder);
+
+    std::cout << passed << " passed, " << failed << " failed\n";
+    return failed == 0 ? 0 : 1;
+}

@@ -1,0 +1,132 @@
+# Link model
+
+The link model runs both dies' slice_logic (Verilated) against the link equations, one decision
+at a time. Each die's node is
+
+    node(t) = V0 + own echo + far step + crosstalk
+
+where the echo, the far step and the crosstalk are sums of the characterised step responses over
+every txp crossing still inside its response, so the node settles exactly as the bench measured
+it. V0 is the node with every driver at 0. While a tie switch is closed the node follows its line,
+and at the release V0 takes whatever level the line held less what the drivers put on the node at
+that instant, so a release with a far driver at 1 leaves V0 off by bV, as in silicon. Once free,
+V0 drifts by dV0/dt = I_clamp(node - vmid) / node_cap, integrated once a UI at the middle of the
+own bit with the clamp current interpolated in the DC sweep (slow leg, plus the fast leg while
+fast_o is 1). RefH and RefL settle first order with ladder_tau after each code change. A slicer
+decides node - reference - offset(trim) + noise > 0, and the own bit in force at the sampling
+instant picks N or P.
+
+Lanes form a ring, so every lane sees the drivers of the two lanes beside it, on its own die
+(near) and on the far die (far). Die R's clock is die L's delayed by clock_path. Each die's txp
+crosses tx_latency (modulo one UI) plus a pipeline of 4 UI after the tx_clk_i edge that took its
+four bits, bit 0 first. Phase 0 samples at the die clock edge plus delay_ev of the code in force at
+that edge, phase 1 one UI later, each instant with Gaussian jitter. A delayed edge that would come
+less than 1.5 UI after the previous one is dropped, so a step back in code never makes a runt
+rx_clk_i cycle.
+
+## Clocks and ports
+
+The Verilated model is evaluated at every clock transition of its die in time order.
+
+| Input | How the model drives it |
+|---|---|
+| tx_clk_i | toggles on every rising die clock edge (250 MHz) |
+| clk_i | toggles on every rising tx_clk_i edge (125 MHz), so its rising edges coincide with tx_clk_i's. The word boundary (0 to 3 die clock cycles) is drawn from the seed |
+| rx_clk_i | held at 0 until the die's reset release, then toggles on every delayed edge after skipping 0 or 1 of them (drawn from the seed), so the received word boundary is arbitrary |
+| rx_data_i, rx_own_i | change on the falling rx_clk_i edge: phase 1, phase 0, phase 1, phase 0 decisions of the last three delayed edges, bit 0 the oldest |
+| rst_ni | asserted from power-up, released half a UI after a falling clk_i edge at 100 ns (die L) and the skew later (die R) |
+| reg_we_i, reg_addr_i, reg_wdata_i | a write is held from one falling clk_i edge to the next. A read sets the address and waits for the next rising edge, because reg_rdata_o is registered |
+| user_word_i | set on every falling clk_i edge from the die's user word |
+
+At reset release the model writes the restore code (the RefL code nearest vmid - (a+b)V/2) and a
+PRBS seed of its own to every die, both during clock detect.
+
+## Command line
+
+    link_model train PARAMS [--lanes 16] [--skew-us 1] [--seed N] [--noise-mv S] [--jitter-ps S]
+        [--wander-us 1000]
+    link_model margin PARAMS --codes CODES --bits BITS
+
+PARAMS is the link_params.txt of the same bench run. A name that is missing, an array of the wrong
+length, a garbled number or an empty file stops the model with a message that names it. A file
+with `synthetic = 1` holds the compact set of the logic cases instead (below). Names that the
+model does not use are ignored, so a case file can carry its expectations.
+
+`train` releases die L at 100 ns and die R the skew later, trains every lane with crosstalk, keeps
+all lanes running until lane 0 is in user data and every trained die has collected 4 us of
+decisions, and then runs lane 0 alone (its neighbours driven by seeded PRBS7 generators) for the
+wander time with scrambled user words 0x00 both ways, and as long again with PRBS7 from the model's
+generators on both drivers and the logic stopped. The logic cannot hold PRBS7 for a millisecond,
+which is why the PRBS7 part comes second. The command exits with 1 when any figure could not be
+measured (a die that never trained, an eye class with no sample, a clamp with no restoring zero),
+after printing every figure that could, and says why.
+
+| Figure | Meaning |
+|---|---|
+| train_us, train_us_l, train_us_r | lane 0, from each die's own reset release to the first rise of done_o, for the worse die and for each. A die that never gets there counts the run's time-out of 100 us |
+| train_16_us, dies_trained | the worst die of all lanes, and how many dies raised done_o |
+| state_l, error_l, ... trim_p1_r | lane 0's logic outputs at the end of the all-lane run: state, error, codes and trims (trims as 6-bit codes, bit 5 the sign) |
+| restore_code | the preset restore code |
+| margin_16_mv | worst over every lane, die and phase of min(node - ref over far 1, ref - node over far 0), with the reference picked by the own bit, from 0.2 us after each die's done_o |
+| margin_mv, eye_mv, margin_l0_mv ... | the same for lane 0 over everything after its training, including the long run |
+| margin_decision_mv | as margin_mv but against the picked slicer's threshold (reference plus trimmed offset) |
+| node_wander_mv, node_wander_l_mv, node_wander_r_mv | the largest \|node mean - vmid\| at the end of each millisecond of the long run. The node mean is V0 plus half of every driver's settled step (own, far and the neighbours'), averaged over the last microsecond |
+| node_error_user_l_mv, node_error_prbs_l_mv, ... | the signed error at the end of the user-word part and of the PRBS7 part |
+| user_words, user_word_errors | words with user_valid_o on lane 0 during the user part, and those other than 0x00 |
+| bits_compared, bit_errors | lane 0's decisions after training, and those that differ from the far bit in force |
+| ber_estimate, noise_mv, jitter_ps | mean of Q(decision margin / noise) over lane 0's decisions, with the jitter applied to every sampling instant, and the noise and jitter it assumes |
+| clamp_mean_error_mv, clamp_tau_us | from the DC sweep: the node mean error at which the slow clamp's current averaged over V0 + {0, aV, bV, (a+b)V} is zero, and the large-signal time constant node_cap / (-dI/dV) there |
+| fast_mean_error_mv, fast_tau_ns | the same with the fast leg on |
+| bits_simulated, cpu_s, bits_per_cpu_s | decisions taken on every simulated node, and the process CPU time |
+
+The defaults of 1 mV rms decision noise and 5 ps rms jitter are explained beside LinkOptions in
+link.h. A rate from the model is an estimate under those assumptions and nothing more.
+
+`margin` compares one lane with the transistor lane. It starts at t_release with both nodes tied
+to the RefL line at the restore code and every driver at 0, replays the transistor lane's txp
+crossings and clock edges from lane_stimulus.txt with the codes of lane_codes.txt, and judges the
+node at each sampling instant from t_compare to t_stop with no noise or jitter. It prints
+margin_mv and eye_mv (worst of the four phases), margin_l0_mv, eye_l0_mv, eye_own1_l0_mv,
+eye_own0_l0_mv and offset_l0_mv for each die and phase, node_error_l_mv and node_error_r_mv (the
+node mean error at t_stop), and samples.
+
+## Synthetic parameters
+
+| Name | Unit | Expands into |
+|---|---|---|
+| vdd, ui, vmid, node_cap, ladder_tau, clock_path, tx_latency, corner | | the same names |
+| a, b | | own and far steps of a·vdd and b·vdd |
+| settle_tau | s | first-order settling of every step response (5 ps samples) |
+| xtalk_near, xtalk_far | V | settled crosstalk of one neighbour driver |
+| clamp_g, fast_g | S | linear clamp currents -g (node - vmid) from -0.6 to 0.6 V |
+| offset_zero_n0 ... offset_zero_p1, trim_lsb_n0 ... trim_lsb_p1 | V | offset at trim code 0 and its step (sign 0 raises the threshold) |
+| delay_zero, delay_step | s | delay_ev of code n is delay_zero + n delay_step |
+
+The ladder is RefH = vmid + vdd (0.16 + 0.14 n/63) and RefL the same below vmid, and ev_width is
+half a UI. tests/model/synthetic_tt.txt is a set near the typical corner.
+
+## Library
+
+A testbench links build/model/libmodel.a and the Verilated objects as link_model does
+(model/model.mk), and includes link.h.
+
+| Call | What it does |
+|---|---|
+| `read_parameters(path)`, `load_parameters(parse_parameter_file(in, name))` | the parameter set, characterised or synthetic, or a ParameterError naming the fault |
+| `Link link(p, options)` | lanes of two Verilated dies, with LinkOptions for lanes, crosstalk, release, skew, seed, noise, jitter and presets |
+| `link.run_until(t)`, `run_for(dt)`, `run_words(n)`, `now()` | advance simulated time (a word is 8 UI) |
+| `link.die(lane, die_l or die_r)` | one die: everything below |
+| `pins()` | every port of its slice_logic as last evaluated |
+| `write_register(address, value)`, `read_register(address)` | register port (registers.h has the addresses). A read runs the whole link on by one or two word cycles |
+| `set_user_word(w)`, `on_word` | the user word sent, and a hook after every rising clk_i edge |
+| `forces()` | slicer_offset[n0, n1, p0, p1] added to the thresholds, far_scale (0 closes the eye), node_offset, rx_clock_stopped |
+| `set_divider_phases(tx, rx)` | word boundaries, before the first step |
+| `node(t)`, `node_now()`, `mean_level()`, `tied()`, `reference(1 or 0, t)` | the node, V0, the tie state and the RefH or RefL line |
+| `last_sample(phase)`, `on_sample` | the latest decision of each phase (instant, own and far bit, node, reference, threshold, decision), and a hook on every decision |
+| `release_time()`, `done_time()` | reset release and the first rise of done_o (negative before) |
+| `collect(true)`, `statistics()` | eyes per phase, error rate, bit errors and the node mean, from then on |
+| `link.feed_prbs(lane, keep_nodes)`, `link.detach(lane)` | stop a lane's logic and drive it from PRBS7 generators, with or without its nodes |
+
+Options.presets = false leaves the restore code and the PRBS seed to the testbench. A
+LogicFactory other than make_verilated_logic runs any other DieLogic, as the model's own tests
+do with a small C++ stand-in.
