@@ -34,7 +34,9 @@ double response_window(const Parameters& p) {
 
 }  // namespace
 
-Die::Die(Link& link, int lane, Side side) : link_(link), lane_(lane), side_(side) {}
+Die::Die(Link& link, int lane, Side side) : link_(link), lane_(lane), side_(side) {
+    pins_.master_i = side == die_l ? 1 : 0;
+}
 
 void Die::set_divider_phases(int tx, int rx) {
     if (link_.started_)

@@ -11,6 +11,7 @@ struct LogicPins {
     // inputs
     uint8_t clk_i = 0;
     uint8_t rst_ni = 0;
+    uint8_t master_i = 0;
     uint8_t tx_clk_i = 0;
     uint8_t rx_clk_i = 0;
     uint8_t rx_data_i = 0;

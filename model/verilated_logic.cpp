@@ -18,6 +18,7 @@ public:
         Vslice_logic& m = *model_;
         m.clk_i = pins.clk_i;
         m.rst_ni = pins.rst_ni;
+        m.master_i = pins.master_i;
         m.tx_clk_i = pins.tx_clk_i;
         m.rx_clk_i = pins.rx_clk_i;
         m.rx_data_i = pins.rx_data_i;

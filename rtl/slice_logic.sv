@@ -4,13 +4,16 @@
 // restore and release of the node, then PRBS7 both ways for the coarse phase search, the
 // reference scan and the phase scan, and finally word alignment and scrambled user data. Words
 // leave through the 8:4 serialiser on tx_clk_i and arrive through the receive FIFO from rx_clk_i.
-// Every output comes from a flop with an asynchronous reset, so reset alone gives each a level.
+// The master_i strap picks the polynomials: die L sends x^7 + x^6 + 1 and checks x^7 + x^3 + 1,
+// die R the reverse, so no reset skew can make the two dies' streams equal. Every output comes
+// from a flop with an asynchronous reset, so reset alone gives each a level.
 
 module slice_logic
   import slice_pkg::*;
 (
   input  logic       clk_i,
   input  logic       rst_ni,
+  input  logic       master_i,
 
   input  logic       tx_clk_i,
   output logic [3:0] tx_data_o,
@@ -51,7 +54,7 @@ module slice_logic
   logic [5:0]      restore_code, refh_default, refl_default;
   logic [3:0]      delay_default;
   logic [6:0]      prbs_seed;
-  logic [7:0]      settle, coarse_limit, pass_limit, prbs_hold;
+  logic [7:0]      settle, coarse_limit, pass_limit, prbs_hold, coarse_spread, drain;
   logic [6:0]      override;
   logic [5:0]      refh_override, refl_override;
   logic [3:0]      delay_override;
@@ -64,14 +67,15 @@ module slice_logic
   error_cause_e cause;
   logic         tie_h, tie_l, fast, restore, scan_codes, load_seed;
   tx_mode_e     tx_mode;
-  logic         cal_start, scan_start, align_enable;
+  logic         cal_start, scan_start, align_enable, abort;
   scan_stage_e  scan_stage;
 
   // Receive path
-  logic       rx_valid, rx_tick, underflow, overflow;
+  logic       rx_valid, underflow, overflow;
+  logic [3:0] rx_words;
   logic [7:0] rx_data, rx_own;
   logic       locked, count_valid;
-  logic [3:0] errors_h, errors_l, bits_h, bits_l;
+  logic [3:0] errors_h, errors_l, bits_h, bits_l, ones;
   logic       aligned, far_user;
   logic [2:0] slip;
 
@@ -82,7 +86,9 @@ module slice_logic
   logic [5:0]   scan_refh, scan_refl;
   logic [3:0]   scan_delay;
   logic         fifo_clear, relock, scan_done, scan_fail;
+  check_mode_e  check_mode;
   error_cause_e scan_cause;
+  logic [6:0]   ref_points;
   logic [3:0]   coarse_code;
   logic [7:0]   coarse_errors, point_errors_h, point_errors_l, point_bits_h, point_bits_l;
   logic [5:0]   refh_low, refh_high, refl_low, refl_high;
@@ -116,6 +122,8 @@ module slice_logic
     .coarse_limit_o     (coarse_limit),
     .pass_limit_o       (pass_limit),
     .prbs_hold_o        (prbs_hold),
+    .coarse_spread_o    (coarse_spread),
+    .drain_o            (drain),
     .override_o         (override),
     .refh_override_o    (refh_override),
     .refl_override_o    (refl_override),
@@ -150,6 +158,7 @@ module slice_logic
     .errors_l_i         (point_errors_l),
     .bits_h_i           (point_bits_h),
     .bits_l_i           (point_bits_l),
+    .ref_points_i       (ref_points),
     .underflow_i        (underflow),
     .overflow_i         (overflow),
     .aligned_i          (aligned),
@@ -168,14 +177,12 @@ module slice_logic
     .fast_start_i   (fast_start),
     .timeout_i      (timeout),
     .prbs_hold_i    (prbs_hold),
-    .rx_tick_i      (rx_tick),
+    .words_i        (rx_words),
     .cal_done_i     (cal_done),
-    .cal_flagged_i  (cal_flagged),
     .cal_kind_p_i   (cal_kind_p),
     .scan_done_i    (scan_done),
     .scan_fail_i    (scan_fail),
     .scan_cause_i   (scan_cause),
-    .aligned_i      (aligned),
     .far_user_i     (far_user),
     .state_o        (state),
     .error_o        (error),
@@ -192,13 +199,16 @@ module slice_logic
     .cal_start_o    (cal_start),
     .scan_start_o   (scan_start),
     .scan_stage_o   (scan_stage),
-    .align_enable_o (align_enable)
+    .align_enable_o (align_enable),
+    .abort_o        (abort)
   );
 
   slice_offset_cal u_offset_cal (
     .clk_i,
     .rst_ni,
     .start_i    (cal_start),
+    .abort_i    (abort),
+    .drain_i    (drain),
     .polarity_i (trim_polarity),
     .valid_i    (rx_valid),
     .data_i     (rx_data),
@@ -216,10 +226,13 @@ module slice_logic
     .rst_ni,
     .start_i         (scan_start),
     .stage_i         (scan_stage),
+    .abort_i         (abort),
     .refh_default_i  (refh_default),
     .refl_default_i  (refl_default),
     .settle_i        (settle),
+    .drain_i         (drain),
     .coarse_limit_i  (coarse_limit),
+    .coarse_spread_i (coarse_spread),
     .pass_limit_i    (pass_limit),
     .locked_i        (locked),
     .count_valid_i   (count_valid),
@@ -227,11 +240,13 @@ module slice_logic
     .errors_l_i      (errors_l),
     .bits_h_i        (bits_h),
     .bits_l_i        (bits_l),
+    .ones_i          (ones),
     .refh_code_o     (scan_refh),
     .refl_code_o     (scan_refl),
     .delay_code_o    (scan_delay),
     .fifo_clear_o    (fifo_clear),
     .relock_o        (relock),
+    .check_mode_o    (check_mode),
     .done_o          (scan_done),
     .fail_o          (scan_fail),
     .cause_o         (scan_cause),
@@ -241,6 +256,7 @@ module slice_logic
     .errors_l_o      (point_errors_l),
     .bits_h_o        (point_bits_h),
     .bits_l_o        (point_bits_l),
+    .ref_points_o    (ref_points),
     .refh_low_o      (refh_low),
     .refh_high_o     (refh_high),
     .refl_low_o      (refl_low),
@@ -261,12 +277,14 @@ module slice_logic
     .own_o       (rx_own),
     .underflow_o (underflow),
     .overflow_o  (overflow),
-    .rx_tick_o   (rx_tick)
+    .words_o     (rx_words)
   );
 
   slice_prbs_checker u_checker (
     .clk_i,
     .rst_ni,
+    .mode_i        (check_mode),
+    .alternate_i   (master_i),
     .relock_i      (relock),
     .valid_i       (rx_valid),
     .data_i        (rx_data),
@@ -276,13 +294,15 @@ module slice_logic
     .errors_h_o    (errors_h),
     .errors_l_o    (errors_l),
     .bits_h_o      (bits_h),
-    .bits_l_o      (bits_l)
+    .bits_l_o      (bits_l),
+    .ones_o        (ones)
   );
 
   slice_word_align u_word_align (
     .clk_i,
     .rst_ni,
     .enable_i     (align_enable),
+    .alternate_i  (master_i),
     .valid_i      (rx_valid),
     .data_i       (rx_data),
     .aligned_o    (aligned),
@@ -297,6 +317,7 @@ module slice_logic
     .clk_i,
     .rst_ni,
     .mode_i      (tx_mode),
+    .alternate_i (~master_i),
     .load_seed_i (load_seed),
     .seed_i      (prbs_seed),
     .user_word_i,

@@ -3,8 +3,9 @@
 // With the node tied to the reference of the slicer kind under trim, a slicer reads 1 when its
 // threshold lies below the reference and needs it raised. The N slicers and then the P slicers,
 // both phases together, get six steps each: the sign, then the magnitude bits MSB first. Each
-// step waits for the trim to reach the received words and takes a majority of 32 decisions of
-// each slicer (phase 0 in the odd bits of a word, phase 1 in the even bits).
+// step waits the drain and the trim's settling, so that every counted bit was decided with the
+// new trim, and takes a majority of 32 decisions of each slicer (phase 0 in the odd bits of a
+// word, phase 1 in the even bits). A search that ends at magnitude 31 only flags its slicer.
 
 module slice_offset_cal
   import slice_pkg::*;
@@ -12,6 +13,8 @@ module slice_offset_cal
   input  logic       clk_i,
   input  logic       rst_ni,
   input  logic       start_i,
+  input  logic       abort_i,
+  input  logic [7:0] drain_i,
   input  logic [1:0] polarity_i,
   input  logic       valid_i,
   input  logic [7:0] data_i,
@@ -57,7 +60,7 @@ module slice_offset_cal
   cal_state_e state_q, state_d;
   logic       kind_p_q, kind_p_d;
   logic [2:0] step_q, step_d;
-  logic [4:0] timer_q, timer_d;
+  logic [8:0] timer_q, timer_d, wait_cycles;
   logic [2:0] words_q, words_d;
   logic [5:0] ones0_q, ones0_d, ones1_q, ones1_d;
   logic [5:0] trim_n0_q, trim_n0_d, trim_n1_q, trim_n1_d;
@@ -67,6 +70,7 @@ module slice_offset_cal
   logic       polarity, reads0, reads1;
   logic [5:0] trim0, trim1, next0, next1;
 
+  assign wait_cycles = 9'(drain_i) + 9'(CalTrimSettle);
   assign total0   = ones0_q + {3'd0, count_ones({data_i[7], data_i[5], data_i[3], data_i[1]})};
   assign total1   = ones1_q + {3'd0, count_ones({data_i[6], data_i[4], data_i[2], data_i[0]})};
   assign reads0   = total0 > 6'd16;
@@ -94,8 +98,8 @@ module slice_offset_cal
     unique case (state_q)
       CalIdle: ;
       CalWait: begin
-        timer_d = timer_q + 5'd1;
-        if (timer_q == 5'(CalWaitCycles - 1)) begin
+        timer_d = timer_q + 9'd1;
+        if (timer_q >= wait_cycles - 9'd1) begin
           state_d = CalCount;
           words_d = '0;
           ones0_d = '0;
@@ -129,7 +133,6 @@ module slice_offset_cal
           end
         end
       end
-      // a search that ends at magnitude 31 flags its slicer
       CalDone: begin
         state_d   = CalIdle;
         flagged_d = {trim_p1_q[4:0] == 5'd31, trim_p0_q[4:0] == 5'd31,
@@ -148,6 +151,9 @@ module slice_offset_cal
       trim_p0_d = '0;
       trim_p1_d = '0;
       flagged_d = '0;
+    end
+    if (abort_i) begin
+      state_d = CalIdle;
     end
   end
 

@@ -24,6 +24,8 @@ module slice_regs
   output logic [7:0]      coarse_limit_o,
   output logic [7:0]      pass_limit_o,
   output logic [7:0]      prbs_hold_o,
+  output logic [7:0]      coarse_spread_o,
+  output logic [7:0]      drain_o,
   output logic [6:0]      override_o,
   output logic [5:0]      refh_override_o,
   output logic [5:0]      refl_override_o,
@@ -60,6 +62,7 @@ module slice_regs
   input  logic [7:0]      errors_l_i,
   input  logic [7:0]      bits_h_i,
   input  logic [7:0]      bits_l_i,
+  input  logic [6:0]      ref_points_i,
   input  logic            underflow_i,
   input  logic            overflow_i,
   input  logic            aligned_i,
@@ -73,6 +76,7 @@ module slice_regs
   logic [3:0]      delay_default_q;
   logic [6:0]      prbs_seed_q;
   logic [7:0]      settle_q, coarse_limit_q, pass_limit_q, prbs_hold_q;
+  logic [7:0]      coarse_spread_q, drain_q;
   logic [6:0]      override_q;
   logic [5:0]      refh_override_q, refl_override_q;
   logic [3:0]      delay_override_q;
@@ -93,6 +97,8 @@ module slice_regs
       coarse_limit_q     <= CoarseLimitReset;
       pass_limit_q       <= PassLimitReset;
       prbs_hold_q        <= PrbsHoldReset;
+      coarse_spread_q    <= CoarseSpreadReset;
+      drain_q            <= DrainReset;
       override_q         <= '0;
       refh_override_q    <= '0;
       refl_override_q    <= '0;
@@ -114,6 +120,8 @@ module slice_regs
         RegCoarseLimit:    coarse_limit_q     <= wdata_i;
         RegPassLimit:      pass_limit_q       <= wdata_i;
         RegPrbsHold:       prbs_hold_q        <= wdata_i;
+        RegCoarseSpread:   coarse_spread_q    <= wdata_i;
+        RegDrain:          drain_q            <= wdata_i;
         RegOverrideEnable: override_q         <= wdata_i[6:0];
         RegRefhOverride:   refh_override_q    <= wdata_i[5:0];
         RegReflOverride:   refl_override_q    <= wdata_i[5:0];
@@ -145,6 +153,8 @@ module slice_regs
       RegCoarseLimit:    rdata_d = coarse_limit_q;
       RegPassLimit:      rdata_d = pass_limit_q;
       RegPrbsHold:       rdata_d = prbs_hold_q;
+      RegCoarseSpread:   rdata_d = coarse_spread_q;
+      RegDrain:          rdata_d = drain_q;
       RegOverrideEnable: rdata_d = {1'b0, override_q};
       RegRefhOverride:   rdata_d = {2'd0, refh_override_q};
       RegReflOverride:   rdata_d = {2'd0, refl_override_q};
@@ -165,6 +175,7 @@ module slice_regs
       RegErrorsL:        rdata_d = errors_l_i;
       RegBitsH:          rdata_d = bits_h_i;
       RegBitsL:          rdata_d = bits_l_i;
+      RegRefPoints:      rdata_d = {1'b0, ref_points_i};
       RegStatus:         rdata_d = {locked_i, user_i, done_i, error_i, state_i};
       RegError:          rdata_d = {flagged_i, 1'b0, cause_i};
       RegRefhCode:       rdata_d = {2'd0, refh_code_i};
@@ -206,6 +217,8 @@ module slice_regs
   assign coarse_limit_o     = coarse_limit_q;
   assign pass_limit_o       = pass_limit_q;
   assign prbs_hold_o        = prbs_hold_q;
+  assign coarse_spread_o    = coarse_spread_q;
+  assign drain_o            = drain_q;
   assign override_o         = override_q;
   assign refh_override_o    = refh_override_q;
   assign refl_override_o    = refl_override_q;

@@ -4,6 +4,8 @@
 // and read pointers cross through two-flop synchronisers. After reset and after every clear the
 // reader waits until the write pointer it sees is FifoStart words ahead, which with the one to
 // two words of synchroniser lag leaves the FIFO about half full, and then reads every cycle.
+// Clock detect counts the advances of the synchronised write pointer, because a Gray count of
+// the word strobe crosses cleanly where a toggle at the word rate would alias.
 
 module slice_rx_fifo
   import slice_pkg::*;
@@ -19,7 +21,7 @@ module slice_rx_fifo
   output logic [7:0] own_o,
   output logic       underflow_o,
   output logic       overflow_o,
-  output logic       rx_tick_o
+  output logic [3:0] words_o
 );
 
   function automatic logic [3:0] to_gray(logic [3:0] value);
@@ -67,7 +69,6 @@ module slice_rx_fifo
   logic [3:0]  data_first_q, own_first_q;
   logic [3:0]  write_q, write_gray_q;
   logic        overflow_q;
-  logic [2:0]  divider_q;
   logic [15:0] memory_q [8];
   logic [3:0]  write_next, read_rx;
   logic        write_full;
@@ -84,9 +85,7 @@ module slice_rx_fifo
       write_q      <= '0;
       write_gray_q <= '0;
       overflow_q   <= 1'b0;
-      divider_q    <= '0;
     end else begin
-      divider_q <= divider_q + 3'd1;
       if (clear_rx) begin
         second_q     <= 1'b0;
         write_q      <= '0;
@@ -129,14 +128,6 @@ module slice_rx_fifo
     .rst_ni,
     .d_i    (write_gray_q),
     .q_o    (write_gray_sync)
-  );
-
-  logic tick_sync;
-  slice_sync u_tick_sync (
-    .clk_i,
-    .rst_ni,
-    .d_i    (divider_q[2]),
-    .q_o    (tick_sync)
   );
 
   logic overflow_sync;
@@ -216,6 +207,6 @@ module slice_rx_fifo
   assign own_o       = entry_q[15:8];
   assign underflow_o = underflow_q;
   assign overflow_o  = overflow_sync;
-  assign rx_tick_o   = tick_sync;
+  assign words_o     = write_seen;
 
 endmodule

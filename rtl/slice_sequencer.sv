@@ -1,11 +1,11 @@
 // Bring-up sequencer of one die
 //
-// The sequencer walks the training steps from clock detect to user data, starting the offset
-// calibration, the margin scan and word alignment in turn. Every step before user data has a
-// time-out from its own limit register, and any failure freezes the state, sets the error
-// status and parks the slice as in reset (drivers at 0, node tied to RefL at the restore code).
-// PRBS7 stays on the line for the hold register's time after PRBS start, whatever this die's own
-// scan length, so the far die can finish its scans before the marker words go out.
+// The receive side walks the training steps from clock detect to user data, starting the offset
+// calibration, the margin scan and word alignment in turn, with a time-out in every step before
+// user data. The line side (tie switch, drivers and the transmit words) keeps its own timetable
+// from reset: calibration, restore, release, PRBS7 until the hold ends, the markers, the start
+// word and user words. An error stops only the receive side, so the far die still gets a release,
+// PRBS7 and markers on time and trains normally.
 
 module slice_sequencer
   import slice_pkg::*;
@@ -17,14 +17,12 @@ module slice_sequencer
   input  logic            fast_start_i,
   input  logic [9:0][7:0] timeout_i,
   input  logic [7:0]      prbs_hold_i,
-  input  logic            rx_tick_i,
+  input  logic [3:0]      words_i,
   input  logic            cal_done_i,
-  input  logic [3:0]      cal_flagged_i,
   input  logic            cal_kind_p_i,
   input  logic            scan_done_i,
   input  logic            scan_fail_i,
   input  error_cause_e    scan_cause_i,
-  input  logic            aligned_i,
   input  logic            far_user_i,
   output seq_state_e      state_o,
   output logic            error_o,
@@ -41,89 +39,94 @@ module slice_sequencer
   output logic            cal_start_o,
   output logic            scan_start_o,
   output scan_stage_e     scan_stage_o,
-  output logic            align_enable_o
+  output logic            align_enable_o,
+  output logic            abort_o
 );
 
-  typedef enum logic [1:0] {
-    PhasePrbs   = 2'd0,
-    PhaseMarker = 2'd1,
-    PhaseStart  = 2'd2,
-    PhaseUser   = 2'd3
-  } tx_phase_e;
+  typedef enum logic [2:0] {
+    LineDetect  = 3'd0,
+    LineCal     = 3'd1,
+    LineRestore = 3'd2,
+    LineRelease = 3'd3,
+    LinePrbs    = 3'd4,
+    LineMarker  = 3'd5,
+    LineStart   = 3'd6,
+    LineUser    = 3'd7
+  } line_state_e;
 
   seq_state_e   state_q, state_d;
   logic         error_q, error_d, done_q, done_d;
   error_cause_e cause_q, cause_d;
   logic [13:0]  timer_q, timer_d;
-  logic [5:0]   edges_q, edges_d;
-  logic         tick_q;
+  logic [3:0]   words_seen_q;
+  logic [6:0]   advances_q, advances_d, window_q, window_d;
+  line_state_e  line_q, line_d;
+  logic [8:0]   line_timer_q, line_timer_d;
   logic [15:0]  prbs_timer_q, prbs_timer_d;
-  tx_phase_e    phase_q, phase_d;
-  logic [4:0]   markers_q, markers_d;
-  logic         timed_out, hold_done, in_link;
+  logic [7:0]   markers_q, markers_d;
+  logic         timed_out, hold_done;
   logic [7:0]   limit;
+  logic [3:0]   word_advance;
 
-  assign limit     = (state_q >= StClockDetect && state_q <= StWordAlign) ?
+  assign limit        = (state_q >= StClockDetect && state_q <= StWordAlign) ?
                      timeout_i[state_q - StClockDetect] : 8'hFF;
-  assign timed_out = (state_q != StUserData) && !(state_q == StClockDetect && hold_i) &&
+  assign timed_out    = (state_q != StUserData) && !(state_q == StClockDetect && hold_i) &&
                      (timer_q >= (14'(limit) << TimeoutUnitLog2));
-  assign hold_done = prbs_timer_q >= (16'(prbs_hold_i) << PrbsHoldUnitLog2);
-  assign in_link   = (state_q == StWordAlign) || (state_q == StUserData);
+  assign word_advance = words_i - words_seen_q;
+  assign hold_done    = prbs_timer_q >= (16'(prbs_hold_i) << PrbsHoldUnitLog2);
 
+  // Receive side
   always_comb begin
     state_d      = state_q;
     error_d      = error_q;
     cause_d      = cause_q;
     done_d       = done_q;
     timer_d      = (timer_q == 14'h3FFF) ? timer_q : timer_q + 14'd1;
-    edges_d      = edges_q;
-    prbs_timer_d = prbs_timer_q;
-    phase_d      = phase_q;
-    markers_d    = markers_q;
+    advances_d   = advances_q;
+    window_d     = window_q;
     cal_start_o  = 1'b0;
     scan_start_o = 1'b0;
     scan_stage_o = ScanCoarse;
 
-    if (state_q >= StPrbsStart && prbs_timer_q != 16'hFFFF) begin
-      prbs_timer_d = prbs_timer_q + 16'd1;
-    end
-
     if (!error_q) begin
       unique case (state_q)
+        // The receive clock must advance the word count 32 times in a window of 100 cycles.
+        // A window that falls short starts over, and the time-out ends the step.
         StClockDetect: begin
-          if (rx_tick_i != tick_q && edges_q != 6'h3F) begin
-            edges_d = edges_q + 6'd1;
+          window_d = window_q + 7'd1;
+          if (advances_q < 7'd64) begin
+            advances_d = advances_q + 7'(word_advance);
           end
           if (hold_i) begin
-            timer_d = '0;
-          end else if (timer_q >= 14'(ClockDetectCycles - 1) &&
-                       edges_q >= 6'(ClockDetectEdges)) begin
-            state_d     = StOffsetCal;
-            cal_start_o = 1'b1;
+            timer_d    = '0;
+            window_d   = '0;
+            advances_d = '0;
+          end else if (window_q == 7'(ClockDetectCycles - 1)) begin
+            window_d   = '0;
+            advances_d = '0;
+            if (advances_q >= 7'(ClockDetectAdvances)) begin
+              state_d     = StOffsetCal;
+              cal_start_o = 1'b1;
+            end
           end
         end
         StOffsetCal: begin
           if (cal_done_i) begin
-            if (cal_flagged_i != 4'd0) begin
-              error_d = 1'b1;
-              cause_d = ErrTrimLimit;
-            end else begin
-              state_d = StRestore;
-            end
+            state_d = StRestore;
           end
         end
         StRestore: begin
-          if (timer_q == 14'(RestoreCycles - 1)) begin
+          if (line_q == LineRestore && line_timer_q == 9'(RestoreCycles - 1)) begin
             state_d = StRelease;
           end
         end
         StRelease: begin
-          if (timer_q == 14'(ReleaseCycles - 1)) begin
+          if (line_q == LineRelease && line_timer_q == 9'(ReleaseCycles - 1)) begin
             state_d = StPrbsStart;
           end
         end
         StPrbsStart: begin
-          if (timer_q == 14'(PrbsStartCycles - 1)) begin
+          if (prbs_timer_q == 16'(PrbsStartCycles - 1)) begin
             state_d      = StCoarsePhase;
             scan_start_o = 1'b1;
             scan_stage_o = ScanCoarse;
@@ -154,7 +157,7 @@ module slice_sequencer
           end
         end
         StWordAlign: begin
-          if (phase_q == PhaseUser && far_user_i) begin
+          if (line_q == LineUser && far_user_i) begin
             state_d = StUserData;
           end
         end
@@ -169,33 +172,68 @@ module slice_sequencer
         error_d = 1'b1;
         cause_d = ErrTimeout;
       end
-
-      // transmit side of word alignment
-      if (in_link) begin
-        unique case (phase_q)
-          PhasePrbs: begin
-            if (hold_done) begin
-              phase_d   = PhaseMarker;
-              markers_d = '0;
-            end
-          end
-          PhaseMarker: begin
-            if (markers_q != 5'h1F) begin
-              markers_d = markers_q + 5'd1;
-            end
-            if (markers_q >= 5'(MarkerWords - 1) && aligned_i) begin
-              phase_d = PhaseStart;
-            end
-          end
-          PhaseStart: phase_d = PhaseUser;
-          PhaseUser: ;
-          default: phase_d = PhasePrbs;
-        endcase
-      end
     end
 
     if (state_d != state_q) begin
       timer_d = '0;
+    end
+  end
+
+  // Line side
+  always_comb begin
+    line_d       = line_q;
+    line_timer_d = (line_timer_q == 9'h1FF) ? line_timer_q : line_timer_q + 9'd1;
+    prbs_timer_d = prbs_timer_q;
+    markers_d    = markers_q;
+
+    if (line_q >= LinePrbs && prbs_timer_q != 16'hFFFF) begin
+      prbs_timer_d = prbs_timer_q + 16'd1;
+    end
+
+    unique case (line_q)
+      LineDetect: begin
+        if (state_d != StClockDetect || error_d) begin
+          line_d = LineCal;
+        end
+      end
+      // With the receive side stopped the calibration's time passes with the node at the
+      // restore level, so the release and PRBS start keep their place against the far die.
+      LineCal: begin
+        if ((!error_d && state_d == StRestore) ||
+            (error_d && line_timer_q >= 9'(CalCycles - 1))) begin
+          line_d = LineRestore;
+        end
+      end
+      LineRestore: begin
+        if (line_timer_q == 9'(RestoreCycles - 1)) begin
+          line_d = LineRelease;
+        end
+      end
+      LineRelease: begin
+        if (line_timer_q == 9'(ReleaseCycles - 1)) begin
+          line_d       = LinePrbs;
+          prbs_timer_d = '0;
+        end
+      end
+      LinePrbs: begin
+        if (hold_done) begin
+          line_d    = LineMarker;
+          markers_d = '0;
+        end
+      end
+      LineMarker: begin
+        markers_d = markers_q + 8'd1;
+        if (markers_q == 8'(MarkerWords - 1)) begin
+          line_d = LineStart;
+        end
+      end
+      LineStart: line_d = LineUser;
+      LineUser: ;
+      default: line_d = LineDetect;
+    endcase
+
+    if (line_d != line_q) begin
+      line_timer_d = '0;
     end
   end
 
@@ -206,10 +244,12 @@ module slice_sequencer
       cause_q      <= ErrNone;
       done_q       <= 1'b0;
       timer_q      <= '0;
-      edges_q      <= '0;
-      tick_q       <= 1'b0;
+      words_seen_q <= '0;
+      advances_q   <= '0;
+      window_q     <= '0;
+      line_q       <= LineDetect;
+      line_timer_q <= '0;
       prbs_timer_q <= '0;
-      phase_q      <= PhasePrbs;
       markers_q    <= '0;
     end else begin
       state_q      <= state_d;
@@ -217,10 +257,12 @@ module slice_sequencer
       cause_q      <= cause_d;
       done_q       <= done_d;
       timer_q      <= timer_d;
-      edges_q      <= edges_d;
-      tick_q       <= rx_tick_i;
+      words_seen_q <= words_i;
+      advances_q   <= advances_d;
+      window_q     <= window_d;
+      line_q       <= line_d;
+      line_timer_q <= line_timer_d;
       prbs_timer_q <= prbs_timer_d;
-      phase_q      <= phase_d;
       markers_q    <= markers_d;
     end
   end
@@ -231,47 +273,49 @@ module slice_sequencer
     tie_l_o   = 1'b0;
     restore_o = 1'b0;
     tx_mode_o = TxZero;
-    if (error_q) begin
-      tie_l_o   = 1'b1;
-      restore_o = 1'b1;
-    end else begin
-      unique case (state_q)
-        StClockDetect, StRestore: begin
+    unique case (line_q)
+      LineDetect, LineRestore: begin
+        tie_l_o   = 1'b1;
+        restore_o = 1'b1;
+      end
+      LineCal: begin
+        if (error_q) begin
           tie_l_o   = 1'b1;
           restore_o = 1'b1;
-        end
-        StOffsetCal: begin
-          tie_h_o   = ~cal_kind_p_i;
-          tie_l_o   = cal_kind_p_i;
+        end else begin
+          tie_h_o = ~cal_kind_p_i;
+          tie_l_o = cal_kind_p_i;
           if (!cal_kind_p_i) begin
             tx_mode_o = TxOnes;
           end
         end
-        // RefL leaves the restore code one cycle after the tie opens
-        StRelease: restore_o = (timer_q == 14'd0);
-        StPrbsStart, StCoarsePhase, StRefScan, StPhaseScan, StCentring: tx_mode_o = TxPrbs;
-        StWordAlign, StUserData: begin
-          unique case (phase_q)
-            PhasePrbs:   tx_mode_o = TxPrbs;
-            PhaseMarker: tx_mode_o = TxMarker;
-            PhaseStart:  tx_mode_o = TxStart;
-            PhaseUser:   tx_mode_o = TxUser;
-            default:     tx_mode_o = TxZero;
-          endcase
+      end
+      // RefL leaves the restore code one cycle after the tie opens
+      LineRelease: restore_o = (line_timer_q == 9'd0);
+      LinePrbs:    tx_mode_o = TxPrbs;
+      LineMarker:  tx_mode_o = TxMarker;
+      LineStart:   tx_mode_o = TxStart;
+      LineUser: begin
+        if (error_q) begin
+          tx_mode_o = TxIdle;
+        end else begin
+          tx_mode_o = TxUser;
         end
-        default: ;
-      endcase
-    end
+      end
+      default: ;
+    endcase
   end
 
   assign state_o        = state_q;
   assign error_o        = error_q;
   assign cause_o        = cause_q;
   assign done_o         = done_q;
-  assign user_ready_o   = !error_q && in_link && (phase_q == PhaseUser);
-  assign fast_o         = fast_force_i || (fast_start_i && !error_q && state_q == StPrbsStart);
+  assign user_ready_o   = !error_q && (line_q == LineUser);
+  assign fast_o         = fast_force_i ||
+                          (fast_start_i && !error_q && state_q == StPrbsStart);
   assign scan_codes_o   = (state_q >= StCoarsePhase);
-  assign load_seed_o    = (state_q == StPrbsStart) && (timer_q == 14'd0);
-  assign align_enable_o = in_link && !error_q;
+  assign load_seed_o    = (line_q == LinePrbs) && (prbs_timer_q == 16'd0);
+  assign align_enable_o = !error_q && (state_q == StWordAlign || state_q == StUserData);
+  assign abort_o        = error_q;
 
 endmodule

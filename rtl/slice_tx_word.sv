@@ -6,6 +6,7 @@ module slice_tx_word
   input  logic       clk_i,
   input  logic       rst_ni,
   input  tx_mode_e   mode_i,
+  input  logic       alternate_i,
   input  logic       load_seed_i,
   input  logic [6:0] seed_i,
   input  logic [7:0] user_word_i,
@@ -13,16 +14,20 @@ module slice_tx_word
   output logic       toggle_o
 );
 
-  logic [6:0] lfsr_q, lfsr_d, lfsr_now;
-  logic [7:0] word_q, word_d;
+  logic [6:0] lfsr_q, lfsr_d, lfsr_now, seed;
+  logic [7:0] word_q, word_d, sequence_word;
   logic       toggle_q;
 
+  // An all-zero seed would hold the line at 0, so it loads as 0x7F.
+  assign seed = (seed_i == 7'd0) ? PrbsSeedReset : seed_i;
+
   // The seed takes effect in the cycle it is loaded. The start word preloads the scrambler,
-  // so the first user word after it is scrambled from ScrambleSeed on both dies.
+  // so the first user word after it is scrambled from ScrambleSeed.
   always_comb begin
-    lfsr_now = load_seed_i ? seed_i : lfsr_q;
-    lfsr_d   = lfsr_now;
-    word_d   = '0;
+    lfsr_now      = load_seed_i ? seed : lfsr_q;
+    sequence_word = prbs7_word(lfsr_now, alternate_i);
+    lfsr_d        = lfsr_now;
+    word_d        = '0;
     unique case (mode_i)
       TxZero:   word_d = 8'h00;
       TxOnes:   word_d = 8'hFF;
@@ -31,13 +36,13 @@ module slice_tx_word
         word_d = StartWord;
         lfsr_d = ScrambleSeed;
       end
-      TxPrbs: begin
-        word_d = prbs7_word(lfsr_now);
-        lfsr_d = prbs7_after(word_d);
+      TxPrbs, TxIdle: begin
+        word_d = sequence_word;
+        lfsr_d = prbs7_after(sequence_word);
       end
       TxUser: begin
-        word_d = user_word_i ^ prbs7_word(lfsr_now);
-        lfsr_d = prbs7_after(prbs7_word(lfsr_now));
+        word_d = user_word_i ^ sequence_word;
+        lfsr_d = prbs7_after(sequence_word);
       end
       default: word_d = 8'h00;
     endcase

@@ -1,9 +1,10 @@
 // Word alignment on the marker word and descrambling of user words
 //
-// Received words start at an arbitrary bit, so we look at the marker in all eight windows of
-// the last two words. The same slip seen in MarkerMatches words in a row is kept, the start word
-// at that slip ends the markers, and every word after it is descrambled with the PRBS7 sequence
-// that the far die started from ScrambleSeed.
+// Received words start at an arbitrary bit, so we look for the marker in all eight windows of
+// the last two words at once. The same slip seen in MarkerMatches words in a row is kept, the
+// start word at that slip ends the markers, and every word after it is descrambled with the far
+// die's PRBS7 polynomial from ScrambleSeed. A window that is neither word sends us back to the
+// search.
 
 module slice_word_align
   import slice_pkg::*;
@@ -11,6 +12,7 @@ module slice_word_align
   input  logic       clk_i,
   input  logic       rst_ni,
   input  logic       enable_i,
+  input  logic       alternate_i,
   input  logic       valid_i,
   input  logic [7:0] data_i,
   output logic       aligned_o,
@@ -29,7 +31,7 @@ module slice_word_align
   align_state_e state_q, state_d;
   logic [7:0]   previous_q, previous_d;
   logic [2:0]   slip_q, slip_d, found_slip;
-  logic [1:0]   matches_q, matches_d;
+  logic [2:0]   matches_q, matches_d;
   logic [6:0]   lfsr_q, lfsr_d;
   logic [7:0]   user_word_q, user_word_d;
   logic         user_valid_q, user_valid_d;
@@ -68,14 +70,14 @@ module slice_word_align
         AlignSearch: begin
           if (!found) begin
             matches_d = '0;
-          end else if (matches_q != 2'd0 && found_slip == slip_q) begin
-            matches_d = matches_q + 2'd1;
-            if (matches_d == 2'(MarkerMatches)) begin
+          end else if (matches_q != 3'd0 && found_slip == slip_q) begin
+            matches_d = matches_q + 3'd1;
+            if (matches_d == 3'(MarkerMatches)) begin
               state_d = AlignLocked;
             end
           end else begin
             slip_d    = found_slip;
-            matches_d = 2'd1;
+            matches_d = 3'd1;
           end
         end
         AlignLocked: begin
@@ -88,9 +90,9 @@ module slice_word_align
           end
         end
         AlignUser: begin
-          user_word_d  = window ^ prbs7_word(lfsr_q);
+          user_word_d  = window ^ prbs7_word(lfsr_q, alternate_i);
           user_valid_d = 1'b1;
-          lfsr_d       = prbs7_after(prbs7_word(lfsr_q));
+          lfsr_d       = prbs7_after(prbs7_word(lfsr_q, alternate_i));
         end
         default: state_d = AlignSearch;
       endcase

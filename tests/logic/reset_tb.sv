@@ -4,7 +4,7 @@
 
 module reset_tb;
 
-  logic       clk, rst_n, tx_clk, rx_clk;
+  logic       clk, rst_n, master, tx_clk, rx_clk;
   logic [3:0] rx_data, rx_own;
   logic       reg_we;
   logic [5:0] reg_addr;
@@ -18,6 +18,7 @@ module reset_tb;
   slice_logic u_logic (
     .clk_i        (clk),
     .rst_ni       (rst_n),
+    .master_i     (master),
     .tx_clk_i     (tx_clk),
     .tx_data_o    (tx_data),
     .rx_clk_i     (rx_clk),
@@ -110,7 +111,7 @@ module reset_tb;
 
     // everything unknown, then reset with no clock edge, then the clocks held and running
     {clk, tx_clk, rx_clk, rst_n} = 4'bxxxx;
-    {rx_data, rx_own, reg_we, reg_addr, reg_wdata, user_in} = 'x;
+    {master, rx_data, rx_own, reg_we, reg_addr, reg_wdata, user_in} = 'x;
     #1 rst_n = 1'b0;
     #1 check("after reset with no clock edge");
 
