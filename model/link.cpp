@@ -289,7 +289,8 @@ void Die::release_reset() {
     released_ = true;
     rx_skip_ = rx_phase_;
     if (link_.options_.presets) {
-        write_register(reg::restore_code, link_.p_.restore_code);
+        int neighbours = static_cast<int>(link_.neighbours(lane_).size());
+        write_register(reg::restore_code, compute_restore_code(link_.p_, neighbours));
         int index = link_.index_of(*this);
         write_register(reg::prbs_seed, (index * 5 + 17) % 127 + 1);
     }

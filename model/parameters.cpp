@@ -307,10 +307,10 @@ void load_synthetic(const ParameterFile& file, Parameters& p) {
 
 }  // namespace
 
-int compute_restore_code(const Parameters& p) {
-    // Under data each of the two neighbour electrodes sits half a step up on both dies, so the
-    // node's mean carries their settled crosstalk as well as half the own and far steps.
-    double crosstalk = p.xtalk_near_rise.settled() + p.xtalk_far_rise.settled();
+int compute_restore_code(const Parameters& p, int neighbours) {
+    // Under data each neighbour electrode sits half a step up on both dies, so the node's mean
+    // carries half its settled crosstalk as well as half the own and far steps.
+    double crosstalk = 0.5 * neighbours * (p.xtalk_near_rise.settled() + p.xtalk_far_rise.settled());
     double target = p.vmid - (p.aV() + p.bV()) / 2 - crosstalk;
     int best = 0;
     for (int n = 1; n < codes; ++n)

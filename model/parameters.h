@@ -92,8 +92,8 @@ ParameterFile read_parameter_file(const std::string& path);
 Parameters load_parameters(const ParameterFile& file);
 Parameters read_parameters(const std::string& path);
 
-// RefL code nearest vmid - (a+b)V/2 less the neighbours' mean crosstalk, the level that
-// centres the eye with both drivers at 0
-int compute_restore_code(const Parameters& p);
+// RefL code nearest vmid - (a+b)V/2 less the mean crosstalk of the given number of neighbour
+// electrodes, the level that centres the eye with both drivers at 0
+int compute_restore_code(const Parameters& p, int neighbours = 2);
 
 }  // namespace linkmodel

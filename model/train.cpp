@@ -108,7 +108,6 @@ int run_train(const std::vector<std::string>& args, std::ostream& out, std::ostr
         print_integer(out, "seed", static_cast<long>(lo.seed));
         print_integer(out, "lanes", lo.lanes);
         print_figure(out, "skew_us", lo.skew * 1e6);
-        print_integer(out, "restore_code", p.restore_code);
 
         // clamp figures from the DC sweep
         ClampFigures slow = clamp_large_signal(p, false);
@@ -128,6 +127,8 @@ int run_train(const std::vector<std::string>& args, std::ostream& out, std::ostr
 
         // training of every lane
         Link link(p, lo, std::move(factory));
+        print_integer(out, "restore_code",
+                      compute_restore_code(p, static_cast<int>(link.neighbours(0).size())));
         link.die(0, die_l).set_user_word(0x00);
         link.die(0, die_r).set_user_word(0x00);
         link.run_until(0.0);
