@@ -1,16 +1,13 @@
 #!/usr/bin/env python3
-"""Lane bench: block characterisation (model) and the two-die transistor lane (lane).
-
-Run by signoff as a command bench: `python3 benches/lane.py model` or `... lane`, from the
-project's root, with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and
-SIGNOFF_BOND_CC set. Every simulation runs in SIGNOFF_DIR; nothing is shared between runs.
-"""
+"""Lane bench: block characterisation and link model (model), then the two-die transistor lane (lane)."""
 
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
+from bisect import bisect_left, bisect_right
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 UI = 1e-9
@@ -21,29 +18,46 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)")
 ERRORS = re.compile(r"^error|fatal|timestep too small|could not find|simulation\(s\) aborted|"
                     r"no such|unknown subckt|failed", re.IGNORECASE)
 
-# Ladder: RefH = vmid + VDD*(LADDER_BASE + LADDER_SPAN*n/63), RefL likewise below vmid
-LADDER_BASE = 0.16
-LADDER_SPAN = 0.14
-
 # The front end's driving capacitor (cap_cmim w and l); the bench copies it where it needs an equal C_D
 CD_SIZE = "w=11.5u l=11.5u"
-
-# References for block characterisation at the nominal echo
-NOMINAL_REFERENCES = [("refh", "{vdd/2+0.265}"), ("refl", "{vdd/2-0.265}"), ("vmid", "{vdd/2}")]
 
 # Bench bias currents into each block's ibias pin
 IBIAS = {"fe": 1e-6, "dl": 20e-6, "ck": 20e-6}
 
-# Sampling window: settling after a node transition, and how long the slicers keep integrating
-# after their evaluation edge, which a following transition must leave alone. The own echo is
-# five times the far step, so it needs the longer hold.
-SETTLE = 200e-12
-HOLD_OWN = 250e-12
-HOLD_FAR = 150e-12
+# Step responses for the link model
+STEP_DT = 5e-12
+STEP_COUNT = 701        # 3.5 ns from the driver's 50% crossing
+STEP_SPACING = 4e-9     # between driver steps in the link deck
+BASELINE_LEAD = 200e-12     # node level before a step is taken this long before the driver's crossing
+
+# Clamp DC sweep, node against vmid
+CLAMP_SPAN = 0.45
+CLAMP_STEP = 0.005
+
+# Node capacitance from the admittance at one frequency, far below the driver's pole and far above
+# the clamp's
+AC_FREQUENCY = 100e6
+
+# Slicer trim codes measured, as signed magnitudes; the rest of the 64 codes are interpolated
+TRIM_MAGNITUDES = (0, 1, 4, 8, 16, 31)
+SLICERS = ("n0", "n1", "p0", "p1")
+OFFSET_BRACKET = 0.128
+OFFSET_ROUNDS = 9
 
 
 class BenchError(Exception):
     pass
+
+
+def figure(line):
+    """(name, value) of a 'name = number' line, or None."""
+    m = FIGURE.match(line)
+    if not m:
+        return None
+    try:
+        return m.group(1), float(m.group(2))
+    except ValueError:
+        return None
 
 
 def environment():
@@ -76,6 +90,10 @@ def spiceinit(folder):
         out.write("\n".join(lines) + "\n")
 
 
+# CPU seconds of every ngspice run, in order
+CPU = []
+
+
 def simulate(env, name, body, expect):
     """Runs one deck in its own folder and returns its printed figures; every name in expect must appear."""
     folder = os.path.join(env["dir"], name)
@@ -96,21 +114,88 @@ def simulate(env, name, body, expect):
     with open(path, "w") as out:
         out.write("\n".join(deck) + "\n")
     log = os.path.join(folder, "run.log")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as out:
         code = subprocess.call(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    text = open(log).read()
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    CPU.append((name, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime))
+    with open(log) as out:
+        text = out.read()
     bad = [l for l in text.splitlines() if ERRORS.search(l.strip())]
     if code != 0 or bad:
         raise BenchError(f"{name}: ngspice failed (exit {code}): " + "; ".join(bad[:5]) + f" (see {log})")
     figures = {}
     for line in text.splitlines():
-        m = FIGURE.match(line)
-        if m:
-            figures[m.group(1).lower()] = float(m.group(2))
+        value = figure(line)
+        if value:
+            figures[value[0].lower()] = value[1]
     lost = [k for k in expect if k.lower() not in figures]
     if lost:
         raise BenchError(f"{name}: no value for {', '.join(lost)} (see {log})")
     return figures, folder
+
+
+# Waveforms
+
+def read_waveform(path):
+    """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames) by name; the scale comes first."""
+    if not os.path.isfile(path):
+        raise BenchError(f"no waveform file {path}")
+    with open(path) as text:
+        lines = [l.split() for l in text.read().splitlines()]
+    while lines and not lines[-1]:
+        lines.pop()
+    if len(lines) < 3:
+        raise BenchError(f"{path}: fewer than two rows of data")
+    names = lines[0]
+    if len(set(names)) != len(names):
+        raise BenchError(f"{path}: a column name appears twice")
+    columns = [[] for _ in names]
+    for row, words in enumerate(lines[1:], start=2):
+        if len(words) != len(names):
+            raise BenchError(f"{path} line {row}: {len(words)} values for {len(names)} columns")
+        for column, word in zip(columns, words):
+            try:
+                value = float(word)
+            except ValueError:
+                raise BenchError(f"{path} line {row}: '{word}' is not a number") from None
+            if not math.isfinite(value):
+                raise BenchError(f"{path} line {row}: '{word}' is not finite")
+            column.append(value)
+    scale = columns[0]
+    if any(b <= a for a, b in zip(scale, scale[1:])):
+        raise BenchError(f"{path}: the scale ({names[0]}) does not increase")
+    wave = dict(zip(names, columns))
+    wave["scale"] = scale
+    return wave
+
+
+def column(wave, name):
+    if name not in wave:
+        raise BenchError(f"no column {name} in the waveform")
+    return wave[name]
+
+
+def value_at(scale, values, x):
+    """Linear interpolation; outside the scale is an error."""
+    if not scale[0] <= x <= scale[-1]:
+        raise BenchError(f"{x:.6g} lies outside the waveform ({scale[0]:.6g} to {scale[-1]:.6g})")
+    i = bisect_right(scale, x)
+    if i >= len(scale):
+        return values[-1]
+    fraction = (x - scale[i - 1]) / (scale[i] - scale[i - 1])
+    return values[i - 1] + fraction * (values[i] - values[i - 1])
+
+
+def crossings(scale, values, level):
+    """Every crossing of level as (time, +1 rising or -1 falling), interpolated."""
+    found = []
+    for i in range(1, len(values)):
+        a, b = values[i - 1], values[i]
+        if (a < level) != (b < level):
+            t = scale[i - 1] + (level - a) / (b - a) * (scale[i] - scale[i - 1])
+            found.append((t, 1 if b >= level else -1))
+    return found
 
 
 # Bench sources
@@ -181,16 +266,11 @@ def prbs7(count, seed=0x7F):
     return out
 
 
-def ladder_code(distance, vdd):
-    """Code whose reference lies the given distance (V) from vmid."""
-    n = round((distance / vdd - LADDER_BASE) / LADDER_SPAN * 63)
-    return max(0, min(63, n))
-
-
-def trim_bits(code):
-    """Signed trim (LSBs) to the front end's six pins: bit 5 the sign, bits 4..0 the magnitude."""
-    magnitude = min(31, abs(code))
-    return bits_of(magnitude, 5) + [1 if code < 0 else 0]
+def trim_code(signed):
+    """Signed trim (LSBs) as the 6-bit code on the front end's pins: bit 5 the sign, bits 4..0 the magnitude."""
+    if abs(signed) > 31:
+        raise BenchError(f"trim {signed} is beyond 31 LSBs")
+    return (32 if signed < 0 else 0) | abs(signed)
 
 
 # Characterisation
@@ -290,9 +370,10 @@ def circular_mean(values, period):
     return (math.atan2(s, c) / (2 * math.pi) * period) % period
 
 
-def frontend_pair(vdd, cnode, refh, refl, tie_h=(0, 0), tie_l=(0, 0), fast=(0, 0), ev="0"):
-    """Both dies' front ends on the bond's data electrodes, aggressors held at 0. The references
-    and vmid come from bench sources through the ladder's output resistance, with its decoupling."""
+def frontend_pair(vdd, cnode, refh, refl, tie_h=(0, 0), tie_l=(0, 0), fast=(0, 0), ev="0", aggressors=None):
+    """Both dies' front ends on the bond's data electrodes. The references and vmid come from bench
+    sources through the ladder's output resistance, with its decoupling. The aggressor drivers' inputs
+    (agla, aglb on die L, agra, agrb on die R) are held at 0 unless aggressors gives their sources."""
     lines = [includes(), supplies(vdd)]
     for d, side in ((0, "l"), (1, "r")):
         trims = " ".join("0" for _ in range(24))
@@ -311,34 +392,94 @@ def frontend_pair(vdd, cnode, refh, refl, tie_h=(0, 0), tie_l=(0, 0), fast=(0, 0
     lines += [
         f"xbd padl padr nal nbl nar nbr bond_data cnode={cnode}",
         "vvmidb vmidb 0 dc {vdd/2}",
-        "xagla sag nal vmidb vddb 0 aggressor",
-        "xaglb sag nbl vmidb vddb 0 aggressor",
-        "xagra sag nar vmidb vddb 0 aggressor",
-        "xagrb sag nbr vmidb vddb 0 aggressor",
-        "vsag sag 0 dc 0",
+        "xagla agla nal vmidb vddb 0 aggressor",
+        "xaglb aglb nbl vmidb vddb 0 aggressor",
+        "xagra agra nar vmidb vddb 0 aggressor",
+        "xagrb agrb nbr vmidb vddb 0 aggressor",
     ]
+    given = aggressors or {}
+    for net in ("agla", "aglb", "agra", "agrb"):
+        lines.append(given.get(net, f"v{net} {net} 0 dc 0"))
     return lines
 
 
+def step_response(wave, node, drive, edge, after, before, vth):
+    """Node change against time after the drive's first crossing of vth in the given direction
+    (+1 rising, -1 falling) between after and before, sampled every STEP_DT from that crossing."""
+    scale = wave["scale"]
+    levels = column(wave, node)
+    found = [t for t, d in crossings(scale, column(wave, drive), vth) if d == edge and after < t < before]
+    if not found:
+        raise BenchError(f"{drive} has no {'rising' if edge > 0 else 'falling'} crossing "
+                         f"between {after:.4g} and {before:.4g} s")
+    start = found[0]
+    end = start + (STEP_COUNT - 1) * STEP_DT
+    if end > before:
+        raise BenchError(f"{node}: the response to {drive} at {start:.4g} s runs into the next step")
+    quiet = start - BASELINE_LEAD
+    if quiet < after:
+        raise BenchError(f"{drive} crosses at {start:.4g} s, too soon to take the level before it")
+    base = value_at(scale, levels, quiet)
+    return [value_at(scale, levels, start + k * STEP_DT) - base for k in range(STEP_COUNT)]
+
+
+def node_capacitance(frequency, real, imag):
+    """Capacitance of a node from its impedance to AC ground (real + j imag ohms) at one frequency."""
+    magnitude = real * real + imag * imag
+    if not magnitude > 0:
+        raise BenchError("node impedance is zero")
+    capacitance = -imag / magnitude / (2 * math.pi * frequency)
+    if not capacitance > 0:
+        raise BenchError(f"node impedance {real:.4g}{imag:+.4g}j ohm is not capacitive")
+    return capacitance
+
+
+# Driver steps of the link deck: (input net, level, what its response is)
+LINK_STEPS = [("sl", 1, "own_rise"), ("sr", 1, "far_rise"), ("sl", 0, "own_fall"), ("sr", 0, "far_fall"),
+              ("agla", 1, "xtalk_near_rise"), ("agra", 1, "xtalk_far_rise")]
+LINK_DRIVES = {"sl": "v(txpl)", "sr": "v(txpr)", "agla": "v(xagla.txp)", "agra": "v(xagra.txp)"}
+
+
 def measure_link(env, cnode):
-    """Own echo and far step at die L's node, drivers stepping one at a time, far node live."""
+    """Step responses at die L's node: its own driver, the far driver, and one neighbour electrode on
+    each die, one step at a time with the far node live. Then the node's capacitance to AC ground
+    with every driver at 0, from its impedance to a test current."""
     vdd = env["vdd"]
-    lines = frontend_pair(vdd, cnode, (0.22 * vdd,) * 2, (0.22 * vdd,) * 2)
+    first = 4e-9
+    stop = first + len(LINK_STEPS) * STEP_SPACING
+    levels = {net: [(0.0, 0)] for net in LINK_DRIVES}
+    for k, (net, level, _) in enumerate(LINK_STEPS):
+        levels[net].append((first + k * STEP_SPACING, level))
+    sources = {net: logic_pwl(net, levels[net], vdd) for net in ("agla", "agra")}
+    lines = frontend_pair(vdd, cnode, (0.22 * vdd,) * 2, (0.22 * vdd,) * 2, aggressors=sources)
+    lines += [logic_pwl(net, levels[net], vdd) for net in ("sl", "sr")]
+
+    # A 10 ps maximum time step keeps the node within 3 mV of a 5 ps run during the driver's edge
+    # and within microvolts after it, in 60% of the CPU time.
+    probes = " ".join(["v(padl)"] + list(LINK_DRIVES.values()))
     lines += [
-        logic_pwl("sl", [(0.0, 0), (5e-9, 1)], vdd),
-        logic_pwl("sr", [(0.0, 0), (15e-9, 1)], vdd),
-        ".tran 5p 25n",
-        ".meas tran v0 find v(padl) at=4.8n",
-        ".meas tran v1 find v(padl) at=14.8n",
-        ".meas tran v2 find v(padl) at=24.8n",
-        ".meas tran m1 find v(padr) at=14.8n",
-        ".meas tran m2 find v(padr) at=24.8n",
-        ".meas tran vm find v(vmidl) at=4.8n",
+        "iac 0 padl dc 0 ac 1",
+        ".control",
+        f"tran 5p {stop:.4e} 0 10p",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata link.txt {probes}",
+        f"ac lin 1 {AC_FREQUENCY:.4e} {AC_FREQUENCY:.4e}",
+        "let node_real = real(v(padl))",
+        "let node_imag = imag(v(padl))",
+        "print node_real",
+        "print node_imag",
+        ".endc",
     ]
-    f, _ = simulate(env, "link", "\n".join(lines), ["v0", "v1", "v2", "m1", "m2", "vm"])
-    own = f["v1"] - f["v0"]
-    far = f["v2"] - f["v1"]
-    return own, far, f
+    f, folder = simulate(env, "link", "\n".join(lines), ["node_real", "node_imag"])
+    wave = read_waveform(os.path.join(folder, "link.txt"))
+    responses = {}
+    for k, (net, level, name) in enumerate(LINK_STEPS):
+        t = first + k * STEP_SPACING
+        responses[name] = step_response(wave, "v(padl)", LINK_DRIVES[net], 1 if level else -1,
+                                        t - 0.5e-9, t + STEP_SPACING - 0.1e-9, vdd / 2)
+    responses["node_cap"] = node_capacitance(AC_FREQUENCY, f["node_real"], f["node_imag"])
+    return responses
 
 
 def measure_clamp(env, cnode, fast):
@@ -362,11 +503,56 @@ def measure_clamp(env, cnode, fast):
     return span * 0.9 / math.log(a / b)
 
 
+def clamp_table(off, on):
+    """Clamp current into the node against node minus vmid, from DC sweeps with the fast leg off and
+    on: (dv, slow, fast) with fast the leg's own share. Both clamps must pull the node back to vmid."""
+    dv = off["scale"]
+    if on["scale"] != dv:
+        raise BenchError("the clamp sweeps with the fast leg off and on have different points")
+    if not (dv[0] <= -CLAMP_SPAN + 1e-9 and dv[-1] >= CLAMP_SPAN - 1e-9):
+        raise BenchError(f"clamp sweep covers {dv[0]:.3g} to {dv[-1]:.3g} V, not +-{CLAMP_SPAN} V")
+    slow = column(off, "i(vdv)")
+    fast = [b - a for a, b in zip(slow, column(on, "i(vdv)"))]
+    for name, current in (("slow clamp", slow), ("fast leg", fast)):
+        if not (current[0] > 0 and current[-1] < 0):
+            raise BenchError(f"the {name} does not pull the node back to vmid: {current[0]:.3g} A at "
+                             f"{dv[0]:.3g} V, {current[-1]:.3g} A at {dv[-1]:.3g} V")
+    return dv, slow, fast
+
+
+def measure_clamp_sweep(env):
+    """DC current into the node against node minus vmid, fast leg off and then on."""
+    vdd = env["vdd"]
+    lines = [includes(), supplies(vdd)]
+    lines += reference_lines([("refh", "{vdd/2+0.265}"), ("refl", "{vdd/2-0.265}")])
+    trims = " ".join("0" for _ in range(24))
+    lines += [
+        "vvmid vmid 0 dc {vdd/2}",
+        f"iib vddb ib dc {IBIAS['fe']}",
+        "vtxp txp 0 dc 0",
+        static_pin("fast", 0, vdd),
+        f"xfe txp pad vmid ib fast 0 0 refh refl 0 0 {trims} qn0 qn1 qp0 qp1 vddl 0 rx_frontend",
+        "vdv pad vmid dc 0",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"dc vdv {-CLAMP_SPAN} {CLAMP_SPAN} {CLAMP_STEP}",
+        "wrdata clamp_off.txt i(vdv)",
+        f"alter vfast_src dc = {vdd}",
+        f"dc vdv {-CLAMP_SPAN} {CLAMP_SPAN} {CLAMP_STEP}",
+        "wrdata clamp_on.txt i(vdv)",
+        ".endc",
+    ]
+    _, folder = simulate(env, "clamp_sweep", "\n".join(lines), [])
+    return clamp_table(read_waveform(os.path.join(folder, "clamp_off.txt")),
+                       read_waveform(os.path.join(folder, "clamp_on.txt")))
+
+
 def measure_slicer_input(env):
     """Node capacitance of the four slicer inputs (with tie switches and clamp), by charge on a pad ramp."""
     vdd = env["vdd"]
     lines = [includes(), supplies(vdd)]
-    lines += reference_lines(NOMINAL_REFERENCES)
+    lines += reference_lines([("refh", "{vdd/2+0.265}"), ("refl", "{vdd/2-0.265}"), ("vmid", "{vdd/2}")])
     trims = " ".join("0" for _ in range(24))
     lines += [
         f"iib vddb ib dc {IBIAS['fe']}",
@@ -384,76 +570,322 @@ def measure_slicer_input(env):
     return f
 
 
-def measure_offsets(env, trial=4):
-    """Systematic offset of the N and P slicers by a slow node ramp through their references, with
-    phase 0 at trim 0 and phase 1 at +trial LSBs, so one pair of runs gives offset and trim step."""
+# Ladder: codes step 31 to 32 here in the transient, the slowest step (one LSB across the MSB)
+LADDER_STEP_AT = 10e-9
+LADDER_STOP = 200e-9
+LADDER_LEVEL = re.compile(r"^ladder_level\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+
+
+def ladder_levels(log_text):
+    """RefH, RefL and vmid against code from the ladder deck's 'ladder_level CODE H L M' lines."""
+    table = {}
+    for line in log_text.splitlines():
+        m = LADDER_LEVEL.match(line.strip())
+        if not m:
+            continue
+        try:
+            code, high, low, mid = (float(x) for x in m.groups())
+        except ValueError:
+            raise BenchError(f"ladder level line not understood: {line.strip()}") from None
+        table[int(code)] = (high, low, mid)
+    missing = [c for c in range(64) if c not in table]
+    if missing:
+        raise BenchError(f"ladder levels missing for {len(missing)} codes, first {missing[0]}")
+    high = [table[c][0] for c in range(64)]
+    low = [table[c][1] for c in range(64)]
+    mid = [table[c][2] for c in range(64)]
+    if any(b <= a for a, b in zip(high, high[1:])) or any(b >= a for a, b in zip(low, low[1:])):
+        raise BenchError("ladder levels are not monotonic in the code")
+    return high, low, mid
+
+
+def settling(scale, values, t_step, lsb):
+    """Settling after a one-LSB code step at t_step: the time to stay within half an LSB of the final
+    level, and the time constant of the tail, taken while the error falls from one LSB to a tenth."""
+    final = values[-1]
+    before = value_at(scale, values, t_step - 0.1e-9)
+    if not 0.5 * lsb < abs(final - before) < 1.5 * lsb:
+        raise BenchError(f"code step moved the line {abs(final - before) * 1e3:.3g} mV, "
+                         f"not one LSB ({lsb * 1e3:.3g} mV)")
+    if abs(final - value_at(scale, values, scale[-1] - 20e-9)) > 0.02 * lsb:
+        raise BenchError("the ladder did not settle within the transient")
+    start = bisect_left(scale, t_step)
+    last = {}
+    for share in (1.0, 0.5, 0.1):
+        outside = [i for i in range(start, len(scale)) if abs(values[i] - final) > share * lsb]
+        last[share] = scale[outside[-1] + 1] if outside else t_step
+    if not last[0.1] > last[1.0]:
+        raise BenchError("no tail to fit in the ladder's step")
+    return last[0.5] - t_step, (last[0.1] - last[1.0]) / math.log(10)
+
+
+def measure_ladder(env):
+    """The ladder's DC levels, one operating point per code with both selectors on it, then the
+    settling of the step from code 31 to 32. The lines carry the front end's tie switches and
+    slicer gates as capacitors, as in the block testbench."""
     vdd = env["vdd"]
-    t0, span, sweep = 10e-9, 200e-9, 0.06
-    resolution = sweep * PERIOD / span / trial
-    result = {}
-    for kind, level in (("n", 0.265), ("p", -0.265)):
-        lines = [includes(), supplies(vdd)]
-        lines += reference_lines(NOMINAL_REFERENCES)
-        trims = []
-        for slicer in ("n0", "n1", "p0", "p1"):
-            code = trial if slicer.endswith("1") else 0
-            trims += [f"t{slicer}_{i}" for i in range(6)]
-            for i, b in enumerate(trim_bits(code)):
-                lines.append(static_pin(f"t{slicer}_{i}", b, vdd))
-        start = vdd / 2 + level - sweep / 2
-        lines += [
-            f"iib vddb ib dc {IBIAS['fe']}",
-            "vtxp txp 0 dc 0",
-            f"xfe txp pad vmid ib 0 0 0 refh refl ev0 ev1 {' '.join(trims)} qn0 qn1 qp0 qp1 vddl 0 rx_frontend",
-            f"vpad pad_s 0 pwl(0 {start:.5g} {t0:.4e} {start:.5g} {t0 + span:.4e} {start + sweep:.5g})",
-            "rpad pad_s pad 100",
-            f"vev0 ev0_s 0 pulse(0 {vdd} 2n 50p 50p 450p 2n)",
-            f"vev1 ev1_s 0 pulse(0 {vdd} 3n 50p 50p 450p 2n)",
-            "rev0 ev0_s ev0 100", "rev1 ev1_s ev1 100",
-            f".tran 20p {t0 + span + 2e-9:.4e}",
-            f".meas tran f0 when v(q{kind}0)='vdd/2' rise=1 td={t0 + 4e-9:.4e}",
-            f".meas tran f1 when v(q{kind}1)='vdd/2' rise=1 td={t0 + 4e-9:.4e}",
-            f".meas tran ref find v(ref{'h' if kind == 'n' else 'l'}) at={t0:.4e}",
-        ]
-        f, _ = simulate(env, f"offset_{kind}", "\n".join(lines), ["f0", "f1", "ref"])
-        for phase, first in (("0", 2e-9), ("1", 3e-9)):
-            decided = first + math.floor((f["f" + phase] - first - 150e-12) / PERIOD) * PERIOD + 25e-12
-            node = start + sweep * (decided - t0) / span
-            result[kind + phase] = node - f["ref"]
-    lsb_n = (result["n1"] - result["n0"]) / trial
-    lsb_p = (result["p1"] - result["p0"]) / trial
-    # A trim whose step is below the ramp's resolution stays at zero.
-    def code(offset, lsb):
-        return round(-offset / lsb) if lsb > resolution else 0
-    return {"offset_n_mv": result["n0"] * 1e3, "offset_p_mv": result["p0"] * 1e3,
-            "trim_lsb_n_mv": lsb_n * 1e3, "trim_lsb_p_mv": lsb_p * 1e3,
-            "trim_n": code(result["n0"], lsb_n), "trim_p": code(result["p0"], lsb_p)}
+    lines = [supplies(vdd)]
+    lines.append(f"vcode code 0 dc 0 pwl(0 31 {LADDER_STEP_AT:.4e} 31 {LADDER_STEP_AT + 20e-12:.4e} 32)")
+    lines.append("rcode code 0 1meg")
+
+    # code lines from a bench decoder, through the register's output resistance
+    for bit in range(6):
+        lines.append(f"bc{bit} c{bit}_drive 0 v = {vdd}*(floor(floor(v(code)+0.5)/{2 ** bit}) - "
+                     f"2*floor(floor(v(code)+0.5)/{2 ** (bit + 1)}))")
+        lines.append(f"rc{bit} c{bit}_drive c{bit} 500")
+    pins = " ".join(f"c{bit}" for bit in range(6))
+    lines += [
+        f"xladder {pins} {pins} refh refl vmid vddl 0 ref_ladder",
+        "crefh refh 0 15f",
+        "crefl refl 0 15f",
+        "cvmid vmid 0 5f",
+        # Newton from the default guess fails on the string, so go straight to gmin stepping
+        ".options noopiter",
+        ".control",
+        "let code = 0",
+        "while code < 64",
+        "  alter vcode dc = $&code",
+        "  op",
+        "  let high = v(refh)",
+        "  let low = v(refl)",
+        "  let mid = v(vmid)",
+        "  echo ladder_level $&code $&high $&low $&mid",
+        "  destroy $curplot",
+        "  let code = code + 1",
+        "end",
+        "alter vcode dc = 31",
+        f"tran 0.1n {LADDER_STOP:.4e} 0 0.2n",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata step.txt v(refh) v(refl)",
+        ".endc",
+    ]
+    _, folder = simulate(env, "ladder", "\n".join(lines), [])
+    with open(os.path.join(folder, "run.log")) as log:
+        high, low, mid = ladder_levels(log.read())
+    settle, tau = slower_line(read_waveform(os.path.join(folder, "step.txt")), high, low)
+    return {"refh_level": high, "refl_level": low, "vmid": sum(mid) / len(mid),
+            "ladder_settle": settle, "ladder_tau": tau}
 
 
-# Code choice from the block figures
-
-def best_phase(own, far):
-    """Sampling phase within one UI farthest from both the own and the far transitions, allowing for
-    settling after each and hold before the next. Returns the phase and its margin."""
-    best, best_margin = None, -1.0
-    for step in range(1000):
-        phase = step * UI / 1000
-        margins = []
-        for t, hold in ((own, HOLD_OWN), (far, HOLD_FAR)):
-            since = (phase - t) % UI
-            margins += [since - SETTLE, (UI - since) - hold]
-        m = min(margins)
-        if m > best_margin:
-            best, best_margin = phase, m
-    return best, best_margin
+def slower_line(wave, high, low):
+    """Settling time and tail time constant of the code step, the longer of the RefH and RefL lines each."""
+    settle, tau = 0.0, 0.0
+    for name, levels in (("v(refh)", high), ("v(refl)", low)):
+        s, t = settling(wave["scale"], column(wave, name), LADDER_STEP_AT, abs(levels[63] - levels[0]) / 63)
+        settle, tau = max(settle, s), max(tau, t)
+    return settle, tau
 
 
-def choose_delay_code(strobe, target):
-    """Code whose strobe phase (mod one UI) lies nearest the target phase."""
-    def distance(code):
-        d = (strobe[code] - target) % UI
-        return min(d, UI - d)
-    return min(range(16), key=distance)
+# Slicer offsets against trim code
+
+def measured_trims():
+    """Signed trims that the offset search visits. Magnitude 0 is measured once, at sign 0, because
+    with no magnitude bit set no trim branch conducts."""
+    return [0] + [s * m for m in TRIM_MAGNITUDES if m for s in (1, -1)]
+
+
+def trim_table(measured):
+    """Offset at each of the 64 codes (index = code, bit 5 the sign) from the offsets measured at some
+    signed trims, by linear interpolation along the magnitude within each sign."""
+    table = [0.0] * 64
+    for sign in (1, -1):
+        points = sorted((abs(t), v) for t, v in measured.items() if t == 0 or (t > 0) == (sign > 0))
+        magnitudes = [m for m, _ in points]
+        if magnitudes[0] != 0 or magnitudes[-1] != 31:
+            raise BenchError(f"trims of sign {'+' if sign > 0 else '-'} must be measured at 0 and 31, "
+                             f"not only at {magnitudes}")
+        for m in range(32):
+            i = bisect_left(magnitudes, m)
+            if magnitudes[i] == m:
+                value = points[i][1]
+            else:
+                (m0, v0), (m1, v1) = points[i - 1], points[i]
+                value = v0 + (v1 - v0) * (m - m0) / (m1 - m0)
+            table[(32 if sign < 0 else 0) | m] = value
+    return table
+
+
+def narrow(bracket, level, above):
+    """One bisection step on a threshold bracket (low, high, low tested, high tested): a slicer that
+    read 1 at level has its threshold below it."""
+    low, high, low_tested, high_tested = bracket
+    if above:
+        return (low, level, low_tested, True)
+    return (level, high, True, high_tested)
+
+
+def threshold(bracket, what):
+    low, high, low_tested, high_tested = bracket
+    if not (low_tested and high_tested):
+        raise BenchError(f"{what}: threshold lies beyond +-{OFFSET_BRACKET * 1e3:.0f} mV of the reference")
+    return (low + high) / 2
+
+
+# One group of the offset deck: four 1 ns segments (n0, n1, p0, p1), each holding the node for one
+# evaluation of that slicer's phase. Phase 0 evaluates 0.3 ns into a group, so the node and trims
+# change while both phases are in reset. The first group of a deck is not judged.
+GROUP = 4e-9
+FIRST_GROUP = 2e-9
+EV_DELAY = 0.3e-9
+READ_AFTER = 1.6e-9
+
+# The slicers kick their reference line through its 1 pF by about 25 mV peak to peak at tt, and the
+# trim devices, whose gates sit on the line, make the kick grow with the trim. After a trim change
+# the line takes several of its 3.7 ns time constants to find its new level at the evaluation edges,
+# so the search takes each threshold against the line's level at that edge, and a second deck
+# holds each trim for KICK_GROUPS groups and takes the line's settled level there from the last two.
+KICK_GROUPS = 4
+KICK_SWING = 25e-3
+
+
+def segment_times(group, slicer):
+    """Start of a slicer's segment in a group, its evaluation edge, and the time its decision is read."""
+    index = SLICERS.index(slicer)
+    start = FIRST_GROUP + group * GROUP + index * 1e-9
+    return start, start + EV_DELAY, start + EV_DELAY + READ_AFTER
+
+
+def offset_deck(vdd, references, ev_width, groups):
+    """A deck of groups [(signed trim, {slicer: node minus its line's DC level})], all four slicers
+    on the group's trim."""
+    stop = FIRST_GROUP + len(groups) * GROUP + 1e-9
+    reference = {"n": references[0], "p": references[1]}
+
+    # node levels through 100 ohm
+    points = []
+    for g, (_, levels) in enumerate(groups):
+        for slicer in SLICERS:
+            start, _, _ = segment_times(g, slicer)
+            level = reference[slicer[0]] + levels[slicer]
+            if points:
+                points.append((start, points[-1][1]))
+            points.append((start + 50e-12, level))
+    points.insert(0, (0.0, points[0][1]))
+    pwl = " ".join(f"{t * 1e12:.1f}p {v:.6f}" for t, v in points)
+
+    lines = [includes(), supplies(vdd)]
+    lines += reference_lines([("refh", f"{references[0]:.6f}"), ("refl", f"{references[1]:.6f}"),
+                              ("vmid", "{vdd/2}")])
+
+    # trims
+    pins = []
+    for slicer in SLICERS:
+        for bit in range(6):
+            levels = [(FIRST_GROUP + g * GROUP, bits_of(trim_code(signed), 6)[bit])
+                      for g, (signed, _) in enumerate(groups)]
+            net = f"t{slicer}_{bit}"
+            pins.append(net)
+            lines.append(logic_pwl(net, [(0.0, levels[0][1])] + levels, vdd, resistance=1000))
+    high = ev_width - 50e-12
+    lines += [
+        f"iib vddb ib dc {IBIAS['fe']}",
+        "vtxp txp 0 dc 0",
+        f"xfe txp pad vmid ib 0 0 0 refh refl ev0 ev1 {' '.join(pins)} qn0 qn1 qp0 qp1 vddl 0 rx_frontend",
+        f"vpad pad_s 0 pwl({pwl})",
+        "rpad pad_s pad 100",
+        f"vev0 ev0_s 0 pulse(0 {vdd} {(FIRST_GROUP + EV_DELAY) * 1e12:.1f}p 50p 50p {high * 1e12:.1f}p 2n)",
+        f"vev1 ev1_s 0 pulse(0 {vdd} {(FIRST_GROUP + EV_DELAY + 1e-9) * 1e12:.1f}p 50p 50p {high * 1e12:.1f}p 2n)",
+        "rev0 ev0_s ev0 100", "rev1 ev1_s ev1 100",
+
+        # The slicers' regeneration sets the time step, so the 100 ps maximum only stretches the quiet
+        # stretches between evaluations. The trapezoidal rule stalled on a latch at tt.
+        ".options method=gear",
+        ".control",
+        f"tran 20p {stop * 1e12:.0f}p 0 100p",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata decisions.txt v(qn0) v(qn1) v(qp0) v(qp1) v(refh) v(refl)",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def decision(wave, vdd, group, slicer):
+    """A slicer's decision in a group, read from its latch: True when the node was above its threshold."""
+    _, _, t = segment_times(group, slicer)
+    q = value_at(wave["scale"], column(wave, f"v(q{slicer})"), t)
+    if 0.2 * vdd < q < 0.8 * vdd:
+        raise BenchError(f"slicer {slicer} undecided ({q:.3g} V) at {t:.4g} s")
+    return q > vdd / 2
+
+
+def line_excess(wave, references, group, slicer):
+    """The slicer's reference line at its evaluation edge in a group, less the line's DC level."""
+    line, level = ("v(refh)", references[0]) if slicer[0] == "n" else ("v(refl)", references[1])
+    return value_at(wave["scale"], column(wave, line), segment_times(group, slicer)[1]) - level
+
+
+def measure_trim_tables(env, references, ev_width):
+    """Threshold of each slicer against its line's DC level at every code, and its line's kick (the
+    line at the slicer's evaluation edges less its DC level) at every code.
+
+    The thresholds at the measured trims come from a bisection over OFFSET_ROUNDS decks from
+    +-OFFSET_BRACKET, every deck visiting every trim once with both phases clocked as in the lane.
+    Each is taken against the line at the evaluation edge, and the line's settled kick at that trim
+    is added back. The other codes are interpolated along the magnitude within each sign."""
+    vdd = env["vdd"]
+    trims = measured_trims()
+    first = [(0, {s: 0.0 for s in SLICERS})]
+    brackets = {(s, t): (-OFFSET_BRACKET, OFFSET_BRACKET, False, False) for s in SLICERS for t in trims}
+    excess = {}
+    for round_index in range(OFFSET_ROUNDS):
+        schedule = [(t, {s: (brackets[s, t][0] + brackets[s, t][1]) / 2 for s in SLICERS}) for t in trims]
+        body = offset_deck(vdd, references, ev_width, first + schedule)
+        _, folder = simulate(env, f"offset_{round_index:02d}", body, [])
+        wave = read_waveform(os.path.join(folder, "decisions.txt"))
+        for g, (t, levels) in enumerate(schedule, start=1):
+            for s in SLICERS:
+                brackets[s, t] = narrow(brackets[s, t], levels[s], decision(wave, vdd, g, s))
+                excess[s, t] = line_excess(wave, references, g, s)
+    against_line = {(s, t): threshold(brackets[s, t], f"slicer {s} at trim {t:+d}") - excess[s, t]
+                    for s in SLICERS for t in trims}
+
+    # settled kick, node swinging across each threshold, trims in order so the line moves little between them
+    order = sorted(trims)
+    groups = list(first)
+    for t in order:
+        for k in range(KICK_GROUPS):
+            swing = KICK_SWING if k % 2 else -KICK_SWING
+            groups.append((t, {s: against_line[s, t] + excess[s, t] + swing for s in SLICERS}))
+    _, folder = simulate(env, "offset_kick", offset_deck(vdd, references, ev_width, groups), [])
+    wave = read_waveform(os.path.join(folder, "decisions.txt"))
+    kick = settled_kick(wave, vdd, references, order)
+
+    tables = {s: trim_table({t: against_line[s, t] + kick[s, t] for t in trims}) for s in SLICERS}
+    kicks = {s: trim_table({t: kick[s, t] for t in trims}) for s in SLICERS}
+    return tables, kicks
+
+
+def settled_kick(wave, vdd, references, trims):
+    """Each slicer's line at its evaluation edges, less the DC level, over the last two groups of each
+    trim in the kick deck; the node must have crossed the threshold both ways there."""
+    kick = {}
+    for i, t in enumerate(trims):
+        last = 1 + (i + 1) * KICK_GROUPS
+        for s in SLICERS:
+            read = [decision(wave, vdd, g, s) for g in (last - 2, last - 1)]
+            if read != [False, True]:
+                raise BenchError(f"slicer {s} at trim {t:+d} did not follow the node "
+                                 f"{KICK_SWING * 1e3:.0f} mV either side of its threshold")
+            kick[s, t] = 0.5 * sum(line_excess(wave, references, g, s) for g in (last - 2, last - 1))
+    return kick
+
+
+def trim_figures(tables):
+    """Offset at trim 0, and the trim's reach and mean step in each sign, per slicer, in mV."""
+    out = {}
+    for s in SLICERS:
+        table = tables[s]
+        zero = table[trim_code(0)]
+        up = table[trim_code(31)] - zero
+        down = zero - table[trim_code(-31)]
+        out[f"offset_{s}_mv"] = zero * 1e3
+        out[f"trim_up_{s}_mv"] = up * 1e3
+        out[f"trim_down_{s}_mv"] = down * 1e3
+        out[f"trim_lsb_up_{s}_mv"] = up / 31 * 1e3
+        out[f"trim_lsb_down_{s}_mv"] = down / 31 * 1e3
+    return out
 
 
 def characterise(env):
@@ -469,7 +901,7 @@ def characterise(env):
 
     delays, strobes, widths, spacing = measure_delays(env)
     steps = [delays[i + 1] - delays[i] for i in range(15)]
-    out.update(delays=delays, strobes=strobes)
+    out.update(delays=delays, strobes=strobes, ev_width=sum(widths) / len(widths))
     out["delay_span_ps"] = (delays[15] - delays[0]) * 1e12
     out["delay_step_max_ps"] = max(steps) * 1e12
     out["delay_step_min_ps"] = min(steps) * 1e12
@@ -483,43 +915,158 @@ def characterise(env):
     out["tx_latency_ps"] = tx * 1e12
     out["rx_clock_duty_pct"] = duty * 100
 
-    own, far, _ = measure_link(env, out["cnode"])
+    link = measure_link(env, out["cnode"])
+    out.update(link)
+    own, far = link["own_rise"][-1], link["far_rise"][-1]
     out["own_echo_mv"] = own * 1e3
     out["far_step_mv"] = far * 1e3
-    out["a"], out["b"] = own / vdd, far / vdd
+    out["own_fall_mv"] = -link["own_fall"][-1] * 1e3
+    out["far_fall_mv"] = -link["far_fall"][-1] * 1e3
+    out["xtalk_near_mv"] = link["xtalk_near_rise"][-1] * 1e3
+    out["xtalk_far_mv"] = link["xtalk_far_rise"][-1] * 1e3
+    out["node_cap_ff"] = link["node_cap"] * 1e15
 
-    out.update(measure_offsets(env))
+    tables, kicks = measure_trim_tables(env, (vdd / 2 + own / 2, vdd / 2 - own / 2), out["ev_width"])
+    out["offset"], out["kick"] = tables, kicks
+    out.update(trim_figures(tables))
+    out["refh_kick_mv"] = 0.5 * (kicks["n0"][0] + kicks["n1"][0]) * 1e3
+    out["refl_kick_mv"] = 0.5 * (kicks["p0"][0] + kicks["p1"][0]) * 1e3
 
     out["tau_slow_us"] = measure_clamp(env, out["cnode"], 0) * 1e6
     out["tau_fast_ns"] = measure_clamp(env, out["cnode"], 1) * 1e9
     out["node_total_ff"] = out["cnode"] * 1e15 + out["slicer_in_ff"]
+    out["clamp_dv"], out["clamp_i"], out["fast_i"] = measure_clamp_sweep(env)
+    for name, dv in (("above", 0.265), ("below", -0.265)):
+        k = min(range(len(out["clamp_dv"])), key=lambda i: abs(out["clamp_dv"][i] - dv))
+        out[f"clamp_{name}_na"] = out["clamp_i"][k] * 1e9
+        out[f"fast_{name}_ua"] = out["fast_i"][k] * 1e6
 
-    # codes: references at vmid +- aV/2, restore at vmid - (a+b)V/2
-    out["ref_code"] = ladder_code(own / 2, vdd)
-    out["restore_code"] = ladder_code((own + far) / 2, vdd)
+    ladder = measure_ladder(env)
+    out.update(ladder)
+    out["vmid_error_mv"] = (ladder["vmid"] - vdd / 2) * 1e3
+    out["ladder_lsb_mv"] = (ladder["refh_level"][63] - ladder["refh_level"][0]) / 63 * 1e3
+    out["ladder_settle_ns"] = ladder["ladder_settle"] * 1e9
+    out["ladder_tau_ns"] = ladder["ladder_tau"] * 1e9
 
-    # sampling phase: die L sees the far die's transitions one clock path later, die R earlier
-    for side, far_shift in (("l", clock_delay), ("r", -clock_delay)):
-        own_t = tx % UI
-        far_t = (tx + far_shift) % UI
-        phase, margin = best_phase(own_t, far_t)
-        out[f"delay_code_{side}"] = choose_delay_code(strobes, phase)
-        out[f"window_{side}_ps"] = margin * 1e12
+    out["characterisation_cpu_s"] = sum(cpu for _, cpu in CPU)
     return out
 
 
 MODEL_FIGURES = ["delay_span_ps", "delay_step_max_ps", "delay_step_min_ps", "ev_width_min_ps",
                  "ev_width_max_ps", "phase_spacing_err_ps", "clock_path_ps", "tx_latency_ps",
-                 "rx_clock_duty_pct", "own_echo_mv", "far_step_mv", "tau_slow_us", "tau_fast_ns",
-                 "slicer_in_ff", "node_total_ff", "offset_n_mv", "offset_p_mv", "trim_lsb_n_mv",
-                 "trim_lsb_p_mv"]
+                 "rx_clock_duty_pct", "own_echo_mv", "own_fall_mv", "far_step_mv", "far_fall_mv",
+                 "xtalk_near_mv", "xtalk_far_mv", "node_cap_ff", "tau_slow_us", "tau_fast_ns",
+                 "clamp_above_na", "clamp_below_na", "fast_above_ua", "fast_below_ua",
+                 "slicer_in_ff", "node_total_ff", "vmid_error_mv", "ladder_lsb_mv", "ladder_settle_ns",
+                 "ladder_tau_ns", "refh_kick_mv", "refl_kick_mv"]
+MODEL_FIGURES += [f"{k}_{s}_mv" for s in SLICERS
+                  for k in ("offset", "trim_up", "trim_down", "trim_lsb_up", "trim_lsb_down")]
+MODEL_FIGURES += ["characterisation_cpu_s"]
 
 
-def print_model(out):
-    for k in MODEL_FIGURES:
-        print(f"{k} = {out[k]:.4g}")
-    for k in ("ref_code", "restore_code", "delay_code_l", "delay_code_r", "trim_n", "trim_p"):
-        print(f"{k} = {out[k]}")
+# Parameters of the link model, in the order of its parameter file, with the length of each list
+PARAMETERS = [("vdd", None), ("corner", None), ("ui", None), ("step_dt", None),
+              ("own_rise", STEP_COUNT), ("own_fall", STEP_COUNT), ("far_rise", STEP_COUNT),
+              ("far_fall", STEP_COUNT), ("xtalk_near_rise", STEP_COUNT), ("xtalk_far_rise", STEP_COUNT),
+              ("clamp_dv", "clamp"), ("clamp_i", "clamp"), ("fast_i", "clamp"), ("node_cap", None),
+              ("vmid", None), ("refh_level", 64), ("refl_level", 64), ("ladder_tau", None),
+              ("offset_n0", 64), ("offset_n1", 64), ("offset_p0", 64), ("offset_p1", 64),
+              ("delay_ev", 16), ("ev_width", None), ("clock_path", None), ("tx_latency", None),
+              ("kick_n0", 64), ("kick_n1", 64), ("kick_p0", 64), ("kick_p1", 64)]
+
+
+def link_parameters(env, ch):
+    params = {
+        "vdd": env["vdd"], "corner": env["corner"], "ui": UI, "step_dt": STEP_DT,
+        "delay_ev": ch["strobes"], "clock_path": ch["clock_delay"], "tx_latency": ch["tx"],
+    }
+    for name in ("own_rise", "own_fall", "far_rise", "far_fall", "xtalk_near_rise", "xtalk_far_rise",
+                 "clamp_dv", "clamp_i", "fast_i", "node_cap", "vmid", "refh_level", "refl_level",
+                 "ladder_tau", "ev_width"):
+        params[name] = ch[name]
+    for s in SLICERS:
+        params[f"offset_{s}"] = ch["offset"][s]
+        params[f"kick_{s}"] = ch["kick"][s]
+    return params
+
+
+def parameter_text(params):
+    """The link model's parameter file; every parameter must be there, finite, and of its length."""
+    lines = ["# link model parameters, from the block characterisation of this run"]
+    clamp_points = len(params.get("clamp_dv", []))
+    for name, length in PARAMETERS:
+        if name not in params:
+            raise BenchError(f"link parameter {name} is missing")
+        value = params[name]
+        if name == "corner":
+            if not re.fullmatch(r"[A-Za-z0-9_]+", str(value)):
+                raise BenchError(f"corner name '{value}' is not one word")
+            lines.append(f"{name} = {value}")
+            continue
+        values = list(value) if isinstance(value, (list, tuple)) else [value]
+        expected = clamp_points if length == "clamp" else (length or 1)
+        if isinstance(value, (list, tuple)) != bool(length) or len(values) != expected or not values:
+            raise BenchError(f"link parameter {name} has {len(values)} values, not {expected}")
+        if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
+            raise BenchError(f"link parameter {name} holds a value that is not a finite number")
+        lines.append(f"{name} = " + " ".join(f"{v:.7g}" for v in values))
+    return "\n".join(lines) + "\n"
+
+
+# Link model
+
+def link_model(args, timeout=900):
+    """Runs build/model/link_model and returns its numeric figure lines in order; other lines go to stderr."""
+    exe = os.path.join(ROOT, "build", "model", "link_model")
+    if not os.access(exe, os.X_OK):
+        raise BenchError("build/model/link_model is missing: run make first")
+    try:
+        p = subprocess.run([exe] + args, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"link_model {args[0]} did not finish within {timeout} s") from None
+    if p.returncode != 0:
+        for line in p.stdout.splitlines():
+            print(f"link_model {args[0]}: {line}", file=sys.stderr)
+        raise BenchError(f"link_model {args[0]} failed (exit {p.returncode}): " + p.stderr.strip()[-2000:])
+    figures = {}
+    for line in p.stdout.splitlines():
+        value = figure(line)
+        if value:
+            if value[0] in figures:
+                raise BenchError(f"link_model {args[0]} printed {value[0]} twice")
+            figures[value[0]] = value[1]
+        elif line.strip():
+            print(f"link_model {args[0]}: {line.strip()}", file=sys.stderr)
+    if not figures:
+        raise BenchError(f"link_model {args[0]} printed no figure")
+    return figures
+
+
+CODE_RANGES = {"restore_code": 63, "refh_code": 63, "refl_code": 63, "delay_code": 15,
+               "trim_n0": 63, "trim_n1": 63, "trim_p0": 63, "trim_p1": 63}
+CODE_NAMES = ["restore_code"] + [f"{k}_{side}" for side in "lr" for k in list(CODE_RANGES)[1:]]
+
+
+def lane_codes(trained):
+    """The codes that the logic found on the model, checked for range; a die that stopped in error
+    has no codes to give."""
+    for side in "lr":
+        if f"error_{side}" not in trained:
+            raise BenchError(f"link_model train printed no error_{side}")
+        if trained[f"error_{side}"] != 0:
+            state = trained.get(f"state_{side}")
+            raise BenchError(f"training stopped in error on die {side.upper()} "
+                             f"(state {'unknown' if state is None else f'{state:g}'}), so the lane has no codes")
+    codes = {}
+    for name in CODE_NAMES:
+        if name not in trained:
+            raise BenchError(f"link_model train printed no {name}")
+        value = trained[name]
+        limit = CODE_RANGES[name if name == "restore_code" else name[:-2]]
+        if value != int(value) or not 0 <= value <= limit:
+            raise BenchError(f"{name} = {value:g} is not a code from 0 to {limit}")
+        codes[name] = int(value)
+    return codes
 
 
 # Transistor lane
@@ -532,6 +1079,7 @@ def print_model(out):
 T_RST = {"l": 3.5e-9, "r": 13.5e-9}     # between two die-clock rising edges
 DATA_AFTER = 1.2e-9     # the logic's registers change this long after ck250 rises
 T_RELEASE = 45e-9       # tie switch opens
+T_REFL = T_RELEASE + 1e-9    # RefL code steps from the restore code to the trained code
 T_PRBS = T_RELEASE + 3e-9    # first ck250 rising edge on or after this carries PRBS7
 T_COMPARE = T_PRBS + 25e-9   # pipelines full; bits and eye are judged from here
 T_STOP = T_COMPARE + 136e-9
@@ -539,8 +1087,13 @@ RX_EDGE = "rise"        # rx_demux12 outputs change after ck250 falls and are sa
 SEEDS = {"l": 0x7F, "r": 0x2A}
 AGGRESSOR_SEEDS = {"l_sa": 0x11, "l_sb": 0x5C, "r_sa": 0x33, "r_sb": 0x66}
 
+# Nets of the lane deck behind each edge list of the stimulus file
+EDGE_NETS = {"clock_l": "v(ckl)", "clock_r": "v(ckr)", "own_l": "v(xl.txp)", "own_r": "v(xr.txp)",
+             "agg_l_a": "v(xagl_a.txp)", "agg_l_b": "v(xagl_b.txp)",
+             "agg_r_a": "v(xagr_a.txp)", "agg_r_b": "v(xagr_b.txp)"}
 
-def lane_deck(env, ch, trims):
+
+def lane_deck(env, ch, codes):
     vdd = env["vdd"]
     lines = [includes(), f".include {os.path.join(ROOT, 'benches/die.spice')}",
              f".include {os.path.join(ROOT, 'benches/lane.spice')}",
@@ -571,16 +1124,17 @@ def lane_deck(env, ch, trims):
         lines.append(logic_pwl(p + "tie_l", [(0.0, 1), (T_RELEASE, 0)], vdd))
         lines.append(static_pin(p + "tie_h", 0, vdd))
         lines.append(static_pin(p + "fast", 0, vdd))
-        restore, ref = bits_of(ch["restore_code"], 6), bits_of(ch["ref_code"], 6)
+        restore = bits_of(codes["restore_code"], 6)
+        refh, refl = bits_of(codes[f"refh_code_{side}"], 6), bits_of(codes[f"refl_code_{side}"], 6)
         for i in range(6):
-            lines.append(static_pin(p + f"rh{i}", ref[i], vdd))
-            lines.append(logic_pwl(p + f"rl{i}", [(0.0, restore[i]), (T_RELEASE + 1e-9, ref[i])], vdd))
-        code = bits_of(ch[f"delay_code_{side}"], 4)
+            lines.append(static_pin(p + f"rh{i}", refh[i], vdd))
+            lines.append(logic_pwl(p + f"rl{i}", [(0.0, restore[i]), (T_REFL, refl[i])], vdd))
+        delay = bits_of(codes[f"delay_code_{side}"], 4)
         for i in range(4):
-            lines.append(static_pin(p + f"c{i}", code[i], vdd))
-        for name, value in trims[side].items():
-            for i, b in enumerate(trim_bits(value)):
-                lines.append(static_pin(p + f"{name}_{i}", b, vdd))
+            lines.append(static_pin(p + f"c{i}", delay[i], vdd))
+        for slicer in SLICERS:
+            for i, b in enumerate(bits_of(codes[f"trim_{slicer}_{side}"], 6)):
+                lines.append(static_pin(p + f"t{slicer}_{i}", b, vdd))
 
         # bias from the bench supply
         for pin, key in (("ibias_fe", "fe"), ("ibias_dl", "dl")):
@@ -603,6 +1157,7 @@ def lane_deck(env, ch, trims):
                   ["rck250", "q0", "q1", "q2", "q3", "own0", "own1", "own2", "own3"])
     node = ("v(padl) v(padr) v(xl.refh) v(xl.refl) v(xr.refh) v(xr.refl) v(xl.ev0) v(xl.ev1) "
             "v(xr.ev0) v(xr.ev1) v(xl.txp) v(xr.txp)")
+    edges = " ".join(net for name, net in EDGE_NETS.items() if not name.startswith("own"))
     lines += [
         ".options method=gear",
         ".control",
@@ -611,6 +1166,7 @@ def lane_deck(env, ch, trims):
         "set wr_vecnames",
         f"wrdata rx.txt {rx}",
         f"wrdata node.txt {node}",
+        f"wrdata edges.txt {edges}",
         "wrdata supply.txt i(vvddl) i(vvddr)",
         "rusage time",
         ".endc",
@@ -627,15 +1183,93 @@ def run_measure(args):
         raise BenchError("measure " + " ".join(args[:1]) + " failed: " + p.stderr.strip())
     figures = {}
     for line in p.stdout.splitlines():
-        m = FIGURE.match(line)
-        if m:
-            figures[m.group(1)] = float(m.group(2))
+        value = figure(line)
+        if value:
+            figures[value[0]] = value[1]
     return figures
 
 
-def run_lane(env, ch):
-    trims = {s: {f"t{k}{ph}": ch["trim_" + k] for k in "np" for ph in "01"} for s in "lr"}
-    body, sent = lane_deck(env, ch, trims)
+def driver_edges(scale, values, vth, release):
+    """A driver's 50% crossings from the start. The model takes every driver as starting at 0, so a
+    driver that leaves the operating point high loses its first fall, which is harmless only while
+    the node is still tied (before release)."""
+    found = crossings(scale, values, vth)
+    if values[0] >= vth:
+        if not found or found[0][0] >= release:
+            raise BenchError("a driver starts high and does not fall before the tie is released")
+        found = found[1:]
+    return [t for t, _ in found]
+
+
+def clock_edges(scale, values, vth):
+    return [t for t, d in crossings(scale, values, vth) if d > 0]
+
+
+def stimulus_text(node, edges, vth):
+    """The lane comparison's stimulus file for link_model margin, from the lane's waveforms."""
+    lines = ["# transistor lane stimulus, times in seconds from the start of the transient",
+             f"t_release = {T_RELEASE:.7g}", f"t_refl_change = {T_REFL:.7g}",
+             f"t_compare = {T_COMPARE:.7g}", f"t_stop = {T_STOP:.7g}"]
+    for name, net in EDGE_NETS.items():
+        wave = node if name.startswith("own") else edges
+        scale, values = wave["scale"], column(wave, net)
+        if scale[-1] < T_STOP - 1e-9:
+            raise BenchError(f"the lane's waveform ends at {scale[-1]:.4g} s, before t_stop")
+        if name.startswith("clock"):
+            times = clock_edges(scale, values, vth)
+            if not times or times[0] > T_COMPARE or times[-1] < T_STOP - PERIOD:
+                raise BenchError(f"{net} does not clock over the compared window")
+        else:
+            times = driver_edges(scale, values, vth, T_RELEASE)
+            if not [t for t in times if t > T_COMPARE]:
+                raise BenchError(f"{net} does not switch in the compared window")
+        lines.append(f"{name} = " + " ".join(f"{t:.7g}" for t in times))
+    return "\n".join(lines) + "\n"
+
+
+def class_offsets(wave, side, far, phase, vth, after):
+    """Mean offset of the node from the picked reference at the phase's strobes, for each own bit:
+    the middle of the far-1 and far-0 means, as measure eye takes it for both classes together."""
+    scale = wave["scale"]
+    node, own = column(wave, f"v(pad{side})"), column(wave, f"v(x{side}.txp)")
+    other = column(wave, f"v(x{far}.txp)")
+    refh, refl = column(wave, f"v(x{side}.refh)"), column(wave, f"v(x{side}.refl)")
+    sums = {(o, f): [0.0, 0] for o in (0, 1) for f in (0, 1)}
+    for t, d in crossings(scale, column(wave, f"v(x{side}.ev{phase})"), vth):
+        if d < 0 or t <= after:
+            continue
+        o = 1 if value_at(scale, own, t) > vth else 0
+        f = 1 if value_at(scale, other, t) > vth else 0
+        reference = value_at(scale, refh if o else refl, t)
+        sums[o, f][0] += value_at(scale, node, t) - reference
+        sums[o, f][1] += 1
+    result = {}
+    for o in (0, 1):
+        for f in (0, 1):
+            if not sums[o, f][1]:
+                raise BenchError(f"no strobe of die {side.upper()} phase {phase} with own bit {o} and far bit {f}")
+        result[o] = 0.5 * (sums[o, 1][0] / sums[o, 1][1] + sums[o, 0][0] / sums[o, 0][1])
+    return result
+
+
+def worst_phase(result, kind):
+    """The smallest of the four phases' figures (eye or margin, mV)."""
+    names = [f"{kind}_{s}{p}_mv" for s in "lr" for p in "01"]
+    missing = [n for n in names if n not in result]
+    if missing:
+        raise BenchError("no " + ", ".join(missing))
+    return min(result[n] for n in names)
+
+
+def margin_error_pct(model, transistors):
+    if not transistors > 0:
+        raise BenchError(f"the transistor lane's margin is {transistors:.3g} mV, so the model cannot be "
+                         "compared with it in percent")
+    return abs(model - transistors) / transistors * 100
+
+
+def run_lane(env, ch, codes):
+    body, sent = lane_deck(env, ch, codes)
     _, folder = simulate(env, "lane", body, [])
     for side, bits in sent.items():
         with open(os.path.join(folder, f"sent_{side}.txt"), "w") as out:
@@ -643,8 +1277,8 @@ def run_lane(env, ch):
     vth = env["vdd"] / 2
     rx = os.path.join(folder, "rx.txt")
     result = {}
-    worst_eye = worst_margin = None
     errors, bits_each = 0, []
+    node = read_waveform(os.path.join(folder, "node.txt"))
     for side, far in (("l", "r"), ("r", "l")):
         data = ",".join(f"v({side}_q{j})" for j in range(4))
         f = run_measure(["bits", rx, "--clock", f"v({side}_rck250)", "--edge", RX_EDGE, "--vth", f"{vth}",
@@ -662,14 +1296,16 @@ def run_lane(env, ch):
                              "--after", f"{T_COMPARE}"])
             result[f"eye_{side}{ph}_mv"] = e["eye_mv"]
             result[f"offset_{side}{ph}_mv"] = e["offset_mv"]
-            if worst_eye is None or e["eye_mv"] < worst_eye:
-                worst_eye = e["eye_mv"]
-            if worst_margin is None or e["margin_mv"] < worst_margin:
-                worst_margin = e["margin_mv"]
+            result[f"eye_{side}{ph}_own1_mv"] = e["eye_own1_mv"]
+            result[f"eye_{side}{ph}_own0_mv"] = e["eye_own0_mv"]
+            offsets = class_offsets(node, side, far, ph, vth, T_COMPARE)
+            result[f"offset_{side}{ph}_own1_mv"] = offsets[1] * 1e3
+            result[f"offset_{side}{ph}_own0_mv"] = offsets[0] * 1e3
+            result[f"margin_{side}{ph}_mv"] = e["margin_mv"]
     result["bit_errors"] = errors
     result["bits_each_way"] = min(bits_each)
-    result["eye_mv"] = worst_eye
-    result["margin_mv"] = worst_margin
+    result["eye_mv"] = worst_phase(result, "eye")
+    result["margin_mv"] = worst_phase(result, "margin")
     result["node_error_mv"] = max(abs(result[f"offset_{s}{p}_mv"]) for s in "lr" for p in "01")
 
     supply = os.path.join(folder, "supply.txt")
@@ -682,11 +1318,34 @@ def run_lane(env, ch):
         powers += e["power_mw"] * 1e-3
     result["power_mw"] = (powers + bias) * 1e3
     result["energy_pj"] = (powers + bias) / 2e9 * 1e12
+
+    with open(os.path.join(env["dir"], "lane_stimulus.txt"), "w") as out:
+        out.write(stimulus_text(node, read_waveform(os.path.join(folder, "edges.txt")), vth))
     return result
 
 
-LANE_FIGURES = ["bit_errors", "bits_each_way", "bit_errors_l", "bit_errors_r", "eye_mv", "margin_mv",
-                "eye_l0_mv", "eye_l1_mv", "eye_r0_mv", "eye_r1_mv", "node_error_mv", "power_mw", "energy_pj"]
+def compare_with_model(env, params_path):
+    """The same lane on the link model, from the codes and driver edges that the transistor lane ran with."""
+    model = link_model(["margin", params_path, "--codes", os.path.join(env["dir"], "lane_codes.txt"),
+                        "--bits", os.path.join(env["dir"], "lane_stimulus.txt")])
+    names = {"margin_mv": "margin_model_mv", "eye_mv": "eye_model_mv"}
+    names.update({f"margin_{s}{p}_mv": f"margin_model_{s}{p}_mv" for s in "lr" for p in "01"})
+    result = {}
+    for name, printed in names.items():
+        if name not in model:
+            raise BenchError(f"link_model margin printed no {name}")
+        result[printed] = model[name]
+    return result
+
+
+LANE_FIGURES = ["bit_errors", "bits_each_way", "bit_errors_l", "bit_errors_r", "bits_l", "bits_r", "eye_mv",
+                "margin_mv"]
+LANE_FIGURES += [f"{k}_{s}{p}{c}_mv" for s in "lr" for p in "01"
+                 for k, c in (("margin", ""), ("eye", ""), ("eye", "_own1"), ("eye", "_own0"), ("offset", ""),
+                              ("offset", "_own1"), ("offset", "_own0"))]
+LANE_FIGURES += ["node_error_mv", "power_mw", "energy_pj"]
+COMPARISON_FIGURES = ["margin_model_mv", "eye_model_mv"]
+COMPARISON_FIGURES += [f"margin_model_{s}{p}_mv" for s in "lr" for p in "01"]
 
 
 def main():
@@ -696,11 +1355,39 @@ def main():
     try:
         env = environment()
         ch = characterise(env)
-        print_model(ch)
-        if sys.argv[1] == "lane":
-            result = run_lane(env, ch)
-            for k in LANE_FIGURES:
-                print(f"{k} = {result[k]:.4g}")
+        for k in MODEL_FIGURES:
+            print(f"{k} = {ch[k]:.4g}")
+        for name, cpu in CPU:
+            print(f"{name}: {cpu:.1f} s CPU", file=sys.stderr)
+
+        params = os.path.join(env["dir"], "link_params.txt")
+        with open(params, "w") as out:
+            out.write(parameter_text(link_parameters(env, ch)))
+        trained = link_model(["train", params])
+        if sys.argv[1] == "model":
+            for k, v in trained.items():
+                print(f"{'train_' + k if k in MODEL_FIGURES else k} = {v:.6g}")
+            return 0
+
+        codes = lane_codes(trained)
+        with open(os.path.join(env["dir"], "lane_codes.txt"), "w") as out:
+            out.write("".join(f"{k} = {v}\n" for k, v in codes.items()))
+        for k, v in codes.items():
+            print(f"{k} = {v}")
+        result = run_lane(env, ch, codes)
+        for k in LANE_FIGURES:
+            print(f"{k} = {result[k]:.4g}")
+        comparison = compare_with_model(env, params)
+        for k in COMPARISON_FIGURES:
+            print(f"{k} = {comparison[k]:.4g}")
+
+        # A closed transistor eye leaves the agreement row without a figure, so it fails as not
+        # measured while the lane's own rows are still judged.
+        if result["margin_mv"] > 0:
+            print(f"margin_error_pct = {margin_error_pct(comparison['margin_model_mv'], result['margin_mv']):.4g}")
+        else:
+            print(f"lane bench: no margin_error_pct, because the transistor lane's margin is "
+                  f"{result['margin_mv']:.3g} mV", file=sys.stderr)
     except BenchError as e:
         print(f"lane bench failed: {e}", file=sys.stderr)
         return 1

@@ -4,9 +4,11 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and were given only
 the requirements and the plan. Each finding below is a failing case that they worked through by
 hand, with the fix that went into the plan and the test or run that covers it. A second reading of
-the plan against the specification added cases S1 to S3. Status says what has been run so far;
-"not built" means the part that would carry the test does not exist yet and the case stands in
-signoff/pending.
+the plan against the specification added cases S1 to S3. Two later reviews follow the same form:
+one of the first transistor lane (L1 to L9) and one of the logic's plan (G1 to G12). Status says
+what has been run so far; "not built" means the part that would carry the test does not exist yet
+and the case stands in signoff/pending. "Logic bench" is the command bench ``logic`` of
+signoff/lane.toml (cases in tests/cases), and "model bench" the bench ``model``.
 
 .. list-table::
    :header-rows: 1
@@ -27,8 +29,8 @@ signoff/pending.
        computed from the characterised a and b.
      - Lane bench prints node_error_mv, the node's mean error against the picked reference over the
        compared bits, at every corner (README table). The first lane run caught a 100 mV error
-       from a release before the RefL line had settled (design notes). The model run with 1 us of
-       reset skew is not built.
+       from a release before the RefL line had settled (design notes). The model bench trains
+       both dies of 16 lanes with 1 us of reset skew at every corner and prints train_us.
    * - R2
      - Each slicer's reset edge is the other phase's sampling edge, and the reset kick (up to 10 mV)
        depends on the previous decision.
@@ -44,14 +46,15 @@ signoff/pending.
      - Replica-biased MOS clamp leg with its gate from the bench current, tau between 3 and 30 us,
        switched fast leg for start-up.
      - Model bench prints tau_slow_us and tau_fast_ns at every corner (README table). The clamp
-       limits its current to about 3 nA either way, so its restoring force under data is weak; the
-       model's wander is not built.
+       limits its current to about 3 nA either way, so its restoring force under data is weak. The
+       model carries its large-signal current and prints node_wander_mv; open (L1).
    * - R4
      - A four-entry FIFO of 4-bit entries loses every word at every corner.
      - breaks the lane
      - Eight-bit words on a divide-by-four of the delayed clock, eight-entry FIFO of whole words, read
        from half full after each reset.
-     - Not built (logic bench with all 16 delay codes and code changes).
+     - Logic bench case delay_sweep: every delay code up and down after training, no FIFO flag,
+       every word read once. Passes.
    * - R5
      - The bond model's 150 fF already holds the slicer inputs, and the front end adds them again.
      - fails eye_slow
@@ -66,15 +69,17 @@ signoff/pending.
      - breaks training at ss
      - The coarse search takes the phase with the fewest errors and fails only above a set error
        fraction.
-     - Not built (logic bench case with the model eye closed at the default codes).
+     - Logic bench case closed_default: the best coarse phase has errors, training completes and
+       both references are centred within one code of the model's class centres. Passes.
    * - R7
      - 128 bits of PRBS7 hold only about 64 of each own bit, and the self-synchronising checker
        charges repeated errors to the other reference.
      - misses 127 bits a point
      - rx_pick passes the own-bit samples on; the checker runs free after lock; a point counts until
        each own-bit class holds 127 bits; references swept outward until two failing codes.
-     - rx_pick and rx_demux12 carry own0..own3 in the lane. The logic bench and model.train_us are
-       not built.
+     - rx_pick and rx_demux12 carry own0..own3 in the lane. Logic bench case refh_offset: at least
+       127 bits of each class at every point, no error charged to a class without a wrong
+       decision, RefH moved by the offset and RefL not. Passes. model.train_us at every corner.
    * - R8
      - Plain inverter delay stages give steps 2.2 to 2.7 times larger at ss than at ff_cold.
      - costs sampling margin
@@ -88,21 +93,202 @@ signoff/pending.
      - breaks user data
      - After the final delay code, a marker word is sent and the receive logic slips 0 to 7 bits
        until it matches.
-     - Not built; listed as word_alignment in signoff/pending (logic bench comparing whole words at
-       all eight offsets).
+     - Logic bench case word_offsets: all eight slips on each die at reset skews of -1, 0 and
+       +1 us, every word right from the first valid one. Passes.
    * - S2
      - The reference scan stops after two failing codes, so its length differs between dies, and a
        die that leaves PRBS when its own sequencer is done spoils the far die's phase scan.
      - breaks training
      - Both dies keep PRBS7 running until a fixed time after PRBS start that covers 64 reference
        points, the phase scan and 1 us of reset skew.
-     - Not built; listed as prbs_hold in signoff/pending (model with unequal scan lengths and skewed
-       resets).
+     - Logic bench case scan_lengths: scans of 64 and 46 reference points with 1 us of skew either
+       way end before the far die's PRBS7. Passes.
    * - S3
      - An idle user word such as 0x00 holds the own bit for microseconds, and the slow clamp pulls
        the node half an eye in about 48 words.
      - breaks user data
      - User words are scrambled by a free-running PRBS started at a known word on both dies and
        descrambled after the FIFO.
-     - Not built; listed as user_scrambling in signoff/pending (model with long constant words both
-       ways).
+     - Logic bench case constant_words: 0x00 then 0xFF both ways for 100 us each with no word
+       error. Model bench: 1 ms of scrambled 0x00 words on lane 0 before node_wander_mv is taken.
+
+Review of the first transistor lane
+-----------------------------------
+
+The first lane was reviewed by reading its netlists, benches, design notes and waveforms, with one
+DC sweep of the clamp at the four corners and a six-node solve of the bond model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - L1
+     - The slow clamp limits its current to about 3 nA either way, so under data its mean current is
+       the difference of two saturation currents, and the node's mean settles 89 to 201 mV off
+       target with a large-signal time constant of 460 to 730 us.
+     - breaks the link in training and in data mode
+     - A clamp whose current averaged over the data levels is zero at the target and linear in the
+       mean's error, tau 3 to 30 us large-signal at every corner.
+     - The model carries the clamp's DC current and prints clamp_mean_error_mv, clamp_tau_us and
+       node_wander_mv at every corner (project row node_wander, at most 5 mV). Open: the clamp is
+       not redesigned yet, and node_wander stands in signoff/pending.
+   * - L2
+     - The P slicer's trim moves its threshold 2 to 5 mV over the whole code, and the N trim is 1.4
+       times stronger in one sign.
+     - fails offset_trimmed
+     - A trim that acts where the stage decides, at least 45 mV either way, LSB at most 3 mV.
+     - The model bench characterises each slicer's offset against its trim code. Open: the
+       calibration ends both P slicers at magnitude 31 (flagged) at tt.
+   * - L3
+     - The lane has no operating point at ss_cold and ff_cold.
+     - fails prbs_corners
+     - The lane powers up from its supplies with reset asserted, and reset alone sets every node.
+     - Open.
+   * - L4
+     - RefH and RefL set from one code leave the two own-bit classes about 6 mV off their
+       references in opposite directions, and the merged eye loses 11 to 14 mV.
+     - fails eye_slow
+     - The logic centres RefH and RefL on their own classes with independent codes; the lane
+       prints each class's eye beside the merged eye.
+     - The logic's reference scan centres each reference on its own class (logic bench cases
+       closed_default and refh_offset), and the lane runs on the codes it finds. The eye budget
+       is open.
+   * - L5
+     - One LSB across the ladder's MSB settles in 53.5 ns at ss_hot against 64 ns of settling for
+       a scan point.
+     - costs margin
+     - The logic waits at least 1.5 times the worst settling after every code change (11 cycles)
+       and the model carries the settling.
+     - SETTLE is 11 word cycles and DRAIN 10 (logic bench case latency). The model settles each
+       reference with the ladder time constant that the model bench measures.
+   * - L6
+     - A die in reset holds its driver at 0 only after ck250 has run twice.
+     - breaks start-up with reset skew
+     - Reset alone holds the driver at 0.
+     - The logic holds tx_data_o at 0 with no clock (Icarus reset test). The transmit flip-flops
+       of tx_mux42 are still open.
+   * - L7
+     - The tt lane costs 7.7 CPU s a simulated ns, and four corners with a fault aimed at a lane
+       row would pass the landing's two hours.
+     - risks the landing
+     - At most 1600 CPU s a lane corner, faults aimed at short benches, CPU printed in CI.
+     - Both faults are aimed at the model and logic benches. The lane's own limit is open.
+   * - L8
+     - The fast clamp leg (rppd to vmid) under PRBS7 freezes up to 28 mV of error where it opens.
+     - costs margin
+     - The fast leg follows the own bit, or it is off before PRBS starts.
+     - The logic keeps the fast leg off in training unless CONTROL forces it.
+   * - L9
+     - The delay span crosses a far transition, beyond which the stream arrives one bit later, so
+       a checker that locked once reads half its bits wrong past that crossing.
+     - fails prbs_corners
+     - The checker locks again after every delay-code change and FIFO reset.
+     - Logic bench case far_window: the widest window lies beyond a far transition from the
+       default code, and the phase scan finds it. Passes.
+
+Review of the logic's plan
+--------------------------
+
+The plan of the logic (ports, sequencer steps and durations, receive path, registers) was given to
+a reviewer who had no part in it, together with the specification and the architecture. The
+findings below were built into the logic before its bench was written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - G1
+     - Clock detect counted a toggle at 125 MHz sampled by the 125 MHz word clock, which are
+       mesochronous, so the toggle is seen at the same level every time and both dies time out.
+     - breaks training
+     - Clock detect counts the FIFO's Gray-coded write pointer, at least 32 advances in 100 cycles.
+     - Logic bench case clock_detect: 64 receive-clock phases against the word clock on each die,
+       and a stopped receive clock that ends in the clock-detect error. Passes.
+   * - G2
+     - A calibration that stops training at magnitude 31 stops parts whose slicers, 45 to 57 mV
+       off, could still be trimmed to within 12 mV.
+     - breaks training
+     - A search that ends at magnitude 31 sets a flag in ERROR and training goes on; only a closed
+       eye stops the die.
+     - Logic bench cases cal_limit (45 mV, flagged, trains) and cal_failure (300 mV, flagged, ends
+       in error in the reference scan). Passes.
+   * - G3
+     - Between the tie release and PRBS start both drivers sit at 0, so a clamp linear about vmid
+       walks the node about 48 mV at tau = 7.8 us before data starts, and the eye still moves
+       during the reference scan.
+     - costs margin
+     - A fast leg that follows the own bit, on from 1 to 2 us after PRBS start, or a clamp that
+       follows the own bit.
+     - Logic bench case nominal fails on RefL by 3 to 5 codes and is a listed miss. Open, with
+       the clamp.
+   * - G4
+     - Both dies ran the same PRBS7 from one reset, so with zero skew each own bit meets an equal
+       far bit and the classes hold one far value each; RefH lands 27 mV low at ss.
+     - breaks the lane
+     - The die-select strap master_i gives die L x^7+x^6+1 for transmit and die R x^7+x^3+1.
+     - Logic bench case reset_skew: 128 skews in 8 ns steps, centres within one code. Passes.
+   * - G5
+     - Sixteen lanes with one PRBS7 phase switch every neighbour with its victim, so training
+       centres the references 12 mV off at ss.
+     - breaks the lane
+     - Each lane gets its own PRBS seed (PRBS_SEED register).
+     - The model writes a distinct seed for every lane and die.
+   * - G6
+     - A coarse point at the default codes with 10 to 25 % errors rarely locks, and a point that
+       never locks counted zero errors.
+     - breaks training
+     - Coarse points compare without a lock over 128 bits; the reference scan's entry lock accepts
+       a seed with at most 24 wrong bits in 64.
+     - Logic bench case closed_default. Passes.
+   * - G7
+     - With several error-free coarse codes, taking the first puts the reference scan at a window
+       edge.
+     - costs margin
+     - The coarse winner is the middle of the longest run within COARSE_SPREAD of the fewest
+       errors.
+     - Logic bench cases nominal and closed_default.
+   * - G8
+     - A reference scan that starts at a failing default code ends each side after two failing
+       codes and finds no passing code.
+     - breaks training
+     - Each reference keeps its own stop state; a side ends after two failing codes that follow a
+       pass; a reference with no pass steps to both limits and is an error at the end.
+     - Logic bench case closed_default. Passes.
+   * - G9
+     - Points are 52 cycles, not 49, so the time-outs and the PRBS hold sized from 49 cut a legal
+       64-point scan.
+     - breaks training
+     - Every time-out is the state's longest legal stay plus an eighth; the PRBS hold covers the
+       longest scans and 1 us of skew.
+     - Logic bench cases scan_lengths and timeouts. Passes.
+   * - G10
+     - The FIFO and pipeline delay a decision 10 to 11 cycles, so a point counted 19 cycles after a
+       code change judged decisions taken 64 to 72 ns after it, against the 80 ns of L5.
+     - costs margin
+     - DRAIN is the measured latency plus one cycle (10).
+     - Logic bench case latency: a trim change reaches the checker in 7 cycles and a reference
+       change in 11, within SETTLE plus DRAIN. Passes.
+   * - G11
+     - A die that stops in error froze its driver, so the far die trained against a silent or held
+       partner and could raise done with meaningless codes.
+     - breaks training
+     - After an error the die's transmit timetable runs on; the checker refuses an all-zero seed
+       and a point needs 25 to 75 % ones; a scan with no passing code is an error.
+     - Logic bench case timeouts: the far die trains after every state's time-out. Passes.
+   * - G12
+     - With 1 us of skew the early die's marker is gone before the late receiver looks, and a
+       marker that occurs in PRBS7 matches at a wrong slip.
+     - breaks user data
+     - Marker 0x2D sent 160 times, then start word 0x56; neither is a window of either PRBS7;
+       four matches accept a slip; the search starts at done_o.
+     - Logic bench case word_offsets. Passes.

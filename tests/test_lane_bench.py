@@ -1,11 +1,45 @@
-"""Short tests of the lane bench's code choices and stimulus."""
+"""Short tests of the lane bench's measurements, parameter files and stimulus."""
 
+import math
 import os
+import shutil
+import stat
 import sys
+import tempfile
 import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
 import lane  # noqa: E402
+
+
+def write(folder, name, text):
+    path = os.path.join(folder, name)
+    with open(path, "w") as out:
+        out.write(text)
+    return path
+
+
+def wave_of(columns):
+    """A waveform as read_waveform returns it, from {name: values} with the scale first."""
+    wave = dict(columns)
+    wave["scale"] = list(columns.values())[0]
+    return wave
+
+
+def ramp(t, start, stop, low, high):
+    if t <= start:
+        return low
+    if t >= stop:
+        return high
+    return low + (high - low) * (t - start) / (stop - start)
+
+
+class Folder(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
 
 
 class Prbs(unittest.TestCase):
@@ -24,54 +58,606 @@ class Prbs(unittest.TestCase):
 
 
 class Codes(unittest.TestCase):
-    def test_ladder_code_known_answer(self):
-        # vmid + 0.16 VDD is code 0, vmid + 0.30 VDD code 63, the middle 31 or 32
-        self.assertEqual(lane.ladder_code(0.16 * 1.2, 1.2), 0)
-        self.assertEqual(lane.ladder_code(0.30 * 1.2, 1.2), 63)
-        self.assertEqual(lane.ladder_code(0.23 * 1.2, 1.2), 32)
-        self.assertEqual(lane.ladder_code(0.265, 1.2), 27)
+    def test_trim_code_sign_and_magnitude(self):
+        self.assertEqual(lane.trim_code(0), 0)
+        self.assertEqual(lane.trim_code(5), 5)
+        self.assertEqual(lane.trim_code(-5), 37)
+        self.assertEqual(lane.bits_of(lane.trim_code(-5), 6), [1, 0, 1, 0, 0, 1])
+        self.assertEqual(lane.trim_code(-31), 63)
 
-    def test_ladder_code_clamps(self):
-        self.assertEqual(lane.ladder_code(0.0, 1.2), 0)
-        self.assertEqual(lane.ladder_code(1.0, 1.2), 63)
-
-    def test_trim_sign_and_magnitude(self):
-        self.assertEqual(lane.trim_bits(0), [0, 0, 0, 0, 0, 0])
-        self.assertEqual(lane.trim_bits(5), [1, 0, 1, 0, 0, 0])
-        self.assertEqual(lane.trim_bits(-5), [1, 0, 1, 0, 0, 1])
-        self.assertEqual(lane.trim_bits(40), [1, 1, 1, 1, 1, 0])
+    def test_trim_code_beyond_range_fails(self):
+        with self.assertRaises(lane.BenchError):
+            lane.trim_code(32)
 
     def test_bits_of(self):
         self.assertEqual(lane.bits_of(6, 4), [0, 1, 1, 0])
 
 
-class Window(unittest.TestCase):
-    def test_best_phase_before_far_edge(self):
-        # own at 0 ps, far at 500 ps: the window that ends on the far edge wins, because the own
-        # echo needs the longer hold
-        phase, margin = lane.best_phase(0.0, 500e-12)
-        expected = (500e-12 - lane.SETTLE - lane.HOLD_FAR) / 2
-        self.assertAlmostEqual(margin, expected, delta=2e-12)
-        self.assertAlmostEqual(phase, lane.SETTLE + expected, delta=2e-12)
+class Figures(unittest.TestCase):
+    def test_number_lines_only(self):
+        self.assertEqual(lane.figure("q                   =   -2.12588e-14 from=  1e-09"), ("q", -2.12588e-14))
+        self.assertEqual(lane.figure("eye_mv = 64.8"), ("eye_mv", 64.8))
+        self.assertIsNone(lane.figure("corner = tt"))
+        self.assertIsNone(lane.figure("state_l = error"))
+        self.assertIsNone(lane.figure("Total analysis time (seconds) = 3.4"))
 
-    def test_best_phase_edges_swapped(self):
-        # the same edges the other way round: the window after the own edge still wins
-        phase, margin = lane.best_phase(500e-12, 0.0)
-        expected = (500e-12 - lane.SETTLE - lane.HOLD_FAR) / 2
-        self.assertAlmostEqual(margin, expected, delta=2e-12)
-        self.assertAlmostEqual(phase, 500e-12 + lane.SETTLE + expected, delta=2e-12)
 
-    def test_best_phase_keeps_own_hold(self):
-        # a wide window that ends on an own edge loses to a narrower one that ends on a far edge
-        phase, margin = lane.best_phase(0.0, 480e-12)
-        self.assertAlmostEqual(margin, (480e-12 - lane.SETTLE - lane.HOLD_FAR) / 2, delta=2e-12)
-        self.assertLess(phase, 480e-12 - lane.HOLD_FAR + 2e-12)
+class Waveforms(Folder):
+    def test_reads_columns_by_name(self):
+        path = write(self.folder, "w.txt", " time v(a) v(b)\n 0 1 2\n 1e-9 3 4.5\n 2e-9 5 6\n")
+        wave = lane.read_waveform(path)
+        self.assertEqual(wave["scale"], [0.0, 1e-9, 2e-9])
+        self.assertEqual(wave["v(b)"], [2.0, 4.5, 6.0])
 
-    def test_choose_delay_code_nearest_modulo(self):
-        strobes = [1.0e-9 + k * 80e-12 for k in range(16)]
-        self.assertEqual(lane.choose_delay_code(strobes, 0.0), 0)
-        self.assertEqual(lane.choose_delay_code(strobes, 400e-12), 5)
-        self.assertEqual(lane.choose_delay_code(strobes, 950e-12), 12)
+    def test_missing_file_fails(self):
+        with self.assertRaises(lane.BenchError):
+            lane.read_waveform(os.path.join(self.folder, "none.txt"))
+
+    def test_garbled_value_fails(self):
+        path = write(self.folder, "w.txt", "time v(a)\n0 1\n1e-9 x\n2e-9 3\n")
+        with self.assertRaises(lane.BenchError):
+            lane.read_waveform(path)
+
+    def test_short_row_fails(self):
+        path = write(self.folder, "w.txt", "time v(a) v(b)\n0 1 2\n1e-9 3\n2e-9 3 4\n")
+        with self.assertRaises(lane.BenchError):
+            lane.read_waveform(path)
+
+    def test_scale_going_back_fails(self):
+        path = write(self.folder, "w.txt", "time v(a)\n0 1\n2e-9 3\n1e-9 3\n")
+        with self.assertRaises(lane.BenchError):
+            lane.read_waveform(path)
+
+    def test_missing_column_fails(self):
+        with self.assertRaises(lane.BenchError):
+            lane.column(wave_of({"time": [0, 1], "v(a)": [0, 1]}), "v(b)")
+
+    def test_value_outside_fails(self):
+        with self.assertRaises(lane.BenchError):
+            lane.value_at([0.0, 1.0], [0.0, 1.0], 1.5)
+
+    def test_crossings_direction_and_time(self):
+        scale = [0.0, 1.0, 2.0, 3.0]
+        found = lane.crossings(scale, [0.0, 1.0, 1.0, 0.0], 0.25)
+        self.assertEqual(len(found), 2)
+        self.assertAlmostEqual(found[0][0], 0.25)
+        self.assertEqual(found[0][1], 1)
+        self.assertAlmostEqual(found[1][0], 2.75)
+        self.assertEqual(found[1][1], -1)
+
+
+class StepResponse(unittest.TestCase):
+    # driver crosses 0.6 V at 1.05 ns; the node rises 0.5 V with 20 ps from 30 ps after that
+    CROSS, DELAY, AMPLITUDE, TAU = 1.05e-9, 30e-12, 0.5, 20e-12
+
+    def node(self, t, amplitude):
+        start = self.CROSS + self.DELAY
+        return 0.3 + (amplitude * (1 - math.exp(-(t - start) / self.TAU)) if t > start else 0.0)
+
+    def wave(self, amplitude=AMPLITUDE, falling=False):
+        times = [k * 1e-12 for k in range(5001)]
+        drive = [ramp(t, 1.0e-9, 1.1e-9, 0.0, 1.2) for t in times]
+        if falling:
+            drive = [1.2 - v for v in drive]
+        return wave_of({"time": times, "v(txp)": drive, "v(pad)": [self.node(t, amplitude) for t in times]})
+
+    def test_known_delay_and_amplitude(self):
+        r = lane.step_response(self.wave(), "v(pad)", "v(txp)", 1, 0.5e-9, 4.9e-9, 0.6)
+        self.assertEqual(len(r), lane.STEP_COUNT)
+        self.assertAlmostEqual(r[0], 0.0, delta=1e-6)
+        self.assertAlmostEqual(r[6], 0.0, delta=1e-6)
+        self.assertAlmostEqual(r[10], self.AMPLITUDE * (1 - math.exp(-1)), delta=2e-3)
+        self.assertAlmostEqual(r[-1], self.AMPLITUDE, delta=1e-4)
+
+    def test_half_amplitude_reads_half(self):
+        r = lane.step_response(self.wave(0.25), "v(pad)", "v(txp)", 1, 0.5e-9, 4.9e-9, 0.6)
+        self.assertAlmostEqual(r[-1], 0.25, delta=1e-4)
+
+    def test_falling_edge_found(self):
+        r = lane.step_response(self.wave(falling=True), "v(pad)", "v(txp)", -1, 0.5e-9, 4.9e-9, 0.6)
+        self.assertAlmostEqual(r[-1], self.AMPLITUDE, delta=1e-4)
+
+    def test_wrong_edge_fails(self):
+        with self.assertRaises(lane.BenchError):
+            lane.step_response(self.wave(), "v(pad)", "v(txp)", -1, 0.5e-9, 4.9e-9, 0.6)
+
+    def test_window_into_next_step_fails(self):
+        with self.assertRaises(lane.BenchError):
+            lane.step_response(self.wave(), "v(pad)", "v(txp)", 1, 0.5e-9, 3.0e-9, 0.6)
+
+
+class NodeCapacitance(unittest.TestCase):
+    def test_parallel_rc_known_answer(self):
+        frequency, c, r = 1e8, 450e-15, 1e9
+        z = 1 / complex(1 / r, 2 * math.pi * frequency * c)
+        self.assertAlmostEqual(lane.node_capacitance(frequency, z.real, z.imag), c, delta=1e-18)
+
+    def test_inductive_fails(self):
+        with self.assertRaises(lane.BenchError):
+            lane.node_capacitance(1e8, 10.0, 100.0)
+
+    def test_zero_fails(self):
+        with self.assertRaises(lane.BenchError):
+            lane.node_capacitance(1e8, 0.0, 0.0)
+
+
+class ClampTable(unittest.TestCase):
+    DV = [round(-0.45 + 0.005 * k, 6) for k in range(181)]
+
+    def sweeps(self, slow=1e8, fast=3e5):
+        off = wave_of({"v-sweep": self.DV, "i(vdv)": [-v / slow for v in self.DV]})
+        on = wave_of({"v-sweep": self.DV, "i(vdv)": [-v / slow - v / fast for v in self.DV]})
+        return off, on
+
+    def test_fast_leg_is_the_difference(self):
+        dv, slow, fast = lane.clamp_table(*self.sweeps())
+        self.assertEqual(dv, self.DV)
+        self.assertAlmostEqual(slow[-1], -0.45e-8, delta=1e-15)
+        self.assertAlmostEqual(fast[0], 0.45 / 3e5, delta=1e-12)
+
+    def test_current_away_from_vmid_fails(self):
+        with self.assertRaises(lane.BenchError):
+            lane.clamp_table(*self.sweeps(slow=-1e8))
+        with self.assertRaises(lane.BenchError):
+            lane.clamp_table(*self.sweeps(fast=-3e5))
+
+    def test_short_sweep_fails(self):
+        off, on = self.sweeps()
+        short = [wave_of({"v-sweep": w["scale"][10:-10], "i(vdv)": w["i(vdv)"][10:-10]}) for w in (off, on)]
+        with self.assertRaises(lane.BenchError):
+            lane.clamp_table(*short)
+
+    def test_unequal_sweeps_fail(self):
+        off, on = self.sweeps()
+        on = wave_of({"v-sweep": on["scale"][1:], "i(vdv)": on["i(vdv)"][1:]})
+        with self.assertRaises(lane.BenchError):
+            lane.clamp_table(off, on)
+
+
+class Ladder(unittest.TestCase):
+    LSB = 1.2 * 0.14 / 63
+
+    def log(self, skip=None, garble=None):
+        lines = ["Doing analysis at TEMP = 27"]
+        for code in range(64):
+            if code == skip:
+                continue
+            high = 0.6 + 0.192 + code * self.LSB
+            low = 0.6 - 0.192 - code * self.LSB
+            text = f"ladder_level {code} {high:.6f} {low:.6f} 0.6"
+            lines.append(text.replace(f"{high:.6f}", "nan?") if code == garble else text)
+        return "\n".join(lines)
+
+    def test_levels_by_code(self):
+        high, low, mid = lane.ladder_levels(self.log())
+        self.assertAlmostEqual(high[0], 0.792, delta=1e-6)
+        self.assertAlmostEqual(low[63] - low[0], -63 * self.LSB, delta=1e-5)
+        self.assertEqual(mid[5], 0.6)
+
+    def test_missing_code_fails(self):
+        with self.assertRaises(lane.BenchError):
+            lane.ladder_levels(self.log(skip=17))
+
+    def test_garbled_line_fails(self):
+        with self.assertRaises(lane.BenchError):
+            lane.ladder_levels(self.log(garble=3))
+
+    def step(self, tau, kick=0.0, size=1.0, sign=1):
+        """One-LSB step at 10 ns: first order with tau, plus a kick of kick LSB decaying with tau."""
+        times = [k * 0.1e-9 for k in range(2001)]
+        final = 0.8 + sign * size * self.LSB
+        values = []
+        for t in times:
+            if t < 10e-9:
+                values.append(0.8)
+            else:
+                values.append(final - sign * (size + kick) * self.LSB * math.exp(-(t - 10e-9) / tau))
+        return times, values
+
+    def test_first_order_known_answer(self):
+        settle, tau = lane.settling(*self.step(10e-9), 10e-9, self.LSB)
+        self.assertAlmostEqual(tau, 10e-9, delta=0.2e-9)
+        self.assertAlmostEqual(settle, 10e-9 * math.log(2), delta=0.2e-9)
+
+    def test_kick_lengthens_settling_not_tau(self):
+        settle, tau = lane.settling(*self.step(10e-9, kick=7.0, sign=-1), 10e-9, self.LSB)
+        self.assertAlmostEqual(tau, 10e-9, delta=0.2e-9)
+        self.assertAlmostEqual(settle, 10e-9 * math.log(16), delta=0.2e-9)
+
+    def test_wrong_step_size_fails(self):
+        with self.assertRaises(lane.BenchError):
+            lane.settling(*self.step(10e-9, size=3.0), 10e-9, self.LSB)
+
+    def test_unsettled_fails(self):
+        with self.assertRaises(lane.BenchError):
+            lane.settling(*self.step(100e-9), 10e-9, self.LSB)
+
+    def test_slower_line_either_way(self):
+        high = [0.79 + k * self.LSB for k in range(64)]
+        low = [0.41 - k * self.LSB for k in range(64)]
+        times, fast = self.step(5e-9)
+        _, slow = self.step(12e-9, sign=-1)
+        for h, l in ((fast, slow), (slow, fast)):
+            wave = wave_of({"time": times, "v(refh)": h, "v(refl)": l})
+            settle, tau = lane.slower_line(wave, high, low)
+            self.assertAlmostEqual(tau, 12e-9, delta=0.3e-9)
+            self.assertAlmostEqual(settle, 12e-9 * math.log(2), delta=0.3e-9)
+
+
+class TrimTable(unittest.TestCase):
+    def linear(self):
+        # 1 mV at zero, +2 mV a step in sign 0 and -3 mV a step in sign 1
+        return {t: 1e-3 + (2e-3 if t > 0 else 3e-3) * t for t in lane.measured_trims()}
+
+    def test_linear_trim_filled_exactly(self):
+        table = lane.trim_table(self.linear())
+        self.assertEqual(len(table), 64)
+        self.assertAlmostEqual(table[0], 1e-3)
+        self.assertAlmostEqual(table[7], 15e-3)
+        self.assertAlmostEqual(table[32 + 7], -20e-3)
+        self.assertAlmostEqual(table[63], 1e-3 - 93e-3)
+        self.assertEqual(table[32], table[0])
+
+    def test_interpolates_between_measured_magnitudes(self):
+        table = lane.trim_table({0: 0.0, 1: 20e-3, 31: 50e-3, -1: -1e-3, -31: -31e-3})
+        self.assertAlmostEqual(table[2], 21e-3)
+        self.assertAlmostEqual(table[16], 35e-3)
+        self.assertAlmostEqual(table[32 + 16], -16e-3)
+
+    def test_missing_end_fails(self):
+        measured = self.linear()
+        del measured[-31]
+        with self.assertRaises(lane.BenchError):
+            lane.trim_table(measured)
+
+    def test_figures(self):
+        figures = lane.trim_figures({s: lane.trim_table(self.linear()) for s in lane.SLICERS})
+        self.assertAlmostEqual(figures["offset_n0_mv"], 1.0)
+        self.assertAlmostEqual(figures["trim_up_p1_mv"], 62.0)
+        self.assertAlmostEqual(figures["trim_down_p1_mv"], 93.0)
+        self.assertAlmostEqual(figures["trim_lsb_down_n1_mv"], 3.0)
+
+
+class OffsetSearch(unittest.TestCase):
+    def test_bisection_finds_known_threshold(self):
+        for true in (7.3e-3, -41.7e-3):
+            bracket = (-lane.OFFSET_BRACKET, lane.OFFSET_BRACKET, False, False)
+            for _ in range(lane.OFFSET_ROUNDS):
+                level = (bracket[0] + bracket[1]) / 2
+                bracket = lane.narrow(bracket, level, level > true)
+            self.assertAlmostEqual(lane.threshold(bracket, "test"), true, delta=0.25e-3)
+
+    def test_threshold_beyond_bracket_fails(self):
+        bracket = (-lane.OFFSET_BRACKET, lane.OFFSET_BRACKET, False, False)
+        for _ in range(lane.OFFSET_ROUNDS):
+            bracket = lane.narrow(bracket, (bracket[0] + bracket[1]) / 2, False)
+        with self.assertRaises(lane.BenchError):
+            lane.threshold(bracket, "test")
+
+    def deck_wave(self, decided, undecided=None, kick=0.0):
+        """Latch outputs that hold each group's decision from its start on, and reference lines off
+        their DC levels by kick."""
+        groups = len(decided)
+        times = [k * 10e-12 for k in range(int((lane.FIRST_GROUP + (groups + 1) * lane.GROUP) / 10e-12))]
+        columns = {"time": times}
+        for s in lane.SLICERS:
+            # each decision reaches the latch 0.4 ns after its evaluation edge
+            changes = [lane.segment_times(g, s)[1] + 0.4e-9 for g in range(groups)]
+            values = []
+            for t in times:
+                g = max(0, sum(1 for c in changes if c <= t) - 1)
+                values.append(0.6 if (s, g) == undecided else (1.2 if decided[g][s] else 0.0))
+            columns[f"v(q{s})"] = values
+        columns["v(refh)"] = [0.87 + kick] * len(times)
+        columns["v(refl)"] = [0.33 - kick] * len(times)
+        return wave_of(columns)
+
+    def test_decisions_read_from_latches(self):
+        decided = [{"n0": True, "n1": False, "p0": False, "p1": True}, {"n0": False, "n1": True, "p0": True, "p1": False}]
+        wave = self.deck_wave(decided)
+        for g in (0, 1):
+            self.assertEqual({s: lane.decision(wave, 1.2, g, s) for s in lane.SLICERS}, decided[g])
+
+    def test_undecided_latch_fails(self):
+        wave = self.deck_wave([{s: True for s in lane.SLICERS}] * 2, undecided=("p0", 1))
+        with self.assertRaises(lane.BenchError):
+            lane.decision(wave, 1.2, 1, "p0")
+
+    def test_line_excess_by_kind(self):
+        wave = self.deck_wave([{s: True for s in lane.SLICERS}] * 2, kick=15e-3)
+        self.assertAlmostEqual(lane.line_excess(wave, (0.87, 0.33), 1, "n1"), 15e-3)
+        self.assertAlmostEqual(lane.line_excess(wave, (0.87, 0.33), 1, "p0"), -15e-3)
+
+    def kick_groups(self, follows=True):
+        trims = [0, 5]
+        decided = [{s: False for s in lane.SLICERS}]
+        for _ in trims:
+            for k in range(lane.KICK_GROUPS):
+                decided.append({s: bool(k % 2) == follows for s in lane.SLICERS})
+        return trims, self.deck_wave(decided, kick=9e-3)
+
+    def test_settled_kick(self):
+        trims, wave = self.kick_groups()
+        kick = lane.settled_kick(wave, 1.2, (0.87, 0.33), trims)
+        self.assertAlmostEqual(kick["n0", 5], 9e-3)
+        self.assertAlmostEqual(kick["p1", 0], -9e-3)
+
+    def test_kick_needs_the_slicer_to_follow(self):
+        trims, wave = self.kick_groups(follows=False)
+        with self.assertRaises(lane.BenchError):
+            lane.settled_kick(wave, 1.2, (0.87, 0.33), trims)
+
+    def test_deck_holds_levels_at_evaluation(self):
+        groups = [(0, {s: 0.0 for s in lane.SLICERS}), (-8, {"n0": 2e-3, "n1": -3e-3, "p0": 4e-3, "p1": 0.0})]
+        deck = lane.offset_deck(1.2, (0.867, 0.333), 0.53e-9, groups)
+        pad = next(l for l in deck.splitlines() if l.startswith("vpad "))
+        words = pad[pad.index("(") + 1:pad.rindex(")")].split()
+        points = [(float(words[i][:-1]) * 1e-12, float(words[i + 1])) for i in range(0, len(words), 2)]
+        for slicer, level in (("n0", 0.869), ("n1", 0.864), ("p0", 0.337), ("p1", 0.333)):
+            _, edge, _ = lane.segment_times(1, slicer)
+            held = [v for t, v in points if t <= edge][-1]
+            self.assertAlmostEqual(held, level, delta=1e-6)
+        sign = next(l for l in deck.splitlines() if l.startswith("vtn1_5_src"))
+        self.assertIn(f"{(lane.FIRST_GROUP + lane.GROUP):.4e} 0 ", sign)
+
+
+class Parameters(unittest.TestCase):
+    def params(self):
+        steps = [0.1] * lane.STEP_COUNT
+        p = {"vdd": 1.2, "corner": "tt", "ui": 1e-9, "step_dt": 5e-12, "node_cap": 450e-15, "vmid": 0.6,
+             "ladder_tau": 14e-9, "ev_width": 530e-12, "clock_path": 501e-12, "tx_latency": 329e-12,
+             "clamp_dv": [-0.1, 0.0, 0.1], "clamp_i": [3e-9, 0.0, -3e-9], "fast_i": [3e-7, 0.0, -3e-7],
+             "refh_level": [0.8] * 64, "refl_level": [0.4] * 64, "delay_ev": [1.2e-9] * 16}
+        for name in ("own_rise", "own_fall", "far_rise", "far_fall", "xtalk_near_rise", "xtalk_far_rise"):
+            p[name] = steps
+        for s in lane.SLICERS:
+            p[f"offset_{s}"] = [1e-3] * 64
+            p[f"kick_{s}"] = [9e-3] * 64
+        return p
+
+    def test_every_name_once(self):
+        text = lane.parameter_text(self.params())
+        names = [l.split("=")[0].strip() for l in text.splitlines() if l and not l.startswith("#")]
+        self.assertEqual(names, [n for n, _ in lane.PARAMETERS])
+        line = next(l for l in text.splitlines() if l.startswith("delay_ev"))
+        self.assertEqual(len(line.split("=")[1].split()), 16)
+        self.assertIn("corner = tt", text)
+
+    def test_missing_name_fails(self):
+        p = self.params()
+        del p["ladder_tau"]
+        with self.assertRaises(lane.BenchError):
+            lane.parameter_text(p)
+
+    def test_wrong_length_fails(self):
+        p = self.params()
+        p["offset_p1"] = [0.0] * 63
+        with self.assertRaises(lane.BenchError):
+            lane.parameter_text(p)
+        p = self.params()
+        p["fast_i"] = [0.0] * 4
+        with self.assertRaises(lane.BenchError):
+            lane.parameter_text(p)
+
+    def test_not_finite_fails(self):
+        p = self.params()
+        p["node_cap"] = float("nan")
+        with self.assertRaises(lane.BenchError):
+            lane.parameter_text(p)
+
+    def test_list_for_scalar_fails(self):
+        p = self.params()
+        p["vmid"] = [0.6]
+        with self.assertRaises(lane.BenchError):
+            lane.parameter_text(p)
+
+
+class LinkModel(Folder):
+    def fake(self, script):
+        os.makedirs(os.path.join(self.folder, "build", "model"))
+        path = write(os.path.join(self.folder, "build", "model"), "link_model", "#!/bin/sh\n" + script)
+        os.chmod(path, os.stat(path).st_mode | stat.S_IEXEC)
+        self.saved, lane.ROOT = lane.ROOT, self.folder
+
+    def tearDown(self):
+        if hasattr(self, "saved"):
+            lane.ROOT = self.saved
+        super().tearDown()
+
+    def test_missing_executable_fails(self):
+        self.saved, lane.ROOT = lane.ROOT, self.folder
+        with self.assertRaises(lane.BenchError):
+            lane.link_model(["train", "p.txt"])
+
+    def test_figures_read(self):
+        self.fake("echo 'train_us = 34.9'\necho 'corner = tt'\necho 'refh_code_l = 27'\n")
+        self.assertEqual(lane.link_model(["train", "p.txt"]), {"train_us": 34.9, "refh_code_l": 27.0})
+
+    def test_failure_fails(self):
+        self.fake("echo 'train_us = 34.9'\necho 'no parameter ladder_tau' >&2\nexit 3\n")
+        with self.assertRaises(lane.BenchError) as caught:
+            lane.link_model(["train", "p.txt"])
+        self.assertIn("ladder_tau", str(caught.exception))
+
+    def test_no_figure_fails(self):
+        self.fake("echo done\n")
+        with self.assertRaises(lane.BenchError):
+            lane.link_model(["train", "p.txt"])
+
+    def test_comparison_with_the_lane(self):
+        lines = "".join(f"echo 'margin_{s}{p}_mv = {20 + k}'\n" for k, (s, p) in enumerate(
+            (s, p) for s in "lr" for p in "01"))
+        self.fake("echo 'margin_mv = 20'\necho 'eye_mv = 55'\n" + lines)
+        result = lane.compare_with_model({"dir": self.folder}, "p.txt")
+        self.assertEqual(result["margin_model_mv"], 20.0)
+        self.assertEqual(result["margin_model_r1_mv"], 23.0)
+        self.assertEqual(result["eye_model_mv"], 55.0)
+
+    def test_comparison_without_phases_fails(self):
+        self.fake("echo 'margin_mv = 20'\necho 'eye_mv = 55'\n")
+        with self.assertRaises(lane.BenchError):
+            lane.compare_with_model({"dir": self.folder}, "p.txt")
+
+    def test_twice_fails(self):
+        self.fake("echo 'margin_mv = 1'\necho 'margin_mv = 2'\n")
+        with self.assertRaises(lane.BenchError):
+            lane.link_model(["margin", "p.txt"])
+
+
+class LaneCodes(unittest.TestCase):
+    def trained(self):
+        t = {"restore_code": 50.0, "error_l": 0.0, "error_r": 0.0, "train_us": 35.0}
+        for side in "lr":
+            t.update({f"refh_code_{side}": 27.0, f"refl_code_{side}": 29.0, f"delay_code_{side}": 5.0,
+                      f"trim_n0_{side}": 35.0, f"trim_n1_{side}": 3.0, f"trim_p0_{side}": 0.0,
+                      f"trim_p1_{side}": 63.0})
+        return t
+
+    def test_codes_taken(self):
+        codes = lane.lane_codes(self.trained())
+        self.assertEqual(codes["trim_n0_l"], 35)
+        self.assertEqual(codes["delay_code_r"], 5)
+        self.assertEqual(len(codes), 15)
+
+    def test_training_error_fails(self):
+        t = self.trained()
+        t["error_r"], t["state_r"] = 1.0, 6.0
+        with self.assertRaises(lane.BenchError):
+            lane.lane_codes(t)
+
+    def test_missing_or_bad_code_fails(self):
+        for name, value in (("delay_code_l", 16.0), ("refh_code_r", 2.5), ("trim_p1_l", -1.0), ("refl_code_l", None),
+                            ("error_l", None)):
+            t = self.trained()
+            if value is None:
+                del t[name]
+            else:
+                t[name] = value
+            with self.assertRaises(lane.BenchError):
+                lane.lane_codes(t)
+
+
+class LaneStimulus(unittest.TestCase):
+    STEP = 20e-12
+
+    def times(self):
+        return [k * self.STEP for k in range(int((lane.T_STOP + 2e-9) / self.STEP))]
+
+    def square(self, times, period, delay, start_high=False):
+        values = []
+        for t in times:
+            high = ((t - delay) % period) < period / 2 if t >= delay else start_high
+            values.append(1.2 if high else 0.0)
+        return values
+
+    def test_driver_starting_low_keeps_every_edge(self):
+        times = self.times()
+        edges = lane.driver_edges(times, self.square(times, 2e-9, 1e-9), 0.6, lane.T_RELEASE)
+        self.assertAlmostEqual(edges[0], 1e-9, delta=self.STEP)
+        self.assertAlmostEqual(edges[1] - edges[0], 1e-9, delta=self.STEP)
+
+    def test_driver_starting_high_loses_first_fall(self):
+        times = self.times()
+        values = [1.2 if t < 5e-9 or t > 60.5e-9 else 0.0 for t in times]
+        edges = lane.driver_edges(times, values, 0.6, lane.T_RELEASE)
+        self.assertEqual(len(edges), 1)
+        self.assertAlmostEqual(edges[0], 60.5e-9, delta=self.STEP)
+
+    def test_driver_high_at_release_fails(self):
+        times = self.times()
+        values = [1.2 if t < 60e-9 else 0.0 for t in times]
+        with self.assertRaises(lane.BenchError):
+            lane.driver_edges(times, values, 0.6, lane.T_RELEASE)
+
+    def test_clock_edges_rising_only(self):
+        times = self.times()
+        edges = lane.clock_edges(times, self.square(times, 2e-9, 0.5e-9), 0.6)
+        self.assertAlmostEqual(edges[1] - edges[0], 2e-9, delta=self.STEP)
+        self.assertAlmostEqual(edges[0], 0.5e-9, delta=self.STEP)
+
+    def waves(self, quiet=None):
+        times = self.times()
+        node = {"time": times}
+        edges = {"time": times}
+        for k, (name, net) in enumerate(lane.EDGE_NETS.items()):
+            values = self.square(times, 2e-9 if name.startswith("clock") else (k + 1) * 1e-9, 0.3e-9 * k)
+            if name == quiet:
+                values = [v if t < 50e-9 else 0.0 for t, v in zip(times, values)]
+            (node if name.startswith("own") else edges)[net] = values
+        return wave_of(node), wave_of(edges)
+
+    def test_stimulus_file(self):
+        text = lane.stimulus_text(*self.waves(), 0.6)
+        lines = dict(l.split(" = ") for l in text.splitlines() if " = " in l)
+        self.assertEqual(float(lines["t_release"]), lane.T_RELEASE)
+        self.assertEqual(float(lines["t_refl_change"]), lane.T_REFL)
+        own = [float(x) for x in lines["own_r"].split()]
+        self.assertAlmostEqual(own[1] - own[0], 2e-9, delta=self.STEP)
+        clock = [float(x) for x in lines["clock_l"].split()]
+        self.assertAlmostEqual(clock[1] - clock[0], 2e-9, delta=self.STEP)
+        self.assertEqual(set(lines), {"t_release", "t_refl_change", "t_compare", "t_stop"} | set(lane.EDGE_NETS))
+
+    def test_quiet_aggressor_fails(self):
+        with self.assertRaises(lane.BenchError):
+            lane.stimulus_text(*self.waves(quiet="agg_r_b"), 0.6)
+
+    def test_short_waveform_fails(self):
+        node, edges = self.waves()
+        cut = len(node["scale"]) // 2
+        short = wave_of({k: v[:cut] for k, v in edges.items() if k != "scale"})
+        with self.assertRaises(lane.BenchError):
+            lane.stimulus_text(node, short, 0.6)
+
+
+class ClassOffsets(unittest.TestCase):
+    def wave(self, classes, skip=None):
+        """Strobes at 1, 2, 3 ... ns; each strobe's own and far bits come from classes in turn, and the
+        node sits at the picked reference plus the class offset, 50 mV to the far bit's side."""
+        times, strobe, own, far, node = [], [], [], [], []
+        refh, refl = 0.87, 0.33
+        pattern = [(o, f) for o in (0, 1) for f in (0, 1) if (o, f) != skip] * 3
+        for k, (o, f) in enumerate(pattern):
+            base = (k + 1) * 1e-9
+            for dt, clock in ((-0.5e-9, 0.0), (0.0, 0.0), (0.1e-9, 1.2), (0.4e-9, 1.2)):
+                times.append(base + dt)
+                strobe.append(clock)
+                own.append(1.2 * o)
+                far.append(1.2 * f)
+                node.append((refh if o else refl) + classes[o] + (0.05 if f else -0.05))
+        columns = {"time": times, "v(padl)": node, "v(xl.txp)": own, "v(xr.txp)": far,
+                   "v(xl.refh)": [refh] * len(times), "v(xl.refl)": [refl] * len(times), "v(xl.ev0)": strobe}
+        return wave_of(columns)
+
+    def test_known_offsets_per_class(self):
+        result = lane.class_offsets(self.wave({1: 6e-3, 0: -4e-3}), "l", "r", "0", 0.6, 0.0)
+        self.assertAlmostEqual(result[1], 6e-3, delta=1e-9)
+        self.assertAlmostEqual(result[0], -4e-3, delta=1e-9)
+
+    def test_missing_class_fails(self):
+        with self.assertRaises(lane.BenchError):
+            lane.class_offsets(self.wave({1: 0.0, 0: 0.0}, skip=(1, 0)), "l", "r", "0", 0.6, 0.0)
+
+
+class Comparison(unittest.TestCase):
+    def test_margin_error_both_ways(self):
+        self.assertAlmostEqual(lane.margin_error_pct(20.0, 25.0), 20.0)
+        self.assertAlmostEqual(lane.margin_error_pct(30.0, 25.0), 20.0)
+        self.assertAlmostEqual(lane.margin_error_pct(12.5, 25.0), 50.0)
+
+    def test_closed_transistor_eye_fails(self):
+        with self.assertRaises(lane.BenchError):
+            lane.margin_error_pct(10.0, 0.0)
+        with self.assertRaises(lane.BenchError):
+            lane.margin_error_pct(10.0, -3.0)
+
+    def test_worst_phase_either_order(self):
+        figures = {"margin_l0_mv": 30.0, "margin_l1_mv": 24.0, "margin_r0_mv": 28.0, "margin_r1_mv": 26.0}
+        self.assertEqual(lane.worst_phase(figures, "margin"), 24.0)
+        figures["margin_l1_mv"], figures["margin_r1_mv"] = 26.0, 24.0
+        self.assertEqual(lane.worst_phase(figures, "margin"), 24.0)
+        del figures["margin_r0_mv"]
+        with self.assertRaises(lane.BenchError):
+            lane.worst_phase(figures, "margin")
 
 
 class Stimulus(unittest.TestCase):
