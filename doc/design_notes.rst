@@ -178,3 +178,48 @@ Measures that reference measures
 Maximum time step
    ngspice limits the time step to the print step, so a 5 ps print step made a block bench three
    times slower than 20 ps for a 1.5 ps change in latency. The lane deck prints at 20 ps.
+
+Logic and link model
+--------------------
+
+P trim at its limit
+   On the tt characterisation both P slicers read high at the tie at every trim code, because
+   both signs lower the P threshold once the reference line's kick is counted (-1.6 mV at code 0,
+   -5.4 mV at +31, -6.1 mV at -31). The first logic stopped training when a search ended at
+   magnitude 31, so no die trained at tt. A search that ends there now sets a flag and training
+   goes on (design review G2). The trim itself is open (design review L2).
+
+N trim at small codes
+   The N trims are not monotonic near code 0 (n1: 8.6 mV at 0, 13.8 mV at +1, 12.2 mV at +4,
+   12.9 mV at -1). The model interpolates between the measured magnitudes 0, 1, 4, 8, 16 and 31,
+   so it cannot follow this. Open with the trim (design review L2).
+
+Reference kick in the offset tables
+   The slicers kick their reference line at every evaluation, and the trim devices make the kick
+   grow with the code (RefH 9.4 mV above its DC level at trim 0 and about 20 mV at 31, tt). Each
+   threshold is therefore measured against the line at the evaluation edge, and a second deck with
+   each trim held longer adds back the settled kick, so the offset tables are relative to the
+   line's DC level.
+
+Restore code without the neighbours
+   With the restore code at vmid - (a+b)V/2, the model's node mean under data sat 16.5 mV above
+   vmid in a lane with two neighbours, because each neighbour electrode sits half a step up on
+   both dies. The restore code now takes in the mean crosstalk of the lane's neighbours.
+
+Start-up walk of a linear clamp
+   Between the tie release and PRBS start both drivers sit at 0 and the node is (a+b)V/2 below
+   vmid. A clamp linear about vmid with the typical 7.8 us walks it up by about 48 mV before data
+   starts, and the class centres still move while the reference scan runs, so the logic bench's
+   nominal case centres RefL 3 to 5 codes low. It stays in the bench as a listed miss. The fast leg
+   must stay off under data (design review L8), so the cure lies with the clamp (design review G3).
+
+Training figures lost with a die that did not train
+   The model's training run exited non-zero whenever a figure could not be measured, so a corner
+   where a die did not train lost every figure of the model bench, the delay span included. The
+   run now prints what it could measure, names what it could not, and exits non-zero only when
+   the simulation itself fails. A die that never trains gives train_us at the 100 us time-out.
+
+Slicer input capacitance from a copy of C_D
+   The bench took the slicer inputs' node capacitance as the charge on a pad ramp less that of a
+   copy of the front end's C_D, so a C_D that differed from the copy gave a negative capacitance
+   and stopped the bench. txp now follows the pad ramp, so C_D carries no charge.

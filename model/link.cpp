@@ -28,7 +28,7 @@ double response_window(const Parameters& p) {
     double w = 0.0;
     for (const StepResponse* r : {&p.own_rise, &p.own_fall, &p.far_rise, &p.far_fall,
                                   &p.xtalk_near_rise, &p.xtalk_far_rise})
-        w = std::max(w, r->duration());
+        w = std::max(w, r->end());
     return w;
 }
 
@@ -100,6 +100,13 @@ void Die::start() {
     tie_line_ = (pins_.tie_h_o ? 1 : 0) | (pins_.tie_l_o ? 2 : 0);
     V0_ = refl_.at(0.0);
     last_clamp_ = 0.0;
+
+    // nothing can cross before the first launch comes out of the pipeline
+    driver_.known_until(first_edge() + (link_.tx_pipeline_ui() - 1) * p.ui + link_.tx_offset());
+}
+
+double Die::first_edge() const {
+    return side_ == die_r ? link_.p_.clock_path : 0.0;
 }
 
 void Die::after_eval() {
@@ -128,14 +135,15 @@ void Die::after_eval() {
         done_time_ = now;
 }
 
+// The node looks ahead by the responses' lead, so every crossing must be scheduled that early.
+// The pipeline keeps them at least three UI ahead, and the driver's horizon stops the run if one
+// ever is not.
 void Die::launch(double t, uint8_t bits) {
     const Parameters& p = link_.p_;
-    double latency = std::fmod(p.tx_latency, p.ui);
-    if (latency < 0.0)
-        latency += p.ui;
-    double first = t + link_.tx_pipeline_ui() * p.ui + latency;
+    double first = t + link_.tx_pipeline_ui() * p.ui + link_.tx_offset();
     for (int j = 0; j < 4; ++j)
         driver_.schedule(first + j * p.ui, (bits >> j) & 1);
+    driver_.known_until(first + 3 * p.ui);
 }
 
 void Die::die_edge(double t) {
@@ -236,15 +244,25 @@ void Die::sample(double t, int phase) {
     double at = t + (o.jitter > 0.0 ? o.jitter * gauss_(random_) : 0.0);
     const Die& far = link_.die(lane_, side_ == die_l ? die_r : die_l);
 
+    // rx_pick: the own bit in force at the ev instant picks the slicer
     Sample s;
     s.time = at;
     s.phase = phase;
     s.own = driver_.level_at(at);
-    s.far = far.driver_.level_at(at);
-    s.node = node(at) + forces_.node_offset;
     int slicer = picked_slicer(s.own, phase);
-    s.reference = s.own ? refh_.at(at) : refl_.at(at);
-    s.threshold = s.reference + slicer_offset(p, slicer, pins_.trim(slicer)) + forces_.slicer_offset[slicer];
+    int trim = pins_.trim(slicer);
+
+    // eye at the ev instant, against the line with its kick
+    s.eye_far = far.driver_.level_at(at);
+    s.eye_node = node(at) + forces_.node_offset;
+    s.eye_reference = (s.own ? refh_.at(at) : refl_.at(at)) + slicer_kick(p, slicer, trim);
+
+    // decision at the slicer's aperture, where the offset table already holds the kick
+    s.decision_time = at + slicer_aperture(p, slicer);
+    s.far = far.driver_.level_at(s.decision_time);
+    s.node = s.decision_time == at ? s.eye_node : node(s.decision_time) + forces_.node_offset;
+    s.reference = s.own ? refh_.at(s.decision_time) : refl_.at(s.decision_time);
+    s.threshold = s.reference + slicer_offset(p, slicer, trim) + forces_.slicer_offset[slicer];
     double noise = o.noise > 0.0 ? o.noise * gauss_(random_) : 0.0;
     s.decision = slicer_decision(s.node, s.threshold, 0.0, noise) ? 1 : 0;
 
@@ -256,7 +274,7 @@ void Die::sample(double t, int phase) {
 
     if (collecting_) {
         DieStatistics& st = statistics_;
-        st.eye[phase].add(s.own, s.far, s.node - s.reference);
+        st.eye[phase].add(s.own, s.eye_far, s.eye_node - s.eye_reference);
         st.decision[phase].add(s.own, s.far, s.node - s.threshold);
         if (o.noise > 0.0)
             st.rate.add(s.far ? s.node - s.threshold : s.threshold - s.node, o.noise);
@@ -347,7 +365,7 @@ void Link::push(double time, int die, Kind kind) {
 
 // released half a UI after a falling clk_i edge, well clear of every clock edge
 void Link::plan_release(Die& d) {
-    double first = d.side_ == die_r ? p_.clock_path : 0.0;
+    double first = d.first_edge();
     double T = period();
     double wanted = options_.release + (d.side_ == die_r ? options_.skew : 0.0);
     long k = std::max(static_cast<long>(std::ceil((wanted - first) / T)), 0L);
@@ -356,18 +374,20 @@ void Link::plan_release(Die& d) {
     d.release_time_ = first + static_cast<double>(k) * T + p_.ui / 2;
 }
 
+double Link::tx_offset() const {
+    double latency = std::fmod(p_.tx_latency, p_.ui);
+    return latency < 0.0 ? latency + p_.ui : latency;
+}
+
 void Link::start() {
     started_ = true;
-    double latency = std::fmod(p_.tx_latency, p_.ui);
-    if (latency < 0.0)
-        latency += p_.ui;
     for (auto& owned : dies_) {
         Die& d = *owned;
         d.start();
         int index = index_of(d);
-        double first = d.side_ == die_r ? p_.clock_path : 0.0;
+        double first = d.first_edge();
         push(first, index, die_edge);
-        push(first + latency + p_.ui / 2, index, clamp);
+        push(first + tx_offset() + p_.ui / 2, index, clamp);
         push(d.release_time_, index, reset);
     }
 }

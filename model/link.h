@@ -40,24 +40,31 @@ struct Forces {
     bool rx_clock_stopped = false;          // no receive clock: no decisions, rx_clk_i holds
 };
 
+// One decision. The own bit in force at the ev instant (time) picks the slicer, which compares
+// at its aperture after ev (decision_time), so the decision is judged against the far bit in
+// force there. The eye is taken at the ev instant, as the lane measures it.
 struct Sample {
     double time = 0.0;
+    double decision_time = 0.0;
     int phase = 0;
     int own = 0;
-    int far = 0;
+    int far = 0;  // at decision_time
     int decision = 0;
-    double node = 0.0;
-    double reference = 0.0;  // the picked line
+    double node = 0.0;       // at decision_time
+    double reference = 0.0;  // the picked line's DC level at decision_time
     double threshold = 0.0;  // reference plus the picked slicer's offset
+    int eye_far = 0;             // at time
+    double eye_node = 0.0;       // at time
+    double eye_reference = 0.0;  // the picked line's DC level plus its kick, at time
 };
 
 // Figures gathered while a die collects
 struct DieStatistics {
-    std::array<EyeStats, 2> eye;       // node - picked reference, per phase
-    std::array<EyeStats, 2> decision;  // node - picked threshold, per phase
+    std::array<EyeStats, 2> eye;       // eye_node - eye_reference, per phase
+    std::array<EyeStats, 2> decision;  // node - threshold, per phase
     ErrorRate rate;
     long bits = 0;
-    long errors = 0;  // decisions that differ from the far bit in force
+    long errors = 0;  // decisions that differ from the far bit in force at the decision
     double mean_sum = 0.0;  // V0-based node mean over equiprobable data
     long mean_count = 0;
 };
@@ -111,6 +118,7 @@ private:
     friend class Link;
 
     void start();
+    double first_edge() const;       // the die clock's first rising edge
     double drivers(double t) const;  // the node with V0 = 0
     void eval();
     void after_eval();
@@ -199,6 +207,7 @@ public:
 
     double period() const { return 2 * p_.ui; }
     int tx_pipeline_ui() const { return 4; }
+    double tx_offset() const;  // tx_latency modulo one UI
 
 private:
     friend class Die;

@@ -3,6 +3,7 @@
 
 #include <algorithm>
 #include <ostream>
+#include <stdexcept>
 
 #include "report.h"
 
@@ -21,13 +22,15 @@ std::vector<double> crossings(const ParameterFile& file, const std::string& name
     return times;
 }
 
-Driver driver_from(const std::vector<double>& times) {
+// The lane's waveform ends at t_stop, so no crossing after it is known.
+Driver driver_from(const std::vector<double>& times, double t_stop) {
     Driver d;
     int level = 0;
     for (double t : times) {
         level ^= 1;
         d.schedule(t, level);
     }
+    d.known_until(t_stop);
     return d;
 }
 
@@ -58,6 +61,7 @@ LaneStimulus load_lane_stimulus(const ParameterFile& file) {
         throw ParameterError(file.source + ": the window t_compare to t_stop must lie after t_release");
     for (int d = 0; d < 2; ++d) {
         std::string side = side_name[d];
+        s.tie_level[d] = file.scalar("tie_level_" + side);
         s.clock[d] = crossings(file, "clock_" + side);
         if (s.clock[d].empty())
             throw ParameterError(file.source + ": 'clock_" + side + "' holds no edge");
@@ -69,25 +73,30 @@ LaneStimulus load_lane_stimulus(const ParameterFile& file) {
 }
 
 LaneMargin lane_margin(const Parameters& p, const LaneCodes& codes_in, const LaneStimulus& s) {
-    Driver own[2] = {driver_from(s.own[0]), driver_from(s.own[1])};
-    Driver aggressor[2][2] = {{driver_from(s.aggressor[0][0]), driver_from(s.aggressor[0][1])},
-                              {driver_from(s.aggressor[1][0]), driver_from(s.aggressor[1][1])}};
+    Driver own[2] = {driver_from(s.own[0], s.t_stop), driver_from(s.own[1], s.t_stop)};
+    Driver aggressor[2][2] = {
+        {driver_from(s.aggressor[0][0], s.t_stop), driver_from(s.aggressor[0][1], s.t_stop)},
+        {driver_from(s.aggressor[1][0], s.t_stop), driver_from(s.aggressor[1][1], s.t_stop)}};
     Aggressors seen[2];
     for (int d = 0; d < 2; ++d) {
         seen[d].near_side = {&aggressor[d][0], &aggressor[d][1]};
         seen[d].far_side = {&aggressor[1 - d][0], &aggressor[1 - d][1]};
     }
 
-    // tied to the RefL line at the restore code until the release, both drivers at 0
+    // V0 from the node's level at the release, the RefL line from the restore code
     double V0[2];
     ReferenceLine refh[2], refl[2];
     for (int d = 0; d < 2; ++d) {
-        double tied = p.refl_level[codes_in.restore_code];
-        V0[d] = tied - (node_voltage(p, 0.0, own[d], own[1 - d], seen[d], s.t_release));
+        V0[d] = s.tie_level[d] - node_voltage(p, 0.0, own[d], own[1 - d], seen[d], s.t_release);
         refh[d].settle_at(p.refh_level[codes_in.refh_code[d]]);
-        refl[d].settle_at(tied);
+        refl[d].settle_at(p.refl_level[codes_in.restore_code]);
         refl[d].change(p.refl_level[codes_in.refl_code[d]], s.t_refl_change, p.ladder_tau);
     }
+
+    // A strobe in the last lead before t_stop would need crossings the lane never recorded.
+    double end = s.t_stop + p.step_t0;
+    if (!(end > s.t_compare))
+        throw std::runtime_error("step_t0 leaves no time between t_compare and t_stop to judge");
 
     struct Instant {
         double time;
@@ -99,7 +108,7 @@ LaneMargin lane_margin(const Parameters& p, const LaneCodes& codes_in, const Lan
         for (double edge : s.clock[d])
             for (int phase = 0; phase < 2; ++phase) {
                 double t = edge + p.delay_ev[codes_in.delay_code[d]] + phase * p.ui;
-                if (t >= s.t_compare && t <= s.t_stop)
+                if (t >= s.t_compare && t <= end)
                     instants.push_back({t, d, phase});
             }
     std::sort(instants.begin(), instants.end(),
@@ -120,13 +129,16 @@ LaneMargin lane_margin(const Parameters& p, const LaneCodes& codes_in, const Lan
         int d = at.die;
         int own_bit = own[d].level_at(at.time);
         int far_bit = own[1 - d].level_at(at.time);
+        int slicer = picked_slicer(own_bit, at.phase);
         double node = node_voltage(p, V0[d], own[d], own[1 - d], seen[d], at.time);
-        double reference = own_bit ? refh[d].at(at.time) : refl[d].at(at.time);
+        double reference = (own_bit ? refh[d].at(at.time) : refl[d].at(at.time)) +
+                           slicer_kick(p, slicer, codes_in.trim[d][slicer]);
         stats[d][at.phase].add(own_bit, far_bit, node - reference);
     }
-    drift_until(s.t_stop);
+    drift_until(end);
 
     LaneMargin result;
+    result.end = end;
     std::vector<EyeResult> all;
     for (int d = 0; d < 2; ++d) {
         for (int phase = 0; phase < 2; ++phase) {
@@ -165,6 +177,7 @@ int run_margin(const std::vector<std::string>& args, std::ostream& out, std::ost
         for (int d = 0; d < 2; ++d)
             print_figure(out, std::string("node_error_") + side_name[d] + "_mv", m.node_error[d] * 1e3);
         print_integer(out, "samples", m.worst.samples);
+        print_figure(out, "judged_until_ns", m.end * 1e9, 6);
         return 0;
     } catch (const UsageError& e) {
         err << "link_model margin: " << e.what() << "\n"

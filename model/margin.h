@@ -22,6 +22,7 @@ struct LaneStimulus {
     double t_refl_change = 0.0;
     double t_compare = 0.0;
     double t_stop = 0.0;
+    std::array<double, 2> tie_level{};         // each node just before t_release
     std::array<std::vector<double>, 2> clock;  // rising 50% crossings of each die's clock
     std::array<std::vector<double>, 2> own;    // each die's txp crossings, a rise first
     std::array<std::array<std::vector<double>, 2>, 2> aggressor;  // [die][a, b]
@@ -33,7 +34,8 @@ LaneStimulus load_lane_stimulus(const ParameterFile& file);
 struct LaneMargin {
     std::array<std::array<EyeResult, 2>, 2> phase;  // [die][phase]
     EyeResult worst;
-    std::array<double, 2> node_error{};  // V0-based mean error at t_stop, per die
+    double end = 0.0;                    // last instant judged
+    std::array<double, 2> node_error{};  // V0-based mean error at end, per die
 };
 
 LaneMargin lane_margin(const Parameters& p, const LaneCodes& codes, const LaneStimulus& stimulus);

@@ -12,9 +12,9 @@
 namespace linkmodel {
 
 double StepResponse::at(double tau) const {
-    if (tau <= 0.0)
+    if (tau <= t0)
         return values.front();
-    double position = tau / dt;
+    double position = (tau - t0) / dt;
     std::size_t index = static_cast<std::size_t>(position);
     if (index + 1 >= values.size())
         return values.back();
@@ -164,10 +164,14 @@ ParameterFile read_parameter_file(const std::string& path) {
 
 namespace {
 
-StepResponse response(const ParameterFile& file, const std::string& name, double dt) {
+StepResponse response(const ParameterFile& file, const std::string& name, double dt, double t0) {
     StepResponse r;
     r.dt = dt;
+    r.t0 = t0;
     r.values = file.array(name, 0, 2);
+    if (!(r.end() > 0.0))
+        throw ParameterError(where(file, file.entry(name)) + "'" + name +
+                             "' ends before its crossing, so step_t0 or its length is wrong");
     return r;
 }
 
@@ -195,17 +199,36 @@ double not_negative(const ParameterFile& file, const std::string& name) {
     return value;
 }
 
+double not_positive(const ParameterFile& file, const std::string& name) {
+    double value = file.scalar(name);
+    if (value > 0.0)
+        throw ParameterError(where(file, file.entry(name)) + "'" + name + "' must not be positive");
+    return value;
+}
+
+// A decision taken half a UI or more away from its ev edge would belong to another bit.
+double aperture(const ParameterFile& file, const std::string& name, double ui) {
+    double value = file.scalar(name);
+    if (!(std::fabs(value) < ui / 2))
+        throw ParameterError(where(file, file.entry(name)) + "'" + name +
+                             "' must lie within half a UI of the ev edge");
+    return value;
+}
+
+const char* kick_names[4] = {"kick_n0", "kick_n1", "kick_p0", "kick_p1"};
+
 void load_characterised(const ParameterFile& file, Parameters& p) {
     p.vdd = positive(file, "vdd");
     p.ui = positive(file, "ui");
     p.step_dt = positive(file, "step_dt");
+    p.step_t0 = not_positive(file, "step_t0");
 
-    p.own_rise = response(file, "own_rise", p.step_dt);
-    p.own_fall = response(file, "own_fall", p.step_dt);
-    p.far_rise = response(file, "far_rise", p.step_dt);
-    p.far_fall = response(file, "far_fall", p.step_dt);
-    p.xtalk_near_rise = response(file, "xtalk_near_rise", p.step_dt);
-    p.xtalk_far_rise = response(file, "xtalk_far_rise", p.step_dt);
+    p.own_rise = response(file, "own_rise", p.step_dt, p.step_t0);
+    p.own_fall = response(file, "own_fall", p.step_dt, p.step_t0);
+    p.far_rise = response(file, "far_rise", p.step_dt, p.step_t0);
+    p.far_fall = response(file, "far_fall", p.step_dt, p.step_t0);
+    p.xtalk_near_rise = response(file, "xtalk_near_rise", p.step_dt, p.step_t0);
+    p.xtalk_far_rise = response(file, "xtalk_far_rise", p.step_dt, p.step_t0);
 
     p.clamp_dv = file.array("clamp_dv", 0, 2);
     p.clamp_i = file.array("clamp_i", p.clamp_dv.size());
@@ -222,8 +245,12 @@ void load_characterised(const ParameterFile& file, Parameters& p) {
     p.ladder_tau = positive(file, "ladder_tau");
 
     const char* names[4] = {"offset_n0", "offset_n1", "offset_p0", "offset_p1"};
-    for (int s = 0; s < 4; ++s)
+    for (int s = 0; s < 4; ++s) {
         p.offset[s] = fixed<codes>(file, names[s]);
+        p.kick[s] = fixed<codes>(file, kick_names[s]);
+    }
+    p.aperture_n = aperture(file, "aperture_n", p.ui);
+    p.aperture_p = aperture(file, "aperture_p", p.ui);
 
     p.delay_ev = fixed<delay_codes>(file, "delay_ev");
     p.ev_width = positive(file, "ev_width");
@@ -231,9 +258,11 @@ void load_characterised(const ParameterFile& file, Parameters& p) {
     p.tx_latency = file.scalar("tx_latency");
 }
 
-StepResponse first_order(double settled, double tau, double dt, double length) {
+// starts at t0 and runs for length
+StepResponse first_order(double settled, double tau, double dt, double t0, double length) {
     StepResponse r;
     r.dt = dt;
+    r.t0 = t0;
     std::size_t count = static_cast<std::size_t>(std::ceil(length / dt)) + 1;
     r.values.resize(count);
     for (std::size_t i = 0; i < count; ++i) {
@@ -269,15 +298,38 @@ void load_synthetic(const ParameterFile& file, Parameters& p) {
     p.clock_path = not_negative(file, "clock_path");
     p.tx_latency = file.scalar("tx_latency");
 
-    // responses settle well inside the window that the node keeps per transition
+    // optional, 0 unless given
+    if (file.has("step_t0"))
+        p.step_t0 = not_positive(file, "step_t0");
+    if (file.has("aperture_n"))
+        p.aperture_n = aperture(file, "aperture_n", p.ui);
+    if (file.has("aperture_p"))
+        p.aperture_p = aperture(file, "aperture_p", p.ui);
+    for (int s = 0; s < 4; ++s) {
+        if (!file.has(kick_names[s]))
+            continue;
+        std::vector<double> values = file.array(kick_names[s], 0, 1);
+        if (values.size() != 1 && values.size() != codes)
+            throw ParameterError(where(file, file.entry(kick_names[s])) + "'" + kick_names[s] +
+                                 "' has " + std::to_string(values.size()) +
+                                 " values, needs 1 (every trim code) or 64");
+        for (int code = 0; code < codes; ++code)
+            p.kick[s][code] = values.size() == 1 ? values[0] : values[code];
+    }
+
+    // responses settle well inside the window that the node keeps per transition, and with a
+    // step_t0 the whole step moves ahead of its crossing
     p.step_dt = 5e-12;
     double length = std::max(3e-9, 12.0 * settle_tau);
-    p.own_rise = first_order(a * p.vdd, settle_tau, p.step_dt, length);
+    p.own_rise = first_order(a * p.vdd, settle_tau, p.step_dt, p.step_t0, length);
     p.own_fall = p.own_rise.negated();
-    p.far_rise = first_order(b * p.vdd, settle_tau, p.step_dt, length);
+    p.far_rise = first_order(b * p.vdd, settle_tau, p.step_dt, p.step_t0, length);
     p.far_fall = p.far_rise.negated();
-    p.xtalk_near_rise = first_order(xtalk_near, settle_tau, p.step_dt, length);
-    p.xtalk_far_rise = first_order(xtalk_far, settle_tau, p.step_dt, length);
+    p.xtalk_near_rise = first_order(xtalk_near, settle_tau, p.step_dt, p.step_t0, length);
+    p.xtalk_far_rise = first_order(xtalk_far, settle_tau, p.step_dt, p.step_t0, length);
+    if (!(p.own_rise.end() > 0.0))
+        throw ParameterError(where(file, file.entry("step_t0")) +
+                             "'step_t0' puts the whole synthetic step ahead of its crossing");
 
     for (int i = -60; i <= 60; ++i) {
         double dv = 0.01 * i;

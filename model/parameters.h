@@ -14,13 +14,16 @@ struct ParameterError : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
 
-// Node change against time after a driver's txp 50% crossing; the last value is the settled step
+// Node change against time tau after a driver's txp 50% crossing. The first value is at t0 (at
+// most 0, so the node can move before the crossing) and the last is the settled step.
 struct StepResponse {
     double dt = 0.0;
+    double t0 = 0.0;
     std::vector<double> values;
 
     double settled() const { return values.back(); }
-    double duration() const { return dt * static_cast<double>(values.size() - 1); }
+    double lead() const { return -t0; }
+    double end() const { return t0 + dt * static_cast<double>(values.size() - 1); }
     double at(double tau) const;
     StepResponse negated() const;
 };
@@ -42,6 +45,7 @@ struct Parameters {
     double vdd = 0.0;
     double ui = 0.0;
     double step_dt = 0.0;
+    double step_t0 = 0.0;
 
     StepResponse own_rise, own_fall, far_rise, far_fall;
     StepResponse xtalk_near_rise, xtalk_near_fall, xtalk_far_rise, xtalk_far_fall;
@@ -54,6 +58,11 @@ struct Parameters {
     double ladder_tau = 0.0;
 
     std::array<std::array<double, codes>, 4> offset{};
+    // reference line's settled excess over its DC level at each slicer's evaluation edges
+    std::array<std::array<double, codes>, 4> kick{};
+    // effective sampling instant of the N and P slicers after the ev edge
+    double aperture_n = 0.0;
+    double aperture_p = 0.0;
 
     std::array<double, delay_codes> delay_ev{};
     double ev_width = 0.0;

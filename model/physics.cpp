@@ -3,10 +3,21 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <stdexcept>
 #include <string>
 
 namespace linkmodel {
+
+namespace {
+
+std::string seconds(double t) {
+    char text[40];
+    std::snprintf(text, sizeof text, "%.6g s", t);
+    return text;
+}
+
+}  // namespace
 
 void Driver::schedule(double time, int level) {
     level = level ? 1 : 0;
@@ -14,8 +25,15 @@ void Driver::schedule(double time, int level) {
         return;
     if (!transitions_.empty() && time < transitions_.back().time)
         throw std::logic_error("driver crossings out of time order");
+    if (time <= horizon_ && horizon_ < std::numeric_limits<double>::infinity())
+        throw std::logic_error("driver crossing at " + seconds(time) +
+                               " scheduled inside its horizon at " + seconds(horizon_));
     transitions_.push_back({time, level});
     last_level_ = level;
+}
+
+void Driver::known_until(double t) {
+    horizon_ = t;
 }
 
 int Driver::level_at(double t) const {
@@ -37,15 +55,26 @@ void Driver::forget_before(double t) {
 
 double coupled_voltage(const Driver& driver, const StepResponse& rise, const StepResponse& fall,
                        double t) {
+    double lead = std::max(rise.lead(), fall.lead());
+    if (t + lead > driver.horizon())
+        throw std::runtime_error("the node at " + seconds(t) + " needs every crossing up to " +
+                                 seconds(t + lead) + " (step_t0 of " + seconds(-lead) +
+                                 "), but a driver's crossings are known only up to " +
+                                 seconds(driver.horizon()));
     int level = driver.level_at(t);
     double v = level ? rise.settled() : 0.0;
     for (const Driver::Transition& tr : driver.transitions()) {
-        if (tr.time > t)
-            break;
         double tau = t - tr.time;
         const StepResponse& step = tr.level ? rise : fall;
-        if (tau < step.duration())
+        if (tau < 0.0) {
+            // still ahead: only the part before its crossing, on top of the level in force
+            if (tau < -lead)
+                break;
+            if (tau >= step.t0)
+                v += step.at(tau);
+        } else if (tau < step.end()) {
             v += step.at(tau) - step.settled();
+        }
     }
     return v;
 }
@@ -157,6 +186,14 @@ double ReferenceLine::at(double t) const {
 
 double slicer_offset(const Parameters& p, int slicer, int trim) {
     return p.offset[slicer][trim & (codes - 1)];
+}
+
+double slicer_kick(const Parameters& p, int slicer, int trim) {
+    return p.kick[slicer][trim & (codes - 1)];
+}
+
+double slicer_aperture(const Parameters& p, int slicer) {
+    return slicer == slicer_n0 || slicer == slicer_n1 ? p.aperture_n : p.aperture_p;
 }
 
 void ClassStats::add(double x) {

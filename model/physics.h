@@ -21,6 +21,10 @@ public:
 
     // crossings must come in time order; a repeated level is no crossing
     void schedule(double time, int level);
+    // No crossing will come at or before t. A driver that never declares it holds every
+    // crossing it will ever have.
+    void known_until(double t);
+    double horizon() const { return horizon_; }
     int level_at(double t) const;
     int last_level() const { return last_level_; }
     // folds crossings before t into the base level
@@ -31,10 +35,13 @@ private:
     std::deque<Transition> transitions_;
     int base_level_;
     int last_level_;
+    double horizon_ = std::numeric_limits<double>::infinity();
 };
 
 // Voltage that one driver puts on a node: the settled step while it is at 1, plus the
-// unsettled part of every crossing still inside its response
+// unsettled part of every crossing still inside its response, plus the part that every crossing
+// up to the response's lead after t already puts on the node. Throws when the driver's crossings
+// are not known that far ahead.
 double coupled_voltage(const Driver& driver, const StepResponse& rise, const StepResponse& fall,
                        double t);
 
@@ -93,6 +100,9 @@ private:
 
 // Slicer threshold minus its reference at a 6-bit trim code
 double slicer_offset(const Parameters& p, int slicer, int trim);
+// the line's kick at the slicer's evaluation edges, and the slicer's sampling instant after ev
+double slicer_kick(const Parameters& p, int slicer, int trim);
+double slicer_aperture(const Parameters& p, int slicer);
 inline int picked_slicer(int own, int phase) { return own ? slicer_n0 + phase : slicer_p0 + phase; }
 inline bool slicer_decision(double node, double reference, double offset, double noise) {
     return node - reference - offset + noise > 0.0;

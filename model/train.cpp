@@ -105,6 +105,9 @@ int run_train(const std::vector<std::string>& args, std::ostream& out, std::ostr
         Parameters p = read_parameters(o.positional.front());
 
         out << "# corner " << p.corner << (p.synthetic ? ", synthetic parameters" : "") << "\n";
+        out << "# decisions at ev + " << p.aperture_n * 1e12 << " ps (N) and ev + " << p.aperture_p * 1e12
+            << " ps (P); eyes and margins at ev against the line's DC level plus the picked slicer's"
+               " kick; steps from " << p.step_t0 * 1e12 << " ps\n";
         print_integer(out, "seed", static_cast<long>(lo.seed));
         print_integer(out, "lanes", lo.lanes);
         print_figure(out, "skew_us", lo.skew * 1e6);

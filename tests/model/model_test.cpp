@@ -6,6 +6,7 @@
 #include <functional>
 #include <iostream>
 #include <map>
+#include <memory>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -132,8 +133,14 @@ std::map<std::string, std::string> characterised_names(const Parameters& p) {
     n["refl_level"] = join(vec(p.refl_level));
     n["ladder_tau"] = number(p.ladder_tau);
     const char* offsets[4] = {"offset_n0", "offset_n1", "offset_p0", "offset_p1"};
-    for (int s = 0; s < 4; ++s)
+    const char* kicks[4] = {"kick_n0", "kick_n1", "kick_p0", "kick_p1"};
+    for (int s = 0; s < 4; ++s) {
         n[offsets[s]] = join(vec(p.offset[s]));
+        n[kicks[s]] = join(vec(p.kick[s]));
+    }
+    n["step_t0"] = number(p.step_t0);
+    n["aperture_n"] = number(p.aperture_n);
+    n["aperture_p"] = number(p.aperture_p);
     n["delay_ev"] = join(vec(p.delay_ev));
     n["ev_width"] = number(p.ev_width);
     n["clock_path"] = number(p.clock_path);
@@ -209,6 +216,50 @@ void test_reader() {
     fails_naming([&] { read_parameters("/nonexistent/link_params.txt"); },
                  {"/nonexistent/link_params.txt", "cannot open"}, "missing file");
 
+    for (const char* name : {"step_t0", "aperture_n", "aperture_p", "kick_n0", "kick_n1", "kick_p0", "kick_p1"}) {
+        auto less = names;
+        less.erase(name);
+        fails_naming([&] { parse(as_text(less)); }, {"missing", name}, std::string("missing ") + name);
+    }
+    auto changed = [&](const std::string& name, const std::string& value) {
+        auto out = names;
+        out[name] = value;
+        return as_text(out);
+    };
+    fails_naming([&] { parse(changed("step_t0", "-2e-10x")); }, {"step_t0", "-2e-10x"}, "garbled step_t0");
+    fails_naming([&] { parse(changed("step_t0", "1e-12")); }, {"step_t0", "positive"}, "step_t0 after the crossing");
+    fails_naming([&] { parse(changed("step_t0", "-1e-6")); }, {"own_rise", "ends before its crossing"},
+                 "step_t0 beyond the responses' length");
+    fails_naming([&] { parse(changed("aperture_p", "5e-11q")); }, {"aperture_p", "5e-11q"}, "garbled aperture_p");
+    fails_naming([&] { parse(changed("aperture_n", "0.6e-9")); }, {"aperture_n", "half a UI"},
+                 "aperture_n beyond half a UI");
+    fails_naming([&] { parse(changed("aperture_n", "")); }, {"aperture_n", "one value"}, "empty aperture_n");
+    values = split_numbers(names["kick_p1"]);
+    values.pop_back();
+    fails_naming([&] { parse(changed("kick_p1", join(values))); }, {"kick_p1", "63", "64"}, "kick_p1 of 63 values");
+    values = split_numbers(names["kick_n1"]);
+    text.clear();
+    for (std::size_t i = 0; i < values.size(); ++i)
+        text += i == 40 ? " 3e-3m" : " " + show(values[i]);
+    fails_naming([&] { parse(changed("kick_n1", text)); }, {"kick_n1", "3e-3m", "index 40"}, "garbled kick_n1 entry");
+
+    auto read_back = names;
+    read_back["step_t0"] = "-2e-10";
+    read_back["aperture_n"] = "3.5e-11";
+    read_back["aperture_p"] = "-1e-11";
+    values = split_numbers(read_back["kick_p0"]);
+    values[17] = -4.25e-3;
+    read_back["kick_p0"] = join(values);
+    Parameters r = parse(as_text(read_back));
+    near(r.step_t0, -2e-10, 1e-22, "step_t0 read");
+    near(r.far_fall.t0, -2e-10, 1e-22, "step_t0 reaches every response");
+    near(r.xtalk_far_fall.t0, -2e-10, 1e-22, "step_t0 reaches the derived falls");
+    near(r.aperture_n, 3.5e-11, 1e-22, "aperture_n read");
+    near(r.aperture_p, -1e-11, 1e-22, "aperture_p read");
+    near(slicer_aperture(r, slicer_n1), 3.5e-11, 1e-22, "N slicers take aperture_n");
+    near(slicer_aperture(r, slicer_p0), -1e-11, 1e-22, "P slicers take aperture_p");
+    near(slicer_kick(r, slicer_p0, 17), -4.25e-3, 1e-12, "kick_p0 read at its code");
+
     // a compact set is taken only when it says so, never as a fallback
     auto compact = synthetic_names();
     compact.erase("synthetic");
@@ -221,6 +272,14 @@ void test_reader() {
     compact_garbled["trim_lsb_p1"] = "1.2e-3e";
     fails_naming([&] { parse(as_text(compact_garbled)); }, {"trim_lsb_p1", "1.2e-3e"},
                  "synthetic with a garbled LSB");
+    fails_naming([&] { synthetic({{"step_t0", "-0.1ns"}}); }, {"step_t0", "-0.1ns"}, "synthetic garbled step_t0");
+    fails_naming([&] { synthetic({{"step_t0", "2e-11"}}); }, {"step_t0", "positive"}, "synthetic step_t0 positive");
+    fails_naming([&] { synthetic({{"step_t0", "-4e-9"}}); }, {"step_t0", "ahead of its crossing"},
+                 "synthetic step_t0 beyond the step");
+    fails_naming([&] { synthetic({{"aperture_p", "x"}}); }, {"aperture_p", "'x'"}, "synthetic garbled aperture_p");
+    fails_naming([&] { synthetic({{"kick_n1", "1e-3 2e-3 3e-3 4e-3 5e-3"}}); }, {"kick_n1", "5 values"},
+                 "synthetic kick_n1 of 5 values");
+    fails_naming([&] { synthetic({{"kick_p0", "2e-3V"}}); }, {"kick_p0", "2e-3V"}, "synthetic garbled kick_p0");
 }
 
 void test_synthetic_expansion() {
@@ -235,6 +294,24 @@ void test_synthetic_expansion() {
     // vmid - (a+b)V/2 less 12 + 4.5 mV of mean crosstalk is 0.2655 V, so
     // 0.16 + 0.14 n/63 = 0.27875 gives n = 53.44
     check(p.restore_code == 53, "restore code 53, got " + std::to_string(p.restore_code));
+
+    check(p.step_t0 == 0.0 && p.own_rise.t0 == 0.0 && p.aperture_n == 0.0 && p.aperture_p == 0.0,
+          "synthetic steps start at the crossing and decide at ev unless told");
+    bool no_kick = true;
+    for (int k = 0; k < 4; ++k)
+        for (double v : p.kick[k])
+            no_kick = no_kick && v == 0.0;
+    check(no_kick, "synthetic set without a kick has none");
+
+    // a given step_t0 moves the whole first-order step ahead of its crossing
+    Parameters lead = synthetic({{"step_t0", "-50e-12"}, {"aperture_n", "20e-12"},
+                                 {"kick_n0", "3e-3"}, {"kick_p1", join(std::vector<double>(64, -1e-3))}});
+    near(lead.own_rise.at(-20e-12), lead.aV() * (1 - std::exp(-1.0)), 1e-6, "synthetic step one tau after step_t0");
+    near(lead.far_fall.at(-50e-12), 0.0, 1e-12, "synthetic fall starts at step_t0");
+    near(lead.aperture_n, 20e-12, 1e-22, "synthetic aperture_n");
+    near(slicer_kick(lead, slicer_n0, 45), 3e-3, 1e-12, "one synthetic kick value serves every trim code");
+    near(slicer_kick(lead, slicer_p1, 63), -1e-3, 1e-12, "synthetic kick of 64 values");
+    near(slicer_kick(lead, slicer_n1, 0), 0.0, 1e-12, "a kick not given is 0");
 }
 
 // Node
@@ -289,6 +366,71 @@ void test_node() {
     history.forget_before(2.5e-9);
     check(history.level_at(2.6e-9) == 0 && history.level_at(3.1e-9) == 1, "level kept after forgetting");
     near(own_echo(p, history, 9e-9), p.aV(), 1e-9, "echo after forgetting old crossings");
+}
+
+// Steps that start before their crossing. Values at -200, -100, 0, 100 and 200 ps.
+StepResponse leading_step() {
+    StepResponse r;
+    r.dt = 100e-12;
+    r.t0 = -200e-12;
+    r.values = {0.01, 0.02, 0.06, 0.40, 0.50};
+    return r;
+}
+
+void test_step_lead() {
+    StepResponse r = leading_step();
+    near(r.at(-150e-12), 0.015, 1e-12, "step 150 ps before its crossing");
+    near(r.at(-50e-12), 0.04, 1e-12, "step 50 ps before its crossing");
+    near(r.at(50e-12), 0.23, 1e-12, "step 50 ps after its crossing");
+    near(r.at(-300e-12), 0.01, 1e-12, "step before its first sample");
+    near(r.at(1e-9), 0.5, 1e-12, "step settled");
+    near(r.end(), 200e-12, 1e-21, "step ends 200 ps after its crossing");
+
+    Parameters p = synthetic();
+    p.own_rise = r;
+    p.own_fall = r.negated();
+    const double V0 = 0.3;
+    Driver idle;
+    Aggressors none;
+    auto rising_at = [](double t) {
+        Driver d;
+        d.schedule(t, 1);
+        return d;
+    };
+    near(node_voltage(p, V0, rising_at(1e-9), idle, none, 0.95e-9), V0 + 0.04, 1e-9,
+         "node 50 ps before the own crossing carries the step's lead");
+    near(node_voltage(p, V0, rising_at(1e-9), idle, none, 1.05e-9), V0 + 0.23, 1e-9,
+         "node 50 ps after the own crossing");
+    near(node_voltage(p, V0, rising_at(1.01e-9), idle, none, 1e-9), V0 + 0.056, 1e-9,
+         "a crossing 10 ps after the node's instant is included");
+    near(node_voltage(p, V0, rising_at(1.19e-9), idle, none, 1e-9), V0 + 0.011, 1e-9,
+         "a crossing 190 ps after the node's instant is included");
+    near(node_voltage(p, V0, rising_at(1.21e-9), idle, none, 1e-9), V0, 1e-12,
+         "a crossing 210 ps after the node's instant, beyond -step_t0, is not");
+
+    Driver pulse;
+    pulse.schedule(0.0, 1);
+    pulse.schedule(2e-9, 0);
+    near(node_voltage(p, V0, pulse, idle, none, 1.95e-9), V0 + 0.5 - 0.04, 1e-9,
+         "a fall's lead takes the node down before its crossing");
+    Driver two;
+    two.schedule(1.02e-9, 1);
+    two.schedule(1.12e-9, 0);
+    near(node_voltage(p, V0, two, idle, none, 1e-9), V0 + 0.052 - 0.018, 1e-9,
+         "two crossings ahead of the node both count");
+
+    Driver known;
+    known.schedule(1e-9, 1);
+    known.known_until(1.5e-9);
+    near(node_voltage(p, V0, known, idle, none, 1.3e-9), V0 + 0.5, 1e-9, "node that needs crossings up to the horizon");
+    fails_naming([&] { node_voltage(p, V0, known, idle, none, 1.31e-9); },
+                 {"1.31e-09 s", "1.51e-09 s", "known only up to 1.5e-09 s"}, "node beyond the horizon");
+    fails_naming([&] { known.schedule(1.4e-9, 0); }, {"inside its horizon"}, "crossing inside the horizon");
+    Driver far_known;
+    far_known.known_until(2e-9);
+    near(node_voltage(p, V0, idle, far_known, none, 2e-9), V0, 1e-12, "far step that starts at its crossing, at the horizon");
+    fails_naming([&] { node_voltage(p, V0, idle, far_known, none, 2.1e-9); }, {"known only up to 2e-09 s"},
+                 "far driver beyond its horizon");
 }
 
 // Clamp
@@ -471,27 +613,34 @@ struct MarginCase {
     std::string params, codes, stimulus;
 };
 
+struct MarginSetting {
+    int refl_shift[2] = {0, 0};
+    double tie_shift[2] = {0.0, 0.0};  // tie level above the restore code's RefL level
+    std::map<std::string, std::string> names = {{"clamp_g", "0"}, {"fast_g", "0"}};
+    int trims[2][4] = {};
+};
+
 // No clamp, no crosstalk and sampling well inside the settled window, so each class sits at
 // V0 + {0, aV, bV, (a+b)V} against its reference
-MarginCase write_margin_case(const std::string& folder, int refl_shift_l, int refl_shift_r) {
+MarginCase write_margin_case(const std::string& folder, const MarginSetting& setting) {
     MarginCase files{folder + "/margin_params.txt", folder + "/margin_codes.txt",
                      folder + "/margin_stimulus.txt"};
     auto names = synthetic_names();
-    names["clamp_g"] = "0";
-    names["fast_g"] = "0";
+    for (const auto& [name, value] : setting.names)
+        names[name] = value;
     std::ofstream(files.params) << as_text(names);
     Parameters p = synthetic(names);
 
     std::ofstream codes(files.codes);
     codes << "restore_code = " << p.restore_code << "\n";
-    int shift[2] = {refl_shift_l, refl_shift_r};
     int delay[2] = {10, 3};
+    const char* trims[4] = {"trim_n0", "trim_n1", "trim_p0", "trim_p1"};
     for (int d = 0; d < 2; ++d) {
         std::string s = d ? "_r" : "_l";
-        codes << "refh_code" << s << " = 27\nrefl_code" << s << " = " << 27 + shift[d] << "\n"
+        codes << "refh_code" << s << " = 27\nrefl_code" << s << " = " << 27 + setting.refl_shift[d] << "\n"
               << "delay_code" << s << " = " << delay[d] << "\n";
-        for (const char* t : {"trim_n0", "trim_n1", "trim_p0", "trim_p1"})
-            codes << t << s << " = 0\n";
+        for (int k = 0; k < 4; ++k)
+            codes << trims[k] << s << " = " << setting.trims[d][k] << "\n";
     }
 
     std::vector<double> clock_l, clock_r;
@@ -504,8 +653,11 @@ MarginCase write_margin_case(const std::string& folder, int refl_shift_l, int re
         data_l.push_back(bit);
     for (int bit : prbs7(280, 0x35))
         data_r.push_back(bit);
+    double tied = p.refl_level[p.restore_code];
     std::ofstream s(files.stimulus);
+    s.precision(12);
     s << "t_release = 10e-9\nt_refl_change = 11e-9\nt_compare = 60e-9\nt_stop = 290e-9\n";
+    s << "tie_level_l = " << tied + setting.tie_shift[0] << "\ntie_level_r = " << tied + setting.tie_shift[1] << "\n";
     s << "clock_l =" << join(clock_l) << "\nclock_r =" << join(clock_r) << "\n";
     s << "own_l =" << join(crossings_of(data_l, 0.3e-9)) << "\n";
     s << "own_r =" << join(crossings_of(data_r, 0.8e-9)) << "\n";
@@ -513,9 +665,17 @@ MarginCase write_margin_case(const std::string& folder, int refl_shift_l, int re
     return files;
 }
 
-EyeResult expected_eye(const Parameters& p, int refl_code) {
+MarginCase write_margin_case(const std::string& folder, int refl_shift_l, int refl_shift_r) {
+    MarginSetting setting;
+    setting.refl_shift[0] = refl_shift_l;
+    setting.refl_shift[1] = refl_shift_r;
+    return write_margin_case(folder, setting);
+}
+
+// kick_n and kick_p are added to RefH and RefL
+EyeResult expected_eye(const Parameters& p, int refl_code, double kick_n = 0.0, double kick_p = 0.0) {
     double V0 = p.refl_level[p.restore_code];
-    double refh = p.refh_level[27], refl = p.refl_level[refl_code];
+    double refh = p.refh_level[27] + kick_n, refl = p.refl_level[refl_code] + kick_p;
     double far1 = std::min(V0 + p.bV() - refl, V0 + p.aV() + p.bV() - refh);
     double far0 = std::max(V0 - refl, V0 + p.aV() - refh);
     EyeResult r;
@@ -579,6 +739,86 @@ void test_lane_margin(const std::string& folder) {
     check(run_margin({c.params, "--bits", c.stimulus}, out3, err3) == 2 &&
               err3.str().find("--codes") != std::string::npos,
           "margin fails without --codes");
+}
+
+LaneMargin margin_of(const MarginCase& c) {
+    return lane_margin(read_parameters(c.params), load_lane_codes(read_parameter_file(c.codes)),
+                       load_lane_stimulus(read_parameter_file(c.stimulus)));
+}
+
+std::string file_text(const std::string& path) {
+    std::ifstream in(path);
+    std::stringstream all;
+    all << in.rdbuf();
+    return all.str();
+}
+
+std::string without_line(const std::string& text, const std::string& name) {
+    std::size_t at = text.find(name + " =");
+    return text.substr(0, at) + text.substr(text.find('\n', at) + 1);
+}
+
+void test_lane_margin_revision(const std::string& folder) {
+    Parameters p = synthetic({{"clamp_g", "0"}, {"fast_g", "0"}});
+    LaneMargin base = margin_of(write_margin_case(folder, 0, 0));
+
+    // the picked slicer's kick at its own trim code: die L phase 0 only
+    MarginSetting kicked;
+    std::vector<double> rising, falling;
+    for (int code = 0; code < 64; ++code) {
+        rising.push_back(0.2e-3 * code);
+        falling.push_back(-0.1e-3 * code);
+    }
+    kicked.names["kick_n0"] = join(rising);
+    kicked.names["kick_p0"] = join(falling);
+    kicked.trims[0][slicer_n0] = 10;
+    kicked.trims[0][slicer_p0] = 20;
+    LaneMargin k = margin_of(write_margin_case(folder, kicked));
+    EyeResult want = expected_eye(p, 27, 2e-3, -2e-3);
+    // 50 uV: the own echo is ten settling taus old at die L's strobes
+    near(k.phase[0][0].margin, want.margin, 50e-6, "margin of die L phase 0 against the kicked lines");
+    near(k.phase[0][0].eye, want.eye, 50e-6, "eye of die L phase 0 against the kicked lines");
+    check(std::fabs(want.margin - expected_eye(p, 27).margin) > 1e-3, "the kick moves that margin");
+    near(k.phase[0][1].margin, base.phase[0][1].margin, 1e-12, "die L phase 1 has no kick");
+    near(k.phase[1][0].margin, base.phase[1][0].margin, 1e-12, "die R phase 0 kicked at its own trim 0");
+    near(k.phase[1][0].offset, base.phase[1][0].offset, 1e-12, "die R phase 0 centre unmoved");
+
+    // the tie level moves V0 and so each die's eye centre by exactly its difference
+    for (int order = 0; order < 2; ++order) {
+        MarginSetting tied;
+        int moved = order ? 1 : 0;
+        double shift = order ? -4e-3 : 7e-3;
+        tied.tie_shift[moved] = shift;
+        LaneMargin t = margin_of(write_margin_case(folder, tied));
+        std::string which = order ? "die R" : "die L";
+        for (int phase = 0; phase < 2; ++phase) {
+            near(t.phase[moved][phase].offset - base.phase[moved][phase].offset, shift, 1e-9,
+                 which + "'s tie level moves its phase " + std::to_string(phase) + " centre");
+            near(t.phase[1 - moved][phase].offset, base.phase[1 - moved][phase].offset, 1e-12,
+                 which + "'s tie level leaves the other die's phase " + std::to_string(phase));
+        }
+    }
+
+    // strobes judged only where every crossing that reaches the node is known
+    MarginSetting leading;
+    leading.names["step_t0"] = "-0.45e-9";
+    LaneMargin l = margin_of(write_margin_case(folder, leading));
+    near(base.end, 290e-9, 1e-18, "without a lead the window ends at t_stop");
+    near(l.end, 289.55e-9, 1e-18, "with a 450 ps lead it ends 450 ps before t_stop");
+    check(base.phase[0][0].samples == l.phase[0][0].samples + 1 &&
+              base.phase[1][0].samples == l.phase[1][0].samples + 1 &&
+              base.phase[0][1].samples == l.phase[0][1].samples &&
+              base.phase[1][1].samples == l.phase[1][1].samples,
+          "only the phase-0 strobes at 289.575 and 289.6 ns fall in the last 450 ps");
+
+    // the new stimulus names
+    MarginCase c = write_margin_case(folder, 0, 0);
+    std::string text = file_text(c.stimulus);
+    std::ofstream(c.stimulus) << without_line(text, "tie_level_l");
+    fails_naming([&] { margin_of(c); }, {"missing", "tie_level_l"}, "stimulus without tie_level_l");
+    std::ofstream(c.stimulus) << without_line(text, "tie_level_r") << "tie_level_r = 0.3v\n";
+    fails_naming([&] { margin_of(c); }, {"tie_level_r", "0.3v"}, "stimulus with a garbled tie_level_r");
+    std::ofstream(c.stimulus) << text;
 }
 
 // Link timing through the stand-in logic
@@ -688,6 +928,139 @@ void test_link_timing() {
             check(errors_r == 0, "the other die is unaffected, got " + std::to_string(errors_r));
         }
     }
+}
+
+LogicFactory fixed_codes(const Parameters& p, int delay_l, int delay_r) {
+    auto count = std::make_shared<int>(0);
+    return [=]() {
+        StandInLogic::Settings s;
+        int side = (*count)++ % 2;
+        s.refh_code = 27;
+        s.refl_code = 27;
+        s.restore_code = p.restore_code;
+        s.delay_code = side ? delay_r : delay_l;
+        s.release_words = 20;
+        s.prbs_words = 22;
+        s.seed = side ? 0x35 : 0x7F;
+        return std::make_unique<StandInLogic>(s);
+    };
+}
+
+// Crossings reach the node 200 ps early in train as in margin; a lead beyond the transmit
+// pipeline must stop the run
+void test_link_lead() {
+    Parameters p = synthetic({{"clamp_g", "0"}, {"fast_g", "0"}, {"step_t0", "-200e-12"}});
+    LinkOptions o = quiet_options(0.0);
+    o.lanes = 3;
+    Link link(p, o, fixed_codes(p, 10, 3));
+    std::string message;
+    try {
+        link.run_until(2e-6);
+    } catch (const std::exception& e) {
+        message = e.what();
+    }
+    check(message.empty(), "three lanes run with a 200 ps lead: " + message);
+    check(link.die(0, die_l).last_sample(0).time > 1.99e-6 && !link.die(0, die_l).tied(),
+          "the led lanes decide untied to the end");
+
+    Parameters early = synthetic({{"clamp_g", "0"}, {"fast_g", "0"}, {"settle_tau", "400e-12"},
+                                  {"step_t0", "-4e-9"}});
+    Link hasty(early, quiet_options(0.0), fixed_codes(early, 10, 3));
+    fails_naming([&] { hasty.run_until(2e-6); }, {"needs every crossing up to", "known only up to"},
+                 "a 4 ns lead beyond the transmit pipeline");
+}
+
+struct ApertureRun {
+    long samples = 0, crossed = 0, right = 0, right_at_ev = 0, wrong_far = 0, wrong_delay = 0;
+    long own_crossed = 0, own_wrong = 0;
+    std::vector<int> decisions;
+    std::vector<double> thresholds;
+    long kick_wrong = 0;
+    EyeResult eye[2], decision[2];
+};
+
+// Die L's ev falls 60 ps before each far crossing and die R's 60 ps before each own crossing.
+ApertureRun aperture_run(const std::map<std::string, std::string>& changes, double kick_n0 = 0.0,
+                         double kick_p0 = 0.0) {
+    std::map<std::string, std::string> names = {{"clamp_g", "0"}, {"fast_g", "0"}, {"settle_tau", "5e-12"},
+                                                {"delay_zero", "0.74e-9"}, {"delay_step", "100e-12"}};
+    for (const auto& [name, value] : changes)
+        names[name] = value;
+    Parameters p = synthetic(names);
+    Link link(p, quiet_options(0.0), fixed_codes(p, 0, 5));
+    ApertureRun r;
+    const double from = 1.5e-6;
+    Die& l = link.die(0, die_l);
+    Die& rd = link.die(0, die_r);
+    l.on_sample = [&](const Sample& s) {
+        if (s.time < from)
+            return;
+        ++r.samples;
+        r.crossed += s.far != s.eye_far;
+        r.right += s.decision == s.far;
+        r.right_at_ev += s.decision == s.eye_far;
+        r.wrong_far += s.far != rd.driver().level_at(s.decision_time) || s.eye_far != rd.driver().level_at(s.time);
+        double aperture = s.own ? p.aperture_n : p.aperture_p;
+        r.wrong_delay += std::fabs(s.decision_time - s.time - aperture) > 1e-15;
+        r.decisions.push_back(s.decision);
+        r.thresholds.push_back(s.threshold);
+        double kick = s.phase ? 0.0 : s.own ? kick_n0 : kick_p0;
+        if (s.decision_time == s.time)
+            r.kick_wrong += std::fabs(s.eye_reference - s.reference - kick) > 1e-12;
+    };
+    rd.on_sample = [&](const Sample& s) {
+        if (s.time < from)
+            return;
+        r.own_wrong += s.own != rd.driver().level_at(s.time);
+        r.own_crossed += rd.driver().level_at(s.decision_time) != s.own;
+    };
+    link.run_until(from);
+    l.collect(true);
+    link.run_until(3e-6);
+    for (int phase = 0; phase < 2; ++phase) {
+        r.eye[phase] = l.statistics().eye[phase].result("eye");
+        r.decision[phase] = l.statistics().decision[phase].result("decision");
+    }
+    return r;
+}
+
+void test_aperture_and_kick() {
+    ApertureRun at_ev = aperture_run({});
+    ApertureRun late = aperture_run({{"aperture_n", "100e-12"}, {"aperture_p", "80e-12"}});
+    check(at_ev.samples > 1400 && at_ev.crossed == 0 && at_ev.right == at_ev.samples,
+          "deciding at ev takes the far bit in force there, " + std::to_string(at_ev.right) + " of " +
+              std::to_string(at_ev.samples));
+    check(late.crossed > 500, "far crossings between ev and the aperture: " + std::to_string(late.crossed));
+    check(late.right == late.samples, "deciding at the aperture takes the far bit after the crossing, " +
+                                          std::to_string(late.right) + " of " + std::to_string(late.samples));
+    check(late.right_at_ev == late.samples - late.crossed, "so it leaves the bit in force at ev");
+    check(late.wrong_far == 0 && at_ev.wrong_far == 0, "far bits taken at the decision and at ev");
+    check(late.wrong_delay == 0 && at_ev.wrong_delay == 0, "N decides aperture_n and P aperture_p after ev");
+    check(late.own_crossed > 500 && late.own_wrong == 0,
+          "rx_pick's own bit is the one in force at ev, though the own driver crosses before the decision");
+    for (int phase = 0; phase < 2; ++phase) {
+        std::string tag = " phase " + std::to_string(phase);
+        near(late.eye[phase].margin, at_ev.eye[phase].margin, 1e-12, "eye margin stays at ev," + tag);
+        near(late.eye[phase].offset, at_ev.eye[phase].offset, 1e-12, "eye centre stays at ev," + tag);
+    }
+
+    // deciding one settling tau after the far crossing: the decision margin loses e^-1 of bV
+    Parameters p = synthetic();
+    ApertureRun mid = aperture_run({{"aperture_n", "65e-12"}, {"aperture_p", "65e-12"}});
+    for (int phase = 0; phase < 2; ++phase) {
+        std::string tag = " phase " + std::to_string(phase);
+        near(mid.decision[phase].margin, at_ev.decision[phase].margin - p.bV() * std::exp(-1.0), 0.5e-3,
+             "decision margin taken at the aperture," + tag);
+        near(mid.eye[phase].margin, at_ev.eye[phase].margin, 1e-12, "its eye margin taken at ev," + tag);
+    }
+
+    ApertureRun kicked = aperture_run({{"kick_n0", "20e-3"}, {"kick_p0", "-10e-3"}}, 20e-3, -10e-3);
+    check(kicked.decisions == at_ev.decisions && kicked.thresholds == at_ev.thresholds,
+          "the kick leaves every decision and threshold as it was");
+    check(kicked.kick_wrong == 0, "the eye's reference is the line plus the picked slicer's kick");
+    near(kicked.decision[0].margin, at_ev.decision[0].margin, 1e-12, "decision margin without the kick");
+    near(kicked.eye[1].margin, at_ev.eye[1].margin, 1e-12, "phase 1 has no kick");
+    check(std::fabs(kicked.eye[0].margin - at_ev.eye[0].margin) > 5e-3, "the kick enters the phase-0 margin");
 }
 
 // Lanes stopped after training: detached neighbours keep driving, a fed lane keeps its nodes
@@ -835,14 +1208,18 @@ int main(int argc, char** argv) {
     test_reader();
     test_synthetic_expansion();
     test_node();
+    test_step_lead();
     test_clamp();
     test_ladder_and_slicers();
     test_eye();
     test_rate();
     test_lane_margin(folder);
+    test_lane_margin_revision(folder);
     test_reset_skew();
     test_register_port();
     test_link_timing();
+    test_link_lead();
+    test_aperture_and_kick();
     test_detach();
     test_link_clamp();
     if (program.empty())

@@ -73,26 +73,35 @@ it). It runs the project's benches at the corners of the locked limits file
 line, is signed off. Rows that are not met yet, and parts that are not built yet, stand in
 `signoff/pending` with their reason.
 
-`signoff/lane.toml` (kind models) lists the eleven leaf blocks and two command benches served by
-`benches/lane.py`:
+`signoff/lane.toml` (kind models) lists the eleven leaf blocks and three command benches:
 
 | Bench | What it runs |
 |---|---|
-| model | Block characterisation through the corner's models and netlists: delay per code, forwarded-clock delay, transmit latency, own echo and far step, clamp time constants, slicer input capacitance. Prints delay_span_ps and the rest. |
-| lane | The same, then the whole two-die transistor lane with PRBS7 both ways, four aggressor electrodes and the forwarded clock, judged by `build/measure` (bits with a latency search, eye at the sampling instant, energy). |
+| model | `benches/lane.py model`: block characterisation through the corner's models and netlists (step responses of own, far and neighbour drivers, the clamp's DC current, node capacitance, ladder levels and settling, each slicer's offset against its trim code, delay per code, forwarded-clock delay, transmit latency), written to `link_params.txt` in the run folder, then the link model (`build/model/link_model train`), which trains both dies of 16 lanes through the Verilated logic and runs lane 0 for 1 ms of scrambled user words and 1 ms of PRBS7. |
+| lane | The same, then the whole two-die transistor lane on the codes that the logic found, with PRBS7 both ways, four aggressor electrodes and the forwarded clock, judged by `build/measure` (bits with a latency search, eye at the sampling instant, energy), and the model's margin on the same codes and edges (`link_model margin`). |
+| logic | `tests/logic/run_bench.sh` (no corners): the logic bench around the link model on the cases in `tests/cases`, and the Icarus reset test. |
+
+The project adds one row of its own, node_wander (the node's mean error after 1 ms of data, at
+most 5 mV, from the model). Two planted faults stand in `tests/faults`, each a patch that
+signoff applies to a copy: a crossed pair of error counters in the PRBS checker, caught by the
+logic bench, and a driving capacitor drawn a decade narrow, which the link model cannot train.
 
 ## Set-up on a fresh machine
 
-The machine needs ngspice (with OSDI), the IHP SG13G2 kit under `$PDK_ROOT`, g++, make, python3 and
-`signoff`. Two commands do the rest:
+The machine needs ngspice (with OSDI), the IHP SG13G2 kit under `$PDK_ROOT`, g++, make, python3,
+Verilator 5, Icarus Verilog with SystemVerilog support (`-g2012`), Yosys with `read_slang`, and
+`signoff`. These commands do the rest:
 
 ```
-make lane      # the typical-corner lane with its figures (about 30 minutes on one core)
-make test      # measurement program and bench tests
+make all         # measurement program, synthesised logic, link model, logic bench
+make test        # lint, synthesis check, loopback runs, model, measurement and bench tests
+make logic-bench # the logic bench's figures (about 15 s)
+make model-tt    # the model bench at the typical corner (about 7 minutes on one core)
+make lane        # the typical-corner lane with its figures (about 30 minutes on one core)
 ```
 
-`.ci/run` installs missing packages, runs `make test`, prints `signoff/pending` and runs
-`signoff run` on every configuration in `signoff/`. The plot script needs matplotlib
+`.ci/run` installs missing packages, runs `make all` and `make test`, prints `signoff/pending` and
+runs `signoff run` on every configuration in `signoff/`. The plot script needs matplotlib
 (`pip install matplotlib`); nothing in CI uses it.
 
 ## Layout of the repository
@@ -101,8 +110,10 @@ make test      # measurement program and bench tests
 |---|---|
 | circuits/ | One hand-written SPICE subcircuit a block |
 | benches/ | Bond model, die and lane netlists, the lane bench script, block testbenches (benches/blocks) |
+| rtl/ | The logic of one die (SystemVerilog) and its make fragment |
+| model/ | The link model (C++) around the Verilated logic |
 | tools/measure/ | The lane's measurement program (C++) |
-| tests/ | Tests of the measurement program and of the bench's code choices |
+| tests/ | Tests of the measurement program, the bench, the model and the logic (tests/logic), the logic bench's cases (tests/cases) and the planted faults (tests/faults) |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
 | doc/ | Design review table, design notes |
 

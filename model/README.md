@@ -6,23 +6,36 @@ at a time. Each die's node is
     node(t) = V0 + own echo + far step + crosstalk
 
 where the echo, the far step and the crosstalk are sums of the characterised step responses over
-every txp crossing still inside its response, so the node settles exactly as the bench measured
-it. V0 is the node with every driver at 0. While a tie switch is closed the node follows its line,
-and at the release V0 takes whatever level the line held less what the drivers put on the node at
-that instant, so a release with a far driver at 1 leaves V0 off by bV, as in silicon. Once free,
-V0 drifts by dV0/dt = I_clamp(node - vmid) / node_cap, integrated once a UI at the middle of the
-own bit with the clamp current interpolated in the DC sweep (slow leg, plus the fast leg while
-fast_o is 1). RefH and RefL settle first order with ladder_tau after each code change. A slicer
-decides node - reference - offset(trim) + noise > 0, and the own bit in force at the sampling
-instant picks N or P.
+every txp crossing still inside its response, so the node settles exactly as the bench measured it.
+The responses start at step_t0 (the bench writes -200 ps), because the node begins to move before
+the txp 50% crossing. The node at t therefore also carries the first part of every crossing that
+lies up to -step_t0 after t. V0 is the node with every driver at 0. While a tie switch is closed the
+node follows its line, and at the release V0 takes whatever level the line held less what the
+drivers put on the node at that instant, so a release with a far driver at 1 leaves V0 off by bV, as
+in silicon. Once free, V0 drifts by dV0/dt = I_clamp(node - vmid) / node_cap, integrated once a UI
+at the middle of the own bit with the clamp current interpolated in the DC sweep (slow leg, plus the
+fast leg while fast_o is 1). RefH and RefL settle first order with ladder_tau after each code
+change.
 
-Lanes form a ring, so every lane sees the drivers of the two lanes beside it, on its own die
-(near) and on the far die (far). Die R's clock is die L's delayed by clock_path. Each die's txp
-crosses tx_latency (modulo one UI) plus a pipeline of 4 UI after the tx_clk_i edge that took its
-four bits, bit 0 first. Phase 0 samples at the die clock edge plus delay_ev of the code in force at
-that edge, phase 1 one UI later, each instant with Gaussian jitter. A delayed edge that would come
-less than 1.5 UI after the previous one is dropped, so a step back in code never makes a runt
-rx_clk_i cycle.
+The own bit in force at the ev instant picks N or P, as rx_pick does (Die::sample takes it before
+anything else). The picked slicer then decides node - reference - offset(trim) + noise > 0 with the
+node and its line at ev plus the aperture of its kind (aperture_n or aperture_p), and that decision
+is judged against the far bit in force at the same instant. The offset tables are taken against the
+line's DC level and already hold the kick of the slicers on their line, so the decision needs
+nothing more. The eye and margin figures are taken at the ev instant itself against the line's DC
+level plus kick_n0 ... kick_p1 of the picked slicer at its trim code, which is how the lane measures
+them. For example, a slicer with a 60 ps aperture whose ev edge falls 40 ps before a far crossing is
+judged against the new far bit, while the eye still counts that strobe with the old one.
+
+Lanes form a ring, so every lane sees the drivers of the two lanes beside it, on its own die (near)
+and on the far die (far). Die R's clock is die L's delayed by clock_path. Each die's txp crosses
+tx_latency (modulo one UI) plus a pipeline of 4 UI after the tx_clk_i edge that took its four bits,
+bit 0 first. Every crossing is thus known at least 3 UI before it happens, and each driver keeps the
+time up to which its crossings are known. A node that would need a crossing beyond it stops the run
+with an error, so a step_t0 longer than the pipeline is never silently cut short. Phase 0 samples at
+the die clock edge plus delay_ev of the code in force at that edge, phase 1 one UI later, each
+instant with Gaussian jitter. A delayed edge that would come less than 1.5 UI after the previous one
+is dropped, so a step back in code never makes a runt rx_clk_i cycle.
 
 ## Clocks and ports
 
@@ -47,8 +60,9 @@ PRBS seed of its own to every die, both during clock detect.
         [--wander-us 1000]
     link_model margin PARAMS --codes CODES --bits BITS
 
-PARAMS is the link_params.txt of the same bench run. A name that is missing, an array of the wrong
-length, a garbled number or an empty file stops the model with a message that names it. A file
+PARAMS is the link_params.txt of the same bench run, which must hold step_t0, aperture_n,
+aperture_p and kick_n0 ... kick_p1 besides the block figures. A name that is missing, an array of
+the wrong length, a garbled number or an empty file stops the model with a message that names it. A file
 with `synthetic = 1` holds the compact set of the logic cases instead (below). Names that the
 model does not use are ignored, so a case file can carry its expectations.
 
@@ -67,14 +81,14 @@ after printing every figure that could, and says why.
 | train_16_us, dies_trained | the worst die of all lanes, and how many dies raised done_o |
 | state_l, error_l, ... trim_p1_r | lane 0's logic outputs at the end of the all-lane run: state, error, codes and trims (trims as 6-bit codes, bit 5 the sign) |
 | restore_code | the preset restore code |
-| margin_16_mv | worst over every lane, die and phase of min(node - ref over far 1, ref - node over far 0), with the reference picked by the own bit, from 0.2 us after each die's done_o |
+| margin_16_mv | worst over every lane, die and phase of min(node - ref over far 1, ref - node over far 0) at the ev instant, with ref the DC level of the line that the own bit picks plus that slicer's kick, from 0.2 us after each die's done_o |
 | margin_mv, eye_mv, margin_l0_mv ... | the same for lane 0 over everything after its training, including the long run |
-| margin_decision_mv | as margin_mv but against the picked slicer's threshold (reference plus trimmed offset) |
+| margin_decision_mv | as margin_mv but at the decision instant, against the picked slicer's threshold (DC reference plus trimmed offset) and the far bit in force there |
 | node_wander_mv, node_wander_l_mv, node_wander_r_mv | the largest \|node mean - vmid\| at the end of each millisecond of the long run. The node mean is V0 plus half of every driver's settled step (own, far and the neighbours'), averaged over the last microsecond |
 | node_error_user_l_mv, node_error_prbs_l_mv, ... | the signed error at the end of the user-word part and of the PRBS7 part |
 | user_words, user_word_errors | words with user_valid_o on lane 0 during the user part, and those other than 0x00 |
-| bits_compared, bit_errors | lane 0's decisions after training, and those that differ from the far bit in force |
-| ber_estimate, noise_mv, jitter_ps | mean of Q(decision margin / noise) over lane 0's decisions, with the jitter applied to every sampling instant, and the noise and jitter it assumes |
+| bits_compared, bit_errors | lane 0's decisions after training, and those that differ from the far bit in force at the decision instant |
+| ber_estimate, noise_mv, jitter_ps | mean of Q(decision margin / noise) over lane 0's decisions, with the jitter applied to every ev instant, and the noise and jitter it assumes |
 | clamp_mean_error_mv, clamp_tau_us | from the DC sweep: the node mean error at which the slow clamp's current averaged over V0 + {0, aV, bV, (a+b)V} is zero, and the large-signal time constant node_cap / (-dI/dV) there |
 | fast_mean_error_mv, fast_tau_ns | the same with the fast leg on |
 | bits_simulated, cpu_s, bits_per_cpu_s | decisions taken on every simulated node, and the process CPU time |
@@ -82,13 +96,16 @@ after printing every figure that could, and says why.
 The defaults of 1 mV rms decision noise and 5 ps rms jitter are explained beside LinkOptions in
 link.h. A rate from the model is an estimate under those assumptions and nothing more.
 
-`margin` compares one lane with the transistor lane. It starts at t_release with both nodes tied
-to the RefL line at the restore code and every driver at 0, replays the transistor lane's txp
-crossings and clock edges from lane_stimulus.txt with the codes of lane_codes.txt, and judges the
-node at each sampling instant from t_compare to t_stop with no noise or jitter. It prints
-margin_mv and eye_mv (worst of the four phases), margin_l0_mv, eye_l0_mv, eye_own1_l0_mv,
-eye_own0_l0_mv and offset_l0_mv for each die and phase, node_error_l_mv and node_error_r_mv (the
-node mean error at t_stop), and samples.
+`margin` compares one lane with the transistor lane. It starts each die's V0 at t_release from the
+node level that the lane held just before it (tie_level_l, tie_level_r), with the RefL line at the
+restore code's DC level and every driver at 0. It then replays the transistor lane's txp crossings
+and clock edges from lane_stimulus.txt with the codes of lane_codes.txt, and judges the node at each
+ev instant with no noise or jitter, against the picked line plus its slicer's kick at the trim code
+of lane_codes.txt. The lane's waveform, and so every crossing list, ends at t_stop, so the strobes
+are judged from t_compare to t_stop + step_t0 only. It prints margin_mv and eye_mv (worst of the
+four phases), margin_l0_mv, eye_l0_mv, eye_own1_l0_mv, eye_own0_l0_mv and offset_l0_mv for each die
+and phase, node_error_l_mv and node_error_r_mv (the node mean error at the end of the judged
+window), samples, and judged_until_ns.
 
 ## Synthetic parameters
 
@@ -97,6 +114,9 @@ node mean error at t_stop), and samples.
 | vdd, ui, vmid, node_cap, ladder_tau, clock_path, tx_latency, corner | | the same names |
 | a, b | | own and far steps of a·vdd and b·vdd |
 | settle_tau | s | first-order settling of every step response (5 ps samples) |
+| step_t0 | s | optional, 0 if absent: every first-order step starts this long before its crossing (at most 0) |
+| aperture_n, aperture_p | s | optional, 0 if absent: the same names |
+| kick_n0 ... kick_p1 | V | optional, 0 if absent: one value for every trim code, or 64 values |
 | xtalk_near, xtalk_far | V | settled crosstalk of one neighbour driver |
 | clamp_g, fast_g | S | linear clamp currents -g (node - vmid) from -0.6 to 0.6 V |
 | offset_zero_n0 ... offset_zero_p1, trim_lsb_n0 ... trim_lsb_p1 | V | offset at trim code 0 and its step (sign 0 raises the threshold) |
@@ -121,11 +141,22 @@ A testbench links build/model/libmodel.a and the Verilated objects as link_model
 | `set_user_word(w)`, `on_word` | the user word sent, and a hook after every rising clk_i edge |
 | `forces()` | slicer_offset[n0, n1, p0, p1] added to the thresholds, far_scale (0 closes the eye), node_offset, rx_clock_stopped |
 | `set_divider_phases(tx, rx)` | word boundaries, before the first step |
-| `node(t)`, `node_now()`, `mean_level()`, `tied()`, `reference(1 or 0, t)` | the node, V0, the tie state and the RefH or RefL line |
-| `last_sample(phase)`, `on_sample` | the latest decision of each phase (instant, own and far bit, node, reference, threshold, decision), and a hook on every decision |
+| `node(t)`, `node_now()`, `mean_level()`, `tied()`, `reference(1 or 0, t)` | the node, V0, the tie state and the RefH or RefL line (DC level) |
+| `last_sample(phase)`, `on_sample` | the latest decision of each phase, and a hook on every decision (Sample, below) |
 | `release_time()`, `done_time()` | reset release and the first rise of done_o (negative before) |
 | `collect(true)`, `statistics()` | eyes per phase, error rate, bit errors and the node mean, from then on |
 | `link.feed_prbs(lane, keep_nodes)`, `link.detach(lane)` | stop a lane's logic and drive it from PRBS7 generators, with or without its nodes |
+
+A Sample holds both instants of one decision.
+
+| Field | Value |
+|---|---|
+| time, phase, own | the ev instant with its jitter, the phase, and the own bit in force there, which picks the slicer |
+| decision_time, far, node, reference, threshold, decision | ev plus the picked slicer's aperture, and there the far bit in force, the node, the DC level of the picked line, that level plus the slicer's trimmed offset, and the decision |
+| eye_far, eye_node, eye_reference | at the ev instant: the far bit, the node, and the picked line's DC level plus the slicer's kick |
+
+A Driver made by a testbench holds every crossing it will ever have unless `known_until(t)` says
+otherwise.
 
 Options.presets = false leaves the restore code and the PRBS seed to the testbench. A
 LogicFactory other than make_verilated_logic runs any other DieLogic, as the model's own tests
