@@ -18,17 +18,21 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)")
 ERRORS = re.compile(r"^error|fatal|timestep too small|could not find|simulation\(s\) aborted|"
                     r"no such|unknown subckt|failed", re.IGNORECASE)
 
-# The front end's driving capacitor (cap_cmim w and l); the bench copies it where it needs an equal C_D
+# Driver load in the timing deck: a copy of the front end's driving capacitor (cap_cmim w and l)
 CD_SIZE = "w=11.5u l=11.5u"
 
 # Bench bias currents into each block's ibias pin
 IBIAS = {"fe": 1e-6, "dl": 20e-6, "ck": 20e-6}
 
-# Step responses for the link model
+# Step responses for the link model, from 200 ps before the driver's 50% crossing to 3.5 ns after it
 STEP_DT = 5e-12
-STEP_COUNT = 701        # 3.5 ns from the driver's 50% crossing
+STEP_T0 = -200e-12
+STEP_COUNT = 741
 STEP_SPACING = 4e-9     # between driver steps in the link deck
-BASELINE_LEAD = 200e-12     # node level before a step is taken this long before the driver's crossing
+
+# Each node's capacitance to ground with its slicer inputs (architecture, Blocks)
+NODE_TOTAL = 150e-15
+SLICER_SWING = 0.1      # pad ramp of the slicer-input deck
 
 # Clamp DC sweep, node against vmid
 CLAMP_SPAN = 0.45
@@ -287,9 +291,10 @@ def supplies(vdd, names=("vddl", "vddr", "vddb")):
 
 
 def measure_delays(env):
-    """Delay of clk_delay from its input clock to ck0 and ev0 for every code, and ev0's width."""
+    """Delay of clk_delay from its input clock to ck0 and ev0 for every code, ev0's width, and its
+    rising edge as the times from 10 % to 50 % and from 50 % to 90 % of the supply."""
     vdd = env["vdd"]
-    delays, evs, widths, spacing = [], [], [], []
+    delays, evs, widths, spacing, rises = [], [], [], [], []
     for code in range(16):
         pins = bits_of(code, 4)
         body = "\n".join([
@@ -309,13 +314,21 @@ def measure_delays(env):
             ".meas tran t1 when v(ck1)='vdd/2' rise=4",
             ".meas tran te when v(ev0)='vdd/2' rise=4",
             ".meas tran tef when v(ev0)='vdd/2' fall=4",
+            ".meas tran te10 when v(ev0)='0.1*vdd' rise=4",
+            ".meas tran te90 when v(ev0)='0.9*vdd' rise=4",
         ])
-        f, _ = simulate(env, f"delay_{code:02d}", body, ["tck", "tck1", "t0", "t1", "te", "tef"])
+        f, _ = simulate(env, f"delay_{code:02d}", body, ["tck", "tck1", "t0", "t1", "te", "tef", "te10", "te90"])
         delays.append(f["t0"] - f["tck"])
         evs.append(f["te"] - f["tck"])
         widths.append(f["tef"] - f["te"])
         spacing.append((f["t1"] - f["t0"]) - (f["tck1"] - f["tck"]))
-    return delays, evs, widths, spacing
+        rises.append((f["te"] - f["te10"], f["te90"] - f["te"]))
+    for lead, lag in rises:
+        if not (0 < lead < 0.5e-9 and 0 < lag < 0.5e-9):
+            raise BenchError(f"ev0 rises from 10 % to 50 % in {lead * 1e12:.0f} ps and on to 90 % in "
+                             f"{lag * 1e12:.0f} ps")
+    edge = tuple(sum(r[i] for r in rises) / len(rises) for i in (0, 1))
+    return delays, evs, widths, spacing, edge
 
 
 def measure_timing(env):
@@ -405,22 +418,21 @@ def frontend_pair(vdd, cnode, refh, refl, tie_h=(0, 0), tie_l=(0, 0), fast=(0, 0
 
 def step_response(wave, node, drive, edge, after, before, vth):
     """Node change against time after the drive's first crossing of vth in the given direction
-    (+1 rising, -1 falling) between after and before, sampled every STEP_DT from that crossing."""
+    (+1 rising, -1 falling) between after and before, sampled every STEP_DT from STEP_T0 after that
+    crossing. The first sample is the level the change is taken from."""
     scale = wave["scale"]
     levels = column(wave, node)
     found = [t for t, d in crossings(scale, column(wave, drive), vth) if d == edge and after < t < before]
     if not found:
         raise BenchError(f"{drive} has no {'rising' if edge > 0 else 'falling'} crossing "
                          f"between {after:.4g} and {before:.4g} s")
-    start = found[0]
-    end = start + (STEP_COUNT - 1) * STEP_DT
-    if end > before:
-        raise BenchError(f"{node}: the response to {drive} at {start:.4g} s runs into the next step")
-    quiet = start - BASELINE_LEAD
-    if quiet < after:
-        raise BenchError(f"{drive} crosses at {start:.4g} s, too soon to take the level before it")
-    base = value_at(scale, levels, quiet)
-    return [value_at(scale, levels, start + k * STEP_DT) - base for k in range(STEP_COUNT)]
+    first = found[0] + STEP_T0
+    if first < after:
+        raise BenchError(f"{drive} crosses at {found[0]:.4g} s, too soon to take the level before it")
+    if first + (STEP_COUNT - 1) * STEP_DT > before:
+        raise BenchError(f"{node}: the response to {drive} at {found[0]:.4g} s runs into the next step")
+    base = value_at(scale, levels, first)
+    return [value_at(scale, levels, first + k * STEP_DT) - base for k in range(STEP_COUNT)]
 
 
 def node_capacitance(frequency, real, imag):
@@ -549,25 +561,33 @@ def measure_clamp_sweep(env):
 
 
 def measure_slicer_input(env):
-    """Node capacitance of the four slicer inputs (with tie switches and clamp), by charge on a pad ramp."""
+    """Capacitance that the four slicer inputs, the tie switches and the clamp put on the node, from the
+    charge a pad ramp draws. txp follows the pad, so C_D carries no charge and its size does not enter."""
     vdd = env["vdd"]
     lines = [includes(), supplies(vdd)]
     lines += reference_lines([("refh", "{vdd/2+0.265}"), ("refl", "{vdd/2-0.265}"), ("vmid", "{vdd/2}")])
     trims = " ".join("0" for _ in range(24))
+    ramp = f"pwl(0 {{vdd/2-{SLICER_SWING / 2}}} 1n {{vdd/2-{SLICER_SWING / 2}}} 2n {{vdd/2+{SLICER_SWING / 2}}})"
     lines += [
         f"iib vddb ib dc {IBIAS['fe']}",
-        "vtxp txp 0 dc 0",
         f"xfe txp pad vmid ib 0 0 0 refh refl 0 0 {trims} qn0 qn1 qp0 qp1 vddl 0 rx_frontend",
-        f"xcdref txpr padr cap_cmim {CD_SIZE}",
-        "vtxpr txpr 0 dc 0",
-        "vpad pad 0 pwl(0 {vdd/2-0.05} 1n {vdd/2-0.05} 2n {vdd/2+0.05})",
-        "vpadr padr 0 pwl(0 {vdd/2-0.05} 1n {vdd/2-0.05} 2n {vdd/2+0.05})",
+        f"vpad pad 0 {ramp}",
+        f"vtxp txp 0 {ramp}",
         ".tran 2p 2n",
         ".meas tran q integ i(vpad) from=1n to=2n",
-        ".meas tran qr integ i(vpadr) from=1n to=2n",
     ]
-    f, _ = simulate(env, "slicer_input", "\n".join(lines), ["q", "qr"])
-    return f
+    f, _ = simulate(env, "slicer_input", "\n".join(lines), ["q"])
+    return slicer_input_capacitance(f["q"])
+
+
+def slicer_input_capacitance(charge):
+    """Node capacitance from the charge into the pad source over the ramp (negative, since the source
+    charges the node)."""
+    capacitance = -charge / SLICER_SWING
+    if not 0 < capacitance < NODE_TOTAL:
+        raise BenchError(f"slicer input capacitance {capacitance * 1e15:.3g} fF is not between 0 and "
+                         f"the node's {NODE_TOTAL * 1e15:.0f} fF")
+    return capacitance
 
 
 # Ladder: codes step 31 to 32 here in the transient, the slowest step (one LSB across the MSB)
@@ -594,19 +614,26 @@ def ladder_levels(log_text):
     high = [table[c][0] for c in range(64)]
     low = [table[c][1] for c in range(64)]
     mid = [table[c][2] for c in range(64)]
-    if any(b <= a for a, b in zip(high, high[1:])) or any(b >= a for a, b in zip(low, low[1:])):
-        raise BenchError("ladder levels are not monotonic in the code")
     return high, low, mid
 
 
+def ladder_monotonic(high, low):
+    """True when RefH rises and RefL falls with every code step. A ladder that does not is a design
+    fault, which the figure shows and the model's training meets, so it does not stop the bench."""
+    return all(b > a for a, b in zip(high, high[1:])) and all(b < a for a, b in zip(low, low[1:]))
+
+
 def settling(scale, values, t_step, lsb):
-    """Settling after a one-LSB code step at t_step: the time to stay within half an LSB of the final
-    level, and the time constant of the tail, taken while the error falls from one LSB to a tenth."""
+    """Settling after a code step at t_step: the time to stay within half an LSB of the final level,
+    the time constant of the tail, taken while the error falls from one LSB to a tenth, and the step
+    in LSBs. The step is one LSB on a sound ladder; a larger one is reported, not refused, because a
+    ladder fault should show in the figures rather than stop the bench."""
     final = values[-1]
     before = value_at(scale, values, t_step - 0.1e-9)
-    if not 0.5 * lsb < abs(final - before) < 1.5 * lsb:
-        raise BenchError(f"code step moved the line {abs(final - before) * 1e3:.3g} mV, "
-                         f"not one LSB ({lsb * 1e3:.3g} mV)")
+    step = abs(final - before) / lsb
+    if step < 0.5:
+        raise BenchError(f"code step moved the line only {abs(final - before) * 1e3:.3g} mV "
+                         f"(an LSB is {lsb * 1e3:.3g} mV)")
     if abs(final - value_at(scale, values, scale[-1] - 20e-9)) > 0.02 * lsb:
         raise BenchError("the ladder did not settle within the transient")
     start = bisect_left(scale, t_step)
@@ -616,7 +643,7 @@ def settling(scale, values, t_step, lsb):
         last[share] = scale[outside[-1] + 1] if outside else t_step
     if not last[0.1] > last[1.0]:
         raise BenchError("no tail to fit in the ladder's step")
-    return last[0.5] - t_step, (last[0.1] - last[1.0]) / math.log(10)
+    return last[0.5] - t_step, (last[0.1] - last[1.0]) / math.log(10), step
 
 
 def measure_ladder(env):
@@ -663,18 +690,19 @@ def measure_ladder(env):
     _, folder = simulate(env, "ladder", "\n".join(lines), [])
     with open(os.path.join(folder, "run.log")) as log:
         high, low, mid = ladder_levels(log.read())
-    settle, tau = slower_line(read_waveform(os.path.join(folder, "step.txt")), high, low)
+    settle, tau, step = slower_line(read_waveform(os.path.join(folder, "step.txt")), high, low)
     return {"refh_level": high, "refl_level": low, "vmid": sum(mid) / len(mid),
-            "ladder_settle": settle, "ladder_tau": tau}
+            "ladder_settle": settle, "ladder_tau": tau, "ladder_step": step,
+            "ladder_monotonic": ladder_monotonic(high, low)}
 
 
 def slower_line(wave, high, low):
     """Settling time and tail time constant of the code step, the longer of the RefH and RefL lines each."""
-    settle, tau = 0.0, 0.0
+    settle, tau, step = 0.0, 0.0, 0.0
     for name, levels in (("v(refh)", high), ("v(refl)", low)):
-        s, t = settling(wave["scale"], column(wave, name), LADDER_STEP_AT, abs(levels[63] - levels[0]) / 63)
-        settle, tau = max(settle, s), max(tau, t)
-    return settle, tau
+        s, t, k = settling(wave["scale"], column(wave, name), LADDER_STEP_AT, abs(levels[63] - levels[0]) / 63)
+        settle, tau, step = max(settle, s), max(tau, t), max(step, k)
+    return settle, tau, step
 
 
 # Slicer offsets against trim code
@@ -749,10 +777,7 @@ def segment_times(group, slicer):
 def offset_deck(vdd, references, ev_width, groups):
     """A deck of groups [(signed trim, {slicer: node minus its line's DC level})], all four slicers
     on the group's trim."""
-    stop = FIRST_GROUP + len(groups) * GROUP + 1e-9
     reference = {"n": references[0], "p": references[1]}
-
-    # node levels through 100 ohm
     points = []
     for g, (_, levels) in enumerate(groups):
         for slicer in SLICERS:
@@ -762,6 +787,31 @@ def offset_deck(vdd, references, ev_width, groups):
                 points.append((start, points[-1][1]))
             points.append((start + 50e-12, level))
     points.insert(0, (0.0, points[0][1]))
+    return slicer_deck(vdd, references, ev_width, [t for t, _ in groups], points,
+                       "v(qn0) v(qn1) v(qp0) v(qp1) v(refh) v(refl)")
+
+
+def ev_pwl(first, stop, edge, width, vdd):
+    """Evaluation pulses every PERIOD from first (its rising 50 % crossing) to stop, rising through 10 %,
+    50 % and 90 % of vdd as edge = (10 to 50 %, 50 to 90 %) gives, falling in 50 ps."""
+    lead, lag = edge
+    rise = [(-1.25 * lead, 0.0), (-lead, 0.1), (0.0, 0.5), (lag, 0.9), (1.25 * lag, 1.0)]
+    fall = [(width - 25e-12, 1.0), (width + 25e-12, 0.0)]
+    if not (1.25 * lag < width - 25e-12 and width + 25e-12 < PERIOD - 1.25 * lead):
+        raise BenchError(f"an evaluation pulse of {width * 1e12:.0f} ps has no room for its edges")
+    points = [(0.0, 0.0)]
+    start = first
+    while start < stop:
+        points += [(start + t, v * vdd) for t, v in rise + fall]
+        start += PERIOD
+    return "pwl(" + " ".join(f"{t * 1e12:.1f}p {v:.4g}" for t, v in points) + ")"
+
+
+def slicer_deck(vdd, references, ev_width, trims, points, probes, ev_edge=None):
+    """The front end alone, with its node driven through 100 ohm along points [(t, V)], a signed trim a
+    group on all four slicers, and both phases clocked, with 50 ps edges or, where ev_edge gives them,
+    edges shaped as clk_delay's. probes go to decisions.txt."""
+    stop = FIRST_GROUP + len(trims) * GROUP + 1e-9
     pwl = " ".join(f"{t * 1e12:.1f}p {v:.6f}" for t, v in points)
 
     lines = [includes(), supplies(vdd)]
@@ -773,19 +823,24 @@ def offset_deck(vdd, references, ev_width, groups):
     for slicer in SLICERS:
         for bit in range(6):
             levels = [(FIRST_GROUP + g * GROUP, bits_of(trim_code(signed), 6)[bit])
-                      for g, (signed, _) in enumerate(groups)]
+                      for g, signed in enumerate(trims)]
             net = f"t{slicer}_{bit}"
             pins.append(net)
             lines.append(logic_pwl(net, [(0.0, levels[0][1])] + levels, vdd, resistance=1000))
-    high = ev_width - 50e-12
+    if ev_edge:
+        ev = [ev_pwl(FIRST_GROUP + EV_DELAY + phase * UI, stop, ev_edge, ev_width, vdd) for phase in (0, 1)]
+    else:
+        high = ev_width - 50e-12
+        ev = [f"pulse(0 {vdd} {(FIRST_GROUP + EV_DELAY + phase * UI) * 1e12:.1f}p 50p 50p {high * 1e12:.1f}p 2n)"
+              for phase in (0, 1)]
     lines += [
         f"iib vddb ib dc {IBIAS['fe']}",
         "vtxp txp 0 dc 0",
         f"xfe txp pad vmid ib 0 0 0 refh refl ev0 ev1 {' '.join(pins)} qn0 qn1 qp0 qp1 vddl 0 rx_frontend",
         f"vpad pad_s 0 pwl({pwl})",
         "rpad pad_s pad 100",
-        f"vev0 ev0_s 0 pulse(0 {vdd} {(FIRST_GROUP + EV_DELAY) * 1e12:.1f}p 50p 50p {high * 1e12:.1f}p 2n)",
-        f"vev1 ev1_s 0 pulse(0 {vdd} {(FIRST_GROUP + EV_DELAY + 1e-9) * 1e12:.1f}p 50p 50p {high * 1e12:.1f}p 2n)",
+        f"vev0 ev0_s 0 {ev[0]}",
+        f"vev1 ev1_s 0 {ev[1]}",
         "rev0 ev0_s ev0 100", "rev1 ev1_s ev1 100",
 
         # The slicers' regeneration sets the time step, so the 100 ps maximum only stretches the quiet
@@ -795,7 +850,7 @@ def offset_deck(vdd, references, ev_width, groups):
         f"tran 20p {stop * 1e12:.0f}p 0 100p",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata decisions.txt v(qn0) v(qn1) v(qp0) v(qp1) v(refh) v(refl)",
+        f"wrdata decisions.txt {probes}",
         ".endc",
     ]
     return "\n".join(lines)
@@ -872,6 +927,125 @@ def settled_kick(wave, vdd, references, trims):
     return kick
 
 
+# Sampling aperture. In each segment the node steps APERTURE_STEP either side of the slicer's threshold
+# at a set delay from its evaluation edge, up in one group and down in the next. A step that comes
+# early enough is counted (the slicer reads the new side). The delay at which it stops counting is
+# bisected over one deck a round, trying APERTURE_POINTS[round] delays for each slicer and direction.
+# The steps are 20 mV because at 10 mV the line's kick, which follows the last decisions, scattered
+# the flip by 5 ps. The evaluation pulses copy clk_delay's rising edge, since with the offset deck's
+# 50 ps edges both apertures came out 15 to 30 ps earlier.
+APERTURE_STEP = 20e-3
+APERTURE_BRACKET = (-40e-12, 260e-12)
+APERTURE_POINTS = (3, 4, 3)
+APERTURE_RESOLUTION = 10e-12
+APERTURE_MISSES = 2
+APERTURE_EDGE = 20e-12
+APERTURE_SETTLED = 150e-12      # into a segment, after which the node has left the previous segment's level
+
+
+def aperture_deck(vdd, references, ev_width, ev_edge, thresholds, groups):
+    """A deck of groups [{slicer: (direction, delay of the step from the scheduled evaluation edge)}]
+    at trim 0, the node moving from thresholds[slicer] - direction * APERTURE_STEP to the other side."""
+    points = [(0.0, thresholds[SLICERS[0]] - groups[0][SLICERS[0]][0] * APERTURE_STEP)]
+    for g, group in enumerate(groups):
+        for slicer in SLICERS:
+            direction, delay = group[slicer]
+            start, edge, _ = segment_times(g, slicer)
+            step = edge + delay
+            if not start + APERTURE_SETTLED <= step <= start + 1e-9 - 2 * APERTURE_EDGE:
+                raise BenchError(f"a step {delay * 1e12:.0f} ps from the evaluation edge leaves slicer "
+                                 f"{slicer}'s segment")
+            before = thresholds[slicer] - direction * APERTURE_STEP
+            after = thresholds[slicer] + direction * APERTURE_STEP
+            points += [(start, points[-1][1]), (start + 50e-12, before), (step, before),
+                       (step + APERTURE_EDGE, after)]
+    return slicer_deck(vdd, references, ev_width, [0] * len(groups), points,
+                       "v(qn0) v(qn1) v(qp0) v(qp1) v(pad) v(ev0) v(ev1)", ev_edge)
+
+
+def step_delay(wave, vdd, group, slicer, level, direction):
+    """Time from the slicer's evaluation edge (ev rising through vdd/2) to the node's crossing of level
+    in the given direction, both inside the slicer's segment of the group."""
+    start, _, _ = segment_times(group, slicer)
+    scale = wave["scale"]
+    phase = slicer[1]
+    edges = [t for t, d in crossings(scale, column(wave, f"v(ev{phase})"), vdd / 2)
+             if d > 0 and start < t < start + 1e-9]
+    steps = [t for t, d in crossings(scale, column(wave, "v(pad)"), level)
+             if d == direction and start + APERTURE_SETTLED < t < start + 1e-9]
+    if len(edges) != 1:
+        raise BenchError(f"ev{phase} rises {len(edges)} times in slicer {slicer}'s segment of group {group}")
+    if len(steps) != 1:
+        raise BenchError(f"the node crosses {level:.4f} V {'upward' if direction > 0 else 'downward'} "
+                         f"{len(steps)} times in slicer {slicer}'s segment of group {group}")
+    return steps[0] - edges[0]
+
+
+def aperture_bracket(points, what):
+    """The delays between which a step stops counting, from [(delay, counted)]: the split of the
+    ordered delays that the fewest points disagree with, or the span of the splits that tie. Near the
+    split a slicer can disagree, because its threshold moves by a fraction of a millivolt with the line's
+    kick from group to group."""
+    ordered = sorted(points)
+    misses = [sum(1 for _, c in ordered[:k] if not c) + sum(1 for _, c in ordered[k:] if c)
+              for k in range(len(ordered) + 1)]
+    fewest = min(misses)
+    splits = [k for k, m in enumerate(misses) if m == fewest]
+    if splits[0] == 0 or splits[-1] == len(ordered):
+        raise BenchError(f"{what}: the aperture lies outside {ordered[0][0] * 1e12:.0f} to "
+                         f"{ordered[-1][0] * 1e12:.0f} ps")
+    if fewest > APERTURE_MISSES:
+        raise BenchError(f"{what}: {fewest} of {len(ordered)} decisions disagree with the step's delay")
+    return ordered[splits[0] - 1][0], ordered[splits[-1]][0]
+
+
+def measure_apertures(env, references, ev_width, ev_edge, thresholds):
+    """Effective sampling instant of each slicer after its evaluation edge, the mean of the step up and
+    the step down, so that an error in the threshold cancels."""
+    vdd = env["vdd"]
+    keys = [(s, d) for s in SLICERS for d in (1, -1)]
+    seen = {k: [] for k in keys}
+    shift = {s: 0.0 for s in SLICERS}
+    for round_index, count in enumerate(APERTURE_POINTS):
+
+        # delays to try, as measured from the edge; shift corrects for the node's and ev's own delays
+        wanted = {}
+        for k in keys:
+            if round_index == 0:
+                low, high = APERTURE_BRACKET
+                wanted[k] = [low + (high - low) * i / (count - 1) for i in range(count)]
+            else:
+                low, high = aperture_bracket(seen[k], f"slicer {k[0]}")
+                wanted[k] = [low + (high - low) * (i + 1) / (count + 1) for i in range(count)]
+        groups = [{s: (1, 0.0) for s in SLICERS}]
+        for i in range(count):
+            for d in (1, -1):
+                groups.append({s: (d, wanted[s, d][i] - shift[s]) for s in SLICERS})
+
+        _, folder = simulate(env, f"aperture_{round_index}",
+                             aperture_deck(vdd, references, ev_width, ev_edge, thresholds, groups), [])
+        wave = read_waveform(os.path.join(folder, "decisions.txt"))
+        lags = {s: [] for s in SLICERS}
+        for g, group in enumerate(groups[1:], start=1):
+            for s in SLICERS:
+                d, scheduled = group[s]
+                delay = step_delay(wave, vdd, g, s, thresholds[s], d)
+                seen[s, d].append((delay, decision(wave, vdd, g, s) == (d > 0)))
+                lags[s].append(delay - scheduled)
+        shift = {s: sum(v) / len(v) for s, v in lags.items()}
+
+    apertures = {}
+    for s in SLICERS:
+        middles = []
+        for d in (1, -1):
+            low, high = aperture_bracket(seen[s, d], f"slicer {s} stepping {'up' if d > 0 else 'down'}")
+            if high - low > APERTURE_RESOLUTION:
+                raise BenchError(f"slicer {s}: the aperture is known only to {(high - low) * 1e12:.1f} ps")
+            middles.append((low + high) / 2)
+        apertures[s] = sum(middles) / 2
+    return apertures
+
+
 def trim_figures(tables):
     """Offset at trim 0, and the trim's reach and mean step in each sign, per slicer, in mV."""
     out = {}
@@ -891,17 +1065,14 @@ def trim_figures(tables):
 def characterise(env):
     vdd = env["vdd"]
     out = {}
-    f = measure_slicer_input(env)
-    cd_ref = -f["qr"] / 0.1
-    total_in = -f["q"] / 0.1
-    out["slicer_in_ff"] = (total_in - cd_ref) * 1e15
-    out["cnode"] = 150e-15 - (total_in - cd_ref)
-    if not 0 < out["cnode"] < 150e-15:
-        raise BenchError(f"slicer input capacitance out of range: {out['slicer_in_ff']:.1f} fF")
+    slicer_in = measure_slicer_input(env)
+    out["slicer_in_ff"] = slicer_in * 1e15
+    out["cnode"] = NODE_TOTAL - slicer_in
 
-    delays, strobes, widths, spacing = measure_delays(env)
+    delays, strobes, widths, spacing, ev_edge = measure_delays(env)
     steps = [delays[i + 1] - delays[i] for i in range(15)]
-    out.update(delays=delays, strobes=strobes, ev_width=sum(widths) / len(widths))
+    out.update(delays=delays, strobes=strobes, ev_width=sum(widths) / len(widths), ev_edge=ev_edge)
+    out["ev_rise_ps"] = (ev_edge[0] + ev_edge[1]) * 1e12
     out["delay_span_ps"] = (delays[15] - delays[0]) * 1e12
     out["delay_step_max_ps"] = max(steps) * 1e12
     out["delay_step_min_ps"] = min(steps) * 1e12
@@ -926,11 +1097,18 @@ def characterise(env):
     out["xtalk_far_mv"] = link["xtalk_far_rise"][-1] * 1e3
     out["node_cap_ff"] = link["node_cap"] * 1e15
 
-    tables, kicks = measure_trim_tables(env, (vdd / 2 + own / 2, vdd / 2 - own / 2), out["ev_width"])
+    references = (vdd / 2 + own / 2, vdd / 2 - own / 2)
+    tables, kicks = measure_trim_tables(env, references, out["ev_width"])
     out["offset"], out["kick"] = tables, kicks
     out.update(trim_figures(tables))
     out["refh_kick_mv"] = 0.5 * (kicks["n0"][0] + kicks["n1"][0]) * 1e3
     out["refl_kick_mv"] = 0.5 * (kicks["p0"][0] + kicks["p1"][0]) * 1e3
+
+    thresholds = {s: references[0 if s[0] == "n" else 1] + tables[s][trim_code(0)] for s in SLICERS}
+    apertures = measure_apertures(env, references, out["ev_width"], ev_edge, thresholds)
+    for kind in "np":
+        out[f"aperture_{kind}"] = 0.5 * (apertures[f"{kind}0"] + apertures[f"{kind}1"])
+        out[f"aperture_{kind}_ps"] = out[f"aperture_{kind}"] * 1e12
 
     out["tau_slow_us"] = measure_clamp(env, out["cnode"], 0) * 1e6
     out["tau_fast_ns"] = measure_clamp(env, out["cnode"], 1) * 1e9
@@ -947,6 +1125,8 @@ def characterise(env):
     out["ladder_lsb_mv"] = (ladder["refh_level"][63] - ladder["refh_level"][0]) / 63 * 1e3
     out["ladder_settle_ns"] = ladder["ladder_settle"] * 1e9
     out["ladder_tau_ns"] = ladder["ladder_tau"] * 1e9
+    out["ladder_step_lsb"] = ladder["ladder_step"]
+    out["ladder_monotonic"] = 1 if ladder["ladder_monotonic"] else 0
 
     out["characterisation_cpu_s"] = sum(cpu for _, cpu in CPU)
     return out
@@ -958,31 +1138,32 @@ MODEL_FIGURES = ["delay_span_ps", "delay_step_max_ps", "delay_step_min_ps", "ev_
                  "xtalk_near_mv", "xtalk_far_mv", "node_cap_ff", "tau_slow_us", "tau_fast_ns",
                  "clamp_above_na", "clamp_below_na", "fast_above_ua", "fast_below_ua",
                  "slicer_in_ff", "node_total_ff", "vmid_error_mv", "ladder_lsb_mv", "ladder_settle_ns",
-                 "ladder_tau_ns", "refh_kick_mv", "refl_kick_mv"]
+                 "ladder_tau_ns", "ladder_step_lsb", "ladder_monotonic", "refh_kick_mv", "refl_kick_mv", "ev_rise_ps", "aperture_n_ps", "aperture_p_ps"]
 MODEL_FIGURES += [f"{k}_{s}_mv" for s in SLICERS
                   for k in ("offset", "trim_up", "trim_down", "trim_lsb_up", "trim_lsb_down")]
 MODEL_FIGURES += ["characterisation_cpu_s"]
 
 
 # Parameters of the link model, in the order of its parameter file, with the length of each list
-PARAMETERS = [("vdd", None), ("corner", None), ("ui", None), ("step_dt", None),
+PARAMETERS = [("vdd", None), ("corner", None), ("ui", None), ("step_dt", None), ("step_t0", None),
               ("own_rise", STEP_COUNT), ("own_fall", STEP_COUNT), ("far_rise", STEP_COUNT),
               ("far_fall", STEP_COUNT), ("xtalk_near_rise", STEP_COUNT), ("xtalk_far_rise", STEP_COUNT),
               ("clamp_dv", "clamp"), ("clamp_i", "clamp"), ("fast_i", "clamp"), ("node_cap", None),
               ("vmid", None), ("refh_level", 64), ("refl_level", 64), ("ladder_tau", None),
               ("offset_n0", 64), ("offset_n1", 64), ("offset_p0", 64), ("offset_p1", 64),
-              ("delay_ev", 16), ("ev_width", None), ("clock_path", None), ("tx_latency", None),
+              ("delay_ev", 16), ("ev_width", None), ("aperture_n", None), ("aperture_p", None),
+              ("clock_path", None), ("tx_latency", None),
               ("kick_n0", 64), ("kick_n1", 64), ("kick_p0", 64), ("kick_p1", 64)]
 
 
 def link_parameters(env, ch):
     params = {
-        "vdd": env["vdd"], "corner": env["corner"], "ui": UI, "step_dt": STEP_DT,
+        "vdd": env["vdd"], "corner": env["corner"], "ui": UI, "step_dt": STEP_DT, "step_t0": STEP_T0,
         "delay_ev": ch["strobes"], "clock_path": ch["clock_delay"], "tx_latency": ch["tx"],
     }
     for name in ("own_rise", "own_fall", "far_rise", "far_fall", "xtalk_near_rise", "xtalk_far_rise",
                  "clamp_dv", "clamp_i", "fast_i", "node_cap", "vmid", "refh_level", "refl_level",
-                 "ladder_tau", "ev_width"):
+                 "ladder_tau", "ev_width", "aperture_n", "aperture_p"):
         params[name] = ch[name]
     for s in SLICERS:
         params[f"offset_{s}"] = ch["offset"][s]
@@ -1205,11 +1386,29 @@ def clock_edges(scale, values, vth):
     return [t for t, d in crossings(scale, values, vth) if d > 0]
 
 
+def mean_between(scale, values, start, stop):
+    """Time average of a waveform from start to stop, by the trapezoidal rule over its own points."""
+    if not scale[0] <= start < stop <= scale[-1]:
+        raise BenchError(f"{start:.6g} to {stop:.6g} s is not inside the waveform "
+                         f"({scale[0]:.6g} to {scale[-1]:.6g} s)")
+    times = [start] + [t for t in scale if start < t < stop] + [stop]
+    levels = [value_at(scale, values, t) for t in times]
+    area = sum((b - a) * (u + v) / 2 for a, b, u, v in zip(times, times[1:], levels, levels[1:]))
+    return area / (stop - start)
+
+
+def tie_level(node, side):
+    """The node's level on the tie just before the release. The slicers' kicks ripple the tied node by
+    a few millivolts at every evaluation edge, so the mean over the last clock period is taken."""
+    return mean_between(node["scale"], column(node, f"v(pad{side})"), T_RELEASE - PERIOD, T_RELEASE)
+
+
 def stimulus_text(node, edges, vth):
     """The lane comparison's stimulus file for link_model margin, from the lane's waveforms."""
     lines = ["# transistor lane stimulus, times in seconds from the start of the transient",
              f"t_release = {T_RELEASE:.7g}", f"t_refl_change = {T_REFL:.7g}",
              f"t_compare = {T_COMPARE:.7g}", f"t_stop = {T_STOP:.7g}"]
+    lines += [f"tie_level_{side} = {tie_level(node, side):.7g}" for side in "lr"]
     for name, net in EDGE_NETS.items():
         wave = node if name.startswith("own") else edges
         scale, values = wave["scale"], column(wave, net)
@@ -1268,9 +1467,56 @@ def margin_error_pct(model, transistors):
     return abs(model - transistors) / transistors * 100
 
 
+def operating_point(text, needed=("padl", "padr")):
+    """Node voltages from ngspice's 'print all' after an operating point. Device-internal nodes and
+    branch currents (names with a #) are left out."""
+    nodes = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        name, equals, value = line.partition("=")
+        name = name.strip()
+        try:
+            level = float(value)
+        except ValueError:
+            level = math.nan
+        if not equals or not name or not math.isfinite(level):
+            raise BenchError(f"operating point line not understood: {line.strip()}")
+        if "#" not in name:
+            nodes[name] = level
+    missing = [n for n in needed if n not in nodes]
+    if missing:
+        raise BenchError("the operating point holds no " + ", ".join(missing))
+    return nodes
+
+
+def lane_nodesets(env, body):
+    """Every node's level at the lane's operating point, as nodesets for the transient run.
+
+    KLU's gmin and source stepping fail on the lane's operating point at some delay codes (delay code
+    9 at tt), while the sparse solver finds it in about 20 s. We therefore solve it once with the
+    sparse solver and start KLU's Newton iteration there. The sources, and so the start-up, are those
+    of the lane deck itself."""
+    deck = body[:body.index(".control")] + "\n".join([
+        ".options sparse",
+        ".control",
+        "op",
+        "print all > operating_point.txt",
+        ".endc",
+    ])
+    _, folder = simulate(env, "lane_op", deck, [])
+    path = os.path.join(folder, "operating_point.txt")
+    if not os.path.isfile(path):
+        raise BenchError(f"the lane's operating point run wrote no {path}")
+    with open(path) as text:
+        nodes = operating_point(text.read())
+    return "\n".join(f".nodeset v({name})={level:.9g}" for name, level in nodes.items())
+
+
 def run_lane(env, ch, codes):
     body, sent = lane_deck(env, ch, codes)
-    _, folder = simulate(env, "lane", body, [])
+    nodesets = lane_nodesets(env, body)
+    _, folder = simulate(env, "lane", nodesets + "\n" + body, [])
     for side, bits in sent.items():
         with open(os.path.join(folder, f"sent_{side}.txt"), "w") as out:
             out.write("".join(str(b) for b in bits) + "\n")

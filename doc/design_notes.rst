@@ -223,3 +223,37 @@ Slicer input capacitance from a copy of C_D
    The bench took the slicer inputs' node capacitance as the charge on a pad ramp less that of a
    copy of the front end's C_D, so a C_D that differed from the copy gave a negative capacitance
    and stopped the bench. txp now follows the pad ramp, so C_D carries no charge.
+
+First lane on the trained codes
+   The logic trained on the model chose delay code 7 on both dies at tt, and the transistor lane
+   on those codes sampled die L 8 to 32 ps before the far driver's 50% crossing. Die L's eye fell
+   to 6.8 mV and die R made 2 errors. The model had seen that phase as open for three reasons: its
+   step responses started at the crossing, where 61% of the far step is already on the node, it
+   decided at the evaluation edge although the slicers integrate after it, and it measured the
+   eye against the line's DC level while the lane sees the line kicked by the slicers. The step
+   responses now start 200 ps before the crossing, the slicers decide at their measured aperture
+   (52 ps for N, 96 ps for P after ev, tt), and margins take the kicked line. The logic then chose
+   code 9, where both dies sample 87 to 142 ps after the far crossings.
+
+Lane operating point at delay code 9
+   With the new codes the lane's operating point failed under KLU with rshunt at tt, although it
+   had converged at code 7. The sparse solver finds it, so the bench now solves the operating
+   point once with the sparse solver in the same run and gives the result to the KLU transient as
+   nodesets, which costs about 25 s of CPU.
+
+Margins of the model and the lane
+   On the same codes and edges the model's worst sampling margin at tt was 9.80 mV against 5.64 mV
+   in the lane (73.9% of the lane's figure, the specification allows 20%), while the eyes agree
+   (66.2 against 66.4 mV). The model's node sits 2.5 to 3.8 mV above the lane's at every strobe,
+   the same for all four classes. A likely cause is the slicers' kick-back onto the floating
+   node, which the step responses miss because they are measured with the evaluation pulses held
+   low. The margins are small because every class sits 12 to 34 mV below its reference: the codes
+   were found 30 us after the release on a node that the saturating clamp has moved, while the
+   lane starts at the release (design review L1). Open: model_agreement stands in
+   signoff/pending with this figure.
+
+Ladder fault stopped the bench
+   A RefH code buffer wired one pin off made the ladder's levels non-monotonic, and the bench
+   refused them and stopped, so the fault showed as a crashed run instead of a failed figure. The
+   bench now prints ladder_monotonic and the code step's size in LSBs (ladder_step_lsb), and the
+   model trains on the levels as measured.

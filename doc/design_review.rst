@@ -177,7 +177,8 @@ DC sweep of the clamp at the four corners and a six-node solve of the bond model
        row would pass the landing's two hours.
      - risks the landing
      - At most 1600 CPU s a lane corner, faults aimed at short benches, CPU printed in CI.
-     - Both faults are aimed at the model and logic benches. The lane's own limit is open.
+     - Both planted faults are aimed at the model and logic benches. The lane's own limit is
+       open.
    * - L8
      - The fast clamp leg (rppd to vmid) under PRBS7 freezes up to 28 mV of error where it opens.
      - costs margin

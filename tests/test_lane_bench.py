@@ -34,12 +34,53 @@ def ramp(t, start, stop, low, high):
     return low + (high - low) * (t - start) / (stop - start)
 
 
+def pwl_points(deck, source):
+    """(t, V) of a PWL source of a deck, its times written in ps."""
+    line = next(l for l in deck.splitlines() if l.startswith(source + " "))
+    words = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    return [(float(words[i].rstrip("p")) * 1e-12, float(words[i + 1])) for i in range(0, len(words), 2)]
+
+
+def level_at(points, t):
+    times = [p[0] for p in points]
+    if t <= times[0]:
+        return points[0][1]
+    if t >= times[-1]:
+        return points[-1][1]
+    return lane.value_at(times, [p[1] for p in points], t)
+
+
 class Folder(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.mkdtemp()
 
     def tearDown(self):
         shutil.rmtree(self.folder)
+
+
+class FakeSimulator(Folder):
+    """Replaces ngspice: simulate() hands each deck to self.results(), which returns the figures and
+    may write files into the deck's folder."""
+
+    def setUp(self):
+        super().setUp()
+        self.saved = lane.simulate
+        lane.simulate = self.simulate
+        self.decks = {}
+
+    def tearDown(self):
+        lane.simulate = self.saved
+        super().tearDown()
+
+    def simulate(self, env, name, body, expect):
+        folder = os.path.join(self.folder, name)
+        os.makedirs(folder, exist_ok=True)
+        self.decks[name] = body
+        figures = self.results(name, body, folder)
+        lost = [k for k in expect if k not in figures]
+        if lost:
+            raise lane.BenchError(f"{name}: no value for {', '.join(lost)}")
+        return figures, folder
 
 
 class Prbs(unittest.TestCase):
@@ -127,27 +168,37 @@ class Waveforms(Folder):
 
 
 class StepResponse(unittest.TestCase):
-    # driver crosses 0.6 V at 1.05 ns; the node rises 0.5 V with 20 ps from 30 ps after that
-    CROSS, DELAY, AMPLITUDE, TAU = 1.05e-9, 30e-12, 0.5, 20e-12
+    # driver crosses 0.6 V at 1.05 ns; the node rises 0.5 V with 20 ps from `delay` after that
+    CROSS, AMPLITUDE, TAU = 1.05e-9, 0.5, 20e-12
 
-    def node(self, t, amplitude):
-        start = self.CROSS + self.DELAY
-        return 0.3 + (amplitude * (1 - math.exp(-(t - start) / self.TAU)) if t > start else 0.0)
-
-    def wave(self, amplitude=AMPLITUDE, falling=False):
+    def wave(self, amplitude=AMPLITUDE, falling=False, delay=30e-12):
+        start = self.CROSS + delay
         times = [k * 1e-12 for k in range(5001)]
         drive = [ramp(t, 1.0e-9, 1.1e-9, 0.0, 1.2) for t in times]
         if falling:
             drive = [1.2 - v for v in drive]
-        return wave_of({"time": times, "v(txp)": drive, "v(pad)": [self.node(t, amplitude) for t in times]})
+        node = [0.3 + (amplitude * (1 - math.exp(-(t - start) / self.TAU)) if t > start else 0.0) for t in times]
+        return wave_of({"time": times, "v(txp)": drive, "v(pad)": node})
 
-    def test_known_delay_and_amplitude(self):
+    def index(self, t):
+        """Sample of a response at t from the driver's crossing."""
+        return round((t - lane.STEP_T0) / lane.STEP_DT)
+
+    def test_starts_before_the_crossing(self):
+        self.assertAlmostEqual(lane.STEP_T0, -200e-12)
         r = lane.step_response(self.wave(), "v(pad)", "v(txp)", 1, 0.5e-9, 4.9e-9, 0.6)
         self.assertEqual(len(r), lane.STEP_COUNT)
-        self.assertAlmostEqual(r[0], 0.0, delta=1e-6)
-        self.assertAlmostEqual(r[6], 0.0, delta=1e-6)
-        self.assertAlmostEqual(r[10], self.AMPLITUDE * (1 - math.exp(-1)), delta=2e-3)
+        self.assertAlmostEqual(lane.STEP_T0 + (lane.STEP_COUNT - 1) * lane.STEP_DT, 3.5e-9)
+        self.assertEqual(r[0], 0.0)
+        self.assertAlmostEqual(r[self.index(0.0)], 0.0, delta=1e-9)
+        self.assertAlmostEqual(r[self.index(30e-12)], 0.0, delta=1e-9)
+        self.assertAlmostEqual(r[self.index(50e-12)], self.AMPLITUDE * (1 - math.exp(-1)), delta=2e-3)
         self.assertAlmostEqual(r[-1], self.AMPLITUDE, delta=1e-4)
+
+    def test_node_moving_ahead_of_the_crossing_is_kept(self):
+        r = lane.step_response(self.wave(delay=-50e-12), "v(pad)", "v(txp)", 1, 0.5e-9, 4.9e-9, 0.6)
+        self.assertAlmostEqual(r[self.index(-60e-12)], 0.0, delta=1e-9)
+        self.assertAlmostEqual(r[self.index(0.0)], self.AMPLITUDE * (1 - math.exp(-2.5)), delta=2e-3)
 
     def test_half_amplitude_reads_half(self):
         r = lane.step_response(self.wave(0.25), "v(pad)", "v(txp)", 1, 0.5e-9, 4.9e-9, 0.6)
@@ -155,7 +206,7 @@ class StepResponse(unittest.TestCase):
 
     def test_falling_edge_found(self):
         r = lane.step_response(self.wave(falling=True), "v(pad)", "v(txp)", -1, 0.5e-9, 4.9e-9, 0.6)
-        self.assertAlmostEqual(r[-1], self.AMPLITUDE, delta=1e-4)
+        self.assertAlmostEqual(r[self.index(50e-12)], self.AMPLITUDE * (1 - math.exp(-1)), delta=2e-3)
 
     def test_wrong_edge_fails(self):
         with self.assertRaises(lane.BenchError):
@@ -164,6 +215,10 @@ class StepResponse(unittest.TestCase):
     def test_window_into_next_step_fails(self):
         with self.assertRaises(lane.BenchError):
             lane.step_response(self.wave(), "v(pad)", "v(txp)", 1, 0.5e-9, 3.0e-9, 0.6)
+
+    def test_no_room_for_the_lead_fails(self):
+        with self.assertRaises(lane.BenchError):
+            lane.step_response(self.wave(), "v(pad)", "v(txp)", 1, 0.9e-9, 4.9e-9, 0.6)
 
 
 class NodeCapacitance(unittest.TestCase):
@@ -179,6 +234,41 @@ class NodeCapacitance(unittest.TestCase):
     def test_zero_fails(self):
         with self.assertRaises(lane.BenchError):
             lane.node_capacitance(1e8, 0.0, 0.0)
+
+
+class SlicerInput(FakeSimulator):
+    def setUp(self):
+        super().setUp()
+        self.figures = {"q": -1.24e-15}
+
+    def results(self, name, body, folder):
+        return dict(self.figures)
+
+    def test_missing_charge_fails(self):
+        self.figures = {}
+        with self.assertRaises(lane.BenchError):
+            lane.measure_slicer_input({"vdd": 1.2})
+
+    def test_known_charge(self):
+        self.assertAlmostEqual(lane.slicer_input_capacitance(-1.24e-15), 12.4e-15, delta=1e-20)
+        self.assertAlmostEqual(lane.slicer_input_capacitance(-2.48e-15), 24.8e-15, delta=1e-20)
+
+    def test_charge_of_the_wrong_sign_or_size_fails(self):
+        with self.assertRaises(lane.BenchError):
+            lane.slicer_input_capacitance(1.24e-15)
+        with self.assertRaises(lane.BenchError):
+            lane.slicer_input_capacitance(-20e-15)
+
+    def test_driving_capacitor_carries_no_charge(self):
+        self.assertAlmostEqual(lane.measure_slicer_input({"vdd": 1.2}), 12.4e-15, delta=1e-20)
+        lines = {l.split()[0]: l for l in self.decks["slicer_input"].splitlines() if l.strip()}
+        pad, txp = lines["vpad"].split(), lines["vtxp"].split()
+        self.assertEqual(pad[1:3], ["pad", "0"])
+        self.assertEqual(txp[1:3], ["txp", "0"])
+        self.assertEqual(txp[3:], pad[3:])
+        self.assertIn("{vdd/2-0.05}", lines["vpad"])
+        self.assertIn("2n {vdd/2+0.05}", lines["vpad"])
+        self.assertEqual(sum("cap_cmim" in l for l in lines.values()), 3)
 
 
 class ClampTable(unittest.TestCase):
@@ -242,6 +332,16 @@ class Ladder(unittest.TestCase):
         with self.assertRaises(lane.BenchError):
             lane.ladder_levels(self.log(garble=3))
 
+    def test_monotonic_flag(self):
+        high, low, _ = lane.ladder_levels(self.log())
+        self.assertTrue(lane.ladder_monotonic(high, low))
+        # a RefH code buffer one pin off swaps codes 16 to 31 with 48 to 63; RefL likewise
+        swapped = [high[c ^ 32] if 16 <= c % 32 else high[c] for c in range(64)]
+        self.assertFalse(lane.ladder_monotonic(swapped, low))
+        self.assertFalse(lane.ladder_monotonic(high, [low[c ^ 32] if 16 <= c % 32 else low[c] for c in range(64)]))
+        # equal neighbours are not monotonic either
+        self.assertFalse(lane.ladder_monotonic(high[:10] + [high[9]] + high[11:], low))
+
     def step(self, tau, kick=0.0, size=1.0, sign=1):
         """One-LSB step at 10 ns: first order with tau, plus a kick of kick LSB decaying with tau."""
         times = [k * 0.1e-9 for k in range(2001)]
@@ -255,18 +355,25 @@ class Ladder(unittest.TestCase):
         return times, values
 
     def test_first_order_known_answer(self):
-        settle, tau = lane.settling(*self.step(10e-9), 10e-9, self.LSB)
+        settle, tau, step = lane.settling(*self.step(10e-9), 10e-9, self.LSB)
         self.assertAlmostEqual(tau, 10e-9, delta=0.2e-9)
         self.assertAlmostEqual(settle, 10e-9 * math.log(2), delta=0.2e-9)
+        self.assertAlmostEqual(step, 1.0, delta=0.01)
 
     def test_kick_lengthens_settling_not_tau(self):
-        settle, tau = lane.settling(*self.step(10e-9, kick=7.0, sign=-1), 10e-9, self.LSB)
+        settle, tau, _ = lane.settling(*self.step(10e-9, kick=7.0, sign=-1), 10e-9, self.LSB)
         self.assertAlmostEqual(tau, 10e-9, delta=0.2e-9)
         self.assertAlmostEqual(settle, 10e-9 * math.log(16), delta=0.2e-9)
 
-    def test_wrong_step_size_fails(self):
+    def test_larger_step_reported(self):
+        settle, tau, step = lane.settling(*self.step(10e-9, size=3.0), 10e-9, self.LSB)
+        self.assertAlmostEqual(step, 3.0, delta=0.03)
+        self.assertAlmostEqual(tau, 10e-9, delta=0.2e-9)
+        self.assertAlmostEqual(settle, 10e-9 * math.log(6), delta=0.2e-9)
+
+    def test_no_step_fails(self):
         with self.assertRaises(lane.BenchError):
-            lane.settling(*self.step(10e-9, size=3.0), 10e-9, self.LSB)
+            lane.settling(*self.step(10e-9, size=0.2), 10e-9, self.LSB)
 
     def test_unsettled_fails(self):
         with self.assertRaises(lane.BenchError):
@@ -279,7 +386,8 @@ class Ladder(unittest.TestCase):
         _, slow = self.step(12e-9, sign=-1)
         for h, l in ((fast, slow), (slow, fast)):
             wave = wave_of({"time": times, "v(refh)": h, "v(refl)": l})
-            settle, tau = lane.slower_line(wave, high, low)
+            settle, tau, step = lane.slower_line(wave, high, low)
+            self.assertAlmostEqual(step, 1.0, delta=0.01)
             self.assertAlmostEqual(tau, 12e-9, delta=0.3e-9)
             self.assertAlmostEqual(settle, 12e-9 * math.log(2), delta=0.3e-9)
 
@@ -401,11 +509,200 @@ class OffsetSearch(unittest.TestCase):
         self.assertIn(f"{(lane.FIRST_GROUP + lane.GROUP):.4e} 0 ", sign)
 
 
+class EvaluationEdge(FakeSimulator):
+    def results(self, name, body, folder):
+        code = int(name[-2:])
+        edge = 2e-9 + 100e-12 * code
+        return {"tck": 1e-9, "tck1": 2e-9, "t0": 1.5e-9, "t1": 2.5e-9, "te": edge, "tef": edge + 530e-12,
+                "te10": edge - self.lead, "te90": edge + self.lag}
+
+    def test_rise_from_the_delay_decks(self):
+        self.lead, self.lag = 54e-12, 76e-12
+        edge = lane.measure_delays({"vdd": 1.2})[4]
+        self.assertAlmostEqual(edge[0], 54e-12, delta=1e-16)
+        self.assertAlmostEqual(edge[1], 76e-12, delta=1e-16)
+
+    def test_edge_out_of_order_fails(self):
+        self.lead, self.lag = -54e-12, 76e-12
+        with self.assertRaises(lane.BenchError):
+            lane.measure_delays({"vdd": 1.2})
+
+    def test_shaped_pulses(self):
+        points = pwl_points("v " + lane.ev_pwl(2.3e-9, 7e-9, (54e-12, 76e-12), 530e-12, 1.2), "v")
+        times = [p[0] for p in points]
+        self.assertEqual(times, sorted(times))
+        levels = [p[1] for p in points]
+        for first in (2.3e-9, 4.3e-9, 6.3e-9):
+            self.assertAlmostEqual(lane.value_at(times, levels, first), 0.6, delta=1e-3)
+            self.assertAlmostEqual(lane.value_at(times, levels, first - 54e-12), 0.12, delta=1e-3)
+            self.assertAlmostEqual(lane.value_at(times, levels, first + 76e-12), 1.08, delta=1e-3)
+            self.assertAlmostEqual(lane.value_at(times, levels, first + 530e-12), 0.6, delta=1e-3)
+            self.assertAlmostEqual(lane.value_at(times, levels, first + 300e-12), 1.2, delta=1e-3)
+            self.assertAlmostEqual(level_at(points, first + 1e-9), 0.0, delta=1e-3)
+
+    def test_pulse_too_short_for_its_edges_fails(self):
+        with self.assertRaises(lane.BenchError):
+            lane.ev_pwl(2.3e-9, 7e-9, (54e-12, 76e-12), 100e-12, 1.2)
+
+
+class ApertureBracket(unittest.TestCase):
+    def points(self, flip, misses=()):
+        delays = [k * 10e-12 for k in range(-4, 20)]
+        return [(d, (d < flip) != (i in misses)) for i, d in enumerate(delays)]
+
+    def test_clean_flip(self):
+        low, high = lane.aperture_bracket(self.points(55e-12), "test")
+        self.assertAlmostEqual(low, 50e-12)
+        self.assertAlmostEqual(high, 60e-12)
+
+    def test_order_of_points_does_not_matter(self):
+        points = self.points(55e-12)
+        self.assertEqual(lane.aperture_bracket(points[::-1], "test"), lane.aperture_bracket(points, "test"))
+
+    def test_one_disagreeing_point_near_the_flip(self):
+        low, high = lane.aperture_bracket(self.points(55e-12, misses=(10,)), "test")
+        self.assertAlmostEqual(low, 50e-12)
+        self.assertAlmostEqual(high, 60e-12)
+
+    def test_tied_splits_span_the_bracket(self):
+        low, high = lane.aperture_bracket(self.points(55e-12, misses=(9,)), "test")
+        self.assertAlmostEqual(low, 40e-12)
+        self.assertAlmostEqual(high, 60e-12)
+
+    def test_scattered_decisions_fail(self):
+        with self.assertRaises(lane.BenchError):
+            lane.aperture_bracket(self.points(55e-12, misses=(2, 5, 14, 18)), "test")
+
+    def test_flip_outside_the_points_fails(self):
+        for flip in (-100e-12, 300e-12):
+            with self.assertRaises(lane.BenchError):
+                lane.aperture_bracket(self.points(flip), "test")
+
+    def test_reversed_sense_fails(self):
+        with self.assertRaises(lane.BenchError):
+            lane.aperture_bracket([(d, not c) for d, c in self.points(55e-12)], "test")
+
+
+class ApertureSearch(FakeSimulator):
+    """ngspice replaced by ideal slicers: each decides whether the node, at its evaluation edge (ev
+    rising through vdd/2) plus its own aperture, lies above its true threshold."""
+    VDD = 1.2
+    REFERENCES = (0.8675, 0.3325)
+    EDGE = (54e-12, 76e-12)
+    GIVEN = {"n0": 0.8750, "n1": 0.8760, "p0": 0.3310, "p1": 0.3300}
+
+    def setUp(self):
+        super().setUp()
+        self.errors = {"n0": 12e-3, "n1": -10e-3, "p0": 8e-3, "p1": -12e-3}
+        self.stuck = None
+
+    def results(self, name, body, folder):
+        pad = pwl_points(body, "vpad")
+        stop = float(next(l for l in body.splitlines() if l.startswith("tran ")).split()[2].rstrip("p")) * 1e-12
+        times = {round(t, 15) for t, _ in pad} | {stop}
+        edges = {}
+        for phase in "01":
+            ev = pwl_points(body, f"vev{phase}")
+            times |= {round(t, 15) for t, _ in ev}
+            edges[phase] = [t for t, d in lane.crossings([p[0] for p in ev], [p[1] for p in ev], self.VDD / 2)
+                            if d > 0]
+        decided = {}
+        for s in lane.SLICERS:
+            decided[s] = []
+            for t in edges[s[1]]:
+                above = level_at(pad, t + self.apertures[s]) > self.GIVEN[s] + self.errors[s]
+                if s == self.stuck:
+                    above = True
+                decided[s].append((t + 100e-12, above))
+                times |= {round(t + 100e-12, 15), round(t + 101e-12, 15)}
+        scale = sorted(times)
+        columns = {"time": scale}
+        for s in lane.SLICERS:
+            values = []
+            for t in scale:
+                held = [above for when, above in decided[s] if when < t]
+                values.append(self.VDD if held and held[-1] else 0.0)
+            columns[f"v(q{s})"] = values
+        columns["v(pad)"] = [level_at(pad, t) for t in scale]
+        for phase in "01":
+            ev = pwl_points(body, f"vev{phase}")
+            columns[f"v(ev{phase})"] = [level_at(ev, t) for t in scale]
+        text = " ".join(columns) + "\n"
+        text += "\n".join(" ".join(f"{columns[c][i]:.9e}" for c in columns) for i in range(len(scale)))
+        write(folder, "decisions.txt", text + "\n")
+        return {}
+
+    def measure(self):
+        return lane.measure_apertures({"vdd": self.VDD}, self.REFERENCES, 530e-12, self.EDGE, self.GIVEN)
+
+    def test_known_apertures(self):
+        for apertures in ({"n0": 50e-12, "n1": 56e-12, "p0": 95e-12, "p1": 88e-12},
+                          {"n0": 95e-12, "n1": 88e-12, "p0": 50e-12, "p1": 30e-12}):
+            self.apertures = apertures
+            found = self.measure()
+            for s in lane.SLICERS:
+                self.assertAlmostEqual(found[s], apertures[s], delta=3e-12, msg=s)
+            shutil.rmtree(self.folder)
+            os.makedirs(self.folder)
+
+    def test_slicer_that_never_flips_fails(self):
+        self.apertures = {s: 60e-12 for s in lane.SLICERS}
+        self.stuck = "p1"
+        with self.assertRaises(lane.BenchError):
+            self.measure()
+
+    def test_aperture_beyond_the_bracket_fails(self):
+        self.apertures = {"n0": 50e-12, "n1": 50e-12, "p0": 400e-12, "p1": 90e-12}
+        with self.assertRaises(lane.BenchError):
+            self.measure()
+
+    def test_deck_steps_across_the_threshold(self):
+        groups = [{s: (1, 0.0) for s in lane.SLICERS}, {"n0": (1, 40e-12), "n1": (-1, 60e-12),
+                                                        "p0": (-1, 0.0), "p1": (1, -20e-12)}]
+        pad = pwl_points(lane.aperture_deck(1.2, self.REFERENCES, 530e-12, self.EDGE, self.GIVEN, groups), "vpad")
+        for s, (direction, delay) in groups[1].items():
+            _, edge, _ = lane.segment_times(1, s)
+            before = self.GIVEN[s] - direction * lane.APERTURE_STEP
+            after = self.GIVEN[s] + direction * lane.APERTURE_STEP
+            self.assertAlmostEqual(level_at(pad, edge + delay - 1e-12), before, delta=1e-6)
+            self.assertAlmostEqual(level_at(pad, edge + delay + lane.APERTURE_EDGE / 2), self.GIVEN[s], delta=1e-6)
+            self.assertAlmostEqual(level_at(pad, edge + delay + lane.APERTURE_EDGE), after, delta=1e-6)
+
+    def test_step_outside_its_segment_fails(self):
+        groups = [{s: (1, 0.0) for s in lane.SLICERS}, {s: (1, 800e-12) for s in lane.SLICERS}]
+        with self.assertRaises(lane.BenchError):
+            lane.aperture_deck(1.2, self.REFERENCES, 530e-12, self.EDGE, self.GIVEN, groups)
+
+    def segment(self, ev_at, node_at, direction):
+        """Group 0's n0 segment: ev0 rising at ev_at and falling 530 ps later, the node crossing 0.875 V
+        at node_at."""
+        start = lane.segment_times(0, "n0")[0]
+        times = [start + k * 1e-12 for k in range(1000)]
+        ev = [ramp(t, ev_at - 25e-12, ev_at + 25e-12, 0.0, 1.2) - ramp(t, ev_at + 505e-12, ev_at + 555e-12, 0.0, 1.2)
+              for t in times]
+        node = [ramp(t, node_at - 10e-12, node_at + 10e-12, 0.875 - direction * 0.02, 0.875 + direction * 0.02)
+                for t in times]
+        return wave_of({"time": times, "v(ev0)": ev, "v(pad)": node})
+
+    def test_step_delay_from_the_rising_edge(self):
+        start = lane.segment_times(0, "n0")[0]
+        for direction in (1, -1):
+            wave = self.segment(start + 300e-12, start + 350e-12, direction)
+            self.assertAlmostEqual(lane.step_delay(wave, 1.2, 0, "n0", 0.875, direction), 50e-12, delta=0.5e-12)
+
+    def test_step_in_the_other_direction_fails(self):
+        start = lane.segment_times(0, "n0")[0]
+        wave = self.segment(start + 300e-12, start + 350e-12, -1)
+        with self.assertRaises(lane.BenchError):
+            lane.step_delay(wave, 1.2, 0, "n0", 0.875, 1)
+
+
 class Parameters(unittest.TestCase):
     def params(self):
         steps = [0.1] * lane.STEP_COUNT
         p = {"vdd": 1.2, "corner": "tt", "ui": 1e-9, "step_dt": 5e-12, "node_cap": 450e-15, "vmid": 0.6,
              "ladder_tau": 14e-9, "ev_width": 530e-12, "clock_path": 501e-12, "tx_latency": 329e-12,
+             "step_t0": -200e-12, "aperture_n": 52e-12, "aperture_p": 96e-12,
              "clamp_dv": [-0.1, 0.0, 0.1], "clamp_i": [3e-9, 0.0, -3e-9], "fast_i": [3e-7, 0.0, -3e-7],
              "refh_level": [0.8] * 64, "refl_level": [0.4] * 64, "delay_ev": [1.2e-9] * 16}
         for name in ("own_rise", "own_fall", "far_rise", "far_fall", "xtalk_near_rise", "xtalk_far_rise"):
@@ -422,6 +719,29 @@ class Parameters(unittest.TestCase):
         line = next(l for l in text.splitlines() if l.startswith("delay_ev"))
         self.assertEqual(len(line.split("=")[1].split()), 16)
         self.assertIn("corner = tt", text)
+        self.assertIn("step_t0 = -2e-10", text)
+        self.assertIn("aperture_p = 9.6e-11", text)
+
+    def test_characterised_step_start(self):
+        params = lane.link_parameters({"vdd": 1.2, "corner": "tt"}, self.characterised())
+        self.assertEqual(params["step_t0"], -200e-12)
+        self.assertEqual(params["aperture_n"], 52e-12)
+        self.assertEqual(params["aperture_p"], 96e-12)
+        self.assertEqual(len(params["own_rise"]), lane.STEP_COUNT)
+
+    def characterised(self):
+        p = self.params()
+        ch = {k: v for k, v in p.items() if not k.startswith(("offset_", "kick_"))}
+        ch.update(strobes=p["delay_ev"], clock_delay=p["clock_path"], tx=p["tx_latency"],
+                  offset={s: p[f"offset_{s}"] for s in lane.SLICERS}, kick={s: p[f"kick_{s}"] for s in lane.SLICERS})
+        return ch
+
+    def test_missing_aperture_fails(self):
+        for name in ("aperture_n", "aperture_p", "step_t0"):
+            p = self.params()
+            del p[name]
+            with self.assertRaises(lane.BenchError):
+                lane.parameter_text(p)
 
     def test_missing_name_fails(self):
         p = self.params()
@@ -584,6 +904,11 @@ class LaneStimulus(unittest.TestCase):
             if name == quiet:
                 values = [v if t < 50e-9 else 0.0 for t, v in zip(times, values)]
             (node if name.startswith("own") else edges)[net] = values
+
+        # tied nodes with a 4 mV ripple at every UI, then free
+        for side, level in (("l", 0.262), ("r", 0.248)):
+            node[f"v(pad{side})"] = [level + 0.004 * math.sin(2 * math.pi * t / 1e-9) if t < lane.T_RELEASE + 0.1e-9
+                                     else 0.6 for t in times]
         return wave_of(node), wave_of(edges)
 
     def test_stimulus_file(self):
@@ -595,7 +920,29 @@ class LaneStimulus(unittest.TestCase):
         self.assertAlmostEqual(own[1] - own[0], 2e-9, delta=self.STEP)
         clock = [float(x) for x in lines["clock_l"].split()]
         self.assertAlmostEqual(clock[1] - clock[0], 2e-9, delta=self.STEP)
-        self.assertEqual(set(lines), {"t_release", "t_refl_change", "t_compare", "t_stop"} | set(lane.EDGE_NETS))
+        self.assertAlmostEqual(float(lines["tie_level_l"]), 0.262, delta=0.2e-3)
+        self.assertAlmostEqual(float(lines["tie_level_r"]), 0.248, delta=0.2e-3)
+        self.assertEqual(set(lines), {"t_release", "t_refl_change", "t_compare", "t_stop", "tie_level_l",
+                                      "tie_level_r"} | set(lane.EDGE_NETS))
+
+    def test_tie_level_needs_the_node(self):
+        node, edges = self.waves()
+        del node["v(padr)"]
+        with self.assertRaises(lane.BenchError):
+            lane.stimulus_text(node, edges, 0.6)
+
+    def test_mean_between_known_answers(self):
+        times = [k * 0.1e-9 for k in range(21)]
+        self.assertAlmostEqual(lane.mean_between(times, [t / 2e-9 for t in times], 0.0, 2e-9), 0.5)
+        self.assertAlmostEqual(lane.mean_between(times, [t / 2e-9 for t in times], 1.05e-9, 2e-9), 0.7625)
+        self.assertAlmostEqual(lane.mean_between(times, [1.0 if t < 1e-9 else 3.0 for t in times], 0.0, 2e-9),
+                               2.0, delta=0.06)
+
+    def test_mean_outside_the_waveform_fails(self):
+        times = [k * 0.1e-9 for k in range(21)]
+        for start, stop in ((-1e-9, 1e-9), (1e-9, 3e-9), (1e-9, 1e-9)):
+            with self.assertRaises(lane.BenchError):
+                lane.mean_between(times, [0.0] * 21, start, stop)
 
     def test_quiet_aggressor_fails(self):
         with self.assertRaises(lane.BenchError):
@@ -607,6 +954,42 @@ class LaneStimulus(unittest.TestCase):
         short = wave_of({k: v[:cut] for k, v in edges.items() if k != "scale"})
         with self.assertRaises(lane.BenchError):
             lane.stimulus_text(node, short, 0.6)
+
+
+class LaneOperatingPoint(FakeSimulator):
+    TEXT = ("ckbl = 1.200000e+00\npadl = 2.583050e-01\npadr = 2.583046e-01\n"
+            "n.xl.xdrv.xm1n.nsg13_lv_nmos#noi = 0.000000e+00\nvvddl#branch = -1.2e-05\n\nxl.xrxdiv.m = 1.19e+00\n")
+
+    def results(self, name, body, folder):
+        if self.text is not None:
+            write(folder, "operating_point.txt", self.text)
+        return {}
+
+    def test_nodes_read(self):
+        nodes = lane.operating_point(self.TEXT)
+        self.assertEqual(nodes, {"ckbl": 1.2, "padl": 0.258305, "padr": 0.2583046, "xl.xrxdiv.m": 1.19})
+
+    def test_garbled_or_short_fails(self):
+        for text in (self.TEXT.replace("1.19e+00", "1.19x"), self.TEXT.replace("padr = ", "padr "),
+                     self.TEXT.replace("padl", "padx")):
+            with self.assertRaises(lane.BenchError):
+                lane.operating_point(text)
+
+    def test_nodesets_from_a_sparse_operating_point(self):
+        self.text = self.TEXT
+        body = "vsrc a 0 dc 1\n.options method=gear\n.control\ntran 20p 2e-07\n.endc"
+        nodesets = lane.lane_nodesets({"vdd": 1.2}, body)
+        self.assertIn(".nodeset v(padl)=0.258305\n", nodesets + "\n")
+        self.assertIn(".nodeset v(xl.xrxdiv.m)=1.19", nodesets)
+        self.assertNotIn("#", nodesets)
+        deck = self.decks["lane_op"]
+        self.assertIn("vsrc a 0 dc 1\n.options method=gear\n.options sparse\n.control\nop\n", deck)
+        self.assertNotIn("tran", deck)
+
+    def test_missing_operating_point_fails(self):
+        self.text = None
+        with self.assertRaises(lane.BenchError):
+            lane.lane_nodesets({"vdd": 1.2}, "vsrc a 0 dc 1\n.control\ntran 20p 2e-07\n.endc")
 
 
 class ClassOffsets(unittest.TestCase):

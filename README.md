@@ -84,7 +84,8 @@ line, is signed off. Rows that are not met yet, and parts that are not built yet
 The project adds one row of its own, node_wander (the node's mean error after 1 ms of data, at
 most 5 mV, from the model). Two planted faults stand in `tests/faults`, each a patch that
 signoff applies to a copy: a crossed pair of error counters in the PRBS checker, caught by the
-logic bench, and a driving capacitor drawn a decade narrow, which the link model cannot train.
+logic bench, and a RefH code buffer wired one pin off in the ladder, whose levels the model bench
+measures and with which the link model cannot train (training_time).
 
 ## Set-up on a fresh machine
 
