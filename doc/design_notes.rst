@@ -249,8 +249,10 @@ Margins of the model and the lane
    node, which the step responses miss because they are measured with the evaluation pulses held
    low. The margins are small because every class sits 12 to 34 mV below its reference: the codes
    were found 30 us after the release on a node that the saturating clamp has moved, while the
-   lane starts at the release (design review L1). Open: model_agreement stands in
-   signoff/pending with this figure.
+   lane starts at the release (design review L1). In the landing's sign-off run the agreement
+   was 73.9% at tt and 24.9% at ss_cold (13.9 against 11.1 mV), and at ss_hot both margins were
+   negative (-12.6 mV from the model, -14.9 mV from the lane). Open: model_agreement stands in
+   signoff/pending with these figures.
 
 Ladder fault stopped the bench
    A RefH code buffer wired one pin off made the ladder's levels non-monotonic, and the bench

@@ -148,7 +148,9 @@ DC sweep of the clamp at the four corners and a six-node solve of the bond model
      - The lane has no operating point at ss_cold and ff_cold.
      - fails prbs_corners
      - The lane powers up from its supplies with reset asserted, and reset alone sets every node.
-     - Open.
+     - Open. The lane's operating point is now solved once with the sparse solver and handed to
+       the KLU transient as nodesets, so ss_cold runs (0 errors in 136 bits each way); ff_cold
+       still has no operating point.
    * - L4
      - RefH and RefL set from one code leave the two own-bit classes about 6 mV off their
        references in opposite directions, and the merged eye loses 11 to 14 mV.

@@ -22,48 +22,67 @@ of coupling capacitors.
 
 ## Results
 
-Every figure comes from transistor-level ngspice on schematic netlists (no block is drawn yet).
-Only a `signoff run` whose last line is SIGNOFF PASS is signed off; today's verdict is OPEN, and
-everything unmet or unbuilt is listed in `signoff/pending`.
+Every figure comes from transistor-level ngspice on schematic netlists (no block is drawn yet), or
+from the link model where the table says so. Only a `signoff run` whose last line is SIGNOFF PASS
+is signed off; today's verdict is OPEN, and everything unmet or unbuilt is listed in
+`signoff/pending`.
 
-The figures below come from one `signoff run signoff/lane.toml` (benches `model` and `lane`), run
-by `.ci/run` on a clean clone of commit 137f2f1; later commits change only comments, documents, the plot script,
-the pending list and a refactor of the bench that writes the same decks. The lane simulates 209 ns per corner:
-both dies, the forwarded clock, four aggressor electrodes, and 136 bits compared in each direction
-from the release. A short transistor run proves no low error rate, and ngspice's devices are
-silent in transient, so "0 errors" means 0 of the 136 bits compared.
+The figures below come from one `signoff run signoff/lane.toml`, run by `.ci/run` on a clean clone
+of commit c911ea8 (SIGNOFF OPEN, 1947 s of wall time on 8 cores, both planted faults caught). The
+lane simulates 209 ns per corner: both dies, the forwarded clock, four aggressor electrodes, and
+136 bits compared in each direction from the release, on the codes that the logic found by
+training on the link model at the same corner. A short transistor run proves no low error rate,
+and ngspice's devices are silent in transient, so "0 errors" means 0 of the 136 bits compared.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Bit errors, both ways (lane) | 0 | 0 | 0 | no figure | no figure |
-| Bits compared each way (lane) | 127 | 136 | 136 | no figure | no figure |
-| Far-data eye at the node, worst phase (lane) | 60 at ss | 64.8 mV | 53.6 mV | no figure | no figure |
-| Sampling margin, worst phase (lane) | | 24.9 mV | 18.9 mV | | |
-| Node mean error at the eye centre, R1 (lane) | | 8.4 mV | 9.1 mV | | |
-| Energy per bit per direction (lane) | 4 (stretch 2) | 1.24 pJ | 1.11 pJ | | |
+| Bit errors, both ways (lane) | 0 | 0 | 2 | 0 | no figure |
+| Bits compared each way (lane) | 127 | 136 | 24 | 136 | no figure |
+| Far-data eye at the node, worst phase (lane) | 60 at ss | 66.4 mV | 57.2 mV | 59.0 mV | no figure |
+| Sampling margin, worst phase (lane) | | 5.6 mV | -14.9 mV | 11.1 mV | |
+| The same from the model, on the lane's codes and edges | | 9.8 mV | -12.6 mV | 13.9 mV | |
+| Model against lane, margin | 20% | 73.9% | no figure | 24.9% | |
+| Node mean error against the picked reference (lane) | | 28.5 mV | 45.5 mV | 19.0 mV | |
+| Energy per bit per direction (lane) | 4 (stretch 2) | 1.34 pJ | 1.10 pJ | 1.06 pJ | |
+| Training time, worst die (model with the logic) | 50 | 32.5 us | 32.6 us | 30.9 us | 32.2 us |
+| RefH, RefL and delay codes found, die L / die R (model) | | 31, 22, 9 / 31, 22, 9 | 44, 23, 2 / 44, 22, 5 | 35, 33, 2 / 35, 33, 6 | 25, 15, 11 / 25, 15, 8 |
+| Node mean error after 1 ms of data (model) | 5 (project) | 51 mV | 174 mV | 120 mV | 86 mV |
+| Clamp: mean error where its data-averaged current is zero (model) | | 83 mV | 176 mV | -101 mV | 112 mV |
 | Delay span, 16 codes (model) | 1000 | 1135 ps | 1111 ps | 1160 ps | 1139 ps |
 | Largest delay step (model) | 100 at ss (plan) | 101.5 ps | 98.1 ps | 99.4 ps | 96.3 ps |
 | Evaluation pulse width (model) | 400 to 600 (plan) | 527-535 ps | 577-583 ps | 567-574 ps | 497-505 ps |
+| Slicer aperture after ev, N / P (model) | | 52 / 96 ps | 75 / 131 ps | 94 / 139 ps | 39 / 68 ps |
 | Forwarded clock path delay (model) | | 501 ps | 688 ps | 658 ps | 393 ps |
 | Own echo / far step at the node (model) | | 535 / 114 mV | 541 / 102 mV | 541 / 101 mV | 523 / 125 mV |
-| Slow / fast clamp time constant (model) | 3 to 30 us (plan) | 7.8 us / 130 ns | 9.9 us / 167 ns | 8.8 us / 413 ns | 6.4 us / 106 ns |
+| Crosstalk, one neighbour on each die (model) | | 12.5 / 5.1 mV | 12.1 / 4.4 mV | 12.1 / 4.4 mV | 12.8 / 5.8 mV |
+| Slow / fast clamp time constant, small signal (model) | 3 to 30 us (plan) | 7.8 us / 130 ns | 9.9 us / 167 ns | 8.8 us / 413 ns | 6.4 us / 106 ns |
 | Slicer inputs on the node; node total, R5 (model) | 150 total | 12.4; 150 fF | 12.3; 150 fF | 12.3; 150 fF | 12.6; 150 fF |
 
-At ss_cold and ff_cold the lane's operating point does not converge, so those corners give no
-lane figure; this is the first open item in `signoff/pending` and in the design notes. The eye at
-ss_hot misses the specification's 60 mV. Energy counts both dies' slices, the forwarded clock and
-the bench bias currents at VDD, over 2 Gb/s; the logic is not included. The ss_hot lane took
-1351 s of CPU in ngspice and the tt lane 1609 s, plus about 4 minutes of block characterisation
-each.
+The logic bench of the same run closes the logic's loops around synthetic model cases (tests/cases):
+14 cases and 2203 checks, 0 failures, one listed miss (the nominal case, 2 checks, see the design
+notes, "Start-up walk of a linear clamp"), the calibration that cannot succeed flagged, and 0
+unknown outputs after reset in the Icarus test. The link model simulates about 500,000 bits per
+CPU second; a training run of 16 lanes with 1 ms of user words and 1 ms of PRBS7 on lane 0 takes
+10 to 12 s of CPU. Its bit error rate estimate assumes 1 mV rms of noise at each decision and 5 ps
+rms of sampling jitter, and after 2 ms of data it is 0.7% at tt and far worse at the other corners,
+because the clamp lets the node's mean walk (design review L1).
+
+The lane passes at tt and ss_cold with margins of only 5.6 and 11.1 mV. Every own-bit class sits
+below its reference, by 12 to 34 mV at tt, 2 to 22 mV at ss_cold and 26 to 48 mV at ss_hot,
+because the logic centred the references on the model's node about 30 us after the release, which
+the saturating clamp has moved by then, while the lane starts at the release. At ss_hot this
+leaves both dies past their references (margins of -1.2 to -14.9 mV) and 2 bits in error. At
+ff_cold the lane's operating point does not converge. Energy counts both dies' slices, the
+forwarded clock and the bench bias currents at VDD, over 2 Gb/s; the logic is not included. The
+lane transients took 1061 s of CPU at tt, 925 s at ss_hot and 979 s at ss_cold, each after about
+390 s of block characterisation.
 
 ![Floating nodes at tt, folded on the phase-0 evaluation edge](doc/eye_tt.png)
 
-The plot is made by `tools/plot_lane.py` from the tt lane run above.
+The plot is made by `tools/plot_lane.py` from the tt lane of the run above.
 
-Not built yet, and listed in `signoff/pending`: the SystemVerilog logic, the C++ link model, the
-drawn front end, the mismatch offset bench, the OpenROAD flow and the four planted faults. Until
-the logic exists, the lane bench derives the restore, reference and delay codes and the slicer
-trims from block simulations at the same corner.
+Not built yet, and listed in `signoff/pending`: the drawn front end, the mismatch offset bench, the
+OpenROAD flow for the logic, a second circuit fault and the layout fault.
 
 ## Sign-off
 
