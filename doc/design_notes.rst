@@ -251,8 +251,12 @@ Margins of the model and the lane
    were found 30 us after the release on a node that the saturating clamp has moved, while the
    lane starts at the release (design review L1). In the landing's sign-off run the agreement
    was 73.9% at tt and 24.9% at ss_cold (13.9 against 11.1 mV), and at ss_hot both margins were
-   negative (-12.6 mV from the model, -14.9 mV from the lane). Open: model_agreement stands in
-   signoff/pending with these figures.
+   negative (-12.6 mV from the model, -14.9 mV from the lane). The gap between the model's node and
+   the lane's is 0.6 mV at the release and grows to about 3.5 mV by 110 ns, once data runs. Held
+   steady, that would be about 20 nA of net current into the floating node, several times what
+   the clamp can carry, so the next attempt is to measure the node's drift with the slicers
+   clocked and the drivers switching, which the characterisation does not do yet. Open:
+   model_agreement stands in signoff/pending with these figures.
 
 Ladder fault stopped the bench
    A RefH code buffer wired one pin off made the ladder's levels non-monotonic, and the bench
