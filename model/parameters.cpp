@@ -359,6 +359,17 @@ void load_synthetic(const ParameterFile& file, Parameters& p) {
 
 }  // namespace
 
+const std::set<std::string>& synthetic_names() {
+    static const std::set<std::string> names = {
+        "synthetic", "corner", "vdd", "ui", "a", "b", "settle_tau", "xtalk_near", "xtalk_far",
+        "clamp_g", "fast_g", "node_cap", "vmid", "ladder_tau",
+        "offset_zero_n0", "offset_zero_n1", "offset_zero_p0", "offset_zero_p1",
+        "trim_lsb_n0", "trim_lsb_n1", "trim_lsb_p0", "trim_lsb_p1",
+        "delay_zero", "delay_step", "clock_path", "tx_latency",
+        "step_t0", "aperture_n", "aperture_p", "kick_n0", "kick_n1", "kick_p0", "kick_p1"};
+    return names;
+}
+
 int compute_restore_code(const Parameters& p, int neighbours) {
     // Under data each neighbour electrode sits half a step up on both dies, so the node's mean
     // carries half its settled crosstalk as well as half the own and far steps.
@@ -382,7 +393,6 @@ Parameters load_parameters(const ParameterFile& file) {
         load_characterised(file, p);
     p.xtalk_near_fall = p.xtalk_near_rise.negated();
     p.xtalk_far_fall = p.xtalk_far_rise.negated();
-    p.restore_code = compute_restore_code(p);
     return p;
 }
 

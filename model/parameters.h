@@ -4,6 +4,7 @@
 #include <array>
 #include <iosfwd>
 #include <map>
+#include <set>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -69,8 +70,6 @@ struct Parameters {
     double clock_path = 0.0;
     double tx_latency = 0.0;
 
-    int restore_code = 0;
-
     // own echo a·V and far step b·V, settled
     double aV() const { return own_rise.settled(); }
     double bV() const { return far_rise.settled(); }
@@ -99,6 +98,9 @@ ParameterFile parse_parameter_file(std::istream& in, const std::string& source);
 ParameterFile read_parameter_file(const std::string& path);
 
 Parameters load_parameters(const ParameterFile& file);
+
+// every name that a synthetic set may hold (synthetic = 1), required and optional
+const std::set<std::string>& synthetic_names();
 Parameters read_parameters(const std::string& path);
 
 // RefL code nearest vmid - (a+b)V/2 less the mean crosstalk of the given number of neighbour

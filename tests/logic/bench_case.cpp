@@ -7,14 +7,6 @@ namespace logicbench {
 
 namespace {
 
-// names that the model reads from a synthetic set
-const std::set<std::string> model_names = {
-    "synthetic", "corner", "vdd", "ui", "a", "b", "settle_tau", "xtalk_near", "xtalk_far",
-    "clamp_g", "fast_g", "node_cap", "vmid", "ladder_tau",
-    "offset_zero_n0", "offset_zero_n1", "offset_zero_p0", "offset_zero_p1",
-    "trim_lsb_n0", "trim_lsb_n1", "trim_lsb_p0", "trim_lsb_p1",
-    "delay_zero", "delay_step", "clock_path", "tx_latency"};
-
 std::string stem(const std::string& path) {
     std::size_t slash = path.find_last_of('/');
     std::string base = slash == std::string::npos ? path : path.substr(slash + 1);
@@ -131,7 +123,7 @@ std::string CaseFile::text(const std::string& key, const std::string& otherwise)
 void CaseFile::check_all_read() const {
     for (const auto& entry : file_.entries) {
         const std::string& key = entry.first;
-        if (!model_names.count(key) && !read_.count(key))
+        if (!linkmodel::synthetic_names().count(key) && !read_.count(key))
             throw CaseError(file_.source + ": line " + std::to_string(entry.second.line) +
                             ": '" + key + "' is neither a model parameter nor a key of this case");
     }

@@ -7,6 +7,7 @@
 #include <iostream>
 #include <map>
 #include <memory>
+#include <set>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -57,7 +58,7 @@ void fails_naming(const std::function<void()>& action, const std::vector<std::st
 }
 
 // Synthetic set as name -> text, so a test can change or drop one name
-std::map<std::string, std::string> synthetic_names() {
+std::map<std::string, std::string> synthetic_entries() {
     return {
         {"synthetic", "1"}, {"corner", "test"}, {"vdd", "1.2"}, {"ui", "1e-9"},
         {"a", "0.44"}, {"b", "0.09"}, {"settle_tau", "30e-12"},
@@ -86,7 +87,7 @@ Parameters parse(const std::string& text) {
 }
 
 Parameters synthetic(std::map<std::string, std::string> changes = {}) {
-    auto names = synthetic_names();
+    auto names = synthetic_entries();
     for (const auto& [name, value] : changes)
         names[name] = value;
     return parse(as_text(names));
@@ -166,7 +167,7 @@ void test_reader() {
     check(!c.synthetic, "characterised file read as characterised");
     near(c.aV(), 0.44 * 1.2, 1e-12, "characterised own echo");
     near(c.bV(), 0.09 * 1.2, 1e-12, "characterised far step");
-    check(c.restore_code == s.restore_code, "restore code the same from both sets");
+    check(compute_restore_code(c) == compute_restore_code(s), "restore code the same from both sets");
     near(c.delay_ev[15], s.delay_ev[15], 1e-21, "delay_ev read");
 
     for (const char* name : {"clamp_i", "delay_ev", "corner", "own_fall", "tx_latency", "offset_p1"}) {
@@ -261,14 +262,14 @@ void test_reader() {
     near(slicer_kick(r, slicer_p0, 17), -4.25e-3, 1e-12, "kick_p0 read at its code");
 
     // a compact set is taken only when it says so, never as a fallback
-    auto compact = synthetic_names();
+    auto compact = synthetic_entries();
     compact.erase("synthetic");
     fails_naming([&] { parse(as_text(compact)); }, {"missing parameter", "step_dt"},
                  "synthetic names without synthetic = 1");
-    auto compact_missing = synthetic_names();
+    auto compact_missing = synthetic_entries();
     compact_missing.erase("a");
     fails_naming([&] { parse(as_text(compact_missing)); }, {"missing parameter 'a'"}, "synthetic without a");
-    auto compact_garbled = synthetic_names();
+    auto compact_garbled = synthetic_entries();
     compact_garbled["trim_lsb_p1"] = "1.2e-3e";
     fails_naming([&] { parse(as_text(compact_garbled)); }, {"trim_lsb_p1", "1.2e-3e"},
                  "synthetic with a garbled LSB");
@@ -282,6 +283,23 @@ void test_reader() {
     fails_naming([&] { synthetic({{"kick_p0", "2e-3V"}}); }, {"kick_p0", "2e-3V"}, "synthetic garbled kick_p0");
 }
 
+// the model's list of synthetic names holds every required one here and the optional ones
+void test_synthetic_name_list() {
+    const std::set<std::string>& listed = linkmodel::synthetic_names();
+    auto entries = synthetic_entries();
+    for (const auto& entry : entries)
+        check(listed.count(entry.first) == 1, "synthetic name list holds " + entry.first);
+    const std::vector<std::string> optional = {"step_t0", "aperture_n", "aperture_p",
+                                               "kick_n0", "kick_n1", "kick_p0", "kick_p1"};
+    for (const std::string& name : optional)
+        check(listed.count(name) == 1, "synthetic name list holds " + name);
+    check(listed.size() == entries.size() + optional.size(), "synthetic name list holds nothing else");
+    Parameters p = synthetic({{"step_t0", "-1e-10"}, {"aperture_n", "3e-11"}, {"aperture_p", "4e-11"},
+                              {"kick_n0", "1e-3"}, {"kick_n1", "2e-3"}, {"kick_p0", "-1e-3"},
+                              {"kick_p1", "-2e-3"}});
+    near(p.aperture_p, 4e-11, 1e-18, "an optional synthetic name is read");
+}
+
 void test_synthetic_expansion() {
     Parameters p = synthetic();
     near(p.refh_level[63], 0.6 + 1.2 * 0.30, 1e-12, "RefH at code 63");
@@ -293,7 +311,7 @@ void test_synthetic_expansion() {
     near(p.clamp_i.front(), 4e-8 * 0.6, 1e-15, "linear clamp pushes up below vmid");
     // vmid - (a+b)V/2 less 12 + 4.5 mV of mean crosstalk is 0.2655 V, so
     // 0.16 + 0.14 n/63 = 0.27875 gives n = 53.44
-    check(p.restore_code == 53, "restore code 53, got " + std::to_string(p.restore_code));
+    check(compute_restore_code(p) == 53, "restore code 53, got " + std::to_string(compute_restore_code(p)));
 
     check(p.step_t0 == 0.0 && p.own_rise.t0 == 0.0 && p.aperture_n == 0.0 && p.aperture_p == 0.0,
           "synthetic steps start at the crossing and decide at ev unless told");
@@ -625,14 +643,14 @@ struct MarginSetting {
 MarginCase write_margin_case(const std::string& folder, const MarginSetting& setting) {
     MarginCase files{folder + "/margin_params.txt", folder + "/margin_codes.txt",
                      folder + "/margin_stimulus.txt"};
-    auto names = synthetic_names();
+    auto names = synthetic_entries();
     for (const auto& [name, value] : setting.names)
         names[name] = value;
     std::ofstream(files.params) << as_text(names);
     Parameters p = synthetic(names);
 
     std::ofstream codes(files.codes);
-    codes << "restore_code = " << p.restore_code << "\n";
+    codes << "restore_code = " << compute_restore_code(p) << "\n";
     int delay[2] = {10, 3};
     const char* trims[4] = {"trim_n0", "trim_n1", "trim_p0", "trim_p1"};
     for (int d = 0; d < 2; ++d) {
@@ -653,7 +671,7 @@ MarginCase write_margin_case(const std::string& folder, const MarginSetting& set
         data_l.push_back(bit);
     for (int bit : prbs7(280, 0x35))
         data_r.push_back(bit);
-    double tied = p.refl_level[p.restore_code];
+    double tied = p.refl_level[compute_restore_code(p)];
     std::ofstream s(files.stimulus);
     s.precision(12);
     s << "t_release = 10e-9\nt_refl_change = 11e-9\nt_compare = 60e-9\nt_stop = 290e-9\n";
@@ -674,7 +692,7 @@ MarginCase write_margin_case(const std::string& folder, int refl_shift_l, int re
 
 // kick_n and kick_p are added to RefH and RefL
 EyeResult expected_eye(const Parameters& p, int refl_code, double kick_n = 0.0, double kick_p = 0.0) {
-    double V0 = p.refl_level[p.restore_code];
+    double V0 = p.refl_level[compute_restore_code(p)];
     double refh = p.refh_level[27] + kick_n, refl = p.refl_level[refl_code] + kick_p;
     double far1 = std::min(V0 + p.bV() - refl, V0 + p.aV() + p.bV() - refh);
     double far0 = std::max(V0 - refl, V0 + p.aV() - refh);
@@ -899,7 +917,7 @@ void test_link_timing() {
             int side = made_count++ % 2;
             s.refh_code = 27;
             s.refl_code = 27;
-            s.restore_code = p.restore_code;
+            s.restore_code = compute_restore_code(p);
             s.delay_code = codes_for[side];
             s.release_words = 20;
             s.prbs_words = 22;
@@ -911,7 +929,7 @@ void test_link_timing() {
         Link link(p, quiet_options(0.0), factory);
         link.run_until(link.die(0, die_l).release_time() + 180e-9);
         check(!link.die(0, die_l).tied(), "tie released after 20 words");
-        near(link.die(0, die_l).mean_level(), p.refl_level[p.restore_code], 1e-9,
+        near(link.die(0, die_l).mean_level(), p.refl_level[compute_restore_code(p)], 1e-9,
              "V0 at the tie release is the restore level");
         link.run_until(3e-6);
 
@@ -937,7 +955,7 @@ LogicFactory fixed_codes(const Parameters& p, int delay_l, int delay_r) {
         int side = (*count)++ % 2;
         s.refh_code = 27;
         s.refl_code = 27;
-        s.restore_code = p.restore_code;
+        s.restore_code = compute_restore_code(p);
         s.delay_code = side ? delay_r : delay_l;
         s.release_words = 20;
         s.prbs_words = 22;
@@ -1072,7 +1090,7 @@ void test_detach() {
         int side = static_cast<int>(made.size() % 2);
         s.refh_code = 27;
         s.refl_code = 27;
-        s.restore_code = p.restore_code;
+        s.restore_code = compute_restore_code(p);
         s.delay_code = side ? 3 : 10;
         s.release_words = 20;
         s.prbs_words = 22;
@@ -1121,7 +1139,7 @@ void test_link_clamp() {
             int side = made_count++ % 2;
             s.refh_code = 27;
             s.refl_code = 27;
-            s.restore_code = p.restore_code - 10;
+            s.restore_code = compute_restore_code(p) - 10;
             s.delay_code = side ? 3 : 10;
             s.release_words = 20;
             s.prbs_words = 20;
@@ -1175,7 +1193,7 @@ void test_program(const std::string& program, const std::string& folder) {
     check(status != 0 && output.find("--lanes") != std::string::npos, "train refuses a garbled option: " + output);
 
     // one lane through training with the Verilated logic, both ways, then user words and PRBS7
-    std::ofstream(folder + "/train_params.txt") << as_text(synthetic_names());
+    std::ofstream(folder + "/train_params.txt") << as_text(synthetic_entries());
     status = run_program(program + " train " + folder + "/train_params.txt --lanes 1 --wander-us 20",
                          folder, output);
     auto t = figures(output);
@@ -1206,6 +1224,7 @@ int main(int argc, char** argv) {
     }
 
     test_reader();
+    test_synthetic_name_list();
     test_synthetic_expansion();
     test_node();
     test_step_lead();
