@@ -446,10 +446,15 @@ def node_capacitance(frequency, real, imag):
     return capacitance
 
 
-# Driver steps of the link deck: (input net, level, what its response is)
-LINK_STEPS = [("sl", 1, "own_rise"), ("sr", 1, "far_rise"), ("sl", 0, "own_fall"), ("sr", 0, "far_fall"),
+# Driver steps of the link deck: (input net, level, what its response is). Die L's driver starts at 1
+# and die R's at 0, and the sequence walks die L's node through its four data levels.
+LINK_STEPS = [("sr", 1, "far_rise"), ("sl", 0, "own_fall"), ("sr", 0, "far_fall"), ("sl", 1, "own_rise"),
               ("agla", 1, "xtalk_near_rise"), ("agra", 1, "xtalk_far_rise")]
+LINK_START = {"sl": 1, "sr": 0, "agla": 0, "agra": 0}
 LINK_DRIVES = {"sl": "v(txpl)", "sr": "v(txpr)", "agla": "v(xagla.txp)", "agra": "v(xagra.txp)"}
+
+# Level of an own-1, far-0 node above vmid, (a - b) V / 2 by the link equations, as a share of VDD
+LINK_LEVEL = 0.18
 
 
 def measure_link(env, cnode):
@@ -459,12 +464,17 @@ def measure_link(env, cnode):
     vdd = env["vdd"]
     first = 4e-9
     stop = first + len(LINK_STEPS) * STEP_SPACING
-    levels = {net: [(0.0, 0)] for net in LINK_DRIVES}
+    levels = {net: [(0.0, LINK_START[net])] for net in LINK_DRIVES}
     for k, (net, level, _) in enumerate(LINK_STEPS):
         levels[net].append((first + k * STEP_SPACING, level))
     sources = {net: logic_pwl(net, levels[net], vdd) for net in ("agla", "agra")}
     lines = frontend_pair(vdd, cnode, (0.22 * vdd,) * 2, (0.22 * vdd,) * 2, aggressors=sources)
     lines += [logic_pwl(net, levels[net], vdd) for net in ("sl", "sr")]
+
+    # The clamp acts only near the data levels, so both nodes start at theirs: .ic holds them there
+    # for the transient's operating point alone, and the AC analysis solves its own with every
+    # driver's input at 0.
+    lines += [f".ic v(padl)={{vdd/2+{LINK_LEVEL}*vdd}} v(padr)={{vdd/2-{LINK_LEVEL}*vdd}}"]
 
     # A 10 ps maximum time step keeps the node within 3 mV of a 5 ps run during the driver's edge
     # and within microvolts after it, in 60% of the CPU time.
@@ -476,6 +486,7 @@ def measure_link(env, cnode):
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata link.txt {probes}",
+        "alter @vsl_src[pwl] = [ 0 0 ]",
         f"ac lin 1 {AC_FREQUENCY:.4e} {AC_FREQUENCY:.4e}",
         "let node_real = real(v(padl))",
         "let node_imag = imag(v(padl))",
@@ -558,6 +569,190 @@ def measure_clamp_sweep(env):
     _, folder = simulate(env, "clamp_sweep", "\n".join(lines), [])
     return clamp_table(read_waveform(os.path.join(folder, "clamp_off.txt")),
                        read_waveform(os.path.join(folder, "clamp_on.txt")))
+
+
+# Clamp under data: both nodes released from a tie with set mean errors (die L above its target, die R
+# as far below), both drivers running PRBS7, and each node's mean taken at strobe instants over whole
+# PRBS7 periods
+CLAMP_ERRORS = (0.02, 0.05)
+CLAMP_RELEASE = 1e-9
+CLAMP_PRBS = 2e-9
+# The slow leg's gate nodes settle to the data over about 100 ns, so counting starts 250 ns in.
+CLAMP_SKIP = 250e-9
+CLAMP_PERIODS = 2
+# At reltol 1e-3 the mean current at tt came within 0.07 nA of a run at 1e-5, in under a third of
+# the CPU time.
+CLAMP_RELTOL = 1e-3
+CLAMP_FAR_SHIFT = 0.5 * UI
+CLAMP_STROBE = 0.4 * UI
+PRBS_BITS = 127
+
+
+def clamp_prbs_deck(vdd, cnode, own_echo, far_step, errors):
+    """Both front ends tied at errors[d] from their data mean with the drivers at 0, released, then
+    PRBS7 on both drivers, die R's bits half a UI after die L's. RefH and RefL sit at their data-mode
+    levels, vmid +- a V / 2, so that the tie switches leak as they do under data, and the RefL line
+    steps there from the tie level 0.5 ns after the release."""
+    ties = [logic_pwl(f"tiel{s}", [(0.0, 1), (CLAMP_RELEASE, 0)], vdd) for s in "lr"]
+    half = own_echo / 2
+    lines = frontend_pair(vdd, cnode, (half, half), (half, half), tie_l=ties)
+    for side, e in zip("lr", errors):
+        tie = f"{{vdd/2-{half + far_step / 2 - e:.5g}}}"
+        step = f"pwl(0 {tie} {CLAMP_RELEASE + 0.5e-9:.4e} {tie} {CLAMP_RELEASE + 1e-9:.4e} {{vdd/2-{half:.5g}}})"
+        k = lines.index(f"vrefl{side} refl{side}_s 0 dc {{vdd/2-{half:.5g}}}")
+        lines[k] = f"vrefl{side} refl{side}_s 0 {step}"
+    count = int((CLAMP_SKIP + CLAMP_PERIODS * PRBS_BITS * UI) / UI) + 3
+    for side, shift in (("l", 0.0), ("r", CLAMP_FAR_SHIFT)):
+        bits = prbs7(count, SEEDS[side])
+        lines.append(logic_pwl(f"s{side}", [(0.0, 0)] + [(CLAMP_PRBS + shift + k * UI, b)
+                                                         for k, b in enumerate(bits)], vdd))
+    stop = CLAMP_PRBS + CLAMP_FAR_SHIFT + (count - 1) * UI
+
+    # wrdata's default eight digits print the femtosecond steps that ngspice takes at some PWL
+    # corners as repeated times, which read_waveform refuses.
+    lines += [
+        f".options reltol={CLAMP_RELTOL:g}",
+        ".control",
+        f"tran 20p {stop:.4e} 0 50p",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=15",
+        "wrdata clamp.txt v(padl) v(padr) v(vmidl) v(vmidr) v(txpl) v(txpr)",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def period_means(wave, side, first, vdd):
+    """The node's mean over each whole PRBS7 period of strobes from first: the average of the four
+    (own, far) class means, so that the 64/63 split of the bits does not enter, at the average of
+    the classes' mean strobe times. Returns [(time, mean minus vmid)]."""
+    far = "r" if side == "l" else "l"
+    scale = wave["scale"]
+    node, vmid = column(wave, f"v(pad{side})"), column(wave, f"v(vmid{side})")
+    drives = {side: column(wave, f"v(txp{side})"), far: column(wave, f"v(txp{far})")}
+    means = []
+    t = first
+    while t + (PRBS_BITS - 1) * UI <= scale[-1]:
+        sums = {}
+        for k in range(PRBS_BITS):
+            s = t + k * UI
+            bits = []
+            for net in (side, far):
+                v = value_at(scale, drives[net], s)
+                if 0.1 * vdd < v < 0.9 * vdd:
+                    raise BenchError(f"txp{net} is switching at the strobe at {s:.6g} s")
+                bits.append(1 if v > vdd / 2 else 0)
+            total = sums.setdefault(tuple(bits), [0.0, 0.0, 0])
+            total[0] += value_at(scale, node, s) - value_at(scale, vmid, s)
+            total[1] += s
+            total[2] += 1
+        if len(sums) != 4:
+            raise BenchError(f"die {side.upper()}: a PRBS7 period from {t:.6g} s lacks an (own, far) class")
+        means.append((sum(c[1] / c[2] for c in sums.values()) / 4, sum(c[0] / c[2] for c in sums.values()) / 4))
+        t += PRBS_BITS * UI
+    if len(means) < CLAMP_PERIODS:
+        raise BenchError(f"die {side.upper()}: {len(means)} whole PRBS7 periods, {CLAMP_PERIODS} are needed")
+    return means
+
+
+def drift(means):
+    """Least-squares line through (time, mean): (mean at the middle time, slope in V/s)."""
+    n = len(means)
+    tm = sum(t for t, _ in means) / n
+    vm = sum(v for _, v in means) / n
+    stt = sum((t - tm) ** 2 for t, _ in means)
+    if not stt > 0:
+        raise BenchError("the period means share one time")
+    return vm, sum((t - tm) * (v - vm) for t, v in means) / stt
+
+
+def self_capacitance(node_cap, cc):
+    """A node's capacitance to ground, C_s, from its total with the far node live,
+    node_cap = C_s + C_C C_s / (C_C + C_s), both nodes alike."""
+    if not (node_cap > 0 and cc > 0):
+        raise BenchError(f"node capacitance {node_cap:.4g} F and C_C {cc:.4g} F must be positive")
+    b = 2 * cc - node_cap
+    return (-b + math.sqrt(b * b + 4 * node_cap * cc)) / 2
+
+
+def pair_currents(slope_l, slope_r, c_self, cc):
+    """Mean currents into the two nodes from the drifts of their means, through C_s and C_C."""
+    return (c_self * slope_l + cc * (slope_l - slope_r), c_self * slope_r + cc * (slope_r - slope_l))
+
+
+def clamp_fit(points, node_cap):
+    """Zero and time constant of a data-averaged clamp current from (mean error, current) points:
+    the restoring zero nearest to 0 by interpolation between neighbours, and tau from the
+    least-squares slope over all points."""
+    if len(points) < 3:
+        raise BenchError(f"{len(points)} clamp points, at least 3 are needed")
+    pts = sorted(points)
+    zeros = []
+    for (e0, i0), (e1, i1) in zip(pts, pts[1:]):
+        if i0 > 0 >= i1 and e1 > e0:
+            zeros.append(e0 + (e1 - e0) * i0 / (i0 - i1))
+    if not zeros:
+        raise BenchError("the data-averaged clamp current has no restoring zero between "
+                         f"{pts[0][0] * 1e3:.3g} and {pts[-1][0] * 1e3:.3g} mV")
+    zero = min(zeros, key=abs)
+    n = len(pts)
+    em = sum(e for e, _ in pts) / n
+    im = sum(i for _, i in pts) / n
+    see = sum((e - em) ** 2 for e, _ in pts)
+    if not see > 0:
+        raise BenchError("the clamp points share one mean error")
+    slope = sum((e - em) * (i - im) for e, i in pts) / see
+    if not slope < 0:
+        raise BenchError(f"the data-averaged clamp current rises with the mean error ({slope:.3g} S)")
+    return zero, node_cap / -slope
+
+
+def data_averaged_current(dv, current, own_echo, far_step, error):
+    """The DC sweep's prediction: the clamp current (A against node minus vmid) averaged over the
+    four data levels at a mean error."""
+    levels = [(o - 0.5) * own_echo + (f - 0.5) * far_step for o in (0, 1) for f in (0, 1)]
+    return sum(value_at(dv, current, error + level) for level in levels) / 4
+
+
+def measure_clamp_prbs(env, ch):
+    """The clamp's data-averaged current against the node's mean error, from transients:
+    {tag: (mean error, current)}, tag p20 for die L set 20 mV high, m20 for die R set as far low."""
+    vdd = env["vdd"]
+    c_self = self_capacitance(ch["node_cap"], env["bond_cc"])
+    first = {"l": CLAMP_PRBS + CLAMP_STROBE + math.ceil(CLAMP_SKIP / UI) * UI}
+    first["r"] = first["l"] + CLAMP_FAR_SHIFT
+    points = {}
+    for e in CLAMP_ERRORS:
+        mv = round(e * 1e3)
+        deck = clamp_prbs_deck(vdd, ch["cnode"], ch["own_rise"][-1], ch["far_rise"][-1], (e, -e))
+        _, folder = simulate(env, f"clamp_prbs_{mv:02d}", deck, [])
+        wave = read_waveform(os.path.join(folder, "clamp.txt"))
+        fits = {s: drift(period_means(wave, s, first[s], vdd)) for s in "lr"}
+        currents = pair_currents(fits["l"][1], fits["r"][1], c_self, env["bond_cc"])
+        points[f"p{mv}"] = (fits["l"][0], currents[0])
+        points[f"m{mv}"] = (fits["r"][0], currents[1])
+    return points
+
+
+def clamp_figures(points, dv, current, own_echo, far_step, node_cap):
+    """Figures of the clamp under data, with the DC sweep's prediction at the same mean errors. A
+    clamp whose data-averaged current has no restoring zero fails the bench. The prediction is only
+    a comparison, so where it has none its two figures are left out and named in "missing"."""
+    zero, tau = clamp_fit(list(points.values()), node_cap)
+    dc = {tag: data_averaged_current(dv, current, own_echo, far_step, e) for tag, (e, _) in points.items()}
+    out = {"clamp_prbs_wander_mv": zero * 1e3, "clamp_prbs_tau_us": tau * 1e6, "missing": {}}
+    try:
+        dc_zero, dc_tau = clamp_fit([(points[tag][0], i) for tag, i in dc.items()], node_cap)
+        out.update(clamp_dc_wander_mv=dc_zero * 1e3, clamp_dc_tau_us=dc_tau * 1e6)
+    except BenchError as e:
+        for name in ("clamp_dc_wander_mv", "clamp_dc_tau_us"):
+            out["missing"][name] = f"the DC sweep's prediction: {e}"
+    for tag, (e, i) in points.items():
+        out[f"clamp_e_{tag}_mv"] = e * 1e3
+        out[f"clamp_i_{tag}_na"] = i * 1e9
+        out[f"clamp_dc_i_{tag}_na"] = dc[tag] * 1e9
+    return out
 
 
 def measure_slicer_input(env):
@@ -1110,7 +1305,6 @@ def characterise(env):
         out[f"aperture_{kind}"] = 0.5 * (apertures[f"{kind}0"] + apertures[f"{kind}1"])
         out[f"aperture_{kind}_ps"] = out[f"aperture_{kind}"] * 1e12
 
-    out["tau_slow_us"] = measure_clamp(env, out["cnode"], 0) * 1e6
     out["tau_fast_ns"] = measure_clamp(env, out["cnode"], 1) * 1e9
     out["node_total_ff"] = out["cnode"] * 1e15 + out["slicer_in_ff"]
     out["clamp_dv"], out["clamp_i"], out["fast_i"] = measure_clamp_sweep(env)
@@ -1118,6 +1312,12 @@ def characterise(env):
         k = min(range(len(out["clamp_dv"])), key=lambda i: abs(out["clamp_dv"][i] - dv))
         out[f"clamp_{name}_na"] = out["clamp_i"][k] * 1e9
         out[f"fast_{name}_ua"] = out["fast_i"][k] * 1e6
+
+    # The slow leg acts only on data, so its time constant comes from the PRBS7 decks alone.
+    runs = len(CPU)
+    out["clamp_points"] = measure_clamp_prbs(env, out)
+    out["clamp_cpu_s"] = sum(cpu for _, cpu in CPU[runs:])
+    out.update(clamp_figures(out["clamp_points"], out["clamp_dv"], out["clamp_i"], own, far, out["node_cap"]))
 
     ladder = measure_ladder(env)
     out.update(ladder)
@@ -1135,13 +1335,16 @@ def characterise(env):
 MODEL_FIGURES = ["delay_span_ps", "delay_step_max_ps", "delay_step_min_ps", "ev_width_min_ps",
                  "ev_width_max_ps", "phase_spacing_err_ps", "clock_path_ps", "tx_latency_ps",
                  "rx_clock_duty_pct", "own_echo_mv", "own_fall_mv", "far_step_mv", "far_fall_mv",
-                 "xtalk_near_mv", "xtalk_far_mv", "node_cap_ff", "tau_slow_us", "tau_fast_ns",
+                 "xtalk_near_mv", "xtalk_far_mv", "node_cap_ff", "tau_fast_ns",
                  "clamp_above_na", "clamp_below_na", "fast_above_ua", "fast_below_ua",
                  "slicer_in_ff", "node_total_ff", "vmid_error_mv", "ladder_lsb_mv", "ladder_settle_ns",
                  "ladder_tau_ns", "ladder_step_lsb", "ladder_monotonic", "refh_kick_mv", "refl_kick_mv", "ev_rise_ps", "aperture_n_ps", "aperture_p_ps"]
+MODEL_FIGURES += ["clamp_prbs_wander_mv", "clamp_prbs_tau_us", "clamp_dc_wander_mv", "clamp_dc_tau_us"]
+MODEL_FIGURES += [f"clamp_{k}_{tag}_{unit}" for tag in ("m50", "m20", "p20", "p50")
+                  for k, unit in (("e", "mv"), ("i", "na"), ("dc_i", "na"))]
 MODEL_FIGURES += [f"{k}_{s}_mv" for s in SLICERS
                   for k in ("offset", "trim_up", "trim_down", "trim_lsb_up", "trim_lsb_down")]
-MODEL_FIGURES += ["characterisation_cpu_s"]
+MODEL_FIGURES += ["clamp_cpu_s", "characterisation_cpu_s"]
 
 
 # Parameters of the link model, in the order of its parameter file, with the length of each list
@@ -1602,7 +1805,10 @@ def main():
         env = environment()
         ch = characterise(env)
         for k in MODEL_FIGURES:
-            print(f"{k} = {ch[k]:.4g}")
+            if k in ch["missing"]:
+                print(f"lane bench: no {k}, {ch['missing'][k]}", file=sys.stderr)
+            else:
+                print(f"{k} = {ch[k]:.4g}")
         for name, cpu in CPU:
             print(f"{name}: {cpu:.1f} s CPU", file=sys.stderr)
 

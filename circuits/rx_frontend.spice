@@ -177,26 +177,52 @@ xifp fastb fast vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xrf fr vmid vss rppd w=0.5u l=600u                       $ tau near 150 ns
 
 * slow clamp leg
-* Two mirrored NMOS-PMOS series pairs. In each pair one device sits in saturation with its
-* source on vmid or on the slow inner node, so the current is limited both ways instead of
-* growing exponentially when the node swings below or above vmid.
-xcn1 pad vgn cx1 vss sg13_lv_nmos w=0.15u l=1u
-xcp1 cx1 vgp vmid vdd sg13_lv_pmos w=0.15u l=1u
-xcp2 pad vgp cx2 vdd sg13_lv_pmos w=0.15u l=1u
-xcn2 cx2 vgn vmid vss sg13_lv_nmos w=0.15u l=1u
+* Each pair splits one bias current between a device from the node and a device from a tap near a
+* class centre, so the node's share grows as e^(distance past the tap / Ut). The pull-up pair sees
+* the node only near tpl (own bit 0) and the pull-down pair only near tph (own bit 1), so under data
+* the two balance when the classes sit symmetrically about vmid, whatever the echo, far step or
+* temperature. su and sd hold each pair's gate at its average over some 100 bits.
+xuu su su pad vss sg13_lv_nmos w=0.3u l=2u      $ long: su still clears tpl by 90 mV at ss_hot
+xut su su tpl vss sg13_lv_nmos w=0.3u l=2u      $ matches xuu
+xksu su vss cap_cmim w=2.6u l=2.6u              $ 10 fF, settles over about 100 ns
+xdd sd sd pad vdd sg13_lv_pmos w=1u l=1u        $ weak inversion at 6.5 nA
+xdt sd sd tph vdd sg13_lv_pmos w=1u l=1u        $ matches xdd
+xksd sd vss cap_cmim w=2.6u l=2.6u              $ as xksu
 
-* clamp replicas, sources on vmid
-xrn vgn vgn vmid vss sg13_lv_nmos w=0.15u l=1u
-xrp vgp vgp vmid vdd sg13_lv_pmos w=0.15u l=1u
+* taps at vmid +- 4/9 of VDD/2
+* Eighteen equal 30 kohm units, 2.2 uA a string. The taps need not sit exactly at the class centres,
+* because the zero follows their midpoint.
+xta1 vdd th1 vss rhigh w=0.5u l=10u
+xta2 th1 th2 vss rhigh w=0.5u l=10u
+xta3 th2 th3 vss rhigh w=0.5u l=10u
+xta4 th3 th4 vss rhigh w=0.5u l=10u
+xta5 th4 tph vss rhigh w=0.5u l=10u
+xta6 tph th6 vss rhigh w=0.5u l=10u
+xta7 th6 th7 vss rhigh w=0.5u l=10u
+xta8 th7 th8 vss rhigh w=0.5u l=10u
+xta9 th8 vmid vss rhigh w=0.5u l=10u
+xtb1 vmid tl8 vss rhigh w=0.5u l=10u
+xtb2 tl8 tl7 vss rhigh w=0.5u l=10u
+xtb3 tl7 tl6 vss rhigh w=0.5u l=10u
+xtb4 tl6 tpl vss rhigh w=0.5u l=10u
+xtb5 tpl tl4 vss rhigh w=0.5u l=10u
+xtb6 tl4 tl3 vss rhigh w=0.5u l=10u
+xtb7 tl3 tl2 vss rhigh w=0.5u l=10u
+xtb8 tl2 tl1 vss rhigh w=0.5u l=10u
+xtb9 tl1 vss vss rhigh w=0.5u l=10u
 
-* replica currents, ibias divided by 800
-xb0 ibias ibias vss vss sg13_lv_nmos w=0.5u l=4u m=25
-xb1 pd ibias vss vss sg13_lv_nmos w=0.5u l=4u
-xb2 pd pd vdd vdd sg13_lv_pmos w=0.5u l=4u m=32
-xb3 vgn pd vdd vdd sg13_lv_pmos w=0.5u l=4u
-xb4 nd pd vdd vdd sg13_lv_pmos w=0.5u l=4u
-xb5 nd nd vss vss sg13_lv_nmos w=0.5u l=4u
-xb6 vgp nd vss vss sg13_lv_nmos w=0.5u l=4u
+* pair currents, about 6.5 nA each
+* The ratio of the two currents sets the zero (8% more pull-up current moved it up 1 to 4 mV). The sink
+* is cascoded, because in this kit an NMOS gains about 7% of current per 0.2 V of drain even at 16 um.
+xb0 ibias ibias vss vss sg13_lv_nmos w=0.5u l=4u m=25   $ takes ibias
+xb1 pd ibias vss vss sg13_lv_nmos w=0.5u l=4u     $ ibias / 25
+xb2 pd pd vdd vdd sg13_lv_pmos w=0.5u l=8u m=8    $ long, so su and nc get equal currents
+xb3 su pd vdd vdd sg13_lv_pmos w=0.5u l=8u        $ pull-up pair
+xb4 nc pd vdd vdd sg13_lv_pmos w=0.5u l=8u        $ sink reference
+xb5c nc nc nd vss sg13_lv_nmos w=0.5u l=1u        $ stacked on xb5 to bias the cascode
+xb5 nd nd vss vss sg13_lv_nmos w=0.5u l=4u         $ sink reference diode
+xb6 sx nd vss vss sg13_lv_nmos w=0.5u l=4u        $ copies xb5
+xb6c sd nc sx vss sg13_lv_nmos w=0.5u l=1u        $ holds sx at nd
 
 cw_pad pad vss 1f       $ estimated wire load
 cw_evb0 evb0 vss 2f     $ estimated wire load

@@ -62,6 +62,91 @@ Clamp rectification
    data, so any imbalance drifts the baseline (27% at ss_hot, +2.98 against -3.94 nA). The link
    model must carry this large-signal current.
 
+Clamp under data
+   The series-pair slow leg saturated near 3 nA either way, so under data its mean current was the
+   difference of two saturation currents and the node's mean settled 50 to 175 mV off target
+   (design review L1). We tried two replacements and qualified each in the model bench's PRBS7
+   decks (clamp_prbs): both front ends on the bond model, both drivers running PRBS7 half a UI
+   apart, each node released from a tie 20 or 50 mV above or below its target, and the mean
+   current taken from how far the node's mean moves between two whole PRBS7 periods, through C_s
+   and C_C. A 2 nA current injected into one node in that deck reads back within 0.06 nA, and
+   today's series pairs show no restoring zero between -52 and +48 mV at tt and ss_hot, as the
+   model's 51 and 174 mV of wander would have it. The two decks take 210 to 265 s of CPU a corner.
+
+   The first candidate let the slow leg's far terminal follow the own bit. A node ct copied the
+   echo from txp through a 10 fF cmim and took its DC from taps at vmid +- 4/9 of VDD/2 through
+   switches driven from txp, and the series pairs, their replicas and their gates rode on ct. The
+   gates need about 0.3 V beyond ct at either tap, which leaves the bias sources no headroom at
+   1.14 V and -40 C, so at ss_cold the averaged current never crossed zero between -52 and +47 mV.
+   At the other corners it settled 6 to 10 mV off target with a tau of 13 to 17 us. The NMOS body
+   effect makes its NMOS halves about five times weaker with the own bit at 1 than at 0 while the
+   PMOS halves, in wells on ct, do not change, so the two directions no longer balance.
+
+   The second candidate went in. It needs no own bit. The pull-up pair splits one bias current
+   between an NMOS from the node and one from the tap tpl at the own-0 class centre, so it pushes
+   current into the node only while the node sits near tpl, and more the further the node is below
+   it. The pull-down pair does the same with PMOS about tph. Under data the node spends equal time
+   near each tap, so the two balance when the classes sit symmetrically about vmid, whatever the
+   echo, the far step, the temperature, or how far the taps are from the class centres. Each
+   pair's gate node carries 10 fF and follows the data over about 100 ns, so a pair's share is set
+   by the data it has seen rather than by one bit. This makes the clamp three to four times stronger
+   under data than its DC sweep suggests, which is why the DC prediction below is so far off. The
+   leg adds 1.1 fF to the node at vmid and up to 1.5 fF at the class levels, against 0.4 and 1.3 fF
+   for the series pairs (slicer_input ramp with and without the node devices).
+
+   .. list-table:: Slow leg under PRBS7 (clamp_prbs decks; DC prediction from the clamp_sweep deck)
+      :header-rows: 1
+
+      * - Corner
+        - Zero
+        - Large-signal tau
+        - Current at about -50, -20, +20, +50 mV
+        - DC prediction, zero and tau
+      * - tt
+        - +0.5 mV
+        - 4.8 us
+        - 4.44, 2.19, -1.77, -4.16 nA
+        - -0.5 mV, 16.6 us
+      * - ss_hot
+        - -1.8 mV
+        - 5.9 us
+        - 3.77, 1.79, -1.42, -3.53 nA
+        - +3.6 mV, 15.7 us
+      * - ss_cold
+        - +0.2 mV
+        - 5.6 us
+        - 3.99, 1.80, -1.41, -3.58 nA
+        - +0.3 mV, 16.1 us
+      * - ff_cold
+        - +1.1 mV
+        - 3.8 us
+        - 5.36, 2.85, -2.24, -4.99 nA
+        - -0.7 mV, 17.7 us
+
+   The zero is set by the ratio of the two pair currents, and 8% more pull-up current moved it up by
+   1 to 4 mV. The sink is therefore cascoded, because in this kit an NMOS gains about 7% of current
+   per 0.2 V of drain even at 16 um. At ss_hot the NMOS pair's gates sit only about 0.1 V above
+   tpl, so its node device is not saturated at the upper far level and conducts backwards a little
+   in class 1. This weakens the pull-up pair and is the likely cause of the -1.8 mV there, though it
+   has not been separated from the rest. The decks count from 250 ns after PRBS starts, because
+   counting from 120 ns read the zeros 0.7 to 5 mV low while the gate nodes still settled. The link
+   deck now starts both nodes at a data level, because the step responses were otherwise taken with
+   the node far from both taps and the new clamp pulled 3 to 7 mV out of them within a few ns.
+
+   The fast leg is unchanged, so it must stay off under data. The logic keeps it off unless
+   CONTROL sets fast_force or fast_start.
+
+   Open items. The pairs' gate nodes start from their restore values, so at data start the node's
+   mean moves about 0.3 mV over some 150 ns (tt, not run at the other corners), which the lane will
+   see and the model does not. With both drivers held at 0 the pull-up pair alone acts, so between
+   the release and PRBS start the node walks up about 13 mV/us (16 mV over the 1.2 us wait), which
+   adds to design review G3. The zero moves with any mismatch between the two pairs (their node and
+   tap devices and the source and sink), which no mismatch run has measured yet. The link model
+   still reads the DC sweep and applies it to the node at each bit, so its clamp figures and
+   node_wander_mv no longer describe this clamp. It needs the data-averaged current against the
+   mean error from the clamp_prbs decks, applied to the node's mean, and the DC sweep only while
+   the drivers are held.
+
 Slicer hysteresis
    The SR latch's input capacitance depended on the stored bit and loaded the comparator outputs
    unequally, which gave over 8 mV of hysteresis. Buffer inverters now sit between the StrongARM

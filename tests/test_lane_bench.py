@@ -304,6 +304,306 @@ class ClampTable(unittest.TestCase):
             lane.clamp_table(off, on)
 
 
+class LinkDeck(FakeSimulator):
+    """The link deck on a synthetic node: each driver adds a known step once its input has switched."""
+    STEPS = {"sl": 0.53, "sr": 0.11, "agla": 0.012, "agra": 0.005}
+    C_NODE = 450e-15
+
+    def results(self, name, body, folder):
+        first = 4e-9
+        levels = {net: [(0.0, lane.LINK_START[net])] for net in self.STEPS}
+        for k, (net, level, _) in enumerate(lane.LINK_STEPS):
+            levels[net].append((first + k * lane.STEP_SPACING, level))
+
+        def drive(net, t):
+            level = levels[net][0][1]
+            for at, new in levels[net][1:]:
+                if t >= at + 50e-12:
+                    level = new
+                elif t > at:
+                    level += (new - level) * (t - at) / 50e-12
+            return level
+
+        stop = first + len(lane.LINK_STEPS) * lane.STEP_SPACING
+        times = [k * 10e-12 for k in range(int(stop / 10e-12) + 1)]
+        rows = [" time v(padl) v(txpl) v(txpr) v(xagla.txp) v(xagra.txp)"]
+        for t in times:
+            d = {net: drive(net, t) for net in self.STEPS}
+            node = 0.3 + sum(self.STEPS[net] * d[net] for net in self.STEPS)
+            rows.append(f" {t:.6e} {node:.9f} {1.2 * d['sl']:.6f} {1.2 * d['sr']:.6f} "
+                        f"{1.2 * d['agla']:.6f} {1.2 * d['agra']:.6f}")
+        write(folder, "link.txt", "\n".join(rows) + "\n")
+        omega = 2 * math.pi * lane.AC_FREQUENCY
+        return {"node_real": 0.0, "node_imag": -1 / (omega * self.C_NODE)}
+
+    def test_steps_by_name(self):
+        r = lane.measure_link({"vdd": 1.2}, 130e-15)
+        self.assertAlmostEqual(r["own_rise"][-1], 0.53, delta=1e-6)
+        self.assertAlmostEqual(r["own_fall"][-1], -0.53, delta=1e-6)
+        self.assertAlmostEqual(r["far_rise"][-1], 0.11, delta=1e-6)
+        self.assertAlmostEqual(r["far_fall"][-1], -0.11, delta=1e-6)
+        self.assertAlmostEqual(r["xtalk_near_rise"][-1], 0.012, delta=1e-6)
+        self.assertAlmostEqual(r["xtalk_far_rise"][-1], 0.005, delta=1e-6)
+        self.assertAlmostEqual(r["node_cap"], self.C_NODE, delta=1e-20)
+
+    def test_nodes_start_at_data_levels(self):
+        lane.measure_link({"vdd": 1.2}, 130e-15)
+        deck = self.decks["link"]
+        self.assertIn(f".ic v(padl)={{vdd/2+{lane.LINK_LEVEL}*vdd}} v(padr)={{vdd/2-{lane.LINK_LEVEL}*vdd}}", deck)
+        sl = next(l for l in deck.splitlines() if l.startswith("vsl_src "))
+        self.assertIn("pwl(0.0000e+00 1.2 ", sl)
+        control = deck[deck.index(".control"):]
+        self.assertLess(control.index("alter @vsl_src[pwl] = [ 0 0 ]"), control.index("ac lin"))
+
+
+def prbs_wave(mean_l, mean_r, own_echo=0.53, far_step=0.11, vdd=1.2, stop=None, far_held=False, step=50e-12):
+    """A synthetic PRBS7 front-end waveform as the clamp deck writes it: each node sits at vmid plus its
+    mean (a function of time) plus its own and far drivers' shares, drivers switching in 20 ps."""
+    count = int((lane.CLAMP_SKIP + lane.CLAMP_PERIODS * lane.PRBS_BITS * lane.UI) / lane.UI) + 3
+    bits = {s: lane.prbs7(count, lane.SEEDS[s]) for s in "lr"}
+    start = {"l": lane.CLAMP_PRBS, "r": lane.CLAMP_PRBS + lane.CLAMP_FAR_SHIFT}
+    stop = stop or start["r"] + (count - 1) * lane.UI
+
+    def level(side, t):
+        if far_held and side == "r":
+            return 0.0
+        k = math.floor((t - start[side]) / lane.UI)
+        if k < 0:
+            return 0.0
+        now = bits[side][min(k, count - 1)]
+        before = bits[side][k - 1] if k >= 1 else 0
+        into = t - start[side] - k * lane.UI
+        return before + (now - before) * min(into / 20e-12, 1.0)
+
+    columns = {n: [] for n in ("time", "v(padl)", "v(padr)", "v(vmidl)", "v(vmidr)", "v(txpl)", "v(txpr)")}
+    t = 0.0
+    while t <= stop + 1e-15:
+        ol, orr = level("l", t), level("r", t)
+        columns["time"].append(t)
+        columns["v(padl)"].append(vdd / 2 + mean_l(t) + (ol - 0.5) * own_echo + (orr - 0.5) * far_step)
+        columns["v(padr)"].append(vdd / 2 + mean_r(t) + (orr - 0.5) * own_echo + (ol - 0.5) * far_step)
+        columns["v(vmidl)"].append(vdd / 2)
+        columns["v(vmidr)"].append(vdd / 2)
+        columns["v(txpl)"].append(vdd * ol)
+        columns["v(txpr)"].append(vdd * orr)
+        t += step
+    return wave_of(columns)
+
+
+def strobe(side):
+    first = lane.CLAMP_PRBS + lane.CLAMP_STROBE + math.ceil(lane.CLAMP_SKIP / lane.UI) * lane.UI
+    return first + (lane.CLAMP_FAR_SHIFT if side == "r" else 0.0)
+
+
+class PeriodMeans(unittest.TestCase):
+    def test_drifting_mean_known_answer(self):
+        wave = prbs_wave(lambda t: 0.02 + 1e3 * t, lambda t: -0.03 - 2e3 * t)
+        for side, (m0, slope) in (("l", (0.02, 1e3)), ("r", (-0.03, -2e3))):
+            means = lane.period_means(wave, side, strobe(side), 1.2)
+            self.assertEqual(len(means), lane.CLAMP_PERIODS)
+            for t, m in means:
+                self.assertAlmostEqual(m, m0 + slope * t, delta=1e-9)
+            mean, rate = lane.drift(means)
+            self.assertAlmostEqual(rate, slope, delta=1e-3)
+
+    def test_classes_weigh_equally(self):
+        # PRBS7 holds 64 ones and 63 zeros, which a plain mean would count as an offset of about 2 mV
+        wave = prbs_wave(lambda t: 0.0, lambda t: 0.0)
+        means = lane.period_means(wave, "l", strobe("l"), 1.2)
+        plain = sum(lane.value_at(wave["scale"], wave["v(padl)"], strobe("l") + k * lane.UI) - 0.6
+                    for k in range(lane.PRBS_BITS)) / lane.PRBS_BITS
+        self.assertGreater(abs(plain), 1e-3)
+        self.assertAlmostEqual(means[0][1], 0.0, delta=1e-9)
+
+    def test_held_far_driver_fails(self):
+        wave = prbs_wave(lambda t: 0.0, lambda t: 0.0, far_held=True)
+        with self.assertRaises(lane.BenchError):
+            lane.period_means(wave, "l", strobe("l"), 1.2)
+
+    def test_strobe_on_an_edge_fails(self):
+        wave = prbs_wave(lambda t: 0.0, lambda t: 0.0)
+        bits = lane.prbs7(200, lane.SEEDS["l"])
+        k = next(k for k in range(130, 200) if bits[k] != bits[k - 1])
+        with self.assertRaises(lane.BenchError):
+            lane.period_means(wave, "l", lane.CLAMP_PRBS + 10e-12 + k * lane.UI, 1.2)
+
+    def test_short_waveform_fails(self):
+        wave = prbs_wave(lambda t: 0.0, lambda t: 0.0, stop=200e-9)
+        with self.assertRaises(lane.BenchError):
+            lane.period_means(wave, "l", strobe("l"), 1.2)
+
+
+class ClampCurrent(unittest.TestCase):
+    C_S, C_C = 370e-15, 100e-15
+
+    def node_cap(self):
+        return self.C_S + self.C_C * self.C_S / (self.C_C + self.C_S)
+
+    def test_self_capacitance_known_answer(self):
+        self.assertAlmostEqual(lane.self_capacitance(self.node_cap(), self.C_C), self.C_S, delta=1e-20)
+        self.assertAlmostEqual(lane.self_capacitance(448.5e-15, 90e-15), 375.9e-15, delta=0.1e-15)
+
+    def test_self_capacitance_of_nothing_fails(self):
+        with self.assertRaises(lane.BenchError):
+            lane.self_capacitance(0.0, self.C_C)
+        with self.assertRaises(lane.BenchError):
+            lane.self_capacitance(self.node_cap(), -1e-15)
+
+    def test_pair_currents_both_ways(self):
+        # the node equations run backwards: drifts from known currents, then currents from the drifts
+        for i_l, i_r in ((2e-9, -0.5e-9), (-0.5e-9, 2e-9)):
+            c, cc = self.C_S, self.C_C
+            det = (c + cc) ** 2 - cc * cc
+            s_l = ((c + cc) * i_l + cc * i_r) / det
+            s_r = ((c + cc) * i_r + cc * i_l) / det
+            got = lane.pair_currents(s_l, s_r, c, cc)
+            self.assertAlmostEqual(got[0], i_l, delta=1e-15)
+            self.assertAlmostEqual(got[1], i_r, delta=1e-15)
+
+    def test_drift_needs_two_times(self):
+        with self.assertRaises(lane.BenchError):
+            lane.drift([(1e-7, 0.0), (1e-7, 1e-3)])
+        mean, slope = lane.drift([(3e-7, 2e-3), (1e-7, 0.0)])
+        self.assertAlmostEqual(mean, 1e-3, delta=1e-12)
+        self.assertAlmostEqual(slope, 1e4, delta=1e-6)
+
+    def linear(self, zero, g, errors=(-0.05, -0.02, 0.02, 0.05)):
+        return [(e, -g * (e - zero)) for e in errors]
+
+    def test_fit_known_answer(self):
+        zero, tau = lane.clamp_fit(self.linear(3e-3, 90e-9), 450e-15)
+        self.assertAlmostEqual(zero, 3e-3, delta=1e-9)
+        self.assertAlmostEqual(tau, 5e-6, delta=1e-12)
+
+    def test_fit_takes_the_zero_nearest_target_in_any_order(self):
+        # restoring zeros at -30 and +10 mV with a pushing one between them, then the mirror image
+        points = [(-0.05, 2e-9), (-0.02, -1e-9), (-0.01, 1e-9), (0.02, -0.5e-9)]
+        mirror = [(-e, -i) for e, i in points]
+        for pts, want in ((points, 0.01), (mirror, -0.01)):
+            for order in (pts, pts[::-1], pts[2:] + pts[:2]):
+                zero, _ = lane.clamp_fit(order, 450e-15)
+                self.assertAlmostEqual(zero, want, delta=1e-9)
+
+    def test_fit_of_a_pushing_clamp_fails(self):
+        with self.assertRaises(lane.BenchError):
+            lane.clamp_fit(self.linear(0.0, -90e-9), 450e-15)
+
+    def test_fit_without_zero_or_points_fails(self):
+        with self.assertRaises(lane.BenchError):
+            lane.clamp_fit([(e, 1e-9) for e in (-0.05, 0.0, 0.05)], 450e-15)
+        with self.assertRaises(lane.BenchError):
+            lane.clamp_fit(self.linear(0.0, 90e-9)[:2], 450e-15)
+
+    def test_dc_prediction_averages_four_levels(self):
+        dv = [round(-0.45 + 0.005 * k, 6) for k in range(181)]
+        linear = [-50e-9 * v for v in dv]
+        self.assertAlmostEqual(lane.data_averaged_current(dv, linear, 0.53, 0.11, 0.02), -1e-9, delta=1e-15)
+        # a clamp that pushes only below -0.25 V sees one of the four levels
+        below = [1e-9 if v < -0.25 else 0.0 for v in dv]
+        self.assertAlmostEqual(lane.data_averaged_current(dv, below, 0.53, 0.11, 0.0), 0.25e-9, delta=1e-15)
+        self.assertAlmostEqual(lane.data_averaged_current(dv, below, 0.53, 0.11, 0.08), 0.0, delta=1e-15)
+        with self.assertRaises(lane.BenchError):
+            lane.data_averaged_current(dv, linear, 0.53, 0.11, 0.2)
+
+
+class ClampDeck(unittest.TestCase):
+    def test_ties_and_reference_levels(self):
+        deck = lane.clamp_prbs_deck(1.2, 137e-15, 0.53, 0.11, (0.02, -0.05))
+        lines = {l.split()[0]: l for l in deck.splitlines() if l.strip() and not l.startswith(("*", "."))}
+        self.assertIn("dc {vdd/2+0.265}", lines["vrefhl"])
+        self.assertIn("pwl(0 {vdd/2-0.3} ", lines["vrefll"])
+        self.assertIn("pwl(0 {vdd/2-0.37} ", lines["vreflr"])
+        self.assertTrue(lines["vrefll"].endswith("{vdd/2-0.265})"))
+        for side in "lr":
+            words = lines[f"vtiel{side}_src"].split("pwl(")[1].rstrip(")").split()
+            self.assertEqual([float(w) for w in words[:2]], [0.0, 1.2])
+            self.assertAlmostEqual(float(words[2]), lane.CLAMP_RELEASE, delta=1e-15)
+
+    def test_each_die_runs_its_own_prbs7_half_a_ui_apart(self):
+        deck = lane.clamp_prbs_deck(1.2, 137e-15, 0.53, 0.11, (0.0, 0.0))
+        for side, start in (("l", lane.CLAMP_PRBS), ("r", lane.CLAMP_PRBS + lane.CLAMP_FAR_SHIFT)):
+            line = next(l for l in deck.splitlines() if l.startswith(f"vs{side}_src "))
+            words = [float(w) for w in line.split("pwl(")[1].rstrip(")").split()]
+            points = list(zip(words[::2], words[1::2]))
+            count = int((lane.CLAMP_SKIP + lane.CLAMP_PERIODS * lane.PRBS_BITS * lane.UI) / lane.UI) + 3
+            want = lane.prbs7(count, lane.SEEDS[side])
+            got = [1 if level_at(points, start + (k + 0.5) * lane.UI) > 0.6 else 0 for k in range(count - 1)]
+            self.assertEqual(got, want[:count - 1])
+            self.assertEqual(level_at(points, start - 0.1e-9), 0.0)
+
+
+class ClampBench(FakeSimulator):
+    """The clamp decks on synthetic nodes whose means drift as known currents drive them."""
+    C_S, C_C = 370e-15, 100e-15
+
+    def setUp(self):
+        super().setUp()
+        self.currents = {}
+        self.slopes = {}
+        self.garble = False
+
+    def results(self, name, body, folder):
+        mv = int(name.split("_")[-1])
+        i_l, i_r = self.currents[mv]
+        c, cc = self.C_S, self.C_C
+        det = (c + cc) ** 2 - cc * cc
+        s_l = ((c + cc) * i_l + cc * i_r) / det
+        s_r = ((c + cc) * i_r + cc * i_l) / det
+        self.slopes[mv] = (s_l, s_r)
+        wave = prbs_wave(lambda t: mv * 1e-3 + s_l * t, lambda t: -mv * 1e-3 + s_r * t, step=100e-12)
+        names = [n for n in wave if n != "scale"]
+        rows = [" " + " ".join(names)]
+        for k in range(len(wave["scale"])):
+            rows.append(" " + " ".join(f"{wave[n][k]:.10e}" for n in names))
+        if self.garble:
+            rows[40] = rows[40].replace("e", "x", 1)
+        write(folder, "clamp.txt", "\n".join(rows) + "\n")
+        return {}
+
+    def ch(self):
+        node_cap = self.C_S + self.C_C * self.C_S / (self.C_C + self.C_S)
+        return {"node_cap": node_cap, "cnode": 137e-15, "own_rise": [0.0, 0.53], "far_rise": [0.0, 0.11]}
+
+    def test_known_currents_by_tag(self):
+        self.currents = {20: (-1e-9, 0.6e-9), 50: (-3e-9, 2.4e-9)}
+        points = lane.measure_clamp_prbs({"vdd": 1.2, "bond_cc": self.C_C}, self.ch())
+        self.assertEqual(sorted(points), ["m20", "m50", "p20", "p50"])
+        for tag, want in (("p20", -1e-9), ("m20", 0.6e-9), ("p50", -3e-9), ("m50", 2.4e-9)):
+            self.assertAlmostEqual(points[tag][1], want, delta=1e-13)
+        middle = {s: strobe(s) + (lane.CLAMP_PERIODS * lane.PRBS_BITS - 1) * lane.UI / 2 for s in "lr"}
+        self.assertAlmostEqual(points["p20"][0], 0.02 + self.slopes[20][0] * middle["l"], delta=2e-5)
+        self.assertAlmostEqual(points["m50"][0], -0.05 + self.slopes[50][1] * middle["r"], delta=2e-5)
+
+    def test_garbled_waveform_fails(self):
+        self.currents = {20: (-1e-9, 0.6e-9), 50: (-3e-9, 2.4e-9)}
+        self.garble = True
+        with self.assertRaises(lane.BenchError):
+            lane.measure_clamp_prbs({"vdd": 1.2, "bond_cc": self.C_C}, self.ch())
+
+    def test_figures_beside_the_dc_prediction(self):
+        points = {"m50": (-0.05, 4e-9), "m20": (-0.02, 1.6e-9), "p20": (0.02, -1.6e-9), "p50": (0.05, -4e-9)}
+        dv = [round(-0.45 + 0.005 * k, 6) for k in range(181)]
+        out = lane.clamp_figures(points, dv, [-20e-9 * v for v in dv], 0.53, 0.11, 400e-15)
+        self.assertAlmostEqual(out["clamp_prbs_wander_mv"], 0.0, delta=1e-6)
+        self.assertAlmostEqual(out["clamp_prbs_tau_us"], 5.0, delta=1e-6)
+        self.assertAlmostEqual(out["clamp_dc_tau_us"], 20.0, delta=1e-6)
+        self.assertAlmostEqual(out["clamp_dc_i_p20_na"], -0.4, delta=1e-6)
+        self.assertAlmostEqual(out["clamp_e_m50_mv"], -50.0, delta=1e-9)
+        self.assertEqual(out["missing"], {})
+        self.assertEqual(sorted(k for k in out if k in lane.MODEL_FIGURES), sorted(k for k in out if k != "missing"))
+
+    def test_prediction_without_zero_is_named_and_a_clamp_without_zero_fails(self):
+        points = {"m50": (-0.05, 4e-9), "m20": (-0.02, 1.6e-9), "p20": (0.02, -1.6e-9), "p50": (0.05, -4e-9)}
+        dv = [round(-0.45 + 0.005 * k, 6) for k in range(181)]
+        pushing = [-2e-9] * len(dv)
+        out = lane.clamp_figures(points, dv, pushing, 0.53, 0.11, 400e-15)
+        self.assertEqual(sorted(out["missing"]), ["clamp_dc_tau_us", "clamp_dc_wander_mv"])
+        self.assertNotIn("clamp_dc_wander_mv", out)
+        self.assertAlmostEqual(out["clamp_prbs_tau_us"], 5.0, delta=1e-6)
+        with self.assertRaises(lane.BenchError):
+            lane.clamp_figures({k: (e, -2e-9) for k, (e, _) in points.items()}, dv, pushing, 0.53, 0.11, 400e-15)
+
+
 class Ladder(unittest.TestCase):
     LSB = 1.2 * 0.14 / 63
 
