@@ -383,10 +383,11 @@ def circular_mean(values, period):
     return (math.atan2(s, c) / (2 * math.pi) * period) % period
 
 
-def frontend_pair(vdd, cnode, refh, refl, tie_h=(0, 0), tie_l=(0, 0), fast=(0, 0), ev="0", aggressors=None):
+def frontend_pair(vdd, cnode, refh, refl, tie_h=(0, 0), tie_l=(0, 0), fast=(0, 0), ev=("0", "0"), aggressors=None):
     """Both dies' front ends on the bond's data electrodes. The references and vmid come from bench
-    sources through the ladder's output resistance, with its decoupling. The aggressor drivers' inputs
-    (agla, aglb on die L, agra, agrb on die R) are held at 0 unless aggressors gives their sources."""
+    sources through the ladder's output resistance, with its decoupling. ev names the two phases'
+    evaluation nets, which both dies share. The aggressor drivers' inputs (agla, aglb on die L, agra,
+    agrb on die R) are held at 0 unless aggressors gives their sources."""
     lines = [includes(), supplies(vdd)]
     for d, side in ((0, "l"), (1, "r")):
         trims = " ".join("0" for _ in range(24))
@@ -396,7 +397,7 @@ def frontend_pair(vdd, cnode, refh, refl, tie_h=(0, 0), tie_l=(0, 0), fast=(0, 0
         lines += [
             f"iib{side} vddb ib{side} dc {IBIAS['fe']}",
             f"xfe{side} txp{side} pad{side} vmid{side} ib{side} fast{side} tieh{side} tiel{side} "
-            f"refh{side} refl{side} {ev} {ev} {trims} qn0{side} qn1{side} qp0{side} qp1{side} vdd{side} 0 rx_frontend",
+            f"refh{side} refl{side} {ev[0]} {ev[1]} {trims} qn0{side} qn1{side} qp0{side} qp1{side} vdd{side} 0 rx_frontend",
             f"xdrv{side} s{side} txp{side} vdd{side} 0 tx_driver",
         ]
         lines.append(tie_h[d] if isinstance(tie_h[d], str) else static_pin(f"tieh{side}", tie_h[d], vdd))
@@ -492,6 +493,105 @@ def measure_link(env, cnode):
                                         t - 0.5e-9, t + STEP_SPACING - 0.1e-9, vdd / 2)
     responses["node_cap"] = node_capacitance(AC_FREQUENCY, f["node_real"], f["node_imag"])
     return responses
+
+
+# Release and data shift deck: the nodes tied to RefL at the restore level, released between two
+# evaluation pulses, left quiet, then both drivers run PRBS7. Each driver crosses well before the
+# strobe that follows, so a strobe whose own and far bits held for a whole UI sees settled levels.
+SHIFT_RELEASE = 8.2e-9
+SHIFT_DATA = 16.0e-9
+SHIFT_BITS = 64
+SHIFT_OWN_LEAD = 0.55e-9     # own crossing before the strobe
+SHIFT_FAR_LEAD = 0.8e-9
+SHIFT_TAUS = [0.5e-9 * 1.05 ** k for k in range(130)]
+
+
+def strobes_of(wave, nets, vth, start, stop):
+    """Rising vth crossings of the evaluation nets between start and stop, in time order."""
+    scale = wave["scale"]
+    return sorted(t for net in nets for t, d in crossings(scale, column(wave, net), vth)
+                  if d > 0 and start < t < stop)
+
+
+def data_shift_fit(samples, t_data):
+    """Least-squares fit of shift = S (1 - exp(-(t - t_data) / tau)) to [(t, shift)], with tau taken
+    from SHIFT_TAUS: (S, tau, rms residual)."""
+    if len(samples) < 16:
+        raise BenchError(f"only {len(samples)} settled strobes to fit the data shift to, at least 16 needed")
+    if any(t <= t_data for t, _ in samples):
+        raise BenchError("a data shift sample lies before the data starts")
+    best = None
+    for tau in SHIFT_TAUS:
+        g = [1 - math.exp(-(t - t_data) / tau) for t, _ in samples]
+        shift = sum(gi * s for gi, (_, s) in zip(g, samples)) / sum(gi * gi for gi in g)
+        error = sum((s - shift * gi) ** 2 for gi, (_, s) in zip(g, samples))
+        if best is None or error < best[0]:
+            best = (error, shift, tau)
+    error, shift, tau = best
+    return shift, tau, math.sqrt(error / len(samples))
+
+
+def release_and_data_shift(wave, vdd, tied, own_step, far_step, clamp):
+    """From the shift deck's waveforms: the node at the strobes after the release less the tied line
+    (release_shift), and the fit of what the node loses once data runs, at the strobes where both bits
+    held, with the clamp's DC current over the same strobes taken out because the model adds it."""
+    vth = vdd / 2
+    scale, node = wave["scale"], column(wave, "v(padl)")
+    own, far = column(wave, "v(txpl)"), column(wave, "v(txpr)")
+    quiet = strobes_of(wave, ("v(ev0)", "v(ev1)"), vth, SHIFT_RELEASE + 0.2e-9, SHIFT_DATA)
+    if len(quiet) < 3:
+        raise BenchError(f"only {len(quiet)} strobes between the release and the data")
+    released = sum(value_at(scale, node, t) for t in quiet) / len(quiet)
+
+    dv, current, cap = clamp
+    drift, samples, last = 0.0, [], quiet[-1]
+    for t in strobes_of(wave, ("v(ev0)", "v(ev1)"), vth, SHIFT_DATA, scale[-1]):
+        level = value_at(scale, node, t)
+        drift += interpolate(dv, current, level - vdd / 2) * (t - last) / cap
+        last = t
+        bits = [1 if value_at(scale, v, x) > vth else 0 for v in (own, far) for x in (t, t - UI)]
+        if bits[0] != bits[1] or bits[2] != bits[3]:
+            continue
+        samples.append((t, level - released - bits[0] * own_step - bits[2] * far_step - drift))
+    shift, tau, rms = data_shift_fit(samples, SHIFT_DATA)
+    return released - tied, shift, tau, rms
+
+
+def interpolate(x, y, at):
+    """Linear interpolation in a rising table, extended along its end segments."""
+    k = min(max(next((i for i, v in enumerate(x) if v > at), len(x) - 1), 1), len(x) - 1)
+    return y[k - 1] + (at - x[k - 1]) * (y[k] - y[k - 1]) / (x[k] - x[k - 1])
+
+
+def measure_data_shift(env, ch):
+    vdd = env["vdd"]
+    own, far = ch["own_rise"][-1], ch["far_rise"][-1]
+    tie_level = (own + far) / 2
+    stop = SHIFT_DATA + (SHIFT_BITS + 1) * UI
+    first_ev = SHIFT_RELEASE - 0.7e-9
+
+    tie = [logic_pwl(f"tiel{s}", [(0.0, 1), (SHIFT_RELEASE, 0)], vdd, resistance=1000) for s in "lr"]
+    lines = frontend_pair(vdd, ch["cnode"], (own / 2,) * 2, (tie_level,) * 2, tie_l=tie, ev=("ev0", "ev1"))
+    for phase in (0, 1):
+        pulses = ev_pwl(first_ev - 3 * PERIOD + phase * UI, stop, ch["ev_edge"], ch["ev_width"], vdd)
+        lines += [f"vev{phase} ev{phase}_s 0 {pulses}", f"rev{phase} ev{phase}_s ev{phase} 100"]
+    for net, lead, seed in (("sl", SHIFT_OWN_LEAD, SEEDS["l"]), ("sr", SHIFT_FAR_LEAD, SEEDS["r"])):
+        start = SHIFT_DATA + UI - lead - 0.05e-9
+        levels = [(0.0, 0)] + [(start + k * UI, b) for k, b in enumerate(prbs7(SHIFT_BITS, seed))]
+        lines.append(logic_pwl(net, levels, vdd))
+    lines += [
+        ".control",
+        f"tran 5p {stop:.4e} 0 20p",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata shift.txt v(padl) v(txpl) v(txpr) v(ev0) v(ev1)",
+        ".endc",
+    ]
+    _, folder = simulate(env, "data_shift", "\n".join(lines), [])
+    wave = read_waveform(os.path.join(folder, "shift.txt"))
+    release, shift, tau, rms = release_and_data_shift(wave, vdd, vdd / 2 - tie_level, own, far,
+                                                      (ch["clamp_dv"], ch["clamp_i"], ch["node_cap"]))
+    return {"release_shift": release, "data_shift": shift, "data_shift_tau": tau, "data_shift_rms": rms}
 
 
 def measure_clamp(env, cnode, fast):
@@ -1119,6 +1219,12 @@ def characterise(env):
         out[f"clamp_{name}_na"] = out["clamp_i"][k] * 1e9
         out[f"fast_{name}_ua"] = out["fast_i"][k] * 1e6
 
+    out.update(measure_data_shift(env, out))
+    out["release_shift_mv"] = out["release_shift"] * 1e3
+    out["data_shift_mv"] = out["data_shift"] * 1e3
+    out["data_shift_tau_ns"] = out["data_shift_tau"] * 1e9
+    out["data_shift_rms_mv"] = out["data_shift_rms"] * 1e3
+
     ladder = measure_ladder(env)
     out.update(ladder)
     out["vmid_error_mv"] = (ladder["vmid"] - vdd / 2) * 1e3
@@ -1138,7 +1244,8 @@ MODEL_FIGURES = ["delay_span_ps", "delay_step_max_ps", "delay_step_min_ps", "ev_
                  "xtalk_near_mv", "xtalk_far_mv", "node_cap_ff", "tau_slow_us", "tau_fast_ns",
                  "clamp_above_na", "clamp_below_na", "fast_above_ua", "fast_below_ua",
                  "slicer_in_ff", "node_total_ff", "vmid_error_mv", "ladder_lsb_mv", "ladder_settle_ns",
-                 "ladder_tau_ns", "ladder_step_lsb", "ladder_monotonic", "refh_kick_mv", "refl_kick_mv", "ev_rise_ps", "aperture_n_ps", "aperture_p_ps"]
+                 "ladder_tau_ns", "ladder_step_lsb", "ladder_monotonic", "refh_kick_mv", "refl_kick_mv", "ev_rise_ps", "aperture_n_ps", "aperture_p_ps",
+                 "release_shift_mv", "data_shift_mv", "data_shift_tau_ns", "data_shift_rms_mv"]
 MODEL_FIGURES += [f"{k}_{s}_mv" for s in SLICERS
                   for k in ("offset", "trim_up", "trim_down", "trim_lsb_up", "trim_lsb_down")]
 MODEL_FIGURES += ["characterisation_cpu_s"]
@@ -1149,7 +1256,7 @@ PARAMETERS = [("vdd", None), ("corner", None), ("ui", None), ("step_dt", None), 
               ("own_rise", STEP_COUNT), ("own_fall", STEP_COUNT), ("far_rise", STEP_COUNT),
               ("far_fall", STEP_COUNT), ("xtalk_near_rise", STEP_COUNT), ("xtalk_far_rise", STEP_COUNT),
               ("clamp_dv", "clamp"), ("clamp_i", "clamp"), ("fast_i", "clamp"), ("node_cap", None),
-              ("vmid", None), ("refh_level", 64), ("refl_level", 64), ("ladder_tau", None),
+              ("release_shift", None), ("data_shift", None), ("data_shift_tau", None), ("vmid", None), ("refh_level", 64), ("refl_level", 64), ("ladder_tau", None),
               ("offset_n0", 64), ("offset_n1", 64), ("offset_p0", 64), ("offset_p1", 64),
               ("delay_ev", 16), ("ev_width", None), ("aperture_n", None), ("aperture_p", None),
               ("clock_path", None), ("tx_latency", None),
@@ -1162,7 +1269,8 @@ def link_parameters(env, ch):
         "delay_ev": ch["strobes"], "clock_path": ch["clock_delay"], "tx_latency": ch["tx"],
     }
     for name in ("own_rise", "own_fall", "far_rise", "far_fall", "xtalk_near_rise", "xtalk_far_rise",
-                 "clamp_dv", "clamp_i", "fast_i", "node_cap", "vmid", "refh_level", "refl_level",
+                 "clamp_dv", "clamp_i", "fast_i", "node_cap", "release_shift", "data_shift",
+                 "data_shift_tau", "vmid", "refh_level", "refl_level",
                  "ladder_tau", "ev_width", "aperture_n", "aperture_p"):
         params[name] = ch[name]
     for s in SLICERS:
@@ -1386,21 +1494,26 @@ def clock_edges(scale, values, vth):
     return [t for t, d in crossings(scale, values, vth) if d > 0]
 
 
-def mean_between(scale, values, start, stop):
-    """Time average of a waveform from start to stop, by the trapezoidal rule over its own points."""
-    if not scale[0] <= start < stop <= scale[-1]:
-        raise BenchError(f"{start:.6g} to {stop:.6g} s is not inside the waveform "
-                         f"({scale[0]:.6g} to {scale[-1]:.6g} s)")
-    times = [start] + [t for t in scale if start < t < stop] + [stop]
-    levels = [value_at(scale, values, t) for t in times]
-    area = sum((b - a) * (u + v) / 2 for a, b, u, v in zip(times, times[1:], levels, levels[1:]))
-    return area / (stop - start)
-
-
-def tie_level(node, side):
-    """The node's level on the tie just before the release. The slicers' kicks ripple the tied node by
-    a few millivolts at every evaluation edge, so the mean over the last clock period is taken."""
-    return mean_between(node["scale"], column(node, f"v(pad{side})"), T_RELEASE - PERIOD, T_RELEASE)
+def release_level(node, edges, side, vth):
+    """The node's level at its own strobes after the release and before any driver that reaches it
+    crosses. The model's node exists only at the strobes, and there it already carries the tie
+    switch's charge and the slicers' state, which a mean over the tied node's ripple does not."""
+    first = []
+    for name, net in EDGE_NETS.items():
+        if name.startswith("clock"):
+            continue
+        wave = node if name.startswith("own") else edges
+        later = [t for t, _ in crossings(wave["scale"], column(wave, net), vth) if t > T_RELEASE]
+        if later:
+            first.append(later[0])
+    quiet_until = min(first) if first else node["scale"][-1]
+    strobes = strobes_of(node, (f"v(x{side}.ev0)", f"v(x{side}.ev1)"), vth, T_RELEASE + 0.2e-9,
+                         quiet_until - 0.2e-9)
+    if len(strobes) < 2:
+        raise BenchError(f"die {side.upper()} has {len(strobes)} strobes between the release and the "
+                         "first driver crossing, at least 2 needed")
+    scale, pad = node["scale"], column(node, f"v(pad{side})")
+    return sum(value_at(scale, pad, t) for t in strobes) / len(strobes)
 
 
 def stimulus_text(node, edges, vth):
@@ -1408,7 +1521,7 @@ def stimulus_text(node, edges, vth):
     lines = ["# transistor lane stimulus, times in seconds from the start of the transient",
              f"t_release = {T_RELEASE:.7g}", f"t_refl_change = {T_REFL:.7g}",
              f"t_compare = {T_COMPARE:.7g}", f"t_stop = {T_STOP:.7g}"]
-    lines += [f"tie_level_{side} = {tie_level(node, side):.7g}" for side in "lr"]
+    lines += [f"release_level_{side} = {release_level(node, edges, side, vth):.7g}" for side in "lr"]
     for name, net in EDGE_NETS.items():
         wave = node if name.startswith("own") else edges
         scale, values = wave["scale"], column(wave, net)

@@ -255,8 +255,27 @@ Margins of the model and the lane
    the lane's is 0.6 mV at the release and grows to about 3.5 mV by 110 ns, once data runs. Held
    steady, that would be about 20 nA of net current into the floating node, several times what
    the clamp can carry, so the next attempt is to measure the node's drift with the slicers
-   clocked and the drivers switching, which the characterisation does not do yet. Open:
-   model_agreement stands in signoff/pending with these figures.
+   clocked and the drivers switching, which the characterisation does not do yet.
+
+   That measurement split the gap into two parts, neither of them a steady current. A pair of
+   front ends on the bond model at tt, one run with the evaluation pulses held low and one with
+   them clocked, both with PRBS7 on both drivers, showed the clocked node 1.7 to 2.5 mV lower at
+   every strobe, before the data as well as after it, and the same in both runs a loss of about
+   1.7 mV against the step responses that builds up over the first tens of nanoseconds of data.
+   The first part is the slicers' state at the strobe, which the lane bench missed because it took
+   the released level as the mean of the tied node over a clock period, ripple and all. The
+   second goes away when the slow clamp's series pairs are taken out of the deck, so it is charge
+   that their inner nodes take from the node once it swings. We now measure both in a short deck
+   (data_shift: both front ends tied to RefL at the restore level, released between two
+   evaluation pulses, 8 ns quiet, then 64 bits of PRBS7 on both drivers) and the model carries
+   them as release_shift and as data_shift with its time constant. The lane comparison takes the
+   released level at the lane's own strobes before any driver crosses. With these, the tt lane on
+   the codes that the model trained (RefH 29, RefL 25 and 23, delay 9 and 3) gave a transistor
+   margin of 12.03 mV against 13.07 mV from the model, 8.7% (data_shift -1.96 mV with a time
+   constant of 27 ns, release_shift -2.72 mV; run build/work/lane_tt3 of
+   ``signoff sim signoff/lane.toml lane --corner tt``). The ss_hot and ss_cold lanes were not rerun
+   for this, and ff_cold still has no operating point, so model_agreement stays in
+   signoff/pending for the other corners.
 
 Ladder fault stopped the bench
    A RefH code buffer wired one pin off made the ladder's levels non-monotonic, and the bench

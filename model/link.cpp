@@ -125,7 +125,8 @@ void Die::after_eval() {
     int line = (pins_.tie_h_o ? 1 : 0) | (pins_.tie_l_o ? 2 : 0);
     if (line != tie_line_) {
         if (line == 0) {
-            V0_ = node(now) - drivers(now);
+            V0_ = node(now) - drivers(now) + p.release_shift;
+            data_shift_ = 0.0;
             last_clamp_ = now;
         }
         tie_line_ = line;
@@ -291,8 +292,15 @@ void Die::clamp_step(double t) {
     driver_.forget_before(t - link_.window_);
     if (!node_simulated_)
         return;
-    if (!tie_line_)
+    const Die& far = link_.die(lane_, side_ == die_l ? die_r : die_l);
+    last_crossing_ = std::max({last_crossing_, last_crossing(driver_, t), last_crossing(far.driver_, t)});
+    if (!tie_line_) {
         V0_ = drift_mean(p, V0_, node(t), pins_.fast_o != 0, t - last_clamp_);
+        bool data_running = t - last_crossing_ < data_running_ui * p.ui;
+        double shift = data_shift_step(p, data_shift_, data_running, t - last_clamp_);
+        V0_ += shift - data_shift_;
+        data_shift_ = shift;
+    }
     last_clamp_ = t;
     if (collecting_ && !tie_line_) {
         statistics_.mean_sum += data_mean(p, V0_, aggressors_.near_side.size());

@@ -1,7 +1,9 @@
 // Lanes of two dies: the link equations around each die's logic, bit by bit in time order
 #pragma once
 
+#include <algorithm>
 #include <array>
+#include <limits>
 #include <cstdint>
 #include <deque>
 #include <functional>
@@ -153,6 +155,8 @@ private:
     double done_time_ = -1.0;
 
     double V0_ = 0.0;
+    double data_shift_ = 0.0;  // part of V0_ that the front end took up under data
+    double last_crossing_ = -std::numeric_limits<double>::infinity();
     int tie_line_ = 0;  // 0 untied, 1 RefH, 2 RefL, 3 both
     ReferenceLine refh_, refl_;
     uint8_t refh_code_ = 0, refl_code_ = 0;

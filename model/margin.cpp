@@ -61,7 +61,7 @@ LaneStimulus load_lane_stimulus(const ParameterFile& file) {
         throw ParameterError(file.source + ": the window t_compare to t_stop must lie after t_release");
     for (int d = 0; d < 2; ++d) {
         std::string side = side_name[d];
-        s.tie_level[d] = file.scalar("tie_level_" + side);
+        s.release_level[d] = file.scalar("release_level_" + side);
         s.clock[d] = crossings(file, "clock_" + side);
         if (s.clock[d].empty())
             throw ParameterError(file.source + ": 'clock_" + side + "' holds no edge");
@@ -87,7 +87,7 @@ LaneMargin lane_margin(const Parameters& p, const LaneCodes& codes_in, const Lan
     double V0[2];
     ReferenceLine refh[2], refl[2];
     for (int d = 0; d < 2; ++d) {
-        V0[d] = s.tie_level[d] - node_voltage(p, 0.0, own[d], own[1 - d], seen[d], s.t_release);
+        V0[d] = s.release_level[d] - node_voltage(p, 0.0, own[d], own[1 - d], seen[d], s.t_release);
         refh[d].settle_at(p.refh_level[codes_in.refh_code[d]]);
         refl[d].settle_at(p.refl_level[codes_in.restore_code]);
         refl[d].change(p.refl_level[codes_in.refl_code[d]], s.t_refl_change, p.ladder_tau);
@@ -116,11 +116,16 @@ LaneMargin lane_margin(const Parameters& p, const LaneCodes& codes_in, const Lan
 
     EyeStats stats[2][2];
     double clamp_time = s.t_release + p.ui / 2;
+    double shift[2] = {0.0, 0.0};
     auto drift_until = [&](double t) {
         for (; clamp_time <= t; clamp_time += p.ui)
             for (int d = 0; d < 2; ++d) {
                 double node = node_voltage(p, V0[d], own[d], own[1 - d], seen[d], clamp_time);
                 V0[d] = drift_mean(p, V0[d], node, false, p.ui);
+                double last = std::max(last_crossing(own[d], clamp_time), last_crossing(own[1 - d], clamp_time));
+                double next = data_shift_step(p, shift[d], clamp_time - last < data_running_ui * p.ui, p.ui);
+                V0[d] += next - shift[d];
+                shift[d] = next;
             }
     };
 

@@ -22,7 +22,7 @@ struct LaneStimulus {
     double t_refl_change = 0.0;
     double t_compare = 0.0;
     double t_stop = 0.0;
-    std::array<double, 2> tie_level{};         // each node just before t_release
+    std::array<double, 2> release_level{};     // each node at its strobes after t_release, before data
     std::array<std::vector<double>, 2> clock;  // rising 50% crossings of each die's clock
     std::array<std::vector<double>, 2> own;    // each die's txp crossings, a rise first
     std::array<std::array<std::vector<double>, 2>, 2> aggressor;  // [die][a, b]

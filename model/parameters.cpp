@@ -238,6 +238,9 @@ void load_characterised(const ParameterFile& file, Parameters& p) {
             throw ParameterError(where(file, file.entry("clamp_dv")) +
                                  "'clamp_dv' must rise strictly");
     p.node_cap = positive(file, "node_cap");
+    p.release_shift = file.scalar("release_shift");
+    p.data_shift = file.scalar("data_shift");
+    p.data_shift_tau = positive(file, "data_shift_tau");
 
     p.vmid = positive(file, "vmid");
     p.refh_level = fixed<codes>(file, "refh_level");
@@ -305,6 +308,12 @@ void load_synthetic(const ParameterFile& file, Parameters& p) {
         p.aperture_n = aperture(file, "aperture_n", p.ui);
     if (file.has("aperture_p"))
         p.aperture_p = aperture(file, "aperture_p", p.ui);
+    if (file.has("release_shift"))
+        p.release_shift = file.scalar("release_shift");
+    if (file.has("data_shift"))
+        p.data_shift = file.scalar("data_shift");
+    if (file.has("data_shift_tau"))
+        p.data_shift_tau = positive(file, "data_shift_tau");
     for (int s = 0; s < 4; ++s) {
         if (!file.has(kick_names[s]))
             continue;
@@ -366,7 +375,8 @@ const std::set<std::string>& synthetic_names() {
         "offset_zero_n0", "offset_zero_n1", "offset_zero_p0", "offset_zero_p1",
         "trim_lsb_n0", "trim_lsb_n1", "trim_lsb_p0", "trim_lsb_p1",
         "delay_zero", "delay_step", "clock_path", "tx_latency",
-        "step_t0", "aperture_n", "aperture_p", "kick_n0", "kick_n1", "kick_p0", "kick_p1"};
+        "step_t0", "aperture_n", "aperture_p", "kick_n0", "kick_n1", "kick_p0", "kick_p1",
+        "release_shift", "data_shift", "data_shift_tau"};
     return names;
 }
 

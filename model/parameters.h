@@ -54,6 +54,12 @@ struct Parameters {
     std::vector<double> clamp_dv, clamp_i, fast_i;
     double node_cap = 0.0;
 
+    // node at the strobes just after the tie opens, less the tied level
+    double release_shift = 0.0;
+    // charge that the front end takes up once the drivers switch, as a node shift settling with tau
+    double data_shift = 0.0;
+    double data_shift_tau = 1e-9;
+
     double vmid = 0.0;
     std::array<double, codes> refh_level{}, refl_level{};
     double ladder_tau = 0.0;

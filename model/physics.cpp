@@ -128,6 +128,21 @@ double drift_mean(const Parameters& p, double V0, double node, bool fast_on, dou
     return V0 + clamp_current(p, node - p.vmid, fast_on) * dt / p.node_cap;
 }
 
+double last_crossing(const Driver& driver, double t) {
+    double last = -std::numeric_limits<double>::infinity();
+    for (const Driver::Transition& x : driver.transitions()) {
+        if (x.time > t)
+            break;
+        last = x.time;
+    }
+    return last;
+}
+
+double data_shift_step(const Parameters& p, double shift, bool data_running, double dt) {
+    double target = data_running ? p.data_shift : 0.0;
+    return target + (shift - target) * std::exp(-dt / p.data_shift_tau);
+}
+
 double data_averaged_current(const Parameters& p, double mean_error, bool fast_on) {
     double a = p.aV(), b = p.bV();
     double levels[4] = {-(a + b) / 2, (a - b) / 2, (b - a) / 2, (a + b) / 2};

@@ -68,6 +68,15 @@ double clamp_current(const Parameters& p, double node_minus_vmid, bool fast_on);
 // dV0/dt = I_clamp(node - vmid) / node_cap over one step of dt
 double drift_mean(const Parameters& p, double V0, double node, bool fast_on, double dt);
 
+// Latest crossing of the driver at or before t, or minus infinity
+double last_crossing(const Driver& driver, double t);
+
+// The charge that the front end takes up under data, one step of dt: the node's shift moves
+// towards data_shift while data runs and back towards 0 when it stops, with data_shift_tau.
+double data_shift_step(const Parameters& p, double shift, bool data_running, double dt);
+// data runs while the own or the far driver crossed within this many UI
+constexpr double data_running_ui = 8.0;
+
 // Large-signal clamp from the DC sweep: the node mean error at which the current averaged over
 // the four data levels V0 + {0, aV, bV, (a+b)V} is zero, and the time constant around it
 double data_averaged_current(const Parameters& p, double mean_error, bool fast_on);

@@ -703,6 +703,7 @@ class Parameters(unittest.TestCase):
         p = {"vdd": 1.2, "corner": "tt", "ui": 1e-9, "step_dt": 5e-12, "node_cap": 450e-15, "vmid": 0.6,
              "ladder_tau": 14e-9, "ev_width": 530e-12, "clock_path": 501e-12, "tx_latency": 329e-12,
              "step_t0": -200e-12, "aperture_n": 52e-12, "aperture_p": 96e-12,
+             "release_shift": -1.2e-3, "data_shift": -1.9e-3, "data_shift_tau": 8.6e-9,
              "clamp_dv": [-0.1, 0.0, 0.1], "clamp_i": [3e-9, 0.0, -3e-9], "fast_i": [3e-7, 0.0, -3e-7],
              "refh_level": [0.8] * 64, "refl_level": [0.4] * 64, "delay_ev": [1.2e-9] * 16}
         for name in ("own_rise", "own_fall", "far_rise", "far_fall", "xtalk_near_rise", "xtalk_far_rise"):
@@ -721,6 +722,8 @@ class Parameters(unittest.TestCase):
         self.assertIn("corner = tt", text)
         self.assertIn("step_t0 = -2e-10", text)
         self.assertIn("aperture_p = 9.6e-11", text)
+        self.assertIn("data_shift = -0.0019", text)
+        self.assertIn("data_shift_tau = 8.6e-09", text)
 
     def test_characterised_step_start(self):
         params = lane.link_parameters({"vdd": 1.2, "corner": "tt"}, self.characterised())
@@ -895,20 +898,35 @@ class LaneStimulus(unittest.TestCase):
         self.assertAlmostEqual(edges[1] - edges[0], 2e-9, delta=self.STEP)
         self.assertAlmostEqual(edges[0], 0.5e-9, delta=self.STEP)
 
-    def waves(self, quiet=None):
+    # every driver holds 0 from just before the release until QUIET after it
+    QUIET = 4e-9
+    # strobes of die L phase 0 and 1 rise 0.5 ns and 1.5 ns into each period, die R's 0.3 ns later
+    STROBE = {"l": 0.5e-9, "r": 0.8e-9}
+
+    def waves(self, quiet=None, quiet_for=QUIET):
         times = self.times()
         node = {"time": times}
         edges = {"time": times}
         for k, (name, net) in enumerate(lane.EDGE_NETS.items()):
             values = self.square(times, 2e-9 if name.startswith("clock") else (k + 1) * 1e-9, 0.3e-9 * k)
+            if not name.startswith("clock"):
+                values = [0.0 if lane.T_RELEASE - 0.5e-9 < t < lane.T_RELEASE + quiet_for else v
+                          for t, v in zip(times, values)]
             if name == quiet:
                 values = [v if t < 50e-9 else 0.0 for t, v in zip(times, values)]
             (node if name.startswith("own") else edges)[net] = values
+        for side, delay in self.STROBE.items():
+            for phase in (0, 1):
+                node[f"v(x{side}.ev{phase})"] = self.square(times, 2e-9, delay + phase * 1e-9)
 
-        # tied nodes with a 4 mV ripple at every UI, then free
-        for side, level in (("l", 0.262), ("r", 0.248)):
-            node[f"v(pad{side})"] = [level + 0.004 * math.sin(2 * math.pi * t / 1e-9) if t < lane.T_RELEASE + 0.1e-9
-                                     else 0.6 for t in times]
+        # Tied nodes with a ripple, then released at a level that holds a 4 mV ripple between its
+        # strobes, so its mean lies 2 mV above the level at the strobes
+        for side, (tied, released) in (("l", (0.262, 0.255)), ("r", (0.248, 0.243))):
+            strobe = self.STROBE[side]
+            node[f"v(pad{side})"] = [
+                tied + 0.004 * math.sin(2 * math.pi * t / 1e-9) if t < lane.T_RELEASE
+                else released + 0.004 * math.sin(math.pi * (t - strobe) / 1e-9) ** 2
+                if t < lane.T_RELEASE + quiet_for else 0.6 for t in times]
         return wave_of(node), wave_of(edges)
 
     def test_stimulus_file(self):
@@ -920,29 +938,28 @@ class LaneStimulus(unittest.TestCase):
         self.assertAlmostEqual(own[1] - own[0], 2e-9, delta=self.STEP)
         clock = [float(x) for x in lines["clock_l"].split()]
         self.assertAlmostEqual(clock[1] - clock[0], 2e-9, delta=self.STEP)
-        self.assertAlmostEqual(float(lines["tie_level_l"]), 0.262, delta=0.2e-3)
-        self.assertAlmostEqual(float(lines["tie_level_r"]), 0.248, delta=0.2e-3)
-        self.assertEqual(set(lines), {"t_release", "t_refl_change", "t_compare", "t_stop", "tie_level_l",
-                                      "tie_level_r"} | set(lane.EDGE_NETS))
+        self.assertAlmostEqual(float(lines["release_level_l"]), 0.255, delta=0.1e-3)
+        self.assertAlmostEqual(float(lines["release_level_r"]), 0.243, delta=0.1e-3)
+        self.assertEqual(set(lines), {"t_release", "t_refl_change", "t_compare", "t_stop", "release_level_l",
+                                      "release_level_r"} | set(lane.EDGE_NETS))
 
-    def test_tie_level_needs_the_node(self):
+    def test_release_level_needs_the_node(self):
         node, edges = self.waves()
         del node["v(padr)"]
         with self.assertRaises(lane.BenchError):
             lane.stimulus_text(node, edges, 0.6)
 
-    def test_mean_between_known_answers(self):
-        times = [k * 0.1e-9 for k in range(21)]
-        self.assertAlmostEqual(lane.mean_between(times, [t / 2e-9 for t in times], 0.0, 2e-9), 0.5)
-        self.assertAlmostEqual(lane.mean_between(times, [t / 2e-9 for t in times], 1.05e-9, 2e-9), 0.7625)
-        self.assertAlmostEqual(lane.mean_between(times, [1.0 if t < 1e-9 else 3.0 for t in times], 0.0, 2e-9),
-                               2.0, delta=0.06)
+    def test_release_level_needs_the_strobes(self):
+        node, edges = self.waves()
+        del node["v(xl.ev1)"]
+        with self.assertRaises(lane.BenchError):
+            lane.stimulus_text(node, edges, 0.6)
 
-    def test_mean_outside_the_waveform_fails(self):
-        times = [k * 0.1e-9 for k in range(21)]
-        for start, stop in ((-1e-9, 1e-9), (1e-9, 3e-9), (1e-9, 1e-9)):
-            with self.assertRaises(lane.BenchError):
-                lane.mean_between(times, [0.0] * 21, start, stop)
+    def test_release_level_needs_a_quiet_node(self):
+        # 1.2 ns of quiet holds one strobe of each die at most
+        node, edges = self.waves(quiet_for=1.2e-9)
+        with self.assertRaises(lane.BenchError):
+            lane.release_level(node, edges, "l", 0.6)
 
     def test_quiet_aggressor_fails(self):
         with self.assertRaises(lane.BenchError):
@@ -954,6 +971,95 @@ class LaneStimulus(unittest.TestCase):
         short = wave_of({k: v[:cut] for k, v in edges.items() if k != "scale"})
         with self.assertRaises(lane.BenchError):
             lane.stimulus_text(node, short, 0.6)
+
+
+class DataShift(unittest.TestCase):
+    STEP = 10e-12
+    OWN, FAR = 0.53, 0.11
+    RELEASED, TIED = 0.2545, 0.2580
+
+    def samples(self, shift, tau, count=64):
+        return [(lane.SHIFT_DATA + (k + 1) * 1e-9, shift * (1 - math.exp(-(k + 1) * 1e-9 / tau)))
+                for k in range(count)]
+
+    def test_fit_known_answers(self):
+        for shift, tau in ((-1.9e-3, 8.6e-9), (2.5e-3, 3e-9)):
+            s, t, rms = lane.data_shift_fit(self.samples(shift, tau), lane.SHIFT_DATA)
+            self.assertAlmostEqual(s, shift, delta=0.02 * abs(shift))
+            self.assertAlmostEqual(t, tau, delta=0.05 * tau)
+            self.assertLess(rms, 0.05e-3)
+
+    def test_fit_needs_samples_after_the_data(self):
+        with self.assertRaises(lane.BenchError):
+            lane.data_shift_fit(self.samples(-2e-3, 5e-9, count=10), lane.SHIFT_DATA)
+        with self.assertRaises(lane.BenchError):
+            lane.data_shift_fit([(lane.SHIFT_DATA - 1e-9, 0.0)] + self.samples(-2e-3, 5e-9), lane.SHIFT_DATA)
+
+    def test_interpolate(self):
+        x, y = [-1.0, 0.0, 2.0], [3.0, 1.0, -3.0]
+        self.assertAlmostEqual(lane.interpolate(x, y, -0.5), 2.0)
+        self.assertAlmostEqual(lane.interpolate(x, y, 1.0), -1.0)
+        self.assertAlmostEqual(lane.interpolate(x, y, 3.0), -5.0)
+        self.assertAlmostEqual(lane.interpolate(x, y, -2.0), 5.0)
+
+    def wave(self, shift, tau, clamp_current=0.0, cap=450e-15):
+        """The shift deck's waveforms: strobes 0.5 ns into each UI, own and far bits crossing 0.55 and
+        0.8 ns before them; the node holds a level for each UI and jumps 50 mV off it at strobes where
+        a bit has just changed, which must be skipped."""
+        stop = lane.SHIFT_DATA + (lane.SHIFT_BITS + 1) * 1e-9
+        times = [k * self.STEP for k in range(int(stop / self.STEP) + 1)]
+        own_bits, far_bits = lane.prbs7(lane.SHIFT_BITS, 0x7F), lane.prbs7(lane.SHIFT_BITS, 0x2A)
+
+        def bit(bits, t, lead):
+            k = math.floor((t - lane.SHIFT_DATA - 1e-9 + lead) / 1e-9 + 1e-9)
+            return bits[k] if 0 <= k < len(bits) else 0
+
+        columns = {"time": times, "v(padl)": [], "v(txpl)": [], "v(txpr)": [], "v(ev0)": [], "v(ev1)": []}
+        for t in times:
+            into = (t - 0.5e-9) % 1e-9
+            after_data = max(0.0, t - lane.SHIFT_DATA)
+            level = self.TIED if t < lane.SHIFT_RELEASE else self.RELEASED
+            o, f = bit(own_bits, t, lane.SHIFT_OWN_LEAD), bit(far_bits, t, lane.SHIFT_FAR_LEAD)
+            level += o * self.OWN + f * self.FAR + shift * (1 - math.exp(-after_data / tau))
+            level += clamp_current * after_data / cap
+            near = round((t - 0.5e-9) / 1e-9) * 1e-9 + 0.5e-9
+            changed = (bit(own_bits, near, lane.SHIFT_OWN_LEAD) != bit(own_bits, near - 1e-9, lane.SHIFT_OWN_LEAD)
+                       or bit(far_bits, near, lane.SHIFT_FAR_LEAD) != bit(far_bits, near - 1e-9, lane.SHIFT_FAR_LEAD))
+            if changed and abs(t - near) < 0.1e-9 and t > lane.SHIFT_DATA:
+                level += 0.05
+            columns["v(padl)"].append(level)
+            columns["v(txpl)"].append(1.2 * o)
+            columns["v(txpr)"].append(1.2 * f)
+            phase = round((t - 0.5e-9 - into) / 1e-9) % 2
+            high = into < 0.5e-9
+            columns["v(ev0)"].append(1.2 if high and phase == 0 else 0.0)
+            columns["v(ev1)"].append(1.2 if high and phase == 1 else 0.0)
+        return wave_of(columns)
+
+    def test_release_and_data_shift_known_answers(self):
+        clamp = ([-1.0, 1.0], [0.0, 0.0], 450e-15)
+        for shift, tau in ((-1.9e-3, 8.6e-9), (1.2e-3, 4e-9)):
+            release, s, t, rms = lane.release_and_data_shift(self.wave(shift, tau), 1.2, self.TIED,
+                                                              self.OWN, self.FAR, clamp)
+            self.assertAlmostEqual(release, self.RELEASED - self.TIED, delta=0.02e-3)
+            self.assertAlmostEqual(s, shift, delta=0.03 * abs(shift))
+            self.assertAlmostEqual(t, tau, delta=0.1 * tau)
+
+    def test_the_clamp_drift_is_taken_out(self):
+        # 10 nA on 450 fF moves the node 1.4 mV over the data, which the model adds itself
+        wave = self.wave(-1.9e-3, 8.6e-9, clamp_current=10e-9)
+        clamp = ([-1.0, 1.0], [10e-9, 10e-9], 450e-15)
+        _, s, _, _ = lane.release_and_data_shift(wave, 1.2, self.TIED, self.OWN, self.FAR, clamp)
+        self.assertAlmostEqual(s, -1.9e-3, delta=0.06e-3)
+        no_clamp = ([-1.0, 1.0], [0.0, 0.0], 450e-15)
+        _, s, _, _ = lane.release_and_data_shift(wave, 1.2, self.TIED, self.OWN, self.FAR, no_clamp)
+        self.assertGreater(s, -1.2e-3)
+
+    def test_missing_column_fails(self):
+        wave = self.wave(-1.9e-3, 8.6e-9)
+        del wave["v(txpr)"]
+        with self.assertRaises(lane.BenchError):
+            lane.release_and_data_shift(wave, 1.2, self.TIED, self.OWN, self.FAR, ([-1.0, 1.0], [0.0, 0.0], 450e-15))
 
 
 class LaneOperatingPoint(FakeSimulator):

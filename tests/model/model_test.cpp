@@ -129,6 +129,9 @@ std::map<std::string, std::string> characterised_names(const Parameters& p) {
     n["clamp_i"] = join(p.clamp_i);
     n["fast_i"] = join(p.fast_i);
     n["node_cap"] = number(p.node_cap);
+    n["release_shift"] = number(p.release_shift);
+    n["data_shift"] = number(p.data_shift);
+    n["data_shift_tau"] = number(p.data_shift_tau);
     n["vmid"] = number(p.vmid);
     n["refh_level"] = join(vec(p.refh_level));
     n["refl_level"] = join(vec(p.refl_level));
@@ -170,7 +173,8 @@ void test_reader() {
     check(compute_restore_code(c) == compute_restore_code(s), "restore code the same from both sets");
     near(c.delay_ev[15], s.delay_ev[15], 1e-21, "delay_ev read");
 
-    for (const char* name : {"clamp_i", "delay_ev", "corner", "own_fall", "tx_latency", "offset_p1"}) {
+    for (const char* name : {"clamp_i", "delay_ev", "corner", "own_fall", "tx_latency", "offset_p1",
+                             "release_shift", "data_shift", "data_shift_tau"}) {
         auto less = names;
         less.erase(name);
         fails_naming([&] { parse(as_text(less)); }, {"missing", name}, std::string("missing ") + name);
@@ -290,7 +294,8 @@ void test_synthetic_name_list() {
     for (const auto& entry : entries)
         check(listed.count(entry.first) == 1, "synthetic name list holds " + entry.first);
     const std::vector<std::string> optional = {"step_t0", "aperture_n", "aperture_p",
-                                               "kick_n0", "kick_n1", "kick_p0", "kick_p1"};
+                                               "kick_n0", "kick_n1", "kick_p0", "kick_p1",
+                                               "release_shift", "data_shift", "data_shift_tau"};
     for (const std::string& name : optional)
         check(listed.count(name) == 1, "synthetic name list holds " + name);
     check(listed.size() == entries.size() + optional.size(), "synthetic name list holds nothing else");
@@ -633,7 +638,7 @@ struct MarginCase {
 
 struct MarginSetting {
     int refl_shift[2] = {0, 0};
-    double tie_shift[2] = {0.0, 0.0};  // tie level above the restore code's RefL level
+    double tie_shift[2] = {0.0, 0.0};  // release level above the restore code's RefL level
     std::map<std::string, std::string> names = {{"clamp_g", "0"}, {"fast_g", "0"}};
     int trims[2][4] = {};
 };
@@ -675,7 +680,7 @@ MarginCase write_margin_case(const std::string& folder, const MarginSetting& set
     std::ofstream s(files.stimulus);
     s.precision(12);
     s << "t_release = 10e-9\nt_refl_change = 11e-9\nt_compare = 60e-9\nt_stop = 290e-9\n";
-    s << "tie_level_l = " << tied + setting.tie_shift[0] << "\ntie_level_r = " << tied + setting.tie_shift[1] << "\n";
+    s << "release_level_l = " << tied + setting.tie_shift[0] << "\nrelease_level_r = " << tied + setting.tie_shift[1] << "\n";
     s << "clock_l =" << join(clock_l) << "\nclock_r =" << join(clock_r) << "\n";
     s << "own_l =" << join(crossings_of(data_l, 0.3e-9)) << "\n";
     s << "own_r =" << join(crossings_of(data_r, 0.8e-9)) << "\n";
@@ -817,6 +822,21 @@ void test_lane_margin_revision(const std::string& folder) {
         }
     }
 
+    // the charge taken up under data moves every centre by data_shift once it has settled; the
+    // release shift does not, because the lane's release level is measured after it
+    for (double shift : {-3e-3, 2e-3}) {
+        MarginSetting shifted;
+        shifted.names["data_shift"] = show(shift);
+        shifted.names["data_shift_tau"] = "4e-9";
+        shifted.names["release_shift"] = "-5e-3";
+        LaneMargin m = margin_of(write_margin_case(folder, shifted));
+        for (int d = 0; d < 2; ++d)
+            for (int phase = 0; phase < 2; ++phase)
+                near(m.phase[d][phase].offset - base.phase[d][phase].offset, shift, 1e-6,
+                     "data shift of " + show(shift) + " moves die " + std::to_string(d) + " phase " +
+                         std::to_string(phase));
+    }
+
     // strobes judged only where every crossing that reaches the node is known
     MarginSetting leading;
     leading.names["step_t0"] = "-0.45e-9";
@@ -832,10 +852,10 @@ void test_lane_margin_revision(const std::string& folder) {
     // the new stimulus names
     MarginCase c = write_margin_case(folder, 0, 0);
     std::string text = file_text(c.stimulus);
-    std::ofstream(c.stimulus) << without_line(text, "tie_level_l");
-    fails_naming([&] { margin_of(c); }, {"missing", "tie_level_l"}, "stimulus without tie_level_l");
-    std::ofstream(c.stimulus) << without_line(text, "tie_level_r") << "tie_level_r = 0.3v\n";
-    fails_naming([&] { margin_of(c); }, {"tie_level_r", "0.3v"}, "stimulus with a garbled tie_level_r");
+    std::ofstream(c.stimulus) << without_line(text, "release_level_l");
+    fails_naming([&] { margin_of(c); }, {"missing", "release_level_l"}, "stimulus without release_level_l");
+    std::ofstream(c.stimulus) << without_line(text, "release_level_r") << "release_level_r = 0.3v\n";
+    fails_naming([&] { margin_of(c); }, {"release_level_r", "0.3v"}, "stimulus with a garbled release_level_r");
     std::ofstream(c.stimulus) << text;
 }
 
@@ -1125,6 +1145,60 @@ void test_detach() {
 
 // Node mean under PRBS7 both ways with a linear clamp: it settles where the clamp's current
 // averages to zero over PRBS7's 64 ones and 63 zeros, (a+b)V / 254 below the data mean's centre
+void test_data_shift() {
+    Parameters p = synthetic({{"data_shift", "-2e-3"}, {"data_shift_tau", "10e-9"}});
+    near(data_shift_step(p, 0.0, true, 10e-9), -2e-3 * (1 - std::exp(-1.0)), 1e-12, "shift after one tau of data");
+    near(data_shift_step(p, 0.0, true, 20e-9), -2e-3 * (1 - std::exp(-2.0)), 1e-12, "shift after two taus of data");
+    near(data_shift_step(p, -2e-3, false, 10e-9), -2e-3 * std::exp(-1.0), 1e-12, "shift returns when data stops");
+    near(data_shift_step(p, -2e-3, true, 1e-9), -2e-3, 1e-15, "settled shift stays while data runs");
+    Parameters none = synthetic();
+    near(none.data_shift, 0.0, 0.0, "synthetic sets have no data shift unless given");
+    near(none.release_shift, 0.0, 0.0, "synthetic sets have no release shift unless given");
+    fails_naming([&] { synthetic({{"data_shift_tau", "0"}}); }, {"data_shift_tau"}, "data shift tau of zero");
+    fails_naming([&] { synthetic({{"data_shift", "2mV"}}); }, {"data_shift", "2mV"}, "garbled data shift");
+
+    Driver d;
+    d.schedule(1e-9, 1);
+    d.schedule(3e-9, 0);
+    d.schedule(5e-9, 1);
+    near(last_crossing(d, 4e-9), 3e-9, 0.0, "last crossing before 4 ns");
+    near(last_crossing(d, 3e-9), 3e-9, 0.0, "a crossing at t counts");
+    near(last_crossing(d, 9e-9), 5e-9, 0.0, "last crossing after the final one");
+    check(std::isinf(last_crossing(d, 0.5e-9)) && last_crossing(d, 0.5e-9) < 0, "no crossing yet");
+
+    // in the link the node moves by the release shift at once and by the data shift under PRBS7
+    double level[2][2];
+    for (int shifted = 0; shifted < 2; ++shifted) {
+        Parameters q = synthetic({{"clamp_g", "0"}, {"fast_g", "0"}});
+        if (shifted) {
+            q.release_shift = 1.5e-3;
+            q.data_shift = -4e-3;
+            q.data_shift_tau = 5e-9;
+        }
+        int made_count = 0;
+        LogicFactory factory = [&]() {
+            StandInLogic::Settings s;
+            int side = made_count++ % 2;
+            s.refh_code = 27;
+            s.refl_code = 27;
+            s.restore_code = compute_restore_code(q);
+            s.delay_code = side ? 3 : 10;
+            s.release_words = 20;
+            s.prbs_words = 40;
+            s.seed = side ? 0x35 : 0x7F;
+            return std::make_unique<StandInLogic>(s);
+        };
+        Link link(q, quiet_options(0.0), factory);
+        Die& die = link.die(0, die_l);
+        link.run_until(die.release_time() + 250e-9);
+        level[shifted][0] = die.mean_level();
+        link.run_until(die.release_time() + 320e-9 + 100e-9);
+        level[shifted][1] = die.mean_level();
+    }
+    near(level[1][0] - level[0][0], 1.5e-3, 1e-9, "release shift moves the released node");
+    near(level[1][1] - level[0][1], 1.5e-3 - 4e-3, 1e-5, "data shift settles under PRBS7");
+}
+
 void test_link_clamp() {
     const double tau = 0.5e-6;
     Parameters p = synthetic({{"clamp_g", show(400e-15 / tau)}, {"fast_g", "0"}});
@@ -1241,6 +1315,7 @@ int main(int argc, char** argv) {
     test_aperture_and_kick();
     test_detach();
     test_link_clamp();
+    test_data_shift();
     if (program.empty())
         check(false, "no link_model program given, so its command line was not tested");
     else

@@ -11,11 +11,15 @@ The responses start at step_t0 (the bench writes -200 ps), because the node begi
 the txp 50% crossing. The node at t therefore also carries the first part of every crossing that
 lies up to -step_t0 after t. V0 is the node with every driver at 0. While a tie switch is closed the
 node follows its line, and at the release V0 takes whatever level the line held less what the
-drivers put on the node at that instant, so a release with a far driver at 1 leaves V0 off by bV, as
-in silicon. Once free, V0 drifts by dV0/dt = I_clamp(node - vmid) / node_cap, integrated once a UI
-at the middle of the own bit with the clamp current interpolated in the DC sweep (slow leg, plus the
-fast leg while fast_o is 1). RefH and RefL settle first order with ladder_tau after each code
-change.
+drivers put on the node at that instant, plus release_shift, so a release with a far driver at 1
+leaves V0 off by bV, as in silicon. release_shift is what the tie switch's charge and the clocked
+slicers leave on the node at its strobes. Once free, V0 drifts by dV0/dt = I_clamp(node - vmid) /
+node_cap, integrated once a UI at the middle of the own bit with the clamp current interpolated in
+the DC sweep (slow leg, plus the fast leg while fast_o is 1). On top of that the front end takes up
+charge once the drivers switch (the clamp's inner nodes rectify the swing), which the bench measures
+as data_shift with its time constant data_shift_tau. While the own or the far driver has crossed in
+the last 8 UI, the shift moves V0 towards data_shift, and back towards 0 when both stop. RefH and
+RefL settle first order with ladder_tau after each code change.
 
 The own bit in force at the ev instant picks N or P, as rx_pick does (Die::sample takes it before
 anything else). The picked slicer then decides node - reference - offset(trim) + noise > 0 with the
@@ -97,8 +101,9 @@ The defaults of 1 mV rms decision noise and 5 ps rms jitter are explained beside
 link.h. A rate from the model is an estimate under those assumptions and nothing more.
 
 `margin` compares one lane with the transistor lane. It starts each die's V0 at t_release from the
-node level that the lane held just before it (tie_level_l, tie_level_r), with the RefL line at the
-restore code's DC level and every driver at 0. It then replays the transistor lane's txp crossings
+node level that the lane measured at its strobes after the release and before any driver crossed
+(release_level_l, release_level_r), so release_shift is not added, with the RefL line at the
+restore code's DC level and every driver at 0. The data shift and the clamp act as in a run. It then replays the transistor lane's txp crossings
 and clock edges from lane_stimulus.txt with the codes of lane_codes.txt, and judges the node at each
 ev instant with no noise or jitter, against the picked line plus its slicer's kick at the trim code
 of lane_codes.txt. The lane's waveform, and so every crossing list, ends at t_stop, so the strobes
@@ -117,6 +122,7 @@ window), samples, and judged_until_ns.
 | step_t0 | s | optional, 0 if absent: every first-order step starts this long before its crossing (at most 0) |
 | aperture_n, aperture_p | s | optional, 0 if absent: the same names |
 | kick_n0 ... kick_p1 | V | optional, 0 if absent: one value for every trim code, or 64 values |
+| release_shift, data_shift, data_shift_tau | V, V, s | optional, 0, 0 and 1 ns if absent: the same names |
 | xtalk_near, xtalk_far | V | settled crosstalk of one neighbour driver |
 | clamp_g, fast_g | S | linear clamp currents -g (node - vmid) from -0.6 to 0.6 V |
 | offset_zero_n0 ... offset_zero_p1, trim_lsb_n0 ... trim_lsb_p1 | V | offset at trim code 0 and its step (sign 0 raises the threshold) |
