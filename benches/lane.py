@@ -1707,10 +1707,23 @@ COMPARISON_FIGURES = ["margin_model_mv", "eye_model_mv"]
 COMPARISON_FIGURES += [f"margin_model_{s}{p}_mv" for s in "lr" for p in "01"]
 
 
+def bench_cpu():
+    """CPU seconds of this bench so far: its own and every finished child's (ngspice, link_model, measure)."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def main():
     if len(sys.argv) != 2 or sys.argv[1] not in ("model", "lane"):
         print("usage: lane.py model|lane", file=sys.stderr)
         return 2
+    try:
+        return run_bench(sys.argv[1])
+    finally:
+        print(f"bench CPU: {bench_cpu():.0f} s", file=sys.stderr)
+
+
+def run_bench(kind):
     try:
         env = environment()
         ch = characterise(env)
@@ -1723,7 +1736,7 @@ def main():
         with open(params, "w") as out:
             out.write(parameter_text(link_parameters(env, ch)))
         trained = link_model(["train", params])
-        if sys.argv[1] == "model":
+        if kind == "model":
             for k, v in trained.items():
                 print(f"{'train_' + k if k in MODEL_FIGURES else k} = {v:.6g}")
             return 0
@@ -1733,7 +1746,10 @@ def main():
             out.write("".join(f"{k} = {v}\n" for k, v in codes.items()))
         for k, v in codes.items():
             print(f"{k} = {v}")
+        characterised = len(CPU)
         result = run_lane(env, ch, codes)
+        for name, cpu in CPU[characterised:]:
+            print(f"{name}: {cpu:.1f} s CPU", file=sys.stderr)
         for k in LANE_FIGURES:
             print(f"{k} = {result[k]:.4g}")
         comparison = compare_with_model(env, params)

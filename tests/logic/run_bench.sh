@@ -8,4 +8,8 @@ if ! make -s reset-test > build/logic/reset_test.txt 2>&1; then
     echo "run_bench.sh: the Icarus reset test did not run" >&2
     exit 1
 fi
-exec build/logic/logic_bench --reset-log build/logic/reset_test.txt tests/cases/*.case
+status=0
+build/logic/logic_bench --reset-log build/logic/reset_test.txt tests/cases/*.case || status=$?
+echo "bench CPU (user and system seconds of this script, then of its children):" >&2
+times >&2
+exit $status
