@@ -82,7 +82,7 @@ lane transients took 1061 s of CPU at tt, 925 s at ss_hot and 979 s at ss_cold, 
 The plot is made by `tools/plot_lane.py` from the tt lane of the run above.
 
 Not built yet, and listed in `signoff/pending`: the drawn front end, the mismatch offset bench, the
-OpenROAD flow for the logic, a second circuit fault and the layout fault.
+OpenROAD flow for the logic and the layout fault.
 
 ## Sign-off
 
@@ -101,10 +101,12 @@ line, is signed off. Rows that are not met yet, and parts that are not built yet
 | logic | `tests/logic/run_bench.sh` (no corners): the logic bench around the link model on the cases in `tests/cases`, and the Icarus reset test. |
 
 The project adds one row of its own, node_wander (the node's mean error after 1 ms of data, at
-most 5 mV, from the model). Two planted faults stand in `tests/faults`, each a patch that
+most 5 mV, from the model). Three planted faults stand in `tests/faults`, each a patch that
 signoff applies to a copy: a crossed pair of error counters in the PRBS checker, caught by the
-logic bench, and a RefH code buffer wired one pin off in the ladder, whose levels the model bench
-measures and with which the link model cannot train (training_time).
+logic bench; a RefH code buffer wired one pin off in the ladder, whose levels the model bench
+measures and with which the link model cannot train (training_time); and the RefL tie switch's
+NMOS landing on the RefH line, which the model bench's release deck shows as a node released
+about 350 mV high, so the link model cannot train (training_time).
 
 ## Set-up on a fresh machine
 
