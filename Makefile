@@ -9,7 +9,7 @@ TEST_TARGETS = test-measure test-bench
 MEASURE_SOURCES = tools/measure/measure.cpp
 MEASURE_HEADERS = tools/measure/measure.h
 
-.PHONY: all measure test test-measure test-bench lane model-tt signoff
+.PHONY: all measure test test-measure test-bench lane model-tt signoff crossed-corners
 
 # default goal before the fragments add theirs
 all:
@@ -47,3 +47,7 @@ model-tt: all
 
 signoff: all
 	signoff run signoff/lane.toml
+
+# model bench at the crossings of the specification's ranges, outside CI
+crossed-corners: all
+	sh tools/crossed_corners.sh
