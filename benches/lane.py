@@ -98,20 +98,19 @@ def spiceinit(folder):
 CPU = []
 
 
-def simulate(env, name, body, expect):
+def simulate(env, name, body, expect, shunt=True):
     """Runs one deck in its own folder and returns its printed figures; every name in expect must appear."""
     folder = os.path.join(env["dir"], name)
     os.makedirs(folder, exist_ok=True)
 
-    # At -40 C nodes between off devices (clk_div2's stacked next-state PMOS in reset, the ladder's
-    # unselected branches) float and stall the operating point. rshunt puts 10 Tohm from every
-    # node to ground, a time constant of seconds on the receiver node and about a millionth of the
-    # clamp's conductance. It does not yet make the lane converge at ss_cold and ff_cold.
+    # The front end's trim switches leave the nodes between them floating while off. Without 10 Tohm
+    # from every node to ground the offset decks stop at tt with a time step too small at the
+    # reference line, where a trim bit changes. The lane powers up from zero and runs without it.
     spiceinit(folder)
     deck = [f"* {name}",
             f".include {env['header']}",
             f".include {env['netlist']}",
-            ".options klu rshunt=1e13",
+            ".options klu rshunt=1e13" if shunt else ".options klu",
             body,
             ".end"]
     path = os.path.join(folder, "deck.sp")
@@ -225,14 +224,16 @@ xp y a vdd vdd sg13_lv_pmos w=4u l=0.13u
 .ends bench_inv"""
 
 
-def logic_pwl(net, times_levels, vdd, edge=50e-12, resistance=200):
-    """A digital bench input: PWL through a source resistance. times_levels: [(t, 0|1), ...], first at 0."""
-    points = []
+def logic_pwl(net, times_levels, vdd, edge=50e-12, resistance=200, ramp=0.0):
+    """A digital bench input: PWL through a source resistance. times_levels: [(t, 0|1), ...], first at 0.
+    With ramp, the input starts at 0 and reaches its first level at ramp, with the supplies."""
     level = times_levels[0][1]
-    points.append((0.0, level * vdd))
+    points = [(0.0, 0.0), (ramp, level * vdd)] if ramp > 0 else [(0.0, level * vdd)]
     for t, lv in times_levels[1:]:
         if lv == level:
             continue
+        if ramp > 0 and t <= ramp:
+            raise BenchError(f"{net} changes at {t:.4g} s, before the supplies are up at {ramp:.4g} s")
         points.append((t, level * vdd))
         points.append((t + edge, lv * vdd))
         level = lv
@@ -349,7 +350,7 @@ def measure_timing(env):
         "\n".join(data),
         f"iib vddb ib dc {IBIAS['ck']}",
         "xdiv ck ckb rst ck250 ck250b vddl 0 clk_div2",
-        "xmux42 d0 d1 d2 d3 ck250 ck250b e0 e1 vddl 0 tx_mux42",
+        "xmux42 d0 d1 d2 d3 ck250 ck250b rst e0 e1 vddl 0 tx_mux42",
         "xmux21 e0 e1 ck ckb s vddl 0 tx_mux21",
         "xdrv s txp vddl 0 tx_driver",
         f"xcd txp node cap_cmim {CD_SIZE}",
@@ -1252,14 +1253,18 @@ def lane_codes(trained):
 
 # Transistor lane
 
-# Start-up. Die L's dividers leave reset at once, die R's once the forwarded clock has settled
-# from the operating point, where it stood still. Each die's transmit flip-flops hold their
-# operating-point state until ck250 runs, so the drivers reach 0 only two ck250 periods later,
-# and every driver edge before that kicks the RefL line through the tie switch. The tie opens
-# once the line has settled again.
-T_RST = {"l": 3.5e-9, "r": 13.5e-9}     # between two die-clock rising edges
+# Power-up. The supplies, the bench bias and every logic input rise from 0 over RAMP with reset
+# asserted, so the transient starts from an operating point with everything at 0. The ladder's
+# decoupling then needs up to 146 ns (ss_cold) to come within 0.5 mV through the 15 kohm string,
+# so reset is held POWER_UP longer than the lane needs once its clocks run, and every later time
+# moves with it. The bench clock runs from the start, because tx_mux21 has no reset. A die without
+# a clock can hold its driver at 1, and the driver's fall at the first ck500 edges would kick the
+# RefL line through the tie too late to settle.
+RAMP = 2e-9
+POWER_UP = 100e-9
+T_RST = {"l": POWER_UP + 3.5e-9, "r": POWER_UP + 13.5e-9}     # between two die-clock rising edges
 DATA_AFTER = 1.2e-9     # the logic's registers change this long after ck250 rises
-T_RELEASE = 45e-9       # tie switch opens
+T_RELEASE = POWER_UP + 45e-9       # tie switch opens
 T_REFL = T_RELEASE + 1e-9    # RefL code steps from the restore code to the trained code
 T_PRBS = T_RELEASE + 3e-9    # first ck250 rising edge on or after this carries PRBS7
 T_COMPARE = T_PRBS + 25e-9   # pipelines full; bits and eye are judged from here
@@ -1278,14 +1283,22 @@ def lane_deck(env, ch, codes):
     vdd = env["vdd"]
     lines = [includes(), f".include {os.path.join(ROOT, 'benches/die.spice')}",
              f".include {os.path.join(ROOT, 'benches/lane.spice')}",
-             f".param cnode={ch['cnode']:.5g}",
-             supplies(vdd), "vvmidb vmidb 0 dc {vdd/2}",
-             clock_pair("ckl", "ckbl", vdd, 0.5e-9)]
+             f".param cnode={ch['cnode']:.5g}"]
+    lines += [f"v{n} {n} 0 pwl(0 0 {RAMP:.4e} {level:.6g})"
+              for n, level in (("vddl", vdd), ("vddr", vdd), ("vddb", vdd), ("vmidb", vdd / 2))]
+    lines.append(clock_pair("ckl", "ckbl", vdd, 0.5e-9))
+
+    def pin(net, level):
+        return logic_pwl(net, [(0.0, level)], vdd, resistance=1000, ramp=RAMP)
+
+    def bias(net, current):
+        return f"i{net} vddb {net} pwl(0 0 {RAMP:.4e} {current:.6g})"
+
     sent = {}
     for side in "lr":
         shift = 0.0 if side == "l" else ch["clock_delay"]
         p = f"{side}_"
-        lines.append(logic_pwl(p + "rst", [(0.0, 1), (T_RST[side] + shift, 0)], vdd))
+        lines.append(logic_pwl(p + "rst", [(0.0, 1), (T_RST[side] + shift, 0)], vdd, ramp=RAMP))
 
         # ck250 rises on the first die-clock rising edge after reset, then every 4 ns
         first = T_RST[side] + shift + PERIOD / 2 + ch["divider"]
@@ -1299,27 +1312,27 @@ def lane_deck(env, ch, codes):
             tl = [(0.0, 0)]
             for k in range(word, words):
                 tl.append((first + 2 * PERIOD * k + DATA_AFTER, bits[4 * (k - word) + j]))
-            lines.append(logic_pwl(p + f"d{j}", tl, vdd))
+            lines.append(logic_pwl(p + f"d{j}", tl, vdd, ramp=RAMP))
 
         # start-up: node tied to the RefL line at the restore code, then released
-        lines.append(logic_pwl(p + "tie_l", [(0.0, 1), (T_RELEASE, 0)], vdd))
-        lines.append(static_pin(p + "tie_h", 0, vdd))
-        lines.append(static_pin(p + "fast", 0, vdd))
+        lines.append(logic_pwl(p + "tie_l", [(0.0, 1), (T_RELEASE, 0)], vdd, ramp=RAMP))
+        lines.append(pin(p + "tie_h", 0))
+        lines.append(pin(p + "fast", 0))
         restore = bits_of(codes["restore_code"], 6)
         refh, refl = bits_of(codes[f"refh_code_{side}"], 6), bits_of(codes[f"refl_code_{side}"], 6)
         for i in range(6):
-            lines.append(static_pin(p + f"rh{i}", refh[i], vdd))
-            lines.append(logic_pwl(p + f"rl{i}", [(0.0, restore[i]), (T_REFL, refl[i])], vdd))
+            lines.append(pin(p + f"rh{i}", refh[i]))
+            lines.append(logic_pwl(p + f"rl{i}", [(0.0, restore[i]), (T_REFL, refl[i])], vdd, ramp=RAMP))
         delay = bits_of(codes[f"delay_code_{side}"], 4)
         for i in range(4):
-            lines.append(static_pin(p + f"c{i}", delay[i], vdd))
+            lines.append(pin(p + f"c{i}", delay[i]))
         for slicer in SLICERS:
             for i, b in enumerate(bits_of(codes[f"trim_{slicer}_{side}"], 6)):
-                lines.append(static_pin(p + f"t{slicer}_{i}", b, vdd))
+                lines.append(pin(p + f"t{slicer}_{i}", b))
 
         # bias from the bench supply
-        for pin, key in (("ibias_fe", "fe"), ("ibias_dl", "dl")):
-            lines.append(f"i{p}{pin} vddb {p}{pin} dc {IBIAS[key]}")
+        for net, key in (("ibias_fe", "fe"), ("ibias_dl", "dl")):
+            lines.append(bias(p + net, IBIAS[key]))
 
         # aggressors switch with this die's own bits
         for agg in ("sa", "sb"):
@@ -1331,8 +1344,8 @@ def lane_deck(env, ch, codes):
                 tl.append((t, abits[k]))
                 k += 1
                 t += UI
-            lines.append(logic_pwl(p + agg, tl, vdd))
-    lines.append(f"ir_ibias_ck vddb r_ibias_ck dc {IBIAS['ck']}")
+            lines.append(logic_pwl(p + agg, tl, vdd, ramp=RAMP))
+    lines.append(bias("r_ibias_ck", IBIAS["ck"]))
 
     rx = " ".join(f"v({s}_{n})" for s in "lr" for n in
                   ["rck250", "q0", "q1", "q2", "q3", "own0", "own1", "own2", "own3"])
@@ -1467,56 +1480,9 @@ def margin_error_pct(model, transistors):
     return abs(model - transistors) / transistors * 100
 
 
-def operating_point(text, needed=("padl", "padr")):
-    """Node voltages from ngspice's 'print all' after an operating point. Device-internal nodes and
-    branch currents (names with a #) are left out."""
-    nodes = {}
-    for line in text.splitlines():
-        if not line.strip():
-            continue
-        name, equals, value = line.partition("=")
-        name = name.strip()
-        try:
-            level = float(value)
-        except ValueError:
-            level = math.nan
-        if not equals or not name or not math.isfinite(level):
-            raise BenchError(f"operating point line not understood: {line.strip()}")
-        if "#" not in name:
-            nodes[name] = level
-    missing = [n for n in needed if n not in nodes]
-    if missing:
-        raise BenchError("the operating point holds no " + ", ".join(missing))
-    return nodes
-
-
-def lane_nodesets(env, body):
-    """Every node's level at the lane's operating point, as nodesets for the transient run.
-
-    KLU's gmin and source stepping fail on the lane's operating point at some delay codes (delay code
-    9 at tt), while the sparse solver finds it in about 20 s. We therefore solve it once with the
-    sparse solver and start KLU's Newton iteration there. The sources, and so the start-up, are those
-    of the lane deck itself."""
-    deck = body[:body.index(".control")] + "\n".join([
-        ".options sparse",
-        ".control",
-        "op",
-        "print all > operating_point.txt",
-        ".endc",
-    ])
-    _, folder = simulate(env, "lane_op", deck, [])
-    path = os.path.join(folder, "operating_point.txt")
-    if not os.path.isfile(path):
-        raise BenchError(f"the lane's operating point run wrote no {path}")
-    with open(path) as text:
-        nodes = operating_point(text.read())
-    return "\n".join(f".nodeset v({name})={level:.9g}" for name, level in nodes.items())
-
-
 def run_lane(env, ch, codes):
     body, sent = lane_deck(env, ch, codes)
-    nodesets = lane_nodesets(env, body)
-    _, folder = simulate(env, "lane", nodesets + "\n" + body, [])
+    _, folder = simulate(env, "lane", body, [], shunt=False)
     for side, bits in sent.items():
         with open(os.path.join(folder, f"sent_{side}.txt"), "w") as out:
             out.write("".join(str(b) for b in bits) + "\n")

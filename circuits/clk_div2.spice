@@ -7,6 +7,7 @@ xmdp1 dp q vdd vdd sg13_lv_pmos w=0.6u l=0.13u       $ series pair, twice the nm
 xmdp2 d rst dp vdd sg13_lv_pmos w=0.6u l=0.13u       $ series pair
 xmdn1 d q vss vss sg13_lv_nmos w=0.3u l=0.13u        $ settles well inside half a ck period
 xmdn2 d rst vss vss sg13_lv_nmos w=0.3u l=0.13u      $ settles well inside half a ck period
+xmdpn dp q vss vss sg13_lv_nmos w=0.15u l=0.13u      $ minimum, holds dp, which floats in reset with q high
 
 * master, open while ck is low
 xmmtn d ckb m vss sg13_lv_nmos w=0.3u l=0.13u        $ settles well inside half a ck period
@@ -33,6 +34,7 @@ xmkxp1 kp xb vdd vdd sg13_lv_pmos w=0.15u l=0.4u     $ weak keeper
 xmkxp2 x rst kp vdd sg13_lv_pmos w=0.15u l=0.4u      $ weak keeper
 xmkxn1 x xb vss vss sg13_lv_nmos w=0.15u l=0.4u      $ weak keeper
 xmkxn2 x rst vss vss sg13_lv_nmos w=0.15u l=0.4u     $ weak keeper
+xmkpn kp xb vss vss sg13_lv_nmos w=0.15u l=0.4u      $ keeper size, holds kp, which floats in reset with x low
 
 * outputs
 xmqn q xb vss vss sg13_lv_nmos w=1u l=0.13u          $ 20 fF in about 40 ps at ss

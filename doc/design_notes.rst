@@ -24,6 +24,24 @@ UI split read from one edge class
    tx_path testbench now sorts edges by launching clock edge and direction, and a seed that fills
    all four classes is used.
 
+Transmit latches without reset
+   tx_mux42's second-half latch had no reset. In reset clk_div2 holds ck250 low, so that latch
+   stayed closed with its power-up state, and a die in reset drove its last bit until ck250 had run
+   twice (design review L6). Each of the three latches of a tx_mux42 lane now has a reset device on
+   its storage node that overrides the 0.15/0.4 um keeper while the latch is closed, so reset alone
+   holds e0 and e1 at 0 at either level of ck250. An open latch passes the same level, because the
+   logic holds d0 to d3 at 0 in reset. Started from the wrong state with no clock, e fell within
+   0.6 ns at every corner and the cell then drew only leakage. The transmit latency at tt stayed at
+   329 ps. tx_mux21 has no reset, so the driver follows e only once ck500 runs. In a power-up with
+   no clock, die R's driver rose with the supply at ss_cold and stayed at 1 until its clock started.
+   Open.
+
+Stacked nodes in clk_div2
+   The node between the two next-state PMOS (dp) and the one between the two PMOS of the reset
+   keeper (kp) had no DC path in reset, with q high or xb high, so at -40 C only leakage set them.
+   Each now has an NMOS to vss on the gate of its upper PMOS. It holds the node low exactly when
+   that PMOS is off, so it never fights it. The delay from ck to q went from 83.6 to 87.5 ps at tt.
+
 Receive path
 ------------
 
@@ -49,7 +67,10 @@ Ladder settling
 
 Ladder operating point
    Newton failed from the default start at every code, with singular-matrix warnings at the rppd
-   internal nodes. The ladder testbench solves one operating point per code with noopiter.
+   internal nodes. The ladder testbench solves one operating point per code with noopiter. No node
+   of the selection trees floats, because each has a switch that is on towards a tap for any code.
+   With ngspice's default gmin and source stepping the ladder's operating point converges at
+   ss_cold and ff_cold for codes 0, 31, 32 and 63, with the same warnings on the way.
 
 Front end
 ---------
@@ -149,8 +170,9 @@ Lane start-up left the node 100 mV low
    line's 1 pF. At release the line, and with it the node, was still 73 to 85 mV low, and the
    node's mean error over the compared bits read 100 mV, with 16 errors. The lane now releases die
    L's dividers at once and die R's once the forwarded clock runs, and opens the tie 20 ns after
-   the last driver edge. Note that a die held in reset does not hold its driver at 0 until ck250
-   has run twice, because tx_mux42's second-half flip-flop has no reset.
+   the last driver edge. At the time a die held in reset did not hold its driver at 0 until ck250
+   had run twice, because tx_mux42's second-half flip-flop had no reset (Transmit latches without
+   reset).
 
 Sampling phase next to the own edge
    With the first code choice, which kept 200 ps of settling after any node transition and 60 ps
@@ -167,9 +189,10 @@ Operating point at the cold corners
    float the same way. An rshunt of 10 Tohm from every node to ground (a time constant of seconds
    on the floating receiver node, about a millionth of the clamp's conductance) let a one-off copy
    of the ss_cold deck converge, but in the lane run it did not, and it made ff_cold fail as well.
-   Values from 1e9 to 1e13 ohm converged or failed with no order. Open: the lane gives no figure at
-   ss_cold and ff_cold. The next step is to give the stacked and tree nodes a defined level in
-   reset, or to start the transient from a solved state of the blocks.
+   Values from 1e9 to 1e13 ohm converged or failed with no order. The stacked nodes now have a
+   level in reset (Stacked nodes in clk_div2), the ladder's trees turned out to hold none
+   (Ladder operating point), and the lane powers up from zero supplies without rshunt (Lane
+   power-up from zero).
 
 Measures that reference measures
    ngspice in hsa mode does not accept a measured value as td in a later .meas line. The lane
@@ -239,7 +262,51 @@ Lane operating point at delay code 9
    With the new codes the lane's operating point failed under KLU with rshunt at tt, although it
    had converged at code 7. The sparse solver finds it, so the bench now solves the operating
    point once with the sparse solver in the same run and gives the result to the KLU transient as
-   nodesets, which costs about 25 s of CPU.
+   nodesets, which costs about 25 s of CPU. The power-up from zero has no operating point to solve
+   beyond every node at 0, so this step is gone.
+
+Lane power-up from zero
+   The lane now starts as a chip does. The supplies, the bench bias currents and every logic input
+   rise from 0 in 2 ns with reset asserted on both dies, so the transient starts from an operating
+   point with every node at 0, which KLU solves at once. With the old times (release at 45 ns) the
+   first 50 ns converged at all four corners, in 159 to 177 CPU s, but the ladder had not settled
+   at the release. RefH was still 31 mV (ff_cold) to 423 mV (ss_cold) below its final level and
+   RefL 17 to 28 mV. The ladder's three 1 pF decoupling capacitors charge through the 15 kohm
+   string, and at ss_cold RefH rose at a steady 12 mV/ns through the PMOS tree. A ladder alone
+   comes within 0.5 mV of its levels 81 ns (ff_cold) to 146 ns (ss_cold) after power-up. Reset is
+   therefore held 100 ns longer, and every later time of the lane moves with it. The tie opens at
+   145 ns, bits are compared from 173 ns and the run stops at 309 ns.
+
+   We also ran the first 150 ns with the bench clock held until 100 ns, which cost 341 and 368 CPU
+   s at ss_cold and ff_cold against 489 and 553 s with the clock running. Without ck500, tx_mux21
+   kept die R's driver at the 1 it powered up with (Transmit latches without reset), and its fall
+   when the clock started kicked the RefL line through the tie. At the release die R's node still
+   moved by 5.0 mV in 10 ns at ss_cold and 1.9 mV at ff_cold. The bench clock therefore runs from
+   the start.
+
+   With the final times, the lane up to 5 ns past the release converged at every corner, in 508,
+   473, 489 and 553 CPU s at tt, ss_hot, ss_cold and ff_cold. Over the last 10 ns before the
+   release the tied node moved by 0.04, 0.16, 0.51 and 0.00 mV. The whole lane at tt and at
+   ff_cold (``signoff sim signoff/lane.toml lane``) gave 0 errors in 136 bits each way, eyes of
+   67.28 and 67.32 mV, margins of 15.92 and 13.05 mV and 1.336 and 1.558 pJ per bit, so ff_cold
+   has lane figures for the first time. The transients took 1343 and 1626 CPU s, so ff_cold is
+   26 s over the lane's 1600 s (design review L7). The whole lanes at ss_hot and ss_cold were not
+   run.
+
+   Without rshunt the characterisation's offset deck stopped at tt with a time step too small at
+   the reference line, 14.5 ns in, where a trim bit changes, while at ff_cold the whole
+   characterisation ran through. The nodes between the front end's trim switches float while the
+   switches are off, which is the likely cause, so the characterisation decks keep the 10 Tohm
+   rshunt and only the lane runs without it. Other nodes without a DC path in reset remain in the front end's slicers,
+   clk_delay's NOR and the precharged flip-flops of rx_pick and rx_demux12. They hold charge while
+   the clocks run, and the lane no longer needs an operating point with them.
+
+   The slow clamp's replica gates (vgn, vgp) are not settled in the lane. Their mirror passes
+   40 nA into 0.5/4 um gates, and a front end alone needs 1.1 to 2.5 us after power-up to bring
+   them within 10 mV of their levels. At the release they still sit within 0.18 V of vmid, where
+   the series pairs conduct far less than at their settled bias. At its 3 nA limit the leg would
+   move the node by about 1 mV over the 164 ns after the release. Open, with the clamp (design
+   review L1).
 
 Margins of the model and the lane
    On the same codes and edges the model's worst sampling margin at tt was 9.80 mV against 5.64 mV

@@ -148,9 +148,14 @@ DC sweep of the clamp at the four corners and a six-node solve of the bond model
      - The lane has no operating point at ss_cold and ff_cold.
      - fails prbs_corners
      - The lane powers up from its supplies with reset asserted, and reset alone sets every node.
-     - Open. The lane's operating point is now solved once with the sparse solver and handed to
-       the KLU transient as nodesets, so ss_cold runs (0 errors in 136 bits each way); ff_cold
-       still has no operating point.
+     - The lane's supplies, bias and logic inputs rise from 0 in 2 ns with reset asserted, and
+       reset is held 100 ns for the ladder to settle, with no rshunt and no nodesets. clk_div2's
+       stacked nodes have a level in reset. The lane up to 5 ns past the release converges at all
+       four corners, and the whole lane at tt and ff_cold gives 0 errors in 136 bits each way
+       (design notes, Lane power-up from zero). Whole lanes at ss_hot and ss_cold not run yet.
+       Open: nodes without a DC path in reset remain in the front end, clk_delay, rx_pick and
+       rx_demux12, and the slow clamp's replica bias needs microseconds to settle, so it is not
+       settled in the lane (with L1).
    * - L4
      - RefH and RefL set from one code leave the two own-bit classes about 6 mV off their
        references in opposite directions, and the merged eye loses 11 to 14 mV.
@@ -172,8 +177,10 @@ DC sweep of the clamp at the four corners and a six-node solve of the bond model
      - A die in reset holds its driver at 0 only after ck250 has run twice.
      - breaks start-up with reset skew
      - Reset alone holds the driver at 0.
-     - The logic holds tx_data_o at 0 with no clock (Icarus reset test). The transmit flip-flops
-       of tx_mux42 are still open.
+     - The logic holds tx_data_o at 0 with no clock (Icarus reset test). tx_mux42 resets with no
+       clock at either ck250 level, from the wrong state within 0.6 ns at every corner. Open:
+       tx_mux21 has no reset, so the driver reaches 0 only once ck500 runs, and in a power-up
+       with no clock die R's driver stayed at 1 (design notes, Transmit latches without reset).
    * - L7
      - The tt lane costs 7.7 CPU s a simulated ns, and four corners with a fault aimed at a lane
        row would pass the landing's two hours.

@@ -878,14 +878,15 @@ class LaneStimulus(unittest.TestCase):
 
     def test_driver_starting_high_loses_first_fall(self):
         times = self.times()
-        values = [1.2 if t < 5e-9 or t > 60.5e-9 else 0.0 for t in times]
+        rise = lane.T_RELEASE + 15.5e-9
+        values = [1.2 if t < 5e-9 or t > rise else 0.0 for t in times]
         edges = lane.driver_edges(times, values, 0.6, lane.T_RELEASE)
         self.assertEqual(len(edges), 1)
-        self.assertAlmostEqual(edges[0], 60.5e-9, delta=self.STEP)
+        self.assertAlmostEqual(edges[0], rise, delta=self.STEP)
 
     def test_driver_high_at_release_fails(self):
         times = self.times()
-        values = [1.2 if t < 60e-9 else 0.0 for t in times]
+        values = [1.2 if t < lane.T_RELEASE + 15e-9 else 0.0 for t in times]
         with self.assertRaises(lane.BenchError):
             lane.driver_edges(times, values, 0.6, lane.T_RELEASE)
 
@@ -914,8 +915,8 @@ class LaneStimulus(unittest.TestCase):
     def test_stimulus_file(self):
         text = lane.stimulus_text(*self.waves(), 0.6)
         lines = dict(l.split(" = ") for l in text.splitlines() if " = " in l)
-        self.assertEqual(float(lines["t_release"]), lane.T_RELEASE)
-        self.assertEqual(float(lines["t_refl_change"]), lane.T_REFL)
+        self.assertAlmostEqual(float(lines["t_release"]), lane.T_RELEASE, delta=1e-15)
+        self.assertAlmostEqual(float(lines["t_refl_change"]), lane.T_REFL, delta=1e-15)
         own = [float(x) for x in lines["own_r"].split()]
         self.assertAlmostEqual(own[1] - own[0], 2e-9, delta=self.STEP)
         clock = [float(x) for x in lines["clock_l"].split()]
@@ -956,40 +957,195 @@ class LaneStimulus(unittest.TestCase):
             lane.stimulus_text(node, short, 0.6)
 
 
-class LaneOperatingPoint(FakeSimulator):
-    TEXT = ("ckbl = 1.200000e+00\npadl = 2.583050e-01\npadr = 2.583046e-01\n"
-            "n.xl.xdrv.xm1n.nsg13_lv_nmos#noi = 0.000000e+00\nvvddl#branch = -1.2e-05\n\nxl.xrxdiv.m = 1.19e+00\n")
+def source_values(deck, name):
+    """(t, level) of a PWL source of a deck, its times in seconds."""
+    line = next(l for l in deck.splitlines() if l.split() and l.split()[0] == name)
+    words = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    return [(float(words[i]), float(words[i + 1])) for i in range(0, len(words), 2)]
+
+
+class LaneDeck(unittest.TestCase):
+    VDD = 1.2
+    CLOCK_DELAY = 0.6e-9
+
+    def deck(self):
+        ch = {"cnode": 137.6e-15, "clock_delay": self.CLOCK_DELAY, "divider": 87e-12, "tx": 329e-12}
+        codes = {"restore_code": 50}
+        for side in "lr":
+            codes.update({f"refh_code_{side}": 31, f"refl_code_{side}": 22, f"delay_code_{side}": 9})
+            codes.update({f"trim_{s}_{side}": 33 for s in lane.SLICERS})
+        return lane.lane_deck({"vdd": self.VDD}, ch, codes)[0]
+
+    def test_supplies_and_bias_ramp_from_zero(self):
+        deck = self.deck()
+        for name, level in (("vvddl", self.VDD), ("vvddr", self.VDD), ("vvddb", self.VDD), ("vvmidb", self.VDD / 2),
+                            ("il_ibias_fe", 1e-6), ("ir_ibias_fe", 1e-6), ("il_ibias_dl", 20e-6),
+                            ("ir_ibias_dl", 20e-6), ("ir_ibias_ck", 20e-6)):
+            points = source_values(deck, name)
+            self.assertEqual(points[0], (0.0, 0.0), name)
+            self.assertAlmostEqual(points[1][0], lane.RAMP, delta=1e-15)
+            self.assertAlmostEqual(points[1][1], level, delta=level * 1e-4, msg=name)
+            self.assertEqual(len(points), 2, name)
+
+    def test_every_input_starts_at_zero(self):
+        deck = self.deck()
+        sources = [l.split()[0] for l in deck.splitlines() if l[:1] in "vi" and " pwl(" in l]
+        self.assertGreater(len(sources), 100)
+        for name in sources:
+            self.assertEqual(source_values(deck, name)[0], (0.0, 0.0), name)
+        held = [l for l in deck.splitlines() if l[:1] in "vi" and " dc " in l]
+        self.assertEqual(held, [])
+
+    def test_static_pins_reach_their_code_with_the_supply(self):
+        deck = self.deck()
+        for name, level in (("vl_rh0_src", 1), ("vl_rh1_src", 1), ("vl_rh2_src", 1), ("vl_rh5_src", 0),
+                            ("vr_tn0_0_src", 1), ("vr_tn0_5_src", 1), ("vr_tn0_1_src", 0), ("vl_c0_src", 1),
+                            ("vl_c1_src", 0), ("vl_tie_h_src", 0), ("vr_fast_src", 0)):
+            self.assertEqual(source_values(deck, name), [(0.0, 0.0), (lane.RAMP, level * self.VDD)], name)
+
+    def test_reset_and_tie_held_from_the_ramp(self):
+        deck = self.deck()
+        for name, release in (("vl_rst_src", lane.T_RST["l"]), ("vr_rst_src", lane.T_RST["r"] + self.CLOCK_DELAY),
+                              ("vl_tie_l_src", lane.T_RELEASE), ("vr_tie_l_src", lane.T_RELEASE)):
+            points = source_values(deck, name)
+            self.assertEqual(level_at(points, lane.RAMP), self.VDD, name)
+            self.assertEqual(level_at(points, release - 1e-12), self.VDD, name)
+            self.assertEqual(level_at(points, release + 60e-12), 0.0, name)
+            self.assertEqual(len(points), 4, name)
+
+    def test_reset_held_through_the_power_up(self):
+        self.assertTrue(lane.RAMP < lane.POWER_UP < lane.T_RST["l"] < lane.T_RST["r"] < lane.T_RELEASE)
+        self.assertAlmostEqual(lane.T_RELEASE - lane.T_RST["l"], 41.5e-9, delta=1e-15)
+
+    def test_data_waits_for_the_release(self):
+        deck = self.deck()
+        for name in ("vl_d0_src", "vr_d3_src", "vl_sa_src", "vr_sb_src"):
+            points = source_values(deck, name)
+            self.assertEqual(max(v for t, v in points if t <= lane.T_RELEASE), 0.0, name)
+            self.assertEqual(max(v for t, v in points), self.VDD, name)
+
+    def test_transient_from_zero_without_help(self):
+        deck = self.deck()
+        for word in (".nodeset", "rshunt", "uic", ".ic ", "sparse"):
+            self.assertNotIn(word, deck)
+        runs = [l for l in deck.splitlines() if l.startswith("tran ")]
+        self.assertEqual(runs, [f"tran 20p {lane.T_STOP:.4e}"])
+
+    def test_pwl_ramp_known_answer(self):
+        pwl = lane.logic_pwl("rst", [(0.0, 1), (5e-9, 0)], 1.2, ramp=2e-9).splitlines()[0]
+        self.assertEqual(pwl, "vrst_src rst_s 0 pwl(0.0000e+00 0 2.0000e-09 1.2 5.0000e-09 1.2 5.0500e-09 0)")
+        pwl = lane.logic_pwl("d0", [(0.0, 0), (1e-9, 0), (3e-9, 1)], 1.2, ramp=2e-9).splitlines()[0]
+        self.assertIn("pwl(0.0000e+00 0 2.0000e-09 0 3.0000e-09 0 3.0500e-09 1.2)", pwl)
+
+    def test_change_during_the_ramp_fails(self):
+        for t in (1e-9, 2e-9):
+            with self.assertRaises(lane.BenchError):
+                lane.logic_pwl("rst", [(0.0, 1), (t, 0)], 1.2, ramp=2e-9)
+
+
+class Simulate(Folder):
+    """ngspice replaced by a script that prints one figure, or fails."""
+
+    def setUp(self):
+        super().setUp()
+        self.saved = {k: os.environ.get(k) for k in ("PATH", "PDK_ROOT")}
+        osdi = os.path.join(self.folder, "pdk", "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+        os.makedirs(osdi)
+        for name in ("psp103.osdi", "r3_cmc.osdi"):
+            write(osdi, name, "")
+        os.environ["PDK_ROOT"] = os.path.join(self.folder, "pdk")
+        os.environ["PATH"] = os.path.join(self.folder, "bin") + os.pathsep + os.environ["PATH"]
+        self.env = {"dir": os.path.join(self.folder, "run"), "header": "header.spice", "netlist": "cells.spice"}
+
+    def tearDown(self):
+        for k, v in self.saved.items():
+            if v is None:
+                os.environ.pop(k, None)
+            else:
+                os.environ[k] = v
+        super().tearDown()
+
+    def fake(self, script):
+        os.makedirs(os.path.join(self.folder, "bin"), exist_ok=True)
+        path = write(os.path.join(self.folder, "bin"), "ngspice", "#!/bin/sh\n" + script)
+        os.chmod(path, os.stat(path).st_mode | stat.S_IEXEC)
+
+    def options(self, name):
+        with open(os.path.join(self.env["dir"], name, "deck.sp")) as deck:
+            return [l for l in deck.read().splitlines() if l.startswith(".options")]
+
+    def test_shunt_only_where_asked(self):
+        self.fake("echo 'tck = 2.5e-09'\n")
+        figures, _ = lane.simulate(self.env, "block", "vx x 0 dc 1", ["tck"])
+        self.assertEqual(figures, {"tck": 2.5e-9})
+        self.assertEqual(self.options("block"), [".options klu rshunt=1e13"])
+        lane.simulate(self.env, "lane", "vx x 0 dc 1", [], shunt=False)
+        self.assertEqual(self.options("lane"), [".options klu"])
+
+    def test_failed_run_fails(self):
+        self.fake("echo 'doAnalyses: TRAN:  Timestep too small; time = 1.4514e-08'\n")
+        with self.assertRaises(lane.BenchError):
+            lane.simulate(self.env, "lane", "vx x 0 dc 1", [], shunt=False)
+        self.fake("echo 'tck = 2.5e-09'\nexit 1\n")
+        with self.assertRaises(lane.BenchError):
+            lane.simulate(self.env, "lane", "vx x 0 dc 1", ["tck"], shunt=False)
+
+    def test_missing_figure_fails(self):
+        self.fake("echo 'tck = 2.5e-09'\n")
+        with self.assertRaises(lane.BenchError):
+            lane.simulate(self.env, "block", "vx x 0 dc 1", ["tck", "tdiv"])
+
+
+def subckt_ports(text):
+    """{name: port count} of every .subckt in a netlist, continuation lines joined."""
+    ports = {}
+    for line in text.replace("\n+", " ").splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            names = [w for w in words[2:] if "=" not in w and w.lower() != "params:"]
+            ports[words[1]] = len(names)
+    return ports
+
+
+def instance_errors(text, ports):
+    """Instances of known subcircuits whose node count differs from the subcircuit's ports."""
+    errors = []
+    for line in text.replace("\n+", " ").splitlines():
+        words = [w for w in line.split() if "=" not in w]
+        if len(words) > 2 and words[0][0].lower() == "x" and words[-1] in ports:
+            if len(words) - 2 != ports[words[-1]]:
+                errors.append(f"{words[0]}: {len(words) - 2} nodes for {words[-1]}'s {ports[words[-1]]}")
+    return errors
+
+
+class Instances(FakeSimulator):
+    ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+
+    def cells(self):
+        folder = os.path.join(self.ROOT, "circuits")
+        return "\n".join(open(os.path.join(folder, f)).read() for f in sorted(os.listdir(folder)))
 
     def results(self, name, body, folder):
-        if self.text is not None:
-            write(folder, "operating_point.txt", self.text)
-        return {}
+        return {k: 1e-9 for k in ("tck", "tckr", "tdiv", "ttx1", "ttx2", "ttx3", "ckr_avg")}
 
-    def test_nodes_read(self):
-        nodes = lane.operating_point(self.TEXT)
-        self.assertEqual(nodes, {"ckbl": 1.2, "padl": 0.258305, "padr": 0.2583046, "xl.xrxdiv.m": 1.19})
+    def test_counting_catches_a_missing_node(self):
+        ports = subckt_ports(".subckt cell a b\n+ c vdd vss params: w=1\n.ends")
+        self.assertEqual(ports, {"cell": 5})
+        self.assertEqual(instance_errors("x1 n1 n2 n3 vdd 0 cell w=2", ports), [])
+        self.assertEqual(len(instance_errors("x1 n1 n2\n+ vdd 0 cell", ports)), 1)
 
-    def test_garbled_or_short_fails(self):
-        for text in (self.TEXT.replace("1.19e+00", "1.19x"), self.TEXT.replace("padr = ", "padr "),
-                     self.TEXT.replace("padl", "padx")):
-            with self.assertRaises(lane.BenchError):
-                lane.operating_point(text)
+    def test_timing_deck_matches_the_cells(self):
+        lane.measure_timing({"vdd": 1.2})
+        ports = subckt_ports(self.cells())
+        self.assertEqual(ports["tx_mux42"], 11)
+        self.assertIn("tx_mux42", self.decks["timing"])
+        self.assertEqual(instance_errors(self.decks["timing"], ports), [])
 
-    def test_nodesets_from_a_sparse_operating_point(self):
-        self.text = self.TEXT
-        body = "vsrc a 0 dc 1\n.options method=gear\n.control\ntran 20p 2e-07\n.endc"
-        nodesets = lane.lane_nodesets({"vdd": 1.2}, body)
-        self.assertIn(".nodeset v(padl)=0.258305\n", nodesets + "\n")
-        self.assertIn(".nodeset v(xl.xrxdiv.m)=1.19", nodesets)
-        self.assertNotIn("#", nodesets)
-        deck = self.decks["lane_op"]
-        self.assertIn("vsrc a 0 dc 1\n.options method=gear\n.options sparse\n.control\nop\n", deck)
-        self.assertNotIn("tran", deck)
-
-    def test_missing_operating_point_fails(self):
-        self.text = None
-        with self.assertRaises(lane.BenchError):
-            lane.lane_nodesets({"vdd": 1.2}, "vsrc a 0 dc 1\n.control\ntran 20p 2e-07\n.endc")
+    def test_die_matches_the_cells(self):
+        with open(os.path.join(self.ROOT, "benches", "die.spice")) as text:
+            die = text.read()
+        self.assertIn(" rst e0 e1 vdd vss tx_mux42", die)
+        self.assertEqual(instance_errors(die, subckt_ports(self.cells())), [])
 
 
 class ClassOffsets(unittest.TestCase):
