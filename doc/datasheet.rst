@@ -78,11 +78,13 @@ Blocks
      - Function
    * - clk_div2
      - ck ckb rst q qb
-     - Static divide-by-two on rising ck; rst high holds q at 0. 26 transistors.
+     - Static divide-by-two on rising ck; rst high holds q at 0 and every inner node at a rail,
+       with no clock. 28 transistors.
    * - tx_mux42
-     - d0 d1 d2 d3 ck250 ck250b e0 e1
+     - d0 d1 d2 d3 ck250 ck250b rst e0 e1
      - Two retimed 2:1 muxes. e0 carries d0 then d2, e1 carries d1 then d3. Inputs may change
-       0.05 to 3.75 ns after ck250 rises. 52 transistors.
+       0.05 to 3.75 ns after ck250 rises. rst high holds e0 and e1 at 0 with ck250 stopped at
+       either level. 60 transistors.
    * - tx_mux21
      - e0 e1 ck500 ck500b s
      - Retimed 2:1 mux, transitions on both ck500 edges. Serial order d0, d1, d2, d3. 38 transistors.
