@@ -1697,6 +1697,248 @@ def compare_with_model(env, params_path):
     return result
 
 
+# Eye budget (design review L4). Each item is a loss in mV, and the far step of a node without the
+# slice less one phase's items is that phase's budget eye, which the lane's eye is held against.
+
+# The kick deck's data start at KICK_START, and its lines settle under them for five of their
+# time constants before BUDGET_BITS strobes are judged.
+KICK_START = 2e-9
+BUDGET_SETTLE = 20e-9
+BUDGET_BITS = 80
+BUDGET_MIN_STROBES = 8
+
+# link_model margin runs of the budget: the lane as it ran, RefL settled from the start, then the
+# node's mean held from t_compare as well, then the own and far steps ideal as well
+BUDGET_RUNS = {"free": [], "lines": ["--lines", "settled"],
+               "held": ["--lines", "settled", "--mean", "held"],
+               "ideal": ["--lines", "settled", "--mean", "held", "--steps", "ideal"]}
+BUDGET_ITEMS = ["slice", "xtalk_near_a", "xtalk_near_b", "xtalk_far_a", "xtalk_far_b", "xtalk_unseen",
+                "settling", "ref_settling", "kick", "class_offset", "wander"]
+PHASE_TAGS = [f"{s}{p}" for s in "lr" for p in "01"]
+
+
+def measure_bare_far_step(env):
+    """Far step at die L's node with only the drivers and their driving capacitors on the bond, and
+    the node's whole 150 fF (pad and slicer inputs) as the bond's plain capacitor."""
+    vdd = env["vdd"]
+    first = 4e-9
+    lines = [includes(), supplies(vdd), "vvmidb vmidb 0 dc {vdd/2}"]
+
+    # Each node is held at vmid through 100 Mohm, as the aggressor electrodes are (tau about 45 us),
+    # so that the deck has an operating point without a clamp.
+    for side in "lr":
+        lines += [f"xdrv{side} s{side} txp{side} vdd{side} 0 tx_driver",
+                  f"xcd{side} txp{side} pad{side} cap_cmim {CD_SIZE}",
+                  f"rhold{side} pad{side} vmidb 100meg"]
+    lines += [
+        f"xbd padl padr nal nbl nar nbr bond_data cnode={NODE_TOTAL:.5g}",
+        "xagla agla nal vmidb vddb 0 aggressor",
+        "xaglb aglb nbl vmidb vddb 0 aggressor",
+        "xagra agra nar vmidb vddb 0 aggressor",
+        "xagrb agrb nbr vmidb vddb 0 aggressor",
+    ]
+    lines += [f"v{net} {net} 0 dc 0" for net in ("agla", "aglb", "agra", "agrb")]
+    lines += [logic_pwl("sl", [(0.0, 0)], vdd), logic_pwl("sr", [(0.0, 0), (first, 1)], vdd)]
+    lines += [
+        ".control",
+        f"tran 5p {first + STEP_SPACING:.4e} 0 10p",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata bare.txt v(padl) v(txpr)",
+        ".endc",
+    ]
+    _, folder = simulate(env, "budget_bare", "\n".join(lines), [])
+    wave = read_waveform(os.path.join(folder, "bare.txt"))
+    step = step_response(wave, "v(padl)", "v(txpr)", 1, first - 0.5e-9, first + STEP_SPACING - 0.1e-9, vdd / 2)
+    return step[-1]
+
+
+def kick_deck(vdd, ch, trims):
+    """The front end alone with the lane's trims (6-bit codes by slicer), both phases clocked, and its
+    node driven to vmid + (own - 1/2) aV + (far - 1/2) bV by PRBS7 own and far bits that change half a
+    UI before each strobe, so that every slicer's decision follows the data as in the lane."""
+    own, far = ch["own_rise"][-1], ch["far_rise"][-1]
+    first = KICK_START
+    count = round((BUDGET_SETTLE - KICK_START) / UI) + BUDGET_BITS
+    stop = first + count * UI
+    lines = [includes(), supplies(vdd)]
+    lines += reference_lines([("refh", f"{vdd / 2 + own / 2:.6f}"), ("refl", f"{vdd / 2 - own / 2:.6f}"),
+                              ("vmid", "{vdd/2}")])
+
+    pins = []
+    for slicer in SLICERS:
+        for bit, level in enumerate(bits_of(trims[slicer], 6)):
+            pins.append(f"t{slicer}_{bit}")
+            lines.append(static_pin(pins[-1], level, vdd))
+
+    points = [(0.0, vdd / 2 - (own + far) / 2)]
+    own_bits, far_bits = prbs7(count, SEEDS["l"]), prbs7(count, SEEDS["r"])
+    for k, (o, f) in enumerate(zip(own_bits, far_bits)):
+        change = first + (k - 0.5) * UI
+        points += [(change, points[-1][1]), (change + 50e-12, vdd / 2 + (o - 0.5) * own + (f - 0.5) * far)]
+    pwl = " ".join(f"{t * 1e12:.1f}p {v:.6f}" for t, v in points)
+
+    lines += [
+        f"iib vddb ib dc {IBIAS['fe']}",
+        "vtxp txp 0 dc 0",
+        f"xfe txp pad vmid ib 0 0 0 refh refl ev0 ev1 {' '.join(pins)} qn0 qn1 qp0 qp1 vddl 0 rx_frontend",
+        f"vpad pad_s 0 pwl({pwl})",
+        "rpad pad_s pad 100",
+    ]
+    for phase in (0, 1):
+        pulses = ev_pwl(first + phase * UI, stop, ch["ev_edge"], ch["ev_width"], vdd)
+        lines += [f"vev{phase} ev{phase}_s 0 {pulses}", f"rev{phase} ev{phase}_s ev{phase} 100"]
+    lines += [
+        ".options method=gear",
+        ".control",
+        f"tran 20p {stop * 1e12:.0f}p 0 100p",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata kick.txt v(pad) v(refh) v(refl) v(ev0) v(ev1)",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def line_spread(wave, strobes, own, own_level, refh, refl, vth, after):
+    """Spread (highest less lowest) of RefH at the strobes where the own bit is 1 and of RefL where it
+    is 0: the reference that each class is judged against."""
+    scale = wave["scale"]
+    picked = {1: [], 0: []}
+    for t in strobes_of(wave, strobes, vth, after, scale[-1]):
+        bit = 1 if value_at(scale, column(wave, own), t) > own_level else 0
+        picked[bit].append(value_at(scale, column(wave, refh if bit else refl), t))
+    for bit, line in ((1, "RefH"), (0, "RefL")):
+        if len(picked[bit]) < BUDGET_MIN_STROBES:
+            raise BenchError(f"only {len(picked[bit])} strobes pick {line}, at least {BUDGET_MIN_STROBES} needed")
+    return max(picked[1]) - min(picked[1]), max(picked[0]) - min(picked[0])
+
+
+def measure_kick(env, ch, trims, side):
+    """Spread of RefH and RefL at the strobes where each is picked, in the kick deck on a die's trims."""
+    vdd = env["vdd"]
+    _, folder = simulate(env, f"budget_kick_{side}", kick_deck(vdd, ch, trims), [])
+    wave = read_waveform(os.path.join(folder, "kick.txt"))
+    return line_spread(wave, ("v(ev0)", "v(ev1)"), "v(pad)", vdd / 2, "v(refh)", "v(refl)", vdd / 2,
+                       BUDGET_SETTLE - 0.25e-9)
+
+
+def class_centres(wave, side, far, phase, vth, after):
+    """Middle of each own-bit class's eye at the phase's strobes: the lowest far-1 and the highest far-0
+    sample against the picked reference. The merged eye loses the distance between the two."""
+    scale = wave["scale"]
+    node, own = column(wave, f"v(pad{side})"), column(wave, f"v(x{side}.txp)")
+    other = column(wave, f"v(x{far}.txp)")
+    refh, refl = column(wave, f"v(x{side}.refh)"), column(wave, f"v(x{side}.refl)")
+    seen = {(o, f): [] for o in (0, 1) for f in (0, 1)}
+    for t in strobes_of(wave, (f"v(x{side}.ev{phase})",), vth, after, scale[-1]):
+        o = 1 if value_at(scale, own, t) > vth else 0
+        f = 1 if value_at(scale, other, t) > vth else 0
+        seen[o, f].append(value_at(scale, node, t) - value_at(scale, refh if o else refl, t))
+    for (o, f), values in seen.items():
+        if not values:
+            raise BenchError(f"no strobe of die {side.upper()} phase {phase} with own bit {o} and far bit {f}")
+    return {o: 0.5 * (min(seen[o, 1]) + max(seen[o, 0])) for o in (0, 1)}
+
+
+def model_figure(models, run, name):
+    if name not in models.get(run, {}):
+        raise BenchError(f"link_model margin ({run}) printed no {name}")
+    return models[run][name]
+
+
+def eye_budget(far_bare, ch, models, kicks, lane_kicks, lane_centres, lane_result):
+    """Each phase's eye budget, and the figures of the phase whose budget eye is lowest.
+
+    We budget each phase on its own and take the lowest of the four sums, because eye_mv is the lowest
+    of the four phases' eyes and the settling, the RefL settling, the class offset, the kick (per die)
+    and the wander (per die) differ between phases. The far step, the slice and the crosstalk are the
+    same for all four. models holds the figures of the BUDGET_RUNS, kicks and lane_kicks each die's
+    (RefH, RefL) spreads in V, lane_centres each phase's {own bit: centre} in V and lane_result the
+    lane's own figures. Class eyes enter as the mean of the two own-bit classes, and the merged eye
+    falls below that mean by the distance between their centres."""
+    far = ch["far_rise"][-1] * 1e3
+
+    # The bond model couples both neighbours of a die alike, so the link deck's one near and one
+    # far neighbour stand for both.
+    near, remote = ch["xtalk_near_rise"][-1] * 1e3, ch["xtalk_far_rise"][-1] * 1e3
+
+    def class_eye(run, tag):
+        return 0.5 * sum(model_figure(models, run, f"eye_own{o}_{tag}_mv") for o in (1, 0))
+
+    phases = {}
+    for tag in PHASE_TAGS:
+        side = tag[0]
+        centres = [model_figure(models, "free", f"centre_own{o}_{tag}_mv") for o in (1, 0)]
+        mean_change = (model_figure(models, "free", f"node_error_{side}_mv") -
+                       model_figure(models, "free", f"node_error_start_{side}_mv"))
+        items = {
+            "far_step": far_bare * 1e3,
+            "slice": far_bare * 1e3 - far,
+            "xtalk_near_a": near, "xtalk_near_b": near, "xtalk_far_a": remote, "xtalk_far_b": remote,
+            "xtalk_unseen": far - 2 * near - 2 * remote - class_eye("ideal", tag),
+            "settling": class_eye("ideal", tag) - class_eye("held", tag),
+            "ref_settling": class_eye("lines", tag) - class_eye("free", tag),
+            "kick": 0.5 * (kicks[side][0] + kicks[side][1]) * 1e3,
+            "class_offset": abs(centres[0] - centres[1]),
+            "wander": abs(mean_change),
+        }
+        items["eye"] = items["far_step"] - sum(items[k] for k in BUDGET_ITEMS)
+        items["kick_lane"] = 0.5 * (lane_kicks[side][0] + lane_kicks[side][1]) * 1e3
+        items["class_offset_lane"] = abs(lane_centres[tag][1] - lane_centres[tag][0]) * 1e3
+        phases[tag] = items
+
+    worst = min(PHASE_TAGS, key=lambda tag: phases[tag]["eye"])
+    result = {f"budget_{k}_mv": v for k, v in phases[worst].items()}
+    result.update({f"budget_eye_{tag}_mv": phases[tag]["eye"] for tag in PHASE_TAGS})
+    if "eye_mv" not in lane_result:
+        raise BenchError("the lane gave no eye_mv to hold the budget against")
+    result["budget_error_mv"] = lane_result["eye_mv"] - result["budget_eye_mv"]
+    return result, worst
+
+
+def budget_model_runs(env, params):
+    """The lane's comparison on the link model once for each of BUDGET_RUNS."""
+    base = ["margin", params, "--codes", os.path.join(env["dir"], "lane_codes.txt"),
+            "--bits", os.path.join(env["dir"], "lane_stimulus.txt")]
+    return {run: link_model(base + options) for run, options in BUDGET_RUNS.items()}
+
+
+def lane_budget(env, ch, codes, params, lane_result):
+    """Eye budget of the lane that just ran: short decks, the model's runs and the lane's waveform."""
+    start = bench_cpu()
+    vdd = env["vdd"]
+    far_bare = measure_bare_far_step(env)
+
+    # one kick deck serves both dies while their trims agree
+    kicks = {}
+    for side in "lr":
+        trims = {s: codes[f"trim_{s}_{side}"] for s in SLICERS}
+        other = "r" if side == "l" else "l"
+        if other in kicks and all(trims[s] == codes[f"trim_{s}_{other}"] for s in SLICERS):
+            kicks[side] = kicks[other]
+        else:
+            kicks[side] = measure_kick(env, ch, trims, side)
+
+    node = read_waveform(os.path.join(env["dir"], "lane", "node.txt"))
+    lane_kicks, lane_centres = {}, {}
+    for side, far in (("l", "r"), ("r", "l")):
+        lane_kicks[side] = line_spread(node, (f"v(x{side}.ev0)", f"v(x{side}.ev1)"), f"v(x{side}.txp)", vdd / 2,
+                                       f"v(x{side}.refh)", f"v(x{side}.refl)", vdd / 2, T_COMPARE)
+        for phase in "01":
+            lane_centres[side + phase] = class_centres(node, side, far, phase, vdd / 2, T_COMPARE)
+
+    result, worst = eye_budget(far_bare, ch, budget_model_runs(env, params), kicks, lane_kicks, lane_centres,
+                               lane_result)
+    result["budget_cpu_s"] = bench_cpu() - start
+    return result, worst
+
+
+BUDGET_FIGURES = ["budget_far_step_mv"] + [f"budget_{k}_mv" for k in BUDGET_ITEMS]
+BUDGET_FIGURES += ["budget_kick_lane_mv", "budget_class_offset_lane_mv", "budget_eye_mv"]
+BUDGET_FIGURES += [f"budget_eye_{tag}_mv" for tag in PHASE_TAGS] + ["budget_error_mv", "budget_cpu_s"]
+
+
 LANE_FIGURES = ["bit_errors", "bits_each_way", "bit_errors_l", "bit_errors_r", "bits_l", "bits_r", "eye_mv",
                 "margin_mv"]
 LANE_FIGURES += [f"{k}_{s}{p}{c}_mv" for s in "lr" for p in "01"
@@ -1763,6 +2005,12 @@ def run_bench(kind):
         else:
             print(f"lane bench: no margin_error_pct, because the transistor lane's margin is "
                   f"{result['margin_mv']:.3g} mV", file=sys.stderr)
+
+        budget, worst = lane_budget(env, ch, codes, params, result)
+        print(f"lane bench: eye budget items of die {worst[0].upper()} phase {worst[1]}, whose budget eye "
+              "is the lowest", file=sys.stderr)
+        for k in BUDGET_FIGURES:
+            print(f"{k} = {budget[k]:.4g}")
     except BenchError as e:
         print(f"lane bench failed: {e}", file=sys.stderr)
         return 1

@@ -277,6 +277,83 @@ Margins of the model and the lane
    for this, and ff_cold still has no operating point, so model_agreement stays in
    signoff/pending for the other corners.
 
+Eye budget of the lane
+   The lane bench now breaks each phase's eye into items and holds their sum against the lane's
+   eye (architecture, Budgets). The far step comes from a deck with only the drivers and their
+   driving capacitors on the bond, the node's whole 150 fF as one capacitor, and the slice item is
+   that step less far_step_mv. The crosstalk is the link deck's settled step of one near and one
+   far neighbour, each counted twice because the bond model couples both neighbours of a die
+   alike. The kick is the spread of RefH at the strobes where the own bit is 1 and of RefL where it
+   is 0, in a deck of the front end alone on the lane's trims with both phases clocked and its node
+   driven by PRBS7 own and far levels. The rest comes from ``link_model margin`` on the lane's codes
+   and edges, run four times: as the lane ran, with RefL at its trained code from the start, with
+   the node mean held from t_compare as well, and with ideal own and far steps as well. The class
+   eyes of neighbouring runs give the RefL settling, the settling and the crosstalk that the
+   strobes never see in full, the class centres of the first run give the class offset, and its
+   node mean over the window gives the wander. We budget each phase and compare the lowest of the
+   four sums with eye_mv, because the items that come from the model differ from phase to phase.
+
+   The tt lane (``signoff sim signoff/lane.toml lane --corner tt``, trained on the same codes as
+   the tt lane of the previous entry) gave these figures for die L phase 0, the phase with the
+   lowest sum. The budget took 28.9 s of CPU.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 12 48
+
+      * - Item
+        - mV
+        - Source
+      * - Far step without the slice
+        - 114.1
+        - bare link deck
+      * - Slice
+        - 0.26
+        - bare deck less the link deck
+      * - Crosstalk, two near and two far neighbours
+        - 35.1
+        - link deck, 12.49 and 5.07 mV each
+      * - Crosstalk the strobes never see in full
+        - -0.96
+        - model
+      * - Settling of the own and far steps
+        - -0.24
+        - model
+      * - RefL settling from the restore code
+        - 0.78
+        - model
+      * - Kick, mean of RefH and RefL spreads
+        - 0.98
+        - kick deck (lane's own spread 3.04)
+      * - Distance between the class centres
+        - 14.25
+        - model (lane 13.08)
+      * - Node mean change over the window
+        - 1.08
+        - model
+      * - Budget eye
+        - 62.87
+        -
+      * - Lane eye_mv (die L phase 1)
+        - 64.65
+        - error 1.78 mV
+
+   The lowest sum meets the lane's eye within 3 mV, although it belongs to l0 while the lane's
+   lowest eye is l1's. Phase by phase the budget lies 3.0, 0.2, 6.6 and 0.5 mV below the lane's eyes
+   of l0, l1, r0 and r1, and three items are too large. The model settles RefL from the restore code
+   with ladder_tau (14.2 ns at tt), the tail of a one-LSB step, while the lane's line covers 80% of
+   its step of 31 to 33 codes within 10 ns and is within 3 mV of its level at t_compare. At r0 the
+   model's RefL settling takes 2.3 mV from the class eyes and moves the own-0 centre by another
+   2.3 mV, so the model's eye of that phase is 4.9 mV below the lane's. The lane's line spread of
+   3.0 to 3.8 mV also holds that settling. From 120 ns on it falls to 2.0 to 2.5 mV on RefH and
+   0.4 mV on RefL, close to the kick deck's 1.6 and 0.4 mV, and taking each picked line at its mean
+   instead changes the lane's class eyes by at most 1 mV. The wander item is the node mean's change
+   (1.1 mV), while holding the mean changes the model's class eyes by at most 0.3 mV, because the
+   class extremes do not fall at the ends of the window. Note that the slice item is small because
+   the lane's bond carries 150 fF less everything the front end puts on the node (12.4 fF at tt for
+   the slicer inputs, tie switches and clamp together), so the 6.6 to 7.9 fF that the slice adds
+   beyond its slicer inputs sits inside the bond's capacitor. Only tt was run.
+
 Ladder fault stopped the bench
    A RefH code buffer wired one pin off made the ladder's levels non-monotonic, and the bench
    refused them and stopped, so the fault showed as a crashed run instead of a failed figure. The

@@ -2,6 +2,7 @@
 #include "margin.h"
 
 #include <algorithm>
+#include <cmath>
 #include <ostream>
 #include <stdexcept>
 
@@ -32,6 +33,37 @@ Driver driver_from(const std::vector<double>& times, double t_stop) {
     }
     d.known_until(t_stop);
     return d;
+}
+
+// The settled value from the crossing on and nothing before it
+StepResponse ideal(const StepResponse& response) {
+    StepResponse step = response;
+    long crossing = std::lround(-response.t0 / response.dt);
+    for (std::size_t k = 0; k < step.values.size(); ++k)
+        step.values[k] = static_cast<long>(k) >= crossing ? response.settled() : 0.0;
+    return step;
+}
+
+Parameters with_ideal_steps(const Parameters& measured) {
+    Parameters p = measured;
+    for (StepResponse* r : {&p.own_rise, &p.own_fall, &p.far_rise, &p.far_fall})
+        *r = ideal(*r);
+    return p;
+}
+
+ClassCentres centres_of(const ClassStats& far1, const ClassStats& far0) {
+    ClassCentres c;
+    c.offset = 0.5 * (far1.sum / static_cast<double>(far1.count) + far0.sum / static_cast<double>(far0.count));
+    c.centre = 0.5 * (far1.lowest + far0.highest);
+    return c;
+}
+
+std::string option_word(const Options& o, const std::string& name, const std::string& usual,
+                        const std::string& other) {
+    std::string word = o.has(name) ? o.text(name) : usual;
+    if (word != usual && word != other)
+        throw UsageError("--" + name + " takes " + usual + " or " + other + ", not '" + word + "'");
+    return word;
 }
 
 }  // namespace
@@ -72,7 +104,9 @@ LaneStimulus load_lane_stimulus(const ParameterFile& file) {
     return s;
 }
 
-LaneMargin lane_margin(const Parameters& p, const LaneCodes& codes_in, const LaneStimulus& s) {
+LaneMargin lane_margin(const Parameters& measured, const LaneCodes& codes_in, const LaneStimulus& s,
+                       const MarginVariant& variant) {
+    const Parameters p = variant.ideal_steps ? with_ideal_steps(measured) : measured;
     Driver own[2] = {driver_from(s.own[0], s.t_stop), driver_from(s.own[1], s.t_stop)};
     Driver aggressor[2][2] = {
         {driver_from(s.aggressor[0][0], s.t_stop), driver_from(s.aggressor[0][1], s.t_stop)},
@@ -89,8 +123,12 @@ LaneMargin lane_margin(const Parameters& p, const LaneCodes& codes_in, const Lan
     for (int d = 0; d < 2; ++d) {
         V0[d] = s.release_level[d] - node_voltage(p, 0.0, own[d], own[1 - d], seen[d], s.t_release);
         refh[d].settle_at(p.refh_level[codes_in.refh_code[d]]);
-        refl[d].settle_at(p.refl_level[codes_in.restore_code]);
-        refl[d].change(p.refl_level[codes_in.refl_code[d]], s.t_refl_change, p.ladder_tau);
+        if (variant.settled_lines) {
+            refl[d].settle_at(p.refl_level[codes_in.refl_code[d]]);
+        } else {
+            refl[d].settle_at(p.refl_level[codes_in.restore_code]);
+            refl[d].change(p.refl_level[codes_in.refl_code[d]], s.t_refl_change, p.ladder_tau);
+        }
     }
 
     // A strobe in the last lead before t_stop would need crossings the lane never recorded.
@@ -115,11 +153,14 @@ LaneMargin lane_margin(const Parameters& p, const LaneCodes& codes_in, const Lan
               [](const Instant& x, const Instant& y) { return x.time < y.time; });
 
     EyeStats stats[2][2];
+    ClassStats classes[2][2][2][2];  // [die][phase][own][far]
     double clamp_time = s.t_release + p.ui / 2;
     double shift[2] = {0.0, 0.0};
     auto drift_until = [&](double t) {
         for (; clamp_time <= t; clamp_time += p.ui)
             for (int d = 0; d < 2; ++d) {
+                if (variant.held_mean && clamp_time > s.t_compare)
+                    continue;
                 double node = node_voltage(p, V0[d], own[d], own[1 - d], seen[d], clamp_time);
                 V0[d] = drift_mean(p, V0[d], node, false, p.ui);
                 double last = std::max(last_crossing(own[d], clamp_time), last_crossing(own[1 - d], clamp_time));
@@ -128,6 +169,11 @@ LaneMargin lane_margin(const Parameters& p, const LaneCodes& codes_in, const Lan
                 shift[d] = next;
             }
     };
+
+    LaneMargin result;
+    drift_until(s.t_compare);
+    for (int d = 0; d < 2; ++d)
+        result.node_error_start[d] = data_mean(p, V0[d], 2) - p.vmid;
 
     for (const Instant& at : instants) {
         drift_until(at.time);
@@ -139,10 +185,10 @@ LaneMargin lane_margin(const Parameters& p, const LaneCodes& codes_in, const Lan
         double reference = (own_bit ? refh[d].at(at.time) : refl[d].at(at.time)) +
                            slicer_kick(p, slicer, codes_in.trim[d][slicer]);
         stats[d][at.phase].add(own_bit, far_bit, node - reference);
+        classes[d][at.phase][own_bit][far_bit].add(node - reference);
     }
     drift_until(end);
 
-    LaneMargin result;
     result.end = end;
     std::vector<EyeResult> all;
     for (int d = 0; d < 2; ++d) {
@@ -150,6 +196,9 @@ LaneMargin lane_margin(const Parameters& p, const LaneCodes& codes_in, const Lan
             result.phase[d][phase] = stats[d][phase].result(
                 std::string("die ") + (d ? "R" : "L") + " phase " + std::to_string(phase));
             all.push_back(result.phase[d][phase]);
+            for (int own_bit = 0; own_bit < 2; ++own_bit)
+                result.own_class[d][phase][own_bit] =
+                    centres_of(classes[d][phase][own_bit][1], classes[d][phase][own_bit][0]);
         }
         result.node_error[d] = data_mean(p, V0[d], 2) - p.vmid;
     }
@@ -159,13 +208,23 @@ LaneMargin lane_margin(const Parameters& p, const LaneCodes& codes_in, const Lan
 
 int run_margin(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {
     try {
-        Options o = Options::parse(args, {"codes", "bits"});
+        Options o = Options::parse(args, {"codes", "bits", "steps", "mean", "lines"});
         if (o.positional.size() != 1)
             throw UsageError("margin takes one parameter file");
+        MarginVariant variant;
+        variant.ideal_steps = option_word(o, "steps", "measured", "ideal") == "ideal";
+        variant.held_mean = option_word(o, "mean", "free", "held") == "held";
+        variant.settled_lines = option_word(o, "lines", "ladder", "settled") == "settled";
         Parameters p = read_parameters(o.positional.front());
         LaneCodes c = load_lane_codes(read_parameter_file(o.text("codes")));
         LaneStimulus s = load_lane_stimulus(read_parameter_file(o.text("bits")));
-        LaneMargin m = lane_margin(p, c, s);
+        LaneMargin m = lane_margin(p, c, s, variant);
+        if (variant.ideal_steps)
+            out << "# every step response ideal: its settled value from its 50% crossing on\n";
+        if (variant.held_mean)
+            out << "# V0 held from t_compare on\n";
+        if (variant.settled_lines)
+            out << "# RefL at its trained code from the start\n";
 
         print_figure(out, "margin_mv", m.worst.margin * 1e3);
         print_figure(out, "eye_mv", m.worst.eye * 1e3);
@@ -178,15 +237,24 @@ int run_margin(const std::vector<std::string>& args, std::ostream& out, std::ost
                 print_figure(out, "eye_own1_" + tag + "_mv", r.eye_own1 * 1e3);
                 print_figure(out, "eye_own0_" + tag + "_mv", r.eye_own0 * 1e3);
                 print_figure(out, "offset_" + tag + "_mv", r.offset * 1e3);
+                for (int own_bit = 1; own_bit >= 0; --own_bit) {
+                    std::string own = "own" + std::to_string(own_bit) + "_";
+                    const ClassCentres& k = m.own_class[d][phase][own_bit];
+                    print_figure(out, "offset_" + own + tag + "_mv", k.offset * 1e3);
+                    print_figure(out, "centre_" + own + tag + "_mv", k.centre * 1e3);
+                }
             }
-        for (int d = 0; d < 2; ++d)
+        for (int d = 0; d < 2; ++d) {
+            print_figure(out, std::string("node_error_start_") + side_name[d] + "_mv", m.node_error_start[d] * 1e3);
             print_figure(out, std::string("node_error_") + side_name[d] + "_mv", m.node_error[d] * 1e3);
+        }
         print_integer(out, "samples", m.worst.samples);
         print_figure(out, "judged_until_ns", m.end * 1e9, 6);
         return 0;
     } catch (const UsageError& e) {
         err << "link_model margin: " << e.what() << "\n"
-            << "usage: link_model margin PARAMS --codes CODES --bits BITS\n";
+            << "usage: link_model margin PARAMS --codes CODES --bits BITS [--steps measured|ideal] "
+               "[--mean free|held] [--lines ladder|settled]\n";
         return 2;
     } catch (const std::exception& e) {
         err << "link_model margin: " << e.what() << "\n";

@@ -1149,6 +1149,252 @@ class Comparison(unittest.TestCase):
             lane.worst_phase(figures, "margin")
 
 
+class BareFarStep(FakeSimulator):
+    STEP = 0.116
+
+    def setUp(self):
+        super().setUp()
+        self.edge = 1
+        self.write = True
+
+    def results(self, name, body, folder):
+        if self.write:
+            times = [k * 5e-12 for k in range(int(8.2e-9 / 5e-12))]
+            lines = ["time v(padl) v(txpr)"]
+            for t in times:
+                high = (t > 4e-9) == (self.edge > 0)
+                settled = 1 - math.exp(-(t - 4e-9) / 50e-12) if t > 4e-9 else 0.0
+                node = 0.3 + self.STEP * (settled if self.edge > 0 else 1 - settled)
+                lines.append(f"{t:.6e} {node:.9f} {1.2 if high else 0.0}")
+            write(folder, "bare.txt", "\n".join(lines) + "\n")
+        return {}
+
+    def test_known_step(self):
+        self.assertAlmostEqual(lane.measure_bare_far_step({"vdd": 1.2}), self.STEP, delta=1e-6)
+
+    def test_deck_holds_no_front_end(self):
+        lane.measure_bare_far_step({"vdd": 1.2})
+        deck = self.decks["budget_bare"]
+        self.assertNotIn("rx_frontend", deck)
+        self.assertEqual(deck.count(f"cap_cmim {lane.CD_SIZE}"), 2)
+        self.assertIn("bond_data cnode=1.5e-13", deck)
+
+    def test_falling_far_driver_fails(self):
+        self.edge = -1
+        with self.assertRaises(lane.BenchError):
+            lane.measure_bare_far_step({"vdd": 1.2})
+
+    def test_missing_waveform_fails(self):
+        self.write = False
+        with self.assertRaises(lane.BenchError):
+            lane.measure_bare_far_step({"vdd": 1.2})
+
+
+class KickDeck(unittest.TestCase):
+    CH = {"own_rise": [0.0, 0.53], "far_rise": [0.0, 0.11], "ev_width": 0.53e-9, "ev_edge": (65e-12, 64e-12)}
+    TRIMS = {"n0": 39, "n1": 38, "p0": 31, "p1": 0}
+
+    def test_trims_on_their_pins(self):
+        deck = lane.kick_deck(1.2, self.CH, self.TRIMS)
+        for slicer, code in self.TRIMS.items():
+            for bit in range(6):
+                level = 1.2 * ((code >> bit) & 1)
+                self.assertIn(f"vt{slicer}_{bit}_src t{slicer}_{bit}_s 0 dc {level}\n", deck)
+
+    def test_node_levels_at_the_strobes(self):
+        deck = lane.kick_deck(1.2, self.CH, self.TRIMS)
+        node, ev0, ev1 = (pwl_points(deck, s) for s in ("vpad", "vev0", "vev1"))
+        count = round((lane.BUDGET_SETTLE - lane.KICK_START) / lane.UI) + lane.BUDGET_BITS
+        own, far = lane.prbs7(count, lane.SEEDS["l"]), lane.prbs7(count, lane.SEEDS["r"])
+        self.assertNotEqual(own[:20], far[:20])
+        for k in (0, 1, 7, 30, count - 1):
+            t = lane.KICK_START + k * lane.UI
+            want = 0.6 + (own[k] - 0.5) * 0.53 + (far[k] - 0.5) * 0.11
+            self.assertAlmostEqual(level_at(node, t), want, delta=1e-6)
+            self.assertAlmostEqual(level_at(ev1 if k % 2 else ev0, t), 0.6, delta=1e-3)
+            self.assertLess(level_at(ev0 if k % 2 else ev1, t), 0.01)
+
+
+def strobe_wave(rows, columns, strobes=("v(ev0)", "v(ev1)")):
+    """A waveform with one strobe a ns, on the two strobe nets in turn, each holding the row's levels.
+    rows: [{net: level}], columns: the nets that every row names."""
+    times = []
+    values = {net: [] for net in tuple(strobes) + tuple(columns)}
+    for k, row in enumerate(rows):
+        base = (k + 1) * 1e-9
+        for dt, clock in ((-0.5e-9, 0.0), (0.0, 0.0), (0.1e-9, 1.2), (0.4e-9, 1.2)):
+            times.append(base + dt)
+            values[strobes[0]].append(clock if k % 2 == 0 else 0.0)
+            values[strobes[1]].append(clock if k % 2 else 0.0)
+            for net in columns:
+                values[net].append(row[net])
+    return wave_of({"time": times, **values})
+
+
+class LineSpread(unittest.TestCase):
+    """RefH moves 3 mV over the strobes where the own bit is 1 and RefL 1 mV where it is 0. Where a
+    line is not picked it moves much further, which must not count."""
+
+    def rows(self, count=40):
+        rows = []
+        for k in range(count):
+            own = lane.prbs7(count)[k]
+            rows.append({"v(pad)": 0.9 if own else 0.3,
+                         "v(refh)": 0.87 + (0.003 * (k % 3 == 0) if own else 0.01 * (k % 2)),
+                         "v(refl)": 0.33 + (-0.02 * (k % 2) if own else 0.001 * (k % 4 == 1))})
+        return rows
+
+    def spread(self, wave, after=0.0):
+        return lane.line_spread(wave, ("v(ev0)", "v(ev1)"), "v(pad)", 0.6, "v(refh)", "v(refl)", 0.6, after)
+
+    def test_known_spreads(self):
+        high, low = self.spread(strobe_wave(self.rows(), ("v(pad)", "v(refh)", "v(refl)")))
+        self.assertAlmostEqual(high, 3e-3, delta=1e-9)
+        self.assertAlmostEqual(low, 1e-3, delta=1e-9)
+
+    def test_strobes_before_after_do_not_count(self):
+        rows = self.rows()
+        rows[0]["v(refh)"] = rows[0]["v(refl)"] = 0.0
+        high, low = self.spread(strobe_wave(rows, ("v(pad)", "v(refh)", "v(refl)")), after=1.5e-9)
+        self.assertAlmostEqual(high, 3e-3, delta=1e-9)
+        self.assertAlmostEqual(low, 1e-3, delta=1e-9)
+
+    def test_few_strobes_fail(self):
+        with self.assertRaises(lane.BenchError):
+            self.spread(strobe_wave(self.rows(12), ("v(pad)", "v(refh)", "v(refl)")))
+
+    def test_missing_line_fails(self):
+        with self.assertRaises(lane.BenchError):
+            self.spread(strobe_wave(self.rows(), ("v(pad)", "v(refh)")))
+
+
+class ClassCentres(unittest.TestCase):
+    """Die L phase 0 (ev0, every other strobe): each class's far-1 and far-0 samples against the
+    picked line, placed so that the middle of the eye and the middle of the means differ."""
+    SAMPLES = {(1, 1): [0.040, 0.080, 0.080], (1, 0): [-0.030, -0.040, -0.040],
+               (0, 1): [0.020, 0.030], (0, 0): [-0.060, -0.070]}
+
+    def wave(self, samples):
+        rows = []
+        for (o, f), values in samples.items():
+            for x in values:
+                row = {"v(xl.txp)": 1.2 * o, "v(xr.txp)": 1.2 * f, "v(xl.refh)": 0.87, "v(xl.refl)": 0.33}
+                row["v(padl)"] = (0.87 if o else 0.33) + x
+                rows += [row, row]
+        return strobe_wave(rows, rows[0].keys(), ("v(xl.ev0)", "v(xl.ev1)"))
+
+    def test_known_centres(self):
+        centres = lane.class_centres(self.wave(self.SAMPLES), "l", "r", "0", 0.6, 0.0)
+        self.assertAlmostEqual(centres[1], 0.005, delta=1e-9)
+        self.assertAlmostEqual(centres[0], -0.020, delta=1e-9)
+        means = lane.class_offsets(self.wave(self.SAMPLES), "l", "r", "0", 0.6, 0.0)
+        self.assertAlmostEqual(means[1], 0.015, delta=1e-9)
+
+    def test_missing_class_fails(self):
+        samples = dict(self.SAMPLES)
+        del samples[0, 1]
+        with self.assertRaises(lane.BenchError):
+            lane.class_centres(self.wave(samples), "l", "r", "0", 0.6, 0.0)
+
+
+class EyeBudget(unittest.TestCase):
+    """Far step 118 mV without the slice and 114 mV with it, crosstalk 12.5 and 5 mV a neighbour, so
+    79 mV of class eye before the model's items. Each phase's class eyes and centres are set apart."""
+    CH = {"far_rise": [0.0, 0.114], "xtalk_near_rise": [0.0, 0.0125], "xtalk_far_rise": [0.0, 0.005]}
+    KICKS = {"l": (2e-3, 0.4e-3), "r": (3e-3, 1e-3)}
+    LANE_KICKS = {"l": (3.4e-3, 2.7e-3), "r": (4.4e-3, 3.2e-3)}
+
+    def models(self, low="r1"):
+        # class eye of each run: ideal, held (settling 0.5), lines (wander's effect 0.2), free (RefL 0.8)
+        models = {run: {} for run in lane.BUDGET_RUNS}
+        for k, tag in enumerate(lane.PHASE_TAGS):
+            ideal = 80.0 - (6.0 if tag == low else k)
+            for run, eye in (("ideal", ideal), ("held", ideal - 0.5), ("lines", ideal - 0.7),
+                             ("free", ideal - 1.5)):
+                models[run][f"eye_own1_{tag}_mv"] = eye + 1.0
+                models[run][f"eye_own0_{tag}_mv"] = eye - 1.0
+                models[run][f"centre_own1_{tag}_mv"] = -20.0
+                models[run][f"centre_own0_{tag}_mv"] = -6.0 - k
+        for run in models:
+            models[run].update(node_error_start_l_mv=-1.7, node_error_l_mv=-2.8,
+                               node_error_start_r_mv=-9.8, node_error_r_mv=-8.8)
+        return models
+
+    def budget(self, models, lane_result=None):
+        centres = {tag: {1: -0.018, 0: -0.005} for tag in lane.PHASE_TAGS}
+        return lane.eye_budget(0.118, self.CH, models, self.KICKS, self.LANE_KICKS, centres,
+                               lane_result if lane_result is not None else {"eye_mv": 64.0})
+
+    def test_known_items(self):
+        result, worst = self.budget(self.models(low="r1"))
+        self.assertEqual(worst, "r1")
+        want = {"far_step": 118.0, "slice": 4.0, "xtalk_near_a": 12.5, "xtalk_near_b": 12.5,
+                "xtalk_far_a": 5.0, "xtalk_far_b": 5.0, "xtalk_unseen": 79.0 - 74.0, "settling": 0.5,
+                "ref_settling": 0.8, "kick": 2.0, "class_offset": 20.0 - 9.0, "wander": 1.0,
+                "kick_lane": 3.8, "class_offset_lane": 13.0}
+        for name, value in want.items():
+            self.assertAlmostEqual(result[f"budget_{name}_mv"], value, delta=1e-9, msg=name)
+        eye = 118.0 - 4.0 - 35.0 - 5.0 - 0.5 - 0.8 - 2.0 - 11.0 - 1.0
+        self.assertAlmostEqual(result["budget_eye_mv"], eye, delta=1e-9)
+        self.assertAlmostEqual(result["budget_eye_r1_mv"], eye, delta=1e-9)
+        self.assertAlmostEqual(result["budget_error_mv"], 64.0 - eye, delta=1e-9)
+
+    def test_sum_follows_the_model(self):
+        # with a lossless slice, no kick and a mean that neither moves nor costs eye, the sum is the
+        # model's merged eye
+        models = self.models()
+        for run in models:
+            models[run]["node_error_r_mv"] = -9.8
+        models["lines"] = dict(models["held"])
+        ch = dict(self.CH, far_rise=[0.0, 0.118])
+        kicks = {"l": (0.0, 0.0), "r": (0.0, 0.0)}
+        centres = {tag: {1: 0.0, 0: 0.0} for tag in lane.PHASE_TAGS}
+        result, _ = lane.eye_budget(0.118, ch, models, kicks, kicks, centres, {"eye_mv": 60.0})
+        free = models["free"]
+        merged = 0.5 * (free["eye_own1_r1_mv"] + free["eye_own0_r1_mv"]) - 11.0
+        self.assertAlmostEqual(result["budget_eye_r1_mv"], merged, delta=1e-9)
+
+    def test_worst_phase_either_way(self):
+        for low, other in (("r1", "l0"), ("l0", "r1")):
+            result, worst = self.budget(self.models(low=low))
+            self.assertEqual(worst, low)
+            self.assertLess(result["budget_eye_mv"], result[f"budget_eye_{other}_mv"])
+            self.assertEqual(result["budget_eye_mv"], result[f"budget_eye_{low}_mv"])
+
+    def test_wander_of_either_sign(self):
+        models = self.models(low="l0")
+        result, _ = self.budget(models)
+        self.assertAlmostEqual(result["budget_wander_mv"], 1.1, delta=1e-9)
+        for run in models:
+            models[run]["node_error_l_mv"] = -0.6
+        result, _ = self.budget(models)
+        self.assertAlmostEqual(result["budget_wander_mv"], 1.1, delta=1e-9)
+
+    def test_missing_figures_fail(self):
+        for run, name in (("ideal", "eye_own0_l1_mv"), ("free", "centre_own1_r0_mv"),
+                          ("free", "node_error_start_l_mv"), ("lines", "eye_own1_l0_mv")):
+            models = self.models()
+            del models[run][name]
+            with self.assertRaises(lane.BenchError):
+                self.budget(models)
+        with self.assertRaises(lane.BenchError):
+            self.budget(self.models(), lane_result={"margin_mv": 12.0})
+
+
+class BudgetModelRuns(LinkModel):
+    def test_each_run_with_its_options(self):
+        self.fake('case "$*" in\n*ideal*) echo "eye_mv = 3";;\n*held*) echo "eye_mv = 2";;\n'
+                  '*settled*) echo "eye_mv = 1";;\n*lane_codes.txt*lane_stimulus.txt) echo "eye_mv = 0";;\nesac\n')
+        runs = lane.budget_model_runs({"dir": self.folder}, "p.txt")
+        self.assertEqual({run: f["eye_mv"] for run, f in runs.items()},
+                         {"free": 0.0, "lines": 1.0, "held": 2.0, "ideal": 3.0})
+
+    def test_failed_run_fails(self):
+        self.fake('case "$*" in\n*ideal*) exit 1;;\nesac\necho "eye_mv = 1"\n')
+        with self.assertRaises(lane.BenchError):
+            lane.budget_model_runs({"dir": self.folder}, "p.txt")
+
+
 class Stimulus(unittest.TestCase):
     def test_pwl_edges_and_levels(self):
         text = lane.logic_pwl("d0", [(0.0, 0), (1e-9, 1), (2e-9, 1), (3e-9, 0)], 1.2)

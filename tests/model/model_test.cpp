@@ -859,6 +859,111 @@ void test_lane_margin_revision(const std::string& folder) {
     std::ofstream(c.stimulus) << text;
 }
 
+// Budget runs of the lane comparison: class centres, the node mean over the window, and the lane
+// replayed with ideal steps, a held mean or settled lines
+
+std::map<std::string, double> margin_figures(const MarginCase& c, const std::vector<std::string>& options) {
+    std::vector<std::string> args = {c.params, "--codes", c.codes, "--bits", c.stimulus};
+    args.insert(args.end(), options.begin(), options.end());
+    std::ostringstream out, err;
+    check(run_margin(args, out, err) == 0, "margin runs with its budget options: " + err.str());
+    return figures(out.str());
+}
+
+void test_lane_margin_budget(const std::string& folder) {
+    Parameters p = synthetic({{"clamp_g", "0"}, {"fast_g", "0"}});
+    double V0 = p.refl_level[compute_restore_code(p)];
+
+    // each class centred on its own reference offset, RefL three codes up on one die in turn
+    for (int order = 0; order < 2; ++order) {
+        int moved = order ? 1 : 0;
+        MarginSetting shifted;
+        shifted.refl_shift[moved] = 3;
+        LaneMargin m = margin_of(write_margin_case(folder, shifted));
+        for (int d = 0; d < 2; ++d) {
+            double refl = p.refl_level[d == moved ? 30 : 27];
+            for (int phase = 0; phase < 2; ++phase) {
+                std::string tag = std::string(d ? "die R" : "die L") + " phase " + std::to_string(phase) +
+                                  (order ? ", die R moved" : ", die L moved");
+                const ClassCentres& one = m.own_class[d][phase][1];
+                const ClassCentres& zero = m.own_class[d][phase][0];
+                near(one.centre, V0 + p.aV() + p.bV() / 2 - p.refh_level[27], 50e-6, "own-1 centre, " + tag);
+                near(zero.centre, V0 + p.bV() / 2 - refl, 50e-6, "own-0 centre, " + tag);
+                near(one.offset, one.centre, 50e-6, "own-1 mean offset of two levels, " + tag);
+                near(zero.offset, zero.centre, 50e-6, "own-0 mean offset of two levels, " + tag);
+            }
+        }
+    }
+
+    // the node mean moves by the data shift still to come after t_compare. V0 steps once a UI from
+    // t_release + UI/2, and the shift starts at the first step after either driver's first crossing.
+    double first_crossing = std::min(crossings_of(prbs7(280, 0x7F), 20.3e-9).front(),
+                                     crossings_of(prbs7(280, 0x35), 20.8e-9).front());
+    double steps_before = std::ceil((first_crossing - 10.5e-9) / 1e-9 - 1e-6);
+    double to_compare = std::floor((60e-9 - 10.5e-9) / 1e-9 + 1e-6) + 1 - steps_before;
+    double to_end = std::floor((290e-9 - 10.5e-9) / 1e-9 + 1e-6) + 1 - steps_before;
+    for (double shift : {-3e-3, 2e-3}) {
+        MarginSetting shifted;
+        shifted.names["data_shift"] = show(shift);
+        shifted.names["data_shift_tau"] = "40e-9";
+        MarginCase c = write_margin_case(folder, shifted);
+        auto free = margin_figures(c, {});
+        auto held = margin_figures(c, {"--mean", "held"});
+        double change = shift * (std::exp(-to_compare / 40.0) - std::exp(-to_end / 40.0)) * 1e3;
+        for (const char* side : {"l", "r"}) {
+            std::string s = side;
+            near(free["node_error_" + s + "_mv"] - free["node_error_start_" + s + "_mv"], change, 0.01,
+                 "node mean change over the window, die " + s + ", data shift " + show(shift));
+            near(held["node_error_" + s + "_mv"], held["node_error_start_" + s + "_mv"], 1e-9,
+                 "held mean does not move, die " + s);
+            near(held["node_error_start_" + s + "_mv"], free["node_error_start_" + s + "_mv"], 1e-9,
+                 "held from the free run's level at t_compare, die " + s);
+        }
+        // the class's first far-0 strobe comes a few UI into the window, so about half the change
+        double moved = (held["centre_own1_l0_mv"] - free["centre_own1_l0_mv"]) / -change;
+        check(moved > 0.35 && moved < 0.75, "a held mean leaves the centre where the window starts: " +
+                                                show(moved) + " of the change");
+    }
+
+    // ideal steps: each class eye is bV exactly, however slowly the measured steps settle
+    MarginSetting slow;
+    slow.names["settle_tau"] = "100e-12";
+    MarginCase c = write_margin_case(folder, slow);
+    auto measured = margin_figures(c, {"--mean", "held", "--lines", "settled"});
+    auto ideal = margin_figures(c, {"--mean", "held", "--lines", "settled", "--steps", "ideal"});
+    for (const char* tag : {"l0", "l1", "r0", "r1"})
+        for (const char* own : {"own1", "own0"}) {
+            std::string name = std::string("eye_") + own + "_" + tag + "_mv";
+            near(ideal[name], p.bV() * 1e3, 1e-3, "ideal steps give bV in " + name);
+            check(measured[name] < ideal[name] - 1.0, "steps 100 ps slow take over 1 mV from " + name +
+                                                          ": " + show(measured[name]));
+        }
+
+    // RefL settling from the restore code in the window narrows only the own-0 class
+    MarginSetting ladder;
+    ladder.names["ladder_tau"] = "30e-9";
+    c = write_margin_case(folder, ladder);
+    auto moving = margin_figures(c, {"--mean", "held", "--steps", "ideal"});
+    auto settled = margin_figures(c, {"--mean", "held", "--steps", "ideal", "--lines", "settled"});
+    for (const char* tag : {"l0", "l1", "r0", "r1"}) {
+        std::string t = tag;
+        near(settled["eye_own0_" + t + "_mv"], p.bV() * 1e3, 1e-3, "settled RefL gives bV in class 0, " + t);
+        check(moving["eye_own0_" + t + "_mv"] < settled["eye_own0_" + t + "_mv"] - 1.0,
+              "RefL still settling narrows class 0, " + t);
+        near(moving["eye_own1_" + t + "_mv"], settled["eye_own1_" + t + "_mv"], 1e-9, "RefH untouched, " + t);
+    }
+
+    // garbled options
+    for (const std::vector<std::string>& bad : std::vector<std::vector<std::string>>{
+             {"--steps", "smooth"}, {"--mean", "hold"}, {"--lines", "ideal"}, {"--mean"}}) {
+        std::vector<std::string> args = {c.params, "--codes", c.codes, "--bits", c.stimulus};
+        args.insert(args.end(), bad.begin(), bad.end());
+        std::ostringstream out, err;
+        check(run_margin(args, out, err) == 2 && err.str().find(bad.front()) != std::string::npos,
+              "margin refuses " + bad.front() + (bad.size() > 1 ? " " + bad.back() : "") + ": " + err.str());
+    }
+}
+
 // Link timing through the stand-in logic
 
 struct StandInLane {
@@ -1285,6 +1390,12 @@ void test_program(const std::string& program, const std::string& folder) {
     status = run_program(program + " margin " + c.params + " --codes " + c.codes + " --bits " + c.stimulus, folder, output);
     auto f = figures(output);
     check(status == 0 && f.count("margin_mv") && f.count("eye_mv"), "margin through the program: " + output);
+    status = run_program(program + " margin " + c.params + " --codes " + c.codes + " --bits " + c.stimulus +
+                             " --steps ideal --mean held --lines settled", folder, output);
+    f = figures(output);
+    check(status == 0 && f.count("centre_own1_r1_mv") && f.count("offset_own0_l0_mv") &&
+              f.count("node_error_start_r_mv"),
+          "margin with every budget option through the program: " + output);
 }
 
 }  // namespace
@@ -1308,6 +1419,7 @@ int main(int argc, char** argv) {
     test_rate();
     test_lane_margin(folder);
     test_lane_margin_revision(folder);
+    test_lane_margin_budget(folder);
     test_reset_skew();
     test_register_port();
     test_link_timing();

@@ -100,6 +100,16 @@ line, is signed off. Rows that are not met yet, and parts that are not built yet
 | lane | The same, then the whole two-die transistor lane on the codes that the logic found, with PRBS7 both ways, four aggressor electrodes and the forwarded clock, judged by `build/measure` (bits with a latency search, eye at the sampling instant, energy), and the model's margin on the same codes and edges (`link_model margin`). |
 | logic | `tests/logic/run_bench.sh` (no corners): the logic bench around the link model on the cases in `tests/cases`, and the Icarus reset test. |
 
+The lane bench also prints an eye budget (design review L4). It takes the far step of a node
+without the slice and subtracts, in mV, the slice, each neighbour's settled crosstalk, the
+crosstalk that the strobes never see in full, the settling of the own and far steps, the RefL
+settling after its code change, the reference lines' kick, the distance between the two own-bit
+classes' centres and the node mean's change. Short decks give the far step, the slice and the kick,
+the link deck gives the crosstalk, and `link_model margin` on the lane's codes and edges the rest.
+budget_error_mv is eye_mv less the lowest of the four phases' sums, which the architecture
+(Budgets) holds to 3 mV and no sign-off row checks. At tt it is 1.8 mV, and the budget takes 29 s
+of CPU.
+
 The project adds one row of its own, node_wander (the node's mean error after 1 ms of data, at
 most 5 mV, from the model). Three planted faults stand in `tests/faults`, each a patch that
 signoff applies to a copy: a crossed pair of error counters in the PRBS checker, caught by the

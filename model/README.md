@@ -62,7 +62,8 @@ PRBS seed of its own to every die, both during clock detect.
 
     link_model train PARAMS [--lanes 16] [--skew-us 1] [--seed N] [--noise-mv S] [--jitter-ps S]
         [--wander-us 1000]
-    link_model margin PARAMS --codes CODES --bits BITS
+    link_model margin PARAMS --codes CODES --bits BITS [--steps measured|ideal] [--mean free|held]
+        [--lines ladder|settled]
 
 PARAMS is the link_params.txt of the same bench run, which must hold step_t0, aperture_n,
 aperture_p and kick_n0 ... kick_p1 besides the block figures. A name that is missing, an array of
@@ -107,10 +108,23 @@ restore code's DC level and every driver at 0. The data shift and the clamp act 
 and clock edges from lane_stimulus.txt with the codes of lane_codes.txt, and judges the node at each
 ev instant with no noise or jitter, against the picked line plus its slicer's kick at the trim code
 of lane_codes.txt. The lane's waveform, and so every crossing list, ends at t_stop, so the strobes
-are judged from t_compare to t_stop + step_t0 only. It prints margin_mv and eye_mv (worst of the
-four phases), margin_l0_mv, eye_l0_mv, eye_own1_l0_mv, eye_own0_l0_mv and offset_l0_mv for each die
-and phase, node_error_l_mv and node_error_r_mv (the node mean error at the end of the judged
-window), samples, and judged_until_ns.
+are judged from t_compare to t_stop + step_t0 only. It prints the figures below.
+
+| Figure | Meaning |
+|---|---|
+| margin_mv, eye_mv | worst of the four phases |
+| margin_l0_mv, eye_l0_mv, eye_own1_l0_mv, eye_own0_l0_mv, offset_l0_mv | each die and phase (l0, l1, r0, r1): margin, merged eye, each own-bit class's eye, and the mean offset of both classes |
+| offset_own1_l0_mv, offset_own0_l0_mv | each class's offset from its picked reference, the middle of its far-1 and far-0 means, as the lane bench takes it |
+| centre_own1_l0_mv, centre_own0_l0_mv | the middle of each class's eye (its lowest far-1 and highest far-0 sample). The merged eye is the mean of the two class eyes less the distance between these centres, unless one class lies wholly inside the other |
+| node_error_start_l_mv, node_error_l_mv (and _r) | the node mean error at t_compare and at the end of the judged window |
+| samples, judged_until_ns | strobes judged and the last of them |
+
+The options replay the lane with parts of the node taken out, for the lane's eye budget. `--steps
+ideal` replaces the own and far step responses (not the crosstalk) by their settled value from the
+50% crossing on. `--mean held` freezes V0 from t_compare on, so neither the clamp nor the data
+shift moves it in the window. `--lines settled` puts RefL at its trained code from the start, so
+the line does not settle from the restore code after t_refl_change. A word other than the two
+listed stops the run.
 
 ## Synthetic parameters
 
