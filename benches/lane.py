@@ -252,6 +252,13 @@ def reference_lines(levels):
     return lines
 
 
+def transient_to_file(tran, file, probes):
+    """The control block of a deck that runs one transient (tran's arguments) and writes the probes,
+    by name, to file."""
+    return [".control", f"tran {tran}", "set wr_singlescale", "set wr_vecnames",
+            f"wrdata {file} {' '.join(probes)}", ".endc"]
+
+
 def static_pin(net, level, vdd):
     return f"v{net}_src {net}_s 0 dc {level * vdd}\nr{net}_src {net}_s {net} 1k"
 
@@ -580,14 +587,8 @@ def measure_data_shift(env, ch):
         start = SHIFT_DATA + UI - lead - 0.05e-9
         levels = [(0.0, 0)] + [(start + k * UI, b) for k, b in enumerate(prbs7(SHIFT_BITS, seed))]
         lines.append(logic_pwl(net, levels, vdd))
-    lines += [
-        ".control",
-        f"tran 5p {stop:.4e} 0 20p",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata shift.txt v(padl) v(txpl) v(txpr) v(ev0) v(ev1)",
-        ".endc",
-    ]
+    lines += transient_to_file(f"5p {stop:.4e} 0 20p", "shift.txt",
+                               ["v(padl)", "v(txpl)", "v(txpr)", "v(ev0)", "v(ev1)"])
     _, folder = simulate(env, "data_shift", "\n".join(lines), [])
     wave = read_waveform(os.path.join(folder, "shift.txt"))
     release, shift, tau, rms = release_and_data_shift(wave, vdd, vdd / 2 - tie_level, own, far,
@@ -1705,14 +1706,7 @@ def measure_bare_far_step(env):
     ]
     lines += [f"v{net} {net} 0 dc 0" for net in ("agla", "aglb", "agra", "agrb")]
     lines += [logic_pwl("sl", [(0.0, 0)], vdd), logic_pwl("sr", [(0.0, 0), (first, 1)], vdd)]
-    lines += [
-        ".control",
-        f"tran 5p {first + STEP_SPACING:.4e} 0 10p",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata bare.txt v(padl) v(txpr)",
-        ".endc",
-    ]
+    lines += transient_to_file(f"5p {first + STEP_SPACING:.4e} 0 10p", "bare.txt", ["v(padl)", "v(txpr)"])
     _, folder = simulate(env, "budget_bare", "\n".join(lines), [])
     wave = read_waveform(os.path.join(folder, "bare.txt"))
     step = step_response(wave, "v(padl)", "v(txpr)", 1, first - 0.5e-9, first + STEP_SPACING - 0.1e-9, vdd / 2)
@@ -1754,15 +1748,9 @@ def kick_deck(vdd, ch, trims):
     for phase in (0, 1):
         pulses = ev_pwl(first + phase * UI, stop, ch["ev_edge"], ch["ev_width"], vdd)
         lines += [f"vev{phase} ev{phase}_s 0 {pulses}", f"rev{phase} ev{phase}_s ev{phase} 100"]
-    lines += [
-        ".options method=gear",
-        ".control",
-        f"tran 20p {stop * 1e12:.0f}p 0 100p",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata kick.txt v(pad) v(refh) v(refl) v(ev0) v(ev1)",
-        ".endc",
-    ]
+    lines.append(".options method=gear")
+    lines += transient_to_file(f"20p {stop * 1e12:.0f}p 0 100p", "kick.txt",
+                               ["v(pad)", "v(refh)", "v(refl)", "v(ev0)", "v(ev1)"])
     return "\n".join(lines)
 
 

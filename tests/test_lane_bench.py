@@ -974,6 +974,13 @@ class LaneStimulus(unittest.TestCase):
             lane.stimulus_text(node, short, 0.6)
 
 
+class TransientControl(unittest.TestCase):
+    def test_control_block(self):
+        lines = lane.transient_to_file("5p 1e-08 0 20p", "w.txt", ["v(a)", "v(b)"])
+        self.assertEqual(lines, [".control", "tran 5p 1e-08 0 20p", "set wr_singlescale", "set wr_vecnames",
+                                 "wrdata w.txt v(a) v(b)", ".endc"])
+
+
 class DataShift(unittest.TestCase):
     STEP = 10e-12
     OWN, FAR = 0.53, 0.11

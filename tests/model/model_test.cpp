@@ -1250,6 +1250,24 @@ void test_detach() {
 
 // Node mean under PRBS7 both ways with a linear clamp: it settles where the clamp's current
 // averages to zero over PRBS7's 64 ones and 63 zeros, (a+b)V / 254 below the data mean's centre
+// Both dies of a lane on stand-in logic: codes 27, delay codes 10 (die L) and 3 (die R), the tie
+// released after 20 words and PRBS7 from prbs_words
+LogicFactory stand_in_pair(int restore_code, int prbs_words) {
+    auto made = std::make_shared<int>(0);
+    return [made, restore_code, prbs_words]() {
+        StandInLogic::Settings s;
+        int side = (*made)++ % 2;
+        s.refh_code = 27;
+        s.refl_code = 27;
+        s.restore_code = restore_code;
+        s.delay_code = side ? 3 : 10;
+        s.release_words = 20;
+        s.prbs_words = prbs_words;
+        s.seed = side ? 0x35 : 0x7F;
+        return std::make_unique<StandInLogic>(s);
+    };
+}
+
 void test_data_shift() {
     Parameters p = synthetic({{"data_shift", "-2e-3"}, {"data_shift_tau", "10e-9"}});
     near(data_shift_step(p, 0.0, true, 10e-9), -2e-3 * (1 - std::exp(-1.0)), 1e-12, "shift after one tau of data");
@@ -1280,20 +1298,7 @@ void test_data_shift() {
             q.data_shift = -4e-3;
             q.data_shift_tau = 5e-9;
         }
-        int made_count = 0;
-        LogicFactory factory = [&]() {
-            StandInLogic::Settings s;
-            int side = made_count++ % 2;
-            s.refh_code = 27;
-            s.refl_code = 27;
-            s.restore_code = compute_restore_code(q);
-            s.delay_code = side ? 3 : 10;
-            s.release_words = 20;
-            s.prbs_words = 40;
-            s.seed = side ? 0x35 : 0x7F;
-            return std::make_unique<StandInLogic>(s);
-        };
-        Link link(q, quiet_options(0.0), factory);
+        Link link(q, quiet_options(0.0), stand_in_pair(compute_restore_code(q), 40));
         Die& die = link.die(0, die_l);
         link.run_until(die.release_time() + 250e-9);
         level[shifted][0] = die.mean_level();
@@ -1312,20 +1317,7 @@ void test_link_clamp() {
         if (sign)
             for (double& i : q.clamp_i)
                 i = -i;
-        int made_count = 0;
-        LogicFactory factory = [&]() {
-            StandInLogic::Settings s;
-            int side = made_count++ % 2;
-            s.refh_code = 27;
-            s.refl_code = 27;
-            s.restore_code = compute_restore_code(p) - 10;
-            s.delay_code = side ? 3 : 10;
-            s.release_words = 20;
-            s.prbs_words = 20;
-            s.seed = side ? 0x35 : 0x7F;
-            return std::make_unique<StandInLogic>(s);
-        };
-        Link link(q, quiet_options(0.0), factory);
+        Link link(q, quiet_options(0.0), stand_in_pair(compute_restore_code(p) - 10, 20));
         Die& d = link.die(0, die_l);
         link.run_until(d.release_time() + 160e-9 + 8e-9);
         double start = data_mean(q, d.mean_level(), 0) - q.vmid;
