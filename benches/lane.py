@@ -909,6 +909,16 @@ def ev_pwl(first, stop, edge, width, vdd):
     return "pwl(" + " ".join(f"{t * 1e12:.1f}p {v:.4g}" for t, v in points) + ")"
 
 
+def lone_frontend(pins, pwl):
+    """The front end alone: own driver at 0, tie and fast leg off, its node driven through 100 ohm
+    along the PWL points, trims on the named pins."""
+    return [f"iib vddb ib dc {IBIAS['fe']}",
+            "vtxp txp 0 dc 0",
+            f"xfe txp pad vmid ib 0 0 0 refh refl ev0 ev1 {' '.join(pins)} qn0 qn1 qp0 qp1 vddl 0 rx_frontend",
+            f"vpad pad_s 0 pwl({pwl})",
+            "rpad pad_s pad 100"]
+
+
 def slicer_deck(vdd, references, ev_width, trims, points, probes, ev_edge=None):
     """The front end alone, with its node driven through 100 ohm along points [(t, V)], a signed trim a
     group on all four slicers, and both phases clocked, with 50 ps edges or, where ev_edge gives them,
@@ -935,12 +945,7 @@ def slicer_deck(vdd, references, ev_width, trims, points, probes, ev_edge=None):
         high = ev_width - 50e-12
         ev = [f"pulse(0 {vdd} {(FIRST_GROUP + EV_DELAY + phase * UI) * 1e12:.1f}p 50p 50p {high * 1e12:.1f}p 2n)"
               for phase in (0, 1)]
-    lines += [
-        f"iib vddb ib dc {IBIAS['fe']}",
-        "vtxp txp 0 dc 0",
-        f"xfe txp pad vmid ib 0 0 0 refh refl ev0 ev1 {' '.join(pins)} qn0 qn1 qp0 qp1 vddl 0 rx_frontend",
-        f"vpad pad_s 0 pwl({pwl})",
-        "rpad pad_s pad 100",
+    lines += lone_frontend(pins, pwl) + [
         f"vev0 ev0_s 0 {ev[0]}",
         f"vev1 ev1_s 0 {ev[1]}",
         "rev0 ev0_s ev0 100", "rev1 ev1_s ev1 100",
@@ -1738,13 +1743,7 @@ def kick_deck(vdd, ch, trims):
         points += [(change, points[-1][1]), (change + 50e-12, vdd / 2 + (o - 0.5) * own + (f - 0.5) * far)]
     pwl = " ".join(f"{t * 1e12:.1f}p {v:.6f}" for t, v in points)
 
-    lines += [
-        f"iib vddb ib dc {IBIAS['fe']}",
-        "vtxp txp 0 dc 0",
-        f"xfe txp pad vmid ib 0 0 0 refh refl ev0 ev1 {' '.join(pins)} qn0 qn1 qp0 qp1 vddl 0 rx_frontend",
-        f"vpad pad_s 0 pwl({pwl})",
-        "rpad pad_s pad 100",
-    ]
+    lines += lone_frontend(pins, pwl)
     for phase in (0, 1):
         pulses = ev_pwl(first + phase * UI, stop, ch["ev_edge"], ch["ev_width"], vdd)
         lines += [f"vev{phase} ev{phase}_s 0 {pulses}", f"rev{phase} ev{phase}_s ev{phase} 100"]

@@ -8,80 +8,28 @@ out=build/crossed
 mkdir -p "$out"
 config="$out/crossed.toml"
 
-# The lane's configuration with the crossings added as corners of their own
-cat > "$config" <<'TOML'
-include = "signoff/lane.toml"
-
-[[corner]]
-name = "ss_cold_bcs"
-process = "ss"
-vdd = 1.14
-temp = -40
-res = "bcs"
-cap = "bcs"
-hbt = "bcs"
-params = {bond_cc = 90e-15}
-
-[[corner]]
-name = "ss_hot_bcs"
-process = "ss"
-vdd = 1.14
-temp = 125
-res = "bcs"
-cap = "bcs"
-hbt = "bcs"
-params = {bond_cc = 90e-15}
-
-[[corner]]
-name = "ff_hot_low"
-process = "ff"
-vdd = 1.14
-temp = 125
-res = "bcs"
-cap = "bcs"
-hbt = "bcs"
-params = {bond_cc = 110e-15}
-
-[[corner]]
-name = "ff_cold_wcs"
-process = "ff"
-vdd = 1.26
-temp = -40
-res = "wcs"
-cap = "wcs"
-hbt = "wcs"
-params = {bond_cc = 110e-15}
-
-[[corner]]
-name = "sf_cold"
-process = "sf"
-vdd = 1.2
-temp = -40
-params = {bond_cc = 100e-15}
-
-[[corner]]
-name = "sf_hot"
-process = "sf"
-vdd = 1.2
-temp = 125
-params = {bond_cc = 100e-15}
-
-[[corner]]
-name = "fs_cold"
-process = "fs"
-vdd = 1.2
-temp = -40
-params = {bond_cc = 100e-15}
-
-[[corner]]
-name = "fs_hot"
-process = "fs"
-vdd = 1.2
-temp = 125
-params = {bond_cc = 100e-15}
-TOML
-
-corners="ss_cold_bcs ss_hot_bcs ff_hot_low ff_cold_wcs sf_cold sf_hot fs_cold fs_hot"
+# The lane's configuration with the crossings added as corners of their own:
+# name, process, supply, temperature, passives (res, cap and hbt; typ leaves them out), bond C_C
+crossings="
+ss_cold_bcs ss 1.14 -40 bcs 90e-15
+ss_hot_bcs ss 1.14 125 bcs 90e-15
+ff_hot_low ff 1.14 125 bcs 110e-15
+ff_cold_wcs ff 1.26 -40 wcs 110e-15
+sf_cold sf 1.2 -40 typ 100e-15
+sf_hot sf 1.2 125 typ 100e-15
+fs_cold fs 1.2 -40 typ 100e-15
+fs_hot fs 1.2 125 typ 100e-15
+"
+echo 'include = "signoff/lane.toml"' > "$config"
+echo "$crossings" | while read -r name process vdd temp passives cc; do
+    [ -n "$name" ] || continue
+    printf '\n[[corner]]\nname = "%s"\nprocess = "%s"\nvdd = %s\ntemp = %s\n' "$name" "$process" "$vdd" "$temp"
+    if [ "$passives" != typ ]; then
+        printf 'res = "%s"\ncap = "%s"\nhbt = "%s"\n' "$passives" "$passives" "$passives"
+    fi
+    printf 'params = {bond_cc = %s}\n' "$cc"
+done >> "$config"
+corners=$(echo "$crossings" | awk 'NF { print $1 }')
 jobs=${JOBS:-4}
 
 # one folder a corner, at most $jobs at once
