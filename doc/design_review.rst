@@ -163,8 +163,11 @@ DC sweep of the clamp at the four corners and a six-node solve of the bond model
      - The logic centres RefH and RefL on their own classes with independent codes; the lane
        prints each class's eye beside the merged eye.
      - The logic's reference scan centres each reference on its own class (logic bench cases
-       closed_default and refh_offset), and the lane runs on the codes it finds. The eye budget
-       is open.
+       closed_default and refh_offset), and the lane runs on the codes it finds. The lane prints
+       an eye budget from short decks and the link model; at tt its worst phase adds up to 2.6 mV
+       under the lane's eye, at ss_hot and ss_cold 9.1 and 7.7 mV under it (the model's RefL
+       settling after a large code step and the line kick's spread are overstated). Open:
+       eye_slow is missed at both slow corners by 0.2 to 2 mV.
    * - L5
      - One LSB across the ladder's MSB settles in 53.5 ns at ss_hot against 64 ns of settling for
        a scan point.
@@ -186,8 +189,10 @@ DC sweep of the clamp at the four corners and a six-node solve of the bond model
        row would pass the landing's two hours.
      - risks the landing
      - At most 1600 CPU s a lane corner, faults aimed at short benches, CPU printed in CI.
-     - Both planted faults are aimed at the model and logic benches. The lane's own limit is
-       open.
+     - All three planted faults are aimed at the model and logic benches, and CI lists every
+       bench's CPU time. The lane bench takes 1673 to 1983 CPU s a corner since the power-up
+       added 100 ns before the release (lane transient 1250 to 1630 s, characterisation about
+       450 s), so the 1600 s limit is open.
    * - L8
      - The fast clamp leg (rppd to vmid) under PRBS7 freezes up to 28 mV of error where it opens.
      - costs margin
