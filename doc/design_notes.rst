@@ -421,6 +421,14 @@ Eye budget of the lane
    the slicer inputs, tie switches and clamp together), so the 6.6 to 7.9 fF that the slice adds
    beyond its slicer inputs sits inside the bond's capacitor. Only tt was run.
 
+Tie fault ended in a simulator error
+   A planted slip with the RefL tie switch's NMOS on the RefH line releases the node about 350 mV
+   high in the model bench's release deck, and training then fails (train_us 100) at tt, ss_hot and
+   ss_cold. At ff_cold, though, an offset deck of the patched front end stopped with a time step too
+   small on RefH, so the run gave no figure and the fault did not count as caught (sign-off run of
+   commit 09d9ec7). The slicer decks have stopped the same way under other small circuit changes,
+   so the fault is withdrawn until those decks are robust. Open.
+
 Ladder fault stopped the bench
    A RefH code buffer wired one pin off made the ladder's levels non-monotonic, and the bench
    refused them and stopped, so the fault showed as a crashed run instead of a failed figure. The

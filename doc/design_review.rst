@@ -189,9 +189,9 @@ DC sweep of the clamp at the four corners and a six-node solve of the bond model
        row would pass the landing's two hours.
      - risks the landing
      - At most 1600 CPU s a lane corner, faults aimed at short benches, CPU printed in CI.
-     - All three planted faults are aimed at the model and logic benches, and CI lists every
-       bench's CPU time. The lane bench takes 1673 to 1985 CPU s a corner since the power-up
-       added 100 ns before the release (lane transient 1248 to 1558 s, characterisation about
+     - Both planted faults are aimed at the model and logic benches, and CI lists every
+       bench's CPU time. The lane bench took 1551 to 1985 CPU s a corner since the power-up
+       added 100 ns before the release (lane transient 1160 to 1558 s, characterisation about
        450 s), so the 1600 s limit is open.
    * - L8
      - The fast clamp leg (rppd to vmid) under PRBS7 freezes up to 28 mV of error where it opens.
