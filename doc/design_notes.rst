@@ -339,10 +339,11 @@ Margins of the model and the lane
    released level at the lane's own strobes before any driver crosses. With these, the tt lane on
    the codes that the model trained (RefH 29, RefL 25 and 23, delay 9 and 3) gave a transistor
    margin of 12.03 mV against 13.07 mV from the model, 8.7% (data_shift -1.96 mV with a time
-   constant of 27 ns, release_shift -2.72 mV; run build/work/lane_tt3 of
-   ``signoff sim signoff/lane.toml lane --corner tt``). The ss_hot and ss_cold lanes were not rerun
-   for this, and ff_cold still has no operating point, so model_agreement stays in
-   signoff/pending for the other corners.
+   constant of 27 ns, release_shift -2.72 mV; ``signoff sim signoff/lane.toml lane --corner tt``
+   before the power-up change). With the power-up from zero supplies as well, the sign-off run of
+   commit 09d9ec7 gave 6.8% at tt, 20.0% at ss_hot, 7.8% at ss_cold and 11.7% at ff_cold, so
+   model_agreement is met on the schematic at every corner. At ss_hot the margin itself is only
+   4.3 mV, so the agreement there has no room to spare.
 
 Eye budget of the lane
    The lane bench now breaks each phase's eye into items and holds their sum against the lane's
