@@ -296,8 +296,7 @@ void Die::clamp_step(double t) {
     last_crossing_ = std::max({last_crossing_, last_crossing(driver_, t), last_crossing(far.driver_, t)});
     if (!tie_line_) {
         V0_ = drift_mean(p, V0_, node(t), pins_.fast_o != 0, t - last_clamp_);
-        bool data_running = t - last_crossing_ < data_running_ui * p.ui;
-        double shift = data_shift_step(p, data_shift_, data_running, t - last_clamp_);
+        double shift = data_shift_step(p, data_shift_, t - last_crossing_, t - last_clamp_);
         V0_ += shift - data_shift_;
         data_shift_ = shift;
     }

@@ -138,8 +138,8 @@ double last_crossing(const Driver& driver, double t) {
     return last;
 }
 
-double data_shift_step(const Parameters& p, double shift, bool data_running, double dt) {
-    double target = data_running ? p.data_shift : 0.0;
+double data_shift_step(const Parameters& p, double shift, double since_crossing, double dt) {
+    double target = since_crossing < data_running_ui * p.ui ? p.data_shift : 0.0;
     return target + (shift - target) * std::exp(-dt / p.data_shift_tau);
 }
 

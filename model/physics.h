@@ -71,11 +71,13 @@ double drift_mean(const Parameters& p, double V0, double node, bool fast_on, dou
 // Latest crossing of the driver at or before t, or minus infinity
 double last_crossing(const Driver& driver, double t);
 
-// The charge that the front end takes up under data, one step of dt: the node's shift moves
-// towards data_shift while data runs and back towards 0 when it stops, with data_shift_tau.
-double data_shift_step(const Parameters& p, double shift, bool data_running, double dt);
 // data runs while the own or the far driver crossed within this many UI
 constexpr double data_running_ui = 8.0;
+
+// The charge that the front end takes up under data, one step of dt: the node's shift moves
+// towards data_shift while data runs (the last own or far crossing is at most data_running_ui
+// old) and back towards 0 when it stops, with data_shift_tau.
+double data_shift_step(const Parameters& p, double shift, double since_crossing, double dt);
 
 // Large-signal clamp from the DC sweep: the node mean error at which the current averaged over
 // the four data levels V0 + {0, aV, bV, (a+b)V} is zero, and the time constant around it

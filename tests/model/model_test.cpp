@@ -1270,10 +1270,12 @@ LogicFactory stand_in_pair(int restore_code, int prbs_words) {
 
 void test_data_shift() {
     Parameters p = synthetic({{"data_shift", "-2e-3"}, {"data_shift_tau", "10e-9"}});
-    near(data_shift_step(p, 0.0, true, 10e-9), -2e-3 * (1 - std::exp(-1.0)), 1e-12, "shift after one tau of data");
-    near(data_shift_step(p, 0.0, true, 20e-9), -2e-3 * (1 - std::exp(-2.0)), 1e-12, "shift after two taus of data");
-    near(data_shift_step(p, -2e-3, false, 10e-9), -2e-3 * std::exp(-1.0), 1e-12, "shift returns when data stops");
-    near(data_shift_step(p, -2e-3, true, 1e-9), -2e-3, 1e-15, "settled shift stays while data runs");
+    near(data_shift_step(p, 0.0, 0.0, 10e-9), -2e-3 * (1 - std::exp(-1.0)), 1e-12, "shift after one tau of data");
+    near(data_shift_step(p, 0.0, 0.0, 20e-9), -2e-3 * (1 - std::exp(-2.0)), 1e-12, "shift after two taus of data");
+    near(data_shift_step(p, -2e-3, 1e-6, 10e-9), -2e-3 * std::exp(-1.0), 1e-12, "shift returns when data stops");
+    near(data_shift_step(p, -2e-3, 0.0, 1e-9), -2e-3, 1e-15, "settled shift stays while data runs");
+    near(data_shift_step(p, 0.0, 7.9e-9, 10e-9), -2e-3 * (1 - std::exp(-1.0)), 1e-12, "a crossing 7.9 UI old still counts as data");
+    near(data_shift_step(p, 0.0, 8.1e-9, 10e-9), 0.0, 1e-15, "a crossing 8.1 UI old does not");
     Parameters none = synthetic();
     near(none.data_shift, 0.0, 0.0, "synthetic sets have no data shift unless given");
     near(none.release_shift, 0.0, 0.0, "synthetic sets have no release shift unless given");
