@@ -98,20 +98,19 @@ def spiceinit(folder):
 CPU = []
 
 
-def simulate(env, name, body, expect):
+def simulate(env, name, body, expect, shunt=True):
     """Runs one deck in its own folder and returns its printed figures; every name in expect must appear."""
     folder = os.path.join(env["dir"], name)
     os.makedirs(folder, exist_ok=True)
 
-    # At -40 C nodes between off devices (clk_div2's stacked next-state PMOS in reset, the ladder's
-    # unselected branches) float and stall the operating point. rshunt puts 10 Tohm from every
-    # node to ground, a time constant of seconds on the receiver node and about a millionth of the
-    # clamp's conductance. It does not yet make the lane converge at ss_cold and ff_cold.
+    # The front end's trim switches leave the nodes between them floating while off. Without 10 Tohm
+    # from every node to ground the offset decks stop at tt with a time step too small at the
+    # reference line, where a trim bit changes. The lane powers up from zero and runs without it.
     spiceinit(folder)
     deck = [f"* {name}",
             f".include {env['header']}",
             f".include {env['netlist']}",
-            ".options klu rshunt=1e13",
+            ".options klu rshunt=1e13" if shunt else ".options klu",
             body,
             ".end"]
     path = os.path.join(folder, "deck.sp")
@@ -225,14 +224,16 @@ xp y a vdd vdd sg13_lv_pmos w=4u l=0.13u
 .ends bench_inv"""
 
 
-def logic_pwl(net, times_levels, vdd, edge=50e-12, resistance=200):
-    """A digital bench input: PWL through a source resistance. times_levels: [(t, 0|1), ...], first at 0."""
-    points = []
+def logic_pwl(net, times_levels, vdd, edge=50e-12, resistance=200, ramp=0.0):
+    """A digital bench input: PWL through a source resistance. times_levels: [(t, 0|1), ...], first at 0.
+    With ramp, the input starts at 0 and reaches its first level at ramp, with the supplies."""
     level = times_levels[0][1]
-    points.append((0.0, level * vdd))
+    points = [(0.0, 0.0), (ramp, level * vdd)] if ramp > 0 else [(0.0, level * vdd)]
     for t, lv in times_levels[1:]:
         if lv == level:
             continue
+        if ramp > 0 and t <= ramp:
+            raise BenchError(f"{net} changes at {t:.4g} s, before the supplies are up at {ramp:.4g} s")
         points.append((t, level * vdd))
         points.append((t + edge, lv * vdd))
         level = lv
@@ -249,6 +250,13 @@ def reference_lines(levels):
         lines += [f"v{net} {net}_s 0 dc {value}", f"r{net} {net}_s {net} 3.7k",
                   f"xc{net} {net} 0 cap_cmim w=25.8u l=25.8u"]
     return lines
+
+
+def transient_to_file(tran, file, probes):
+    """The control block of a deck that runs one transient (tran's arguments) and writes the probes,
+    by name, to file."""
+    return [".control", f"tran {tran}", "set wr_singlescale", "set wr_vecnames",
+            f"wrdata {file} {' '.join(probes)}", ".endc"]
 
 
 def static_pin(net, level, vdd):
@@ -349,7 +357,7 @@ def measure_timing(env):
         "\n".join(data),
         f"iib vddb ib dc {IBIAS['ck']}",
         "xdiv ck ckb rst ck250 ck250b vddl 0 clk_div2",
-        "xmux42 d0 d1 d2 d3 ck250 ck250b e0 e1 vddl 0 tx_mux42",
+        "xmux42 d0 d1 d2 d3 ck250 ck250b rst e0 e1 vddl 0 tx_mux42",
         "xmux21 e0 e1 ck ckb s vddl 0 tx_mux21",
         "xdrv s txp vddl 0 tx_driver",
         f"xcd txp node cap_cmim {CD_SIZE}",
@@ -383,10 +391,11 @@ def circular_mean(values, period):
     return (math.atan2(s, c) / (2 * math.pi) * period) % period
 
 
-def frontend_pair(vdd, cnode, refh, refl, tie_h=(0, 0), tie_l=(0, 0), fast=(0, 0), ev="0", aggressors=None):
+def frontend_pair(vdd, cnode, refh, refl, tie_h=(0, 0), tie_l=(0, 0), fast=(0, 0), ev=("0", "0"), aggressors=None):
     """Both dies' front ends on the bond's data electrodes. The references and vmid come from bench
-    sources through the ladder's output resistance, with its decoupling. The aggressor drivers' inputs
-    (agla, aglb on die L, agra, agrb on die R) are held at 0 unless aggressors gives their sources."""
+    sources through the ladder's output resistance, with its decoupling. ev names the two phases'
+    evaluation nets, which both dies share. The aggressor drivers' inputs (agla, aglb on die L, agra,
+    agrb on die R) are held at 0 unless aggressors gives their sources."""
     lines = [includes(), supplies(vdd)]
     for d, side in ((0, "l"), (1, "r")):
         trims = " ".join("0" for _ in range(24))
@@ -396,7 +405,7 @@ def frontend_pair(vdd, cnode, refh, refl, tie_h=(0, 0), tie_l=(0, 0), fast=(0, 0
         lines += [
             f"iib{side} vddb ib{side} dc {IBIAS['fe']}",
             f"xfe{side} txp{side} pad{side} vmid{side} ib{side} fast{side} tieh{side} tiel{side} "
-            f"refh{side} refl{side} {ev} {ev} {trims} qn0{side} qn1{side} qp0{side} qp1{side} vdd{side} 0 rx_frontend",
+            f"refh{side} refl{side} {ev[0]} {ev[1]} {trims} qn0{side} qn1{side} qp0{side} qp1{side} vdd{side} 0 rx_frontend",
             f"xdrv{side} s{side} txp{side} vdd{side} 0 tx_driver",
         ]
         lines.append(tie_h[d] if isinstance(tie_h[d], str) else static_pin(f"tieh{side}", tie_h[d], vdd))
@@ -503,6 +512,99 @@ def measure_link(env, cnode):
                                         t - 0.5e-9, t + STEP_SPACING - 0.1e-9, vdd / 2)
     responses["node_cap"] = node_capacitance(AC_FREQUENCY, f["node_real"], f["node_imag"])
     return responses
+
+
+# Release and data shift deck: the nodes tied to RefL at the restore level, released between two
+# evaluation pulses, left quiet, then both drivers run PRBS7. Each driver crosses well before the
+# strobe that follows, so a strobe whose own and far bits held for a whole UI sees settled levels.
+SHIFT_RELEASE = 8.2e-9
+SHIFT_DATA = 16.0e-9
+SHIFT_BITS = 64
+SHIFT_OWN_LEAD = 0.55e-9     # own crossing before the strobe
+SHIFT_FAR_LEAD = 0.8e-9
+SHIFT_TAUS = [0.5e-9 * 1.05 ** k for k in range(130)]
+
+
+def strobes_of(wave, nets, vth, start, stop):
+    """Rising vth crossings of the evaluation nets between start and stop, in time order."""
+    scale = wave["scale"]
+    return sorted(t for net in nets for t, d in crossings(scale, column(wave, net), vth)
+                  if d > 0 and start < t < stop)
+
+
+def data_shift_fit(samples, t_data):
+    """Least-squares fit of shift = S (1 - exp(-(t - t_data) / tau)) to [(t, shift)], with tau taken
+    from SHIFT_TAUS: (S, tau, rms residual)."""
+    if len(samples) < 16:
+        raise BenchError(f"only {len(samples)} settled strobes to fit the data shift to, at least 16 needed")
+    if any(t <= t_data for t, _ in samples):
+        raise BenchError("a data shift sample lies before the data starts")
+    best = None
+    for tau in SHIFT_TAUS:
+        g = [1 - math.exp(-(t - t_data) / tau) for t, _ in samples]
+        shift = sum(gi * s for gi, (_, s) in zip(g, samples)) / sum(gi * gi for gi in g)
+        error = sum((s - shift * gi) ** 2 for gi, (_, s) in zip(g, samples))
+        if best is None or error < best[0]:
+            best = (error, shift, tau)
+    error, shift, tau = best
+    return shift, tau, math.sqrt(error / len(samples))
+
+
+def release_and_data_shift(wave, vdd, tied, own_step, far_step, clamp):
+    """From the shift deck's waveforms: the node at the strobes after the release less the tied line
+    (release_shift), and the fit of what the node loses once data runs, at the strobes where both bits
+    held, with the clamp's DC current over the same strobes taken out because the model adds it."""
+    vth = vdd / 2
+    scale, node = wave["scale"], column(wave, "v(padl)")
+    own, far = column(wave, "v(txpl)"), column(wave, "v(txpr)")
+    quiet = strobes_of(wave, ("v(ev0)", "v(ev1)"), vth, SHIFT_RELEASE + 0.2e-9, SHIFT_DATA)
+    if len(quiet) < 3:
+        raise BenchError(f"only {len(quiet)} strobes between the release and the data")
+    released = sum(value_at(scale, node, t) for t in quiet) / len(quiet)
+
+    dv, current, cap = clamp
+    drift, samples, last = 0.0, [], quiet[-1]
+    for t in strobes_of(wave, ("v(ev0)", "v(ev1)"), vth, SHIFT_DATA, scale[-1]):
+        level = value_at(scale, node, t)
+        drift += interpolate(dv, current, level - vdd / 2) * (t - last) / cap
+        last = t
+        bits = [1 if value_at(scale, v, x) > vth else 0 for v in (own, far) for x in (t, t - UI)]
+        if bits[0] != bits[1] or bits[2] != bits[3]:
+            continue
+        samples.append((t, level - released - bits[0] * own_step - bits[2] * far_step - drift))
+    shift, tau, rms = data_shift_fit(samples, SHIFT_DATA)
+    return released - tied, shift, tau, rms
+
+
+def interpolate(x, y, at):
+    """Linear interpolation in a rising table, extended along its end segments."""
+    k = min(max(next((i for i, v in enumerate(x) if v > at), len(x) - 1), 1), len(x) - 1)
+    return y[k - 1] + (at - x[k - 1]) * (y[k] - y[k - 1]) / (x[k] - x[k - 1])
+
+
+def measure_data_shift(env, ch):
+    vdd = env["vdd"]
+    own, far = ch["own_rise"][-1], ch["far_rise"][-1]
+    tie_level = (own + far) / 2
+    stop = SHIFT_DATA + (SHIFT_BITS + 1) * UI
+    first_ev = SHIFT_RELEASE - 0.7e-9
+
+    tie = [logic_pwl(f"tiel{s}", [(0.0, 1), (SHIFT_RELEASE, 0)], vdd, resistance=1000) for s in "lr"]
+    lines = frontend_pair(vdd, ch["cnode"], (own / 2,) * 2, (tie_level,) * 2, tie_l=tie, ev=("ev0", "ev1"))
+    for phase in (0, 1):
+        pulses = ev_pwl(first_ev - 3 * PERIOD + phase * UI, stop, ch["ev_edge"], ch["ev_width"], vdd)
+        lines += [f"vev{phase} ev{phase}_s 0 {pulses}", f"rev{phase} ev{phase}_s ev{phase} 100"]
+    for net, lead, seed in (("sl", SHIFT_OWN_LEAD, SEEDS["l"]), ("sr", SHIFT_FAR_LEAD, SEEDS["r"])):
+        start = SHIFT_DATA + UI - lead - 0.05e-9
+        levels = [(0.0, 0)] + [(start + k * UI, b) for k, b in enumerate(prbs7(SHIFT_BITS, seed))]
+        lines.append(logic_pwl(net, levels, vdd))
+    lines += transient_to_file(f"5p {stop:.4e} 0 20p", "shift.txt",
+                               ["v(padl)", "v(txpl)", "v(txpr)", "v(ev0)", "v(ev1)"])
+    _, folder = simulate(env, "data_shift", "\n".join(lines), [])
+    wave = read_waveform(os.path.join(folder, "shift.txt"))
+    release, shift, tau, rms = release_and_data_shift(wave, vdd, vdd / 2 - tie_level, own, far,
+                                                      (ch["clamp_dv"], ch["clamp_i"], ch["node_cap"]))
+    return {"release_shift": release, "data_shift": shift, "data_shift_tau": tau, "data_shift_rms": rms}
 
 
 def measure_clamp(env, cnode, fast):
@@ -1002,6 +1104,16 @@ def ev_pwl(first, stop, edge, width, vdd):
     return "pwl(" + " ".join(f"{t * 1e12:.1f}p {v:.4g}" for t, v in points) + ")"
 
 
+def lone_frontend(pins, pwl):
+    """The front end alone: own driver at 0, tie and fast leg off, its node driven through 100 ohm
+    along the PWL points, trims on the named pins."""
+    return [f"iib vddb ib dc {IBIAS['fe']}",
+            "vtxp txp 0 dc 0",
+            f"xfe txp pad vmid ib 0 0 0 refh refl ev0 ev1 {' '.join(pins)} qn0 qn1 qp0 qp1 vddl 0 rx_frontend",
+            f"vpad pad_s 0 pwl({pwl})",
+            "rpad pad_s pad 100"]
+
+
 def slicer_deck(vdd, references, ev_width, trims, points, probes, ev_edge=None):
     """The front end alone, with its node driven through 100 ohm along points [(t, V)], a signed trim a
     group on all four slicers, and both phases clocked, with 50 ps edges or, where ev_edge gives them,
@@ -1028,12 +1140,7 @@ def slicer_deck(vdd, references, ev_width, trims, points, probes, ev_edge=None):
         high = ev_width - 50e-12
         ev = [f"pulse(0 {vdd} {(FIRST_GROUP + EV_DELAY + phase * UI) * 1e12:.1f}p 50p 50p {high * 1e12:.1f}p 2n)"
               for phase in (0, 1)]
-    lines += [
-        f"iib vddb ib dc {IBIAS['fe']}",
-        "vtxp txp 0 dc 0",
-        f"xfe txp pad vmid ib 0 0 0 refh refl ev0 ev1 {' '.join(pins)} qn0 qn1 qp0 qp1 vddl 0 rx_frontend",
-        f"vpad pad_s 0 pwl({pwl})",
-        "rpad pad_s pad 100",
+    lines += lone_frontend(pins, pwl) + [
         f"vev0 ev0_s 0 {ev[0]}",
         f"vev1 ev1_s 0 {ev[1]}",
         "rev0 ev0_s ev0 100", "rev1 ev1_s ev1 100",
@@ -1319,6 +1426,12 @@ def characterise(env):
     out["clamp_cpu_s"] = sum(cpu for _, cpu in CPU[runs:])
     out.update(clamp_figures(out["clamp_points"], out["clamp_dv"], out["clamp_i"], own, far, out["node_cap"]))
 
+    out.update(measure_data_shift(env, out))
+    out["release_shift_mv"] = out["release_shift"] * 1e3
+    out["data_shift_mv"] = out["data_shift"] * 1e3
+    out["data_shift_tau_ns"] = out["data_shift_tau"] * 1e9
+    out["data_shift_rms_mv"] = out["data_shift_rms"] * 1e3
+
     ladder = measure_ladder(env)
     out.update(ladder)
     out["vmid_error_mv"] = (ladder["vmid"] - vdd / 2) * 1e3
@@ -1338,7 +1451,8 @@ MODEL_FIGURES = ["delay_span_ps", "delay_step_max_ps", "delay_step_min_ps", "ev_
                  "xtalk_near_mv", "xtalk_far_mv", "node_cap_ff", "tau_fast_ns",
                  "clamp_above_na", "clamp_below_na", "fast_above_ua", "fast_below_ua",
                  "slicer_in_ff", "node_total_ff", "vmid_error_mv", "ladder_lsb_mv", "ladder_settle_ns",
-                 "ladder_tau_ns", "ladder_step_lsb", "ladder_monotonic", "refh_kick_mv", "refl_kick_mv", "ev_rise_ps", "aperture_n_ps", "aperture_p_ps"]
+                 "ladder_tau_ns", "ladder_step_lsb", "ladder_monotonic", "refh_kick_mv", "refl_kick_mv", "ev_rise_ps", "aperture_n_ps", "aperture_p_ps",
+                 "release_shift_mv", "data_shift_mv", "data_shift_tau_ns", "data_shift_rms_mv"]
 MODEL_FIGURES += ["clamp_prbs_wander_mv", "clamp_prbs_tau_us", "clamp_dc_wander_mv", "clamp_dc_tau_us"]
 MODEL_FIGURES += [f"clamp_{k}_{tag}_{unit}" for tag in ("m50", "m20", "p20", "p50")
                   for k, unit in (("e", "mv"), ("i", "na"), ("dc_i", "na"))]
@@ -1352,7 +1466,7 @@ PARAMETERS = [("vdd", None), ("corner", None), ("ui", None), ("step_dt", None), 
               ("own_rise", STEP_COUNT), ("own_fall", STEP_COUNT), ("far_rise", STEP_COUNT),
               ("far_fall", STEP_COUNT), ("xtalk_near_rise", STEP_COUNT), ("xtalk_far_rise", STEP_COUNT),
               ("clamp_dv", "clamp"), ("clamp_i", "clamp"), ("fast_i", "clamp"), ("node_cap", None),
-              ("vmid", None), ("refh_level", 64), ("refl_level", 64), ("ladder_tau", None),
+              ("release_shift", None), ("data_shift", None), ("data_shift_tau", None), ("vmid", None), ("refh_level", 64), ("refl_level", 64), ("ladder_tau", None),
               ("offset_n0", 64), ("offset_n1", 64), ("offset_p0", 64), ("offset_p1", 64),
               ("delay_ev", 16), ("ev_width", None), ("aperture_n", None), ("aperture_p", None),
               ("clock_path", None), ("tx_latency", None),
@@ -1365,7 +1479,8 @@ def link_parameters(env, ch):
         "delay_ev": ch["strobes"], "clock_path": ch["clock_delay"], "tx_latency": ch["tx"],
     }
     for name in ("own_rise", "own_fall", "far_rise", "far_fall", "xtalk_near_rise", "xtalk_far_rise",
-                 "clamp_dv", "clamp_i", "fast_i", "node_cap", "vmid", "refh_level", "refl_level",
+                 "clamp_dv", "clamp_i", "fast_i", "node_cap", "release_shift", "data_shift",
+                 "data_shift_tau", "vmid", "refh_level", "refl_level",
                  "ladder_tau", "ev_width", "aperture_n", "aperture_p"):
         params[name] = ch[name]
     for s in SLICERS:
@@ -1455,14 +1570,18 @@ def lane_codes(trained):
 
 # Transistor lane
 
-# Start-up. Die L's dividers leave reset at once, die R's once the forwarded clock has settled
-# from the operating point, where it stood still. Each die's transmit flip-flops hold their
-# operating-point state until ck250 runs, so the drivers reach 0 only two ck250 periods later,
-# and every driver edge before that kicks the RefL line through the tie switch. The tie opens
-# once the line has settled again.
-T_RST = {"l": 3.5e-9, "r": 13.5e-9}     # between two die-clock rising edges
+# Power-up. The supplies, the bench bias and every logic input rise from 0 over RAMP with reset
+# asserted, so the transient starts from an operating point with everything at 0. The ladder's
+# decoupling then needs up to 146 ns (ss_cold) to come within 0.5 mV through the 15 kohm string,
+# so reset is held POWER_UP longer than the lane needs once its clocks run, and every later time
+# moves with it. The bench clock runs from the start, because tx_mux21 has no reset. A die without
+# a clock can hold its driver at 1, and the driver's fall at the first ck500 edges would kick the
+# RefL line through the tie too late to settle.
+RAMP = 2e-9
+POWER_UP = 100e-9
+T_RST = {"l": POWER_UP + 3.5e-9, "r": POWER_UP + 13.5e-9}     # between two die-clock rising edges
 DATA_AFTER = 1.2e-9     # the logic's registers change this long after ck250 rises
-T_RELEASE = 45e-9       # tie switch opens
+T_RELEASE = POWER_UP + 45e-9       # tie switch opens
 T_REFL = T_RELEASE + 1e-9    # RefL code steps from the restore code to the trained code
 T_PRBS = T_RELEASE + 3e-9    # first ck250 rising edge on or after this carries PRBS7
 T_COMPARE = T_PRBS + 25e-9   # pipelines full; bits and eye are judged from here
@@ -1481,14 +1600,22 @@ def lane_deck(env, ch, codes):
     vdd = env["vdd"]
     lines = [includes(), f".include {os.path.join(ROOT, 'benches/die.spice')}",
              f".include {os.path.join(ROOT, 'benches/lane.spice')}",
-             f".param cnode={ch['cnode']:.5g}",
-             supplies(vdd), "vvmidb vmidb 0 dc {vdd/2}",
-             clock_pair("ckl", "ckbl", vdd, 0.5e-9)]
+             f".param cnode={ch['cnode']:.5g}"]
+    lines += [f"v{n} {n} 0 pwl(0 0 {RAMP:.4e} {level:.6g})"
+              for n, level in (("vddl", vdd), ("vddr", vdd), ("vddb", vdd), ("vmidb", vdd / 2))]
+    lines.append(clock_pair("ckl", "ckbl", vdd, 0.5e-9))
+
+    def pin(net, level):
+        return logic_pwl(net, [(0.0, level)], vdd, resistance=1000, ramp=RAMP)
+
+    def bias(net, current):
+        return f"i{net} vddb {net} pwl(0 0 {RAMP:.4e} {current:.6g})"
+
     sent = {}
     for side in "lr":
         shift = 0.0 if side == "l" else ch["clock_delay"]
         p = f"{side}_"
-        lines.append(logic_pwl(p + "rst", [(0.0, 1), (T_RST[side] + shift, 0)], vdd))
+        lines.append(logic_pwl(p + "rst", [(0.0, 1), (T_RST[side] + shift, 0)], vdd, ramp=RAMP))
 
         # ck250 rises on the first die-clock rising edge after reset, then every 4 ns
         first = T_RST[side] + shift + PERIOD / 2 + ch["divider"]
@@ -1502,27 +1629,27 @@ def lane_deck(env, ch, codes):
             tl = [(0.0, 0)]
             for k in range(word, words):
                 tl.append((first + 2 * PERIOD * k + DATA_AFTER, bits[4 * (k - word) + j]))
-            lines.append(logic_pwl(p + f"d{j}", tl, vdd))
+            lines.append(logic_pwl(p + f"d{j}", tl, vdd, ramp=RAMP))
 
         # start-up: node tied to the RefL line at the restore code, then released
-        lines.append(logic_pwl(p + "tie_l", [(0.0, 1), (T_RELEASE, 0)], vdd))
-        lines.append(static_pin(p + "tie_h", 0, vdd))
-        lines.append(static_pin(p + "fast", 0, vdd))
+        lines.append(logic_pwl(p + "tie_l", [(0.0, 1), (T_RELEASE, 0)], vdd, ramp=RAMP))
+        lines.append(pin(p + "tie_h", 0))
+        lines.append(pin(p + "fast", 0))
         restore = bits_of(codes["restore_code"], 6)
         refh, refl = bits_of(codes[f"refh_code_{side}"], 6), bits_of(codes[f"refl_code_{side}"], 6)
         for i in range(6):
-            lines.append(static_pin(p + f"rh{i}", refh[i], vdd))
-            lines.append(logic_pwl(p + f"rl{i}", [(0.0, restore[i]), (T_REFL, refl[i])], vdd))
+            lines.append(pin(p + f"rh{i}", refh[i]))
+            lines.append(logic_pwl(p + f"rl{i}", [(0.0, restore[i]), (T_REFL, refl[i])], vdd, ramp=RAMP))
         delay = bits_of(codes[f"delay_code_{side}"], 4)
         for i in range(4):
-            lines.append(static_pin(p + f"c{i}", delay[i], vdd))
+            lines.append(pin(p + f"c{i}", delay[i]))
         for slicer in SLICERS:
             for i, b in enumerate(bits_of(codes[f"trim_{slicer}_{side}"], 6)):
-                lines.append(static_pin(p + f"t{slicer}_{i}", b, vdd))
+                lines.append(pin(p + f"t{slicer}_{i}", b))
 
         # bias from the bench supply
-        for pin, key in (("ibias_fe", "fe"), ("ibias_dl", "dl")):
-            lines.append(f"i{p}{pin} vddb {p}{pin} dc {IBIAS[key]}")
+        for net, key in (("ibias_fe", "fe"), ("ibias_dl", "dl")):
+            lines.append(bias(p + net, IBIAS[key]))
 
         # aggressors switch with this die's own bits
         for agg in ("sa", "sb"):
@@ -1534,8 +1661,8 @@ def lane_deck(env, ch, codes):
                 tl.append((t, abits[k]))
                 k += 1
                 t += UI
-            lines.append(logic_pwl(p + agg, tl, vdd))
-    lines.append(f"ir_ibias_ck vddb r_ibias_ck dc {IBIAS['ck']}")
+            lines.append(logic_pwl(p + agg, tl, vdd, ramp=RAMP))
+    lines.append(bias("r_ibias_ck", IBIAS["ck"]))
 
     rx = " ".join(f"v({s}_{n})" for s in "lr" for n in
                   ["rck250", "q0", "q1", "q2", "q3", "own0", "own1", "own2", "own3"])
@@ -1589,21 +1716,26 @@ def clock_edges(scale, values, vth):
     return [t for t, d in crossings(scale, values, vth) if d > 0]
 
 
-def mean_between(scale, values, start, stop):
-    """Time average of a waveform from start to stop, by the trapezoidal rule over its own points."""
-    if not scale[0] <= start < stop <= scale[-1]:
-        raise BenchError(f"{start:.6g} to {stop:.6g} s is not inside the waveform "
-                         f"({scale[0]:.6g} to {scale[-1]:.6g} s)")
-    times = [start] + [t for t in scale if start < t < stop] + [stop]
-    levels = [value_at(scale, values, t) for t in times]
-    area = sum((b - a) * (u + v) / 2 for a, b, u, v in zip(times, times[1:], levels, levels[1:]))
-    return area / (stop - start)
-
-
-def tie_level(node, side):
-    """The node's level on the tie just before the release. The slicers' kicks ripple the tied node by
-    a few millivolts at every evaluation edge, so the mean over the last clock period is taken."""
-    return mean_between(node["scale"], column(node, f"v(pad{side})"), T_RELEASE - PERIOD, T_RELEASE)
+def release_level(node, edges, side, vth):
+    """The node's level at its own strobes after the release and before any driver that reaches it
+    crosses. The model's node exists only at the strobes, and there it already carries the tie
+    switch's charge and the slicers' state, which a mean over the tied node's ripple does not."""
+    first = []
+    for name, net in EDGE_NETS.items():
+        if name.startswith("clock"):
+            continue
+        wave = node if name.startswith("own") else edges
+        later = [t for t, _ in crossings(wave["scale"], column(wave, net), vth) if t > T_RELEASE]
+        if later:
+            first.append(later[0])
+    quiet_until = min(first) if first else node["scale"][-1]
+    strobes = strobes_of(node, (f"v(x{side}.ev0)", f"v(x{side}.ev1)"), vth, T_RELEASE + 0.2e-9,
+                         quiet_until - 0.2e-9)
+    if len(strobes) < 2:
+        raise BenchError(f"die {side.upper()} has {len(strobes)} strobes between the release and the "
+                         "first driver crossing, at least 2 needed")
+    scale, pad = node["scale"], column(node, f"v(pad{side})")
+    return sum(value_at(scale, pad, t) for t in strobes) / len(strobes)
 
 
 def stimulus_text(node, edges, vth):
@@ -1611,7 +1743,7 @@ def stimulus_text(node, edges, vth):
     lines = ["# transistor lane stimulus, times in seconds from the start of the transient",
              f"t_release = {T_RELEASE:.7g}", f"t_refl_change = {T_REFL:.7g}",
              f"t_compare = {T_COMPARE:.7g}", f"t_stop = {T_STOP:.7g}"]
-    lines += [f"tie_level_{side} = {tie_level(node, side):.7g}" for side in "lr"]
+    lines += [f"release_level_{side} = {release_level(node, edges, side, vth):.7g}" for side in "lr"]
     for name, net in EDGE_NETS.items():
         wave = node if name.startswith("own") else edges
         scale, values = wave["scale"], column(wave, net)
@@ -1670,56 +1802,9 @@ def margin_error_pct(model, transistors):
     return abs(model - transistors) / transistors * 100
 
 
-def operating_point(text, needed=("padl", "padr")):
-    """Node voltages from ngspice's 'print all' after an operating point. Device-internal nodes and
-    branch currents (names with a #) are left out."""
-    nodes = {}
-    for line in text.splitlines():
-        if not line.strip():
-            continue
-        name, equals, value = line.partition("=")
-        name = name.strip()
-        try:
-            level = float(value)
-        except ValueError:
-            level = math.nan
-        if not equals or not name or not math.isfinite(level):
-            raise BenchError(f"operating point line not understood: {line.strip()}")
-        if "#" not in name:
-            nodes[name] = level
-    missing = [n for n in needed if n not in nodes]
-    if missing:
-        raise BenchError("the operating point holds no " + ", ".join(missing))
-    return nodes
-
-
-def lane_nodesets(env, body):
-    """Every node's level at the lane's operating point, as nodesets for the transient run.
-
-    KLU's gmin and source stepping fail on the lane's operating point at some delay codes (delay code
-    9 at tt), while the sparse solver finds it in about 20 s. We therefore solve it once with the
-    sparse solver and start KLU's Newton iteration there. The sources, and so the start-up, are those
-    of the lane deck itself."""
-    deck = body[:body.index(".control")] + "\n".join([
-        ".options sparse",
-        ".control",
-        "op",
-        "print all > operating_point.txt",
-        ".endc",
-    ])
-    _, folder = simulate(env, "lane_op", deck, [])
-    path = os.path.join(folder, "operating_point.txt")
-    if not os.path.isfile(path):
-        raise BenchError(f"the lane's operating point run wrote no {path}")
-    with open(path) as text:
-        nodes = operating_point(text.read())
-    return "\n".join(f".nodeset v({name})={level:.9g}" for name, level in nodes.items())
-
-
 def run_lane(env, ch, codes):
     body, sent = lane_deck(env, ch, codes)
-    nodesets = lane_nodesets(env, body)
-    _, folder = simulate(env, "lane", nodesets + "\n" + body, [])
+    _, folder = simulate(env, "lane", body, [], shunt=False)
     for side, bits in sent.items():
         with open(os.path.join(folder, f"sent_{side}.txt"), "w") as out:
             out.write("".join(str(b) for b in bits) + "\n")
@@ -1787,6 +1872,229 @@ def compare_with_model(env, params_path):
     return result
 
 
+# Eye budget (design review L4). Each item is a loss in mV, and the far step of a node without the
+# slice less one phase's items is that phase's budget eye, which the lane's eye is held against.
+
+# The kick deck's data start at KICK_START, and its lines settle under them for five of their
+# time constants before BUDGET_BITS strobes are judged.
+KICK_START = 2e-9
+BUDGET_SETTLE = 20e-9
+BUDGET_BITS = 80
+BUDGET_MIN_STROBES = 8
+
+# link_model margin runs of the budget: the lane as it ran, RefL settled from the start, then the
+# node's mean held from t_compare as well, then the own and far steps ideal as well
+BUDGET_RUNS = {"free": [], "lines": ["--lines", "settled"],
+               "held": ["--lines", "settled", "--mean", "held"],
+               "ideal": ["--lines", "settled", "--mean", "held", "--steps", "ideal"]}
+BUDGET_ITEMS = ["slice", "xtalk_near_a", "xtalk_near_b", "xtalk_far_a", "xtalk_far_b", "xtalk_unseen",
+                "settling", "ref_settling", "kick", "class_offset", "wander"]
+PHASE_TAGS = [f"{s}{p}" for s in "lr" for p in "01"]
+
+
+def measure_bare_far_step(env):
+    """Far step at die L's node with only the drivers and their driving capacitors on the bond, and
+    the node's whole 150 fF (pad and slicer inputs) as the bond's plain capacitor."""
+    vdd = env["vdd"]
+    first = 4e-9
+    lines = [includes(), supplies(vdd), "vvmidb vmidb 0 dc {vdd/2}"]
+
+    # Each node is held at vmid through 100 Mohm, as the aggressor electrodes are (tau about 45 us),
+    # so that the deck has an operating point without a clamp.
+    for side in "lr":
+        lines += [f"xdrv{side} s{side} txp{side} vdd{side} 0 tx_driver",
+                  f"xcd{side} txp{side} pad{side} cap_cmim {CD_SIZE}",
+                  f"rhold{side} pad{side} vmidb 100meg"]
+    lines += [
+        f"xbd padl padr nal nbl nar nbr bond_data cnode={NODE_TOTAL:.5g}",
+        "xagla agla nal vmidb vddb 0 aggressor",
+        "xaglb aglb nbl vmidb vddb 0 aggressor",
+        "xagra agra nar vmidb vddb 0 aggressor",
+        "xagrb agrb nbr vmidb vddb 0 aggressor",
+    ]
+    lines += [f"v{net} {net} 0 dc 0" for net in ("agla", "aglb", "agra", "agrb")]
+    lines += [logic_pwl("sl", [(0.0, 0)], vdd), logic_pwl("sr", [(0.0, 0), (first, 1)], vdd)]
+    lines += transient_to_file(f"5p {first + STEP_SPACING:.4e} 0 10p", "bare.txt", ["v(padl)", "v(txpr)"])
+    _, folder = simulate(env, "budget_bare", "\n".join(lines), [])
+    wave = read_waveform(os.path.join(folder, "bare.txt"))
+    step = step_response(wave, "v(padl)", "v(txpr)", 1, first - 0.5e-9, first + STEP_SPACING - 0.1e-9, vdd / 2)
+    return step[-1]
+
+
+def kick_deck(vdd, ch, trims):
+    """The front end alone with the lane's trims (6-bit codes by slicer), both phases clocked, and its
+    node driven to vmid + (own - 1/2) aV + (far - 1/2) bV by PRBS7 own and far bits that change half a
+    UI before each strobe, so that every slicer's decision follows the data as in the lane."""
+    own, far = ch["own_rise"][-1], ch["far_rise"][-1]
+    first = KICK_START
+    count = round((BUDGET_SETTLE - KICK_START) / UI) + BUDGET_BITS
+    stop = first + count * UI
+    lines = [includes(), supplies(vdd)]
+    lines += reference_lines([("refh", f"{vdd / 2 + own / 2:.6f}"), ("refl", f"{vdd / 2 - own / 2:.6f}"),
+                              ("vmid", "{vdd/2}")])
+
+    pins = []
+    for slicer in SLICERS:
+        for bit, level in enumerate(bits_of(trims[slicer], 6)):
+            pins.append(f"t{slicer}_{bit}")
+            lines.append(static_pin(pins[-1], level, vdd))
+
+    points = [(0.0, vdd / 2 - (own + far) / 2)]
+    own_bits, far_bits = prbs7(count, SEEDS["l"]), prbs7(count, SEEDS["r"])
+    for k, (o, f) in enumerate(zip(own_bits, far_bits)):
+        change = first + (k - 0.5) * UI
+        points += [(change, points[-1][1]), (change + 50e-12, vdd / 2 + (o - 0.5) * own + (f - 0.5) * far)]
+    pwl = " ".join(f"{t * 1e12:.1f}p {v:.6f}" for t, v in points)
+
+    lines += lone_frontend(pins, pwl)
+    for phase in (0, 1):
+        pulses = ev_pwl(first + phase * UI, stop, ch["ev_edge"], ch["ev_width"], vdd)
+        lines += [f"vev{phase} ev{phase}_s 0 {pulses}", f"rev{phase} ev{phase}_s ev{phase} 100"]
+    lines.append(".options method=gear")
+    lines += transient_to_file(f"20p {stop * 1e12:.0f}p 0 100p", "kick.txt",
+                               ["v(pad)", "v(refh)", "v(refl)", "v(ev0)", "v(ev1)"])
+    return "\n".join(lines)
+
+
+def line_spread(wave, strobes, own, own_level, refh, refl, vth, after):
+    """Spread (highest less lowest) of RefH at the strobes where the own bit is 1 and of RefL where it
+    is 0: the reference that each class is judged against."""
+    scale = wave["scale"]
+    picked = {1: [], 0: []}
+    for t in strobes_of(wave, strobes, vth, after, scale[-1]):
+        bit = 1 if value_at(scale, column(wave, own), t) > own_level else 0
+        picked[bit].append(value_at(scale, column(wave, refh if bit else refl), t))
+    for bit, line in ((1, "RefH"), (0, "RefL")):
+        if len(picked[bit]) < BUDGET_MIN_STROBES:
+            raise BenchError(f"only {len(picked[bit])} strobes pick {line}, at least {BUDGET_MIN_STROBES} needed")
+    return max(picked[1]) - min(picked[1]), max(picked[0]) - min(picked[0])
+
+
+def measure_kick(env, ch, trims, side):
+    """Spread of RefH and RefL at the strobes where each is picked, in the kick deck on a die's trims."""
+    vdd = env["vdd"]
+    _, folder = simulate(env, f"budget_kick_{side}", kick_deck(vdd, ch, trims), [])
+    wave = read_waveform(os.path.join(folder, "kick.txt"))
+    return line_spread(wave, ("v(ev0)", "v(ev1)"), "v(pad)", vdd / 2, "v(refh)", "v(refl)", vdd / 2,
+                       BUDGET_SETTLE - 0.25e-9)
+
+
+def class_centres(wave, side, far, phase, vth, after):
+    """Middle of each own-bit class's eye at the phase's strobes: the lowest far-1 and the highest far-0
+    sample against the picked reference. The merged eye loses the distance between the two."""
+    scale = wave["scale"]
+    node, own = column(wave, f"v(pad{side})"), column(wave, f"v(x{side}.txp)")
+    other = column(wave, f"v(x{far}.txp)")
+    refh, refl = column(wave, f"v(x{side}.refh)"), column(wave, f"v(x{side}.refl)")
+    seen = {(o, f): [] for o in (0, 1) for f in (0, 1)}
+    for t in strobes_of(wave, (f"v(x{side}.ev{phase})",), vth, after, scale[-1]):
+        o = 1 if value_at(scale, own, t) > vth else 0
+        f = 1 if value_at(scale, other, t) > vth else 0
+        seen[o, f].append(value_at(scale, node, t) - value_at(scale, refh if o else refl, t))
+    for (o, f), values in seen.items():
+        if not values:
+            raise BenchError(f"no strobe of die {side.upper()} phase {phase} with own bit {o} and far bit {f}")
+    return {o: 0.5 * (min(seen[o, 1]) + max(seen[o, 0])) for o in (0, 1)}
+
+
+def model_figure(models, run, name):
+    if name not in models.get(run, {}):
+        raise BenchError(f"link_model margin ({run}) printed no {name}")
+    return models[run][name]
+
+
+def eye_budget(far_bare, ch, models, kicks, lane_kicks, lane_centres, lane_result):
+    """Each phase's eye budget, and the figures of the phase whose budget eye is lowest.
+
+    We budget each phase on its own and take the lowest of the four sums, because eye_mv is the lowest
+    of the four phases' eyes and the settling, the RefL settling, the class offset, the kick (per die)
+    and the wander (per die) differ between phases. The far step, the slice and the crosstalk are the
+    same for all four. models holds the figures of the BUDGET_RUNS, kicks and lane_kicks each die's
+    (RefH, RefL) spreads in V, lane_centres each phase's {own bit: centre} in V and lane_result the
+    lane's own figures. Class eyes enter as the mean of the two own-bit classes, and the merged eye
+    falls below that mean by the distance between their centres."""
+    far = ch["far_rise"][-1] * 1e3
+
+    # The bond model couples both neighbours of a die alike, so the link deck's one near and one
+    # far neighbour stand for both.
+    near, remote = ch["xtalk_near_rise"][-1] * 1e3, ch["xtalk_far_rise"][-1] * 1e3
+
+    def class_eye(run, tag):
+        return 0.5 * sum(model_figure(models, run, f"eye_own{o}_{tag}_mv") for o in (1, 0))
+
+    phases = {}
+    for tag in PHASE_TAGS:
+        side = tag[0]
+        centres = [model_figure(models, "free", f"centre_own{o}_{tag}_mv") for o in (1, 0)]
+        mean_change = (model_figure(models, "free", f"node_error_{side}_mv") -
+                       model_figure(models, "free", f"node_error_start_{side}_mv"))
+        items = {
+            "far_step": far_bare * 1e3,
+            "slice": far_bare * 1e3 - far,
+            "xtalk_near_a": near, "xtalk_near_b": near, "xtalk_far_a": remote, "xtalk_far_b": remote,
+            "xtalk_unseen": far - 2 * near - 2 * remote - class_eye("ideal", tag),
+            "settling": class_eye("ideal", tag) - class_eye("held", tag),
+            "ref_settling": class_eye("lines", tag) - class_eye("free", tag),
+            "kick": 0.5 * (kicks[side][0] + kicks[side][1]) * 1e3,
+            "class_offset": abs(centres[0] - centres[1]),
+            "wander": abs(mean_change),
+        }
+        items["eye"] = items["far_step"] - sum(items[k] for k in BUDGET_ITEMS)
+        items["kick_lane"] = 0.5 * (lane_kicks[side][0] + lane_kicks[side][1]) * 1e3
+        items["class_offset_lane"] = abs(lane_centres[tag][1] - lane_centres[tag][0]) * 1e3
+        phases[tag] = items
+
+    worst = min(PHASE_TAGS, key=lambda tag: phases[tag]["eye"])
+    result = {f"budget_{k}_mv": v for k, v in phases[worst].items()}
+    result.update({f"budget_eye_{tag}_mv": phases[tag]["eye"] for tag in PHASE_TAGS})
+    if "eye_mv" not in lane_result:
+        raise BenchError("the lane gave no eye_mv to hold the budget against")
+    result["budget_error_mv"] = lane_result["eye_mv"] - result["budget_eye_mv"]
+    return result, worst
+
+
+def budget_model_runs(env, params):
+    """The lane's comparison on the link model once for each of BUDGET_RUNS."""
+    base = ["margin", params, "--codes", os.path.join(env["dir"], "lane_codes.txt"),
+            "--bits", os.path.join(env["dir"], "lane_stimulus.txt")]
+    return {run: link_model(base + options) for run, options in BUDGET_RUNS.items()}
+
+
+def lane_budget(env, ch, codes, params, lane_result):
+    """Eye budget of the lane that just ran: short decks, the model's runs and the lane's waveform."""
+    start = bench_cpu()
+    vdd = env["vdd"]
+    far_bare = measure_bare_far_step(env)
+
+    # one kick deck serves both dies while their trims agree
+    kicks = {}
+    for side in "lr":
+        trims = {s: codes[f"trim_{s}_{side}"] for s in SLICERS}
+        other = "r" if side == "l" else "l"
+        if other in kicks and all(trims[s] == codes[f"trim_{s}_{other}"] for s in SLICERS):
+            kicks[side] = kicks[other]
+        else:
+            kicks[side] = measure_kick(env, ch, trims, side)
+
+    node = read_waveform(os.path.join(env["dir"], "lane", "node.txt"))
+    lane_kicks, lane_centres = {}, {}
+    for side, far in (("l", "r"), ("r", "l")):
+        lane_kicks[side] = line_spread(node, (f"v(x{side}.ev0)", f"v(x{side}.ev1)"), f"v(x{side}.txp)", vdd / 2,
+                                       f"v(x{side}.refh)", f"v(x{side}.refl)", vdd / 2, T_COMPARE)
+        for phase in "01":
+            lane_centres[side + phase] = class_centres(node, side, far, phase, vdd / 2, T_COMPARE)
+
+    result, worst = eye_budget(far_bare, ch, budget_model_runs(env, params), kicks, lane_kicks, lane_centres,
+                               lane_result)
+    result["budget_cpu_s"] = bench_cpu() - start
+    return result, worst
+
+
+BUDGET_FIGURES = ["budget_far_step_mv"] + [f"budget_{k}_mv" for k in BUDGET_ITEMS]
+BUDGET_FIGURES += ["budget_kick_lane_mv", "budget_class_offset_lane_mv", "budget_eye_mv"]
+BUDGET_FIGURES += [f"budget_eye_{tag}_mv" for tag in PHASE_TAGS] + ["budget_error_mv", "budget_cpu_s"]
+
+
 LANE_FIGURES = ["bit_errors", "bits_each_way", "bit_errors_l", "bit_errors_r", "bits_l", "bits_r", "eye_mv",
                 "margin_mv"]
 LANE_FIGURES += [f"{k}_{s}{p}{c}_mv" for s in "lr" for p in "01"
@@ -1797,10 +2105,23 @@ COMPARISON_FIGURES = ["margin_model_mv", "eye_model_mv"]
 COMPARISON_FIGURES += [f"margin_model_{s}{p}_mv" for s in "lr" for p in "01"]
 
 
+def bench_cpu():
+    """CPU seconds of this bench so far: its own and every finished child's (ngspice, link_model, measure)."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def main():
     if len(sys.argv) != 2 or sys.argv[1] not in ("model", "lane"):
         print("usage: lane.py model|lane", file=sys.stderr)
         return 2
+    try:
+        return run_bench(sys.argv[1])
+    finally:
+        print(f"bench CPU: {bench_cpu():.0f} s", file=sys.stderr)
+
+
+def run_bench(kind):
     try:
         env = environment()
         ch = characterise(env)
@@ -1816,7 +2137,7 @@ def main():
         with open(params, "w") as out:
             out.write(parameter_text(link_parameters(env, ch)))
         trained = link_model(["train", params])
-        if sys.argv[1] == "model":
+        if kind == "model":
             for k, v in trained.items():
                 print(f"{'train_' + k if k in MODEL_FIGURES else k} = {v:.6g}")
             return 0
@@ -1826,7 +2147,10 @@ def main():
             out.write("".join(f"{k} = {v}\n" for k, v in codes.items()))
         for k, v in codes.items():
             print(f"{k} = {v}")
+        characterised = len(CPU)
         result = run_lane(env, ch, codes)
+        for name, cpu in CPU[characterised:]:
+            print(f"{name}: {cpu:.1f} s CPU", file=sys.stderr)
         for k in LANE_FIGURES:
             print(f"{k} = {result[k]:.4g}")
         comparison = compare_with_model(env, params)
@@ -1840,6 +2164,12 @@ def main():
         else:
             print(f"lane bench: no margin_error_pct, because the transistor lane's margin is "
                   f"{result['margin_mv']:.3g} mV", file=sys.stderr)
+
+        budget, worst = lane_budget(env, ch, codes, params, result)
+        print(f"lane bench: eye budget items of die {worst[0].upper()} phase {worst[1]}, whose budget eye "
+              "is the lowest", file=sys.stderr)
+        for k in BUDGET_FIGURES:
+            print(f"{k} = {budget[k]:.4g}")
     except BenchError as e:
         print(f"lane bench failed: {e}", file=sys.stderr)
         return 1

@@ -1003,6 +1003,7 @@ class Parameters(unittest.TestCase):
         p = {"vdd": 1.2, "corner": "tt", "ui": 1e-9, "step_dt": 5e-12, "node_cap": 450e-15, "vmid": 0.6,
              "ladder_tau": 14e-9, "ev_width": 530e-12, "clock_path": 501e-12, "tx_latency": 329e-12,
              "step_t0": -200e-12, "aperture_n": 52e-12, "aperture_p": 96e-12,
+             "release_shift": -1.2e-3, "data_shift": -1.9e-3, "data_shift_tau": 8.6e-9,
              "clamp_dv": [-0.1, 0.0, 0.1], "clamp_i": [3e-9, 0.0, -3e-9], "fast_i": [3e-7, 0.0, -3e-7],
              "refh_level": [0.8] * 64, "refl_level": [0.4] * 64, "delay_ev": [1.2e-9] * 16}
         for name in ("own_rise", "own_fall", "far_rise", "far_fall", "xtalk_near_rise", "xtalk_far_rise"):
@@ -1021,6 +1022,8 @@ class Parameters(unittest.TestCase):
         self.assertIn("corner = tt", text)
         self.assertIn("step_t0 = -2e-10", text)
         self.assertIn("aperture_p = 9.6e-11", text)
+        self.assertIn("data_shift = -0.0019", text)
+        self.assertIn("data_shift_tau = 8.6e-09", text)
 
     def test_characterised_step_start(self):
         params = lane.link_parameters({"vdd": 1.2, "corner": "tt"}, self.characterised())
@@ -1178,14 +1181,15 @@ class LaneStimulus(unittest.TestCase):
 
     def test_driver_starting_high_loses_first_fall(self):
         times = self.times()
-        values = [1.2 if t < 5e-9 or t > 60.5e-9 else 0.0 for t in times]
+        rise = lane.T_RELEASE + 15.5e-9
+        values = [1.2 if t < 5e-9 or t > rise else 0.0 for t in times]
         edges = lane.driver_edges(times, values, 0.6, lane.T_RELEASE)
         self.assertEqual(len(edges), 1)
-        self.assertAlmostEqual(edges[0], 60.5e-9, delta=self.STEP)
+        self.assertAlmostEqual(edges[0], rise, delta=self.STEP)
 
     def test_driver_high_at_release_fails(self):
         times = self.times()
-        values = [1.2 if t < 60e-9 else 0.0 for t in times]
+        values = [1.2 if t < lane.T_RELEASE + 15e-9 else 0.0 for t in times]
         with self.assertRaises(lane.BenchError):
             lane.driver_edges(times, values, 0.6, lane.T_RELEASE)
 
@@ -1195,54 +1199,68 @@ class LaneStimulus(unittest.TestCase):
         self.assertAlmostEqual(edges[1] - edges[0], 2e-9, delta=self.STEP)
         self.assertAlmostEqual(edges[0], 0.5e-9, delta=self.STEP)
 
-    def waves(self, quiet=None):
+    # every driver holds 0 from just before the release until QUIET after it
+    QUIET = 4e-9
+    # strobes of die L phase 0 and 1 rise 0.5 ns and 1.5 ns into each period, die R's 0.3 ns later
+    STROBE = {"l": 0.5e-9, "r": 0.8e-9}
+
+    def waves(self, quiet=None, quiet_for=QUIET):
         times = self.times()
         node = {"time": times}
         edges = {"time": times}
         for k, (name, net) in enumerate(lane.EDGE_NETS.items()):
             values = self.square(times, 2e-9 if name.startswith("clock") else (k + 1) * 1e-9, 0.3e-9 * k)
+            if not name.startswith("clock"):
+                values = [0.0 if lane.T_RELEASE - 0.5e-9 < t < lane.T_RELEASE + quiet_for else v
+                          for t, v in zip(times, values)]
             if name == quiet:
                 values = [v if t < 50e-9 else 0.0 for t, v in zip(times, values)]
             (node if name.startswith("own") else edges)[net] = values
+        for side, delay in self.STROBE.items():
+            for phase in (0, 1):
+                node[f"v(x{side}.ev{phase})"] = self.square(times, 2e-9, delay + phase * 1e-9)
 
-        # tied nodes with a 4 mV ripple at every UI, then free
-        for side, level in (("l", 0.262), ("r", 0.248)):
-            node[f"v(pad{side})"] = [level + 0.004 * math.sin(2 * math.pi * t / 1e-9) if t < lane.T_RELEASE + 0.1e-9
-                                     else 0.6 for t in times]
+        # Tied nodes with a ripple, then released at a level that holds a 4 mV ripple between its
+        # strobes, so its mean lies 2 mV above the level at the strobes
+        for side, (tied, released) in (("l", (0.262, 0.255)), ("r", (0.248, 0.243))):
+            strobe = self.STROBE[side]
+            node[f"v(pad{side})"] = [
+                tied + 0.004 * math.sin(2 * math.pi * t / 1e-9) if t < lane.T_RELEASE
+                else released + 0.004 * math.sin(math.pi * (t - strobe) / 1e-9) ** 2
+                if t < lane.T_RELEASE + quiet_for else 0.6 for t in times]
         return wave_of(node), wave_of(edges)
 
     def test_stimulus_file(self):
         text = lane.stimulus_text(*self.waves(), 0.6)
         lines = dict(l.split(" = ") for l in text.splitlines() if " = " in l)
-        self.assertEqual(float(lines["t_release"]), lane.T_RELEASE)
-        self.assertEqual(float(lines["t_refl_change"]), lane.T_REFL)
+        self.assertAlmostEqual(float(lines["t_release"]), lane.T_RELEASE, delta=1e-15)
+        self.assertAlmostEqual(float(lines["t_refl_change"]), lane.T_REFL, delta=1e-15)
         own = [float(x) for x in lines["own_r"].split()]
         self.assertAlmostEqual(own[1] - own[0], 2e-9, delta=self.STEP)
         clock = [float(x) for x in lines["clock_l"].split()]
         self.assertAlmostEqual(clock[1] - clock[0], 2e-9, delta=self.STEP)
-        self.assertAlmostEqual(float(lines["tie_level_l"]), 0.262, delta=0.2e-3)
-        self.assertAlmostEqual(float(lines["tie_level_r"]), 0.248, delta=0.2e-3)
-        self.assertEqual(set(lines), {"t_release", "t_refl_change", "t_compare", "t_stop", "tie_level_l",
-                                      "tie_level_r"} | set(lane.EDGE_NETS))
+        self.assertAlmostEqual(float(lines["release_level_l"]), 0.255, delta=0.1e-3)
+        self.assertAlmostEqual(float(lines["release_level_r"]), 0.243, delta=0.1e-3)
+        self.assertEqual(set(lines), {"t_release", "t_refl_change", "t_compare", "t_stop", "release_level_l",
+                                      "release_level_r"} | set(lane.EDGE_NETS))
 
-    def test_tie_level_needs_the_node(self):
+    def test_release_level_needs_the_node(self):
         node, edges = self.waves()
         del node["v(padr)"]
         with self.assertRaises(lane.BenchError):
             lane.stimulus_text(node, edges, 0.6)
 
-    def test_mean_between_known_answers(self):
-        times = [k * 0.1e-9 for k in range(21)]
-        self.assertAlmostEqual(lane.mean_between(times, [t / 2e-9 for t in times], 0.0, 2e-9), 0.5)
-        self.assertAlmostEqual(lane.mean_between(times, [t / 2e-9 for t in times], 1.05e-9, 2e-9), 0.7625)
-        self.assertAlmostEqual(lane.mean_between(times, [1.0 if t < 1e-9 else 3.0 for t in times], 0.0, 2e-9),
-                               2.0, delta=0.06)
+    def test_release_level_needs_the_strobes(self):
+        node, edges = self.waves()
+        del node["v(xl.ev1)"]
+        with self.assertRaises(lane.BenchError):
+            lane.stimulus_text(node, edges, 0.6)
 
-    def test_mean_outside_the_waveform_fails(self):
-        times = [k * 0.1e-9 for k in range(21)]
-        for start, stop in ((-1e-9, 1e-9), (1e-9, 3e-9), (1e-9, 1e-9)):
-            with self.assertRaises(lane.BenchError):
-                lane.mean_between(times, [0.0] * 21, start, stop)
+    def test_release_level_needs_a_quiet_node(self):
+        # 1.2 ns of quiet holds one strobe of each die at most
+        node, edges = self.waves(quiet_for=1.2e-9)
+        with self.assertRaises(lane.BenchError):
+            lane.release_level(node, edges, "l", 0.6)
 
     def test_quiet_aggressor_fails(self):
         with self.assertRaises(lane.BenchError):
@@ -1256,40 +1274,295 @@ class LaneStimulus(unittest.TestCase):
             lane.stimulus_text(node, short, 0.6)
 
 
-class LaneOperatingPoint(FakeSimulator):
-    TEXT = ("ckbl = 1.200000e+00\npadl = 2.583050e-01\npadr = 2.583046e-01\n"
-            "n.xl.xdrv.xm1n.nsg13_lv_nmos#noi = 0.000000e+00\nvvddl#branch = -1.2e-05\n\nxl.xrxdiv.m = 1.19e+00\n")
+class TransientControl(unittest.TestCase):
+    def test_control_block(self):
+        lines = lane.transient_to_file("5p 1e-08 0 20p", "w.txt", ["v(a)", "v(b)"])
+        self.assertEqual(lines, [".control", "tran 5p 1e-08 0 20p", "set wr_singlescale", "set wr_vecnames",
+                                 "wrdata w.txt v(a) v(b)", ".endc"])
+
+
+class DataShift(unittest.TestCase):
+    STEP = 10e-12
+    OWN, FAR = 0.53, 0.11
+    RELEASED, TIED = 0.2545, 0.2580
+
+    def samples(self, shift, tau, count=64):
+        return [(lane.SHIFT_DATA + (k + 1) * 1e-9, shift * (1 - math.exp(-(k + 1) * 1e-9 / tau)))
+                for k in range(count)]
+
+    def test_fit_known_answers(self):
+        for shift, tau in ((-1.9e-3, 8.6e-9), (2.5e-3, 3e-9)):
+            s, t, rms = lane.data_shift_fit(self.samples(shift, tau), lane.SHIFT_DATA)
+            self.assertAlmostEqual(s, shift, delta=0.02 * abs(shift))
+            self.assertAlmostEqual(t, tau, delta=0.05 * tau)
+            self.assertLess(rms, 0.05e-3)
+
+    def test_fit_needs_samples_after_the_data(self):
+        with self.assertRaises(lane.BenchError):
+            lane.data_shift_fit(self.samples(-2e-3, 5e-9, count=10), lane.SHIFT_DATA)
+        with self.assertRaises(lane.BenchError):
+            lane.data_shift_fit([(lane.SHIFT_DATA - 1e-9, 0.0)] + self.samples(-2e-3, 5e-9), lane.SHIFT_DATA)
+
+    def test_interpolate(self):
+        x, y = [-1.0, 0.0, 2.0], [3.0, 1.0, -3.0]
+        self.assertAlmostEqual(lane.interpolate(x, y, -0.5), 2.0)
+        self.assertAlmostEqual(lane.interpolate(x, y, 1.0), -1.0)
+        self.assertAlmostEqual(lane.interpolate(x, y, 3.0), -5.0)
+        self.assertAlmostEqual(lane.interpolate(x, y, -2.0), 5.0)
+
+    def wave(self, shift, tau, clamp_current=0.0, cap=450e-15):
+        """The shift deck's waveforms: strobes 0.5 ns into each UI, own and far bits crossing 0.55 and
+        0.8 ns before them; the node holds a level for each UI and jumps 50 mV off it at strobes where
+        a bit has just changed, which must be skipped."""
+        stop = lane.SHIFT_DATA + (lane.SHIFT_BITS + 1) * 1e-9
+        times = [k * self.STEP for k in range(int(stop / self.STEP) + 1)]
+        own_bits, far_bits = lane.prbs7(lane.SHIFT_BITS, 0x7F), lane.prbs7(lane.SHIFT_BITS, 0x2A)
+
+        def bit(bits, t, lead):
+            k = math.floor((t - lane.SHIFT_DATA - 1e-9 + lead) / 1e-9 + 1e-9)
+            return bits[k] if 0 <= k < len(bits) else 0
+
+        columns = {"time": times, "v(padl)": [], "v(txpl)": [], "v(txpr)": [], "v(ev0)": [], "v(ev1)": []}
+        for t in times:
+            into = (t - 0.5e-9) % 1e-9
+            after_data = max(0.0, t - lane.SHIFT_DATA)
+            level = self.TIED if t < lane.SHIFT_RELEASE else self.RELEASED
+            o, f = bit(own_bits, t, lane.SHIFT_OWN_LEAD), bit(far_bits, t, lane.SHIFT_FAR_LEAD)
+            level += o * self.OWN + f * self.FAR + shift * (1 - math.exp(-after_data / tau))
+            level += clamp_current * after_data / cap
+            near = round((t - 0.5e-9) / 1e-9) * 1e-9 + 0.5e-9
+            changed = (bit(own_bits, near, lane.SHIFT_OWN_LEAD) != bit(own_bits, near - 1e-9, lane.SHIFT_OWN_LEAD)
+                       or bit(far_bits, near, lane.SHIFT_FAR_LEAD) != bit(far_bits, near - 1e-9, lane.SHIFT_FAR_LEAD))
+            if changed and abs(t - near) < 0.1e-9 and t > lane.SHIFT_DATA:
+                level += 0.05
+            columns["v(padl)"].append(level)
+            columns["v(txpl)"].append(1.2 * o)
+            columns["v(txpr)"].append(1.2 * f)
+            phase = round((t - 0.5e-9 - into) / 1e-9) % 2
+            high = into < 0.5e-9
+            columns["v(ev0)"].append(1.2 if high and phase == 0 else 0.0)
+            columns["v(ev1)"].append(1.2 if high and phase == 1 else 0.0)
+        return wave_of(columns)
+
+    def test_release_and_data_shift_known_answers(self):
+        clamp = ([-1.0, 1.0], [0.0, 0.0], 450e-15)
+        for shift, tau in ((-1.9e-3, 8.6e-9), (1.2e-3, 4e-9)):
+            release, s, t, rms = lane.release_and_data_shift(self.wave(shift, tau), 1.2, self.TIED,
+                                                              self.OWN, self.FAR, clamp)
+            self.assertAlmostEqual(release, self.RELEASED - self.TIED, delta=0.02e-3)
+            self.assertAlmostEqual(s, shift, delta=0.03 * abs(shift))
+            self.assertAlmostEqual(t, tau, delta=0.1 * tau)
+
+    def test_the_clamp_drift_is_taken_out(self):
+        # 10 nA on 450 fF moves the node 1.4 mV over the data, which the model adds itself
+        wave = self.wave(-1.9e-3, 8.6e-9, clamp_current=10e-9)
+        clamp = ([-1.0, 1.0], [10e-9, 10e-9], 450e-15)
+        _, s, _, _ = lane.release_and_data_shift(wave, 1.2, self.TIED, self.OWN, self.FAR, clamp)
+        self.assertAlmostEqual(s, -1.9e-3, delta=0.06e-3)
+        no_clamp = ([-1.0, 1.0], [0.0, 0.0], 450e-15)
+        _, s, _, _ = lane.release_and_data_shift(wave, 1.2, self.TIED, self.OWN, self.FAR, no_clamp)
+        self.assertGreater(s, -1.2e-3)
+
+    def test_missing_column_fails(self):
+        wave = self.wave(-1.9e-3, 8.6e-9)
+        del wave["v(txpr)"]
+        with self.assertRaises(lane.BenchError):
+            lane.release_and_data_shift(wave, 1.2, self.TIED, self.OWN, self.FAR, ([-1.0, 1.0], [0.0, 0.0], 450e-15))
+
+
+def source_values(deck, name):
+    """(t, level) of a PWL source of a deck, its times in seconds."""
+    line = next(l for l in deck.splitlines() if l.split() and l.split()[0] == name)
+    words = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    return [(float(words[i]), float(words[i + 1])) for i in range(0, len(words), 2)]
+
+
+class LaneDeck(unittest.TestCase):
+    VDD = 1.2
+    CLOCK_DELAY = 0.6e-9
+
+    def deck(self):
+        ch = {"cnode": 137.6e-15, "clock_delay": self.CLOCK_DELAY, "divider": 87e-12, "tx": 329e-12}
+        codes = {"restore_code": 50}
+        for side in "lr":
+            codes.update({f"refh_code_{side}": 31, f"refl_code_{side}": 22, f"delay_code_{side}": 9})
+            codes.update({f"trim_{s}_{side}": 33 for s in lane.SLICERS})
+        return lane.lane_deck({"vdd": self.VDD}, ch, codes)[0]
+
+    def test_supplies_and_bias_ramp_from_zero(self):
+        deck = self.deck()
+        for name, level in (("vvddl", self.VDD), ("vvddr", self.VDD), ("vvddb", self.VDD), ("vvmidb", self.VDD / 2),
+                            ("il_ibias_fe", 1e-6), ("ir_ibias_fe", 1e-6), ("il_ibias_dl", 20e-6),
+                            ("ir_ibias_dl", 20e-6), ("ir_ibias_ck", 20e-6)):
+            points = source_values(deck, name)
+            self.assertEqual(points[0], (0.0, 0.0), name)
+            self.assertAlmostEqual(points[1][0], lane.RAMP, delta=1e-15)
+            self.assertAlmostEqual(points[1][1], level, delta=level * 1e-4, msg=name)
+            self.assertEqual(len(points), 2, name)
+
+    def test_every_input_starts_at_zero(self):
+        deck = self.deck()
+        sources = [l.split()[0] for l in deck.splitlines() if l[:1] in "vi" and " pwl(" in l]
+        self.assertGreater(len(sources), 100)
+        for name in sources:
+            self.assertEqual(source_values(deck, name)[0], (0.0, 0.0), name)
+        held = [l for l in deck.splitlines() if l[:1] in "vi" and " dc " in l]
+        self.assertEqual(held, [])
+
+    def test_static_pins_reach_their_code_with_the_supply(self):
+        deck = self.deck()
+        for name, level in (("vl_rh0_src", 1), ("vl_rh1_src", 1), ("vl_rh2_src", 1), ("vl_rh5_src", 0),
+                            ("vr_tn0_0_src", 1), ("vr_tn0_5_src", 1), ("vr_tn0_1_src", 0), ("vl_c0_src", 1),
+                            ("vl_c1_src", 0), ("vl_tie_h_src", 0), ("vr_fast_src", 0)):
+            self.assertEqual(source_values(deck, name), [(0.0, 0.0), (lane.RAMP, level * self.VDD)], name)
+
+    def test_reset_and_tie_held_from_the_ramp(self):
+        deck = self.deck()
+        for name, release in (("vl_rst_src", lane.T_RST["l"]), ("vr_rst_src", lane.T_RST["r"] + self.CLOCK_DELAY),
+                              ("vl_tie_l_src", lane.T_RELEASE), ("vr_tie_l_src", lane.T_RELEASE)):
+            points = source_values(deck, name)
+            self.assertEqual(level_at(points, lane.RAMP), self.VDD, name)
+            self.assertEqual(level_at(points, release - 1e-12), self.VDD, name)
+            self.assertEqual(level_at(points, release + 60e-12), 0.0, name)
+            self.assertEqual(len(points), 4, name)
+
+    def test_reset_held_through_the_power_up(self):
+        self.assertTrue(lane.RAMP < lane.POWER_UP < lane.T_RST["l"] < lane.T_RST["r"] < lane.T_RELEASE)
+        self.assertAlmostEqual(lane.T_RELEASE - lane.T_RST["l"], 41.5e-9, delta=1e-15)
+
+    def test_data_waits_for_the_release(self):
+        deck = self.deck()
+        for name in ("vl_d0_src", "vr_d3_src", "vl_sa_src", "vr_sb_src"):
+            points = source_values(deck, name)
+            self.assertEqual(max(v for t, v in points if t <= lane.T_RELEASE), 0.0, name)
+            self.assertEqual(max(v for t, v in points), self.VDD, name)
+
+    def test_transient_from_zero_without_help(self):
+        deck = self.deck()
+        for word in (".nodeset", "rshunt", "uic", ".ic ", "sparse"):
+            self.assertNotIn(word, deck)
+        runs = [l for l in deck.splitlines() if l.startswith("tran ")]
+        self.assertEqual(runs, [f"tran 20p {lane.T_STOP:.4e}"])
+
+    def test_pwl_ramp_known_answer(self):
+        pwl = lane.logic_pwl("rst", [(0.0, 1), (5e-9, 0)], 1.2, ramp=2e-9).splitlines()[0]
+        self.assertEqual(pwl, "vrst_src rst_s 0 pwl(0.0000e+00 0 2.0000e-09 1.2 5.0000e-09 1.2 5.0500e-09 0)")
+        pwl = lane.logic_pwl("d0", [(0.0, 0), (1e-9, 0), (3e-9, 1)], 1.2, ramp=2e-9).splitlines()[0]
+        self.assertIn("pwl(0.0000e+00 0 2.0000e-09 0 3.0000e-09 0 3.0500e-09 1.2)", pwl)
+
+    def test_change_during_the_ramp_fails(self):
+        for t in (1e-9, 2e-9):
+            with self.assertRaises(lane.BenchError):
+                lane.logic_pwl("rst", [(0.0, 1), (t, 0)], 1.2, ramp=2e-9)
+
+
+class Simulate(Folder):
+    """ngspice replaced by a script that prints one figure, or fails."""
+
+    def setUp(self):
+        super().setUp()
+        self.saved = {k: os.environ.get(k) for k in ("PATH", "PDK_ROOT")}
+        osdi = os.path.join(self.folder, "pdk", "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+        os.makedirs(osdi)
+        for name in ("psp103.osdi", "r3_cmc.osdi"):
+            write(osdi, name, "")
+        os.environ["PDK_ROOT"] = os.path.join(self.folder, "pdk")
+        os.environ["PATH"] = os.path.join(self.folder, "bin") + os.pathsep + os.environ["PATH"]
+        self.env = {"dir": os.path.join(self.folder, "run"), "header": "header.spice", "netlist": "cells.spice"}
+
+    def tearDown(self):
+        for k, v in self.saved.items():
+            if v is None:
+                os.environ.pop(k, None)
+            else:
+                os.environ[k] = v
+        super().tearDown()
+
+    def fake(self, script):
+        os.makedirs(os.path.join(self.folder, "bin"), exist_ok=True)
+        path = write(os.path.join(self.folder, "bin"), "ngspice", "#!/bin/sh\n" + script)
+        os.chmod(path, os.stat(path).st_mode | stat.S_IEXEC)
+
+    def options(self, name):
+        with open(os.path.join(self.env["dir"], name, "deck.sp")) as deck:
+            return [l for l in deck.read().splitlines() if l.startswith(".options")]
+
+    def test_shunt_only_where_asked(self):
+        self.fake("echo 'tck = 2.5e-09'\n")
+        figures, _ = lane.simulate(self.env, "block", "vx x 0 dc 1", ["tck"])
+        self.assertEqual(figures, {"tck": 2.5e-9})
+        self.assertEqual(self.options("block"), [".options klu rshunt=1e13"])
+        lane.simulate(self.env, "lane", "vx x 0 dc 1", [], shunt=False)
+        self.assertEqual(self.options("lane"), [".options klu"])
+
+    def test_failed_run_fails(self):
+        self.fake("echo 'doAnalyses: TRAN:  Timestep too small; time = 1.4514e-08'\n")
+        with self.assertRaises(lane.BenchError):
+            lane.simulate(self.env, "lane", "vx x 0 dc 1", [], shunt=False)
+        self.fake("echo 'tck = 2.5e-09'\nexit 1\n")
+        with self.assertRaises(lane.BenchError):
+            lane.simulate(self.env, "lane", "vx x 0 dc 1", ["tck"], shunt=False)
+
+    def test_missing_figure_fails(self):
+        self.fake("echo 'tck = 2.5e-09'\n")
+        with self.assertRaises(lane.BenchError):
+            lane.simulate(self.env, "block", "vx x 0 dc 1", ["tck", "tdiv"])
+
+
+def subckt_ports(text):
+    """{name: port count} of every .subckt in a netlist, continuation lines joined."""
+    ports = {}
+    for line in text.replace("\n+", " ").splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            names = [w for w in words[2:] if "=" not in w and w.lower() != "params:"]
+            ports[words[1]] = len(names)
+    return ports
+
+
+def instance_errors(text, ports):
+    """Instances of known subcircuits whose node count differs from the subcircuit's ports."""
+    errors = []
+    for line in text.replace("\n+", " ").splitlines():
+        words = [w for w in line.split() if "=" not in w]
+        if len(words) > 2 and words[0][0].lower() == "x" and words[-1] in ports:
+            if len(words) - 2 != ports[words[-1]]:
+                errors.append(f"{words[0]}: {len(words) - 2} nodes for {words[-1]}'s {ports[words[-1]]}")
+    return errors
+
+
+class Instances(FakeSimulator):
+    ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+
+    def cells(self):
+        folder = os.path.join(self.ROOT, "circuits")
+        texts = []
+        for name in sorted(os.listdir(folder)):
+            with open(os.path.join(folder, name)) as cell:
+                texts.append(cell.read())
+        return "\n".join(texts)
 
     def results(self, name, body, folder):
-        if self.text is not None:
-            write(folder, "operating_point.txt", self.text)
-        return {}
+        return {k: 1e-9 for k in ("tck", "tckr", "tdiv", "ttx1", "ttx2", "ttx3", "ckr_avg")}
 
-    def test_nodes_read(self):
-        nodes = lane.operating_point(self.TEXT)
-        self.assertEqual(nodes, {"ckbl": 1.2, "padl": 0.258305, "padr": 0.2583046, "xl.xrxdiv.m": 1.19})
+    def test_counting_catches_a_missing_node(self):
+        ports = subckt_ports(".subckt cell a b\n+ c vdd vss params: w=1\n.ends")
+        self.assertEqual(ports, {"cell": 5})
+        self.assertEqual(instance_errors("x1 n1 n2 n3 vdd 0 cell w=2", ports), [])
+        self.assertEqual(len(instance_errors("x1 n1 n2\n+ vdd 0 cell", ports)), 1)
 
-    def test_garbled_or_short_fails(self):
-        for text in (self.TEXT.replace("1.19e+00", "1.19x"), self.TEXT.replace("padr = ", "padr "),
-                     self.TEXT.replace("padl", "padx")):
-            with self.assertRaises(lane.BenchError):
-                lane.operating_point(text)
+    def test_timing_deck_matches_the_cells(self):
+        lane.measure_timing({"vdd": 1.2})
+        ports = subckt_ports(self.cells())
+        self.assertEqual(ports["tx_mux42"], 11)
+        self.assertIn("tx_mux42", self.decks["timing"])
+        self.assertEqual(instance_errors(self.decks["timing"], ports), [])
 
-    def test_nodesets_from_a_sparse_operating_point(self):
-        self.text = self.TEXT
-        body = "vsrc a 0 dc 1\n.options method=gear\n.control\ntran 20p 2e-07\n.endc"
-        nodesets = lane.lane_nodesets({"vdd": 1.2}, body)
-        self.assertIn(".nodeset v(padl)=0.258305\n", nodesets + "\n")
-        self.assertIn(".nodeset v(xl.xrxdiv.m)=1.19", nodesets)
-        self.assertNotIn("#", nodesets)
-        deck = self.decks["lane_op"]
-        self.assertIn("vsrc a 0 dc 1\n.options method=gear\n.options sparse\n.control\nop\n", deck)
-        self.assertNotIn("tran", deck)
-
-    def test_missing_operating_point_fails(self):
-        self.text = None
-        with self.assertRaises(lane.BenchError):
-            lane.lane_nodesets({"vdd": 1.2}, "vsrc a 0 dc 1\n.control\ntran 20p 2e-07\n.endc")
+    def test_die_matches_the_cells(self):
+        with open(os.path.join(self.ROOT, "benches", "die.spice")) as text:
+            die = text.read()
+        self.assertIn(" rst e0 e1 vdd vss tx_mux42", die)
+        self.assertEqual(instance_errors(die, subckt_ports(self.cells())), [])
 
 
 class ClassOffsets(unittest.TestCase):
@@ -1341,6 +1614,252 @@ class Comparison(unittest.TestCase):
         del figures["margin_r0_mv"]
         with self.assertRaises(lane.BenchError):
             lane.worst_phase(figures, "margin")
+
+
+class BareFarStep(FakeSimulator):
+    STEP = 0.116
+
+    def setUp(self):
+        super().setUp()
+        self.edge = 1
+        self.write = True
+
+    def results(self, name, body, folder):
+        if self.write:
+            times = [k * 5e-12 for k in range(int(8.2e-9 / 5e-12))]
+            lines = ["time v(padl) v(txpr)"]
+            for t in times:
+                high = (t > 4e-9) == (self.edge > 0)
+                settled = 1 - math.exp(-(t - 4e-9) / 50e-12) if t > 4e-9 else 0.0
+                node = 0.3 + self.STEP * (settled if self.edge > 0 else 1 - settled)
+                lines.append(f"{t:.6e} {node:.9f} {1.2 if high else 0.0}")
+            write(folder, "bare.txt", "\n".join(lines) + "\n")
+        return {}
+
+    def test_known_step(self):
+        self.assertAlmostEqual(lane.measure_bare_far_step({"vdd": 1.2}), self.STEP, delta=1e-6)
+
+    def test_deck_holds_no_front_end(self):
+        lane.measure_bare_far_step({"vdd": 1.2})
+        deck = self.decks["budget_bare"]
+        self.assertNotIn("rx_frontend", deck)
+        self.assertEqual(deck.count(f"cap_cmim {lane.CD_SIZE}"), 2)
+        self.assertIn("bond_data cnode=1.5e-13", deck)
+
+    def test_falling_far_driver_fails(self):
+        self.edge = -1
+        with self.assertRaises(lane.BenchError):
+            lane.measure_bare_far_step({"vdd": 1.2})
+
+    def test_missing_waveform_fails(self):
+        self.write = False
+        with self.assertRaises(lane.BenchError):
+            lane.measure_bare_far_step({"vdd": 1.2})
+
+
+class KickDeck(unittest.TestCase):
+    CH = {"own_rise": [0.0, 0.53], "far_rise": [0.0, 0.11], "ev_width": 0.53e-9, "ev_edge": (65e-12, 64e-12)}
+    TRIMS = {"n0": 39, "n1": 38, "p0": 31, "p1": 0}
+
+    def test_trims_on_their_pins(self):
+        deck = lane.kick_deck(1.2, self.CH, self.TRIMS)
+        for slicer, code in self.TRIMS.items():
+            for bit in range(6):
+                level = 1.2 * ((code >> bit) & 1)
+                self.assertIn(f"vt{slicer}_{bit}_src t{slicer}_{bit}_s 0 dc {level}\n", deck)
+
+    def test_node_levels_at_the_strobes(self):
+        deck = lane.kick_deck(1.2, self.CH, self.TRIMS)
+        node, ev0, ev1 = (pwl_points(deck, s) for s in ("vpad", "vev0", "vev1"))
+        count = round((lane.BUDGET_SETTLE - lane.KICK_START) / lane.UI) + lane.BUDGET_BITS
+        own, far = lane.prbs7(count, lane.SEEDS["l"]), lane.prbs7(count, lane.SEEDS["r"])
+        self.assertNotEqual(own[:20], far[:20])
+        for k in (0, 1, 7, 30, count - 1):
+            t = lane.KICK_START + k * lane.UI
+            want = 0.6 + (own[k] - 0.5) * 0.53 + (far[k] - 0.5) * 0.11
+            self.assertAlmostEqual(level_at(node, t), want, delta=1e-6)
+            self.assertAlmostEqual(level_at(ev1 if k % 2 else ev0, t), 0.6, delta=1e-3)
+            self.assertLess(level_at(ev0 if k % 2 else ev1, t), 0.01)
+
+
+def strobe_wave(rows, columns, strobes=("v(ev0)", "v(ev1)")):
+    """A waveform with one strobe a ns, on the two strobe nets in turn, each holding the row's levels.
+    rows: [{net: level}], columns: the nets that every row names."""
+    times = []
+    values = {net: [] for net in tuple(strobes) + tuple(columns)}
+    for k, row in enumerate(rows):
+        base = (k + 1) * 1e-9
+        for dt, clock in ((-0.5e-9, 0.0), (0.0, 0.0), (0.1e-9, 1.2), (0.4e-9, 1.2)):
+            times.append(base + dt)
+            values[strobes[0]].append(clock if k % 2 == 0 else 0.0)
+            values[strobes[1]].append(clock if k % 2 else 0.0)
+            for net in columns:
+                values[net].append(row[net])
+    return wave_of({"time": times, **values})
+
+
+class LineSpread(unittest.TestCase):
+    """RefH moves 3 mV over the strobes where the own bit is 1 and RefL 1 mV where it is 0. Where a
+    line is not picked it moves much further, which must not count."""
+
+    def rows(self, count=40):
+        rows = []
+        for k in range(count):
+            own = lane.prbs7(count)[k]
+            rows.append({"v(pad)": 0.9 if own else 0.3,
+                         "v(refh)": 0.87 + (0.003 * (k % 3 == 0) if own else 0.01 * (k % 2)),
+                         "v(refl)": 0.33 + (-0.02 * (k % 2) if own else 0.001 * (k % 4 == 1))})
+        return rows
+
+    def spread(self, wave, after=0.0):
+        return lane.line_spread(wave, ("v(ev0)", "v(ev1)"), "v(pad)", 0.6, "v(refh)", "v(refl)", 0.6, after)
+
+    def test_known_spreads(self):
+        high, low = self.spread(strobe_wave(self.rows(), ("v(pad)", "v(refh)", "v(refl)")))
+        self.assertAlmostEqual(high, 3e-3, delta=1e-9)
+        self.assertAlmostEqual(low, 1e-3, delta=1e-9)
+
+    def test_strobes_before_after_do_not_count(self):
+        rows = self.rows()
+        rows[0]["v(refh)"] = rows[0]["v(refl)"] = 0.0
+        high, low = self.spread(strobe_wave(rows, ("v(pad)", "v(refh)", "v(refl)")), after=1.5e-9)
+        self.assertAlmostEqual(high, 3e-3, delta=1e-9)
+        self.assertAlmostEqual(low, 1e-3, delta=1e-9)
+
+    def test_few_strobes_fail(self):
+        with self.assertRaises(lane.BenchError):
+            self.spread(strobe_wave(self.rows(12), ("v(pad)", "v(refh)", "v(refl)")))
+
+    def test_missing_line_fails(self):
+        with self.assertRaises(lane.BenchError):
+            self.spread(strobe_wave(self.rows(), ("v(pad)", "v(refh)")))
+
+
+class ClassCentres(unittest.TestCase):
+    """Die L phase 0 (ev0, every other strobe): each class's far-1 and far-0 samples against the
+    picked line, placed so that the middle of the eye and the middle of the means differ."""
+    SAMPLES = {(1, 1): [0.040, 0.080, 0.080], (1, 0): [-0.030, -0.040, -0.040],
+               (0, 1): [0.020, 0.030], (0, 0): [-0.060, -0.070]}
+
+    def wave(self, samples):
+        rows = []
+        for (o, f), values in samples.items():
+            for x in values:
+                row = {"v(xl.txp)": 1.2 * o, "v(xr.txp)": 1.2 * f, "v(xl.refh)": 0.87, "v(xl.refl)": 0.33}
+                row["v(padl)"] = (0.87 if o else 0.33) + x
+                rows += [row, row]
+        return strobe_wave(rows, rows[0].keys(), ("v(xl.ev0)", "v(xl.ev1)"))
+
+    def test_known_centres(self):
+        centres = lane.class_centres(self.wave(self.SAMPLES), "l", "r", "0", 0.6, 0.0)
+        self.assertAlmostEqual(centres[1], 0.005, delta=1e-9)
+        self.assertAlmostEqual(centres[0], -0.020, delta=1e-9)
+        means = lane.class_offsets(self.wave(self.SAMPLES), "l", "r", "0", 0.6, 0.0)
+        self.assertAlmostEqual(means[1], 0.015, delta=1e-9)
+
+    def test_missing_class_fails(self):
+        samples = dict(self.SAMPLES)
+        del samples[0, 1]
+        with self.assertRaises(lane.BenchError):
+            lane.class_centres(self.wave(samples), "l", "r", "0", 0.6, 0.0)
+
+
+class EyeBudget(unittest.TestCase):
+    """Far step 118 mV without the slice and 114 mV with it, crosstalk 12.5 and 5 mV a neighbour, so
+    79 mV of class eye before the model's items. Each phase's class eyes and centres are set apart."""
+    CH = {"far_rise": [0.0, 0.114], "xtalk_near_rise": [0.0, 0.0125], "xtalk_far_rise": [0.0, 0.005]}
+    KICKS = {"l": (2e-3, 0.4e-3), "r": (3e-3, 1e-3)}
+    LANE_KICKS = {"l": (3.4e-3, 2.7e-3), "r": (4.4e-3, 3.2e-3)}
+
+    def models(self, low="r1"):
+        # class eye of each run: ideal, held (settling 0.5), lines (wander's effect 0.2), free (RefL 0.8)
+        models = {run: {} for run in lane.BUDGET_RUNS}
+        for k, tag in enumerate(lane.PHASE_TAGS):
+            ideal = 80.0 - (6.0 if tag == low else k)
+            for run, eye in (("ideal", ideal), ("held", ideal - 0.5), ("lines", ideal - 0.7),
+                             ("free", ideal - 1.5)):
+                models[run][f"eye_own1_{tag}_mv"] = eye + 1.0
+                models[run][f"eye_own0_{tag}_mv"] = eye - 1.0
+                models[run][f"centre_own1_{tag}_mv"] = -20.0
+                models[run][f"centre_own0_{tag}_mv"] = -6.0 - k
+        for run in models:
+            models[run].update(node_error_start_l_mv=-1.7, node_error_l_mv=-2.8,
+                               node_error_start_r_mv=-9.8, node_error_r_mv=-8.8)
+        return models
+
+    def budget(self, models, lane_result=None):
+        centres = {tag: {1: -0.018, 0: -0.005} for tag in lane.PHASE_TAGS}
+        return lane.eye_budget(0.118, self.CH, models, self.KICKS, self.LANE_KICKS, centres,
+                               lane_result if lane_result is not None else {"eye_mv": 64.0})
+
+    def test_known_items(self):
+        result, worst = self.budget(self.models(low="r1"))
+        self.assertEqual(worst, "r1")
+        want = {"far_step": 118.0, "slice": 4.0, "xtalk_near_a": 12.5, "xtalk_near_b": 12.5,
+                "xtalk_far_a": 5.0, "xtalk_far_b": 5.0, "xtalk_unseen": 79.0 - 74.0, "settling": 0.5,
+                "ref_settling": 0.8, "kick": 2.0, "class_offset": 20.0 - 9.0, "wander": 1.0,
+                "kick_lane": 3.8, "class_offset_lane": 13.0}
+        for name, value in want.items():
+            self.assertAlmostEqual(result[f"budget_{name}_mv"], value, delta=1e-9, msg=name)
+        eye = 118.0 - 4.0 - 35.0 - 5.0 - 0.5 - 0.8 - 2.0 - 11.0 - 1.0
+        self.assertAlmostEqual(result["budget_eye_mv"], eye, delta=1e-9)
+        self.assertAlmostEqual(result["budget_eye_r1_mv"], eye, delta=1e-9)
+        self.assertAlmostEqual(result["budget_error_mv"], 64.0 - eye, delta=1e-9)
+
+    def test_sum_follows_the_model(self):
+        # with a lossless slice, no kick and a mean that neither moves nor costs eye, the sum is the
+        # model's merged eye
+        models = self.models()
+        for run in models:
+            models[run]["node_error_r_mv"] = -9.8
+        models["lines"] = dict(models["held"])
+        ch = dict(self.CH, far_rise=[0.0, 0.118])
+        kicks = {"l": (0.0, 0.0), "r": (0.0, 0.0)}
+        centres = {tag: {1: 0.0, 0: 0.0} for tag in lane.PHASE_TAGS}
+        result, _ = lane.eye_budget(0.118, ch, models, kicks, kicks, centres, {"eye_mv": 60.0})
+        free = models["free"]
+        merged = 0.5 * (free["eye_own1_r1_mv"] + free["eye_own0_r1_mv"]) - 11.0
+        self.assertAlmostEqual(result["budget_eye_r1_mv"], merged, delta=1e-9)
+
+    def test_worst_phase_either_way(self):
+        for low, other in (("r1", "l0"), ("l0", "r1")):
+            result, worst = self.budget(self.models(low=low))
+            self.assertEqual(worst, low)
+            self.assertLess(result["budget_eye_mv"], result[f"budget_eye_{other}_mv"])
+            self.assertEqual(result["budget_eye_mv"], result[f"budget_eye_{low}_mv"])
+
+    def test_wander_of_either_sign(self):
+        models = self.models(low="l0")
+        result, _ = self.budget(models)
+        self.assertAlmostEqual(result["budget_wander_mv"], 1.1, delta=1e-9)
+        for run in models:
+            models[run]["node_error_l_mv"] = -0.6
+        result, _ = self.budget(models)
+        self.assertAlmostEqual(result["budget_wander_mv"], 1.1, delta=1e-9)
+
+    def test_missing_figures_fail(self):
+        for run, name in (("ideal", "eye_own0_l1_mv"), ("free", "centre_own1_r0_mv"),
+                          ("free", "node_error_start_l_mv"), ("lines", "eye_own1_l0_mv")):
+            models = self.models()
+            del models[run][name]
+            with self.assertRaises(lane.BenchError):
+                self.budget(models)
+        with self.assertRaises(lane.BenchError):
+            self.budget(self.models(), lane_result={"margin_mv": 12.0})
+
+
+class BudgetModelRuns(LinkModel):
+    def test_each_run_with_its_options(self):
+        self.fake('case "$*" in\n*ideal*) echo "eye_mv = 3";;\n*held*) echo "eye_mv = 2";;\n'
+                  '*settled*) echo "eye_mv = 1";;\n*lane_codes.txt*lane_stimulus.txt) echo "eye_mv = 0";;\nesac\n')
+        runs = lane.budget_model_runs({"dir": self.folder}, "p.txt")
+        self.assertEqual({run: f["eye_mv"] for run, f in runs.items()},
+                         {"free": 0.0, "lines": 1.0, "held": 2.0, "ideal": 3.0})
+
+    def test_failed_run_fails(self):
+        self.fake('case "$*" in\n*ideal*) exit 1;;\nesac\necho "eye_mv = 1"\n')
+        with self.assertRaises(lane.BenchError):
+            lane.budget_model_runs({"dir": self.folder}, "p.txt")
 
 
 class Stimulus(unittest.TestCase):

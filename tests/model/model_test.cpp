@@ -129,6 +129,9 @@ std::map<std::string, std::string> characterised_names(const Parameters& p) {
     n["clamp_i"] = join(p.clamp_i);
     n["fast_i"] = join(p.fast_i);
     n["node_cap"] = number(p.node_cap);
+    n["release_shift"] = number(p.release_shift);
+    n["data_shift"] = number(p.data_shift);
+    n["data_shift_tau"] = number(p.data_shift_tau);
     n["vmid"] = number(p.vmid);
     n["refh_level"] = join(vec(p.refh_level));
     n["refl_level"] = join(vec(p.refl_level));
@@ -170,7 +173,8 @@ void test_reader() {
     check(compute_restore_code(c) == compute_restore_code(s), "restore code the same from both sets");
     near(c.delay_ev[15], s.delay_ev[15], 1e-21, "delay_ev read");
 
-    for (const char* name : {"clamp_i", "delay_ev", "corner", "own_fall", "tx_latency", "offset_p1"}) {
+    for (const char* name : {"clamp_i", "delay_ev", "corner", "own_fall", "tx_latency", "offset_p1",
+                             "release_shift", "data_shift", "data_shift_tau"}) {
         auto less = names;
         less.erase(name);
         fails_naming([&] { parse(as_text(less)); }, {"missing", name}, std::string("missing ") + name);
@@ -290,7 +294,8 @@ void test_synthetic_name_list() {
     for (const auto& entry : entries)
         check(listed.count(entry.first) == 1, "synthetic name list holds " + entry.first);
     const std::vector<std::string> optional = {"step_t0", "aperture_n", "aperture_p",
-                                               "kick_n0", "kick_n1", "kick_p0", "kick_p1"};
+                                               "kick_n0", "kick_n1", "kick_p0", "kick_p1",
+                                               "release_shift", "data_shift", "data_shift_tau"};
     for (const std::string& name : optional)
         check(listed.count(name) == 1, "synthetic name list holds " + name);
     check(listed.size() == entries.size() + optional.size(), "synthetic name list holds nothing else");
@@ -633,7 +638,7 @@ struct MarginCase {
 
 struct MarginSetting {
     int refl_shift[2] = {0, 0};
-    double tie_shift[2] = {0.0, 0.0};  // tie level above the restore code's RefL level
+    double tie_shift[2] = {0.0, 0.0};  // release level above the restore code's RefL level
     std::map<std::string, std::string> names = {{"clamp_g", "0"}, {"fast_g", "0"}};
     int trims[2][4] = {};
 };
@@ -675,7 +680,7 @@ MarginCase write_margin_case(const std::string& folder, const MarginSetting& set
     std::ofstream s(files.stimulus);
     s.precision(12);
     s << "t_release = 10e-9\nt_refl_change = 11e-9\nt_compare = 60e-9\nt_stop = 290e-9\n";
-    s << "tie_level_l = " << tied + setting.tie_shift[0] << "\ntie_level_r = " << tied + setting.tie_shift[1] << "\n";
+    s << "release_level_l = " << tied + setting.tie_shift[0] << "\nrelease_level_r = " << tied + setting.tie_shift[1] << "\n";
     s << "clock_l =" << join(clock_l) << "\nclock_r =" << join(clock_r) << "\n";
     s << "own_l =" << join(crossings_of(data_l, 0.3e-9)) << "\n";
     s << "own_r =" << join(crossings_of(data_r, 0.8e-9)) << "\n";
@@ -817,6 +822,21 @@ void test_lane_margin_revision(const std::string& folder) {
         }
     }
 
+    // the charge taken up under data moves every centre by data_shift once it has settled; the
+    // release shift does not, because the lane's release level is measured after it
+    for (double shift : {-3e-3, 2e-3}) {
+        MarginSetting shifted;
+        shifted.names["data_shift"] = show(shift);
+        shifted.names["data_shift_tau"] = "4e-9";
+        shifted.names["release_shift"] = "-5e-3";
+        LaneMargin m = margin_of(write_margin_case(folder, shifted));
+        for (int d = 0; d < 2; ++d)
+            for (int phase = 0; phase < 2; ++phase)
+                near(m.phase[d][phase].offset - base.phase[d][phase].offset, shift, 1e-6,
+                     "data shift of " + show(shift) + " moves die " + std::to_string(d) + " phase " +
+                         std::to_string(phase));
+    }
+
     // strobes judged only where every crossing that reaches the node is known
     MarginSetting leading;
     leading.names["step_t0"] = "-0.45e-9";
@@ -832,11 +852,116 @@ void test_lane_margin_revision(const std::string& folder) {
     // the new stimulus names
     MarginCase c = write_margin_case(folder, 0, 0);
     std::string text = file_text(c.stimulus);
-    std::ofstream(c.stimulus) << without_line(text, "tie_level_l");
-    fails_naming([&] { margin_of(c); }, {"missing", "tie_level_l"}, "stimulus without tie_level_l");
-    std::ofstream(c.stimulus) << without_line(text, "tie_level_r") << "tie_level_r = 0.3v\n";
-    fails_naming([&] { margin_of(c); }, {"tie_level_r", "0.3v"}, "stimulus with a garbled tie_level_r");
+    std::ofstream(c.stimulus) << without_line(text, "release_level_l");
+    fails_naming([&] { margin_of(c); }, {"missing", "release_level_l"}, "stimulus without release_level_l");
+    std::ofstream(c.stimulus) << without_line(text, "release_level_r") << "release_level_r = 0.3v\n";
+    fails_naming([&] { margin_of(c); }, {"release_level_r", "0.3v"}, "stimulus with a garbled release_level_r");
     std::ofstream(c.stimulus) << text;
+}
+
+// Budget runs of the lane comparison: class centres, the node mean over the window, and the lane
+// replayed with ideal steps, a held mean or settled lines
+
+std::map<std::string, double> margin_figures(const MarginCase& c, const std::vector<std::string>& options) {
+    std::vector<std::string> args = {c.params, "--codes", c.codes, "--bits", c.stimulus};
+    args.insert(args.end(), options.begin(), options.end());
+    std::ostringstream out, err;
+    check(run_margin(args, out, err) == 0, "margin runs with its budget options: " + err.str());
+    return figures(out.str());
+}
+
+void test_lane_margin_budget(const std::string& folder) {
+    Parameters p = synthetic({{"clamp_g", "0"}, {"fast_g", "0"}});
+    double V0 = p.refl_level[compute_restore_code(p)];
+
+    // each class centred on its own reference offset, RefL three codes up on one die in turn
+    for (int order = 0; order < 2; ++order) {
+        int moved = order ? 1 : 0;
+        MarginSetting shifted;
+        shifted.refl_shift[moved] = 3;
+        LaneMargin m = margin_of(write_margin_case(folder, shifted));
+        for (int d = 0; d < 2; ++d) {
+            double refl = p.refl_level[d == moved ? 30 : 27];
+            for (int phase = 0; phase < 2; ++phase) {
+                std::string tag = std::string(d ? "die R" : "die L") + " phase " + std::to_string(phase) +
+                                  (order ? ", die R moved" : ", die L moved");
+                const ClassCentres& one = m.own_class[d][phase][1];
+                const ClassCentres& zero = m.own_class[d][phase][0];
+                near(one.centre, V0 + p.aV() + p.bV() / 2 - p.refh_level[27], 50e-6, "own-1 centre, " + tag);
+                near(zero.centre, V0 + p.bV() / 2 - refl, 50e-6, "own-0 centre, " + tag);
+                near(one.offset, one.centre, 50e-6, "own-1 mean offset of two levels, " + tag);
+                near(zero.offset, zero.centre, 50e-6, "own-0 mean offset of two levels, " + tag);
+            }
+        }
+    }
+
+    // the node mean moves by the data shift still to come after t_compare. V0 steps once a UI from
+    // t_release + UI/2, and the shift starts at the first step after either driver's first crossing.
+    double first_crossing = std::min(crossings_of(prbs7(280, 0x7F), 20.3e-9).front(),
+                                     crossings_of(prbs7(280, 0x35), 20.8e-9).front());
+    double steps_before = std::ceil((first_crossing - 10.5e-9) / 1e-9 - 1e-6);
+    double to_compare = std::floor((60e-9 - 10.5e-9) / 1e-9 + 1e-6) + 1 - steps_before;
+    double to_end = std::floor((290e-9 - 10.5e-9) / 1e-9 + 1e-6) + 1 - steps_before;
+    for (double shift : {-3e-3, 2e-3}) {
+        MarginSetting shifted;
+        shifted.names["data_shift"] = show(shift);
+        shifted.names["data_shift_tau"] = "40e-9";
+        MarginCase c = write_margin_case(folder, shifted);
+        auto free = margin_figures(c, {});
+        auto held = margin_figures(c, {"--mean", "held"});
+        double change = shift * (std::exp(-to_compare / 40.0) - std::exp(-to_end / 40.0)) * 1e3;
+        for (const char* side : {"l", "r"}) {
+            std::string s = side;
+            near(free["node_error_" + s + "_mv"] - free["node_error_start_" + s + "_mv"], change, 0.01,
+                 "node mean change over the window, die " + s + ", data shift " + show(shift));
+            near(held["node_error_" + s + "_mv"], held["node_error_start_" + s + "_mv"], 1e-9,
+                 "held mean does not move, die " + s);
+            near(held["node_error_start_" + s + "_mv"], free["node_error_start_" + s + "_mv"], 1e-9,
+                 "held from the free run's level at t_compare, die " + s);
+        }
+        // the class's first far-0 strobe comes a few UI into the window, so about half the change
+        double moved = (held["centre_own1_l0_mv"] - free["centre_own1_l0_mv"]) / -change;
+        check(moved > 0.35 && moved < 0.75, "a held mean leaves the centre where the window starts: " +
+                                                show(moved) + " of the change");
+    }
+
+    // ideal steps: each class eye is bV exactly, however slowly the measured steps settle
+    MarginSetting slow;
+    slow.names["settle_tau"] = "100e-12";
+    MarginCase c = write_margin_case(folder, slow);
+    auto measured = margin_figures(c, {"--mean", "held", "--lines", "settled"});
+    auto ideal = margin_figures(c, {"--mean", "held", "--lines", "settled", "--steps", "ideal"});
+    for (const char* tag : {"l0", "l1", "r0", "r1"})
+        for (const char* own : {"own1", "own0"}) {
+            std::string name = std::string("eye_") + own + "_" + tag + "_mv";
+            near(ideal[name], p.bV() * 1e3, 1e-3, "ideal steps give bV in " + name);
+            check(measured[name] < ideal[name] - 1.0, "steps 100 ps slow take over 1 mV from " + name +
+                                                          ": " + show(measured[name]));
+        }
+
+    // RefL settling from the restore code in the window narrows only the own-0 class
+    MarginSetting ladder;
+    ladder.names["ladder_tau"] = "30e-9";
+    c = write_margin_case(folder, ladder);
+    auto moving = margin_figures(c, {"--mean", "held", "--steps", "ideal"});
+    auto settled = margin_figures(c, {"--mean", "held", "--steps", "ideal", "--lines", "settled"});
+    for (const char* tag : {"l0", "l1", "r0", "r1"}) {
+        std::string t = tag;
+        near(settled["eye_own0_" + t + "_mv"], p.bV() * 1e3, 1e-3, "settled RefL gives bV in class 0, " + t);
+        check(moving["eye_own0_" + t + "_mv"] < settled["eye_own0_" + t + "_mv"] - 1.0,
+              "RefL still settling narrows class 0, " + t);
+        near(moving["eye_own1_" + t + "_mv"], settled["eye_own1_" + t + "_mv"], 1e-9, "RefH untouched, " + t);
+    }
+
+    // garbled options
+    for (const std::vector<std::string>& bad : std::vector<std::vector<std::string>>{
+             {"--steps", "smooth"}, {"--mean", "hold"}, {"--lines", "ideal"}, {"--mean"}}) {
+        std::vector<std::string> args = {c.params, "--codes", c.codes, "--bits", c.stimulus};
+        args.insert(args.end(), bad.begin(), bad.end());
+        std::ostringstream out, err;
+        check(run_margin(args, out, err) == 2 && err.str().find(bad.front()) != std::string::npos,
+              "margin refuses " + bad.front() + (bad.size() > 1 ? " " + bad.back() : "") + ": " + err.str());
+    }
 }
 
 // Link timing through the stand-in logic
@@ -1125,6 +1250,67 @@ void test_detach() {
 
 // Node mean under PRBS7 both ways with a linear clamp: it settles where the clamp's current
 // averages to zero over PRBS7's 64 ones and 63 zeros, (a+b)V / 254 below the data mean's centre
+// Both dies of a lane on stand-in logic: codes 27, delay codes 10 (die L) and 3 (die R), the tie
+// released after 20 words and PRBS7 from prbs_words
+LogicFactory stand_in_pair(int restore_code, int prbs_words) {
+    auto made = std::make_shared<int>(0);
+    return [made, restore_code, prbs_words]() {
+        StandInLogic::Settings s;
+        int side = (*made)++ % 2;
+        s.refh_code = 27;
+        s.refl_code = 27;
+        s.restore_code = restore_code;
+        s.delay_code = side ? 3 : 10;
+        s.release_words = 20;
+        s.prbs_words = prbs_words;
+        s.seed = side ? 0x35 : 0x7F;
+        return std::make_unique<StandInLogic>(s);
+    };
+}
+
+void test_data_shift() {
+    Parameters p = synthetic({{"data_shift", "-2e-3"}, {"data_shift_tau", "10e-9"}});
+    near(data_shift_step(p, 0.0, 0.0, 10e-9), -2e-3 * (1 - std::exp(-1.0)), 1e-12, "shift after one tau of data");
+    near(data_shift_step(p, 0.0, 0.0, 20e-9), -2e-3 * (1 - std::exp(-2.0)), 1e-12, "shift after two taus of data");
+    near(data_shift_step(p, -2e-3, 1e-6, 10e-9), -2e-3 * std::exp(-1.0), 1e-12, "shift returns when data stops");
+    near(data_shift_step(p, -2e-3, 0.0, 1e-9), -2e-3, 1e-15, "settled shift stays while data runs");
+    near(data_shift_step(p, 0.0, 7.9e-9, 10e-9), -2e-3 * (1 - std::exp(-1.0)), 1e-12, "a crossing 7.9 UI old still counts as data");
+    near(data_shift_step(p, 0.0, 8.1e-9, 10e-9), 0.0, 1e-15, "a crossing 8.1 UI old does not");
+    Parameters none = synthetic();
+    near(none.data_shift, 0.0, 0.0, "synthetic sets have no data shift unless given");
+    near(none.release_shift, 0.0, 0.0, "synthetic sets have no release shift unless given");
+    fails_naming([&] { synthetic({{"data_shift_tau", "0"}}); }, {"data_shift_tau"}, "data shift tau of zero");
+    fails_naming([&] { synthetic({{"data_shift", "2mV"}}); }, {"data_shift", "2mV"}, "garbled data shift");
+
+    Driver d;
+    d.schedule(1e-9, 1);
+    d.schedule(3e-9, 0);
+    d.schedule(5e-9, 1);
+    near(last_crossing(d, 4e-9), 3e-9, 0.0, "last crossing before 4 ns");
+    near(last_crossing(d, 3e-9), 3e-9, 0.0, "a crossing at t counts");
+    near(last_crossing(d, 9e-9), 5e-9, 0.0, "last crossing after the final one");
+    check(std::isinf(last_crossing(d, 0.5e-9)) && last_crossing(d, 0.5e-9) < 0, "no crossing yet");
+
+    // in the link the node moves by the release shift at once and by the data shift under PRBS7
+    double level[2][2];
+    for (int shifted = 0; shifted < 2; ++shifted) {
+        Parameters q = synthetic({{"clamp_g", "0"}, {"fast_g", "0"}});
+        if (shifted) {
+            q.release_shift = 1.5e-3;
+            q.data_shift = -4e-3;
+            q.data_shift_tau = 5e-9;
+        }
+        Link link(q, quiet_options(0.0), stand_in_pair(compute_restore_code(q), 40));
+        Die& die = link.die(0, die_l);
+        link.run_until(die.release_time() + 250e-9);
+        level[shifted][0] = die.mean_level();
+        link.run_until(die.release_time() + 320e-9 + 100e-9);
+        level[shifted][1] = die.mean_level();
+    }
+    near(level[1][0] - level[0][0], 1.5e-3, 1e-9, "release shift moves the released node");
+    near(level[1][1] - level[0][1], 1.5e-3 - 4e-3, 1e-5, "data shift settles under PRBS7");
+}
+
 void test_link_clamp() {
     const double tau = 0.5e-6;
     Parameters p = synthetic({{"clamp_g", show(400e-15 / tau)}, {"fast_g", "0"}});
@@ -1133,20 +1319,7 @@ void test_link_clamp() {
         if (sign)
             for (double& i : q.clamp_i)
                 i = -i;
-        int made_count = 0;
-        LogicFactory factory = [&]() {
-            StandInLogic::Settings s;
-            int side = made_count++ % 2;
-            s.refh_code = 27;
-            s.refl_code = 27;
-            s.restore_code = compute_restore_code(p) - 10;
-            s.delay_code = side ? 3 : 10;
-            s.release_words = 20;
-            s.prbs_words = 20;
-            s.seed = side ? 0x35 : 0x7F;
-            return std::make_unique<StandInLogic>(s);
-        };
-        Link link(q, quiet_options(0.0), factory);
+        Link link(q, quiet_options(0.0), stand_in_pair(compute_restore_code(p) - 10, 20));
         Die& d = link.die(0, die_l);
         link.run_until(d.release_time() + 160e-9 + 8e-9);
         double start = data_mean(q, d.mean_level(), 0) - q.vmid;
@@ -1211,6 +1384,12 @@ void test_program(const std::string& program, const std::string& folder) {
     status = run_program(program + " margin " + c.params + " --codes " + c.codes + " --bits " + c.stimulus, folder, output);
     auto f = figures(output);
     check(status == 0 && f.count("margin_mv") && f.count("eye_mv"), "margin through the program: " + output);
+    status = run_program(program + " margin " + c.params + " --codes " + c.codes + " --bits " + c.stimulus +
+                             " --steps ideal --mean held --lines settled", folder, output);
+    f = figures(output);
+    check(status == 0 && f.count("centre_own1_r1_mv") && f.count("offset_own0_l0_mv") &&
+              f.count("node_error_start_r_mv"),
+          "margin with every budget option through the program: " + output);
 }
 
 }  // namespace
@@ -1234,6 +1413,7 @@ int main(int argc, char** argv) {
     test_rate();
     test_lane_margin(folder);
     test_lane_margin_revision(folder);
+    test_lane_margin_budget(folder);
     test_reset_skew();
     test_register_port();
     test_link_timing();
@@ -1241,6 +1421,7 @@ int main(int argc, char** argv) {
     test_aperture_and_kick();
     test_detach();
     test_link_clamp();
+    test_data_shift();
     if (program.empty())
         check(false, "no link_model program given, so its command line was not tested");
     else

@@ -1,0 +1,59 @@
+#!/bin/sh
+# Model bench (every block's characterisation and training on the link model) at the crossings of
+# the specification's ranges that the locked corners leave out. Run outside CI; see the design
+# notes (Crossed corners) for the recorded results.
+set -eu
+
+out=build/crossed
+mkdir -p "$out"
+config="$out/crossed.toml"
+
+# The lane's configuration with the crossings added as corners of their own:
+# name, process, supply, temperature, passives (res, cap and hbt; typ leaves them out), bond C_C
+crossings="
+ss_cold_bcs ss 1.14 -40 bcs 90e-15
+ss_hot_bcs ss 1.14 125 bcs 90e-15
+ff_hot_low ff 1.14 125 bcs 110e-15
+ff_cold_wcs ff 1.26 -40 wcs 110e-15
+sf_cold sf 1.2 -40 typ 100e-15
+sf_hot sf 1.2 125 typ 100e-15
+fs_cold fs 1.2 -40 typ 100e-15
+fs_hot fs 1.2 125 typ 100e-15
+"
+echo 'include = "signoff/lane.toml"' > "$config"
+echo "$crossings" | while read -r name process vdd temp passives cc; do
+    [ -n "$name" ] || continue
+    printf '\n[[corner]]\nname = "%s"\nprocess = "%s"\nvdd = %s\ntemp = %s\n' "$name" "$process" "$vdd" "$temp"
+    if [ "$passives" != typ ]; then
+        printf 'res = "%s"\ncap = "%s"\nhbt = "%s"\n' "$passives" "$passives" "$passives"
+    fi
+    printf 'params = {bond_cc = %s}\n' "$cc"
+done >> "$config"
+corners=$(echo "$crossings" | awk 'NF { print $1 }')
+jobs=${JOBS:-4}
+
+# one folder a corner, at most $jobs at once
+running=0
+for corner in $corners; do
+    signoff sim "$config" model --corner "$corner" --out "$out/$corner" > "$out/$corner.log" 2>&1 &
+    running=$((running + 1))
+    if [ "$running" -ge "$jobs" ]; then
+        wait
+        running=0
+    fi
+done
+wait
+
+# rows and the bench's state for each corner
+status=0
+: > "$out/summary.txt"
+for corner in $corners; do
+    echo "== $corner" >> "$out/summary.txt"
+    if ! grep -E "^row " "$out/$corner.log" | sort -u >> "$out/summary.txt"; then
+        echo "no row was judged: see $out/$corner.log" >> "$out/summary.txt"
+        status=1
+    fi
+    grep -h "lane bench failed" "$out/$corner"/spec/model/*/command.log >> "$out/summary.txt" 2>/dev/null || true
+done
+cat "$out/summary.txt"
+exit $status

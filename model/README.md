@@ -11,11 +11,15 @@ The responses start at step_t0 (the bench writes -200 ps), because the node begi
 the txp 50% crossing. The node at t therefore also carries the first part of every crossing that
 lies up to -step_t0 after t. V0 is the node with every driver at 0. While a tie switch is closed the
 node follows its line, and at the release V0 takes whatever level the line held less what the
-drivers put on the node at that instant, so a release with a far driver at 1 leaves V0 off by bV, as
-in silicon. Once free, V0 drifts by dV0/dt = I_clamp(node - vmid) / node_cap, integrated once a UI
-at the middle of the own bit with the clamp current interpolated in the DC sweep (slow leg, plus the
-fast leg while fast_o is 1). RefH and RefL settle first order with ladder_tau after each code
-change.
+drivers put on the node at that instant, plus release_shift, so a release with a far driver at 1
+leaves V0 off by bV, as in silicon. release_shift is what the tie switch's charge and the clocked
+slicers leave on the node at its strobes. Once free, V0 drifts by dV0/dt = I_clamp(node - vmid) /
+node_cap, integrated once a UI at the middle of the own bit with the clamp current interpolated in
+the DC sweep (slow leg, plus the fast leg while fast_o is 1). On top of that the front end takes up
+charge once the drivers switch (the clamp's inner nodes rectify the swing), which the bench measures
+as data_shift with its time constant data_shift_tau. While the own or the far driver has crossed in
+the last 8 UI, the shift moves V0 towards data_shift, and back towards 0 when both stop. RefH and
+RefL settle first order with ladder_tau after each code change.
 
 The own bit in force at the ev instant picks N or P, as rx_pick does (Die::sample takes it before
 anything else). The picked slicer then decides node - reference - offset(trim) + noise > 0 with the
@@ -58,7 +62,8 @@ PRBS seed of its own to every die, both during clock detect.
 
     link_model train PARAMS [--lanes 16] [--skew-us 1] [--seed N] [--noise-mv S] [--jitter-ps S]
         [--wander-us 1000]
-    link_model margin PARAMS --codes CODES --bits BITS
+    link_model margin PARAMS --codes CODES --bits BITS [--steps measured|ideal] [--mean free|held]
+        [--lines ladder|settled]
 
 PARAMS is the link_params.txt of the same bench run, which must hold step_t0, aperture_n,
 aperture_p and kick_n0 ... kick_p1 besides the block figures. A name that is missing, an array of
@@ -97,15 +102,29 @@ The defaults of 1 mV rms decision noise and 5 ps rms jitter are explained beside
 link.h. A rate from the model is an estimate under those assumptions and nothing more.
 
 `margin` compares one lane with the transistor lane. It starts each die's V0 at t_release from the
-node level that the lane held just before it (tie_level_l, tie_level_r), with the RefL line at the
-restore code's DC level and every driver at 0. It then replays the transistor lane's txp crossings
+node level that the lane measured at its strobes after the release and before any driver crossed
+(release_level_l, release_level_r), so release_shift is not added, with the RefL line at the
+restore code's DC level and every driver at 0. The data shift and the clamp act as in a run. It then replays the transistor lane's txp crossings
 and clock edges from lane_stimulus.txt with the codes of lane_codes.txt, and judges the node at each
 ev instant with no noise or jitter, against the picked line plus its slicer's kick at the trim code
 of lane_codes.txt. The lane's waveform, and so every crossing list, ends at t_stop, so the strobes
-are judged from t_compare to t_stop + step_t0 only. It prints margin_mv and eye_mv (worst of the
-four phases), margin_l0_mv, eye_l0_mv, eye_own1_l0_mv, eye_own0_l0_mv and offset_l0_mv for each die
-and phase, node_error_l_mv and node_error_r_mv (the node mean error at the end of the judged
-window), samples, and judged_until_ns.
+are judged from t_compare to t_stop + step_t0 only. It prints the figures below.
+
+| Figure | Meaning |
+|---|---|
+| margin_mv, eye_mv | worst of the four phases |
+| margin_l0_mv, eye_l0_mv, eye_own1_l0_mv, eye_own0_l0_mv, offset_l0_mv | each die and phase (l0, l1, r0, r1): margin, merged eye, each own-bit class's eye, and the mean offset of both classes |
+| offset_own1_l0_mv, offset_own0_l0_mv | each class's offset from its picked reference, the middle of its far-1 and far-0 means, as the lane bench takes it |
+| centre_own1_l0_mv, centre_own0_l0_mv | the middle of each class's eye (its lowest far-1 and highest far-0 sample). The merged eye is the mean of the two class eyes less the distance between these centres, unless one class lies wholly inside the other |
+| node_error_start_l_mv, node_error_l_mv (and _r) | the node mean error at t_compare and at the end of the judged window |
+| samples, judged_until_ns | strobes judged and the last of them |
+
+The options replay the lane with parts of the node taken out, for the lane's eye budget. `--steps
+ideal` replaces the own and far step responses (not the crosstalk) by their settled value from the
+50% crossing on. `--mean held` freezes V0 from t_compare on, so neither the clamp nor the data
+shift moves it in the window. `--lines settled` puts RefL at its trained code from the start, so
+the line does not settle from the restore code after t_refl_change. A word other than the two
+listed stops the run.
 
 ## Synthetic parameters
 
@@ -117,6 +136,7 @@ window), samples, and judged_until_ns.
 | step_t0 | s | optional, 0 if absent: every first-order step starts this long before its crossing (at most 0) |
 | aperture_n, aperture_p | s | optional, 0 if absent: the same names |
 | kick_n0 ... kick_p1 | V | optional, 0 if absent: one value for every trim code, or 64 values |
+| release_shift, data_shift, data_shift_tau | V, V, s | optional, 0, 0 and 1 ns if absent: the same names |
 | xtalk_near, xtalk_far | V | settled crosstalk of one neighbour driver |
 | clamp_g, fast_g | S | linear clamp currents -g (node - vmid) from -0.6 to 0.6 V |
 | offset_zero_n0 ... offset_zero_p1, trim_lsb_n0 ... trim_lsb_p1 | V | offset at trim code 0 and its step (sign 0 raises the threshold) |
