@@ -307,3 +307,90 @@ findings below were built into the logic before its bench was written.
      - Marker 0x2D sent 160 times, then start word 0x56; neither is a window of either PRBS7;
        four matches accept a slip; the search starts at done_o.
      - Logic bench case word_offsets. Passes.
+
+Review of the slow clamp
+------------------------
+
+The slow clamp that steers towards the class centres (two diode pairs, each sharing one bias current
+between the node and a tap near a class centre) was given, with its PRBS7 qualification bench and
+design notes, to one reviewer who had no part in it. The reviewer ran no simulation and worked each
+case with a data-averaged model of the pairs that reproduces the bench's 16 currents within
+0.25 nA, and with the kit's mismatch coefficients.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - C1
+     - With the new leg, aperture_2 at tt and offset_08 at ff_cold stop with a time step too small
+       on RefH, so the model bench prints nothing at those corners. The same decks run with the old
+       clamp or with method trap.
+     - breaks the lane
+     - Every deck whose time step collapses runs once more at reltol 5e-4 (design notes, Slicer
+       decks that lost their time step).
+     - Model bench at the four corners. Open.
+   * - C2
+     - The model drives the node under data with the averaged DC sweep (tau 15.7 to 17.7 us) while
+       the clamp under PRBS7 has 3.8 to 5.9 us and zeros up to 5.5 mV apart from it, so the trained
+       codes sit 5 to 7 mV off the settled classes. With one die running (reset skew) the two-die
+       table gives the wrong sign, and each node is integrated on node_cap alone although the
+       quiet walk is common mode.
+     - costs margin
+     - The model takes the clamp's data-averaged current from the PRBS7 decks once data runs.
+       One-sided tables for one running die and the 2x2 capacitance of the two nodes are still to
+       come.
+     - Model bench and model tests. Open.
+   * - C3
+     - Mismatch of the bias mirrors (xb5/xb6 3.9 mV, xb3/xb4 1.6 mV), of the pairs (7.1 mV) and of
+       the taps moves the zero by 4.0 to 8.4 mV sigma, so a third to a half of parts would miss the
+       5 mV of node_wander.
+     - fails node_wander in mismatch
+     - Taps at vmid +- VDD/4, mirrors and pairs four times the area.
+     - 20-seed mismatch run of the PRBS7 deck at tt. Open.
+   * - C4
+     - For 1.2 us after the release both drivers sit at 0, below tpl, and only the pull-up pair
+       acts, so both nodes walk up 15.5 to 16.9 mV before PRBS starts, and 20.6 to 23.7 mV on the
+       early die with 1 us of skew. At ss the classes still move 7 to 9 mV during the reference
+       scan.
+     - costs margin
+     - The restore code is lowered by the modelled quiet walk, which needs C2's one-sided tables;
+       taps at vmid +- VDD/4 cut the quiet current by 15 to 40%.
+     - Model bench with 0 and 1 us of skew, logic bench nominal case. Open.
+   * - C5
+     - The PRBS7 deck counts from 250 ns while su and sd settle over 65 to 130 ns, so up to 1.9 mV
+       of the zero at ss_hot is left-over settling. Two points cannot show the curve's shape, and
+       the data_shift deck's 64 bits are shorter than three time constants of sd.
+     - costs margin
+     - Count from at least 650 ns or start su and sd settled, check that successive periods agree,
+       keep at least four error points.
+     - Bench tests with a decaying synthetic current, PRBS7 decks at four corners. Open.
+   * - C6
+     - The PRBS7 deck holds ev0 and ev1 at 0, so neither the slicers' gate current nor their kick,
+       both only present while clocked, enters the zero, and the deck never ran at the fast-hot
+       crossings where xuu's headroom (90 mV at ss_hot) is smallest.
+     - costs margin, unmeasured
+     - Clock the slicers in the deck, and print su - tpl and tph - sd.
+     - PRBS7 deck clocked, crossed corners. Open.
+   * - C7
+     - The lane powers up from zero and opens the tie at 145 ns while the clamp's bias (pd, nd, nc,
+       su, sd at about 6 nA) needs 1 to 1.5 us, so the lane runs with the clamp unbiased.
+     - costs model agreement
+     - A front-end power-up deck that prints the bias settling time against the 4.3 us from reset
+       release to the tie release; the lane starts the bias nodes at their tied-state values.
+     - Lane at four corners. Open.
+   * - C8
+     - The printed tau is a slope over the +-20 and +-50 mV points on node_cap; at ff_cold the
+       small-signal figure at the zero is 2.5 us in common mode, under the 3 us floor.
+     - cosmetic
+     - Print the small-signal tau at the zero for C_s and for C_s + 2 C_C.
+     - Bench tests. Open.
+
+Cases that held: runs of equal bits (0.12 to 0.35 mV), the zero's independence of a, b, VDD and Ut
+(it sits at the taps' midpoint), the large-signal approach from 100 mV with both dies running,
+pattern density, crosstalk and skew with fixed taps, leakage at 125 C (fA to tens of pA), the added
+node capacitance (0.65 fF at tt), su and sd kicks, IR drop through the tie, and clamp noise.
