@@ -675,8 +675,10 @@ def measure_clamp_sweep(env):
 
 # Clamp under data: both nodes released from a tie with set mean errors (die L above its target, die R
 # as far below), both drivers running PRBS7, and each node's mean taken at strobe instants over whole
-# PRBS7 periods
-CLAMP_ERRORS = (0.02, 0.05)
+# PRBS7 periods. One deck at 40 mV costs about half the CPU time of two at 20 and 50 mV. Its tau
+# came within 6% of theirs, but its zero, interpolated between two points on a curved current, came
+# 0.3 to 0.8 mV lower.
+CLAMP_ERRORS = (0.04,)
 CLAMP_RELEASE = 1e-9
 CLAMP_PRBS = 2e-9
 # The slow leg's gate nodes settle to the data over about 100 ns, so counting starts 250 ns in.
@@ -787,8 +789,8 @@ def clamp_fit(points, node_cap):
     """Zero and time constant of a data-averaged clamp current from (mean error, current) points:
     the restoring zero nearest to 0 by interpolation between neighbours, and tau from the
     least-squares slope over all points."""
-    if len(points) < 3:
-        raise BenchError(f"{len(points)} clamp points, at least 3 are needed")
+    if len(points) < 2:
+        raise BenchError(f"{len(points)} clamp points, at least 2 are needed")
     pts = sorted(points)
     zeros = []
     for (e0, i0), (e1, i1) in zip(pts, pts[1:]):
@@ -817,9 +819,22 @@ def data_averaged_current(dv, current, own_echo, far_step, error):
     return sum(value_at(dv, current, error + level) for level in levels) / 4
 
 
+def clamp_data_table(points):
+    """The link model's PRBS7 clamp table from {tag: (mean error, current)}: the errors in rising order
+    and the current of each. Two points at one error would leave the model no order to interpolate in."""
+    if len(points) < 2:
+        raise BenchError(f"{len(points)} clamp points, the link model needs at least 2")
+    pts = sorted(points.values())
+    if not all(math.isfinite(v) for p in pts for v in p):
+        raise BenchError("a clamp point is not a finite number")
+    if any(b[0] <= a[0] for a, b in zip(pts, pts[1:])):
+        raise BenchError("two clamp points share one mean error")
+    return [e for e, _ in pts], [i for _, i in pts]
+
+
 def measure_clamp_prbs(env, ch):
     """The clamp's data-averaged current against the node's mean error, from transients:
-    {tag: (mean error, current)}, tag p20 for die L set 20 mV high, m20 for die R set as far low."""
+    {tag: (mean error, current)}, tag p40 for die L set 40 mV high, m40 for die R set as far low."""
     vdd = env["vdd"]
     c_self = self_capacitance(ch["node_cap"], env["bond_cc"])
     first = {"l": CLAMP_PRBS + CLAMP_STROBE + math.ceil(CLAMP_SKIP / UI) * UI}
@@ -1454,7 +1469,8 @@ MODEL_FIGURES = ["delay_span_ps", "delay_step_max_ps", "delay_step_min_ps", "ev_
                  "ladder_tau_ns", "ladder_step_lsb", "ladder_monotonic", "refh_kick_mv", "refl_kick_mv", "ev_rise_ps", "aperture_n_ps", "aperture_p_ps",
                  "release_shift_mv", "data_shift_mv", "data_shift_tau_ns", "data_shift_rms_mv"]
 MODEL_FIGURES += ["clamp_prbs_wander_mv", "clamp_prbs_tau_us", "clamp_dc_wander_mv", "clamp_dc_tau_us"]
-MODEL_FIGURES += [f"clamp_{k}_{tag}_{unit}" for tag in ("m50", "m20", "p20", "p50")
+CLAMP_TAGS = [f"{sign}{round(e * 1e3)}" for e in CLAMP_ERRORS for sign in "mp"]
+MODEL_FIGURES += [f"clamp_{k}_{tag}_{unit}" for tag in CLAMP_TAGS
                   for k, unit in (("e", "mv"), ("i", "na"), ("dc_i", "na"))]
 MODEL_FIGURES += [f"{k}_{s}_mv" for s in SLICERS
                   for k in ("offset", "trim_up", "trim_down", "trim_lsb_up", "trim_lsb_down")]
@@ -1466,6 +1482,7 @@ PARAMETERS = [("vdd", None), ("corner", None), ("ui", None), ("step_dt", None), 
               ("own_rise", STEP_COUNT), ("own_fall", STEP_COUNT), ("far_rise", STEP_COUNT),
               ("far_fall", STEP_COUNT), ("xtalk_near_rise", STEP_COUNT), ("xtalk_far_rise", STEP_COUNT),
               ("clamp_dv", "clamp"), ("clamp_i", "clamp"), ("fast_i", "clamp"), ("node_cap", None),
+              ("clamp_data_error", "table"), ("clamp_data_i", "table"),
               ("release_shift", None), ("data_shift", None), ("data_shift_tau", None), ("vmid", None), ("refh_level", 64), ("refl_level", 64), ("ladder_tau", None),
               ("offset_n0", 64), ("offset_n1", 64), ("offset_p0", 64), ("offset_p1", 64),
               ("delay_ev", 16), ("ev_width", None), ("aperture_n", None), ("aperture_p", None),
@@ -1486,13 +1503,14 @@ def link_parameters(env, ch):
     for s in SLICERS:
         params[f"offset_{s}"] = ch["offset"][s]
         params[f"kick_{s}"] = ch["kick"][s]
+    params["clamp_data_error"], params["clamp_data_i"] = clamp_data_table(ch["clamp_points"])
     return params
 
 
 def parameter_text(params):
     """The link model's parameter file; every parameter must be there, finite, and of its length."""
     lines = ["# link model parameters, from the block characterisation of this run"]
-    clamp_points = len(params.get("clamp_dv", []))
+    lengths = {"clamp": len(params.get("clamp_dv", [])), "table": len(params.get("clamp_data_error", []))}
     for name, length in PARAMETERS:
         if name not in params:
             raise BenchError(f"link parameter {name} is missing")
@@ -1503,7 +1521,7 @@ def parameter_text(params):
             lines.append(f"{name} = {value}")
             continue
         values = list(value) if isinstance(value, (list, tuple)) else [value]
-        expected = clamp_points if length == "clamp" else (length or 1)
+        expected = lengths[length] if isinstance(length, str) else (length or 1)
         if isinstance(value, (list, tuple)) != bool(length) or len(values) != expected or not values:
             raise BenchError(f"link parameter {name} has {len(values)} values, not {expected}")
         if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):

@@ -520,3 +520,109 @@ Ladder fault stopped the bench
    refused them and stopped, so the fault showed as a crashed run instead of a failed figure. The
    bench now prints ladder_monotonic and the code step's size in LSBs (ladder_step_lsb), and the
    model trains on the levels as measured.
+
+Clamp table in the link model
+   The link model now carries the slow leg's current under data as the PRBS7 deck measures it. The
+   bench writes the deck's points into the parameter file as clamp_data_error and clamp_data_i,
+   sorted by the node mean's error. While data runs, which is the data shift's rule (the own or the
+   far driver crossed within the last 8 UI), the model moves V0 by the table's current at the node
+   mean's error. With both drivers held it takes the DC sweep at the node's voltage, as before.
+   Beyond the outermost points the current is held at its end value, because the leg saturates
+   there. We have not measured how the gate nodes settle when data starts or stops, so the model
+   switches between the two rules at once. A measured file without the table, or with its errors
+   out of order, stops the model, while a synthetic set may leave it out and keeps its linear
+   clamp_g. The model prints the table's zero and large-signal tau (clamp_data_mean_error_mv,
+   clamp_data_tau_us) beside the DC sweep's, and node_wander_mv follows the new rule.
+
+   To cut the deck's CPU time the bench now runs one deck, with die L released 40 mV above its
+   target and die R 40 mV below, instead of the decks at 20 and 50 mV. The table below compares it
+   with the two decks of the previous entry on the same circuit. Both nodes' currents agree with a
+   cubic through the four points of the two decks within 0.08 nA, but the zero, now interpolated
+   between two points on a curved current, comes out 0.3 to 0.8 mV lower, and tau 1 to 5% lower.
+   The machine was busier for the new runs, and their link and clamp_fast decks took 1.1 to 1.5
+   times the CPU time of the earlier runs, so part of the one deck's cost is load. The cut therefore
+   meets neither the 100 s of CPU a corner nor the 0.5 mV on the zero that it aimed at. A rerun of
+   the tt deck at reltol 2e-3 and trtol 10 saved only 9% of its CPU time and moved the zero by
+   another 0.5 mV, so we kept the deck's numerics.
+
+   .. list-table:: Clamp under PRBS7, two decks against one
+      :header-rows: 1
+
+      * - Corner
+        - Two decks: zero, tau, CPU
+        - One deck: zero, tau, CPU
+      * - tt
+        - +0.53 mV, 4.78 us, 242 s
+        - -0.13 mV, 4.59 us, 166 s
+      * - ss_hot
+        - -1.84 mV, 5.88 us, 214 s
+        - -2.46 mV, 5.67 us, 166 s
+      * - ss_cold
+        - +0.21 mV, 5.64 us, 239 s
+        - -0.10 mV, 5.60 us, 159 s
+      * - ff_cold
+        - +1.14 mV, 3.75 us, 263 s
+        - +0.39 mV, 3.55 us, 170 s
+
+   The model bench gave these figures (``signoff sim signoff/lane.toml model``, run folders under
+   build/work). At tt and ff_cold the signoff runs stopped in an offset deck (offset_06 at tt,
+   offset_08 at ff_cold) with a time step too small on RefH, as two slicer decks have done since
+   the clamp changed. Those two rows come from the same bench run by hand with the slicer decks'
+   largest step at 50 ps instead of 100 ps, which the bench does not do, so they are not sign-off
+   figures. The node's mean settles at the table's zero within the millisecond, so node_wander_mv
+   is the zero's size. With the DC sweep applied at every bit, as before, the same parameters gave
+   4.4, 2.3, 1.4 and 4.4 mV at tt, ss_hot, ss_cold and ff_cold.
+
+   .. list-table:: Model bench with the clamp table
+      :header-rows: 1
+
+      * - Corner
+        - node_wander_mv
+        - Table: zero, tau
+        - DC sweep: zero, tau
+        - train_us
+        - Bench CPU
+        - Run folder
+      * - tt
+        - 0.13
+        - -0.13 mV, 4.59 us
+        - -0.60 mV, 18.3 us
+        - 31.8
+        - 653 s
+        - build/work/clampmodel/scratch_tt/tt
+      * - ss_hot
+        - 2.46
+        - -2.46 mV, 5.67 us
+        - +3.66 mV, 15.5 us
+        - 30.7
+        - 605 s
+        - build/work/model_ss_hot
+      * - ss_cold
+        - 0.10
+        - -0.10 mV, 5.60 us
+        - +0.32 mV, 17.6 us
+        - 31.0
+        - 695 s
+        - build/work/model_ss_cold
+      * - ff_cold
+        - 0.39
+        - +0.39 mV, 3.55 us
+        - -0.87 mV, 21.9 us
+        - 32.7
+        - 645 s
+        - build/work/clampmodel/scratch_ff_cold/ff_cold
+
+   At ss_cold signoff did not judge node_wander, because 0.10 mV lies so far below the 5 mV limit
+   that it took the figure for one in the wrong unit. The model bench needs ``as_printed =
+   ["node_wander_mv"]`` in signoff/lane.toml for that row. At tt 4 of the 32 dies stopped in the
+   reference scan (state 7 with its error set) and lane 0 trained. With the DC rule on the same
+   parameters 2 dies stopped there, and with the table at a quarter of its current also 2, so the
+   scan's weakness depends on how fast the classes move and on each lane's seed. Open.
+
+   The model still misses the gate nodes' settling when data starts, which moves the lane's mean by
+   about 0.3 mV over 150 ns at tt, and the two nodes' coupling through C_C, because each V0 drifts
+   through node_cap alone. Two points show no curvature, so the table is linear between them and
+   flat beyond. The deck counts from 250 ns, yet reading the two decks' waveforms in sliding
+   PRBS7 windows shows the current still moving by up to 0.1 nA between 260 and 320 ns. An
+   exponential fitted to that settling put the zero 0.1 mV (ff_cold) to 2.2 mV (ss_hot) higher, so
+   node_wander_mv is uncertain by that much, and no mismatch run has measured the zero yet.

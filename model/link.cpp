@@ -295,7 +295,9 @@ void Die::clamp_step(double t) {
     const Die& far = link_.die(lane_, side_ == die_l ? die_r : die_l);
     last_crossing_ = std::max({last_crossing_, last_crossing(driver_, t), last_crossing(far.driver_, t)});
     if (!tie_line_) {
-        V0_ = drift_mean(p, V0_, node(t), pins_.fast_o != 0, t - last_clamp_);
+        bool data = data_running(p, t - last_crossing_);
+        double mean = data_mean(p, V0_, aggressors_.near_side.size());
+        V0_ = drift_mean(p, V0_, node(t), mean, data, pins_.fast_o != 0, t - last_clamp_);
         double shift = data_shift_step(p, data_shift_, t - last_crossing_, t - last_clamp_);
         V0_ += shift - data_shift_;
         data_shift_ = shift;

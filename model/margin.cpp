@@ -162,8 +162,9 @@ LaneMargin lane_margin(const Parameters& measured, const LaneCodes& codes_in, co
                 if (variant.held_mean && clamp_time > s.t_compare)
                     continue;
                 double node = node_voltage(p, V0[d], own[d], own[1 - d], seen[d], clamp_time);
-                V0[d] = drift_mean(p, V0[d], node, false, p.ui);
                 double last = std::max(last_crossing(own[d], clamp_time), last_crossing(own[1 - d], clamp_time));
+                bool data = data_running(p, clamp_time - last);
+                V0[d] = drift_mean(p, V0[d], node, data_mean(p, V0[d], 2), data, false, p.ui);
                 double next = data_shift_step(p, shift[d], clamp_time - last, p.ui);
                 V0[d] += next - shift[d];
                 shift[d] = next;

@@ -217,6 +217,17 @@ double aperture(const ParameterFile& file, const std::string& name, double ui) {
 
 const char* kick_names[4] = {"kick_n0", "kick_n1", "kick_p0", "kick_p1"};
 
+// The PRBS7 decks' points, sorted by mean error. A table out of order would interpolate between
+// the wrong neighbours, so it is refused rather than sorted here.
+void load_clamp_data(const ParameterFile& file, Parameters& p) {
+    p.clamp_data_error = file.array("clamp_data_error", 0, 2);
+    p.clamp_data_i = file.array("clamp_data_i", p.clamp_data_error.size());
+    for (std::size_t i = 1; i < p.clamp_data_error.size(); ++i)
+        if (!(p.clamp_data_error[i] > p.clamp_data_error[i - 1]))
+            throw ParameterError(where(file, file.entry("clamp_data_error")) +
+                                 "'clamp_data_error' must rise strictly (points sorted by mean error)");
+}
+
 void load_characterised(const ParameterFile& file, Parameters& p) {
     p.vdd = positive(file, "vdd");
     p.ui = positive(file, "ui");
@@ -238,6 +249,7 @@ void load_characterised(const ParameterFile& file, Parameters& p) {
             throw ParameterError(where(file, file.entry("clamp_dv")) +
                                  "'clamp_dv' must rise strictly");
     p.node_cap = positive(file, "node_cap");
+    load_clamp_data(file, p);
     p.release_shift = file.scalar("release_shift");
     p.data_shift = file.scalar("data_shift");
     p.data_shift_tau = positive(file, "data_shift_tau");
@@ -314,6 +326,8 @@ void load_synthetic(const ParameterFile& file, Parameters& p) {
         p.data_shift = file.scalar("data_shift");
     if (file.has("data_shift_tau"))
         p.data_shift_tau = positive(file, "data_shift_tau");
+    if (file.has("clamp_data_error") || file.has("clamp_data_i"))
+        load_clamp_data(file, p);
     for (int s = 0; s < 4; ++s) {
         if (!file.has(kick_names[s]))
             continue;
@@ -376,7 +390,7 @@ const std::set<std::string>& synthetic_names() {
         "trim_lsb_n0", "trim_lsb_n1", "trim_lsb_p0", "trim_lsb_p1",
         "delay_zero", "delay_step", "clock_path", "tx_latency",
         "step_t0", "aperture_n", "aperture_p", "kick_n0", "kick_n1", "kick_p0", "kick_p1",
-        "release_shift", "data_shift", "data_shift_tau"};
+        "release_shift", "data_shift", "data_shift_tau", "clamp_data_error", "clamp_data_i"};
     return names;
 }
 

@@ -54,6 +54,10 @@ struct Parameters {
     std::vector<double> clamp_dv, clamp_i, fast_i;
     double node_cap = 0.0;
 
+    // slow clamp under PRBS7: data-averaged current against the node mean's error, error rising
+    std::vector<double> clamp_data_error, clamp_data_i;
+    bool has_clamp_data() const { return !clamp_data_error.empty(); }
+
     // node at the strobes just after the tie opens, less the tied level
     double release_shift = 0.0;
     // charge that the front end takes up once the drivers switch, as a node shift settling with tau

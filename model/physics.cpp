@@ -124,8 +124,32 @@ double clamp_current(const Parameters& p, double node_minus_vmid, bool fast_on) 
     return i;
 }
 
-double drift_mean(const Parameters& p, double V0, double node, bool fast_on, double dt) {
-    return V0 + clamp_current(p, node - p.vmid, fast_on) * dt / p.node_cap;
+// Beyond the outermost measured points the leg saturates, so the current is held at its end value
+// there instead of being extended along the end segment.
+double data_clamp_current(const Parameters& p, double mean_error) {
+    const std::vector<double>& e = p.clamp_data_error;
+    const std::vector<double>& i = p.clamp_data_i;
+    if (e.empty())
+        throw std::logic_error("no PRBS7 clamp table in " + p.source);
+    if (mean_error <= e.front())
+        return i.front();
+    if (mean_error >= e.back())
+        return i.back();
+    return interpolate(e, i, mean_error);
+}
+
+bool data_running(const Parameters& p, double since_crossing) {
+    return since_crossing < data_running_ui * p.ui;
+}
+
+// The gate nodes' settling between the two rules is not measured, so the rule switches at once.
+double drift_mean(const Parameters& p, double V0, double node, double mean, bool data, bool fast_on,
+                  double dt) {
+    double i = data && p.has_clamp_data() ? data_clamp_current(p, mean - p.vmid)
+                                          : clamp_current(p, node - p.vmid, false);
+    if (fast_on)
+        i += interpolate(p.clamp_dv, p.fast_i, node - p.vmid);
+    return V0 + i * dt / p.node_cap;
 }
 
 double last_crossing(const Driver& driver, double t) {
@@ -139,7 +163,7 @@ double last_crossing(const Driver& driver, double t) {
 }
 
 double data_shift_step(const Parameters& p, double shift, double since_crossing, double dt) {
-    double target = since_crossing < data_running_ui * p.ui ? p.data_shift : 0.0;
+    double target = data_running(p, since_crossing) ? p.data_shift : 0.0;
     return target + (shift - target) * std::exp(-dt / p.data_shift_tau);
 }
 
@@ -184,6 +208,41 @@ ClampFigures clamp_large_signal(const Parameters& p, bool fast_on) {
     }
     best.tau = -p.node_cap / slope;
     return best;
+}
+
+ClampFigures clamp_data_figures(const Parameters& p) {
+    const std::vector<double>& e = p.clamp_data_error;
+    const std::vector<double>& i = p.clamp_data_i;
+    ClampFigures figures;
+    for (std::size_t k = 1; k < e.size(); ++k)
+        if (i[k - 1] > 0.0 && i[k] <= 0.0) {
+            double zero = e[k - 1] + (e[k] - e[k - 1]) * i[k - 1] / (i[k - 1] - i[k]);
+            if (!figures.found || std::fabs(zero) < std::fabs(figures.mean_error)) {
+                figures.found = true;
+                figures.mean_error = zero;
+            }
+        }
+    if (!figures.found)
+        return figures;
+
+    double n = static_cast<double>(e.size());
+    double e_mean = 0.0, i_mean = 0.0;
+    for (std::size_t k = 0; k < e.size(); ++k) {
+        e_mean += e[k] / n;
+        i_mean += i[k] / n;
+    }
+    double see = 0.0, sei = 0.0;
+    for (std::size_t k = 0; k < e.size(); ++k) {
+        see += (e[k] - e_mean) * (e[k] - e_mean);
+        sei += (e[k] - e_mean) * (i[k] - i_mean);
+    }
+    double slope = sei / see;
+    if (!(slope < 0.0)) {
+        figures.found = false;
+        return figures;
+    }
+    figures.tau = -p.node_cap / slope;
+    return figures;
 }
 
 void ReferenceLine::change(double level, double t, double tau) {

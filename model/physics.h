@@ -65,18 +65,25 @@ double data_mean(const Parameters& p, double V0, std::size_t neighbours);
 // sweep and extended along its end segments
 double clamp_current(const Parameters& p, double node_minus_vmid, bool fast_on);
 
-// dV0/dt = I_clamp(node - vmid) / node_cap over one step of dt
-double drift_mean(const Parameters& p, double V0, double node, bool fast_on, double dt);
+// Slow clamp under data from the PRBS7 table: its data-averaged current at the node mean's error
+double data_clamp_current(const Parameters& p, double mean_error);
 
 // Latest crossing of the driver at or before t, or minus infinity
 double last_crossing(const Driver& driver, double t);
 
 // data runs while the own or the far driver crossed within this many UI
 constexpr double data_running_ui = 8.0;
+bool data_running(const Parameters& p, double since_crossing);
+
+// V0 after one step of dt, dV0/dt = I / node_cap. While data runs and the set holds the PRBS7
+// table, the slow leg gives the table's current at the node mean's error (mean - vmid); with the
+// drivers held, or without the table, the DC sweep's current at the node's voltage. The fast leg
+// always comes from the DC sweep.
+double drift_mean(const Parameters& p, double V0, double node, double mean, bool data, bool fast_on,
+                  double dt);
 
 // The charge that the front end takes up under data, one step of dt: the node's shift moves
-// towards data_shift while data runs (the last own or far crossing is at most data_running_ui
-// old) and back towards 0 when it stops, with data_shift_tau.
+// towards data_shift while data runs and back towards 0 when it stops, with data_shift_tau.
 double data_shift_step(const Parameters& p, double shift, double since_crossing, double dt);
 
 // Large-signal clamp from the DC sweep: the node mean error at which the current averaged over
@@ -90,6 +97,10 @@ struct ClampFigures {
 };
 
 ClampFigures clamp_large_signal(const Parameters& p, bool fast_on);
+
+// The same from the PRBS7 table: the restoring zero nearest 0 between neighbouring points, and the
+// time constant from the least-squares slope over every point, as the bench takes them
+ClampFigures clamp_data_figures(const Parameters& p);
 
 // Ladder output: level of the code, settling first order with ladder_tau after each change
 class ReferenceLine {

@@ -3,6 +3,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <ctime>
 #include <ostream>
 
@@ -126,6 +127,22 @@ int run_train(const std::vector<std::string>& args, std::ostream& out, std::ostr
             print_figure(out, "fast_tau_ns", fast.tau * 1e9);
         } else {
             shortfall.add("slow and fast clamp together have no restoring zero within 300 mV");
+        }
+
+        // clamp figures from the PRBS7 table, which the node's mean follows under data
+        if (p.has_clamp_data()) {
+            ClampFigures data = clamp_data_figures(p);
+            if (data.found) {
+                print_figure(out, "clamp_data_mean_error_mv", round_to_nanovolt(data.mean_error) * 1e3);
+                print_figure(out, "clamp_data_tau_us", data.tau * 1e6);
+            } else {
+                char span[80];
+                std::snprintf(span, sizeof span, "%.3g and %.3g mV", p.clamp_data_error.front() * 1e3,
+                              p.clamp_data_error.back() * 1e3);
+                shortfall.add(std::string("the slow clamp's PRBS7 table has no restoring zero between ") + span);
+            }
+        } else {
+            out << "# no PRBS7 clamp table, so the DC sweep drives the node's mean under data too\n";
         }
 
         // training of every lane

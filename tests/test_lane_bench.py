@@ -492,7 +492,14 @@ class ClampCurrent(unittest.TestCase):
         with self.assertRaises(lane.BenchError):
             lane.clamp_fit([(e, 1e-9) for e in (-0.05, 0.0, 0.05)], 450e-15)
         with self.assertRaises(lane.BenchError):
-            lane.clamp_fit(self.linear(0.0, 90e-9)[:2], 450e-15)
+            lane.clamp_fit(self.linear(0.0, 90e-9)[:1], 450e-15)
+
+    def test_fit_of_one_deck_is_its_secant(self):
+        # one point each side, unequal, in both orders: zero and slope of the line through them
+        for pts in ([(-0.038, 3.9e-9), (0.035, -3.4e-9)], [(0.035, -3.4e-9), (-0.038, 3.9e-9)]):
+            zero, tau = lane.clamp_fit(pts, 450e-15)
+            self.assertAlmostEqual(zero, -0.038 + 0.073 * 3.9 / 7.3, delta=1e-12)
+            self.assertAlmostEqual(tau, 450e-15 * 0.073 / 7.3e-9, delta=1e-15)
 
     def test_dc_prediction_averages_four_levels(self):
         dv = [round(-0.45 + 0.005 * k, 6) for k in range(181)]
@@ -504,6 +511,29 @@ class ClampCurrent(unittest.TestCase):
         self.assertAlmostEqual(lane.data_averaged_current(dv, below, 0.53, 0.11, 0.08), 0.0, delta=1e-15)
         with self.assertRaises(lane.BenchError):
             lane.data_averaged_current(dv, linear, 0.53, 0.11, 0.2)
+
+
+class ClampDataTable(unittest.TestCase):
+    def test_points_sorted_by_error_whatever_their_order(self):
+        points = {"p20": (0.017, -1.8e-9), "m20": (-0.02, 2.2e-9), "p50": (0.045, -4.2e-9), "m50": (-0.049, 4.4e-9)}
+        for order in (list(points.items()), list(points.items())[::-1]):
+            errors, currents = lane.clamp_data_table(dict(order))
+            self.assertEqual(errors, [-0.049, -0.02, 0.017, 0.045])
+            self.assertEqual(currents, [4.4e-9, 2.2e-9, -1.8e-9, -4.2e-9])
+
+    def test_two_points_at_one_error_fail(self):
+        with self.assertRaises(lane.BenchError):
+            lane.clamp_data_table({"p20": (0.02, -1e-9), "m20": (0.02, 1e-9)})
+
+    def test_one_point_or_none_fails(self):
+        with self.assertRaises(lane.BenchError):
+            lane.clamp_data_table({"p20": (0.02, -1e-9)})
+        with self.assertRaises(lane.BenchError):
+            lane.clamp_data_table({})
+
+    def test_point_not_finite_fails(self):
+        with self.assertRaises(lane.BenchError):
+            lane.clamp_data_table({"p20": (0.02, float("nan")), "m20": (-0.02, 1e-9)})
 
 
 class ClampDeck(unittest.TestCase):
@@ -565,30 +595,32 @@ class ClampBench(FakeSimulator):
         return {"node_cap": node_cap, "cnode": 137e-15, "own_rise": [0.0, 0.53], "far_rise": [0.0, 0.11]}
 
     def test_known_currents_by_tag(self):
-        self.currents = {20: (-1e-9, 0.6e-9), 50: (-3e-9, 2.4e-9)}
+        self.assertEqual(lane.CLAMP_ERRORS, (0.04,))
+        self.currents = {40: (-3e-9, 1.2e-9)}
         points = lane.measure_clamp_prbs({"vdd": 1.2, "bond_cc": self.C_C}, self.ch())
-        self.assertEqual(sorted(points), ["m20", "m50", "p20", "p50"])
-        for tag, want in (("p20", -1e-9), ("m20", 0.6e-9), ("p50", -3e-9), ("m50", 2.4e-9)):
+        self.assertEqual(sorted(points), ["m40", "p40"])
+        self.assertEqual(sorted(points), sorted(lane.CLAMP_TAGS))
+        for tag, want in (("p40", -3e-9), ("m40", 1.2e-9)):
             self.assertAlmostEqual(points[tag][1], want, delta=1e-13)
         middle = {s: strobe(s) + (lane.CLAMP_PERIODS * lane.PRBS_BITS - 1) * lane.UI / 2 for s in "lr"}
-        self.assertAlmostEqual(points["p20"][0], 0.02 + self.slopes[20][0] * middle["l"], delta=2e-5)
-        self.assertAlmostEqual(points["m50"][0], -0.05 + self.slopes[50][1] * middle["r"], delta=2e-5)
+        self.assertAlmostEqual(points["p40"][0], 0.04 + self.slopes[40][0] * middle["l"], delta=2e-5)
+        self.assertAlmostEqual(points["m40"][0], -0.04 + self.slopes[40][1] * middle["r"], delta=2e-5)
 
     def test_garbled_waveform_fails(self):
-        self.currents = {20: (-1e-9, 0.6e-9), 50: (-3e-9, 2.4e-9)}
+        self.currents = {40: (-3e-9, 1.2e-9)}
         self.garble = True
         with self.assertRaises(lane.BenchError):
             lane.measure_clamp_prbs({"vdd": 1.2, "bond_cc": self.C_C}, self.ch())
 
     def test_figures_beside_the_dc_prediction(self):
-        points = {"m50": (-0.05, 4e-9), "m20": (-0.02, 1.6e-9), "p20": (0.02, -1.6e-9), "p50": (0.05, -4e-9)}
+        points = {"m40": (-0.04, 3.6e-9), "p40": (0.036, -3.2e-9)}
         dv = [round(-0.45 + 0.005 * k, 6) for k in range(181)]
         out = lane.clamp_figures(points, dv, [-20e-9 * v for v in dv], 0.53, 0.11, 400e-15)
-        self.assertAlmostEqual(out["clamp_prbs_wander_mv"], 0.0, delta=1e-6)
-        self.assertAlmostEqual(out["clamp_prbs_tau_us"], 5.0, delta=1e-6)
+        self.assertAlmostEqual(out["clamp_prbs_wander_mv"], -0.04e3 + 76 * 3.6 / 6.8, delta=1e-6)
+        self.assertAlmostEqual(out["clamp_prbs_tau_us"], 400e-15 / (6.8e-9 / 0.076) * 1e6, delta=1e-6)
         self.assertAlmostEqual(out["clamp_dc_tau_us"], 20.0, delta=1e-6)
-        self.assertAlmostEqual(out["clamp_dc_i_p20_na"], -0.4, delta=1e-6)
-        self.assertAlmostEqual(out["clamp_e_m50_mv"], -50.0, delta=1e-9)
+        self.assertAlmostEqual(out["clamp_dc_i_p40_na"], -0.72, delta=1e-6)
+        self.assertAlmostEqual(out["clamp_e_m40_mv"], -40.0, delta=1e-9)
         self.assertEqual(out["missing"], {})
         self.assertEqual(sorted(k for k in out if k in lane.MODEL_FIGURES), sorted(k for k in out if k != "missing"))
 
@@ -1005,6 +1037,7 @@ class Parameters(unittest.TestCase):
              "step_t0": -200e-12, "aperture_n": 52e-12, "aperture_p": 96e-12,
              "release_shift": -1.2e-3, "data_shift": -1.9e-3, "data_shift_tau": 8.6e-9,
              "clamp_dv": [-0.1, 0.0, 0.1], "clamp_i": [3e-9, 0.0, -3e-9], "fast_i": [3e-7, 0.0, -3e-7],
+             "clamp_data_error": [-0.049, -0.02, 0.017, 0.045], "clamp_data_i": [4.4e-9, 2.2e-9, -1.8e-9, -4.2e-9],
              "refh_level": [0.8] * 64, "refl_level": [0.4] * 64, "delay_ev": [1.2e-9] * 16}
         for name in ("own_rise", "own_fall", "far_rise", "far_fall", "xtalk_near_rise", "xtalk_far_rise"):
             p[name] = steps
@@ -1037,7 +1070,32 @@ class Parameters(unittest.TestCase):
         ch = {k: v for k, v in p.items() if not k.startswith(("offset_", "kick_"))}
         ch.update(strobes=p["delay_ev"], clock_delay=p["clock_path"], tx=p["tx_latency"],
                   offset={s: p[f"offset_{s}"] for s in lane.SLICERS}, kick={s: p[f"kick_{s}"] for s in lane.SLICERS})
+        ch["clamp_points"] = {"p20": (0.017, -1.8e-9), "m50": (-0.049, 4.4e-9), "p50": (0.045, -4.2e-9),
+                              "m20": (-0.02, 2.2e-9)}
         return ch
+
+    def test_clamp_table_sorted_into_the_file(self):
+        params = lane.link_parameters({"vdd": 1.2, "corner": "tt"}, self.characterised())
+        self.assertEqual(params["clamp_data_error"], [-0.049, -0.02, 0.017, 0.045])
+        self.assertEqual(params["clamp_data_i"], [4.4e-9, 2.2e-9, -1.8e-9, -4.2e-9])
+        text = lane.parameter_text(params)
+        self.assertIn("clamp_data_error = -0.049 -0.02 0.017 0.045", text)
+        self.assertIn("clamp_data_i = 4.4e-09 2.2e-09 -1.8e-09 -4.2e-09", text)
+
+    def test_clamp_table_of_other_lengths_or_none_fails(self):
+        p = self.params()
+        p["clamp_data_i"] = p["clamp_data_i"][:3]
+        with self.assertRaises(lane.BenchError):
+            lane.parameter_text(p)
+        for name in ("clamp_data_error", "clamp_data_i"):
+            p = self.params()
+            del p[name]
+            with self.assertRaises(lane.BenchError):
+                lane.parameter_text(p)
+        p = self.params()
+        p["clamp_data_error"], p["clamp_data_i"] = [], []
+        with self.assertRaises(lane.BenchError):
+            lane.parameter_text(p)
 
     def test_missing_aperture_fails(self):
         for name in ("aperture_n", "aperture_p", "step_t0"):

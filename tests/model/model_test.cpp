@@ -129,6 +129,13 @@ std::map<std::string, std::string> characterised_names(const Parameters& p) {
     n["clamp_i"] = join(p.clamp_i);
     n["fast_i"] = join(p.fast_i);
     n["node_cap"] = number(p.node_cap);
+    if (p.has_clamp_data()) {
+        n["clamp_data_error"] = join(p.clamp_data_error);
+        n["clamp_data_i"] = join(p.clamp_data_i);
+    } else {
+        n["clamp_data_error"] = "-0.049 -0.020 0.017 0.045";
+        n["clamp_data_i"] = "4.44e-9 2.19e-9 -1.77e-9 -4.16e-9";
+    }
     n["release_shift"] = number(p.release_shift);
     n["data_shift"] = number(p.data_shift);
     n["data_shift_tau"] = number(p.data_shift_tau);
@@ -174,7 +181,8 @@ void test_reader() {
     near(c.delay_ev[15], s.delay_ev[15], 1e-21, "delay_ev read");
 
     for (const char* name : {"clamp_i", "delay_ev", "corner", "own_fall", "tx_latency", "offset_p1",
-                             "release_shift", "data_shift", "data_shift_tau"}) {
+                             "release_shift", "data_shift", "data_shift_tau", "clamp_data_error",
+                             "clamp_data_i"}) {
         auto less = names;
         less.erase(name);
         fails_naming([&] { parse(as_text(less)); }, {"missing", name}, std::string("missing ") + name);
@@ -295,7 +303,8 @@ void test_synthetic_name_list() {
         check(listed.count(entry.first) == 1, "synthetic name list holds " + entry.first);
     const std::vector<std::string> optional = {"step_t0", "aperture_n", "aperture_p",
                                                "kick_n0", "kick_n1", "kick_p0", "kick_p1",
-                                               "release_shift", "data_shift", "data_shift_tau"};
+                                               "release_shift", "data_shift", "data_shift_tau",
+                                               "clamp_data_error", "clamp_data_i"};
     for (const std::string& name : optional)
         check(listed.count(name) == 1, "synthetic name list holds " + name);
     check(listed.size() == entries.size() + optional.size(), "synthetic name list holds nothing else");
@@ -464,7 +473,7 @@ double fitted_tau(const Parameters& p, bool fast_on, double nominal) {
     const double dt = 1e-9;
     long steps = static_cast<long>(nominal / dt);
     for (long i = 0; i < steps; ++i)
-        V0 = drift_mean(p, V0, V0, fast_on, dt);
+        V0 = drift_mean(p, V0, V0, V0, false, fast_on, dt);
     double ratio = (V0 - p.vmid) / 0.02;
     return ratio > 0.0 && ratio < 1.0 ? -nominal / std::log(ratio) : -1.0;
 }
@@ -521,6 +530,124 @@ void test_clamp() {
     }
     ClampFigures walking = clamp_large_signal(limited, false);
     check(walking.found && walking.mean_error > 0.05, "saturating clamp settles far from the centre");
+}
+
+// Clamp under data from the PRBS7 table
+
+// linear table of conductance g about zero, at -50, -20, +20 and +50 mV
+std::map<std::string, std::string> linear_table(double zero, double g) {
+    std::vector<double> errors = {-0.05, -0.02, 0.02, 0.05}, currents;
+    for (double e : errors)
+        currents.push_back(-g * (e - zero));
+    return {{"clamp_data_error", join(errors)}, {"clamp_data_i", join(currents)}};
+}
+
+void test_clamp_data_table() {
+    auto names = characterised_names(synthetic());
+    Parameters c = parse(as_text(names));
+    check(c.has_clamp_data() && c.clamp_data_error.size() == 4, "a measured file's table is read");
+    near(c.clamp_data_i[1], 2.19e-9, 1e-18, "table current read at its point");
+
+    auto changed = [&](const std::string& name, const std::string& value) {
+        auto out = names;
+        out[name] = value;
+        return as_text(out);
+    };
+    fails_naming([&] { parse(changed("clamp_data_error", "-0.049 0.017 -0.020 0.045")); },
+                 {"clamp_data_error", "rise strictly", "sorted"}, "unsorted table");
+    fails_naming([&] { parse(changed("clamp_data_error", "-0.049 -0.020 -0.020 0.045")); },
+                 {"clamp_data_error", "rise strictly"}, "table with a repeated error");
+    fails_naming([&] { parse(changed("clamp_data_i", "4.44e-9 2.19e-9 -1.77e-9")); },
+                 {"clamp_data_i", "3 values", "needs 4"}, "table with a current short");
+    fails_naming([&] { parse(changed("clamp_data_i", "4.44e-9 2.19e-9 -1.77nA -4.16e-9")); },
+                 {"clamp_data_i", "-1.77nA", "index 2"}, "table with a garbled current");
+    fails_naming([&] { parse(changed("clamp_data_error", "0.01")); }, {"clamp_data_error", "at least 2"},
+                 "table of one point");
+    fails_naming([&] { parse(changed("clamp_data_error", "")); }, {"clamp_data_error", "at least 2"},
+                 "empty table");
+
+    Parameters none = synthetic();
+    check(!none.has_clamp_data(), "a synthetic set has no table unless given");
+    Parameters given = synthetic(linear_table(0.002, 2e-7));
+    check(given.has_clamp_data(), "a synthetic set takes a table");
+    auto half = linear_table(0.002, 2e-7);
+    half.erase("clamp_data_i");
+    fails_naming([&] { synthetic(half); }, {"missing", "clamp_data_i"}, "synthetic table without its currents");
+    half = linear_table(0.002, 2e-7);
+    half.erase("clamp_data_error");
+    fails_naming([&] { synthetic(half); }, {"missing", "clamp_data_error"}, "synthetic table without its errors");
+    fails_naming([&] { synthetic({{"clamp_data_error", "0.02 -0.02"}, {"clamp_data_i", "-1e-9 1e-9"}}); },
+                 {"rise strictly"}, "unsorted synthetic table");
+
+    // inside the table the current is interpolated; beyond it held, never extended
+    Parameters t = synthetic({{"clamp_data_error", "-0.05 -0.02 0.02 0.05"},
+                              {"clamp_data_i", "4e-9 2e-9 -1e-9 -3e-9"}});
+    near(data_clamp_current(t, 0.0), 0.5e-9, 1e-18, "current between two points");
+    near(data_clamp_current(t, -0.035), 3e-9, 1e-18, "current between the lower points");
+    near(data_clamp_current(t, 0.05), -3e-9, 1e-18, "current at the upper end");
+    near(data_clamp_current(t, 0.2), -3e-9, 1e-18, "current held beyond the upper end");
+    near(data_clamp_current(t, -0.3), 4e-9, 1e-18, "current held beyond the lower end");
+    fails_naming([&] { data_clamp_current(none, 0.0); }, {"no PRBS7 clamp table"}, "current without a table");
+
+    // figures: the zero between neighbours and tau from the least-squares slope
+    Parameters linear = synthetic(linear_table(0.002, 400e-15 / 5e-6));
+    ClampFigures f = clamp_data_figures(linear);
+    check(f.found, "linear table has a restoring zero");
+    near(f.mean_error, 0.002, 1e-9, "zero of a table centred at +2 mV");
+    near(f.tau, 5e-6, 1e-9, "tau of the table's slope and node_cap");
+    Parameters low = synthetic(linear_table(-0.003, 400e-15 / 2e-6));
+    near(clamp_data_figures(low).mean_error, -0.003, 1e-9, "zero of a table centred at -3 mV");
+    near(clamp_data_figures(low).tau, 2e-6, 1e-12, "tau of a steeper table");
+    Parameters unequal = synthetic({{"clamp_data_error", "-0.05 -0.02 0.02 0.05"},
+                                    {"clamp_data_i", "4e-9 2e-9 -1e-9 -3e-9"}});
+    ClampFigures u = clamp_data_figures(unequal);
+    near(u.mean_error, -0.02 + 0.04 * 2.0 / 3.0, 1e-9, "zero between unequal neighbours");
+    // slope of the least-squares line through the four points: -7e-9 A / 0.1 V less curvature
+    double slope = (-0.05 * 4e-9 + -0.02 * 2e-9 + 0.02 * -1e-9 + 0.05 * -3e-9) / (2 * (0.05 * 0.05 + 0.02 * 0.02));
+    near(u.tau, -400e-15 / slope, 1e-12, "tau over every point of an unequal table");
+
+    // two restoring zeros: the one nearer 0 is taken, whichever side it lies on
+    Parameters upper = synthetic({{"clamp_data_error", "-0.04 -0.02 0 0.04"}, {"clamp_data_i", "1e-9 -1e-9 1e-9 -3e-9"}});
+    near(clamp_data_figures(upper).mean_error, 0.01, 1e-9, "nearer zero above (-30 and +10 mV)");
+    Parameters lower = synthetic({{"clamp_data_error", "-0.04 0 0.02 0.04"}, {"clamp_data_i", "3e-9 -1e-9 1e-9 -1e-9"}});
+    near(clamp_data_figures(lower).mean_error, -0.01, 1e-9, "nearer zero below (-10 and +30 mV)");
+
+    Parameters swapped = synthetic({{"clamp_data_error", "-0.05 0.05"}, {"clamp_data_i", "-2e-9 2e-9"}});
+    check(!clamp_data_figures(swapped).found, "a table of swapped sign has no restoring zero");
+    Parameters pushing = synthetic({{"clamp_data_error", "-0.05 0.05"}, {"clamp_data_i", "3e-9 1e-9"}});
+    check(!clamp_data_figures(pushing).found, "a table that never crosses zero has none");
+}
+
+// V0 from 20 mV above the table's zero under data, tau fitted after one nominal tau
+void test_clamp_data_rule() {
+    const double tau = 2e-6, g = 400e-15 / tau;
+    Parameters p = synthetic(linear_table(0.002, g));  // DC sweep: clamp_g 4e-8, 10 us
+    const double dt = 1e-9;
+    double centre = p.vmid + 0.002;
+    double V0 = centre + 0.02;
+    for (long i = 0; i < static_cast<long>(tau / dt); ++i)
+        V0 = drift_mean(p, V0, V0 + 0.3, V0, true, false, dt);
+    near(-tau / std::log((V0 - centre) / 0.02), tau, 0.01 * tau, "mean follows the table under data");
+    for (long i = 0; i < static_cast<long>(20 * tau / dt); ++i)
+        V0 = drift_mean(p, V0, V0 + 0.3, V0, true, false, dt);
+    near(V0 - p.vmid, 0.002, 1e-6, "mean settles at the table's zero");
+
+    // held drivers: the DC sweep at the node's voltage, whatever the mean
+    double held = drift_mean(p, p.vmid - 0.1, p.vmid - 0.1, p.vmid + 0.05, false, false, 1e-9);
+    near((held - (p.vmid - 0.1)) / 1e-9, 4e-8 * 0.1 / 400e-15, 1e-3, "held drivers take the DC sweep");
+    double data = drift_mean(p, p.vmid - 0.1, p.vmid - 0.1, p.vmid + 0.05, true, false, 1e-9);
+    near((data - (p.vmid - 0.1)) / 1e-9, data_clamp_current(p, 0.05) / 400e-15, 1e-3,
+         "data takes the table at the mean's error, not the node's voltage");
+
+    // without a table the DC sweep serves under data as well
+    Parameters linear = synthetic();
+    near(drift_mean(linear, p.vmid - 0.1, p.vmid - 0.1, p.vmid + 0.05, true, false, 1e-9),
+         held, 1e-15, "a set without a table keeps the DC sweep under data");
+
+    // the fast leg adds its DC current under both rules
+    double fast = drift_mean(p, p.vmid - 0.1, p.vmid - 0.1, p.vmid + 0.05, true, true, 1e-9);
+    near((fast - data) / 1e-9, 2e-6 * 0.1 / 400e-15, 1e-3, "fast leg adds its current under data");
+    check(data_running(p, 7.9e-9) && !data_running(p, 8.1e-9), "data runs for 8 UI after a crossing");
 }
 
 // Ladder and slicers
@@ -1337,6 +1464,50 @@ void test_link_clamp() {
     }
 }
 
+// The node mean under PRBS7 with a table centred at +2 mV: it settles there with the table's tau,
+// and while the drivers are held it follows the DC sweep instead
+void test_link_clamp_data() {
+    const double tau = 0.5e-6;
+    Parameters p = synthetic(linear_table(0.002, 400e-15 / tau));
+    for (int sign = 0; sign < 2; ++sign) {
+        Parameters q = p;
+        if (sign)
+            for (double& i : q.clamp_data_i)
+                i = -i;
+        Link link(q, quiet_options(0.0), stand_in_pair(compute_restore_code(q) - 10, 20));
+        Die& d = link.die(0, die_l);
+        link.run_until(d.release_time() + 160e-9 + 8e-9);
+        double start = data_mean(q, d.mean_level(), 0) - q.vmid;
+        link.run_for(tau);
+        double later = data_mean(q, d.mean_level(), 0) - q.vmid;
+        link.run_until(d.release_time() + 160e-9 + 8 * tau);
+        d.collect(true);
+        link.run_for(1e-6);
+        double settled = d.statistics().mean_sum / d.statistics().mean_count - q.vmid;
+        if (!sign) {
+            check(start > 0.008, "restore code 10 steps high starts the data mean high, got " + show(start));
+            near((later - 0.002) / (start - 0.002), std::exp(-1.0), 0.02, "the mean's error falls by e in one table tau");
+            near(settled, 0.002, 0.05e-3, "node mean settles at the table's zero");
+        } else {
+            check(std::fabs(settled - 0.002) > 5e-3, "a table of swapped sign does not settle there");
+        }
+    }
+
+    // drivers held from the release for 200 words: the DC sweep (10 us) moves V0, not the table
+    Parameters held = synthetic(linear_table(0.002, 400e-15 / 0.1e-6));
+    Link link(held, quiet_options(0.0), stand_in_pair(compute_restore_code(held), 220));
+    Die& d = link.die(0, die_l);
+    link.run_until(d.release_time() + 200e-9);
+    double first = d.mean_level();
+    link.run_until(d.release_time() + 1.2e-6);
+    double second = d.mean_level();
+    near(second - held.vmid, (first - held.vmid) * std::exp(-1e-6 / 10e-6), 1e-4,
+         "held drivers: V0 decays towards vmid with the DC sweep's 10 us");
+    link.run_until(d.release_time() + 1.76e-6 + 2e-6);
+    double error = data_mean(held, d.mean_level(), 0) - held.vmid;
+    near(error, 0.002, 0.05e-3, "once data runs the table's 0.1 us takes the mean to its zero");
+}
+
 // The executable, for the messages a bench sees
 
 int run_program(const std::string& command, const std::string& folder, std::string& output) {
@@ -1362,11 +1533,28 @@ void test_program(const std::string& program, const std::string& folder) {
     status = run_program(program + " train " + folder + "/empty_params.txt", folder, output);
     check(status != 0 && output.find("empty") != std::string::npos, "train refuses an empty file: " + output);
 
+    names = characterised_names(synthetic());
+    names.erase("clamp_data_error");
+    std::ofstream(folder + "/no_table_params.txt") << as_text(names);
+    status = run_program(program + " train " + folder + "/no_table_params.txt", folder, output);
+    check(status != 0 && output.find("clamp_data_error") != std::string::npos,
+          "train exits non-zero naming a missing clamp_data_error: " + output);
+    names = characterised_names(synthetic());
+    names["clamp_data_error"] = "-0.049 0.017 -0.020 0.045";
+    std::ofstream(folder + "/unsorted_table_params.txt") << as_text(names);
+    status = run_program(program + " train " + folder + "/unsorted_table_params.txt", folder, output);
+    check(status != 0 && output.find("rise strictly") != std::string::npos,
+          "train exits non-zero on an unsorted table: " + output);
+
     status = run_program(program + " train " + folder + "/empty_params.txt --lanes x", folder, output);
     check(status != 0 && output.find("--lanes") != std::string::npos, "train refuses a garbled option: " + output);
 
-    // one lane through training with the Verilated logic, both ways, then user words and PRBS7
-    std::ofstream(folder + "/train_params.txt") << as_text(synthetic_entries());
+    // one lane through training with the Verilated logic, both ways, then user words and PRBS7,
+    // with a PRBS7 table centred at +2 mV (5 us) beside the DC sweep's 10 us about vmid
+    auto entries = synthetic_entries();
+    for (const auto& [name, value] : linear_table(0.002, 400e-15 / 5e-6))
+        entries[name] = value;
+    std::ofstream(folder + "/train_params.txt") << as_text(entries);
     status = run_program(program + " train " + folder + "/train_params.txt --lanes 1 --wander-us 20",
                          folder, output);
     auto t = figures(output);
@@ -1379,6 +1567,12 @@ void test_program(const std::string& program, const std::string& folder) {
               t.count("clamp_tau_us") && t["bits_per_cpu_s"] > 0,
           "train prints every figure");
     near(t["clamp_tau_us"], 400e-15 / 4e-8 * 1e6, 0.01 * 10, "train prints the clamp's tau");
+    check(t.count("clamp_data_mean_error_mv") && t.count("clamp_data_tau_us"), "train prints the table's figures");
+    near(t["clamp_data_mean_error_mv"], 2.0, 1e-6, "train prints the table's zero");
+    near(t["clamp_data_tau_us"], 5.0, 1e-3, "train prints the table's tau");
+    near(t["node_error_prbs_l_mv"], 2.0, 0.1, "die L's mean ends at the table's zero after PRBS7");
+    near(t["node_error_prbs_r_mv"], 2.0, 0.1, "die R's mean ends at the table's zero after PRBS7");
+    near(t["node_wander_mv"], 2.0, 0.1, "node wander at the table's zero");
 
     MarginCase c = write_margin_case(folder, 0, 0);
     status = run_program(program + " margin " + c.params + " --codes " + c.codes + " --bits " + c.stimulus, folder, output);
@@ -1408,6 +1602,8 @@ int main(int argc, char** argv) {
     test_node();
     test_step_lead();
     test_clamp();
+    test_clamp_data_table();
+    test_clamp_data_rule();
     test_ladder_and_slicers();
     test_eye();
     test_rate();
@@ -1421,6 +1617,7 @@ int main(int argc, char** argv) {
     test_aperture_and_kick();
     test_detach();
     test_link_clamp();
+    test_link_clamp_data();
     test_data_shift();
     if (program.empty())
         check(false, "no link_model program given, so its command line was not tested");

@@ -13,13 +13,26 @@ lies up to -step_t0 after t. V0 is the node with every driver at 0. While a tie 
 node follows its line, and at the release V0 takes whatever level the line held less what the
 drivers put on the node at that instant, plus release_shift, so a release with a far driver at 1
 leaves V0 off by bV, as in silicon. release_shift is what the tie switch's charge and the clocked
-slicers leave on the node at its strobes. Once free, V0 drifts by dV0/dt = I_clamp(node - vmid) /
-node_cap, integrated once a UI at the middle of the own bit with the clamp current interpolated in
-the DC sweep (slow leg, plus the fast leg while fast_o is 1). On top of that the front end takes up
-charge once the drivers switch (the clamp's inner nodes rectify the swing), which the bench measures
-as data_shift with its time constant data_shift_tau. While the own or the far driver has crossed in
-the last 8 UI, the shift moves V0 towards data_shift, and back towards 0 when both stop. RefH and
-RefL settle first order with ladder_tau after each code change.
+slicers leave on the node at its strobes. Once free, V0 drifts by dV0/dt = I_clamp / node_cap,
+integrated once a UI at the middle of the own bit. Data runs while the own or the far driver has
+crossed in the last 8 UI. While it runs, the slow leg's current is the PRBS7 table's (clamp_data_i)
+at the node mean's error, which is V0 plus half of every driver's settled step (own, far and the
+neighbours') less vmid. The leg's gate nodes average the data over about 100 ns, so under data it
+is three to four times stronger than its DC sweep says, and only a transient bench sees that. With
+both drivers held, the slow leg's current is the DC sweep's at the node's voltage. The rule switches
+at once, because the gate nodes' settling between the two has not been measured. Beyond the table's
+outermost points its current is held at the end value, because the leg saturates there. The fast
+leg, while fast_o is 1, always adds the DC sweep's fast_i at the node's voltage. A synthetic set
+without a table keeps the DC sweep under data as well. On top of that the front end takes up charge
+once the drivers switch (the clamp's inner nodes rectify the swing), which the bench measures as
+data_shift with its time constant data_shift_tau. While data runs the shift moves V0 towards
+data_shift, and back towards 0 when both drivers stop. RefH and RefL settle first order with
+ladder_tau after each code change.
+
+For example, the tt table of the model bench holds 3.8 nA at -39 mV and -3.5 nA at +35 mV. With
+448 fF of node_cap a mean 10 mV above the table's zero falls back at about 2.2 mV/us under data,
+while the same node with both drivers at 0 sits at the lowest data level, where the DC sweep pushes
+it up.
 
 The own bit in force at the ev instant picks N or P, as rx_pick does (Die::sample takes it before
 anything else). The picked slicer then decides node - reference - offset(trim) + noise > 0 with the
@@ -66,7 +79,8 @@ PRBS seed of its own to every die, both during clock detect.
         [--lines ladder|settled]
 
 PARAMS is the link_params.txt of the same bench run, which must hold step_t0, aperture_n,
-aperture_p and kick_n0 ... kick_p1 besides the block figures. A name that is missing, an array of
+aperture_p, kick_n0 ... kick_p1 and the PRBS7 clamp table (clamp_data_error, clamp_data_i, at least
+two points with the errors rising) besides the block figures. A name that is missing, an array of
 the wrong length, a garbled number or an empty file stops the model with a message that names it. A file
 with `synthetic = 1` holds the compact set of the logic cases instead (below). Names that the
 model does not use are ignored, so a case file can carry its expectations.
@@ -96,6 +110,7 @@ after printing every figure that could, and says why.
 | ber_estimate, noise_mv, jitter_ps | mean of Q(decision margin / noise) over lane 0's decisions, with the jitter applied to every ev instant, and the noise and jitter it assumes |
 | clamp_mean_error_mv, clamp_tau_us | from the DC sweep: the node mean error at which the slow clamp's current averaged over V0 + {0, aV, bV, (a+b)V} is zero, and the large-signal time constant node_cap / (-dI/dV) there |
 | fast_mean_error_mv, fast_tau_ns | the same with the fast leg on |
+| clamp_data_mean_error_mv, clamp_data_tau_us | from the PRBS7 table, which the node's mean follows under data: the restoring zero nearest 0, interpolated between neighbouring points, and node_cap over the least-squares slope of every point, as the bench takes them. Left out, with a comment line, when the set holds no table |
 | bits_simulated, cpu_s, bits_per_cpu_s | decisions taken on every simulated node, and the process CPU time |
 
 The defaults of 1 mV rms decision noise and 5 ps rms jitter are explained beside LinkOptions in
@@ -137,6 +152,7 @@ listed stops the run.
 | aperture_n, aperture_p | s | optional, 0 if absent: the same names |
 | kick_n0 ... kick_p1 | V | optional, 0 if absent: one value for every trim code, or 64 values |
 | release_shift, data_shift, data_shift_tau | V, V, s | optional, 0, 0 and 1 ns if absent: the same names |
+| clamp_data_error, clamp_data_i | V, A | optional, both or neither: the PRBS7 table. Without it the linear clamp_g serves under data too |
 | xtalk_near, xtalk_far | V | settled crosstalk of one neighbour driver |
 | clamp_g, fast_g | S | linear clamp currents -g (node - vmid) from -0.6 to 0.6 V |
 | offset_zero_n0 ... offset_zero_p1, trim_lsb_n0 ... trim_lsb_p1 | V | offset at trim code 0 and its step (sign 0 raises the threshold) |
