@@ -99,7 +99,8 @@ CPU = []
 
 
 def simulate(env, name, body, expect, shunt=True):
-    """Runs one deck in its own folder and returns its printed figures; every name in expect must appear."""
+    """Runs one deck in its own folder and returns its printed figures; every name in expect must appear.
+    A deck whose time step collapses is run once more at RETRY_RELTOL, and named in RETRIED."""
     folder = os.path.join(env["dir"], name)
     os.makedirs(folder, exist_ok=True)
 
@@ -107,23 +108,13 @@ def simulate(env, name, body, expect, shunt=True):
     # from every node to ground the offset decks stop at tt with a time step too small at the
     # reference line, where a trim bit changes. The lane powers up from zero and runs without it.
     spiceinit(folder)
-    deck = [f"* {name}",
-            f".include {env['header']}",
-            f".include {env['netlist']}",
-            ".options klu rshunt=1e13" if shunt else ".options klu",
-            body,
-            ".end"]
-    path = os.path.join(folder, "deck.sp")
-    with open(path, "w") as out:
-        out.write("\n".join(deck) + "\n")
-    log = os.path.join(folder, "run.log")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as out:
-        code = subprocess.call(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    CPU.append((name, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime))
-    with open(log) as out:
-        text = out.read()
+    options = ".options klu rshunt=1e13" if shunt else ".options klu"
+    code, text, log = run_deck(env, name, folder, options, body)
+    if COLLAPSE.search(text):
+        os.replace(log, os.path.join(folder, "collapsed.log"))
+        print(f"{name}: time step collapsed, run again at reltol {RETRY_RELTOL:g}", file=sys.stderr)
+        RETRIED.append(name)
+        code, text, log = run_deck(env, name + "_retry", folder, f"{options} reltol={RETRY_RELTOL:g}", body)
     bad = [l for l in text.splitlines() if ERRORS.search(l.strip())]
     if code != 0 or bad:
         raise BenchError(f"{name}: ngspice failed (exit {code}): " + "; ".join(bad[:5]) + f" (see {log})")
@@ -136,6 +127,35 @@ def simulate(env, name, body, expect, shunt=True):
     if lost:
         raise BenchError(f"{name}: no value for {', '.join(lost)} (see {log})")
     return figures, folder
+
+
+# A collapsed time step at gear's default reltol came and went with small changes of the slicer decks
+# (a trim line, a clamp device, a corner), always on a reference line while a slicer fired, and the
+# same deck ran at a tighter reltol. Only that message earns the second run.
+COLLAPSE = re.compile(r"timestep too small", re.IGNORECASE)
+RETRY_RELTOL = 5e-4
+RETRIED = []
+
+
+def run_deck(env, name, folder, options, body):
+    """Writes deck.sp with the given .options line, runs ngspice on it, books its CPU under name, and
+    returns the exit code and the log's text and path."""
+    deck = [f"* {name}",
+            f".include {env['header']}",
+            f".include {env['netlist']}",
+            options,
+            body,
+            ".end"]
+    with open(os.path.join(folder, "deck.sp"), "w") as out:
+        out.write("\n".join(deck) + "\n")
+    log = os.path.join(folder, "run.log")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as out:
+        code = subprocess.call(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    CPU.append((name, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime))
+    with open(log) as out:
+        return code, out.read(), log
 
 
 # Waveforms
@@ -1915,6 +1935,9 @@ def main():
     try:
         return run_bench(sys.argv[1])
     finally:
+        print(f"decks_retried = {len(RETRIED)}")
+        for name in RETRIED:
+            print(f"{name}: run again at reltol {RETRY_RELTOL:g}", file=sys.stderr)
         print(f"bench CPU: {bench_cpu():.0f} s", file=sys.stderr)
 
 

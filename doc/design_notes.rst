@@ -435,3 +435,11 @@ Ladder fault stopped the bench
    refused them and stopped, so the fault showed as a crashed run instead of a failed figure. The
    bench now prints ladder_monotonic and the code step's size in LSBs (ladder_step_lsb), and the
    model trains on the levels as measured.
+
+Slicer decks that lost their time step
+   The crossed-corner run of ss at 125 C with bcs passives stopped in the aperture deck aperture_2
+   with a time step of 1.25e-22 s at 28.6 ns, on RefH, while a slicer fired. The same deck ran
+   through with method trap (8.0 s CPU) and with gear at reltol 5e-4 (9.3 s against 8.9 s for the
+   failing run). Every deck of the bench is now run once more at reltol 5e-4 when its time step
+   collapses, and only then. The bench names each such deck and prints decks_retried. A second
+   collapse still fails the bench.

@@ -83,6 +83,61 @@ class FakeSimulator(Folder):
         return figures, folder
 
 
+class SimulateRetry(Folder):
+    """simulate() against a stand-in for ngspice that answers from the deck's .options line."""
+
+    def setUp(self):
+        super().setUp()
+        self.saved = lane.subprocess.call, lane.spiceinit
+        lane.spiceinit = lambda folder: None
+        lane.subprocess.call = self.ngspice
+        lane.RETRIED.clear()
+        self.env = {"dir": self.folder, "header": "h.spice", "netlist": "n.spice"}
+        self.runs = []
+
+    def tearDown(self):
+        lane.subprocess.call, lane.spiceinit = self.saved
+        lane.RETRIED.clear()
+        super().tearDown()
+
+    def ngspice(self, command, cwd, stdout, stderr):
+        with open(os.path.join(cwd, "deck.sp")) as deck:
+            options = next(l for l in deck.read().splitlines() if l.startswith(".options"))
+        self.runs.append(options)
+        code, text = self.answer(options)
+        stdout.write(text)
+        return code
+
+    def test_collapse_runs_once_more_at_tighter_reltol(self):
+        self.answer = lambda options: ((0, "x = 2.5\n") if "reltol=0.0005" in options else
+                                       (1, "doAnalyses: TRAN:  Timestep too small; time = 2.8e-08\n"))
+        figures, folder = lane.simulate(self.env, "aperture_2", "* body", ["x"])
+        self.assertEqual(figures, {"x": 2.5})
+        self.assertEqual(self.runs, [".options klu rshunt=1e13", ".options klu rshunt=1e13 reltol=0.0005"])
+        self.assertEqual(lane.RETRIED, ["aperture_2"])
+        self.assertTrue(os.path.isfile(os.path.join(folder, "collapsed.log")))
+        self.assertEqual([name for name, _ in lane.CPU[-2:]], ["aperture_2", "aperture_2_retry"])
+
+    def test_second_collapse_fails(self):
+        self.answer = lambda options: (1, "Timestep too small; trouble with node refh\n")
+        with self.assertRaisesRegex(lane.BenchError, "aperture_2: ngspice failed"):
+            lane.simulate(self.env, "aperture_2", "* body", [])
+        self.assertEqual(len(self.runs), 2)
+
+    def test_other_failure_is_not_run_again(self):
+        self.answer = lambda options: (1, "Error: unknown subckt rx_frontend\n")
+        with self.assertRaisesRegex(lane.BenchError, "unknown subckt"):
+            lane.simulate(self.env, "offset_00", "* body", [])
+        self.assertEqual(len(self.runs), 1)
+        self.assertEqual(lane.RETRIED, [])
+
+    def test_clean_run_once_without_shunt(self):
+        self.answer = lambda options: (0, "q = 1e-15\n")
+        figures, _ = lane.simulate(self.env, "lane", "* body", ["q"], shunt=False)
+        self.assertEqual(figures, {"q": 1e-15})
+        self.assertEqual(self.runs, [".options klu"])
+
+
 class Prbs(unittest.TestCase):
     def test_period_and_balance(self):
         bits = lane.prbs7(254)
