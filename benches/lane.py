@@ -682,6 +682,55 @@ def measure_clamp_sweep(env):
                        read_waveform(os.path.join(folder, "clamp_on.txt")))
 
 
+# Tie switch: the node is moved 530 mV from one line to the other, break before make, and read
+# TIE_SETTLE after the switch closes
+TIE_SWING = 0.265
+TIE_SETTLE = 40e-9
+TIE_GAP = 0.5e-9
+
+
+def tie_deck(vdd):
+    """The front end alone with its node tied to RefH, then to RefL, then to RefH again."""
+    first = TIE_SETTLE
+    l_on, l_off = first + TIE_GAP, first + TIE_GAP + TIE_SETTLE
+    h_on = l_off + TIE_GAP
+    stop = h_on + TIE_SETTLE
+    trims = " ".join("0" for _ in range(24))
+    lines = [includes(), supplies(vdd)]
+    lines += reference_lines([("refh", f"{{vdd/2+{TIE_SWING}}}"), ("refl", f"{{vdd/2-{TIE_SWING}}}"),
+                              ("vmid", "{vdd/2}")])
+    lines += [f"iib vddb ib dc {IBIAS['fe']}",
+              "vtxp txp 0 dc 0",
+              f"xfe txp pad vmid ib 0 tieh tiel refh refl 0 0 {trims} qn0 qn1 qp0 qp1 vddl 0 rx_frontend"]
+    lines.append(logic_pwl("tieh", [(0.0, 1), (first, 0), (h_on, 1)], vdd))
+    lines.append(logic_pwl("tiel", [(0.0, 0), (l_on, 1), (l_off, 0)], vdd))
+    lines += [f".tran 20p {stop:.4e}",
+              f".meas tran pad_l find v(pad) at={l_off:.4e}",
+              f".meas tran refl_l find v(refl) at={l_off:.4e}",
+              f".meas tran pad_h find v(pad) at={stop:.4e}",
+              f".meas tran refh_h find v(refh) at={stop:.4e}"]
+    return "\n".join(lines)
+
+
+TIE_PROBES = ["pad_l", "refl_l", "pad_h", "refh_h"]
+
+
+def tie_errors(figures):
+    """|node - line| in mV at the end of each tie, and the worse of the two."""
+    lost = [k for k in TIE_PROBES if k not in figures]
+    if lost:
+        raise BenchError(f"tie deck: no value for {', '.join(lost)}")
+    out = {"tie_l_error_mv": abs(figures["pad_l"] - figures["refl_l"]) * 1e3,
+           "tie_h_error_mv": abs(figures["pad_h"] - figures["refh_h"]) * 1e3}
+    out["tie_error_mv"] = max(out["tie_l_error_mv"], out["tie_h_error_mv"])
+    return out
+
+
+def measure_ties(env):
+    figures, _ = simulate(env, "tie", tie_deck(env["vdd"]), TIE_PROBES)
+    return tie_errors(figures)
+
+
 def measure_slicer_input(env):
     """Capacitance that the four slicer inputs, the tie switches and the clamp put on the node, from the
     charge a pad ramp draws. txp follows the pad, so C_D carries no charge and its size does not enter."""
@@ -1929,8 +1978,8 @@ def bench_cpu():
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "lane"):
-        print("usage: lane.py model|lane", file=sys.stderr)
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "lane", "frontend"):
+        print("usage: lane.py model|lane|frontend", file=sys.stderr)
         return 2
     try:
         return run_bench(sys.argv[1])
@@ -1944,6 +1993,10 @@ def main():
 def run_bench(kind):
     try:
         env = environment()
+        if kind == "frontend":
+            for k, v in measure_ties(env).items():
+                print(f"{k} = {v:.4g}")
+            return 0
         ch = characterise(env)
         for k in MODEL_FIGURES:
             print(f"{k} = {ch[k]:.4g}")

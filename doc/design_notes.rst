@@ -427,8 +427,12 @@ Tie fault ended in a simulator error
    high in the model bench's release deck, and training then fails (train_us 100) at tt, ss_hot and
    ss_cold. At ff_cold, though, an offset deck of the patched front end stopped with a time step too
    small on RefH, so the run gave no figure and the fault did not count as caught (sign-off run of
-   commit 09d9ec7). The slicer decks have stopped the same way under other small circuit changes,
-   so the fault is withdrawn until those decks are robust. Open.
+   commit 09d9ec7). The slicer decks have stopped the same way under other small circuit changes.
+   The fault is now aimed at a bench of its own, the frontend bench, which ties the node to RefH,
+   then RefL, then RefH again and reads the node 40 ns after each tie closes (16 to 17 s of CPU a
+   corner). The clean front end lands within 0.013 to 0.053 mV of the line at the four corners, and
+   the patched one 292.5 mV (tt) and 273.7 mV (ff_cold) away from RefL, against the tie_error row's
+   1 mV (signoff sim of the frontend bench at each corner).
 
 Ladder fault stopped the bench
    A RefH code buffer wired one pin off made the ladder's levels non-monotonic, and the bench

@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import shutil
 import stat
 import sys
@@ -136,6 +137,44 @@ class SimulateRetry(Folder):
         figures, _ = lane.simulate(self.env, "lane", "* body", ["q"], shunt=False)
         self.assertEqual(figures, {"q": 1e-15})
         self.assertEqual(self.runs, [".options klu"])
+
+
+class TieBench(unittest.TestCase):
+    def test_errors_against_their_own_lines(self):
+        figures = {"pad_l": 0.3352, "refl_l": 0.3350, "pad_h": 0.8600, "refh_h": 0.8650}
+        out = lane.tie_errors(figures)
+        self.assertAlmostEqual(out["tie_l_error_mv"], 0.2, places=6)
+        self.assertAlmostEqual(out["tie_h_error_mv"], 5.0, places=6)
+        self.assertAlmostEqual(out["tie_error_mv"], 5.0, places=6)
+
+    def test_worst_in_either_order(self):
+        out = lane.tie_errors({"pad_l": 0.3000, "refl_l": 0.3350, "pad_h": 0.8651, "refh_h": 0.8650})
+        self.assertAlmostEqual(out["tie_error_mv"], 35.0, places=6)
+        self.assertAlmostEqual(out["tie_h_error_mv"], 0.1, places=6)
+
+    def test_missing_probe_fails(self):
+        with self.assertRaisesRegex(lane.BenchError, "refh_h"):
+            lane.tie_errors({"pad_l": 0.3, "refl_l": 0.3, "pad_h": 0.9})
+
+    def test_break_before_make_and_read_after_settling(self):
+        deck = lane.tie_deck(1.2)
+
+        def points(source):
+            line = next(l for l in deck.splitlines() if l.startswith(source + " "))
+            words = [float(w) for w in line[line.index("pwl(") + 4:line.rindex(")")].split()]
+            return list(zip(words[::2], words[1::2]))
+
+        high, low = points("vtieh_src"), points("vtiel_src")
+        h_off = next(t for t, v in high if v < 0.6)
+        l_on = next(t for t, v in low if v > 0.6)
+        l_off = next(t for t, v in low if t > l_on and v < 0.6)
+        h_on = next(t for t, v in high if t > h_off and v > 0.6)
+        self.assertLess(h_off, l_on - lane.TIE_GAP / 2)
+        self.assertLess(l_off, h_on - lane.TIE_GAP / 2)
+        reads = dict(re.findall(r"\.meas tran (\w+) find v\(\w+\) at=(\S+)", deck))
+        self.assertAlmostEqual(float(reads["pad_l"]) - l_on, lane.TIE_SETTLE, delta=0.1e-9)
+        self.assertAlmostEqual(float(reads["refh_h"]) - h_on, lane.TIE_SETTLE, delta=0.1e-9)
+        self.assertIn(" tieh tiel refh refl ", deck)
 
 
 class Prbs(unittest.TestCase):
