@@ -10,7 +10,7 @@
 * transmit
 xtxdiv ck500 ck500b rst ck250 ck250b vdd vss clk_div2
 xmux42 d0 d1 d2 d3 ck250 ck250b rst e0 e1 vdd vss tx_mux42
-xmux21 e0 e1 ck500 ck500b s vdd vss tx_mux21
+xmux21 e0 e1 ck500 ck500b rst s vdd vss tx_mux21
 xdrv s txp vdd vss tx_driver
 
 * references

@@ -378,7 +378,7 @@ def measure_timing(env):
         f"iib vddb ib dc {IBIAS['ck']}",
         "xdiv ck ckb rst ck250 ck250b vddl 0 clk_div2",
         "xmux42 d0 d1 d2 d3 ck250 ck250b rst e0 e1 vddl 0 tx_mux42",
-        "xmux21 e0 e1 ck ckb s vddl 0 tx_mux21",
+        "xmux21 e0 e1 ck ckb rst s vddl 0 tx_mux21",
         "xdrv s txp vddl 0 tx_driver",
         f"xcd txp node cap_cmim {CD_SIZE}",
         "cnode node 0 380f",
@@ -403,6 +403,42 @@ def measure_timing(env):
     phases = [((f[k] - f["tck"]) % UI) for k in ("ttx1", "ttx2", "ttx3")]
     tx = circular_mean(phases, UI)
     return clock_delay, divider, tx, f["ckr_avg"] / vdd
+
+
+# Transmit path in reset with no clock: supplies ramp from 0 with reset asserted and every data input
+# at 1, the clock stopped low or high, and txp read once everything has settled
+TX_RESET_READ = 30e-9
+
+
+def tx_reset_deck(vdd, clock_level):
+    ramp = f"pwl(0 0 {RAMP:.4e} {vdd})"
+    held = [ramp if level else "dc 0" for level in (clock_level, 1 - clock_level)]
+    lines = [includes(),
+             f"vvddl vddl 0 {ramp}",
+             f"vck ck 0 {held[0]}",
+             f"vckb ckb 0 {held[1]}",
+             f"vrst rst 0 {ramp}"]
+    lines += [f"vd{k} d{k} 0 {ramp}" for k in range(4)]
+    lines += ["xdiv ck ckb rst ck250 ck250b vddl 0 clk_div2",
+              "xmux42 d0 d1 d2 d3 ck250 ck250b rst e0 e1 vddl 0 tx_mux42",
+              "xmux21 e0 e1 ck ckb rst s vddl 0 tx_mux21",
+              "xdrv s txp vddl 0 tx_driver",
+              f"xcd txp node cap_cmim {CD_SIZE}",
+              "cnode node 0 380f",
+              "rnode node 0 100meg",
+              f".tran 10p {TX_RESET_READ + 1e-9:.4e}",
+              f".meas tran txp_reset find v(txp) at={TX_RESET_READ:.4e}"]
+    return "\n".join(lines)
+
+
+def measure_tx_reset(env):
+    """txp in mV after a power-up in reset, the higher of the two stopped-clock levels."""
+    levels = []
+    for clock_level in (0, 1):
+        f, _ = simulate(env, f"tx_reset_{clock_level}", tx_reset_deck(env["vdd"], clock_level),
+                        ["txp_reset"], shunt=False)
+        levels.append(abs(f["txp_reset"]))
+    return max(levels) * 1e3
 
 
 def circular_mean(values, period):
@@ -1261,6 +1297,7 @@ def characterise(env):
     out["clock_path_ps"] = clock_delay * 1e12
     out["tx_latency_ps"] = tx * 1e12
     out["rx_clock_duty_pct"] = duty * 100
+    out["tx_reset_mv"] = measure_tx_reset(env)
 
     link = measure_link(env, out["cnode"])
     out.update(link)
@@ -1314,7 +1351,7 @@ def characterise(env):
     return out
 
 
-MODEL_FIGURES = ["delay_span_ps", "delay_step_max_ps", "delay_step_min_ps", "ev_width_min_ps",
+MODEL_FIGURES = ["tx_reset_mv", "delay_span_ps", "delay_step_max_ps", "delay_step_min_ps", "ev_width_min_ps",
                  "ev_width_max_ps", "phase_spacing_err_ps", "clock_path_ps", "tx_latency_ps",
                  "rx_clock_duty_pct", "own_echo_mv", "own_fall_mv", "far_step_mv", "far_fall_mv",
                  "xtalk_near_mv", "xtalk_far_mv", "node_cap_ff", "tau_slow_us", "tau_fast_ns",
@@ -1440,9 +1477,7 @@ def lane_codes(trained):
 # asserted, so the transient starts from an operating point with everything at 0. The ladder's
 # decoupling then needs up to 146 ns (ss_cold) to come within 0.5 mV through the 15 kohm string,
 # so reset is held POWER_UP longer than the lane needs once its clocks run, and every later time
-# moves with it. The bench clock runs from the start, because tx_mux21 has no reset. A die without
-# a clock can hold its driver at 1, and the driver's fall at the first ck500 edges would kick the
-# RefL line through the tie too late to settle.
+# moves with it. The bench clock runs from the start, as a chip's reference clock would.
 RAMP = 2e-9
 POWER_UP = 100e-9
 T_RST = {"l": POWER_UP + 3.5e-9, "r": POWER_UP + 13.5e-9}     # between two die-clock rising edges

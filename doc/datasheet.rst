@@ -86,8 +86,9 @@ Blocks
        0.05 to 3.75 ns after ck250 rises. rst high holds e0 and e1 at 0 with ck250 stopped at
        either level. 60 transistors.
    * - tx_mux21
-     - e0 e1 ck500 ck500b s
-     - Retimed 2:1 mux, transitions on both ck500 edges. Serial order d0, d1, d2, d3. 38 transistors.
+     - e0 e1 ck500 ck500b rst s
+     - Retimed 2:1 mux, transitions on both ck500 edges. Serial order d0, d1, d2, d3. rst high
+       holds s at 0 with ck500 stopped at either level. 45 transistors.
    * - tx_driver
      - s txp
      - Non-inverting tapered chain, last stage 8.5/23 um. 8 transistors.

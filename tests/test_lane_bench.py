@@ -177,6 +177,42 @@ class TieBench(unittest.TestCase):
         self.assertIn(" tieh tiel refh refl ", deck)
 
 
+class TransmitReset(unittest.TestCase):
+    def setUp(self):
+        self.saved = lane.simulate
+        self.levels = {}
+
+    def tearDown(self):
+        lane.simulate = self.saved
+
+    def fake(self, env, name, body, expect, shunt=True):
+        self.assertFalse(shunt)
+        return {"txp_reset": self.levels[name]}, name
+
+    def test_worse_stopped_clock_in_either_order(self):
+        lane.simulate = self.fake
+        for low, high in ((0.0021, 1.19), (1.19, 0.0021)):
+            self.levels = {"tx_reset_0": low, "tx_reset_1": high}
+            self.assertAlmostEqual(lane.measure_tx_reset({"vdd": 1.2}), 1190.0, places=6)
+
+    def test_level_below_ground_counts(self):
+        lane.simulate = self.fake
+        self.levels = {"tx_reset_0": -0.004, "tx_reset_1": 0.001}
+        self.assertAlmostEqual(lane.measure_tx_reset({"vdd": 1.2}), 4.0, places=6)
+
+    def test_deck_holds_the_clock_and_sets_every_data_input(self):
+        for level in (0, 1):
+            deck = lane.tx_reset_deck(1.2, level).splitlines()
+            ramp = f"pwl(0 0 {lane.RAMP:.4e} 1.2)"
+            clocks = {l.split()[0]: " ".join(l.split()[3:]) for l in deck if l.startswith(("vck ", "vckb "))}
+            self.assertEqual(clocks["vck"], ramp if level else "dc 0")
+            self.assertEqual(clocks["vckb"], "dc 0" if level else ramp)
+            for net in ("rst", "d0", "d1", "d2", "d3"):
+                self.assertIn(f"v{net} {net} 0 {ramp}", deck)
+            self.assertIn("xmux21 e0 e1 ck ckb rst s vddl 0 tx_mux21", deck)
+            self.assertFalse(any(l.startswith(("vck_src", "vckb_src")) for l in deck))
+
+
 class Prbs(unittest.TestCase):
     def test_period_and_balance(self):
         bits = lane.prbs7(254)

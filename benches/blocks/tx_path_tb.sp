@@ -46,7 +46,7 @@ rd3 d3_src d3 200
 * path under test
 xdiv ck500 ck500b rst ck250 ck250b vdd 0 clk_div2
 xmux42 d0 d1 d2 d3 ck250 ck250b rst e0 e1 vdd 0 tx_mux42
-xmux21 e0 e1 ck500 ck500b s vdd 0 tx_mux21
+xmux21 e0 e1 ck500 ck500b rst s vdd 0 tx_mux21
 xdrv s txp vdd 0 tx_driver
 
 * ck250 also feeds the 125 MHz divider and the RTL registers
