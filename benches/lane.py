@@ -1274,6 +1274,22 @@ def trim_figures(tables):
     return out
 
 
+LADDER_FIGURES = ["vmid_error_mv", "ladder_lsb_mv", "ladder_settle_ns", "ladder_tau_ns", "ladder_step_lsb",
+                  "ladder_monotonic"]
+
+
+def ladder_figures(env):
+    ladder = measure_ladder(env)
+    out = dict(ladder)
+    out["vmid_error_mv"] = (ladder["vmid"] - env["vdd"] / 2) * 1e3
+    out["ladder_lsb_mv"] = (ladder["refh_level"][63] - ladder["refh_level"][0]) / 63 * 1e3
+    out["ladder_settle_ns"] = ladder["ladder_settle"] * 1e9
+    out["ladder_tau_ns"] = ladder["ladder_tau"] * 1e9
+    out["ladder_step_lsb"] = ladder["ladder_step"]
+    out["ladder_monotonic"] = 1 if ladder["ladder_monotonic"] else 0
+    return out
+
+
 def characterise(env):
     vdd = env["vdd"]
     out = {}
@@ -1338,14 +1354,7 @@ def characterise(env):
     out["data_shift_tau_ns"] = out["data_shift_tau"] * 1e9
     out["data_shift_rms_mv"] = out["data_shift_rms"] * 1e3
 
-    ladder = measure_ladder(env)
-    out.update(ladder)
-    out["vmid_error_mv"] = (ladder["vmid"] - vdd / 2) * 1e3
-    out["ladder_lsb_mv"] = (ladder["refh_level"][63] - ladder["refh_level"][0]) / 63 * 1e3
-    out["ladder_settle_ns"] = ladder["ladder_settle"] * 1e9
-    out["ladder_tau_ns"] = ladder["ladder_tau"] * 1e9
-    out["ladder_step_lsb"] = ladder["ladder_step"]
-    out["ladder_monotonic"] = 1 if ladder["ladder_monotonic"] else 0
+    out.update(ladder_figures(env))
 
     out["characterisation_cpu_s"] = sum(cpu for _, cpu in CPU)
     return out
@@ -2013,8 +2022,8 @@ def bench_cpu():
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "lane", "frontend"):
-        print("usage: lane.py model|lane|frontend", file=sys.stderr)
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "lane", "frontend", "ladder"):
+        print("usage: lane.py model|lane|frontend|ladder", file=sys.stderr)
         return 2
     try:
         return run_bench(sys.argv[1])
@@ -2031,6 +2040,11 @@ def run_bench(kind):
         if kind == "frontend":
             for k, v in measure_ties(env).items():
                 print(f"{k} = {v:.4g}")
+            return 0
+        if kind == "ladder":
+            ladder = ladder_figures(env)
+            for k in LADDER_FIGURES:
+                print(f"{k} = {ladder[k]:.4g}")
             return 0
         ch = characterise(env)
         for k in MODEL_FIGURES:

@@ -213,6 +213,31 @@ class TransmitReset(unittest.TestCase):
             self.assertFalse(any(l.startswith(("vck_src", "vckb_src")) for l in deck))
 
 
+class LadderBench(unittest.TestCase):
+    def setUp(self):
+        self.saved = lane.measure_ladder
+
+    def tearDown(self):
+        lane.measure_ladder = self.saved
+
+    def figures(self, monotonic):
+        levels = [0.3 + 0.0027 * k for k in range(64)]
+        lane.measure_ladder = lambda env: {"vmid": 0.6012, "refh_level": levels, "ladder_settle": 43e-9,
+                                           "ladder_tau": 14e-9, "ladder_step": 1, "ladder_monotonic": monotonic}
+        return lane.ladder_figures({"vdd": 1.2})
+
+    def test_known_ladder(self):
+        out = self.figures(True)
+        self.assertAlmostEqual(out["ladder_lsb_mv"], 2.7, places=6)
+        self.assertAlmostEqual(out["vmid_error_mv"], 1.2, places=6)
+        self.assertAlmostEqual(out["ladder_settle_ns"], 43.0, places=6)
+        self.assertEqual(out["ladder_monotonic"], 1)
+        self.assertEqual(set(lane.LADDER_FIGURES) - set(out), set())
+
+    def test_non_monotonic_prints_zero(self):
+        self.assertEqual(self.figures(False)["ladder_monotonic"], 0)
+
+
 class Prbs(unittest.TestCase):
     def test_period_and_balance(self):
         bits = lane.prbs7(254)
