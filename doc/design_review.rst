@@ -181,16 +181,20 @@ DC sweep of the clamp at the four corners and a six-node solve of the bond model
      - breaks start-up with reset skew
      - Reset alone holds the driver at 0.
      - The logic holds tx_data_o at 0 with no clock (Icarus reset test). tx_mux42 resets with no
-       clock at either ck250 level, from the wrong state within 0.6 ns at every corner. Open:
-       tx_mux21 has no reset, so the driver reaches 0 only once ck500 runs, and in a power-up
-       with no clock die R's driver stayed at 1 (design notes, Transmit latches without reset).
+       clock at either ck250 level, from the wrong state within 0.6 ns at every corner. tx_mux21
+       now resets its five latches too. The model bench powers the transmit path up from zero
+       with reset asserted, every data input at 1 and the clock stopped low or high, and row
+       tx_reset holds txp within 50 mV of ground. Without the tx_mux21 reset the same deck left
+       txp at 1.2 V with the clock stopped high. Met at tt (model bench, signoff sim).
    * - L7
      - The tt lane costs 7.7 CPU s a simulated ns, and four corners with a fault aimed at a lane
        row would pass the landing's two hours.
      - risks the landing
      - At most 1600 CPU s a lane corner, faults aimed at short benches, CPU printed in CI.
-     - Both planted faults are aimed at the model and logic benches, and CI lists every
-       bench's CPU time. The lane bench took 1551 to 1985 CPU s a corner since the power-up
+     - The faults are aimed at short benches: the crossed error counters at the logic bench,
+       the RefH code buffer wired one pin off at the ladder bench (row ladder_monotonic, 18 s of
+       CPU a corner), and the RefL tie on the RefH line at the frontend bench (row tie_error,
+       17 s a corner). CI lists every bench's CPU time. The lane bench took 1551 to 1985 CPU s a corner since the power-up
        added 100 ns before the release (lane transient 1160 to 1558 s, characterisation about
        450 s), so the 1600 s limit is open.
    * - L8
