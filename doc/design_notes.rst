@@ -447,3 +447,47 @@ Slicer decks that lost their time step
    failing run). Every deck of the bench is now run once more at reltol 5e-4 when its time step
    collapses, and only then. The bench names each such deck and prints decks_retried. A second
    collapse still fails the bench.
+
+Crossed corners
+   `make crossed-corners` runs the model bench (every block's characterisation, then training on
+   the link model) at eight crossings of the specification's ranges that the locked corners leave
+   out, outside CI. The first pass ran on the slow clamp of the first cut, before the tx_mux21
+   reset and the deck retry had landed:
+
+   .. list-table:: Crossed corners, first pass (model bench, build/crossed)
+      :header-rows: 1
+
+      * - Crossing
+        - Training
+        - node_wander_mv
+      * - ss, 1.14 V, -40 C, bcs
+        - 30.5 us
+        - 97.8
+      * - ss, 1.14 V, 125 C, bcs
+        - 31.1 us (after the retry of aperture_2)
+        - 151.3
+      * - ff, 1.14 V, 125 C, bcs
+        - failed, coarse phase search timed out
+        - none
+      * - ff, 1.26 V, -40 C, wcs
+        - 33.2 us
+        - 66.7
+      * - sf, 1.2 V, -40 C
+        - 31.6 us
+        - 32.8
+      * - sf, 1.2 V, 125 C
+        - 33.4 us
+        - 190.4
+      * - fs, 1.2 V, -40 C
+        - 31.6 us
+        - 70.2
+      * - fs, 1.2 V, 125 C
+        - failed, reference scan timed out
+        - none
+
+   At ss, 125 C with bcs passives the aperture deck first stopped with a collapsed time step (see
+   Slicer decks that lost their time step) and trained once it was run again. The two failures at
+   the hot fast-NMOS crossings come with the first cut's clamp: at fs_hot its data-averaged current
+   is zero only 199 mV off target, so the node leaves the eye during the scans. Every other block
+   figure stayed within its row at every crossing (delay span 1042 to 1216 ps, tx_reset below
+   0.02 mV). The crossings are run again on the new clamp.
