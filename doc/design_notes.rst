@@ -488,6 +488,6 @@ Crossed corners
    At ss, 125 C with bcs passives the aperture deck first stopped with a collapsed time step (see
    Slicer decks that lost their time step) and trained once it was run again. The two failures at
    the hot fast-NMOS crossings come with the first cut's clamp: at fs_hot its data-averaged current
-   is zero only 199 mV off target, so the node leaves the eye during the scans. Every other block
-   figure stayed within its row at every crossing (delay span 1042 to 1216 ps, tx_reset below
-   0.02 mV). The crossings are run again on the new clamp.
+   is zero only 199 mV off target, so the node leaves the eye during the scans. The bench's other
+   rows held at every crossing (delay span 1042 to 1216 ps, tx_reset below 0.02 mV). The crossings
+   are run again on the new clamp.
