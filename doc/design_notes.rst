@@ -512,8 +512,12 @@ Tie fault ended in a simulator error
    high in the model bench's release deck, and training then fails (train_us 100) at tt, ss_hot and
    ss_cold. At ff_cold, though, an offset deck of the patched front end stopped with a time step too
    small on RefH, so the run gave no figure and the fault did not count as caught (sign-off run of
-   commit 09d9ec7). The slicer decks have stopped the same way under other small circuit changes,
-   so the fault is withdrawn until those decks are robust. Open.
+   commit 09d9ec7). The slicer decks have stopped the same way under other small circuit changes.
+   The fault is now aimed at a bench of its own, the frontend bench, which ties the node to RefH,
+   then RefL, then RefH again and reads the node 40 ns after each tie closes (16 to 17 s of CPU a
+   corner). The clean front end lands within 0.013 to 0.053 mV of the line at the four corners, and
+   the patched one 292.5 mV (tt) and 273.7 mV (ff_cold) away from RefL, against the tie_error row's
+   1 mV (signoff sim of the frontend bench at each corner).
 
 Ladder fault stopped the bench
    A RefH code buffer wired one pin off made the ladder's levels non-monotonic, and the bench
@@ -626,3 +630,55 @@ Clamp table in the link model
    PRBS7 windows shows the current still moving by up to 0.1 nA between 260 and 320 ns. An
    exponential fitted to that settling put the zero 0.1 mV (ff_cold) to 2.2 mV (ss_hot) higher, so
    node_wander_mv is uncertain by that much, and no mismatch run has measured the zero yet.
+
+Slicer decks that lost their time step
+   The crossed-corner run of ss at 125 C with bcs passives stopped in the aperture deck aperture_2
+   with a time step of 1.25e-22 s at 28.6 ns, on RefH, while a slicer fired. The same deck ran
+   through with method trap (8.0 s CPU) and with gear at reltol 5e-4 (9.3 s against 8.9 s for the
+   failing run). Every deck of the bench is now run once more at reltol 5e-4 when its time step
+   collapses, and only then. The bench names each such deck and prints decks_retried. A second
+   collapse still fails the bench.
+
+Crossed corners
+   `make crossed-corners` runs the model bench (every block's characterisation, then training on
+   the link model) at eight crossings of the specification's ranges that the locked corners leave
+   out, outside CI. The first pass ran on the slow clamp of the first cut, before the tx_mux21
+   reset and the deck retry had landed:
+
+   .. list-table:: Crossed corners, first pass (model bench, build/crossed)
+      :header-rows: 1
+
+      * - Crossing
+        - Training
+        - node_wander_mv
+      * - ss, 1.14 V, -40 C, bcs
+        - 30.5 us
+        - 97.8
+      * - ss, 1.14 V, 125 C, bcs
+        - 31.1 us (after the retry of aperture_2)
+        - 151.3
+      * - ff, 1.14 V, 125 C, bcs
+        - failed, coarse phase search timed out
+        - none
+      * - ff, 1.26 V, -40 C, wcs
+        - 33.2 us
+        - 66.7
+      * - sf, 1.2 V, -40 C
+        - 31.6 us
+        - 32.8
+      * - sf, 1.2 V, 125 C
+        - 33.4 us
+        - 190.4
+      * - fs, 1.2 V, -40 C
+        - 31.6 us
+        - 70.2
+      * - fs, 1.2 V, 125 C
+        - failed, reference scan timed out
+        - none
+
+   At ss, 125 C with bcs passives the aperture deck first stopped with a collapsed time step (see
+   Slicer decks that lost their time step) and trained once it was run again. The two failures at
+   the hot fast-NMOS crossings come with the first cut's clamp: at fs_hot its data-averaged current
+   is zero only 199 mV off target, so the node leaves the eye during the scans. The bench's other
+   rows held at every crossing (delay span 1042 to 1216 ps, tx_reset below 0.02 mV). The crossings
+   are run again on the new clamp.
