@@ -99,7 +99,8 @@ CPU = []
 
 
 def simulate(env, name, body, expect, shunt=True):
-    """Runs one deck in its own folder and returns its printed figures; every name in expect must appear."""
+    """Runs one deck in its own folder and returns its printed figures; every name in expect must appear.
+    A deck whose time step collapses is run once more at RETRY_RELTOL, and named in RETRIED."""
     folder = os.path.join(env["dir"], name)
     os.makedirs(folder, exist_ok=True)
 
@@ -107,23 +108,13 @@ def simulate(env, name, body, expect, shunt=True):
     # from every node to ground the offset decks stop at tt with a time step too small at the
     # reference line, where a trim bit changes. The lane powers up from zero and runs without it.
     spiceinit(folder)
-    deck = [f"* {name}",
-            f".include {env['header']}",
-            f".include {env['netlist']}",
-            ".options klu rshunt=1e13" if shunt else ".options klu",
-            body,
-            ".end"]
-    path = os.path.join(folder, "deck.sp")
-    with open(path, "w") as out:
-        out.write("\n".join(deck) + "\n")
-    log = os.path.join(folder, "run.log")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as out:
-        code = subprocess.call(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    CPU.append((name, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime))
-    with open(log) as out:
-        text = out.read()
+    options = ".options klu rshunt=1e13" if shunt else ".options klu"
+    code, text, log = run_deck(env, name, folder, options, body)
+    if COLLAPSE.search(text):
+        os.replace(log, os.path.join(folder, "collapsed.log"))
+        print(f"{name}: time step collapsed, run again at reltol {RETRY_RELTOL:g}", file=sys.stderr)
+        RETRIED.append(name)
+        code, text, log = run_deck(env, name + "_retry", folder, f"{options} reltol={RETRY_RELTOL:g}", body)
     bad = [l for l in text.splitlines() if ERRORS.search(l.strip())]
     if code != 0 or bad:
         raise BenchError(f"{name}: ngspice failed (exit {code}): " + "; ".join(bad[:5]) + f" (see {log})")
@@ -136,6 +127,35 @@ def simulate(env, name, body, expect, shunt=True):
     if lost:
         raise BenchError(f"{name}: no value for {', '.join(lost)} (see {log})")
     return figures, folder
+
+
+# A collapsed time step at gear's default reltol came and went with small changes of the slicer decks
+# (a trim line, a clamp device, a corner), always on a reference line while a slicer fired, and the
+# same deck ran at a tighter reltol. Only that message earns the second run.
+COLLAPSE = re.compile(r"timestep too small", re.IGNORECASE)
+RETRY_RELTOL = 5e-4
+RETRIED = []
+
+
+def run_deck(env, name, folder, options, body):
+    """Writes deck.sp with the given .options line, runs ngspice on it, books its CPU under name, and
+    returns the exit code and the log's text and path."""
+    deck = [f"* {name}",
+            f".include {env['header']}",
+            f".include {env['netlist']}",
+            options,
+            body,
+            ".end"]
+    with open(os.path.join(folder, "deck.sp"), "w") as out:
+        out.write("\n".join(deck) + "\n")
+    log = os.path.join(folder, "run.log")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as out:
+        code = subprocess.call(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    CPU.append((name, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime))
+    with open(log) as out:
+        return code, out.read(), log
 
 
 # Waveforms
@@ -358,7 +378,7 @@ def measure_timing(env):
         f"iib vddb ib dc {IBIAS['ck']}",
         "xdiv ck ckb rst ck250 ck250b vddl 0 clk_div2",
         "xmux42 d0 d1 d2 d3 ck250 ck250b rst e0 e1 vddl 0 tx_mux42",
-        "xmux21 e0 e1 ck ckb s vddl 0 tx_mux21",
+        "xmux21 e0 e1 ck ckb rst s vddl 0 tx_mux21",
         "xdrv s txp vddl 0 tx_driver",
         f"xcd txp node cap_cmim {CD_SIZE}",
         "cnode node 0 380f",
@@ -383,6 +403,42 @@ def measure_timing(env):
     phases = [((f[k] - f["tck"]) % UI) for k in ("ttx1", "ttx2", "ttx3")]
     tx = circular_mean(phases, UI)
     return clock_delay, divider, tx, f["ckr_avg"] / vdd
+
+
+# Transmit path in reset with no clock: supplies ramp from 0 with reset asserted and every data input
+# at 1, the clock stopped low or high, and txp read once everything has settled
+TX_RESET_READ = 30e-9
+
+
+def tx_reset_deck(vdd, clock_level):
+    ramp = f"pwl(0 0 {RAMP:.4e} {vdd})"
+    held = [ramp if level else "dc 0" for level in (clock_level, 1 - clock_level)]
+    lines = [includes(),
+             f"vvddl vddl 0 {ramp}",
+             f"vck ck 0 {held[0]}",
+             f"vckb ckb 0 {held[1]}",
+             f"vrst rst 0 {ramp}"]
+    lines += [f"vd{k} d{k} 0 {ramp}" for k in range(4)]
+    lines += ["xdiv ck ckb rst ck250 ck250b vddl 0 clk_div2",
+              "xmux42 d0 d1 d2 d3 ck250 ck250b rst e0 e1 vddl 0 tx_mux42",
+              "xmux21 e0 e1 ck ckb rst s vddl 0 tx_mux21",
+              "xdrv s txp vddl 0 tx_driver",
+              f"xcd txp node cap_cmim {CD_SIZE}",
+              "cnode node 0 380f",
+              "rnode node 0 100meg",
+              f".tran 10p {TX_RESET_READ + 1e-9:.4e}",
+              f".meas tran txp_reset find v(txp) at={TX_RESET_READ:.4e}"]
+    return "\n".join(lines)
+
+
+def measure_tx_reset(env):
+    """txp in mV after a power-up in reset, the higher of the two stopped-clock levels."""
+    levels = []
+    for clock_level in (0, 1):
+        f, _ = simulate(env, f"tx_reset_{clock_level}", tx_reset_deck(env["vdd"], clock_level),
+                        ["txp_reset"], shunt=False)
+        levels.append(abs(f["txp_reset"]))
+    return max(levels) * 1e3
 
 
 def circular_mean(values, period):
@@ -855,6 +911,55 @@ def clamp_figures(points, dv, current, own_echo, far_step, node_cap):
         out[f"clamp_i_{tag}_na"] = i * 1e9
         out[f"clamp_dc_i_{tag}_na"] = dc[tag] * 1e9
     return out
+
+
+# Tie switch: the node is moved 530 mV from one line to the other, break before make, and read
+# TIE_SETTLE after the switch closes
+TIE_SWING = 0.265
+TIE_SETTLE = 40e-9
+TIE_GAP = 0.5e-9
+
+
+def tie_deck(vdd):
+    """The front end alone with its node tied to RefH, then to RefL, then to RefH again."""
+    first = TIE_SETTLE
+    l_on, l_off = first + TIE_GAP, first + TIE_GAP + TIE_SETTLE
+    h_on = l_off + TIE_GAP
+    stop = h_on + TIE_SETTLE
+    trims = " ".join("0" for _ in range(24))
+    lines = [includes(), supplies(vdd)]
+    lines += reference_lines([("refh", f"{{vdd/2+{TIE_SWING}}}"), ("refl", f"{{vdd/2-{TIE_SWING}}}"),
+                              ("vmid", "{vdd/2}")])
+    lines += [f"iib vddb ib dc {IBIAS['fe']}",
+              "vtxp txp 0 dc 0",
+              f"xfe txp pad vmid ib 0 tieh tiel refh refl 0 0 {trims} qn0 qn1 qp0 qp1 vddl 0 rx_frontend"]
+    lines.append(logic_pwl("tieh", [(0.0, 1), (first, 0), (h_on, 1)], vdd))
+    lines.append(logic_pwl("tiel", [(0.0, 0), (l_on, 1), (l_off, 0)], vdd))
+    lines += [f".tran 20p {stop:.4e}",
+              f".meas tran pad_l find v(pad) at={l_off:.4e}",
+              f".meas tran refl_l find v(refl) at={l_off:.4e}",
+              f".meas tran pad_h find v(pad) at={stop:.4e}",
+              f".meas tran refh_h find v(refh) at={stop:.4e}"]
+    return "\n".join(lines)
+
+
+TIE_PROBES = ["pad_l", "refl_l", "pad_h", "refh_h"]
+
+
+def tie_errors(figures):
+    """|node - line| in mV at the end of each tie, and the worse of the two."""
+    lost = [k for k in TIE_PROBES if k not in figures]
+    if lost:
+        raise BenchError(f"tie deck: no value for {', '.join(lost)}")
+    out = {"tie_l_error_mv": abs(figures["pad_l"] - figures["refl_l"]) * 1e3,
+           "tie_h_error_mv": abs(figures["pad_h"] - figures["refh_h"]) * 1e3}
+    out["tie_error_mv"] = max(out["tie_l_error_mv"], out["tie_h_error_mv"])
+    return out
+
+
+def measure_ties(env):
+    figures, _ = simulate(env, "tie", tie_deck(env["vdd"]), TIE_PROBES)
+    return tie_errors(figures)
 
 
 def measure_slicer_input(env):
@@ -1364,6 +1469,22 @@ def trim_figures(tables):
     return out
 
 
+LADDER_FIGURES = ["vmid_error_mv", "ladder_lsb_mv", "ladder_settle_ns", "ladder_tau_ns", "ladder_step_lsb",
+                  "ladder_monotonic"]
+
+
+def ladder_figures(env):
+    ladder = measure_ladder(env)
+    out = dict(ladder)
+    out["vmid_error_mv"] = (ladder["vmid"] - env["vdd"] / 2) * 1e3
+    out["ladder_lsb_mv"] = (ladder["refh_level"][63] - ladder["refh_level"][0]) / 63 * 1e3
+    out["ladder_settle_ns"] = ladder["ladder_settle"] * 1e9
+    out["ladder_tau_ns"] = ladder["ladder_tau"] * 1e9
+    out["ladder_step_lsb"] = ladder["ladder_step"]
+    out["ladder_monotonic"] = 1 if ladder["ladder_monotonic"] else 0
+    return out
+
+
 def characterise(env):
     vdd = env["vdd"]
     out = {}
@@ -1387,6 +1508,7 @@ def characterise(env):
     out["clock_path_ps"] = clock_delay * 1e12
     out["tx_latency_ps"] = tx * 1e12
     out["rx_clock_duty_pct"] = duty * 100
+    out["tx_reset_mv"] = measure_tx_reset(env)
 
     link = measure_link(env, out["cnode"])
     out.update(link)
@@ -1432,20 +1554,13 @@ def characterise(env):
     out["data_shift_tau_ns"] = out["data_shift_tau"] * 1e9
     out["data_shift_rms_mv"] = out["data_shift_rms"] * 1e3
 
-    ladder = measure_ladder(env)
-    out.update(ladder)
-    out["vmid_error_mv"] = (ladder["vmid"] - vdd / 2) * 1e3
-    out["ladder_lsb_mv"] = (ladder["refh_level"][63] - ladder["refh_level"][0]) / 63 * 1e3
-    out["ladder_settle_ns"] = ladder["ladder_settle"] * 1e9
-    out["ladder_tau_ns"] = ladder["ladder_tau"] * 1e9
-    out["ladder_step_lsb"] = ladder["ladder_step"]
-    out["ladder_monotonic"] = 1 if ladder["ladder_monotonic"] else 0
+    out.update(ladder_figures(env))
 
     out["characterisation_cpu_s"] = sum(cpu for _, cpu in CPU)
     return out
 
 
-MODEL_FIGURES = ["delay_span_ps", "delay_step_max_ps", "delay_step_min_ps", "ev_width_min_ps",
+MODEL_FIGURES = ["tx_reset_mv", "delay_span_ps", "delay_step_max_ps", "delay_step_min_ps", "ev_width_min_ps",
                  "ev_width_max_ps", "phase_spacing_err_ps", "clock_path_ps", "tx_latency_ps",
                  "rx_clock_duty_pct", "own_echo_mv", "own_fall_mv", "far_step_mv", "far_fall_mv",
                  "xtalk_near_mv", "xtalk_far_mv", "node_cap_ff", "tau_fast_ns",
@@ -1574,9 +1689,7 @@ def lane_codes(trained):
 # asserted, so the transient starts from an operating point with everything at 0. The ladder's
 # decoupling then needs up to 146 ns (ss_cold) to come within 0.5 mV through the 15 kohm string,
 # so reset is held POWER_UP longer than the lane needs once its clocks run, and every later time
-# moves with it. The bench clock runs from the start, because tx_mux21 has no reset. A die without
-# a clock can hold its driver at 1, and the driver's fall at the first ck500 edges would kick the
-# RefL line through the tie too late to settle.
+# moves with it. The bench clock runs from the start, as a chip's reference clock would.
 RAMP = 2e-9
 POWER_UP = 100e-9
 T_RST = {"l": POWER_UP + 3.5e-9, "r": POWER_UP + 13.5e-9}     # between two die-clock rising edges
@@ -2112,18 +2225,30 @@ def bench_cpu():
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "lane"):
-        print("usage: lane.py model|lane", file=sys.stderr)
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "lane", "frontend", "ladder"):
+        print("usage: lane.py model|lane|frontend|ladder", file=sys.stderr)
         return 2
     try:
         return run_bench(sys.argv[1])
     finally:
+        print(f"decks_retried = {len(RETRIED)}")
+        for name in RETRIED:
+            print(f"{name}: run again at reltol {RETRY_RELTOL:g}", file=sys.stderr)
         print(f"bench CPU: {bench_cpu():.0f} s", file=sys.stderr)
 
 
 def run_bench(kind):
     try:
         env = environment()
+        if kind == "frontend":
+            for k, v in measure_ties(env).items():
+                print(f"{k} = {v:.4g}")
+            return 0
+        if kind == "ladder":
+            ladder = ladder_figures(env)
+            for k in LADDER_FIGURES:
+                print(f"{k} = {ladder[k]:.4g}")
+            return 0
         ch = characterise(env)
         for k in MODEL_FIGURES:
             if k in ch["missing"]:

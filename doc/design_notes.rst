@@ -512,11 +512,23 @@ Tie fault ended in a simulator error
    high in the model bench's release deck, and training then fails (train_us 100) at tt, ss_hot and
    ss_cold. At ff_cold, though, an offset deck of the patched front end stopped with a time step too
    small on RefH, so the run gave no figure and the fault did not count as caught (sign-off run of
-   commit 09d9ec7). The slicer decks have stopped the same way under other small circuit changes,
-   so the fault is withdrawn until those decks are robust. Open.
+   commit 09d9ec7). The slicer decks have stopped the same way under other small circuit changes.
+   The fault is now aimed at a bench of its own, the frontend bench, which ties the node to RefH,
+   then RefL, then RefH again and reads the node 40 ns after each tie closes (16 to 17 s of CPU a
+   corner). The clean front end lands within 0.013 to 0.053 mV of the line at the four corners, and
+   the patched one 292.5 mV (tt) and 273.7 mV (ff_cold) away from RefL, against the tie_error row's
+   1 mV (signoff sim of the frontend bench at each corner).
 
 Ladder fault stopped the bench
    A RefH code buffer wired one pin off made the ladder's levels non-monotonic, and the bench
    refused them and stopped, so the fault showed as a crashed run instead of a failed figure. The
    bench now prints ladder_monotonic and the code step's size in LSBs (ladder_step_lsb), and the
    model trains on the levels as measured.
+
+Slicer decks that lost their time step
+   The crossed-corner run of ss at 125 C with bcs passives stopped in the aperture deck aperture_2
+   with a time step of 1.25e-22 s at 28.6 ns, on RefH, while a slicer fired. The same deck ran
+   through with method trap (8.0 s CPU) and with gear at reltol 5e-4 (9.3 s against 8.9 s for the
+   failing run). Every deck of the bench is now run once more at reltol 5e-4 when its time step
+   collapses, and only then. The bench names each such deck and prints decks_retried. A second
+   collapse still fails the bench.

@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import shutil
 import stat
 import sys
@@ -81,6 +82,160 @@ class FakeSimulator(Folder):
         if lost:
             raise lane.BenchError(f"{name}: no value for {', '.join(lost)}")
         return figures, folder
+
+
+class SimulateRetry(Folder):
+    """simulate() against a stand-in for ngspice that answers from the deck's .options line."""
+
+    def setUp(self):
+        super().setUp()
+        self.saved = lane.subprocess.call, lane.spiceinit
+        lane.spiceinit = lambda folder: None
+        lane.subprocess.call = self.ngspice
+        lane.RETRIED.clear()
+        self.env = {"dir": self.folder, "header": "h.spice", "netlist": "n.spice"}
+        self.runs = []
+
+    def tearDown(self):
+        lane.subprocess.call, lane.spiceinit = self.saved
+        lane.RETRIED.clear()
+        super().tearDown()
+
+    def ngspice(self, command, cwd, stdout, stderr):
+        with open(os.path.join(cwd, "deck.sp")) as deck:
+            options = next(l for l in deck.read().splitlines() if l.startswith(".options"))
+        self.runs.append(options)
+        code, text = self.answer(options)
+        stdout.write(text)
+        return code
+
+    def test_collapse_runs_once_more_at_tighter_reltol(self):
+        self.answer = lambda options: ((0, "x = 2.5\n") if "reltol=0.0005" in options else
+                                       (1, "doAnalyses: TRAN:  Timestep too small; time = 2.8e-08\n"))
+        figures, folder = lane.simulate(self.env, "aperture_2", "* body", ["x"])
+        self.assertEqual(figures, {"x": 2.5})
+        self.assertEqual(self.runs, [".options klu rshunt=1e13", ".options klu rshunt=1e13 reltol=0.0005"])
+        self.assertEqual(lane.RETRIED, ["aperture_2"])
+        self.assertTrue(os.path.isfile(os.path.join(folder, "collapsed.log")))
+        self.assertEqual([name for name, _ in lane.CPU[-2:]], ["aperture_2", "aperture_2_retry"])
+
+    def test_second_collapse_fails(self):
+        self.answer = lambda options: (1, "Timestep too small; trouble with node refh\n")
+        with self.assertRaisesRegex(lane.BenchError, "aperture_2: ngspice failed"):
+            lane.simulate(self.env, "aperture_2", "* body", [])
+        self.assertEqual(len(self.runs), 2)
+
+    def test_other_failure_is_not_run_again(self):
+        self.answer = lambda options: (1, "Error: unknown subckt rx_frontend\n")
+        with self.assertRaisesRegex(lane.BenchError, "unknown subckt"):
+            lane.simulate(self.env, "offset_00", "* body", [])
+        self.assertEqual(len(self.runs), 1)
+        self.assertEqual(lane.RETRIED, [])
+
+    def test_clean_run_once_without_shunt(self):
+        self.answer = lambda options: (0, "q = 1e-15\n")
+        figures, _ = lane.simulate(self.env, "lane", "* body", ["q"], shunt=False)
+        self.assertEqual(figures, {"q": 1e-15})
+        self.assertEqual(self.runs, [".options klu"])
+
+
+class TieBench(unittest.TestCase):
+    def test_errors_against_their_own_lines(self):
+        figures = {"pad_l": 0.3352, "refl_l": 0.3350, "pad_h": 0.8600, "refh_h": 0.8650}
+        out = lane.tie_errors(figures)
+        self.assertAlmostEqual(out["tie_l_error_mv"], 0.2, places=6)
+        self.assertAlmostEqual(out["tie_h_error_mv"], 5.0, places=6)
+        self.assertAlmostEqual(out["tie_error_mv"], 5.0, places=6)
+
+    def test_worst_in_either_order(self):
+        out = lane.tie_errors({"pad_l": 0.3000, "refl_l": 0.3350, "pad_h": 0.8651, "refh_h": 0.8650})
+        self.assertAlmostEqual(out["tie_error_mv"], 35.0, places=6)
+        self.assertAlmostEqual(out["tie_h_error_mv"], 0.1, places=6)
+
+    def test_missing_probe_fails(self):
+        with self.assertRaisesRegex(lane.BenchError, "refh_h"):
+            lane.tie_errors({"pad_l": 0.3, "refl_l": 0.3, "pad_h": 0.9})
+
+    def test_break_before_make_and_read_after_settling(self):
+        deck = lane.tie_deck(1.2)
+
+        def points(source):
+            line = next(l for l in deck.splitlines() if l.startswith(source + " "))
+            words = [float(w) for w in line[line.index("pwl(") + 4:line.rindex(")")].split()]
+            return list(zip(words[::2], words[1::2]))
+
+        high, low = points("vtieh_src"), points("vtiel_src")
+        h_off = next(t for t, v in high if v < 0.6)
+        l_on = next(t for t, v in low if v > 0.6)
+        l_off = next(t for t, v in low if t > l_on and v < 0.6)
+        h_on = next(t for t, v in high if t > h_off and v > 0.6)
+        self.assertLess(h_off, l_on - lane.TIE_GAP / 2)
+        self.assertLess(l_off, h_on - lane.TIE_GAP / 2)
+        reads = dict(re.findall(r"\.meas tran (\w+) find v\(\w+\) at=(\S+)", deck))
+        self.assertAlmostEqual(float(reads["pad_l"]) - l_on, lane.TIE_SETTLE, delta=0.1e-9)
+        self.assertAlmostEqual(float(reads["refh_h"]) - h_on, lane.TIE_SETTLE, delta=0.1e-9)
+        self.assertIn(" tieh tiel refh refl ", deck)
+
+
+class TransmitReset(unittest.TestCase):
+    def setUp(self):
+        self.saved = lane.simulate
+        self.levels = {}
+
+    def tearDown(self):
+        lane.simulate = self.saved
+
+    def fake(self, env, name, body, expect, shunt=True):
+        self.assertFalse(shunt)
+        return {"txp_reset": self.levels[name]}, name
+
+    def test_worse_stopped_clock_in_either_order(self):
+        lane.simulate = self.fake
+        for low, high in ((0.0021, 1.19), (1.19, 0.0021)):
+            self.levels = {"tx_reset_0": low, "tx_reset_1": high}
+            self.assertAlmostEqual(lane.measure_tx_reset({"vdd": 1.2}), 1190.0, places=6)
+
+    def test_level_below_ground_counts(self):
+        lane.simulate = self.fake
+        self.levels = {"tx_reset_0": -0.004, "tx_reset_1": 0.001}
+        self.assertAlmostEqual(lane.measure_tx_reset({"vdd": 1.2}), 4.0, places=6)
+
+    def test_deck_holds_the_clock_and_sets_every_data_input(self):
+        for level in (0, 1):
+            deck = lane.tx_reset_deck(1.2, level).splitlines()
+            ramp = f"pwl(0 0 {lane.RAMP:.4e} 1.2)"
+            clocks = {l.split()[0]: " ".join(l.split()[3:]) for l in deck if l.startswith(("vck ", "vckb "))}
+            self.assertEqual(clocks["vck"], ramp if level else "dc 0")
+            self.assertEqual(clocks["vckb"], "dc 0" if level else ramp)
+            for net in ("rst", "d0", "d1", "d2", "d3"):
+                self.assertIn(f"v{net} {net} 0 {ramp}", deck)
+            self.assertIn("xmux21 e0 e1 ck ckb rst s vddl 0 tx_mux21", deck)
+            self.assertFalse(any(l.startswith(("vck_src", "vckb_src")) for l in deck))
+
+
+class LadderBench(unittest.TestCase):
+    def setUp(self):
+        self.saved = lane.measure_ladder
+
+    def tearDown(self):
+        lane.measure_ladder = self.saved
+
+    def figures(self, monotonic):
+        levels = [0.3 + 0.0027 * k for k in range(64)]
+        lane.measure_ladder = lambda env: {"vmid": 0.6012, "refh_level": levels, "ladder_settle": 43e-9,
+                                           "ladder_tau": 14e-9, "ladder_step": 1, "ladder_monotonic": monotonic}
+        return lane.ladder_figures({"vdd": 1.2})
+
+    def test_known_ladder(self):
+        out = self.figures(True)
+        self.assertAlmostEqual(out["ladder_lsb_mv"], 2.7, places=6)
+        self.assertAlmostEqual(out["vmid_error_mv"], 1.2, places=6)
+        self.assertAlmostEqual(out["ladder_settle_ns"], 43.0, places=6)
+        self.assertEqual(out["ladder_monotonic"], 1)
+        self.assertEqual(set(lane.LADDER_FIGURES) - set(out), set())
+
+    def test_non_monotonic_prints_zero(self):
+        self.assertEqual(self.figures(False)["ladder_monotonic"], 0)
 
 
 class Prbs(unittest.TestCase):
