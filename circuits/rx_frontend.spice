@@ -177,52 +177,58 @@ xifp fastb fast vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xrf fr vmid vss rppd w=0.5u l=600u                       $ tau near 150 ns
 
 * slow clamp leg
-* Each pair splits one bias current between a device from the node and a device from a tap near a
+* Each pair splits one bias current between a device from the node and a device from a tap outside a
 * class centre, so the node's share grows as e^(distance past the tap / Ut). The pull-up pair sees
-* the node only near tpl (own bit 0) and the pull-down pair only near tph (own bit 1), so under data
-* the two balance when the classes sit symmetrically about vmid, whatever the echo, far step or
-* temperature. su and sd hold each pair's gate at its average over some 100 bits.
-xuu su su pad vss sg13_lv_nmos w=0.3u l=2u      $ long: su still clears tpl by 90 mV at ss_hot
-xut su su tpl vss sg13_lv_nmos w=0.3u l=2u      $ matches xuu
+* the node only in class 0 and the pull-down pair only in class 1, so under data the two balance
+* when the classes sit symmetrically about vmid, whatever the echo, far step or temperature. su and
+* sd hold each pair's gate at its average over some 100 bits.
+* The NMOS pair's gates sit one Vgs below su (xuf). At ff and 125 C an lv NMOS passes a few nA at zero
+* Vgs, so with its gate at su xuu drew that much out of the node in class 1 and the zero fell 14 mV.
+* xuf only sinks its 40 nA, so the node's edges coupled through xuu pumped ug upwards and moved the
+* zero 3 mV down at tt and ss_hot until ug carried 10 fF.
+xuu su ug pad vss sg13_lv_nmos w=0.3u l=4u      $ area for matching in length, since width adds junction on the node
+xut su ug tpl vss sg13_lv_nmos w=0.3u l=4u      $ matches xuu
+xuf vdd su ug vss sg13_lv_nmos w=0.3u l=4u      $ shifts 140 mV at ff_hot_low, 400 mV at ss_cold
+xkug ug vss cap_cmim w=2.6u l=2.6u              $ 10 fF
 xksu su vss cap_cmim w=2.6u l=2.6u              $ 10 fF, settles over about 100 ns
-xdd sd sd pad vdd sg13_lv_pmos w=1u l=1u        $ weak inversion at 6.5 nA
-xdt sd sd tph vdd sg13_lv_pmos w=1u l=1u        $ matches xdd
+xdd sd sd pad vdd sg13_lv_pmos w=1u l=1.5u      $ its channel charge loads the node in class 1, so only 1.5 times longer
+xdt sd sd tph vdd sg13_lv_pmos w=1u l=1.5u      $ matches xdd
 xksd sd vss cap_cmim w=2.6u l=2.6u              $ as xksu
 
-* taps at vmid +- 4/9 of VDD/2
-* Eighteen equal 30 kohm units, 2.2 uA a string. The taps need not sit exactly at the class centres,
-* because the zero follows their midpoint.
-xta1 vdd th1 vss rhigh w=0.5u l=10u
-xta2 th1 th2 vss rhigh w=0.5u l=10u
-xta3 th2 th3 vss rhigh w=0.5u l=10u
-xta4 th3 th4 vss rhigh w=0.5u l=10u
-xta5 th4 tph vss rhigh w=0.5u l=10u
-xta6 tph th6 vss rhigh w=0.5u l=10u
-xta7 th6 th7 vss rhigh w=0.5u l=10u
-xta8 th7 th8 vss rhigh w=0.5u l=10u
-xta9 th8 vmid vss rhigh w=0.5u l=10u
-xtb1 vmid tl8 vss rhigh w=0.5u l=10u
-xtb2 tl8 tl7 vss rhigh w=0.5u l=10u
-xtb3 tl7 tl6 vss rhigh w=0.5u l=10u
-xtb4 tl6 tpl vss rhigh w=0.5u l=10u
-xtb5 tpl tl4 vss rhigh w=0.5u l=10u
-xtb6 tl4 tl3 vss rhigh w=0.5u l=10u
-xtb7 tl3 tl2 vss rhigh w=0.5u l=10u
-xtb8 tl2 tl1 vss rhigh w=0.5u l=10u
-xtb9 tl1 vss vss rhigh w=0.5u l=10u
+* taps at vmid +- VDD/4
+* Sixteen equal 30 kohm units, 2.5 uA a string. With the taps outside the class centres each pair
+* works on the tail of its exponential, where the zero moves least with the ratio of the two pair
+* currents. The units are large because their mismatch moves the taps' midpoint and so the zero.
+xta1 vdd th1 vss rhigh w=1u l=20u
+xta2 th1 th2 vss rhigh w=1u l=20u
+xta3 th2 th3 vss rhigh w=1u l=20u
+xta4 th3 tph vss rhigh w=1u l=20u
+xta5 tph th5 vss rhigh w=1u l=20u
+xta6 th5 th6 vss rhigh w=1u l=20u
+xta7 th6 th7 vss rhigh w=1u l=20u
+xta8 th7 vmid vss rhigh w=1u l=20u
+xtb1 vmid tl7 vss rhigh w=1u l=20u
+xtb2 tl7 tl6 vss rhigh w=1u l=20u
+xtb3 tl6 tl5 vss rhigh w=1u l=20u
+xtb4 tl5 tpl vss rhigh w=1u l=20u
+xtb5 tpl tl3 vss rhigh w=1u l=20u
+xtb6 tl3 tl2 vss rhigh w=1u l=20u
+xtb7 tl2 tl1 vss rhigh w=1u l=20u
+xtb8 tl1 vss vss rhigh w=1u l=20u
 
 * pair currents, about 6.5 nA each
-* The ratio of the two currents sets the zero (8% more pull-up current moved it up 1 to 4 mV). The sink
+* The ratio of the two currents moves the zero, so xb3/xb4 and xb5/xb6 are large for matching. The sink
 * is cascoded, because in this kit an NMOS gains about 7% of current per 0.2 V of drain even at 16 um.
 xb0 ibias ibias vss vss sg13_lv_nmos w=0.5u l=4u m=25   $ takes ibias
 xb1 pd ibias vss vss sg13_lv_nmos w=0.5u l=4u     $ ibias / 25
 xb2 pd pd vdd vdd sg13_lv_pmos w=0.5u l=8u m=8    $ long, so su and nc get equal currents
-xb3 su pd vdd vdd sg13_lv_pmos w=0.5u l=8u        $ pull-up pair
-xb4 nc pd vdd vdd sg13_lv_pmos w=0.5u l=8u        $ sink reference
+xb3 su pd vdd vdd sg13_lv_pmos w=1u l=16u         $ pull-up pair, 16 um2 for matching at xb2's W/L
+xb4 nc pd vdd vdd sg13_lv_pmos w=1u l=16u         $ sink reference
 xb5c nc nc nd vss sg13_lv_nmos w=0.5u l=1u        $ stacked on xb5 to bias the cascode
-xb5 nd nd vss vss sg13_lv_nmos w=0.5u l=4u         $ sink reference diode
-xb6 sx nd vss vss sg13_lv_nmos w=0.5u l=4u        $ copies xb5
+xb5 nd nd vss vss sg13_lv_nmos w=1u l=32u         $ sink reference diode, 32 um2 for matching
+xb6 sx nd vss vss sg13_lv_nmos w=1u l=32u         $ copies xb5
 xb6c sd nc sx vss sg13_lv_nmos w=0.5u l=1u        $ holds sx at nd
+xb7 ug ibias vss vss sg13_lv_nmos w=0.5u l=4u     $ ibias / 25 for xuf
 
 cw_pad pad vss 1f       $ estimated wire load
 cw_evb0 evb0 vss 2f     $ estimated wire load
