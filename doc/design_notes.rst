@@ -682,3 +682,59 @@ Crossed corners
    is zero only 199 mV off target, so the node leaves the eye during the scans. The bench's other
    rows held at every crossing (delay span 1042 to 1216 ps, tx_reset below 0.02 mV). The crossings
    are run again on the new clamp.
+
+Clamp mended after review
+   The review of the slow clamp (design review, C1 to C8) found that mismatch would move its zero
+   by 4 to 8 mV sigma, that nothing had run it at the hot fast crossings, and that its bias and the
+   quiet walk before PRBS were not accounted for. The taps moved out to vmid +- VDD/4, where each
+   pair works on the tail of its exponential and the zero moves least with the ratio of the two
+   pair currents. The taps' units, the pairs (in length only, because width adds junction on the
+   node) and the bias mirrors grew for matching. At ff, 1.14 V, 125 C with bcs passives an lv NMOS
+   passes a few nA at zero Vgs, and with its gate at su the NMOS pair drew that out of the node in
+   class 1 and moved the zero to -13.9 mV, so the NMOS pair's gates now sit one Vgs below su on a
+   follower, with 10 fF to keep the node's edges from pumping them. The PRBS7 decks, four error
+   points a corner:
+
+   .. list-table:: Mended slow clamp under PRBS7 (PRBS7 decks, build/explore/runs/v3 of the mending worktree)
+      :header-rows: 1
+
+      * - Corner
+        - Zero
+        - Large-signal tau
+        - su - tpl
+        - tph - sd
+      * - tt
+        - +0.84 mV
+        - 5.68 us
+        - 472 mV
+        - 286 to 304 mV
+      * - ss_hot
+        - -1.09 mV
+        - 6.55 us
+        - 409 mV
+        - 233 to 248 mV
+      * - ss_cold
+        - +0.06 mV
+        - 4.72 us
+        - 692 mV
+        - 378 to 395 mV
+      * - ff_cold
+        - +1.77 mV
+        - 5.88 us
+        - 466 mV
+        - 293 to 313 mV
+      * - ff, 1.14 V, 125 C, bcs
+        - +0.51 mV
+        - 7.13 us
+        - 184 mV
+        - 148 to 164 mV
+
+   With the kit's mismatch at tt (eight seeds, both dies of each) the zeros spread with a sigma of
+   2.6 mV (mean -0.26 mV), one point a die against the nominal slope, against 3.0 to 3.2 mV from the
+   kit's coefficients. The NMOS pair is the largest term. The leg now adds 1.04 to 1.23 fF to the
+   node at vmid and the inner levels and 1.39 to 1.80 fF at the outer levels, up to 0.45 fF more
+   than before. The quiet current at the restore level fell from 5.8 to 6.1 nA to 3.3 to 5.0 nA. The
+   bias mirrors, now 16 and 32 um2, take 6.1 to 7.8 us to settle within 1% after power-up at tt and
+   ss_cold, against 1.1 to 2.1 us before, which is longer than the 4.3 us from reset release to the
+   tie release. The bias adds 0.34 uA a front end (computed). Open: the start-up aid for the bias,
+   the restore code lowered by the quiet walk, the slicers clocked in the PRBS7 deck.

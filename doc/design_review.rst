@@ -337,7 +337,7 @@ case with a data-averaged model of the pairs that reproduces the bench's 16 curr
      - breaks the lane
      - Every deck whose time step collapses runs once more at reltol 5e-4 (design notes, Slicer
        decks that lost their time step).
-     - Model bench at the four corners. Open.
+     - Model bench at the four corners, see the design notes (Clamp mended after review).
    * - C2
      - The model drives the node under data with the averaged DC sweep (tau 15.7 to 17.7 us) while
        the clamp under PRBS7 has 3.8 to 5.9 us and zeros up to 5.5 mV apart from it, so the trained
@@ -348,14 +348,18 @@ case with a data-averaged model of the pairs that reproduces the bench's 16 curr
      - The model takes the clamp's data-averaged current from the PRBS7 decks once data runs.
        One-sided tables for one running die and the 2x2 capacitance of the two nodes are still to
        come.
-     - Model bench and model tests. Open.
+     - Model bench and model tests (512 pass). The table is in; the one-sided tables and the
+       coupled means are open.
    * - C3
      - Mismatch of the bias mirrors (xb5/xb6 3.9 mV, xb3/xb4 1.6 mV), of the pairs (7.1 mV) and of
        the taps moves the zero by 4.0 to 8.4 mV sigma, so a third to a half of parts would miss the
        5 mV of node_wander.
      - fails node_wander in mismatch
      - Taps at vmid +- VDD/4, mirrors and pairs four times the area.
-     - 20-seed mismatch run of the PRBS7 deck at tt. Open.
+     - Built. Eight seeds at tt (16 dies) of the PRBS7 deck gave a zero sigma of 2.6 mV, against
+       3.0 to 3.2 mV expected from the kit's coefficients, so 5 to 10% of dies would still lie
+       beyond 5 mV. The NMOS pair is the largest term, and a larger pair adds node capacitance.
+       Partly met.
    * - C4
      - For 1.2 us after the release both drivers sit at 0, below tpl, and only the pull-up pair
        acts, so both nodes walk up 15.5 to 16.9 mV before PRBS starts, and 20.6 to 23.7 mV on the
@@ -364,7 +368,8 @@ case with a data-averaged model of the pairs that reproduces the bench's 16 curr
      - costs margin
      - The restore code is lowered by the modelled quiet walk, which needs C2's one-sided tables;
        taps at vmid +- VDD/4 cut the quiet current by 15 to 40%.
-     - Model bench with 0 and 1 us of skew, logic bench nominal case. Open.
+     - The mended taps cut the quiet current to 3.3 to 5.0 nA (7.6 to 10.8 mV/us) from 5.8 to
+       6.1 nA. The restore code is not lowered yet. Open.
    * - C5
      - The PRBS7 deck counts from 250 ns while su and sd settle over 65 to 130 ns, so up to 1.9 mV
        of the zero at ss_hot is left-over settling. Two points cannot show the curve's shape, and
@@ -372,21 +377,28 @@ case with a data-averaged model of the pairs that reproduces the bench's 16 curr
      - costs margin
      - Count from at least 650 ns or start su and sd settled, check that successive periods agree,
        keep at least four error points.
-     - Bench tests with a decaying synthetic current, PRBS7 decks at four corners. Open.
+     - Open. The bench now runs one deck at +-40 mV to save CPU (166 s against 242 s at tt), which
+       reads the zero 0.3 to 0.8 mV lower than the four-point fit and leaves the curve's shape
+       unchecked.
    * - C6
      - The PRBS7 deck holds ev0 and ev1 at 0, so neither the slicers' gate current nor their kick,
        both only present while clocked, enters the zero, and the deck never ran at the fast-hot
        crossings where xuu's headroom (90 mV at ss_hot) is smallest.
      - costs margin, unmeasured
      - Clock the slicers in the deck, and print su - tpl and tph - sd.
-     - PRBS7 deck clocked, crossed corners. Open.
+     - At ff, 1.14 V, 125 C with bcs passives the mended clamp's zero fell to -13.9 mV, because an
+       lv NMOS there passes a few nA at zero Vgs. The NMOS pair's gates now sit one Vgs below su,
+       and the zero is +0.51 mV there, with su - tpl 184 mV. The slicers are still not clocked in
+       the deck. Partly met.
    * - C7
      - The lane powers up from zero and opens the tie at 145 ns while the clamp's bias (pd, nd, nc,
        su, sd at about 6 nA) needs 1 to 1.5 us, so the lane runs with the clamp unbiased.
      - costs model agreement
      - A front-end power-up deck that prints the bias settling time against the 4.3 us from reset
        release to the tie release; the lane starts the bias nodes at their tied-state values.
-     - Lane at four corners. Open.
+     - Open, and worse: the larger mirrors take 6.1 to 7.8 us to settle within 1% at tt and
+       ss_cold. A start-up aid that multiplies the bias current while the tie is closed is
+       proposed, not built.
    * - C8
      - The printed tau is a slope over the +-20 and +-50 mV points on node_cap; at ff_cold the
        small-signal figure at the zero is 2.5 us in common mode, under the 3 us floor.
