@@ -695,7 +695,7 @@ Clamp mended after review
    follower, with 10 fF to keep the node's edges from pumping them. The PRBS7 decks, four error
    points a corner:
 
-   .. list-table:: Mended slow clamp under PRBS7 (PRBS7 decks, build/explore/runs/v3 of the mending worktree)
+   .. list-table:: Mended slow clamp under PRBS7 (the bench's PRBS7 deck run on its own at +-20 and +-50 mV)
       :header-rows: 1
 
       * - Corner
