@@ -731,10 +731,10 @@ def measure_clamp_sweep(env):
 
 # Clamp under data: both nodes released from a tie with set mean errors (die L above its target, die R
 # as far below), both drivers running PRBS7, and each node's mean taken at strobe instants over whole
-# PRBS7 periods. One deck at 40 mV costs about half the CPU time of two at 20 and 50 mV. Its tau
-# came within 6% of theirs, but its zero, interpolated between two points on a curved current, came
-# 0.3 to 0.8 mV lower.
-CLAMP_ERRORS = (0.04,)
+# PRBS7 periods. One deck costs about half the CPU time of two. The current is curved and not odd
+# about its zero, so the deck sits at 20 mV, where the zero is read between two close points: at
+# ss_cold the points at 40 mV put it at -4.7 mV, those at 20 mV at +0.03 mV.
+CLAMP_ERRORS = (0.02,)
 CLAMP_RELEASE = 1e-9
 CLAMP_PRBS = 2e-9
 # The slow leg's gate nodes settle to the data over about 100 ns, so counting starts 250 ns in.
@@ -890,7 +890,7 @@ def clamp_data_table(points):
 
 def measure_clamp_prbs(env, ch):
     """The clamp's data-averaged current against the node's mean error, from transients:
-    {tag: (mean error, current)}, tag p40 for die L set 40 mV high, m40 for die R set as far low."""
+    {tag: (mean error, current)}, tag p20 for die L set 20 mV high, m20 for die R set as far low."""
     vdd = env["vdd"]
     c_self = self_capacitance(ch["node_cap"], env["bond_cc"])
     first = {"l": CLAMP_PRBS + CLAMP_STROBE + math.ceil(CLAMP_SKIP / UI) * UI}

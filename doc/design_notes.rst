@@ -738,3 +738,10 @@ Clamp mended after review
    ss_cold, against 1.1 to 2.1 us before, which is longer than the 4.3 us from reset release to the
    tie release. The bias adds 0.34 uA a front end (computed). Open: the start-up aid for the bias,
    the restore code lowered by the quiet walk, the slicers clocked in the PRBS7 deck.
+
+   On the mended clamp the one PRBS7 deck at +-40 mV gave node_wander_mv of 0.29, 2.49, 4.67 and
+   0.40 mV at tt, ss_hot, ss_cold and ff_cold (model bench, signoff sim), but at ss_cold its two
+   points (+35.4 mV, -3.61 nA and -39.1 mV, +3.10 nA) put the zero at -4.7 mV where the deck at
+   +-20 mV reads +17.3 mV, -2.03 nA and -19.6 mV, +2.32 nA, a zero of +0.03 mV. The current is not
+   odd about its zero, so the bench's deck now sits at +-20 mV, and the model holds the current
+   beyond it at the end values, which understates the clamp for larger errors.

@@ -377,9 +377,11 @@ case with a data-averaged model of the pairs that reproduces the bench's 16 curr
      - costs margin
      - Count from at least 650 ns or start su and sd settled, check that successive periods agree,
        keep at least four error points.
-     - Open. The bench now runs one deck at +-40 mV to save CPU (166 s against 242 s at tt), which
-       reads the zero 0.3 to 0.8 mV lower than the four-point fit and leaves the curve's shape
-       unchecked.
+     - Open. The bench runs one deck to save CPU (about 135 s against 242 s at tt), at +-20 mV
+       because the mended clamp's current is not odd about its zero: at ss_cold the points at
+       +-40 mV put the zero at -4.7 mV and those at +-20 mV at +0.03 mV. The model holds the
+       current beyond 20 mV at its end value, which understates the clamp there, and the curve's
+       shape is not checked.
    * - C6
      - The PRBS7 deck holds ev0 and ev1 at 0, so neither the slicers' gate current nor their kick,
        both only present while clocked, enters the zero, and the deck never ran at the fast-hot

@@ -750,32 +750,32 @@ class ClampBench(FakeSimulator):
         return {"node_cap": node_cap, "cnode": 137e-15, "own_rise": [0.0, 0.53], "far_rise": [0.0, 0.11]}
 
     def test_known_currents_by_tag(self):
-        self.assertEqual(lane.CLAMP_ERRORS, (0.04,))
-        self.currents = {40: (-3e-9, 1.2e-9)}
+        self.assertEqual(lane.CLAMP_ERRORS, (0.02,))
+        self.currents = {20: (-3e-9, 1.2e-9)}
         points = lane.measure_clamp_prbs({"vdd": 1.2, "bond_cc": self.C_C}, self.ch())
-        self.assertEqual(sorted(points), ["m40", "p40"])
+        self.assertEqual(sorted(points), ["m20", "p20"])
         self.assertEqual(sorted(points), sorted(lane.CLAMP_TAGS))
-        for tag, want in (("p40", -3e-9), ("m40", 1.2e-9)):
+        for tag, want in (("p20", -3e-9), ("m20", 1.2e-9)):
             self.assertAlmostEqual(points[tag][1], want, delta=1e-13)
         middle = {s: strobe(s) + (lane.CLAMP_PERIODS * lane.PRBS_BITS - 1) * lane.UI / 2 for s in "lr"}
-        self.assertAlmostEqual(points["p40"][0], 0.04 + self.slopes[40][0] * middle["l"], delta=2e-5)
-        self.assertAlmostEqual(points["m40"][0], -0.04 + self.slopes[40][1] * middle["r"], delta=2e-5)
+        self.assertAlmostEqual(points["p20"][0], 0.02 + self.slopes[20][0] * middle["l"], delta=2e-5)
+        self.assertAlmostEqual(points["m20"][0], -0.02 + self.slopes[20][1] * middle["r"], delta=2e-5)
 
     def test_garbled_waveform_fails(self):
-        self.currents = {40: (-3e-9, 1.2e-9)}
+        self.currents = {20: (-3e-9, 1.2e-9)}
         self.garble = True
         with self.assertRaises(lane.BenchError):
             lane.measure_clamp_prbs({"vdd": 1.2, "bond_cc": self.C_C}, self.ch())
 
     def test_figures_beside_the_dc_prediction(self):
-        points = {"m40": (-0.04, 3.6e-9), "p40": (0.036, -3.2e-9)}
+        points = {"m20": (-0.02, 3.6e-9), "p20": (0.018, -3.2e-9)}
         dv = [round(-0.45 + 0.005 * k, 6) for k in range(181)]
         out = lane.clamp_figures(points, dv, [-20e-9 * v for v in dv], 0.53, 0.11, 400e-15)
-        self.assertAlmostEqual(out["clamp_prbs_wander_mv"], -0.04e3 + 76 * 3.6 / 6.8, delta=1e-6)
-        self.assertAlmostEqual(out["clamp_prbs_tau_us"], 400e-15 / (6.8e-9 / 0.076) * 1e6, delta=1e-6)
+        self.assertAlmostEqual(out["clamp_prbs_wander_mv"], -0.02e3 + 38 * 3.6 / 6.8, delta=1e-6)
+        self.assertAlmostEqual(out["clamp_prbs_tau_us"], 400e-15 / (6.8e-9 / 0.038) * 1e6, delta=1e-6)
         self.assertAlmostEqual(out["clamp_dc_tau_us"], 20.0, delta=1e-6)
-        self.assertAlmostEqual(out["clamp_dc_i_p40_na"], -0.72, delta=1e-6)
-        self.assertAlmostEqual(out["clamp_e_m40_mv"], -40.0, delta=1e-9)
+        self.assertAlmostEqual(out["clamp_dc_i_p20_na"], -0.36, delta=1e-6)
+        self.assertAlmostEqual(out["clamp_e_m20_mv"], -20.0, delta=1e-9)
         self.assertEqual(out["missing"], {})
         self.assertEqual(sorted(k for k in out if k in lane.MODEL_FIGURES), sorted(k for k in out if k != "missing"))
 
