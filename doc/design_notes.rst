@@ -491,3 +491,30 @@ Crossed corners
    is zero only 199 mV off target, so the node leaves the eye during the scans. The bench's other
    rows held at every crossing (delay span 1042 to 1216 ps, tx_reset below 0.02 mV). The crossings
    are run again on the new clamp.
+
+P slicer proposals
+   The double-tail P slicer fires its latch on ev before the input stage has built up any
+   difference, so the stage's gain ahead of the latch is about 0.2 and the latch's own mismatch
+   (58 to 79 mV at the input in the offset bench) sets the offset. Two replacements were worked
+   out in exploratory decks outside the project's benches, none built yet:
+
+   - The PMOS integrator kept, its outputs firing a small NMOS StrongARM, trimmed by switched MOS
+     capacitors on the integrating nodes. The offset from mismatch fell to 7.5 mV sigma at tt
+     (eight samples), the trim reached +69/-77 mV at tt with a 2.2 to 2.5 mV LSB and sat within
+     0.6 mV of zero at code 0, but the slicer decided in 622 to 742 ps at ss_cold for 5 mV of input,
+     against an evaluation pulse of 567 to 574 ps, because its second stage waits for the
+     integrating nodes to climb from ground to an NMOS threshold.
+   - A copy of the N StrongARM behind two matched PMOS source followers that lift the node and RefL
+     by one Vsg. It decides in 559 to 644 ps at ss_cold (today's N slicer 515 to 668 ps), moves the
+     RefL line by 0.05 mV at each evaluation edge against 2.4 to 3.4 mV today, and its offset from
+     mismatch is 8.5 mV sigma at tt (16 samples, worst 21.8 mV). The followers take 39 uA a die,
+     and they reach only 95% of a step in 300 ps, which could cost about 12 mV of the own echo at
+     the sampling instant.
+
+   Neither trim met range, LSB and sign balance at every corner: a capacitive trim's strength
+   follows the input pair's Id/gm, which spreads by 2 over the corners, so 45 mV of range at ss_cold
+   and 3 mV of LSB at ff_cold cannot both hold, and it was 25% unbalanced at ff_cold. The N trim
+   built the same way was balanced and monotonic at tt but not at ss_cold. offset_trimmed stays
+   pending. The next attempt needs a trim whose strength does not follow the corner (for example
+   a current referred to the bias, through a resistor in each follower's path) and followers that
+   settle within the UI.
