@@ -134,16 +134,20 @@ DC sweep of the clamp at the four corners and a six-node solve of the bond model
      - breaks the link in training and in data mode
      - A clamp whose current averaged over the data levels is zero at the target and linear in the
        mean's error, tau 3 to 30 us large-signal at every corner.
-     - The model carries the clamp's DC current and prints clamp_mean_error_mv, clamp_tau_us and
-       node_wander_mv at every corner (project row node_wander, at most 5 mV). Open: the clamp is
-       not redesigned yet, and node_wander stands in signoff/pending.
+     - A new slow leg steers towards the two class centres (two diode pairs about taps at vmid +-
+       VDD/4, see C1 to C8 below). The model bench measures its data-averaged current in a PRBS7
+       deck of both front ends and the link model applies it once data runs, so node_wander_mv
+       (project row, at most 5 mV) is judged on it at every corner. The mismatch spread of the
+       zero (2.6 mV sigma) and the walk before PRBS starts remain (C3, C4).
    * - L2
      - The P slicer's trim moves its threshold 2 to 5 mV over the whole code, and the N trim is 1.4
        times stronger in one sign.
      - fails offset_trimmed
      - A trim that acts where the stage decides, at least 45 mV either way, LSB at most 3 mV.
      - The model bench characterises each slicer's offset against its trim code. Open: the
-       calibration ends both P slicers at magnitude 31 (flagged) at tt.
+       calibration ends both P slicers at magnitude 31 (flagged) at tt. Two replacements of the P
+       slicer were worked out in decks and neither meets decision time and trim at every corner
+       yet (design notes, P slicer proposals).
    * - L3
      - The lane has no operating point at ss_cold and ff_cold.
      - fails prbs_corners
