@@ -359,6 +359,18 @@ def measure_delays(env):
     return delays, evs, widths, spacing, edge
 
 
+def transmit_path():
+    """One die's transmit path from d0..d3 on ck/ckb to txp, loaded by C_D into the node's
+    capacitance to ground."""
+    return ["xdiv ck ckb rst ck250 ck250b vddl 0 clk_div2",
+            "xmux42 d0 d1 d2 d3 ck250 ck250b rst e0 e1 vddl 0 tx_mux42",
+            "xmux21 e0 e1 ck ckb rst s vddl 0 tx_mux21",
+            "xdrv s txp vddl 0 tx_driver",
+            f"xcd txp node cap_cmim {CD_SIZE}",
+            "cnode node 0 380f",
+            "rnode node 0 100meg"]
+
+
 def measure_timing(env):
     """Forwarded clock path delay and the transmit latency from the die clock to txp."""
     vdd = env["vdd"]
@@ -376,13 +388,7 @@ def measure_timing(env):
         logic_pwl("rst", [(0.0, 1), (5.5e-9, 0)], vdd),
         "\n".join(data),
         f"iib vddb ib dc {IBIAS['ck']}",
-        "xdiv ck ckb rst ck250 ck250b vddl 0 clk_div2",
-        "xmux42 d0 d1 d2 d3 ck250 ck250b rst e0 e1 vddl 0 tx_mux42",
-        "xmux21 e0 e1 ck ckb rst s vddl 0 tx_mux21",
-        "xdrv s txp vddl 0 tx_driver",
-        f"xcd txp node cap_cmim {CD_SIZE}",
-        "cnode node 0 380f",
-        "rnode node 0 100meg",
+        *transmit_path(),
         "xtx ck ckb ckpl cknl vddl 0 clk_tx",
         "xbc ckpl cknl ckpr cknr bond_clock",
         "xrx ckpr cknr ib ckr ckbr vddr 0 clk_rx",
@@ -419,14 +425,8 @@ def tx_reset_deck(vdd, clock_level):
              f"vckb ckb 0 {held[1]}",
              f"vrst rst 0 {ramp}"]
     lines += [f"vd{k} d{k} 0 {ramp}" for k in range(4)]
-    lines += ["xdiv ck ckb rst ck250 ck250b vddl 0 clk_div2",
-              "xmux42 d0 d1 d2 d3 ck250 ck250b rst e0 e1 vddl 0 tx_mux42",
-              "xmux21 e0 e1 ck ckb rst s vddl 0 tx_mux21",
-              "xdrv s txp vddl 0 tx_driver",
-              f"xcd txp node cap_cmim {CD_SIZE}",
-              "cnode node 0 380f",
-              "rnode node 0 100meg",
-              f".tran 10p {TX_RESET_READ + 1e-9:.4e}",
+    lines += transmit_path()
+    lines += [f".tran 10p {TX_RESET_READ + 1e-9:.4e}",
               f".meas tran txp_reset find v(txp) at={TX_RESET_READ:.4e}"]
     return "\n".join(lines)
 
