@@ -1383,6 +1383,7 @@ T_REFL = T_RELEASE + 1e-9    # RefL code steps from the restore code to the trai
 T_PRBS = T_RELEASE + 3e-9    # first ck250 rising edge on or after this carries PRBS7
 T_COMPARE = T_PRBS + 25e-9   # pipelines full; bits and eye are judged from here
 T_STOP = T_COMPARE + 136e-9
+LANE_MAX_STEP = 50e-12
 RX_EDGE = "rise"        # rx_demux12 outputs change after ck250 falls and are sampled on its rising edge
 SEEDS = {"l": 0x7F, "r": 0x2A}
 AGGRESSOR_SEEDS = {"l_sa": 0x11, "l_sb": 0x5C, "r_sa": 0x33, "r_sb": 0x66}
@@ -1466,20 +1467,28 @@ def lane_deck(env, ch, codes):
     node = ("v(padl) v(padr) v(xl.refh) v(xl.refl) v(xr.refh) v(xr.refl) v(xl.ev0) v(xl.ev1) "
             "v(xr.ev0) v(xr.ev1) v(xl.txp) v(xr.txp)")
     edges = " ".join(net for name, net in EDGE_NETS.items() if not name.startswith("own"))
-    lines += [
-        ".options method=gear",
-        ".control",
-        f"tran 20p {T_STOP:.4e}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata rx.txt {rx}",
-        f"wrdata node.txt {node}",
-        f"wrdata edges.txt {edges}",
-        "wrdata supply.txt i(vvddl) i(vvddr)",
-        "rusage time",
-        ".endc",
-    ]
+    files = {"rx.txt": rx, "node.txt": node, "edges.txt": edges, "supply.txt": "i(vvddl) i(vvddr)"}
+
+    # Without a maximum step ngspice caps the step at tstep, where 76% of the power-up's steps sat.
+    # A 100 ps cap with trtol 10 stalled at ff_cold on tx_mux21's latch without reset, 20 ns in.
+    lines += [".options method=gear"]
+    lines += lane_control(f"20p {T_STOP:.4e} 0 {LANE_MAX_STEP * 1e12:.0f}p", files)
     return "\n".join(lines), sent
+
+
+def lane_control(tran, files):
+    """The lane's control block: save only the vectors that the files take, run the transient and
+    write each file."""
+    vectors = []
+    for name, probes in files.items():
+        if not probes.split():
+            raise BenchError(f"the lane writes no vector to {name}")
+        vectors += [v for v in probes.split() if v not in vectors]
+    if not vectors:
+        raise BenchError("the lane writes no file")
+    lines = [".control", "save " + " ".join(vectors), f"tran {tran}", "set wr_singlescale", "set wr_vecnames"]
+    lines += [f"wrdata {name} {probes}" for name, probes in files.items()]
+    return lines + ["rusage all", ".endc"]
 
 
 def run_measure(args):

@@ -435,3 +435,72 @@ Ladder fault stopped the bench
    refused them and stopped, so the fault showed as a crashed run instead of a failed figure. The
    bench now prints ladder_monotonic and the code step's size in LSBs (ladder_step_lsb), and the
    model trains on the levels as measured.
+
+Lane bench CPU
+   The lane bench took 1551 to 1956 CPU s a corner in the last sign-off run, against the 1600 s of
+   design review L7. About 400 s of it is the characterisation. Its largest decks are data_shift
+   (50 s), the nine offset rounds (11 s each), offset_kick, timing and ladder (31 to 38 s each),
+   the sixteen delay decks (3.4 s each), link and the three aperture rounds. The eye budget adds 22
+   to 44 s. The rest is the lane transient. The table splits it by the sampled progress of two
+   baseline runs (``signoff sim signoff/lane.toml lane``) on a fully loaded machine, where the
+   same decks took 10 to 25% more CPU than in the sign-off run.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Stretch of the lane
+        - tt
+        - ff_cold
+      * - Reset asserted, 0 to 103.5 ns
+        - 420 s
+        - 470 s
+      * - Clocks running, node tied, to 145 ns
+        - 179 s
+        - 206 s
+      * - Released, PRBS7 from 148 ns, to 173 ns
+        - 155 s
+        - 192 s
+      * - Compared window, to 309 ns
+        - 784 s
+        - 984 s
+
+   Nearly 90% of the transient's CPU goes into loading the devices, about 17 ms for each Newton
+   iteration, so the cost follows the iteration count. Without a maximum step ngspice caps the step
+   at tstep (20 ps). 76% of the steps before the release and 37% of those in the compared window sat
+   at that cap. A larger cap gives fewer steps but more iterations each. In the first 30 ns at tt
+   the default took 6915 iterations (1761 steps), a 50 ps cap 5637, and a 100 ps cap with trtol 10
+   5210 (927 steps and 169 rejected).
+
+   The power-up cannot be shortened. In the ss_cold lane of the sign-off run, RefH averaged over one
+   clock period is still 3.1 mV below its final level at 120 ns and 1.0 mV below at 130 ns, and the
+   tied node 0.5 mV below at 144 ns.
+
+   The whole lane with a 100 ps cap and trtol 10 took 1235 s at tt against 1544 s, but die R's
+   phase 0 eye moved by 0.46 mV, and at ff_cold the transient stopped 20 ns in with a time step too
+   small at tx_mux21's latch without reset. We therefore did not keep it.
+
+   The lane now caps the step at 50 ps with the default tolerances, and it saves only the vectors
+   that it writes. In a 30 ns cut the saved subset gave byte-identical files, and the resident
+   memory fell from 1.8 GB to 0.2 GB. The whole bench before and after, on the same loaded machine:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Bench CPU, before / after
+        - Lane transient, before / after
+        - Largest change of an eye, margin or offset
+      * - tt
+        - 2094 / 1793 s
+        - 1544 / 1337 s
+        - 0.28 mV (eye_r1_mv)
+      * - ff_cold
+        - 2407 / 2214 s
+        - 1860 / 1735 s
+        - 0.29 mV (eye_l0_mv)
+
+   Bits and errors are unchanged, energy moved by at most 0.2%, and every characterisation figure
+   is identical, because those decks did not change. The characterisation itself varied by up to
+   86 s between runs of identical decks, so the bench totals carry that noise. The 50 ps cap cuts
+   the lane transient by 7 to 13%, which is far from the 1600 s of L7 at ff_cold, so L7 stays
+   open. The ss_hot and ss_cold lanes were not run with the cap.

@@ -1142,7 +1142,28 @@ class LaneDeck(unittest.TestCase):
         for word in (".nodeset", "rshunt", "uic", ".ic ", "sparse"):
             self.assertNotIn(word, deck)
         runs = [l for l in deck.splitlines() if l.startswith("tran ")]
-        self.assertEqual(runs, [f"tran 20p {lane.T_STOP:.4e}"])
+        self.assertEqual(runs, [f"tran 20p {lane.T_STOP:.4e} 0 50p"])
+
+    def test_saves_only_what_it_writes(self):
+        lines = self.deck().splitlines()
+        saves = [l.split()[1:] for l in lines if l.startswith("save ")]
+        written = [v for l in lines if l.startswith("wrdata ") for v in l.split()[2:]]
+        self.assertEqual(len(saves), 1)
+        self.assertEqual(sorted(saves[0]), sorted(set(written)))
+        self.assertIn("i(vvddl)", saves[0])
+        self.assertLess(lines.index("save " + " ".join(saves[0])), next(i for i, l in enumerate(lines) if l.startswith("tran ")))
+
+    def test_control_block(self):
+        lines = lane.lane_control("20p 1e-8 0 100p", {"a.txt": "v(x) v(y)", "b.txt": "v(y) i(vz)"})
+        self.assertEqual(lines[:3], [".control", "save v(x) v(y) i(vz)", "tran 20p 1e-8 0 100p"])
+        self.assertIn("wrdata a.txt v(x) v(y)", lines)
+        self.assertIn("wrdata b.txt v(y) i(vz)", lines)
+        self.assertEqual(lines[-1], ".endc")
+
+    def test_control_block_without_vectors_fails(self):
+        for files in ({}, {"a.txt": "v(x)", "b.txt": " "}):
+            with self.assertRaises(lane.BenchError):
+                lane.lane_control("20p 1e-8", files)
 
     def test_pwl_ramp_known_answer(self):
         pwl = lane.logic_pwl("rst", [(0.0, 1), (5e-9, 0)], 1.2, ramp=2e-9).splitlines()[0]
