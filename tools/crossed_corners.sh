@@ -1,6 +1,7 @@
 #!/bin/sh
-# Model bench (every block's characterisation and training on the link model) at the crossings of
-# the specification's ranges that the locked corners leave out. Run outside CI; see the design
+# The short benches (model: every block's characterisation and training on the link model;
+# frontend: the tie switch; ladder: the reference ladder) at the crossings of the specification's
+# ranges that the locked corners leave out. Run outside CI; see the design
 # notes (Crossed corners) for the recorded results.
 set -eu
 
@@ -32,15 +33,20 @@ done >> "$config"
 corners=$(echo "$crossings" | awk 'NF { print $1 }')
 jobs=${JOBS:-4}
 
-# one folder a corner, at most $jobs at once
+benches="model frontend ladder"
+
+# one folder a corner and bench, at most $jobs at once
 running=0
 for corner in $corners; do
-    signoff sim "$config" model --corner "$corner" --out "$out/$corner" > "$out/$corner.log" 2>&1 &
-    running=$((running + 1))
-    if [ "$running" -ge "$jobs" ]; then
-        wait
-        running=0
-    fi
+    for bench in $benches; do
+        signoff sim "$config" "$bench" --corner "$corner" --out "$out/$corner/$bench" \
+            > "$out/$corner.$bench.log" 2>&1 &
+        running=$((running + 1))
+        if [ "$running" -ge "$jobs" ]; then
+            wait
+            running=0
+        fi
+    done
 done
 wait
 
@@ -49,11 +55,15 @@ status=0
 : > "$out/summary.txt"
 for corner in $corners; do
     echo "== $corner" >> "$out/summary.txt"
-    if ! grep -E "^row " "$out/$corner.log" | sort -u >> "$out/summary.txt"; then
-        echo "no row was judged: see $out/$corner.log" >> "$out/summary.txt"
-        status=1
-    fi
-    grep -h "lane bench failed" "$out/$corner"/spec/model/*/command.log >> "$out/summary.txt" 2>/dev/null || true
+    for bench in $benches; do
+        log="$out/$corner.$bench.log"
+        if ! grep -E "^row " "$log" | sort -u >> "$out/summary.txt"; then
+            echo "no row was judged: see $log" >> "$out/summary.txt"
+            status=1
+        fi
+        grep -h "lane bench failed" "$out/$corner/$bench"/spec/"$bench"/*/command.log \
+            >> "$out/summary.txt" 2>/dev/null || true
+    done
 done
 cat "$out/summary.txt"
 exit $status
