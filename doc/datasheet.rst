@@ -57,7 +57,7 @@ Bias currents come from the bench and are the same at every corner.
      - Block
      - Current
    * - ibias
-     - rx_frontend (clamp replicas, divided by 800 inside)
+     - rx_frontend (slow clamp pairs and follower, each ibias/25 inside)
      - 1 uA into the pin
    * - ibias
      - clk_delay (starved stages, mirrored 3:1)
@@ -96,7 +96,8 @@ Blocks
      - txp pad vmid ibias fast tie_h tie_l refh refl ev0 ev1, trims tn0 tn1 tp0 tp1 (6 bits
        each, bit 5 the sign), qn0 qn1 qp0 qp1
      - C_D of 200 fF, floating node, slow and fast clamp legs, tie switches, two NMOS StrongARMs
-       against RefH and two PMOS double-tail slicers against RefL with NOR latches. 219 transistors.
+       against RefH and two PMOS double-tail slicers against RefL with NOR latches. The slow leg
+       steers towards the two class centres from taps at vmid +- VDD/4. 221 transistors.
    * - rx_pick
      - txp qn0 qn1 qp0 qp1 ck0 ck1 r0 r1 o0 o1
      - Own-bit samplers on txp, N or P pick, retiming on ck1. All four outputs change together
