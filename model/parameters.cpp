@@ -396,9 +396,11 @@ const std::set<std::string>& synthetic_names() {
 
 int compute_restore_code(const Parameters& p, int neighbours) {
     // Under data each neighbour electrode sits half a step up on both dies, so the node's mean
-    // carries half its settled crosstalk as well as half the own and far steps.
+    // carries half its settled crosstalk as well as half the own and far steps. The node also
+    // leaves the tie by the release shift and loses the data shift once data runs, so the tie
+    // sits that much higher to put the mean on vmid.
     double crosstalk = 0.5 * neighbours * (p.xtalk_near_rise.settled() + p.xtalk_far_rise.settled());
-    double target = p.vmid - (p.aV() + p.bV()) / 2 - crosstalk;
+    double target = p.vmid - (p.aV() + p.bV()) / 2 - crosstalk - p.release_shift - p.data_shift;
     int best = 0;
     for (int n = 1; n < codes; ++n)
         if (std::fabs(p.refl_level[n] - target) < std::fabs(p.refl_level[best] - target))

@@ -326,6 +326,14 @@ void test_synthetic_expansion() {
     // vmid - (a+b)V/2 less 12 + 4.5 mV of mean crosstalk is 0.2655 V, so
     // 0.16 + 0.14 n/63 = 0.27875 gives n = 53.44
     check(compute_restore_code(p) == 53, "restore code 53, got " + std::to_string(compute_restore_code(p)));
+    // a node released 3 mV low that loses another 2.4 mV under data is tied 5.4 mV higher, which is
+    // two codes down, because RefL falls as its code rises
+    Parameters shifted = synthetic({{"release_shift", "-3e-3"}, {"data_shift", "-2.4e-3"}});
+    check(compute_restore_code(shifted) == 51, "restore code 51 with the shifts, got " +
+                                                  std::to_string(compute_restore_code(shifted)));
+    Parameters raised = synthetic({{"release_shift", "3e-3"}, {"data_shift", "2.4e-3"}});
+    check(compute_restore_code(raised) == 55, "restore code 55 with shifts upward, got " +
+                                                 std::to_string(compute_restore_code(raised)));
 
     check(p.step_t0 == 0.0 && p.own_rise.t0 == 0.0 && p.aperture_n == 0.0 && p.aperture_p == 0.0,
           "synthetic steps start at the crossing and decide at ev unless told");
@@ -781,8 +789,14 @@ MarginCase write_margin_case(const std::string& folder, const MarginSetting& set
     std::ofstream(files.params) << as_text(names);
     Parameters p = synthetic(names);
 
+    // the restore code as without the shifts, so that a case moves only what it sets
+    Parameters unshifted = p;
+    unshifted.release_shift = 0.0;
+    unshifted.data_shift = 0.0;
+    int restore = compute_restore_code(unshifted);
+
     std::ofstream codes(files.codes);
-    codes << "restore_code = " << compute_restore_code(p) << "\n";
+    codes << "restore_code = " << restore << "\n";
     int delay[2] = {10, 3};
     const char* trims[4] = {"trim_n0", "trim_n1", "trim_p0", "trim_p1"};
     for (int d = 0; d < 2; ++d) {
@@ -803,7 +817,7 @@ MarginCase write_margin_case(const std::string& folder, const MarginSetting& set
         data_l.push_back(bit);
     for (int bit : prbs7(280, 0x35))
         data_r.push_back(bit);
-    double tied = p.refl_level[compute_restore_code(p)];
+    double tied = p.refl_level[restore];
     std::ofstream s(files.stimulus);
     s.precision(12);
     s << "t_release = 10e-9\nt_refl_change = 11e-9\nt_compare = 60e-9\nt_stop = 290e-9\n";
