@@ -842,3 +842,16 @@ Lane bench CPU
    86 s between runs of identical decks, so the bench totals carry that noise. The 50 ps cap cuts
    the lane transient by 7 to 13%, which is far from the 1600 s of L7 at ff_cold, so L7 stays
    open. The ss_hot and ss_cold lanes were not run with the cap.
+
+Restore code and the lane's class offset
+   With the new clamp the lane's eye is 58.2 mV at ss_hot and 59.2 mV at ss_cold (lane bench,
+   signoff sim), while each own-bit class alone has 65.6 to 73.1 mV there. The merged eye loses
+   7.2 to 7.8 mV because the two classes sit off their references in opposite directions
+   (budget_class_offset_lane_mv). The restore code now also carries the release and data shifts,
+   so the node's mean lands on vmid under data. It moved the restore code by one code at ss_hot and
+   none at ss_cold, the lane's node error at ss_hot from 5.6 to 3.2 mV, and the eye by +0.3 mV at
+   ss_hot and -0.1 mV at ss_cold (58.49 and 59.12 mV, lane bench, signoff sim), so the node's mean
+   is not what separates the classes. A common shift of the node moves both classes the same way.
+   The lead for the next attempt is the RefL line, which steps by 27 to 28 codes from the restore
+   code to the trained code 1 ns after the release, 27 ns before the compared window opens, and
+   whose settling the budget puts at 3.4 to 3.5 mV at the slow corners.
