@@ -680,8 +680,15 @@ Crossed corners
    Slicer decks that lost their time step) and trained once it was run again. The two failures at
    the hot fast-NMOS crossings come with the first cut's clamp: at fs_hot its data-averaged current
    is zero only 199 mV off target, so the node leaves the eye during the scans. The bench's other
-   rows held at every crossing (delay span 1042 to 1216 ps, tx_reset below 0.02 mV). The crossings
-   are run again on the new clamp.
+   rows held at every crossing (delay span 1042 to 1216 ps, tx_reset below 0.02 mV).
+
+   The second pass ran the model, frontend and ladder benches at the same crossings on the new
+   slow clamp (commit 4424e82 with the crossed-corner script of the next commit, build/crossed).
+   Every row was met at every crossing: training 30.5 to 32.8 us, node_wander_mv 0.15 to 3.75
+   (largest at ss, 1.14 V, 125 C with bcs passives), delay span 1042 to 1216 ps, tx_reset at most
+   0.026 mV, tie_error at most 0.024 mV, and the ladder monotonic. Both crossings that failed to
+   train on the first cut's clamp now train in 31.6 to 32.8 us. The transistor lane itself was not
+   run at the crossings.
 
 Clamp mended after review
    The review of the slow clamp (design review, C1 to C8) found that mismatch would move its zero
