@@ -190,11 +190,11 @@ Block figures
      - 533 / 100 mV
      - 517 / 124 mV
      -
-   * - Slow / fast clamp time constant (rx_frontend_clamp)
-     - 7.5 us / 151 ns
-     - 8.8 us / 190 ns
-     - 7.5 us / 433 ns
-     - 5.5 us / 125 ns
+   * - Slow clamp under PRBS7, large-signal / fast clamp, small-signal time constant (model bench)
+     - 5.2 us / 132 ns
+     - 6.1 us / 171 ns
+     - 3.9 us / 436 ns
+     - 5.5 us / 108 ns
      - 3-30 us
    * - Slicer decision time, 5 mV (rx_frontend_decision)
      - 408 ps

@@ -170,8 +170,11 @@ DC sweep of the clamp at the four corners and a six-node solve of the bond model
        closed_default and refh_offset), and the lane runs on the codes it finds. The lane prints
        an eye budget from short decks and the link model; at tt its worst phase adds up to 2.6 mV
        under the lane's eye, at ss_hot and ss_cold 9.1 and 7.7 mV under it (the model's RefL
-       settling after a large code step and the line kick's spread are overstated). Open:
-       eye_slow is missed at both slow corners by 0.2 to 2 mV.
+       settling after a large code step and the line kick's spread are overstated). With the new
+       slow clamp and the restore code that carries the release shift, the CI run of commit
+       4ffd86b gives 58.49 and 59.12 mV at ss_hot and ss_cold, each class alone 65.8 to 73.1 mV,
+       and a budget 5.2 to 5.6 mV under the eye at the slow corners (0.1 and 0.4 mV at tt and
+       ff_cold). Open: eye_slow, and the budget's 3 mV at the slow corners.
    * - L5
      - One LSB across the ladder's MSB settles in 53.5 ns at ss_hot against 64 ns of settling for
        a scan point.
@@ -198,9 +201,10 @@ DC sweep of the clamp at the four corners and a six-node solve of the bond model
      - The faults are aimed at short benches: the crossed error counters at the logic bench,
        the RefH code buffer wired one pin off at the ladder bench (row ladder_monotonic, 18 s of
        CPU a corner), and the RefL tie on the RefH line at the frontend bench (row tie_error,
-       17 s a corner). CI lists every bench's CPU time. The lane bench took 1551 to 1985 CPU s a corner since the power-up
-       added 100 ns before the release (lane transient 1160 to 1558 s, characterisation about
-       450 s), so the 1600 s limit is open.
+       14 s a corner). CI lists every bench's CPU time. The lane deck now caps its step at 50 ps
+       and saves only what it writes (7 to 13% off the transient), but the clamp's PRBS7 deck
+       added about 135 s to the characterisation, and the lane bench took 1617 to 2291 CPU s a
+       corner in the CI run of commit 4424e82 (lane transient 1042 to 1615 s). Open.
    * - L8
      - The fast clamp leg (rppd to vmid) under PRBS7 freezes up to 28 mV of error where it opens.
      - costs margin

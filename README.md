@@ -24,77 +24,76 @@ die R over a differential pair of coupling capacitors.
 
 Every figure comes from transistor-level ngspice on schematic netlists (no block is drawn yet), or
 from the link model where the table says so. Only a `signoff run` whose last line is SIGNOFF PASS
-is signed off; today's verdict is OPEN, and everything unmet or unbuilt is listed in
+is signed off. Today's verdict is OPEN, and everything unmet or unbuilt is listed in
 `signoff/pending`.
 
 The figures below come from one `signoff run signoff/lane.toml`, run by `.ci/run` on a clean clone
-of commit 09d9ec7. That run ended SIGNOFF FAIL for two reasons beyond the pending list: the pending
-rows of prbs_corners, prbs_corners_bits and model_agreement had nothing left failing under them, and
-a third planted fault (the RefL tie switch on the RefH line) ended in a simulator error at ff_cold
-instead of a failed row. The commits after it remove those rows and that fault, and the run was not
-repeated after them. Both other faults were caught. The lane powers up from zero supplies with reset
-asserted, releases its nodes at 145 ns and simulates 309 ns per corner: both dies, the forwarded
-clock, four aggressor electrodes, and 136 bits compared in each direction from the release, on the
-codes that the logic found by training on the link model at the same corner. A short transistor run
-proves no low error rate, and ngspice's devices are silent in transient, so "0 errors" means 0 of
-the 136 bits compared.
+of commit 4ffd86b, which ended SIGNOFF OPEN with all three planted faults caught. The lane powers
+up from zero supplies with reset asserted, releases its nodes at 145 ns and simulates 309 ns per
+corner: both dies, the forwarded clock, four aggressor electrodes, and 136 bits compared in each
+direction from the release, on the codes that the logic found by training on the link model at
+the same corner. A short transistor run proves no low error rate, and ngspice's devices are silent
+in transient, so "0 errors" means 0 of the 136 bits compared.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | Bit errors, both ways (lane) | 0 | 0 | 0 | 0 | 0 |
 | Bits compared each way (lane) | 127 | 136 | 136 | 136 | 136 |
-| Far-data eye at the node, worst phase (lane) | 60 at ss | 65.4 mV | 58.0 mV | 59.8 mV | 67.4 mV |
-| Eye budget, sum of its items at the worst phase (short decks and the model) | within 3 of the eye | 62.8 mV | 48.9 mV | 52.1 mV | 64.8 mV |
-| Sampling margin, worst phase (lane) | | 22.1 mV | 4.3 mV | 27.4 mV | 18.9 mV |
-| The same from the model, on the lane's codes and edges | | 20.6 mV | 3.5 mV | 25.3 mV | 16.6 mV |
-| Model against lane, margin | 20% | 6.8% | 20.0% | 7.8% | 11.7% |
-| Node mean error against the picked reference (lane) | | 13.5 mV | 26.7 mV | 3.7 mV | 15.3 mV |
-| Energy per bit per direction (lane) | 4 (stretch 2) | 1.29 pJ | 1.10 pJ | 1.07 pJ | 1.56 pJ |
-| Training time, worst die (model with the logic) | 50 | 32.9 us | 31.9 us | 30.9 us | 32.3 us |
-| RefH, RefL and delay codes found, die L / die R (model) | | 29, 25, 9 / 29, 23, 3 | 42, 25, 2 / 42, 24, 5 | 34, 34, 2 / 33, 34, 6 | 23, 16, 11 / 23, 17, 8 |
-| Node mean error after 1 ms of data (model) | 5 (project) | 51 mV | 174 mV | 120 mV | 86 mV |
-| Clamp: mean error where its data-averaged current is zero (model) | | 83 mV | 176 mV | -101 mV | 112 mV |
-| Node shift at the release / under data, time constant (model bench) | | -2.7 / -2.0 mV, 27 ns | -2.3 / -2.0 mV, 47 ns | -1.9 / -1.8 mV, 18 ns | -3.2 / -2.2 mV, 17 ns |
+| Far-data eye at the node, worst phase (lane) | 60 at ss | 62.0 mV | 58.5 mV | 59.1 mV | 70.5 mV |
+| Lowest eye of one own-bit class alone (lane) |  | 78.1 mV | 65.8 mV | 65.9 mV | 85.8 mV |
+| Eye budget, sum of its items at the worst phase (short decks and the model) | within 3 of the eye | 61.9 mV | 52.9 mV | 53.9 mV | 70.1 mV |
+| Sampling margin, worst phase (lane) |  | 24.0 mV | 27.0 mV | 26.1 mV | 27.0 mV |
+| The same from the model, on the lane's codes and edges |  | 26.1 mV | 25.5 mV | 26.8 mV | 27.3 mV |
+| Model against lane, margin | 20% | 8.5% | 5.8% | 2.4% | 1.1% |
+| Node mean error against the picked reference (lane) |  | 8.2 mV | 3.2 mV | 4.2 mV | 9.7 mV |
+| Energy per bit per direction (lane) | 4 (stretch 2) | 1.34 pJ | 1.10 pJ | 1.07 pJ | 1.56 pJ |
+| Training time, worst die (model with the logic) | 50 | 31.7 us | 30.7 us | 30.9 us | 32.7 us |
+| Restore code; RefH, RefL and delay codes, die L / die R (model) |  | 55; 29, 26, 9 / 28, 25, 9 | 60; 34, 33, 2 / 34, 33, 5 | 61; 34, 34, 2 / 34, 34, 6 | 49; 22, 17, 11 / 21, 18, 8 |
+| Node mean error after 1 ms of PRBS7 and 1 ms of user words (model) | 5 (project) | 0.83 mV | 1.08 mV | 0.05 mV | 1.77 mV |
+| Slow clamp under PRBS7: zero, large-signal tau (model bench) | 3 to 30 us (plan) | +0.83 mV, 5.2 us | -1.08 mV, 6.1 us | +0.05 mV, 3.9 us | +1.77 mV, 5.5 us |
+| Node shift at the release (model bench) |  | -2.7 mV | -2.3 mV | -1.9 mV | -3.2 mV |
 | Delay span, 16 codes (model) | 1000 | 1135 ps | 1111 ps | 1160 ps | 1139 ps |
-| Largest delay step (model) | 100 at ss (plan) | 101.5 ps | 98.1 ps | 99.4 ps | 96.3 ps |
-| Evaluation pulse width (model) | 400 to 600 (plan) | 527-535 ps | 577-583 ps | 567-574 ps | 497-505 ps |
-| Slicer aperture after ev, N / P (model) | | 52 / 96 ps | 75 / 131 ps | 94 / 139 ps | 39 / 68 ps |
-| Forwarded clock path delay (model) | | 501 ps | 688 ps | 658 ps | 393 ps |
-| Own echo / far step at the node (model) | | 535 / 114 mV | 541 / 102 mV | 541 / 101 mV | 523 / 125 mV |
-| Crosstalk, one neighbour on each die (model) | | 12.5 / 5.1 mV | 12.1 / 4.4 mV | 12.1 / 4.4 mV | 12.8 / 5.8 mV |
-| Slow / fast clamp time constant, small signal (model) | 3 to 30 us (plan) | 7.8 us / 130 ns | 9.9 us / 167 ns | 8.8 us / 413 ns | 6.4 us / 106 ns |
-| Slicer inputs on the node; node total, R5 (model) | 150 total | 12.4; 150 fF | 12.3; 150 fF | 12.3; 150 fF | 12.6; 150 fF |
-| CPU of the lane bench, of it the lane transient | 1600 (plan) | 1695 / 1263 s | 1551 / 1160 s | 1638 / 1166 s | 1956 / 1523 s |
+| Largest delay step (model) | 100 at ss (plan) | 101.5 ps | 98.1 ps | 99.4 ps | 96.2 ps |
+| Evaluation pulse width (model) | 400 to 600 (plan) | 527-535 ps | 577-582 ps | 567-574 ps | 497-505 ps |
+| Slicer aperture after ev, N / P (model) |  | 52 / 96 ps | 75 / 131 ps | 94 / 139 ps | 39 / 68 ps |
+| Forwarded clock path delay (model) |  | 501 ps | 688 ps | 658 ps | 393 ps |
+| Own echo / far step at the node (model) |  | 536 / 114 mV | 542 / 102 mV | 542 / 102 mV | 524 / 125 mV |
+| Crosstalk, one neighbour on each die (model) |  | 12.5 / 5.1 mV | 12.1 / 4.4 mV | 12.1 / 4.4 mV | 12.8 / 5.8 mV |
+| Fast clamp time constant, small signal (model) |  | 132 ns | 171 ns | 436 ns | 108 ns |
+| Slicer inputs on the node; node total, R5 (model) | 150 total | 13.1; 150 fF | 13.0; 150 fF | 12.9; 150 fF | 13.2; 150 fF |
+| txp after power-up in reset, clock stopped (model bench) | 50 mV (project) | 0.0802 uV | 0.976 uV | 0.0016 uV | 0.0547 uV |
+| Node against the tied line after 40 ns (frontend bench) | 1 mV (project) | 12 uV | 41 uV | 46 uV | 4 uV |
+| Ladder monotonic; one LSB across the MSB settles in (ladder bench) | monotonic (project) | yes; 43.8 ns | yes; 54.2 ns | yes; 53.1 ns | yes; 35.9 ns |
+| CPU of the lane bench, of it the lane transient | 1600 (plan) | 2260 / 1528 s | 1883 / 1277 s | 2159 / 1344 s | 2714 / 1922 s |
 
 The logic bench of the same run closes the logic's loops around synthetic model cases (tests/cases):
 14 cases and 2203 checks, 0 failures, one listed miss (the nominal case, 2 checks, see the design
 notes, "Start-up walk of a linear clamp"), the calibration that cannot succeed flagged, and 0
-unknown outputs after reset in the Icarus test. The link model simulates about 610,000 to 640,000
-bits per CPU second; a training run of 16 lanes with 1 ms of user words and 1 ms of PRBS7 on lane 0
-takes 10 to 12 s of CPU. Its bit error rate estimate assumes 1 mV rms of noise at each decision and
-5 ps rms of sampling jitter, and after 2 ms of data it is 1.6% at tt and 28 to 49% at the other
-corners, because the clamp lets the node's mean walk (design review L1).
+unknown outputs after reset in the Icarus test. The link model simulated 346,000 to 495,000 bits
+per CPU second. Its bit error rate estimate assumes 1 mV rms of noise at each decision and 5 ps
+rms of sampling jitter. The crossed-corner benches ran two at a time on the same machine during this
+CI run, so its CPU figures are high: the CI run of commit 4424e82 just before, with less load
+beside it, gave 1617 to 2291 s for the lane bench.
 
-The lane carries PRBS7 with no error at all four corners on the schematic front end, but with
-little to spare at ss_hot, where the worst margin is 4.3 mV, and the eye misses 60 mV at both slow
-corners. The two own-bit classes sit 11 to 14 mV apart against their references, because the logic
-centred the references on the model's node after the saturating clamp had moved it, while the lane
-starts at the release. The model's node now carries what the front end does to it beyond the step
-responses: the release leaves it 1.9 to 3.2 mV low at the strobes (the tie switch's charge and the
-clocked slicers), and once data runs the slow clamp's inner nodes take up charge worth another 1.8
-to 2.2 mV (both from the model bench's release deck). With them the model's margin agrees with the
-lane's within 6.8 to 11.7%, and 20.0% at ss_hot, where the margin itself is small. The eye budget
-adds up to within 2.6 mV of the lane's eye at tt and 2.7 mV at ff_cold, but falls 7.7 and 9.1 mV
-short at ss_cold and ss_hot, where the model's RefL settling after the large code step and the
-line kick's spread are overstated. Energy counts both dies' slices, the forwarded clock and the
-bench bias currents at VDD, over 2 Gb/s; the logic is not included.
+The lane carries PRBS7 with no error at all four corners on the schematic front end. The slow
+clamp now steers towards the two own-bit class centres, and the model carries its current as a
+PRBS7 deck of both front ends measures it, so the node's mean after 2 ms of data stays within
+1.8 mV of target in the model, and the model's margin agrees with the lane's within 1.1 to
+8.5%. The eye still misses 60 mV at both slow corners: each own-bit class alone has 66 to 73 mV
+there, but the two classes sit off their trained references in opposite directions by 7.3 to
+7.7 mV in all. The lead is the RefL line, which has stepped by 27 codes from the restore code only
+27 ns before the compared window opens, and whose settling the eye budget puts at 3.4 mV (design
+notes, Restore code and the lane's class offset). At the slow corners the budget's items add up to 5 to 6 mV less than
+the lane's eye, against the 3 mV that the architecture allows. Energy counts both dies' slices,
+the forwarded clock and the bench bias currents at VDD, over 2 Gb/s, and the logic is not
+included.
 
 ![Floating nodes at tt, folded on the phase-0 evaluation edge](doc/eye_tt.png)
 
 The plot is made by `tools/plot_lane.py` from the tt lane of the run above.
 
-Not built yet, and listed in `signoff/pending`: the drawn front end, the mismatch offset bench, the
-OpenROAD flow for the logic, the second circuit fault and the layout fault.
+Not built yet, and listed in `signoff/pending`: a P slicer that can be trimmed and the mismatch
+offset bench, the drawn front end and its layout fault, and the OpenROAD flow for the logic.
 
 ## Sign-off
 
@@ -104,13 +103,15 @@ it). It runs the project's benches at the corners of the locked limits file
 line, is signed off. Rows that are not met yet, and parts that are not built yet, stand in
 `signoff/pending` with their reason.
 
-`signoff/lane.toml` (kind models) lists the eleven leaf blocks and three command benches:
+`signoff/lane.toml` (kind models) lists the eleven leaf blocks and five command benches:
 
 | Bench | What it runs |
 |---|---|
-| model | `benches/lane.py model`: block characterisation through the corner's models and netlists (step responses of own, far and neighbour drivers, the clamp's DC current, node capacitance, ladder levels and settling, each slicer's offset against its trim code, delay per code, forwarded-clock delay, transmit latency), written to `link_params.txt` in the run folder, then the link model (`build/model/link_model train`), which trains both dies of 16 lanes through the Verilated logic and runs lane 0 for 1 ms of scrambled user words and 1 ms of PRBS7. |
+| model | `benches/lane.py model`: block characterisation through the corner's models and netlists (step responses of own, far and neighbour drivers, the clamp's DC current and its data-averaged current in a PRBS7 deck of both front ends, node capacitance, ladder levels and settling, each slicer's offset against its trim code, delay per code, forwarded-clock delay, transmit latency, the transmit path's level after a power-up in reset with the clock stopped), written to `link_params.txt` in the run folder, then the link model (`build/model/link_model train`), which trains both dies of 16 lanes through the Verilated logic and runs lane 0 for 1 ms of scrambled user words and 1 ms of PRBS7. |
 | lane | The same, then the whole two-die transistor lane on the codes that the logic found, with PRBS7 both ways, four aggressor electrodes and the forwarded clock, judged by `build/measure` (bits with a latency search, eye at the sampling instant, energy), and the model's margin on the same codes and edges (`link_model margin`). |
 | logic | `tests/logic/run_bench.sh` (no corners): the logic bench around the link model on the cases in `tests/cases`, and the Icarus reset test. |
+| frontend | `benches/lane.py frontend`: the front end alone, its node tied to RefH, then RefL, then RefH again, and read 40 ns after each tie closes. |
+| ladder | `benches/lane.py ladder`: the reference ladder alone, the levels of all 64 codes, one LSB's settling across the MSB, and vmid. |
 
 The lane bench also prints an eye budget (design review L4). It takes the far step of a node
 without the slice and subtracts, in mV, the slice, each neighbour's settled crosstalk, the
@@ -119,14 +120,19 @@ settling after its code change, the reference lines' kick, the distance between 
 classes' centres and the node mean's change. Short decks give the far step, the slice and the kick,
 the link deck gives the crosstalk, and `link_model margin` on the lane's codes and edges the rest.
 budget_error_mv is eye_mv less the lowest of the four phases' sums, which the architecture
-(Budgets) holds to 3 mV and no sign-off row checks. At tt it is 1.8 mV, and the budget takes 29 s
-of CPU.
+(Budgets) holds to 3 mV and no sign-off row checks. The budget takes 24 to 56 s of CPU.
 
-The project adds one row of its own, node_wander (the node's mean error after 1 ms of data, at
-most 5 mV, from the model). Two planted faults stand in `tests/faults`, each a patch that
-signoff applies to a copy: a crossed pair of error counters in the PRBS checker, caught by the
-logic bench, and a RefH code buffer wired one pin off in the ladder, whose levels the model bench
-measures and with which the link model cannot train (training_time).
+The project adds rows of its own: node_wander (the node's mean error after 1 ms of data, at most
+5 mV, from the model), tx_reset (txp within 50 mV of ground after a power-up in reset with the
+clock stopped at either level), tie_error (the node within 1 mV of the line it is tied to, 40 ns
+after the tie closes) and ladder_monotonic. Three planted faults stand in `tests/faults`, each a
+patch that signoff applies to a copy and aims at a short bench: a crossed pair of error counters
+in the PRBS checker (logic bench), a RefH code buffer wired one pin off (ladder bench,
+ladder_monotonic) and the RefL tie switch landing on the RefH line (frontend bench, tie_error).
+
+`make crossed-corners` runs the model, frontend and ladder benches once at eight crossings of the
+specification's ranges that the locked corners leave out (design notes, Crossed corners). It is
+not part of CI.
 
 ## Set-up on a fresh machine
 
