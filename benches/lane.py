@@ -816,15 +816,20 @@ def period_means(wave, side, first, vdd):
     return means
 
 
+def least_squares(pairs, same):
+    """Line through (x, y) pairs: (mean of y, slope). same names the failure where every x is equal."""
+    n = len(pairs)
+    xm = sum(x for x, _ in pairs) / n
+    ym = sum(y for _, y in pairs) / n
+    sxx = sum((x - xm) ** 2 for x, _ in pairs)
+    if not sxx > 0:
+        raise BenchError(same)
+    return ym, sum((x - xm) * (y - ym) for x, y in pairs) / sxx
+
+
 def drift(means):
     """Least-squares line through (time, mean): (mean at the middle time, slope in V/s)."""
-    n = len(means)
-    tm = sum(t for t, _ in means) / n
-    vm = sum(v for _, v in means) / n
-    stt = sum((t - tm) ** 2 for t, _ in means)
-    if not stt > 0:
-        raise BenchError("the period means share one time")
-    return vm, sum((t - tm) * (v - vm) for t, v in means) / stt
+    return least_squares(means, "the period means share one time")
 
 
 def self_capacitance(node_cap, cc):
@@ -856,13 +861,7 @@ def clamp_fit(points, node_cap):
         raise BenchError("the data-averaged clamp current has no restoring zero between "
                          f"{pts[0][0] * 1e3:.3g} and {pts[-1][0] * 1e3:.3g} mV")
     zero = min(zeros, key=abs)
-    n = len(pts)
-    em = sum(e for e, _ in pts) / n
-    im = sum(i for _, i in pts) / n
-    see = sum((e - em) ** 2 for e, _ in pts)
-    if not see > 0:
-        raise BenchError("the clamp points share one mean error")
-    slope = sum((e - em) * (i - im) for e, i in pts) / see
+    _, slope = least_squares(pts, "the clamp points share one mean error")
     if not slope < 0:
         raise BenchError(f"the data-averaged clamp current rises with the mean error ({slope:.3g} S)")
     return zero, node_cap / -slope

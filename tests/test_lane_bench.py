@@ -238,6 +238,19 @@ class LadderBench(unittest.TestCase):
         self.assertEqual(self.figures(False)["ladder_monotonic"], 0)
 
 
+class LeastSquares(unittest.TestCase):
+    def test_known_line_in_either_order(self):
+        pairs = [(1e-9, 0.003), (2e-9, 0.001), (3e-9, -0.001)]
+        for order in (pairs, pairs[::-1]):
+            mean, slope = lane.least_squares(order, "same x")
+            self.assertAlmostEqual(mean, 0.001, places=12)
+            self.assertAlmostEqual(slope, -2e6, delta=1e-3)
+
+    def test_one_x_fails_with_its_message(self):
+        with self.assertRaisesRegex(lane.BenchError, "same x"):
+            lane.least_squares([(1.0, 2.0), (1.0, 3.0)], "same x")
+
+
 class Prbs(unittest.TestCase):
     def test_period_and_balance(self):
         bits = lane.prbs7(254)
