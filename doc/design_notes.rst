@@ -568,10 +568,10 @@ Clamp table in the link model
         - +1.14 mV, 3.75 us, 263 s
         - +0.39 mV, 3.55 us, 170 s
 
-   The model bench gave these figures (``signoff sim signoff/lane.toml model``, run folders under
-   build/work). At tt and ff_cold the signoff runs stopped in an offset deck (offset_06 at tt,
-   offset_08 at ff_cold) with a time step too small on RefH, as two slicer decks have done since
-   the clamp changed. Those two rows come from the same bench run by hand with the slicer decks'
+   The model bench gave these figures (``signoff sim signoff/lane.toml model``). At tt and ff_cold
+   the signoff runs stopped in an offset deck (offset_06 at tt, offset_08 at ff_cold) with a time
+   step too small on RefH, as two slicer decks have done since the clamp changed, before the retry
+   at a tighter reltol had been merged. Those two rows come from the same bench run by hand with the slicer decks'
    largest step at 50 ps instead of 100 ps, which the bench does not do, so they are not sign-off
    figures. The node's mean settles at the table's zero within the millisecond, so node_wander_mv
    is the zero's size. With the DC sweep applied at every bit, as before, the same parameters gave
@@ -586,39 +586,39 @@ Clamp table in the link model
         - DC sweep: zero, tau
         - train_us
         - Bench CPU
-        - Run folder
+        - Run
       * - tt
         - 0.13
         - -0.13 mV, 4.59 us
         - -0.60 mV, 18.3 us
         - 31.8
         - 653 s
-        - build/work/clampmodel/scratch_tt/tt
+        - the bench by hand
       * - ss_hot
         - 2.46
         - -2.46 mV, 5.67 us
         - +3.66 mV, 15.5 us
         - 30.7
         - 605 s
-        - build/work/model_ss_hot
+        - signoff sim
       * - ss_cold
         - 0.10
         - -0.10 mV, 5.60 us
         - +0.32 mV, 17.6 us
         - 31.0
         - 695 s
-        - build/work/model_ss_cold
+        - signoff sim
       * - ff_cold
         - 0.39
         - +0.39 mV, 3.55 us
         - -0.87 mV, 21.9 us
         - 32.7
         - 645 s
-        - build/work/clampmodel/scratch_ff_cold/ff_cold
+        - the bench by hand
 
    At ss_cold signoff did not judge node_wander, because 0.10 mV lies so far below the 5 mV limit
-   that it took the figure for one in the wrong unit. The model bench needs ``as_printed =
-   ["node_wander_mv"]`` in signoff/lane.toml for that row. At tt 4 of the 32 dies stopped in the
+   that it took the figure for one in the wrong unit. The model bench now lists node_wander_mv in
+   its as_printed. At tt 4 of the 32 dies stopped in the
    reference scan (state 7 with its error set) and lane 0 trained. With the DC rule on the same
    parameters 2 dies stopped there, and with the table at a quarter of its current also 2, so the
    scan's weakness depends on how fast the classes move and on each lane's seed. Open.
@@ -859,6 +859,6 @@ Restore code and the lane's class offset
    none at ss_cold, the lane's node error at ss_hot from 5.6 to 3.2 mV, and the eye by +0.3 mV at
    ss_hot and -0.1 mV at ss_cold (58.49 and 59.12 mV, lane bench, signoff sim), so the node's mean
    is not what separates the classes. A common shift of the node moves both classes the same way.
-   The lead for the next attempt is the RefL line, which steps by 27 to 28 codes from the restore
+   The next attempt looks at the RefL line, which steps by 27 to 28 codes from the restore
    code to the trained code 1 ns after the release, 27 ns before the compared window opens, and
    whose settling the budget puts at 3.4 to 3.5 mV at the slow corners.

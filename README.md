@@ -81,7 +81,7 @@ PRBS7 deck of both front ends measures it, so the node's mean after 2 ms of data
 1.8 mV of target in the model, and the model's margin agrees with the lane's within 1.1 to
 8.5%. The eye still misses 60 mV at both slow corners: each own-bit class alone has 66 to 73 mV
 there, but the two classes sit off their trained references in opposite directions by 7.3 to
-7.7 mV in all. The lead is the RefL line, which has stepped by 27 codes from the restore code only
+7.7 mV in all. The next suspect is the RefL line, which has stepped by 27 codes from the restore code only
 27 ns before the compared window opens, and whose settling the eye budget puts at 3.4 mV (design
 notes, Restore code and the lane's class offset). At the slow corners the budget's items add up to 5 to 6 mV less than
 the lane's eye, against the 3 mV that the architecture allows. Energy counts both dies' slices,
