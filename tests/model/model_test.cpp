@@ -1433,7 +1433,9 @@ void test_data_shift() {
     check(std::isinf(last_crossing(d, 0.5e-9)) && last_crossing(d, 0.5e-9) < 0, "no crossing yet");
 
     // in the link the node moves by the release shift at once and by the data shift under PRBS7
+    // both runs tie at the unshifted restore code, which the shifts would otherwise move
     double level[2][2];
+    const int restore = compute_restore_code(synthetic({{"clamp_g", "0"}, {"fast_g", "0"}}));
     for (int shifted = 0; shifted < 2; ++shifted) {
         Parameters q = synthetic({{"clamp_g", "0"}, {"fast_g", "0"}});
         if (shifted) {
@@ -1441,7 +1443,7 @@ void test_data_shift() {
             q.data_shift = -4e-3;
             q.data_shift_tau = 5e-9;
         }
-        Link link(q, quiet_options(0.0), stand_in_pair(compute_restore_code(q), 40));
+        Link link(q, quiet_options(0.0), stand_in_pair(restore, 40));
         Die& die = link.die(0, die_l);
         link.run_until(die.release_time() + 250e-9);
         level[shifted][0] = die.mean_level();
