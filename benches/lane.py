@@ -10,6 +10,7 @@ import sys
 from bisect import bisect_left, bisect_right
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CHARACTERISATION = os.path.join(ROOT, "benches", "characterisation")
 UI = 1e-9
 PERIOD = 2e-9
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)")
@@ -109,12 +110,62 @@ def simulate(env, name, body, expect, shunt=True):
     # reference line, where a trim bit changes. The lane powers up from zero and runs without it.
     spiceinit(folder)
     options = ".options klu rshunt=1e13" if shunt else ".options klu"
-    code, text, log = run_deck(env, name, folder, options, body)
+
+    def run(retry):
+        if retry:
+            return run_deck(env, name + "_retry", folder, f"{options} reltol={RETRY_RELTOL:g}", body)
+        return run_deck(env, name, folder, options, body)
+
+    return finish_run(name, folder, run, expect)
+
+
+def simulate_deck(env, name, deck, parameters, expect):
+    """Runs benches/characterisation/DECK.sp in its own folder, which holds the corner header as
+    header.spice, the netlist as cells.spice and the parameters as params.spice, and returns its
+    printed figures as simulate() does. The deck's .options take reltol from the parameters."""
+    path = os.path.join(CHARACTERISATION, deck + ".sp")
+    if not os.path.isfile(path):
+        raise BenchError(f"no deck {path}")
+    folder = os.path.join(env["dir"], name)
+    os.makedirs(folder, exist_ok=True)
+    spiceinit(folder)
+    for link, target in (("header.spice", env["header"]), ("cells.spice", env["netlist"])):
+        link = os.path.join(folder, link)
+        if os.path.lexists(link):
+            os.remove(link)
+        os.symlink(os.path.abspath(target), link)
+
+    def run(retry):
+        given = dict(parameters, reltol=RETRY_RELTOL if retry else DEFAULT_RELTOL)
+        with open(os.path.join(folder, "params.spice"), "w") as out:
+            out.write(parameter_lines(name, given))
+        return run_ngspice(name + ("_retry" if retry else ""), folder, path)
+
+    return finish_run(name, folder, run, expect)
+
+
+def parameter_lines(name, parameters):
+    """The params.spice of a file deck: one .param line a value, and a .csparam line as well, so that
+    the deck's control block reads the same value."""
+    lines = [f"* parameters of {name}"]
+    for key, value in parameters.items():
+        if not re.fullmatch(r"[a-z][a-z0-9_]*", key):
+            raise BenchError(f"{name}: parameter name '{key}' is not one lower-case word")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BenchError(f"{name}: parameter {key} is not a finite number ({value!r})")
+        lines += [f".param {key}={value:.10g}", f".csparam {key}={{{key}}}"]
+    return "\n".join(lines) + "\n"
+
+
+def finish_run(name, folder, run, expect):
+    """Runs a deck through run(retry), once more at RETRY_RELTOL when its time step collapses, and
+    returns its figures and folder; ngspice's errors and a missing figure fail the bench."""
+    code, text, log = run(False)
     if COLLAPSE.search(text):
         os.replace(log, os.path.join(folder, "collapsed.log"))
         print(f"{name}: time step collapsed, run again at reltol {RETRY_RELTOL:g}", file=sys.stderr)
         RETRIED.append(name)
-        code, text, log = run_deck(env, name + "_retry", folder, f"{options} reltol={RETRY_RELTOL:g}", body)
+        code, text, log = run(True)
     bad = [l for l in text.splitlines() if ERRORS.search(l.strip())]
     if code != 0 or bad:
         raise BenchError(f"{name}: ngspice failed (exit {code}): " + "; ".join(bad[:5]) + f" (see {log})")
@@ -134,6 +185,7 @@ def simulate(env, name, body, expect, shunt=True):
 # same deck ran at a tighter reltol. Only that message earns the second run.
 COLLAPSE = re.compile(r"timestep too small", re.IGNORECASE)
 RETRY_RELTOL = 5e-4
+DEFAULT_RELTOL = 1e-3
 RETRIED = []
 
 
@@ -148,10 +200,16 @@ def run_deck(env, name, folder, options, body):
             ".end"]
     with open(os.path.join(folder, "deck.sp"), "w") as out:
         out.write("\n".join(deck) + "\n")
+    return run_ngspice(name, folder, "deck.sp")
+
+
+def run_ngspice(name, folder, deck):
+    """Runs ngspice on deck in folder, books its CPU under name, and returns the exit code and the
+    log's text and path."""
     log = os.path.join(folder, "run.log")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as out:
-        code = subprocess.call(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        code = subprocess.call(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     CPU.append((name, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime))
     with open(log) as out:
@@ -238,12 +296,6 @@ def clock_pair(name_p, name_n, vdd, start, supply="vddb"):
     ])
 
 
-BENCH_INV = """.subckt bench_inv y a vdd vss
-xn y a vss vss sg13_lv_nmos w=2u l=0.13u
-xp y a vdd vdd sg13_lv_pmos w=4u l=0.13u
-.ends bench_inv"""
-
-
 def logic_pwl(net, times_levels, vdd, edge=50e-12, resistance=200, ramp=0.0):
     """A digital bench input: PWL through a source resistance. times_levels: [(t, 0|1), ...], first at 0.
     With ramp, the input starts at 0 and reaches its first level at ramp, with the supplies."""
@@ -310,7 +362,7 @@ def trim_code(signed):
 def includes():
     return "\n".join([
         f".include {os.path.join(ROOT, 'benches/bond.spice')}",
-        BENCH_INV,
+        f".include {os.path.join(ROOT, 'benches/bench_cells.spice')}",
     ])
 
 
@@ -318,38 +370,32 @@ def supplies(vdd, names=("vddl", "vddr", "vddb")):
     return "\n".join(f"v{n} {n} 0 dc {vdd}" for n in names)
 
 
+DELAY_EDGES = ("tck", "tckb", "t0", "t1", "te", "tef", "te10", "te90")
+
+
 def measure_delays(env):
-    """Delay of clk_delay from its input clock to ck0 and ev0 for every code, ev0's width, and its
-    rising edge as the times from 10 % to 50 % and from 50 % to 90 % of the supply."""
-    vdd = env["vdd"]
+    """Delay of clk_delay from its input clock to ck0 and ev0 for every code, ev0's width and the
+    spacing of ck1 after ck0 against that of the input pair, and ev0's rising edge as the times from
+    10 % to 50 % and from 50 % to 90 % of the supply. One deck runs all sixteen codes."""
+    names = [f"{edge}_{code}" for code in range(16) for edge in DELAY_EDGES]
+    f, _ = simulate_deck(env, "delay", "delay", {"ibias": IBIAS["dl"]}, names)
+    return delay_figures({code: {edge: f[f"{edge}_{code}"] for edge in DELAY_EDGES} for code in range(16)})
+
+
+def delay_figures(edges):
+    """Delays, evaluation edges, widths, phase spacing errors and the mean ev0 edge from each code's
+    edge times {code: {edge: time}}."""
     delays, evs, widths, spacing, rises = [], [], [], [], []
     for code in range(16):
-        pins = bits_of(code, 4)
-        body = "\n".join([
-            includes(), supplies(vdd),
-            clock_pair("ck", "ckb", vdd, 0.5e-9),
-            f"iib vddb ib dc {IBIAS['dl']}",
-            "\n".join(static_pin(f"c{i}", pins[i], vdd) for i in range(4)),
-            "xdly ck ckb ib c0 c1 c2 c3 ck0 ck1 ev0 ev1 vddl 0 clk_delay",
-            "xl0 ck0 0 cap_cmim w=3.2u l=3.2u",
-            "xl1 ck1 0 cap_cmim w=3.2u l=3.2u",
-            "xe0 ev0 0 cap_cmim w=4.1u l=4.1u",
-            "xe1 ev1 0 cap_cmim w=4.1u l=4.1u",
-            ".tran 10p 12n",
-            ".meas tran tck when v(ck)='vdd/2' rise=4",
-            ".meas tran tck1 when v(ckb)='vdd/2' rise=4",
-            ".meas tran t0 when v(ck0)='vdd/2' rise=4",
-            ".meas tran t1 when v(ck1)='vdd/2' rise=4",
-            ".meas tran te when v(ev0)='vdd/2' rise=4",
-            ".meas tran tef when v(ev0)='vdd/2' fall=4",
-            ".meas tran te10 when v(ev0)='0.1*vdd' rise=4",
-            ".meas tran te90 when v(ev0)='0.9*vdd' rise=4",
-        ])
-        f, _ = simulate(env, f"delay_{code:02d}", body, ["tck", "tck1", "t0", "t1", "te", "tef", "te10", "te90"])
+        f = edges[code]
+        order = [f["tck"], f["t0"], f["t1"]]
+        if not (order[0] < order[1] < order[2] and f["te10"] < f["te"] < f["te90"] < f["tef"]):
+            raise BenchError(f"clk_delay code {code}: edges out of order: " +
+                             ", ".join(f"{k} {v * 1e9:.4f} ns" for k, v in f.items()))
         delays.append(f["t0"] - f["tck"])
         evs.append(f["te"] - f["tck"])
         widths.append(f["tef"] - f["te"])
-        spacing.append((f["t1"] - f["t0"]) - (f["tck1"] - f["tck"]))
+        spacing.append((f["t1"] - f["t0"]) - (f["tckb"] - f["tck"]))
         rises.append((f["te"] - f["te10"], f["te90"] - f["te"]))
     for lead, lag in rises:
         if not (0 < lead < 0.5e-9 and 0 < lag < 0.5e-9):
@@ -371,39 +417,21 @@ def transmit_path():
             "rnode node 0 100meg"]
 
 
+TIMING_SEED = 0x35
+
+
 def measure_timing(env):
     """Forwarded clock path delay and the transmit latency from the die clock to txp."""
-    vdd = env["vdd"]
-    pattern = prbs7(80, 0x35)
-    words = [pattern[4 * k:4 * k + 4] for k in range(20)]
-    data = []
-    for lane_bit in range(4):
-        tl = [(0.0, 0)]
-        for k, w in enumerate(words):
-            tl.append((6.5e-9 + 4e-9 * (k + 1) + 1.2e-9, w[lane_bit]))
-        data.append(logic_pwl(f"d{lane_bit}", tl, vdd))
-    body = "\n".join([
-        includes(), supplies(vdd),
-        clock_pair("ck", "ckb", vdd, 0.5e-9),
-        logic_pwl("rst", [(0.0, 1), (5.5e-9, 0)], vdd),
-        "\n".join(data),
-        f"iib vddb ib dc {IBIAS['ck']}",
-        *transmit_path(),
-        "xtx ck ckb ckpl cknl vddl 0 clk_tx",
-        "xbc ckpl cknl ckpr cknr bond_clock",
-        "xrx ckpr cknr ib ckr ckbr vddr 0 clk_rx",
-        "xlr ckr 0 cap_cmim w=5.2u l=5.2u",
-        "xlrb ckbr 0 cap_cmim w=5.2u l=5.2u",
-        ".tran 5p 80n",
-        ".meas tran tck when v(ck)='vdd/2' rise=30",
-        ".meas tran tckr when v(ckr)='vdd/2' rise=1 td=58.5n",
-        ".meas tran tdiv when v(ck250)='vdd/2' rise=1 td=58.5n",
-        ".meas tran ttx1 when v(txp)='vdd/2' cross=1 td=58.5n",
-        ".meas tran ttx2 when v(txp)='vdd/2' cross=2 td=58.5n",
-        ".meas tran ttx3 when v(txp)='vdd/2' cross=3 td=58.5n",
-        ".meas tran ckr_avg avg v(ckr) from=60n to=76n",
-    ])
-    f, _ = simulate(env, "timing", body, ["tck", "tckr", "tdiv", "ttx1", "ttx2", "ttx3", "ckr_avg"])
+    parameters = {"ibias": IBIAS["ck"], "t_reset": 5.5e-9, "t_words": 6.5e-9 + 4e-9 + 1.2e-9,
+                  "word_period": 4e-9, "words": 20, "seed": TIMING_SEED, "edge": 50e-12}
+    f, _ = simulate_deck(env, "timing", "timing", parameters,
+                         ["tck", "tckr", "tdiv", "ttx1", "ttx2", "ttx3", "ckr_avg"])
+    return timing_figures(f, env["vdd"])
+
+
+def timing_figures(f, vdd):
+    """Clock path delay, divider phase and transmit latency, each against the die clock's edge and
+    folded into its period, and the received clock's duty."""
     clock_delay = (f["tckr"] - f["tck"]) % PERIOD
     divider = (f["tdiv"] - f["tck"]) % PERIOD
     phases = [((f[k] - f["tck"]) % UI) for k in ("ttx1", "ttx2", "ttx3")]
@@ -638,27 +666,25 @@ def interpolate(x, y, at):
     return y[k - 1] + (at - x[k - 1]) * (y[k] - y[k - 1]) / (x[k] - x[k - 1])
 
 
+def data_shift_parameters(ch):
+    """Parameters of the release and data shift deck from the characterisation so far."""
+    own, far = ch["own_rise"][-1], ch["far_rise"][-1]
+    ev_edge_fits(ch["ev_edge"], ch["ev_width"])
+    bits_from = SHIFT_DATA + UI - 0.05e-9
+    return {"cnode": ch["cnode"], "half_echo": own / 2, "tie_level": (own + far) / 2, "ibias": IBIAS["fe"],
+            "t_release": SHIFT_RELEASE, "ev_first": SHIFT_RELEASE - 0.7e-9 - 3 * PERIOD,
+            "ev_lead": ch["ev_edge"][0], "ev_lag": ch["ev_edge"][1], "ev_width": ch["ev_width"],
+            "period": PERIOD, "ui": UI, "edge": 50e-12, "bits": SHIFT_BITS, "seed_l": SEEDS["l"],
+            "seed_r": SEEDS["r"], "t_bits_l": bits_from - SHIFT_OWN_LEAD, "t_bits_r": bits_from - SHIFT_FAR_LEAD,
+            "t_stop": SHIFT_DATA + (SHIFT_BITS + 1) * UI}
+
+
 def measure_data_shift(env, ch):
     vdd = env["vdd"]
     own, far = ch["own_rise"][-1], ch["far_rise"][-1]
-    tie_level = (own + far) / 2
-    stop = SHIFT_DATA + (SHIFT_BITS + 1) * UI
-    first_ev = SHIFT_RELEASE - 0.7e-9
-
-    tie = [logic_pwl(f"tiel{s}", [(0.0, 1), (SHIFT_RELEASE, 0)], vdd, resistance=1000) for s in "lr"]
-    lines = frontend_pair(vdd, ch["cnode"], (own / 2,) * 2, (tie_level,) * 2, tie_l=tie, ev=("ev0", "ev1"))
-    for phase in (0, 1):
-        pulses = ev_pwl(first_ev - 3 * PERIOD + phase * UI, stop, ch["ev_edge"], ch["ev_width"], vdd)
-        lines += [f"vev{phase} ev{phase}_s 0 {pulses}", f"rev{phase} ev{phase}_s ev{phase} 100"]
-    for net, lead, seed in (("sl", SHIFT_OWN_LEAD, SEEDS["l"]), ("sr", SHIFT_FAR_LEAD, SEEDS["r"])):
-        start = SHIFT_DATA + UI - lead - 0.05e-9
-        levels = [(0.0, 0)] + [(start + k * UI, b) for k, b in enumerate(prbs7(SHIFT_BITS, seed))]
-        lines.append(logic_pwl(net, levels, vdd))
-    lines += transient_to_file(f"5p {stop:.4e} 0 20p", "shift.txt",
-                               ["v(padl)", "v(txpl)", "v(txpr)", "v(ev0)", "v(ev1)"])
-    _, folder = simulate(env, "data_shift", "\n".join(lines), [])
+    _, folder = simulate_deck(env, "data_shift", "data_shift", data_shift_parameters(ch), [])
     wave = read_waveform(os.path.join(folder, "shift.txt"))
-    release, shift, tau, rms = release_and_data_shift(wave, vdd, vdd / 2 - tie_level, own, far,
+    release, shift, tau, rms = release_and_data_shift(wave, vdd, vdd / 2 - (own + far) / 2, own, far,
                                                       (ch["clamp_dv"], ch["clamp_i"], ch["node_cap"]))
     return {"release_shift": release, "data_shift": shift, "data_shift_tau": tau, "data_shift_rms": rms}
 
@@ -740,47 +766,20 @@ CLAMP_PRBS = 2e-9
 # The slow leg's gate nodes settle to the data over about 100 ns, so counting starts 250 ns in.
 CLAMP_SKIP = 250e-9
 CLAMP_PERIODS = 2
-# At reltol 1e-3 the mean current at tt came within 0.07 nA of a run at 1e-5, in under a third of
-# the CPU time.
-CLAMP_RELTOL = 1e-3
 CLAMP_FAR_SHIFT = 0.5 * UI
 CLAMP_STROBE = 0.4 * UI
 PRBS_BITS = 127
 
 
-def clamp_prbs_deck(vdd, cnode, own_echo, far_step, errors):
-    """Both front ends tied at errors[d] from their data mean with the drivers at 0, released, then
-    PRBS7 on both drivers, die R's bits half a UI after die L's. RefH and RefL sit at their data-mode
-    levels, vmid +- a V / 2, so that the tie switches leak as they do under data, and the RefL line
-    steps there from the tie level 0.5 ns after the release."""
-    ties = [logic_pwl(f"tiel{s}", [(0.0, 1), (CLAMP_RELEASE, 0)], vdd) for s in "lr"]
-    half = own_echo / 2
-    lines = frontend_pair(vdd, cnode, (half, half), (half, half), tie_l=ties)
-    for side, e in zip("lr", errors):
-        tie = f"{{vdd/2-{half + far_step / 2 - e:.5g}}}"
-        step = f"pwl(0 {tie} {CLAMP_RELEASE + 0.5e-9:.4e} {tie} {CLAMP_RELEASE + 1e-9:.4e} {{vdd/2-{half:.5g}}})"
-        k = lines.index(f"vrefl{side} refl{side}_s 0 dc {{vdd/2-{half:.5g}}}")
-        lines[k] = f"vrefl{side} refl{side}_s 0 {step}"
+def clamp_prbs_parameters(cnode, own_echo, far_step, errors):
+    """Parameters of the clamp PRBS7 deck: die L released errors[0] and die R errors[1] from their
+    class (0, 0) level, then PRBS7 on both drivers, die R's bits half a UI after die L's, for
+    CLAMP_SKIP and CLAMP_PERIODS whole periods after it."""
     count = int((CLAMP_SKIP + CLAMP_PERIODS * PRBS_BITS * UI) / UI) + 3
-    for side, shift in (("l", 0.0), ("r", CLAMP_FAR_SHIFT)):
-        bits = prbs7(count, SEEDS[side])
-        lines.append(logic_pwl(f"s{side}", [(0.0, 0)] + [(CLAMP_PRBS + shift + k * UI, b)
-                                                         for k, b in enumerate(bits)], vdd))
-    stop = CLAMP_PRBS + CLAMP_FAR_SHIFT + (count - 1) * UI
-
-    # wrdata's default eight digits print the femtosecond steps that ngspice takes at some PWL
-    # corners as repeated times, which read_waveform refuses.
-    lines += [
-        f".options reltol={CLAMP_RELTOL:g}",
-        ".control",
-        f"tran 20p {stop:.4e} 0 50p",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "set numdgt=15",
-        "wrdata clamp.txt v(padl) v(padr) v(vmidl) v(vmidr) v(txpl) v(txpr)",
-        ".endc",
-    ]
-    return "\n".join(lines)
+    return {"cnode": cnode, "half_echo": own_echo / 2, "far_step": far_step, "error_l": errors[0],
+            "error_r": errors[1], "ibias": IBIAS["fe"], "t_release": CLAMP_RELEASE, "t_bits_l": CLAMP_PRBS,
+            "t_bits_r": CLAMP_PRBS + CLAMP_FAR_SHIFT, "ui": UI, "edge": 50e-12, "bits": count,
+            "seed_l": SEEDS["l"], "seed_r": SEEDS["r"], "t_stop": CLAMP_PRBS + CLAMP_FAR_SHIFT + (count - 1) * UI}
 
 
 def period_means(wave, side, first, vdd):
@@ -897,8 +896,8 @@ def measure_clamp_prbs(env, ch):
     points = {}
     for e in CLAMP_ERRORS:
         mv = round(e * 1e3)
-        deck = clamp_prbs_deck(vdd, ch["cnode"], ch["own_rise"][-1], ch["far_rise"][-1], (e, -e))
-        _, folder = simulate(env, f"clamp_prbs_{mv:02d}", deck, [])
+        parameters = clamp_prbs_parameters(ch["cnode"], ch["own_rise"][-1], ch["far_rise"][-1], (e, -e))
+        _, folder = simulate_deck(env, f"clamp_prbs_{mv:02d}", "clamp_prbs", parameters, [])
         wave = read_waveform(os.path.join(folder, "clamp.txt"))
         fits = {s: drift(period_means(wave, s, first[s], vdd)) for s in "lr"}
         currents = pair_currents(fits["l"][1], fits["r"][1], c_self, env["bond_cc"])
@@ -1206,14 +1205,21 @@ def offset_deck(vdd, references, ev_width, groups):
                        "v(qn0) v(qn1) v(qp0) v(qp1) v(refh) v(refl)")
 
 
+def ev_edge_fits(edge, width):
+    """An evaluation pulse of the given width must hold its rising edge (edge = (10 to 50 %, 50 to
+    90 %)) and its 50 ps fall within one clock period."""
+    lead, lag = edge
+    if not (1.25 * lag < width - 25e-12 and width + 25e-12 < PERIOD - 1.25 * lead):
+        raise BenchError(f"an evaluation pulse of {width * 1e12:.0f} ps has no room for its edges")
+
+
 def ev_pwl(first, stop, edge, width, vdd):
     """Evaluation pulses every PERIOD from first (its rising 50 % crossing) to stop, rising through 10 %,
     50 % and 90 % of vdd as edge = (10 to 50 %, 50 to 90 %) gives, falling in 50 ps."""
     lead, lag = edge
     rise = [(-1.25 * lead, 0.0), (-lead, 0.1), (0.0, 0.5), (lag, 0.9), (1.25 * lag, 1.0)]
     fall = [(width - 25e-12, 1.0), (width + 25e-12, 0.0)]
-    if not (1.25 * lag < width - 25e-12 and width + 25e-12 < PERIOD - 1.25 * lead):
-        raise BenchError(f"an evaluation pulse of {width * 1e12:.0f} ps has no room for its edges")
+    ev_edge_fits(edge, width)
     points = [(0.0, 0.0)]
     start = first
     while start < stop:

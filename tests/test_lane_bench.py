@@ -4,6 +4,7 @@ import math
 import os
 import re
 import shutil
+import subprocess
 import stat
 import sys
 import tempfile
@@ -84,6 +85,32 @@ class FakeSimulator(Folder):
         return figures, folder
 
 
+class FakeDeck(Folder):
+    """Replaces the file-deck runner: simulate_deck() hands each run's deck name and parameters to
+    self.results(), which returns the figures and may write files into the run's folder."""
+
+    def setUp(self):
+        super().setUp()
+        self.saved_deck = lane.simulate_deck
+        lane.simulate_deck = self.simulate_deck
+        self.runs = {}
+
+    def tearDown(self):
+        lane.simulate_deck = self.saved_deck
+        super().tearDown()
+
+    def simulate_deck(self, env, name, deck, parameters, expect):
+        self.assertTrue(os.path.isfile(os.path.join(lane.CHARACTERISATION, deck + ".sp")), deck)
+        folder = os.path.join(self.folder, name)
+        os.makedirs(folder, exist_ok=True)
+        self.runs[name] = (deck, dict(parameters))
+        figures = self.results(name, parameters, folder)
+        lost = [k for k in expect if k not in figures]
+        if lost:
+            raise lane.BenchError(f"{name}: no value for {', '.join(lost)}")
+        return figures, folder
+
+
 class SimulateRetry(Folder):
     """simulate() against a stand-in for ngspice that answers from the deck's .options line."""
 
@@ -137,6 +164,71 @@ class SimulateRetry(Folder):
         figures, _ = lane.simulate(self.env, "lane", "* body", ["q"], shunt=False)
         self.assertEqual(figures, {"q": 1e-15})
         self.assertEqual(self.runs, [".options klu"])
+
+
+class SimulateDeck(Folder):
+    """simulate_deck() against a stand-in for ngspice that answers from the run's params.spice."""
+
+    def setUp(self):
+        super().setUp()
+        self.saved = lane.subprocess.call, lane.spiceinit
+        lane.spiceinit = lambda folder: None
+        lane.subprocess.call = self.ngspice
+        lane.RETRIED.clear()
+        self.header = write(self.folder, "corner.spice", ".param vdd=1.2\n")
+        self.netlist = write(self.folder, "netlist.spice", "* cells\n")
+        self.env = {"dir": self.folder, "header": self.header, "netlist": self.netlist}
+        self.runs = []
+
+    def tearDown(self):
+        lane.subprocess.call, lane.spiceinit = self.saved
+        lane.RETRIED.clear()
+        super().tearDown()
+
+    def ngspice(self, command, cwd, stdout, stderr):
+        with open(os.path.join(cwd, "params.spice")) as params:
+            text = params.read()
+        self.runs.append((command[-1], text))
+        code, answer = self.answer(text)
+        stdout.write(answer)
+        return code
+
+    def test_deck_from_the_project_with_header_netlist_and_parameters(self):
+        self.answer = lambda text: (0, "tck_0 = 6.5e-09\n")
+        figures, folder = lane.simulate_deck(self.env, "delay", "delay", {"ibias": 2e-05}, ["tck_0"])
+        self.assertEqual(figures, {"tck_0": 6.5e-9})
+        self.assertEqual(self.runs[0][0], os.path.join(lane.CHARACTERISATION, "delay.sp"))
+        self.assertIn(".param ibias=2e-05\n", self.runs[0][1])
+        self.assertIn(".csparam ibias={ibias}\n", self.runs[0][1])
+        self.assertIn(".param reltol=0.001\n", self.runs[0][1])
+        self.assertEqual(os.path.realpath(os.path.join(folder, "header.spice")), os.path.realpath(self.header))
+        self.assertEqual(os.path.realpath(os.path.join(folder, "cells.spice")), os.path.realpath(self.netlist))
+
+    def test_collapse_runs_once_more_at_tighter_reltol(self):
+        self.answer = lambda text: ((0, "x = 1\n") if "reltol=0.0005" in text else
+                                    (1, "Timestep too small; trouble with node padl\n"))
+        figures, _ = lane.simulate_deck(self.env, "clamp_prbs_20", "clamp_prbs", {"cnode": 1.37e-13}, ["x"])
+        self.assertEqual(figures, {"x": 1.0})
+        self.assertEqual(len(self.runs), 2)
+        self.assertEqual(lane.RETRIED, ["clamp_prbs_20"])
+        self.assertEqual([name for name, _ in lane.CPU[-2:]], ["clamp_prbs_20", "clamp_prbs_20_retry"])
+
+    def test_missing_deck_figure_or_error_fails(self):
+        with self.assertRaisesRegex(lane.BenchError, "no deck"):
+            lane.simulate_deck(self.env, "x", "nodeck", {}, [])
+        self.answer = lambda text: (0, "t0_0 = 1e-09\n")
+        with self.assertRaisesRegex(lane.BenchError, "no value for t1_0"):
+            lane.simulate_deck(self.env, "delay", "delay", {}, ["t0_0", "t1_0"])
+        self.answer = lambda text: (0, "Error: no such vector t1\n")
+        with self.assertRaisesRegex(lane.BenchError, "ngspice failed"):
+            lane.simulate_deck(self.env, "delay", "delay", {}, [])
+
+    def test_parameter_names_and_values_are_checked(self):
+        self.assertEqual(lane.parameter_lines("d", {"t_stop": 5.075e-07}),
+                         "* parameters of d\n.param t_stop=5.075e-07\n.csparam t_stop={t_stop}\n")
+        for bad in ({"T_stop": 1.0}, {"t stop": 1.0}, {"x": float("nan")}, {"x": "1n"}, {"x": True}):
+            with self.assertRaises(lane.BenchError):
+                lane.parameter_lines("d", bad)
 
 
 class TieBench(unittest.TestCase):
@@ -704,33 +796,127 @@ class ClampDataTable(unittest.TestCase):
             lane.clamp_data_table({"p20": (0.02, float("nan")), "m20": (-0.02, 1e-9)})
 
 
-class ClampDeck(unittest.TestCase):
+def deck_expression(deck, source, index):
+    """The index-th brace expression of a source line of a characterisation deck, continuation
+    lines joined."""
+    with open(os.path.join(lane.CHARACTERISATION, deck + ".sp")) as text:
+        lines = text.read().replace("\n+", " ").splitlines()
+    line = next(l for l in lines if l.startswith(source + " "))
+    return re.findall(r"\{([^}]*)\}", line)[index]
+
+
+def evaluate(expression, parameters, vdd=1.2):
+    expression = re.sub(r"(\d)n\b", r"\1e-9", re.sub(r"(\d)p\b", r"\1e-12", expression))
+    return eval(expression, {}, dict(parameters, vdd=vdd))
+
+
+def run_stimulus(folder, include, parameters, sources, stop):
+    """Runs ngspice on a deck of bare sources and resistors with one of the characterisation decks'
+    stimulus blocks, and returns the sources' nets as a waveform."""
+    write(folder, "params.spice", lane.parameter_lines("stimulus", parameters))
+    nets = [name[1:-4] for name in sources]
+    lines = ["stimulus", ".param vdd=1.2", ".csparam vdd={vdd}", ".include params.spice"]
+    lines += [f"{name} {net} 0 dc 0\nr{net} {net} 0 1k" for name, net in zip(sources, nets)]
+    lines += [f".include {os.path.join(lane.CHARACTERISATION, include)}", ".control",
+              f"tran 10p {stop:.6g}", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+              "wrdata stimulus.txt " + " ".join(f"v({n})" for n in nets), ".endc", ".end"]
+    write(folder, "stimulus.sp", "\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", "stimulus.sp"], cwd=folder, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise AssertionError("ngspice failed on the stimulus deck: " + done.stdout[-500:] + done.stderr[-500:])
+    return lane.read_waveform(os.path.join(folder, "stimulus.txt"))
+
+
+class ClampDeck(Folder):
     def test_ties_and_reference_levels(self):
-        deck = lane.clamp_prbs_deck(1.2, 137e-15, 0.53, 0.11, (0.02, -0.05))
-        lines = {l.split()[0]: l for l in deck.splitlines() if l.strip() and not l.startswith(("*", "."))}
-        self.assertIn("dc {vdd/2+0.265}", lines["vrefhl"])
-        self.assertIn("pwl(0 {vdd/2-0.3} ", lines["vrefll"])
-        self.assertIn("pwl(0 {vdd/2-0.37} ", lines["vreflr"])
-        self.assertTrue(lines["vrefll"].endswith("{vdd/2-0.265})"))
-        for side in "lr":
-            words = lines[f"vtiel{side}_src"].split("pwl(")[1].rstrip(")").split()
-            self.assertEqual([float(w) for w in words[:2]], [0.0, 1.2])
-            self.assertAlmostEqual(float(words[2]), lane.CLAMP_RELEASE, delta=1e-15)
+        p = lane.clamp_prbs_parameters(137e-15, 0.53, 0.11, (0.02, -0.05))
+        self.assertAlmostEqual(evaluate(deck_expression("clamp_prbs", "vrefhl", 0), p), 0.6 + 0.265, delta=1e-12)
+        self.assertAlmostEqual(evaluate(deck_expression("clamp_prbs", "vrefll", 0), p), 0.6 - 0.3, delta=1e-12)
+        self.assertAlmostEqual(evaluate(deck_expression("clamp_prbs", "vreflr", 0), p), 0.6 - 0.37, delta=1e-12)
+        self.assertAlmostEqual(evaluate(deck_expression("clamp_prbs", "vrefll", 4), p), 0.6 - 0.265, delta=1e-12)
+        self.assertAlmostEqual(evaluate(deck_expression("clamp_prbs", "vrefll", 1), p), lane.CLAMP_RELEASE + 0.5e-9,
+                               delta=1e-18)
+        self.assertAlmostEqual(evaluate(deck_expression("clamp_prbs", "vtiell_src", 1), p), lane.CLAMP_RELEASE,
+                               delta=1e-18)
+        self.assertEqual(p["cnode"], 137e-15)
 
     def test_each_die_runs_its_own_prbs7_half_a_ui_apart(self):
-        deck = lane.clamp_prbs_deck(1.2, 137e-15, 0.53, 0.11, (0.0, 0.0))
+        p = lane.clamp_prbs_parameters(137e-15, 0.53, 0.11, (0.0, 0.0))
+        count = int((lane.CLAMP_SKIP + lane.CLAMP_PERIODS * lane.PRBS_BITS * lane.UI) / lane.UI) + 3
+        self.assertEqual(p["bits"], count)
+        self.assertAlmostEqual(p["t_stop"], lane.CLAMP_PRBS + lane.CLAMP_FAR_SHIFT + (count - 1) * lane.UI,
+                               delta=1e-18)
+        wave = run_stimulus(self.folder, "prbs7_drivers.spice", p, ["vsl_src", "vsr_src"], p["t_stop"])
         for side, start in (("l", lane.CLAMP_PRBS), ("r", lane.CLAMP_PRBS + lane.CLAMP_FAR_SHIFT)):
-            line = next(l for l in deck.splitlines() if l.startswith(f"vs{side}_src "))
-            words = [float(w) for w in line.split("pwl(")[1].rstrip(")").split()]
-            points = list(zip(words[::2], words[1::2]))
-            count = int((lane.CLAMP_SKIP + lane.CLAMP_PERIODS * lane.PRBS_BITS * lane.UI) / lane.UI) + 3
+            net = wave[f"v(s{side})"]
             want = lane.prbs7(count, lane.SEEDS[side])
-            got = [1 if level_at(points, start + (k + 0.5) * lane.UI) > 0.6 else 0 for k in range(count - 1)]
+            got = [1 if lane.value_at(wave["scale"], net, start + (k + 0.5) * lane.UI) > 0.6 else 0
+                   for k in range(count - 1)]
             self.assertEqual(got, want[:count - 1])
-            self.assertEqual(level_at(points, start - 0.1e-9), 0.0)
+            self.assertEqual(lane.value_at(wave["scale"], net, start - 0.1e-9), 0.0)
+
+            # each change is a 50 ps ramp from the bit boundary
+            first = next(k for k, b in enumerate(want) if b)
+            t = start + first * lane.UI
+            self.assertAlmostEqual(lane.value_at(wave["scale"], net, t), 0.0, delta=1e-6)
+            self.assertAlmostEqual(lane.value_at(wave["scale"], net, t + 25e-12), 0.6, delta=1e-6)
+            self.assertAlmostEqual(lane.value_at(wave["scale"], net, t + 50e-12), 1.2, delta=1e-6)
 
 
-class ClampBench(FakeSimulator):
+class DataShiftDeck(Folder):
+    CH = {"own_rise": [0.0, 0.53], "far_rise": [0.0, 0.11], "cnode": 137e-15, "ev_edge": (54e-12, 76e-12),
+          "ev_width": 530e-12}
+
+    def test_levels_and_driver_leads(self):
+        p = lane.data_shift_parameters(self.CH)
+        self.assertAlmostEqual(evaluate(deck_expression("data_shift", "vrefll", 0), p), 0.6 - 0.32, delta=1e-12)
+        self.assertAlmostEqual(evaluate(deck_expression("data_shift", "vrefhr", 0), p), 0.6 + 0.265, delta=1e-12)
+        wave = run_stimulus(self.folder, "prbs7_drivers.spice", p, ["vsl_src", "vsr_src"], p["t_stop"])
+        for side, lead in (("l", lane.SHIFT_OWN_LEAD), ("r", lane.SHIFT_FAR_LEAD)):
+            net = wave[f"v(s{side})"]
+            bits = lane.prbs7(lane.SHIFT_BITS, lane.SEEDS[side])
+            for k, bit in enumerate(bits):
+                # the driver's input is half way through its change 25 ps after the boundary, and the
+                # strobe that follows sits lead + 25 ps later
+                boundary = lane.SHIFT_DATA + (k + 1) * lane.UI - lead - 0.05e-9
+                self.assertEqual(lane.value_at(wave["scale"], net, boundary + 0.5e-9) > 0.6, bool(bit), (side, k))
+            self.assertEqual(lane.value_at(wave["scale"], net, lane.SHIFT_DATA), 0.0)
+
+    def test_pulses_as_the_lane_bench_writes_them(self):
+        p = lane.data_shift_parameters(self.CH)
+        first = lane.SHIFT_RELEASE - 0.7e-9 - 3 * lane.PERIOD
+        want = pwl_points("v " + lane.ev_pwl(first, p["t_stop"], self.CH["ev_edge"], 530e-12, 1.2), "v")
+        with open(os.path.join(lane.CHARACTERISATION, "data_shift.sp")) as text:
+            lines = text.read().replace("\n+", " ").splitlines()
+        line = next(l for l in lines if l.startswith("vev0 "))
+        words = re.findall(r"\{([^}]*)\}|(?<![{\w.])(0)(?![\w.])", line[line.index("pwl(") + 4:line.index(")")])
+        values = [evaluate(a, p) if a else 0.0 for a, _ in words]
+        period = evaluate(line.split("r={")[1].rstrip("}"), p)
+        got = list(zip(values[::2], values[1::2]))
+        self.assertAlmostEqual(period, got[1][0], delta=1e-18)
+        for k in range(3):
+            for (t, v) in got[1:8]:
+                self.assertAlmostEqual(level_at(want, t + k * lane.PERIOD), v, delta=1e-3)
+
+    def test_pulse_without_room_fails(self):
+        with self.assertRaises(lane.BenchError):
+            lane.data_shift_parameters(dict(self.CH, ev_width=100e-12))
+
+
+class TimingWords(Folder):
+    def test_words_of_four_bits_from_the_seed(self):
+        p = {"t_words": 11.7e-9, "word_period": 4e-9, "words": 20, "seed": lane.TIMING_SEED, "edge": 50e-12}
+        wave = run_stimulus(self.folder, "prbs7_words.spice", p, [f"vd{j}_src" for j in range(4)], 95e-9)
+        bits = lane.prbs7(80, lane.TIMING_SEED)
+        for k in range(20):
+            for j in range(4):
+                t = 11.7e-9 + 4e-9 * k + 2e-9
+                self.assertEqual(lane.value_at(wave["scale"], wave[f"v(d{j})"], t) > 0.6, bool(bits[4 * k + j]),
+                                 (k, j))
+        self.assertEqual(max(wave["v(d0)"][:lane.bisect_left(wave["scale"], 11.7e-9)]), 0.0)
+
+
+class ClampBench(FakeDeck):
     """The clamp decks on synthetic nodes whose means drift as known currents drive them."""
     C_S, C_C = 370e-15, 100e-15
 
@@ -740,8 +926,9 @@ class ClampBench(FakeSimulator):
         self.slopes = {}
         self.garble = False
 
-    def results(self, name, body, folder):
+    def results(self, name, parameters, folder):
         mv = int(name.split("_")[-1])
+        self.assertEqual((parameters["error_l"], parameters["error_r"]), (mv * 1e-3, -mv * 1e-3))
         i_l, i_r = self.currents[mv]
         c, cc = self.C_S, self.C_C
         det = (c + cc) ** 2 - cc * cc
@@ -1009,22 +1196,47 @@ class OffsetSearch(unittest.TestCase):
         self.assertIn(f"{(lane.FIRST_GROUP + lane.GROUP):.4e} 0 ", sign)
 
 
-class EvaluationEdge(FakeSimulator):
-    def results(self, name, body, folder):
-        code = int(name[-2:])
-        edge = 2e-9 + 100e-12 * code
-        return {"tck": 1e-9, "tck1": 2e-9, "t0": 1.5e-9, "t1": 2.5e-9, "te": edge, "tef": edge + 530e-12,
-                "te10": edge - self.lead, "te90": edge + self.lag}
+class EvaluationEdge(FakeDeck):
+    """The delay deck's edges: code k delays ck0 by 1.2 ns + 70 ps k from the input clock, ck1 by
+    1 ns + 2 ps k more against the input pair's 1 ns, and ev0 rises 10 ps after ck0 for 530 ps + 1 ps k."""
 
-    def test_rise_from_the_delay_decks(self):
+    def setUp(self):
+        super().setUp()
         self.lead, self.lag = 54e-12, 76e-12
-        edge = lane.measure_delays({"vdd": 1.2})[4]
+        self.drop = None
+
+    def results(self, name, parameters, folder):
+        self.assertEqual(parameters, {"ibias": lane.IBIAS["dl"]})
+        out = {}
+        for code in range(16):
+            t0 = 6.5e-9 + 1.2e-9 + 70e-12 * code
+            edge = t0 + 10e-12
+            out.update({f"tck_{code}": 6.5e-9, f"tckb_{code}": 7.5e-9, f"t0_{code}": t0,
+                        f"t1_{code}": t0 + 1e-9 + 2e-12 * code, f"te_{code}": edge,
+                        f"tef_{code}": edge + 530e-12 + 1e-12 * code, f"te10_{code}": edge - self.lead,
+                        f"te90_{code}": edge + self.lag})
+        out.pop(self.drop, None)
+        return out
+
+    def test_known_delays_widths_and_spacing(self):
+        delays, evs, widths, spacing, edge = lane.measure_delays({"vdd": 1.2})
+        self.assertEqual(list(self.runs), ["delay"])
+        for code in range(16):
+            self.assertAlmostEqual(delays[code], 1.2e-9 + 70e-12 * code, delta=1e-16)
+            self.assertAlmostEqual(evs[code], 1.21e-9 + 70e-12 * code, delta=1e-16)
+            self.assertAlmostEqual(widths[code], 530e-12 + 1e-12 * code, delta=1e-16)
+            self.assertAlmostEqual(spacing[code], 2e-12 * code, delta=1e-16)
         self.assertAlmostEqual(edge[0], 54e-12, delta=1e-16)
         self.assertAlmostEqual(edge[1], 76e-12, delta=1e-16)
 
     def test_edge_out_of_order_fails(self):
-        self.lead, self.lag = -54e-12, 76e-12
-        with self.assertRaises(lane.BenchError):
+        self.lead = -54e-12
+        with self.assertRaisesRegex(lane.BenchError, "out of order"):
+            lane.measure_delays({"vdd": 1.2})
+
+    def test_missing_edge_fails(self):
+        self.drop = "tef_15"
+        with self.assertRaisesRegex(lane.BenchError, "tef_15"):
             lane.measure_delays({"vdd": 1.2})
 
     def test_shaped_pulses(self):
@@ -1756,6 +1968,39 @@ class Simulate(Folder):
             lane.simulate(self.env, "block", "vx x 0 dc 1", ["tck", "tdiv"])
 
 
+class Timing(unittest.TestCase):
+    def test_known_delays_folded_into_their_period(self):
+        tck = 58.58e-9
+        f = {"tck": tck, "tckr": tck + 2e-9 + 501.4e-12, "tdiv": tck - 2e-9 + 87.5e-12,
+             "ttx1": tck + 4e-9 + 331e-12, "ttx2": tck + 10e-9 + 326e-12, "ttx3": tck + 11e-9 + 330e-12,
+             "ckr_avg": 0.6084}
+        clock, divider, tx, duty = lane.timing_figures(f, 1.2)
+        self.assertAlmostEqual(clock, 501.4e-12, delta=1e-16)
+        self.assertAlmostEqual(divider, 87.5e-12, delta=1e-16)
+        self.assertAlmostEqual(tx, 329e-12, delta=1e-15)
+        self.assertAlmostEqual(duty, 0.507, delta=1e-9)
+
+    def test_latency_across_the_ui_boundary(self):
+        f = {"tck": 10e-9, "tckr": 10.5e-9, "tdiv": 10.1e-9, "ttx1": 11.99e-9, "ttx2": 13.01e-9,
+             "ttx3": 14e-9, "ckr_avg": 0.6}
+        tx = lane.timing_figures(f, 1.2)[2]
+        self.assertAlmostEqual(min(tx, lane.UI - tx), 0.0, delta=1e-15)
+
+
+class TimingDeck(FakeDeck):
+    def results(self, name, parameters, folder):
+        self.parameters = parameters
+        return {k: 1e-9 for k in ("tck", "tckr", "tdiv", "ttx1", "ttx2", "ttx3")}
+
+    def test_words_and_a_missing_measure(self):
+        with self.assertRaisesRegex(lane.BenchError, "ckr_avg"):
+            lane.measure_timing({"vdd": 1.2})
+        self.assertEqual(self.runs["timing"][0], "timing")
+        self.assertEqual(self.parameters["seed"], 0x35)
+        self.assertAlmostEqual(self.parameters["t_words"], 11.7e-9, delta=1e-18)
+        self.assertEqual(self.parameters["words"], 20)
+
+
 def subckt_ports(text):
     """{name: port count} of every .subckt in a netlist, continuation lines joined."""
     ports = {}
@@ -1798,12 +2043,19 @@ class Instances(FakeSimulator):
         self.assertEqual(instance_errors("x1 n1 n2 n3 vdd 0 cell w=2", ports), [])
         self.assertEqual(len(instance_errors("x1 n1 n2\n+ vdd 0 cell", ports)), 1)
 
-    def test_timing_deck_matches_the_cells(self):
-        lane.measure_timing({"vdd": 1.2})
-        ports = subckt_ports(self.cells())
+    def test_characterisation_decks_match_the_cells(self):
+        with open(os.path.join(self.ROOT, "benches", "bond.spice")) as text:
+            bond = text.read()
+        ports = subckt_ports(self.cells() + "\n" + bond)
         self.assertEqual(ports["tx_mux42"], 11)
-        self.assertIn("tx_mux42", self.decks["timing"])
-        self.assertEqual(instance_errors(self.decks["timing"], ports), [])
+        decks = sorted(n for n in os.listdir(lane.CHARACTERISATION) if n.endswith(".sp"))
+        self.assertEqual(decks, ["clamp_prbs.sp", "data_shift.sp", "delay.sp", "timing.sp"])
+        for name in decks:
+            with open(os.path.join(lane.CHARACTERISATION, name)) as text:
+                deck = text.read()
+            self.assertEqual(instance_errors(deck, ports), [], name)
+            self.assertEqual(len(re.findall(r"^x\w+ .* (rx_frontend|clk_delay|tx_mux42|bond_data)\s*$",
+                                            deck.replace("\n+", " "), re.M)) > 0, True, name)
 
     def test_die_matches_the_cells(self):
         with open(os.path.join(self.ROOT, "benches", "die.spice")) as text:
