@@ -34,7 +34,7 @@ test-measure: build/measure build/measure_test
 	build/measure_test build/measure
 
 test-bench:
-	$(PYTHON) -m unittest tests/test_lane_bench.py
+	$(PYTHON) -m unittest tests/test_lane_bench.py tests/test_offset_bench.py
 
 test: $(TEST_TARGETS)
 
