@@ -29,11 +29,14 @@ SEARCH_STEPS = 6
 # search step +-SPAN, or +-WIDE where the search ended at magnitude 31. Before trim it is the
 # threshold after trim +-(SPAN + LSB_GUESS a code step). LIMIT keeps the node inside the rails.
 RESOLUTION = 0.5e-3
+MEMORY = 3e-3
 SPAN = 6e-3
 WIDE = 0.24
 LSB_GUESS = 2e-3
 LIMIT = 0.3
 ROUNDS = 16
+FIRST_REACH = 0.032         # the trim tables' first bracket, code 0 without mismatch
+KICK_ROUNDS = 2
 
 # Bench timing. A slot is one UI and holds one evaluation edge, phase 0 in even slots. Trims, ties and
 # txp change at the start of a slot, while both phases are in reset.
@@ -42,7 +45,11 @@ EV_LEAD = 0.3e-9        # slot start to the evaluation edge's 50 % crossing
 EV_EDGE = 50e-12
 EV_WIDTH = 0.53e-9      # clk_delay's pulse at tt
 LOGIC_EDGE = 50e-12
-READ_AFTER = 0.7e-9     # evaluation edge to the latch read, the next slot's start
+# A decision is read from the latch 1.7 ns after its edge, before that phase's next edge. The search
+# reads at 0.7 ns, the end of the step, and waits one more slot only for a latch still on its way,
+# as the slow corners' latches can be.
+READ_EARLY = 0.7e-9
+READ_LATE = 1.7e-9
 WARM_UP = 3
 TIE_SETTLE = 3          # RefH tie to RefL tie, before the P search's first step
 
@@ -55,7 +62,7 @@ STEP_SLOTS = 3
 GROUP = ("n0", "n1", "p0", "p1")
 
 # Bench sources
-HALF_ECHO = 0.265 / 1.2     # a/2, RefH and RefL at vmid +- a VDD/2
+HALF_ECHO = 0.265 / 1.2     # a/2, the offset bench's RefH and RefL at vmid +- a VDD/2
 ECHO = 2 * HALF_ECHO        # the node's share of a step on txp
 LADDER_R = 3.7e3            # the ladder's output resistance at its mid codes
 DRIVER_R = 200
@@ -122,13 +129,13 @@ def probe(bracket):
 
 def narrow(bracket, level, reads_one, what):
     """The bracket after one decision at level: a slicer that reads 1 has its threshold below level.
-    The slicers remember their last decisions by a fraction of a millivolt, so two decisions that
-    disagree within RESOLUTION leave the flip between them. Any further apart fail, and so does a
-    flip beyond LIMIT."""
+    The slicers remember their last decisions by a millivolt or so, and at the slow corners a latch
+    that is not set in time keeps its last bit, so two decisions that disagree within MEMORY leave
+    the flip between them. Any further apart fail, and so does a flip beyond LIMIT."""
     low, high, low_tested, high_tested, reach = bracket
     if reads_one:
         if low_tested and level <= low:
-            if low - level > RESOLUTION:
+            if low - level > MEMORY:
                 raise BenchError(f"{what}: reads 1 at {level * 1e3:.2f} mV but 0 at {low * 1e3:.2f} mV")
             return (level, low, True, True, reach)
         if not low_tested and level <= low + RESOLUTION:
@@ -137,7 +144,7 @@ def narrow(bracket, level, reads_one, what):
             return (max(level - 2 * reach, -LIMIT), level, False, True, 2 * reach)
         return (low, min(high, level) if high_tested else level, low_tested, True, reach)
     if high_tested and level >= high:
-        if level - high > RESOLUTION:
+        if level - high > MEMORY:
             raise BenchError(f"{what}: reads 0 at {level * 1e3:.2f} mV but 1 at {high * 1e3:.2f} mV")
         return (high, level, True, True, reach)
     if not high_tested and level >= high - RESOLUTION:
@@ -283,6 +290,8 @@ class Spice:
 
     def run_to(self, time):
         """Runs or resumes the transient up to time, which becomes a time point."""
+        if self.started and time <= self.vector("time")[-1] + 1e-15:
+            raise BenchError(f"the transient is already at {self.vector('time')[-1]:.6g} s, past {time:.6g} s")
         self.command("delete all")
         self.command(f"stop when time = {time:.6e}")
         self.command("resume" if self.started else "run")
@@ -290,6 +299,12 @@ class Spice:
         scale = self.vector("time")
         if abs(scale[-1] - time) > 1e-15:
             raise BenchError(f"the transient stopped at {scale[-1]:.6g} s, not at {time:.6g} s")
+
+    def restart(self, reltol):
+        """Forgets the failed analysis; the next run_to starts a new transient at reltol."""
+        self.errors = []
+        self.started = False
+        self.command(f"option reltol={reltol:g}")
 
     def breakpoint(self, time):
         if not self.library.ngSpice_SetBkpt(time):
@@ -307,35 +322,51 @@ class Spice:
 
 # The bench
 
-def parameters(vdd, stop):
-    """The deck's .param lines."""
+def parameters(lines, ev_width, stop):
+    """The deck's .param lines, with RefH and RefL at lines (V) and evaluation pulses ev_width long."""
     values = {
-        "half_echo": HALF_ECHO * vdd, "ladder_r": LADDER_R, "ibias": IBIAS, "driver_r": DRIVER_R,
-        "logic_r": LOGIC_R, "clock_r": CLOCK_R, "cnode": CNODE,
-        "ev_first": EV_LEAD - EV_EDGE / 2, "ev_edge": EV_EDGE, "ev_width": EV_WIDTH, "ui": UI,
+        "refh_dc": lines[0], "refl_dc": lines[1], "ladder_r": LADDER_R, "ibias": IBIAS,
+        "driver_r": DRIVER_R, "logic_r": LOGIC_R, "clock_r": CLOCK_R, "cnode": CNODE,
+        "ev_first": EV_LEAD - EV_EDGE / 2, "ev_edge": EV_EDGE, "ev_width": ev_width, "ui": UI,
         "tstep": T_STEP, "tstop": stop, "tmax": T_MAX,
     }
     return "".join(f".param {k}={v:.6g}\n" for k, v in values.items())
 
 
-def longest_run():
-    """Slots of the longest schedule: both searches, the release and every threshold round."""
-    return WARM_UP + TIE_SETTLE + 2 * SEARCH_STEPS * STEP_SLOTS + 3 + 2 * len(GROUP) * ROUNDS
+def bench_lines(vdd):
+    """RefH and RefL as the offset bench sets them."""
+    return vdd / 2 + HALF_ECHO * vdd, vdd / 2 - HALF_ECHO * vdd
 
 
 class Bench:
-    """The offset bench on one session. Every decision is kept in self.decisions as (slot, slicer,
-    code, node minus line, reads one)."""
+    """The front end on one session. Every decision is kept in self.decisions as (slot, slicer, code,
+    node minus line, line less its DC level, reads one), all read before the evaluation edge."""
 
-    def __init__(self, spice, vdd, polarity):
+    def __init__(self, spice, vdd, polarity, lines):
         self.spice = spice
         self.vdd = vdd
         self.polarity = polarity
-        self.levels = {"txp": vdd, "tie_h": vdd, "tie_l": 0.0}
-        self.levels.update({f"t{s}_{bit}": 0.0 for s in SLICERS for bit in range(6)})
+        self.dc = {"n": lines[0], "p": lines[1]}
+        self.start = {"txp": vdd, "tie_h": vdd, "tie_l": 0.0}
+        self.start.update({f"t{s}_{bit}": 0.0 for s in SLICERS for bit in range(6)})
+        self.levels = dict(self.start)
         self.slot = 0
         self.wave = {}
         self.decisions = []
+        self.kicks = {}
+        self.aiming = Aiming()
+
+    def restart(self, reltol):
+        """Every bench source back to its start, and a new transient from the operating point."""
+        self.spice.restart(reltol)
+        for source, level in self.start.items():
+            if self.levels[source] != level:
+                self.spice.command(f"alter @v{source}[pwl] = [ 0 {level:.6f} ]")
+        self.levels = dict(self.start)
+        self.slot = 0
+        self.wave = {}
+        self.decisions = []
+        self.kicks = {}
         self.aiming = Aiming()
 
     # sources and reads
@@ -358,6 +389,8 @@ class Bench:
                 self.change(f"t{s}_{bit}", self.slot, self.vdd * ((code >> bit) & 1))
 
     def advance(self, slots):
+        if slots <= 0:
+            return
         self.slot += slots
         self.spice.run_to(self.slot * UI)
         self.wave = {"scale": self.spice.vector("time")}
@@ -368,16 +401,24 @@ class Bench:
         return self.wave[net]
 
     def read(self, slot, slicer):
-        """The slicer's latch after its evaluation in slot, and the node minus its line as the
-        evaluation edge starts. From its 50 % crossing on, the slicer's own kick moves both."""
+        """The slicer's latch after its evaluation in slot, None while it is still on its way, and the
+        node minus its line and the line less its DC level as the evaluation edge starts. From its
+        50 % crossing on, the slicer's own kick moves both."""
         edge = slot * UI + EV_LEAD
         scale = self.wave["scale"]
-        q = value_at(scale, self.probed(f"q{slicer}"), edge + READ_AFTER)
-        if not (-0.2 * self.vdd <= q <= 0.2 * self.vdd or 0.8 * self.vdd <= q <= 1.2 * self.vdd):
+        late = edge + READ_LATE <= scale[-1] + 1e-15
+        if not late and edge + READ_EARLY > scale[-1] + 1e-15:
+            raise BenchError(f"slicer {slicer} read before its latch at {edge:.4g} s could decide")
+        q = value_at(scale, self.probed(f"q{slicer}"), edge + READ_LATE if late else scale[-1])
+        if -0.2 * self.vdd <= q <= 0.2 * self.vdd or 0.8 * self.vdd <= q <= 1.2 * self.vdd:
+            reads = q > self.vdd / 2
+        elif late:
             raise BenchError(f"slicer {slicer} undecided ({q:.3g} V) after its evaluation at {edge:.4g} s")
+        else:
+            reads = None
         before = edge - EV_EDGE / 2
-        level = value_at(scale, self.probed("pad"), before) - value_at(scale, self.probed(LINES[slicer[0]]), before)
-        return q > self.vdd / 2, level
+        line = value_at(scale, self.probed(LINES[slicer[0]]), before)
+        return reads, value_at(scale, self.probed("pad"), before) - line, line - self.dc[slicer[0]]
 
     # trim search through the tie switch
 
@@ -391,8 +432,11 @@ class Bench:
         reads = {}
         for s in KINDS[kind]:
             slot = start + STEP_SLOTS - 1 - (start + STEP_SLOTS - 1 - int(s[1])) % 2
-            reads[s], level = self.read(slot, s)
-            self.decisions.append((slot, s, trims[s], level, reads[s]))
+            reads[s], level, excess = self.read(slot, s)
+            if reads[s] is None:
+                self.advance(1)
+                reads[s], level, excess = self.read(slot, s)
+            self.decisions.append((slot, s, trims[s], level, excess, reads[s]))
         return reads
 
     def search(self):
@@ -412,7 +456,8 @@ class Bench:
     # thresholds with the node floating on C_D
 
     def release(self):
-        """Tie open, so that from here on the node follows txp through C_D alone, as in data mode."""
+        """Ties open, so that from here on the node follows txp through C_D alone, as in data mode."""
+        self.change("tie_h", self.slot, 0.0)
         self.change("tie_l", self.slot, 0.0)
         self.advance(2 + self.slot % 2)
 
@@ -426,24 +471,43 @@ class Bench:
     def thresholds(self, codes, priors):
         """Each slicer's threshold at its code, all four found together from their priors {slicer:
         (centre, half width)}, one slot a slicer and round. txp sits near 1 in the N slots and near 0
-        in the P slots, as the own bit that picks the slicer, and a small offset on it aims the node."""
+        in the P slots, as the own bit that picks the slicer, and a small offset on it aims the node.
+        Each decision is read a slot later, before the slicer's next aim. The line's mean excess over
+        its DC level in the last KICK_ROUNDS rounds goes to self.kicks."""
+        if self.slot % 2:
+            raise BenchError(f"threshold rounds start in slot {self.slot}, which holds no phase-0 evaluation")
         brackets = {s: new_bracket(*priors[s]) for s in SLICERS}
         self.set_trims(codes)
         self.aiming.new_code()
-        for _ in range(ROUNDS):
+        first = len(self.decisions)
+        waiting = []
+        for count in range(ROUNDS * len(GROUP)):
+            s = GROUP[count % len(GROUP)]
+            slot = self.slot
+            now, step = self.aim(s, probe(brackets[s]))
+            self.advance(1)
+            if waiting:
+                self.judge(waiting.pop(), codes, brackets)
+            waiting.append((slot, s, now, step))
             if all(narrowed(b) for b in brackets.values()):
                 break
-            for s in GROUP:
-                slot = self.slot
-                if slot % 2 != int(s[1]):
-                    raise BenchError(f"slot {slot} holds no evaluation of slicer {s}")
-                now, step = self.aim(s, probe(brackets[s]))
-                self.advance(1)
-                reads, level = self.read(slot, s)
-                self.aiming.record(s, step, level - now)
-                self.decisions.append((slot, s, codes[s], level, reads))
-                brackets[s] = narrow(brackets[s], level, reads, f"slicer {s} at code {codes[s]}")
-        return {s: threshold(brackets[s], f"slicer {s} at code {codes[s]}") for s in SLICERS}
+        if not all(narrowed(b) for b in brackets.values()):
+            self.advance(1)
+            self.judge(waiting.pop(), codes, brackets)
+        self.advance(self.slot % 2)
+
+        found = {s: threshold(brackets[s], f"slicer {s} at code {codes[s]}") for s in SLICERS}
+        for s in SLICERS:
+            excesses = [d[4] for d in self.decisions[first:] if d[1] == s][-KICK_ROUNDS:]
+            self.kicks[s] = sum(excesses) / len(excesses)
+        return found
+
+    def judge(self, waiting, codes, brackets):
+        slot, s, now, step = waiting
+        reads, level, excess = self.read(slot, s)
+        self.aiming.record(s, step, level - now)
+        self.decisions.append((slot, s, codes[s], level, excess, reads))
+        brackets[s] = narrow(brackets[s], level, reads, f"slicer {s} at code {codes[s]}")
 
 
 def figures(codes, after, before):
@@ -456,7 +520,7 @@ def figures(codes, after, before):
     return out
 
 
-def prepare(env, name):
+def prepare(env, name, lines, ev_width, slots):
     """The run folder with the deck, the bond, the corner and cell includes and the parameters."""
     folder = os.path.join(env["dir"], name)
     os.makedirs(folder, exist_ok=True)
@@ -466,34 +530,98 @@ def prepare(env, name):
     with open(os.path.join(folder, "corner.spice"), "w") as out:
         out.write(f".include {env['header']}\n.include {env['netlist']}\n")
     with open(os.path.join(folder, "params.spice"), "w") as out:
-        out.write(parameters(env["vdd"], longest_run() * UI))
+        out.write(parameters(lines, ev_width, slots * UI))
     return folder
 
 
-def write_decisions(folder, decisions):
-    with open(os.path.join(folder, "decisions.txt"), "w") as out:
-        out.write("slot slicer code level_mv reads\n")
-        for slot, s, code, level, reads in decisions:
-            out.write(f"{slot} {s} {code} {level * 1e3:.3f} {int(reads)}\n")
+def write_decisions(folder, decisions, name="decisions.txt"):
+    with open(os.path.join(folder, name), "w") as out:
+        out.write("slot slicer code level_mv line_mv reads\n")
+        for slot, s, code, level, excess, reads in decisions:
+            out.write(f"{slot} {s} {code} {level * 1e3:.3f} {excess * 1e3:.3f} {int(reads)}\n")
 
 
-def run(env, polarity, spice=None):
-    folder = prepare(env, "offset")
-    spice = spice or Spice(folder)
-    bench = Bench(spice, env["vdd"], polarity)
+def session(env, name, lines, ev_width, slots, work, open_session=None):
+    """Runs work(bench) on a session of the deck in folder name. A time step that collapses runs it all
+    once more on the same circuit at lane's RETRY_RELTOL, as lane's decks do, booked in
+    lane.RETRIED. The kit's models cannot be loaded twice in one process, so the circuit stays."""
+    folder = prepare(env, name, lines, ev_width, slots)
+    spice = (open_session or Spice)(folder)
+    bench = Bench(spice, env["vdd"], POLARITY, lines)
     try:
         spice.load(os.path.join(folder, "deck.sp"))
+        try:
+            return work(bench)
+        except BenchError as e:
+            if not lane.COLLAPSE.search(str(e)):
+                raise
+            print(f"{name}: time step collapsed at {bench.slot} ns, run again at reltol {lane.RETRY_RELTOL:g}",
+                  file=sys.stderr)
+            lane.RETRIED.append(name)
+            write_decisions(folder, bench.decisions, "collapsed_decisions.txt")
+            bench.restart(lane.RETRY_RELTOL)
+            return work(bench)
+    finally:
+        write_decisions(folder, bench.decisions)
+        spice.close()
+        print(f"{name}: {bench.slot} ns simulated", file=sys.stderr)
+
+
+def run(env, polarity, open_session=None):
+    """The offset bench on one mismatch sample: codes, thresholds after and before trim."""
+    def work(bench):
+        bench.polarity = polarity
         codes = bench.search()
-        tied = {s: level for _, s, _, level, _ in bench.decisions}
+        tied = {d[1]: d[3] for d in bench.decisions}
         bench.release()
         after = bench.thresholds(codes, {s: (tied[s], WIDE if codes[s] & 31 == 31 else SPAN) for s in SLICERS})
         priors = {s: (after[s], SPAN + LSB_GUESS * (codes[s] & 31)) for s in SLICERS}
         before = bench.thresholds({s: 0 for s in SLICERS}, priors)
-    finally:
-        write_decisions(folder, bench.decisions)
-        spice.close()
-    print(f"offset bench: {bench.slot} ns simulated", file=sys.stderr)
-    return figures(codes, after, before)
+        return figures(codes, after, before)
+
+    slots = WARM_UP + TIE_SETTLE + 2 * SEARCH_STEPS * (STEP_SLOTS + 1) + 3 + 2 * len(GROUP) * ROUNDS
+    return session(env, "offset", bench_lines(env["vdd"]), EV_WIDTH, slots, work, open_session)
+
+
+# Trim tables of the model bench, without mismatch
+
+def prior(measured, trim):
+    """Centre and half width of the first bracket at a signed trim, from the thresholds measured at
+    other trims {signed trim: threshold}: a straight line through the two nearest measured magnitudes
+    of the same sign (code 0 belongs to both), or the nearest one alone. The N trims are not
+    monotonic near code 0, so the width grows with the step in magnitude as well as with the
+    line's reach."""
+    if not measured:
+        return 0.0, FIRST_REACH
+    side = [m for m in measured if m == 0 or (m > 0) == (trim > 0)] or list(measured)
+    nearest = sorted(side, key=lambda m: (abs(abs(m) - abs(trim)), abs(m)))
+    a = nearest[0]
+    step = abs(abs(trim) - abs(a))
+    centre = measured[a]
+    if len(nearest) > 1:
+        b = nearest[1]
+        centre += (measured[a] - measured[b]) / (abs(a) - abs(b)) * (abs(trim) - abs(a))
+    return centre, SPAN + max(abs(centre - measured[a]) * 0.3, LSB_GUESS * step / 2)
+
+
+def trim_thresholds(env, lines, ev_width, trims, open_session=None):
+    """Each slicer's threshold against its line before the evaluation edge, and the line's excess over
+    its DC level there, at every signed trim of trims, all four slicers on one trim at a time: two
+    dicts keyed (slicer, trim)."""
+    def work(bench):
+        found, kicks = {}, {}
+        bench.advance(WARM_UP)
+        bench.release()
+        for t in trims:
+            priors = {s: prior({m: found[s, m] for m in trims if (s, m) in found}, t) for s in SLICERS}
+            thresholds = bench.thresholds({s: lane.trim_code(t) for s in SLICERS}, priors)
+            for s in SLICERS:
+                found[s, t] = thresholds[s]
+                kicks[s, t] = bench.kicks[s]
+        return found, kicks
+
+    slots = WARM_UP + 3 + len(trims) * (len(GROUP) * ROUNDS + 2)
+    return session(env, "trims", lines, ev_width, slots, work, open_session)
 
 
 def main():

@@ -7,10 +7,10 @@ vvdd vdd 0 dc {vdd}
 iib vdd ib dc {ibias}
 
 * ladder stand-ins
-vrefh refh_s 0 dc {vdd/2 + half_echo}
+vrefh refh_s 0 dc {refh_dc}
 rrefh refh_s refh {ladder_r}
 xcrefh refh 0 cap_cmim w=25.8u l=25.8u           $ the ladder's 1 pF decoupling
-vrefl refl_s 0 dc {vdd/2 - half_echo}
+vrefl refl_s 0 dc {refl_dc}
 rrefl refl_s refl {ladder_r}
 xcrefl refl 0 cap_cmim w=25.8u l=25.8u
 vvmid vmid_s 0 dc {vdd/2}

@@ -16,10 +16,6 @@ import lane  # noqa: E402
 import offset  # noqa: E402
 
 
-def signed(code):
-    return -(code & 31) if code & 32 else code & 31
-
-
 def comparator_threshold(offset_v, lsb, code, polarity):
     """A stand-in slicer: its threshold moves by lsb a magnitude step, up where the sign raises it."""
     raises = ((code >> 5) ^ polarity) == 0
@@ -150,11 +146,16 @@ class Bisection(unittest.TestCase):
         collapsed = offset.narrow(bracket, 4.8e-3, True, "test")
         self.assertTrue(offset.narrowed(collapsed))
         self.assertAlmostEqual(offset.threshold(collapsed, "test"), 4.9e-3)
+
+        # a memory of 1.2 mV leaves the flip between the two, still to be narrowed
+        wide = offset.narrow(bracket, 3.8e-3, True, "test")
+        self.assertEqual(wide[:4], (3.8e-3, 5e-3, True, True))
+        self.assertFalse(offset.narrowed(wide))
         with self.assertRaises(lane.BenchError):
-            offset.narrow(bracket, 4e-3, True, "test")
+            offset.narrow(bracket, 5e-3 - offset.MEMORY - 0.1e-3, True, "test")
         bracket = offset.narrow(offset.new_bracket(0.0, 0.1), -5e-3, True, "test")
         with self.assertRaises(lane.BenchError):
-            offset.narrow(bracket, -4e-3, False, "test")
+            offset.narrow(bracket, -5e-3 + offset.MEMORY + 0.1e-3, False, "test")
 
     def test_garbled_prior_fails(self):
         for centre, reach in ((math.nan, 0.01), (0.0, 0.0), (0.0, math.inf)):
@@ -230,12 +231,20 @@ class FakeFrontEnd:
         self.q = {s: 0.0 for s in offset.SLICERS}
         self.anchor = None
         self.edges = []
+        self.options = []
+        self.collapse_at = None
+        self.collapsed = False
 
     def load(self, deck):
         if not os.path.isfile(deck):
             raise lane.BenchError(f"no deck {deck}")
 
     def command(self, text):
+        if self.collapsed:
+            raise lane.BenchError(f"ngspice failed on '{text}': Timestep too small")
+        if text.startswith("option "):
+            self.options.append(text)
+            return
         m = re.match(r"alter @v(\w+)\[pwl\] = \[ (.*) \]$", text)
         if not m or m.group(1) not in self.sources:
             raise lane.BenchError(f"stand-in: unknown command {text}")
@@ -244,6 +253,16 @@ class FakeFrontEnd:
 
     def breakpoint(self, time):
         pass
+
+    def restart(self, reltol):
+        self.collapsed = False
+        self.options.append(f"option reltol={reltol:g}")
+        self.time = []
+        self.vectors = {k: [] for k in self.vectors}
+        self.q = {s: 0.0 for s in offset.SLICERS}
+        self.anchor = None
+        self.edges = []
+        self.collapse_at = None
 
     def level(self, source, t):
         points = self.sources[source]
@@ -270,6 +289,10 @@ class FakeFrontEnd:
         return sum(int(self.level(f"t{slicer}_{b}", t) > self.vdd / 2) << b for b in range(6))
 
     def run_to(self, end):
+        if self.collapse_at is not None and end > self.collapse_at:
+            self.collapsed = True
+            raise lane.BenchError("ngspice failed on 'resume': doAnalyses: TRAN:  Timestep too small; "
+                                  f"time = {self.collapse_at:g}")
         t = self.time[-1] + self.STEP if self.time else 0.0
         while t <= end + 1e-18:
             t = min(t, end)
@@ -321,8 +344,7 @@ class WholeBench(unittest.TestCase):
         self.addCleanup(shutil.rmtree, self.folder)
 
     def run_bench(self, slicers, polarity=None, **fake):
-        front_end = FakeFrontEnd(1.2, slicers, **fake)
-        return offset.run(self.env, polarity or offset.POLARITY, front_end)
+        return offset.run(self.env, polarity or offset.POLARITY, lambda folder: FakeFrontEnd(1.2, slicers, **fake))
 
     def test_known_codes_and_thresholds(self):
         result = self.run_bench(self.SLICERS)
@@ -337,7 +359,9 @@ class WholeBench(unittest.TestCase):
         self.assertAlmostEqual(result["before_mv"], 90.3, delta=0.25)
         self.assertAlmostEqual(result["after_mv"], 28.3, delta=0.25)
         with open(os.path.join(self.folder, "offset", "params.spice")) as params:
-            self.assertIn(".param half_echo=0.265", params.read())
+            text = params.read()
+        self.assertIn(".param refh_dc=0.865\n", text)
+        self.assertIn(".param refl_dc=0.335\n", text)
 
     def test_polarity_of_the_p_kind(self):
         slicers = dict(self.SLICERS, p0=(4.2e-3, 2.5e-3, 1), p1=(-20.3e-3, 2e-3, 1))
@@ -361,14 +385,80 @@ class WholeBench(unittest.TestCase):
         with self.assertRaisesRegex(lane.BenchError, "threshold lies"):
             self.run_bench(dict(self.SLICERS, n1=(0.35, 1e-3, 0)))
 
+    def test_collapsed_time_step_runs_once_more(self):
+        sessions = []
+
+        def open_session(folder):
+            front_end = FakeFrontEnd(1.2, self.SLICERS)
+            front_end.collapse_at = 30e-9
+            sessions.append(front_end)
+            return front_end
+
+        saved = list(lane.RETRIED)
+        self.addCleanup(lambda: lane.RETRIED.__setitem__(slice(None), saved))
+        result = offset.run(self.env, offset.POLARITY, open_session)
+        self.assertEqual(len(sessions), 1)
+        self.assertEqual(sessions[0].options, [f"option reltol={lane.RETRY_RELTOL:g}"])
+        self.assertEqual(lane.RETRIED[-1], "offset")
+        self.assertAlmostEqual(result["before_n0_mv"], 10.3, delta=0.25)
+        self.assertTrue(os.path.isfile(os.path.join(self.folder, "offset", "collapsed_decisions.txt")))
+
+    def test_second_collapse_fails(self):
+        front_end = FakeFrontEnd(1.2, self.SLICERS)
+        front_end.collapse_at = 30e-9
+        restart = front_end.restart
+
+        def collapse_again(reltol):
+            restart(reltol)
+            front_end.collapse_at = 40e-9
+        front_end.restart = collapse_again
+        saved = list(lane.RETRIED)
+        self.addCleanup(lambda: lane.RETRIED.__setitem__(slice(None), saved))
+        with self.assertRaisesRegex(lane.BenchError, "Timestep too small"):
+            offset.run(self.env, offset.POLARITY, lambda folder: front_end)
+
     def test_decisions_are_written(self):
         self.run_bench(self.SLICERS)
         with open(os.path.join(self.folder, "offset", "decisions.txt")) as text:
             rows = text.read().splitlines()
-        self.assertEqual(rows[0], "slot slicer code level_mv reads")
-        self.assertTrue(rows[1].startswith("4 n0 0 -1.000 0"), rows[1])
-        self.assertTrue(rows[2].startswith("5 n1 0 -1.000 1"), rows[2])
+        self.assertEqual(rows[0], "slot slicer code level_mv line_mv reads")
+        self.assertEqual(rows[1], "4 n0 0 -1.000 0.000 0")
+        self.assertEqual(rows[2], "5 n1 0 -1.000 0.000 1")
         self.assertGreater(len(rows), 1 + 4 * offset.SEARCH_STEPS + 4 * 8)
+
+
+class TrimTables(unittest.TestCase):
+    SLICERS = {"n0": (8.3e-3, 2e-3, 0), "n1": (-4.6e-3, 1.4e-3, 0), "p0": (31.2e-3, 0.1e-3, 0),
+               "p1": (-12.7e-3, 0.15e-3, 0)}
+
+    def test_prior_from_the_nearest_trims(self):
+        self.assertEqual(offset.prior({}, 0), (0.0, offset.FIRST_REACH))
+        centre, reach = offset.prior({0: 2e-3}, 1)
+        self.assertAlmostEqual(centre, 2e-3)
+        self.assertAlmostEqual(reach, offset.SPAN + offset.LSB_GUESS / 2)
+        # 2 mV a step from 1 to 4, so 8 mV more at 8, of which 30 % widens the bracket
+        centre, reach = offset.prior({0: 2e-3, 1: 4e-3, 4: 10e-3}, 8)
+        self.assertAlmostEqual(centre, 18e-3)
+        self.assertAlmostEqual(reach, offset.SPAN + max(2.4e-3, offset.LSB_GUESS * 2))
+        # the other sign's trims stay out of it
+        centre, _ = offset.prior({0: 2e-3, 1: 4e-3, 4: 10e-3, -1: -1e-3}, -4)
+        self.assertAlmostEqual(centre, -10e-3)
+
+    def test_known_thresholds_and_kicks(self):
+        folder = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, folder)
+        saved = lane.spiceinit
+        lane.spiceinit = lambda folder: None
+        self.addCleanup(setattr, lane, "spiceinit", saved)
+        env = {"dir": folder, "header": "header.spice", "netlist": "cells.spice", "vdd": 1.2}
+        trims = lane.measured_trims()
+        found, kicks = offset.trim_thresholds(env, offset.bench_lines(1.2), 0.53e-9, trims,
+                                              lambda folder: FakeFrontEnd(1.2, self.SLICERS))
+        for s, (o, lsb, polarity) in self.SLICERS.items():
+            for t in trims:
+                expected = comparator_threshold(o, lsb, lane.trim_code(t), polarity)
+                self.assertAlmostEqual(found[s, t], expected, delta=0.25e-3, msg=(s, t))
+                self.assertAlmostEqual(kicks[s, t], 0.0)
 
 
 class Session(unittest.TestCase):
