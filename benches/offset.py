@@ -350,6 +350,7 @@ class Bench:
         self.start = {"txp": vdd, "tie_h": vdd, "tie_l": 0.0}
         self.start.update({f"t{s}_{bit}": 0.0 for s in SLICERS for bit in range(6)})
         self.levels = dict(self.start)
+        self.touched = set()
         self.slot = 0
         self.wave = {}
         self.decisions = []
@@ -357,11 +358,12 @@ class Bench:
         self.aiming = Aiming()
 
     def restart(self, reltol):
-        """Every bench source back to its start, and a new transient from the operating point."""
+        """Every bench source back to its start, and a new transient from the operating point. A
+        source that went back to its start level still holds the earlier level at time 0."""
         self.spice.restart(reltol)
-        for source, level in self.start.items():
-            if self.levels[source] != level:
-                self.spice.command(f"alter @v{source}[pwl] = [ 0 {level:.6f} ]")
+        for source in sorted(self.touched):
+            self.spice.command(f"alter @v{source}[pwl] = [ 0 {self.start[source]:.6f} ]")
+        self.touched = set()
         self.levels = dict(self.start)
         self.slot = 0
         self.wave = {}
@@ -382,6 +384,7 @@ class Bench:
         points = f"0 {old:.6f} {start:.6e} {old:.6f} {start + LOGIC_EDGE:.6e} {level:.6f}"
         self.spice.command(f"alter @v{source}[pwl] = [ {points} ]")
         self.levels[source] = level
+        self.touched.add(source)
 
     def set_trims(self, codes):
         for s, code in codes.items():

@@ -390,7 +390,7 @@ class WholeBench(unittest.TestCase):
 
         def open_session(folder):
             front_end = FakeFrontEnd(1.2, self.SLICERS)
-            front_end.collapse_at = 30e-9
+            front_end.collapse_at = 50e-9
             sessions.append(front_end)
             return front_end
 
@@ -400,7 +400,7 @@ class WholeBench(unittest.TestCase):
         self.assertEqual(len(sessions), 1)
         self.assertEqual(sessions[0].options, [f"option reltol={lane.RETRY_RELTOL:g}"])
         self.assertEqual(lane.RETRIED[-1], "offset")
-        self.assertAlmostEqual(result["before_n0_mv"], 10.3, delta=0.25)
+        self.assertEqual(result, self.run_bench(self.SLICERS))
         self.assertTrue(os.path.isfile(os.path.join(self.folder, "offset", "collapsed_decisions.txt")))
 
     def test_second_collapse_fails(self):
