@@ -26,15 +26,15 @@ SIGN = 5
 SEARCH_STEPS = 6
 
 # Threshold bisection. After trim the first bracket is the tied node's level at the slicer's last
-# search step +-SPAN, or +-WIDE where the search ended at magnitude 31. Before trim it is the
-# threshold after trim +-(SPAN + LSB_GUESS a code step). LIMIT keeps the node inside the rails.
+# search step +-SPAN; where the search ended at magnitude 31 it reaches from there to the rail that
+# the last decision points to. Before trim it is the threshold after trim +-(SPAN + LSB_GUESS a code
+# step). The node stays RAIL_MARGIN inside the rails.
 RESOLUTION = 0.5e-3
 MEMORY = 3e-3
 SPAN = 6e-3
-WIDE = 0.24
 LSB_GUESS = 2e-3
-LIMIT = 0.3
-ROUNDS = 16
+RAIL_MARGIN = 0.05
+ROUNDS = 20
 FIRST_REACH = 0.032         # the trim tables' first bracket, code 0 without mismatch
 KICK_ROUNDS = 2
 
@@ -106,66 +106,76 @@ def trim_search(decide, slicers, polarity):
     return trims
 
 
-# Threshold bisection on the node minus its line before the evaluation edge. A bracket is (low, high,
-# low tested, high tested, reach); an end not yet tested is the prior's guess. An untested end is
-# tried once the bracket has shrunk to it, and where the flip lies beyond it the bracket opens again
-# from there, twice as far.
+class Bracket:
+    """A threshold's bracket on the node minus its line before the evaluation edge. An end not yet
+    tested is the prior's guess. An untested end is tried once the bracket has shrunk to it, and
+    where the flip lies beyond it the bracket opens again from there, twice as far, and tries its
+    new end next (galloping), up to the floor or the ceiling, which keep the node inside the rails."""
 
-def new_bracket(centre, reach):
-    if not (math.isfinite(centre) and math.isfinite(reach) and reach > 0):
-        raise BenchError(f"no bracket of {reach!r} V about {centre!r} V")
-    return (max(centre - reach, -LIMIT), min(centre + reach, LIMIT), False, False, reach)
+    def __init__(self, low, high, floor, ceiling):
+        if not all(math.isfinite(v) for v in (low, high, floor, ceiling)) or floor >= ceiling:
+            raise BenchError(f"no bracket from {low!r} to {high!r} V within {floor!r} to {ceiling!r} V")
+        self.floor, self.ceiling = floor, ceiling
+        self.low, self.high = max(low, floor), min(high, ceiling)
+        if self.low >= self.high:
+            raise BenchError(f"the bracket from {low * 1e3:.1f} to {high * 1e3:.1f} mV lies beyond the rails")
+        self.low_tested = self.high_tested = False
+        self.reach = (self.high - self.low) / 2
+        self.galloping = False
 
+    def probe(self):
+        if self.galloping or self.high - self.low <= RESOLUTION:
+            if not self.high_tested:
+                return self.high
+            if not self.low_tested:
+                return self.low
+        return (self.low + self.high) / 2
 
-def probe(bracket):
-    low, high, low_tested, high_tested, _ = bracket
-    if high - low <= RESOLUTION:
-        if not high_tested:
-            return high
-        if not low_tested:
-            return low
-    return (low + high) / 2
+    def narrow(self, level, reads_one, what):
+        """One decision at level: a slicer that reads 1 has its threshold below level. The slicers
+        remember their last decisions by a millivolt or so, and at the slow corners a latch that is
+        not set in time keeps its last bit, so two decisions that disagree within MEMORY leave the
+        flip between them. Any further apart fail, and so does a flip beyond the rails."""
+        if reads_one:
+            if self.low_tested and level <= self.low:
+                if self.low - level > MEMORY:
+                    raise BenchError(f"{what}: reads 1 at {level * 1e3:.2f} mV but 0 at {self.low * 1e3:.2f} mV")
+                self.low, self.high, self.high_tested = level, self.low, True
+            elif not self.low_tested and level <= self.low + RESOLUTION:
+                if level <= self.floor + RESOLUTION:
+                    raise BenchError(f"{what}: threshold lies below {self.floor * 1e3:.0f} mV, the rail")
+                self.reach *= 2
+                self.low, self.high, self.high_tested = max(level - self.reach, self.floor), level, True
+                self.galloping = True
+            else:
+                self.high = min(self.high, level) if self.high_tested else level
+                self.high_tested = True
+                self.galloping = False
+            return
+        if self.high_tested and level >= self.high:
+            if level - self.high > MEMORY:
+                raise BenchError(f"{what}: reads 0 at {level * 1e3:.2f} mV but 1 at {self.high * 1e3:.2f} mV")
+            self.low, self.high, self.low_tested = self.high, level, True
+        elif not self.high_tested and level >= self.high - RESOLUTION:
+            if level >= self.ceiling - RESOLUTION:
+                raise BenchError(f"{what}: threshold lies above {self.ceiling * 1e3:.0f} mV, the rail")
+            self.reach *= 2
+            self.low, self.high, self.low_tested = level, min(level + self.reach, self.ceiling), True
+            self.galloping = True
+        else:
+            self.low = max(self.low, level) if self.low_tested else level
+            self.low_tested = True
+            self.galloping = False
 
+    def narrowed(self):
+        return self.low_tested and self.high_tested and self.high - self.low <= RESOLUTION
 
-def narrow(bracket, level, reads_one, what):
-    """The bracket after one decision at level: a slicer that reads 1 has its threshold below level.
-    The slicers remember their last decisions by a millivolt or so, and at the slow corners a latch
-    that is not set in time keeps its last bit, so two decisions that disagree within MEMORY leave
-    the flip between them. Any further apart fail, and so does a flip beyond LIMIT."""
-    low, high, low_tested, high_tested, reach = bracket
-    if reads_one:
-        if low_tested and level <= low:
-            if low - level > MEMORY:
-                raise BenchError(f"{what}: reads 1 at {level * 1e3:.2f} mV but 0 at {low * 1e3:.2f} mV")
-            return (level, low, True, True, reach)
-        if not low_tested and level <= low + RESOLUTION:
-            if level <= -LIMIT + RESOLUTION:
-                raise BenchError(f"{what}: threshold lies below {-LIMIT * 1e3:.0f} mV")
-            return (max(level - 2 * reach, -LIMIT), level, False, True, 2 * reach)
-        return (low, min(high, level) if high_tested else level, low_tested, True, reach)
-    if high_tested and level >= high:
-        if level - high > MEMORY:
-            raise BenchError(f"{what}: reads 0 at {level * 1e3:.2f} mV but 1 at {high * 1e3:.2f} mV")
-        return (high, level, True, True, reach)
-    if not high_tested and level >= high - RESOLUTION:
-        if level >= LIMIT - RESOLUTION:
-            raise BenchError(f"{what}: threshold lies above {LIMIT * 1e3:.0f} mV")
-        return (level, min(level + 2 * reach, LIMIT), True, False, 2 * reach)
-    return (max(low, level) if low_tested else level, high, True, high_tested, reach)
-
-
-def narrowed(bracket):
-    low, high, low_tested, high_tested, _ = bracket
-    return low_tested and high_tested and high - low <= RESOLUTION
-
-
-def threshold(bracket, what):
-    low, high, low_tested, high_tested, _ = bracket
-    if (not low_tested and low <= -LIMIT) or (not high_tested and high >= LIMIT):
-        raise BenchError(f"{what}: threshold lies beyond +-{LIMIT * 1e3:.0f} mV")
-    if not (low_tested and high_tested) or high - low > RESOLUTION:
-        raise BenchError(f"{what}: threshold only narrowed to {low * 1e3:.2f} to {high * 1e3:.2f} mV")
-    return (low + high) / 2
+    def threshold(self, what):
+        if (not self.low_tested and self.low <= self.floor) or (not self.high_tested and self.high >= self.ceiling):
+            raise BenchError(f"{what}: threshold lies beyond the rails")
+        if not self.narrowed():
+            raise BenchError(f"{what}: threshold only narrowed to {self.low * 1e3:.2f} to {self.high * 1e3:.2f} mV")
+        return (self.low + self.high) / 2
 
 
 def worst(thresholds):
@@ -471,15 +481,19 @@ class Bench:
         self.change("txp", self.slot, self.levels["txp"] + step)
         return now, step
 
+    def rails(self, kind):
+        """Floor and ceiling of the node less the kind's line."""
+        return RAIL_MARGIN - self.dc[kind], self.vdd - RAIL_MARGIN - self.dc[kind]
+
     def thresholds(self, codes, priors):
-        """Each slicer's threshold at its code, all four found together from their priors {slicer:
-        (centre, half width)}, one slot a slicer and round. txp sits near 1 in the N slots and near 0
+        """Each slicer's threshold at its code, all four found together from their first brackets
+        {slicer: (low, high)}, one slot a slicer and round. txp sits near 1 in the N slots and near 0
         in the P slots, as the own bit that picks the slicer, and a small offset on it aims the node.
         Each decision is read a slot later, before the slicer's next aim. The line's mean excess over
         its DC level in the last KICK_ROUNDS rounds goes to self.kicks."""
         if self.slot % 2:
             raise BenchError(f"threshold rounds start in slot {self.slot}, which holds no phase-0 evaluation")
-        brackets = {s: new_bracket(*priors[s]) for s in SLICERS}
+        brackets = {s: Bracket(*priors[s], *self.rails(s[0])) for s in SLICERS}
         self.set_trims(codes)
         self.aiming.new_code()
         first = len(self.decisions)
@@ -487,19 +501,19 @@ class Bench:
         for count in range(ROUNDS * len(GROUP)):
             s = GROUP[count % len(GROUP)]
             slot = self.slot
-            now, step = self.aim(s, probe(brackets[s]))
+            now, step = self.aim(s, brackets[s].probe())
             self.advance(1)
             if waiting:
                 self.judge(waiting.pop(), codes, brackets)
             waiting.append((slot, s, now, step))
-            if all(narrowed(b) for b in brackets.values()):
+            if all(b.narrowed() for b in brackets.values()):
                 break
-        if not all(narrowed(b) for b in brackets.values()):
+        if not all(b.narrowed() for b in brackets.values()):
             self.advance(1)
             self.judge(waiting.pop(), codes, brackets)
         self.advance(self.slot % 2)
 
-        found = {s: threshold(brackets[s], f"slicer {s} at code {codes[s]}") for s in SLICERS}
+        found = {s: brackets[s].threshold(f"slicer {s} at code {codes[s]}") for s in SLICERS}
         for s in SLICERS:
             excesses = [d[4] for d in self.decisions[first:] if d[1] == s][-KICK_ROUNDS:]
             self.kicks[s] = sum(excesses) / len(excesses)
@@ -510,7 +524,7 @@ class Bench:
         reads, level, excess = self.read(slot, s)
         self.aiming.record(s, step, level - now)
         self.decisions.append((slot, s, codes[s], level, excess, reads))
-        brackets[s] = narrow(brackets[s], level, reads, f"slicer {s} at code {codes[s]}")
+        brackets[s].narrow(level, reads, f"slicer {s} at code {codes[s]}")
 
 
 def figures(codes, after, before):
@@ -570,16 +584,26 @@ def session(env, name, lines, ev_width, slots, work, open_session=None):
         print(f"{name}: {bench.slot} ns simulated", file=sys.stderr)
 
 
+def after_trim(code, level, reads_one, rails):
+    """The first bracket after trim: the tied node's level at the slicer's last search step +-SPAN,
+    or, where the search ended at magnitude 31, from there to the rail that its decision points to."""
+    if code & 31 != 31:
+        return level - SPAN, level + SPAN
+    return (rails[0], level + SPAN) if reads_one else (level - SPAN, rails[1])
+
+
 def run(env, polarity, open_session=None):
     """The offset bench on one mismatch sample: codes, thresholds after and before trim."""
     def work(bench):
         bench.polarity = polarity
         codes = bench.search()
-        tied = {d[1]: d[3] for d in bench.decisions}
+        last = {d[1]: d for d in bench.decisions}
         bench.release()
-        after = bench.thresholds(codes, {s: (tied[s], WIDE if codes[s] & 31 == 31 else SPAN) for s in SLICERS})
-        priors = {s: (after[s], SPAN + LSB_GUESS * (codes[s] & 31)) for s in SLICERS}
-        before = bench.thresholds({s: 0 for s in SLICERS}, priors)
+        after = bench.thresholds(codes, {s: after_trim(codes[s], last[s][3], last[s][5], bench.rails(s[0]))
+                                         for s in SLICERS})
+        reach = {s: SPAN + LSB_GUESS * (codes[s] & 31) for s in SLICERS}
+        before = bench.thresholds({s: 0 for s in SLICERS}, {s: (after[s] - reach[s], after[s] + reach[s])
+                                                             for s in SLICERS})
         return figures(codes, after, before)
 
     slots = WARM_UP + TIE_SETTLE + 2 * SEARCH_STEPS * (STEP_SLOTS + 1) + 3 + 2 * len(GROUP) * ROUNDS
@@ -616,7 +640,10 @@ def trim_thresholds(env, lines, ev_width, trims, open_session=None):
         bench.advance(WARM_UP)
         bench.release()
         for t in trims:
-            priors = {s: prior({m: found[s, m] for m in trims if (s, m) in found}, t) for s in SLICERS}
+            priors = {}
+            for s in SLICERS:
+                centre, reach = prior({m: found[s, m] for m in trims if (s, m) in found}, t)
+                priors[s] = (centre - reach, centre + reach)
             thresholds = bench.thresholds({s: lane.trim_code(t) for s in SLICERS}, priors)
             for s in SLICERS:
                 found[s, t] = thresholds[s]

@@ -106,14 +106,16 @@ class SearchStepAgainstLogic(unittest.TestCase):
 
 
 class Bisection(unittest.TestCase):
-    def bisect(self, true, centre=0.0, reach=0.1, landing=0.0, rounds=offset.ROUNDS):
-        bracket = offset.new_bracket(centre, reach)
+    RAILS = (-0.3, 0.8)
+
+    def bisect(self, true, low=-0.1, high=0.1, landing=0.0, rounds=offset.ROUNDS):
+        bracket = offset.Bracket(low, high, *self.RAILS)
         for k in range(rounds):
-            if offset.narrowed(bracket):
-                return offset.threshold(bracket, "test"), k
-            level = offset.probe(bracket) + landing * (-1) ** k
-            bracket = offset.narrow(bracket, level, level > true, "test")
-        return offset.threshold(bracket, "test"), rounds
+            if bracket.narrowed():
+                return bracket.threshold("test"), k
+            level = bracket.probe() + landing * (-1) ** k
+            bracket.narrow(level, level > true, "test")
+        return bracket.threshold("test"), rounds
 
     def test_known_threshold_to_half_a_millivolt(self):
         for true in (7.3e-3, -41.7e-3, 0.0):
@@ -126,41 +128,59 @@ class Bisection(unittest.TestCase):
         self.assertAlmostEqual(found, 12.34e-3, delta=0.25e-3)
 
     def test_beyond_the_prior_opens_again(self):
-        found, rounds = self.bisect(31e-3, centre=0.0, reach=6e-3)
-        self.assertAlmostEqual(found, 31e-3, delta=0.25e-3)
-        found, _ = self.bisect(-31e-3, centre=0.0, reach=6e-3)
-        self.assertAlmostEqual(found, -31e-3, delta=0.25e-3)
+        for true in (31e-3, -31e-3, 0.52, -0.27):
+            found, _ = self.bisect(true, -6e-3, 6e-3, rounds=40)
+            self.assertAlmostEqual(found, true, delta=0.25e-3)
 
-    def test_threshold_beyond_the_limit_fails(self):
-        with self.assertRaises(lane.BenchError):
-            self.bisect(offset.LIMIT + 0.01, reach=0.2)
-        with self.assertRaises(lane.BenchError):
-            self.bisect(-offset.LIMIT - 0.01, reach=0.2)
+    def test_one_sided_prior_up_to_the_rail(self):
+        found, rounds = self.bisect(0.41, 5e-3, self.RAILS[1])
+        self.assertAlmostEqual(found, 0.41, delta=0.25e-3)
+        self.assertLessEqual(rounds, 11)
+
+    def test_threshold_beyond_the_rails_fails(self):
+        with self.assertRaisesRegex(lane.BenchError, "rail"):
+            self.bisect(self.RAILS[1] + 0.01, 0.5, 0.7, rounds=40)
+        with self.assertRaisesRegex(lane.BenchError, "rail"):
+            self.bisect(self.RAILS[0] - 0.01, -0.2, 0.0, rounds=40)
 
     def test_too_few_rounds_fails(self):
-        with self.assertRaises(lane.BenchError):
+        with self.assertRaisesRegex(lane.BenchError, "only narrowed"):
             self.bisect(7.3e-3, rounds=4)
 
     def test_decisions_against_each_other(self):
-        bracket = offset.narrow(offset.new_bracket(0.0, 0.1), 5e-3, False, "test")
-        collapsed = offset.narrow(bracket, 4.8e-3, True, "test")
-        self.assertTrue(offset.narrowed(collapsed))
-        self.assertAlmostEqual(offset.threshold(collapsed, "test"), 4.9e-3)
+        def after_zero_at_5_mv():
+            bracket = offset.Bracket(-0.1, 0.1, *self.RAILS)
+            bracket.narrow(5e-3, False, "test")
+            return bracket
+
+        bracket = after_zero_at_5_mv()
+        bracket.narrow(4.8e-3, True, "test")
+        self.assertTrue(bracket.narrowed())
+        self.assertAlmostEqual(bracket.threshold("test"), 4.9e-3)
 
         # a memory of 1.2 mV leaves the flip between the two, still to be narrowed
-        wide = offset.narrow(bracket, 3.8e-3, True, "test")
-        self.assertEqual(wide[:4], (3.8e-3, 5e-3, True, True))
-        self.assertFalse(offset.narrowed(wide))
+        bracket = after_zero_at_5_mv()
+        bracket.narrow(3.8e-3, True, "test")
+        self.assertEqual((bracket.low, bracket.high, bracket.low_tested, bracket.high_tested),
+                         (3.8e-3, 5e-3, True, True))
+        self.assertFalse(bracket.narrowed())
         with self.assertRaises(lane.BenchError):
-            offset.narrow(bracket, 5e-3 - offset.MEMORY - 0.1e-3, True, "test")
-        bracket = offset.narrow(offset.new_bracket(0.0, 0.1), -5e-3, True, "test")
+            after_zero_at_5_mv().narrow(5e-3 - offset.MEMORY - 0.1e-3, True, "test")
+        bracket = offset.Bracket(-0.1, 0.1, *self.RAILS)
+        bracket.narrow(-5e-3, True, "test")
         with self.assertRaises(lane.BenchError):
-            offset.narrow(bracket, -5e-3 + offset.MEMORY + 0.1e-3, False, "test")
+            bracket.narrow(-5e-3 + offset.MEMORY + 0.1e-3, False, "test")
 
     def test_garbled_prior_fails(self):
-        for centre, reach in ((math.nan, 0.01), (0.0, 0.0), (0.0, math.inf)):
+        for low, high in ((math.nan, 0.01), (0.01, 0.01), (0.0, math.inf), (0.9, 1.0)):
             with self.assertRaises(lane.BenchError):
-                offset.new_bracket(centre, reach)
+                offset.Bracket(low, high, *self.RAILS)
+
+    def test_first_bracket_after_trim(self):
+        rails = (-0.8, 0.3)
+        self.assertEqual(offset.after_trim(37, -4e-3, True, rails), (-4e-3 - offset.SPAN, -4e-3 + offset.SPAN))
+        self.assertEqual(offset.after_trim(63, 2e-3, False, rails), (2e-3 - offset.SPAN, 0.3))
+        self.assertEqual(offset.after_trim(31, 2e-3, True, rails), (-0.8, 2e-3 + offset.SPAN))
 
 
 class Worst(unittest.TestCase):
@@ -381,9 +401,9 @@ class WholeBench(unittest.TestCase):
         with self.assertRaisesRegex(lane.BenchError, "finite"):
             self.run_bench(self.SLICERS, garble={"pad": math.nan})
 
-    def test_threshold_beyond_the_limit_fails(self):
-        with self.assertRaisesRegex(lane.BenchError, "threshold lies"):
-            self.run_bench(dict(self.SLICERS, n1=(0.35, 1e-3, 0)))
+    def test_threshold_beyond_the_rails_fails(self):
+        with self.assertRaisesRegex(lane.BenchError, "rail"):
+            self.run_bench(dict(self.SLICERS, n1=(0.32, 1e-3, 0)))
 
     def test_collapsed_time_step_runs_once_more(self):
         sessions = []

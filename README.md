@@ -92,8 +92,8 @@ included.
 
 The plot is made by `tools/plot_lane.py` from the tt lane of the run above.
 
-Not built yet, and listed in `signoff/pending`: a P slicer that can be trimmed and the mismatch
-offset bench, the drawn front end and its layout fault, and the OpenROAD flow for the logic.
+Not built yet, and listed in `signoff/pending`: a P slicer that can be trimmed, the drawn front end
+and its layout fault, and the OpenROAD flow for the logic.
 
 ## Sign-off
 
@@ -103,7 +103,7 @@ it). It runs the project's benches at the corners of the locked limits file
 line, is signed off. Rows that are not met yet, and parts that are not built yet, stand in
 `signoff/pending` with their reason.
 
-`signoff/lane.toml` (kind models) lists the eleven leaf blocks and five command benches:
+`signoff/lane.toml` (kind models) lists the eleven leaf blocks and six command benches:
 
 | Bench | What it runs |
 |---|---|
@@ -112,6 +112,7 @@ line, is signed off. Rows that are not met yet, and parts that are not built yet
 | logic | `tests/logic/run_bench.sh` (no corners): the logic bench around the link model on the cases in `tests/cases`, and the Icarus reset test. |
 | frontend | `benches/lane.py frontend`: the front end alone, its node tied to RefH, then RefL, then RefH again, and read 40 ns after each tie closes. |
 | ladder | `benches/lane.py ladder`: the reference ladder alone, the levels of all 64 codes, one LSB's settling across the MSB, and vmid. |
+| offset | `benches/offset.py`, once for each mismatch sample at tt: the front end alone in one ngspice session through its shared library (`benches/offset.spice`). The logic's six-step trim search runs on the four slicers through the tie switch, the N slicers tied to RefH with txp at 1, then the P slicers tied to RefL with txp at 0. Each slicer's threshold is then bisected to 0.5 mV at its final code and at code 0, with the node floating on C_D and txp aiming it. It prints after_mv and before_mv (worst of the four) and each slicer's thresholds and code. |
 
 The lane bench also prints an eye budget (design review L4). It takes the far step of a node
 without the slice and subtracts, in mV, the slice, each neighbour's settled crosstalk, the
