@@ -107,7 +107,7 @@ def simulate(env, name, body, expect, shunt=True):
 
     # The front end's trim switches leave the nodes between them floating while off. Without 10 Tohm
     # from every node to ground the offset decks stop at tt with a time step too small at the
-    # reference line, where a trim bit changes. The lane powers up from zero and runs without it.
+    # reference line, where a trim bit changes, and the lane has no operating point at some corners.
     spiceinit(folder)
     options = ".options klu rshunt=1e13" if shunt else ".options klu"
 
@@ -296,16 +296,13 @@ def clock_pair(name_p, name_n, vdd, start, supply="vddb"):
     ])
 
 
-def logic_pwl(net, times_levels, vdd, edge=50e-12, resistance=200, ramp=0.0):
-    """A digital bench input: PWL through a source resistance. times_levels: [(t, 0|1), ...], first at 0.
-    With ramp, the input starts at 0 and reaches its first level at ramp, with the supplies."""
+def logic_pwl(net, times_levels, vdd, edge=50e-12, resistance=200):
+    """A digital bench input: PWL through a source resistance. times_levels: [(t, 0|1), ...], first at 0."""
     level = times_levels[0][1]
-    points = [(0.0, 0.0), (ramp, level * vdd)] if ramp > 0 else [(0.0, level * vdd)]
+    points = [(0.0, level * vdd)]
     for t, lv in times_levels[1:]:
         if lv == level:
             continue
-        if ramp > 0 and t <= ramp:
-            raise BenchError(f"{net} changes at {t:.4g} s, before the supplies are up at {ramp:.4g} s")
         points.append((t, level * vdd))
         points.append((t + edge, lv * vdd))
         level = lv
@@ -1707,16 +1704,15 @@ def lane_codes(trained):
 
 # Transistor lane
 
-# Power-up. The supplies, the bench bias and every logic input rise from 0 over RAMP with reset
-# asserted, so the transient starts from an operating point with everything at 0. The ladder's
-# decoupling then needs up to 146 ns (ss_cold) to come within 0.5 mV through the 15 kohm string,
-# so reset is held POWER_UP longer than the lane needs once its clocks run, and every later time
-# moves with it. The bench clock runs from the start, as a chip's reference clock would.
-RAMP = 2e-9
-POWER_UP = 100e-9
-T_RST = {"l": POWER_UP + 3.5e-9, "r": POWER_UP + 13.5e-9}     # between two die-clock rising edges
+# Start-up. The lane starts from its operating point with the supplies up, reset asserted on both
+# dies and both nodes tied to RefL at the restore code, so the ladder's decoupling is at its level
+# from the start. Powering up from zero instead took the first 100 ns of the lane, because the
+# decoupling needs up to 146 ns (ss_cold) to come within 0.5 mV through the 15 kohm string. The
+# bench clock starts 0.5 ns in, as a chip's reference clock would run during reset.
+RAMP = 2e-9     # the transmit reset deck's supply ramp
+T_RST = {"l": 3.5e-9, "r": 13.5e-9}     # between two die-clock rising edges
 DATA_AFTER = 1.2e-9     # the logic's registers change this long after ck250 rises
-T_RELEASE = POWER_UP + 45e-9       # tie switch opens
+T_RELEASE = 45e-9       # tie switch opens
 T_REFL = T_RELEASE + 1e-9    # RefL code steps from the restore code to the trained code
 T_PRBS = T_RELEASE + 3e-9    # first ck250 rising edge on or after this carries PRBS7
 T_COMPARE = T_PRBS + 25e-9   # pipelines full; bits and eye are judged from here
@@ -1737,21 +1733,21 @@ def lane_deck(env, ch, codes):
     lines = [includes(), f".include {os.path.join(ROOT, 'benches/die.spice')}",
              f".include {os.path.join(ROOT, 'benches/lane.spice')}",
              f".param cnode={ch['cnode']:.5g}"]
-    lines += [f"v{n} {n} 0 pwl(0 0 {RAMP:.4e} {level:.6g})"
+    lines += [f"v{n} {n} 0 dc {level:.6g}"
               for n, level in (("vddl", vdd), ("vddr", vdd), ("vddb", vdd), ("vmidb", vdd / 2))]
     lines.append(clock_pair("ckl", "ckbl", vdd, 0.5e-9))
 
     def pin(net, level):
-        return logic_pwl(net, [(0.0, level)], vdd, resistance=1000, ramp=RAMP)
+        return static_pin(net, level, vdd)
 
     def bias(net, current):
-        return f"i{net} vddb {net} pwl(0 0 {RAMP:.4e} {current:.6g})"
+        return f"i{net} vddb {net} dc {current:.6g}"
 
     sent = {}
     for side in "lr":
         shift = 0.0 if side == "l" else ch["clock_delay"]
         p = f"{side}_"
-        lines.append(logic_pwl(p + "rst", [(0.0, 1), (T_RST[side] + shift, 0)], vdd, ramp=RAMP))
+        lines.append(logic_pwl(p + "rst", [(0.0, 1), (T_RST[side] + shift, 0)], vdd))
 
         # ck250 rises on the first die-clock rising edge after reset, then every 4 ns
         first = T_RST[side] + shift + PERIOD / 2 + ch["divider"]
@@ -1765,17 +1761,17 @@ def lane_deck(env, ch, codes):
             tl = [(0.0, 0)]
             for k in range(word, words):
                 tl.append((first + 2 * PERIOD * k + DATA_AFTER, bits[4 * (k - word) + j]))
-            lines.append(logic_pwl(p + f"d{j}", tl, vdd, ramp=RAMP))
+            lines.append(logic_pwl(p + f"d{j}", tl, vdd))
 
         # start-up: node tied to the RefL line at the restore code, then released
-        lines.append(logic_pwl(p + "tie_l", [(0.0, 1), (T_RELEASE, 0)], vdd, ramp=RAMP))
+        lines.append(logic_pwl(p + "tie_l", [(0.0, 1), (T_RELEASE, 0)], vdd))
         lines.append(pin(p + "tie_h", 0))
         lines.append(pin(p + "fast", 0))
         restore = bits_of(codes["restore_code"], 6)
         refh, refl = bits_of(codes[f"refh_code_{side}"], 6), bits_of(codes[f"refl_code_{side}"], 6)
         for i in range(6):
             lines.append(pin(p + f"rh{i}", refh[i]))
-            lines.append(logic_pwl(p + f"rl{i}", [(0.0, restore[i]), (T_REFL, refl[i])], vdd, ramp=RAMP))
+            lines.append(logic_pwl(p + f"rl{i}", [(0.0, restore[i]), (T_REFL, refl[i])], vdd))
         delay = bits_of(codes[f"delay_code_{side}"], 4)
         for i in range(4):
             lines.append(pin(p + f"c{i}", delay[i]))
@@ -1797,7 +1793,7 @@ def lane_deck(env, ch, codes):
                 tl.append((t, abits[k]))
                 k += 1
                 t += UI
-            lines.append(logic_pwl(p + agg, tl, vdd, ramp=RAMP))
+            lines.append(logic_pwl(p + agg, tl, vdd))
     lines.append(bias("r_ibias_ck", IBIAS["ck"]))
 
     rx = " ".join(f"v({s}_{n})" for s in "lr" for n in
@@ -1946,9 +1942,64 @@ def margin_error_pct(model, transistors):
     return abs(model - transistors) / transistors * 100
 
 
+def operating_point(text, needed=("padl", "padr")):
+    """Node voltages from ngspice's 'print all' after an operating point. Device-internal nodes and
+    branch currents (names with a #) are left out."""
+    nodes = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        name, equals, value = line.partition("=")
+        name = name.strip()
+        try:
+            level = float(value)
+        except ValueError:
+            level = math.nan
+        if not equals or not name or not math.isfinite(level):
+            raise BenchError(f"operating point line not understood: {line.strip()}")
+        if "#" not in name:
+            nodes[name] = level
+    missing = [n for n in needed if n not in nodes]
+    if missing:
+        raise BenchError("the operating point holds no " + ", ".join(missing))
+    return nodes
+
+
+# KLU's gmin and source stepping fail on the lane's operating point at tt, while the sparse solver
+# finds it at every corner with 10 Tohm from every node to ground, in about 25 s of CPU. The lane
+# therefore solves it once with the sparse solver and starts KLU's Newton iteration there.
+OPERATING_POINT_SOLVERS = ("sparse", "klu")
+
+
+def lane_nodesets(env, body):
+    """Every node's level at the lane's operating point, as nodesets for the transient run, from the
+    first solver that finds it."""
+    failures = []
+    for solver in OPERATING_POINT_SOLVERS:
+        deck = body[:body.index(".control")] + "\n".join([
+            f".options {solver}",
+            ".control",
+            "op",
+            "print all > operating_point.txt",
+            ".endc",
+        ])
+        try:
+            _, folder = simulate(env, f"lane_op_{solver}", deck, [])
+        except BenchError as e:
+            failures.append(str(e))
+            continue
+        path = os.path.join(folder, "operating_point.txt")
+        if not os.path.isfile(path):
+            raise BenchError(f"the lane's operating point run wrote no {path}")
+        with open(path) as text:
+            nodes = operating_point(text.read())
+        return "\n".join(f".nodeset v({name})={level:.9g}" for name, level in nodes.items())
+    raise BenchError("no solver found the lane's operating point: " + " / ".join(failures))
+
+
 def run_lane(env, ch, codes):
     body, sent = lane_deck(env, ch, codes)
-    _, folder = simulate(env, "lane", body, [], shunt=False)
+    _, folder = simulate(env, "lane", lane_nodesets(env, body) + "\n" + body, [])
     for side, bits in sent.items():
         with open(os.path.join(folder, f"sent_{side}.txt"), "w") as out:
             out.write("".join(str(b) for b in bits) + "\n")

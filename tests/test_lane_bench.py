@@ -1827,45 +1827,43 @@ class LaneDeck(unittest.TestCase):
             codes.update({f"trim_{s}_{side}": 33 for s in lane.SLICERS})
         return lane.lane_deck({"vdd": self.VDD}, ch, codes)[0]
 
-    def test_supplies_and_bias_ramp_from_zero(self):
+    def test_supplies_and_bias_held_from_the_start(self):
         deck = self.deck()
         for name, level in (("vvddl", self.VDD), ("vvddr", self.VDD), ("vvddb", self.VDD), ("vvmidb", self.VDD / 2),
                             ("il_ibias_fe", 1e-6), ("ir_ibias_fe", 1e-6), ("il_ibias_dl", 20e-6),
                             ("ir_ibias_dl", 20e-6), ("ir_ibias_ck", 20e-6)):
-            points = source_values(deck, name)
-            self.assertEqual(points[0], (0.0, 0.0), name)
-            self.assertAlmostEqual(points[1][0], lane.RAMP, delta=1e-15)
-            self.assertAlmostEqual(points[1][1], level, delta=level * 1e-4, msg=name)
-            self.assertEqual(len(points), 2, name)
+            line = next(l for l in deck.splitlines() if l.startswith(name + " "))
+            self.assertAlmostEqual(float(line.split(" dc ")[1]), level, delta=level * 1e-4, msg=name)
 
-    def test_every_input_starts_at_zero(self):
-        deck = self.deck()
-        sources = [l.split()[0] for l in deck.splitlines() if l[:1] in "vi" and " pwl(" in l]
-        self.assertGreater(len(sources), 100)
-        for name in sources:
-            self.assertEqual(source_values(deck, name)[0], (0.0, 0.0), name)
-        held = [l for l in deck.splitlines() if l[:1] in "vi" and " dc " in l]
-        self.assertEqual(held, [])
-
-    def test_static_pins_reach_their_code_with_the_supply(self):
+    def test_static_pins_at_their_code_from_the_start(self):
         deck = self.deck()
         for name, level in (("vl_rh0_src", 1), ("vl_rh1_src", 1), ("vl_rh2_src", 1), ("vl_rh5_src", 0),
                             ("vr_tn0_0_src", 1), ("vr_tn0_5_src", 1), ("vr_tn0_1_src", 0), ("vl_c0_src", 1),
                             ("vl_c1_src", 0), ("vl_tie_h_src", 0), ("vr_fast_src", 0)):
-            self.assertEqual(source_values(deck, name), [(0.0, 0.0), (lane.RAMP, level * self.VDD)], name)
+            line = next(l for l in deck.splitlines() if l.startswith(name + " "))
+            self.assertEqual(float(line.split(" dc ")[1]), level * self.VDD, name)
+            net = name[1:-4]
+            self.assertIn(f"\nr{net}_src {net}_s {net} 1k\n", deck)
 
-    def test_reset_and_tie_held_from_the_ramp(self):
+    def test_reset_and_tie_held_from_the_start(self):
         deck = self.deck()
         for name, release in (("vl_rst_src", lane.T_RST["l"]), ("vr_rst_src", lane.T_RST["r"] + self.CLOCK_DELAY),
                               ("vl_tie_l_src", lane.T_RELEASE), ("vr_tie_l_src", lane.T_RELEASE)):
             points = source_values(deck, name)
-            self.assertEqual(level_at(points, lane.RAMP), self.VDD, name)
+            self.assertEqual(points[0], (0.0, self.VDD), name)
             self.assertEqual(level_at(points, release - 1e-12), self.VDD, name)
             self.assertEqual(level_at(points, release + 60e-12), 0.0, name)
-            self.assertEqual(len(points), 4, name)
+            self.assertEqual(len(points), 3, name)
 
-    def test_reset_held_through_the_power_up(self):
-        self.assertTrue(lane.RAMP < lane.POWER_UP < lane.T_RST["l"] < lane.T_RST["r"] < lane.T_RELEASE)
+    def test_restore_code_then_the_trained_code(self):
+        deck = self.deck()
+        for bit, restore, trained in ((0, 0, 0), (1, 1, 1), (3, 0, 0), (4, 1, 1), (5, 1, 0)):
+            points = source_values(deck, f"vl_rl{bit}_src")
+            self.assertEqual(points[0], (0.0, restore * self.VDD), bit)
+            self.assertEqual(level_at(points, lane.T_REFL + 60e-12), trained * self.VDD, bit)
+
+    def test_reset_released_after_the_clock_starts(self):
+        self.assertTrue(0.5e-9 < lane.T_RST["l"] < lane.T_RST["r"] < lane.T_RELEASE)
         self.assertAlmostEqual(lane.T_RELEASE - lane.T_RST["l"], 41.5e-9, delta=1e-15)
 
     def test_data_waits_for_the_release(self):
@@ -1875,9 +1873,9 @@ class LaneDeck(unittest.TestCase):
             self.assertEqual(max(v for t, v in points if t <= lane.T_RELEASE), 0.0, name)
             self.assertEqual(max(v for t, v in points), self.VDD, name)
 
-    def test_transient_from_zero_without_help(self):
+    def test_transient_from_the_operating_point(self):
         deck = self.deck()
-        for word in (".nodeset", "rshunt", "uic", ".ic ", "sparse"):
+        for word in (".nodeset", "uic", ".ic ", "sparse"):
             self.assertNotIn(word, deck)
         runs = [l for l in deck.splitlines() if l.startswith("tran ")]
         self.assertEqual(runs, [f"tran 20p {lane.T_STOP:.4e} 0 50p"])
@@ -1903,16 +1901,51 @@ class LaneDeck(unittest.TestCase):
             with self.assertRaises(lane.BenchError):
                 lane.lane_control("20p 1e-8", files)
 
-    def test_pwl_ramp_known_answer(self):
-        pwl = lane.logic_pwl("rst", [(0.0, 1), (5e-9, 0)], 1.2, ramp=2e-9).splitlines()[0]
-        self.assertEqual(pwl, "vrst_src rst_s 0 pwl(0.0000e+00 0 2.0000e-09 1.2 5.0000e-09 1.2 5.0500e-09 0)")
-        pwl = lane.logic_pwl("d0", [(0.0, 0), (1e-9, 0), (3e-9, 1)], 1.2, ramp=2e-9).splitlines()[0]
-        self.assertIn("pwl(0.0000e+00 0 2.0000e-09 0 3.0000e-09 0 3.0500e-09 1.2)", pwl)
+    def test_pwl_known_answer(self):
+        pwl = lane.logic_pwl("rst", [(0.0, 1), (5e-9, 0)], 1.2).splitlines()[0]
+        self.assertEqual(pwl, "vrst_src rst_s 0 pwl(0.0000e+00 1.2 5.0000e-09 1.2 5.0500e-09 0)")
+        pwl = lane.logic_pwl("d0", [(0.0, 0), (1e-9, 0), (3e-9, 1)], 1.2).splitlines()[0]
+        self.assertIn("pwl(0.0000e+00 0 3.0000e-09 0 3.0500e-09 1.2)", pwl)
 
-    def test_change_during_the_ramp_fails(self):
-        for t in (1e-9, 2e-9):
+
+class LaneOperatingPoint(FakeSimulator):
+    """The lane's operating point from the first solver that finds it, as nodesets."""
+
+    def setUp(self):
+        super().setUp()
+        self.fail = set()
+        self.text = "padl = 2.61e-01\npadr = 2.61e-01\nxl.refh = 8.69e-01\nvvddl#branch = -1e-3\n"
+
+    def results(self, name, body, folder):
+        if name in self.fail:
+            raise lane.BenchError(f"{name}: ngspice failed")
+        write(folder, "operating_point.txt", self.text)
+        return {}
+
+    BODY = "* lane\nvvddl vddl 0 dc 1.2\n.control\ntran 20p 1e-7\n.endc"
+
+    def test_sparse_first(self):
+        nodesets = lane.lane_nodesets({}, self.BODY)
+        self.assertEqual(nodesets.splitlines(), [".nodeset v(padl)=0.261", ".nodeset v(padr)=0.261",
+                                                 ".nodeset v(xl.refh)=0.869"])
+        self.assertEqual(list(self.decks), ["lane_op_sparse"])
+        deck = self.decks["lane_op_sparse"]
+        self.assertIn(".options sparse\n.control\nop\n", deck)
+        self.assertNotIn("tran", deck)
+
+    def test_klu_when_sparse_fails_and_neither(self):
+        self.fail = {"lane_op_sparse"}
+        self.assertIn(".nodeset v(padl)=0.261", lane.lane_nodesets({}, self.BODY))
+        self.assertEqual(list(self.decks), ["lane_op_sparse", "lane_op_klu"])
+        self.fail = {"lane_op_sparse", "lane_op_klu"}
+        with self.assertRaisesRegex(lane.BenchError, "no solver found"):
+            lane.lane_nodesets({}, self.BODY)
+
+    def test_garbled_or_incomplete_operating_point_fails(self):
+        for text in ("padl = 0.26\npadr = x\n", "padl 0.26\npadr = 0.26\n", "padr = 0.26\n"):
+            self.text = text
             with self.assertRaises(lane.BenchError):
-                lane.logic_pwl("rst", [(0.0, 1), (t, 0)], 1.2, ramp=2e-9)
+                lane.lane_nodesets({}, self.BODY)
 
 
 class Simulate(Folder):
