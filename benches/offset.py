@@ -36,6 +36,8 @@ LSB_GUESS = 2e-3
 RAIL_MARGIN = 0.05
 ROUNDS = 20
 FIRST_REACH = 0.032         # the trim tables' first bracket, code 0 without mismatch
+TABLE_SPAN = 7e-3
+TABLE_SHARE = 0.6           # of the extrapolated move, widening the trim tables' brackets
 KICK_ROUNDS = 2
 
 # Bench timing. A slot is one UI and holds one evaluation edge, phase 0 in even slots. Trims, ties and
@@ -628,7 +630,7 @@ def prior(measured, trim):
     if len(nearest) > 1:
         b = nearest[1]
         centre += (measured[a] - measured[b]) / (abs(a) - abs(b)) * (abs(trim) - abs(a))
-    return centre, SPAN + max(abs(centre - measured[a]) * 0.3, LSB_GUESS * step / 2)
+    return centre, TABLE_SPAN + max(abs(centre - measured[a]) * TABLE_SHARE, LSB_GUESS * step / 2)
 
 
 def trim_thresholds(env, lines, ev_width, trims, open_session=None):

@@ -199,6 +199,20 @@ Tie switch size and what the slice adds to the node
    20 ns at ss_cold. The tie switch junctions are most of the 6.6 to 7.9 fF the slice adds to the
    node beyond the slicer inputs, against 4 fF budgeted (about 1 mV of eye). Open.
 
+Tied node below RefH
+   In the offset bench's search the node, tied to RefH, sits 3 to 14 mV below the line as the N
+   slicers' evaluation edges start, at their last search step (20 samples at tt). Every evaluation
+   kicks the node and the line, and the node follows the line only through the tie switch. The
+   logic trims each N slicer to flip there, so with the node floating on C_D, as under data, the
+   trimmed N slicers read -1.7 to -11.4 mV. At the RefL tie the node sits 0.6 mV below the line at
+   code 0 and 6 to 8 mV above it where the P search ends at magnitude 31. Open.
+
+P slicer beyond the rails
+   Over 20 samples at tt the double-tail P slicers' thresholds lie up to 290 mV from RefL, and in
+   two samples one lies beyond what the node reaches inside the rails, so the offset bench stops
+   there. Their trims move them by a few mV, at times the wrong way (sample 3, p0: -162.3 mV at
+   code 0, -170.3 mV at +31). Open with the P slicer (design review L2).
+
 Clocking
 --------
 
@@ -287,6 +301,41 @@ Maximum time step
    ngspice limits the time step to the print step, so a 5 ps print step made a block bench three
    times slower than 20 ps for a 1.5 ps change in latency. The lane deck prints at 20 ps.
 
+Offset bench on the shared library
+   The logic's search needs each decision before it sets the next trim, so the offset bench runs
+   one ngspice session inside its own process through libngspice. It stops the transient at every
+   slot, alters the bench sources and resumes. The kit's models cannot be loaded a second time in
+   one process, so a run whose time step collapses starts again on the same circuit, with every
+   altered source set back to its start.
+
+Trim change in the tied search
+   After a trim change the line's kick moves, and the tied node lags the line: the first
+   evaluation after a change from code 0 to 48 saw the node 4.7 mV off its settled level, the
+   second 0.8 mV and the third 0.17 mV. The logic waits some 50 ns, so each search step of the bench
+   reads the evaluations 1.3 and 2.3 ns after its change and lets the first one go.
+
+Node drive for thresholds
+   With the node driven from a bench source through 100 ohm, the N slicers' thresholds sat 2 to
+   6 mV from those with the node floating on C_D (sample 1, n0 at code 0: -8.75 against -4.1 mV;
+   tt without mismatch, n0 at -16: -30.4 against -24.5 mV), and only the floating node agreed with
+   the tied search's own decisions. Both the offset bench and the trim tables leave the node
+   floating and aim it with txp, which moves it as the own bit does.
+
+Slicer memory
+   Decisions at one node level depend on what the slicer decided before, by up to about 1 mV for
+   the N slicers at tt, and at ss_cold a latch that is not set within the pulse keeps its last bit
+   (design review V5). The bisection lets two decisions disagree by up to 3 mV and narrows between
+   them. The double-tail P slicers' thresholds move by up to 3 mV with the order of the probes
+   alone (sample 1, p0 after trim: 58.6 and 61.4 mV in two runs), and at code -31 the N slicer n0's
+   moved by 16 mV between three runs of the trim tables at tt and at ss_cold. A trim switch that is
+   off leaves the node behind it floating, and what it holds depends on the codes before.
+
+Time step at node ib
+   The trim-table session at tt without mismatch stopped at 24.5 ns with a time step too small at
+   node ib. With rshunt at 1e12 or 1e14 the same run went through, and 100 fF on ib did not help.
+   As with the slicer decks before, the session then runs again at reltol 5e-4; sample 11 of the
+   offset bench did so as well.
+
 Logic and link model
 --------------------
 
@@ -304,10 +353,14 @@ N trim at small codes
 
 Reference kick in the offset tables
    The slicers kick their reference line at every evaluation, and the trim devices make the kick
-   grow with the code (RefH 9.4 mV above its DC level at trim 0 and about 20 mV at 31, tt). Each
-   threshold is therefore measured against the line at the evaluation edge, and a second deck with
-   each trim held longer adds back the settled kick, so the offset tables are relative to the
-   line's DC level.
+   grow with the code (RefH about 9 mV above its DC level at code 0 and 16 to 21 mV at the ends,
+   tt). Each threshold is measured against the line as the evaluation edge starts, with the trim
+   held for some 25 ns, and the line's level there over the last two rounds is added back, so the
+   offset tables are relative to the line's DC level. The first tables came from decks that changed
+   every slicer's trim each 4 ns, read the next edge 0.3 ns later and drove the node through
+   100 ohm. Against the tables with each trim held and the node floating, their N entries differ by
+   up to 10 mV at +31 and 14 mV at -31 (tt), and by 8 mV at +31 and -16 (ss_cold); the P entries
+   and the kicks agree within 2 mV.
 
 Restore code without the neighbours
    With the restore code at vmid - (a+b)V/2, the model's node mean under data sat 16.5 mV above

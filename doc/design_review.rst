@@ -144,10 +144,12 @@ DC sweep of the clamp at the four corners and a six-node solve of the bond model
        times stronger in one sign.
      - fails offset_trimmed
      - A trim that acts where the stage decides, at least 45 mV either way, LSB at most 3 mV.
-     - The model bench characterises each slicer's offset against its trim code. Open: the
-       calibration ends both P slicers at magnitude 31 (flagged) at tt. Two replacements of the P
-       slicer were worked out in decks and neither meets decision time and trim at every corner
-       yet (design notes, P slicer proposals).
+     - The model bench characterises each slicer's offset against its trim code, and the offset
+       bench runs the logic's search on 20 mismatch samples at tt: after trim 58.6 to 287.6 mV
+       worst of four, all of it the P slicers', in 18 samples, and two stop with a P threshold
+       beyond the rails. Open: the calibration ends the P slicers at magnitude 31. Two
+       replacements of the P slicer were worked out in decks and neither meets decision time and
+       trim at every corner yet (design notes, P slicer proposals).
    * - L3
      - The lane has no operating point at ss_cold and ff_cold.
      - fails prbs_corners

@@ -455,11 +455,11 @@ class TrimTables(unittest.TestCase):
         self.assertEqual(offset.prior({}, 0), (0.0, offset.FIRST_REACH))
         centre, reach = offset.prior({0: 2e-3}, 1)
         self.assertAlmostEqual(centre, 2e-3)
-        self.assertAlmostEqual(reach, offset.SPAN + offset.LSB_GUESS / 2)
-        # 2 mV a step from 1 to 4, so 8 mV more at 8, of which 30 % widens the bracket
+        self.assertAlmostEqual(reach, offset.TABLE_SPAN + offset.LSB_GUESS / 2)
+        # 2 mV a step from 1 to 4, so 8 mV more at 8, of which a share widens the bracket
         centre, reach = offset.prior({0: 2e-3, 1: 4e-3, 4: 10e-3}, 8)
         self.assertAlmostEqual(centre, 18e-3)
-        self.assertAlmostEqual(reach, offset.SPAN + max(2.4e-3, offset.LSB_GUESS * 2))
+        self.assertAlmostEqual(reach, offset.TABLE_SPAN + max(8e-3 * offset.TABLE_SHARE, offset.LSB_GUESS * 2))
         # the other sign's trims stay out of it
         centre, _ = offset.prior({0: 2e-3, 1: 4e-3, 4: 10e-3, -1: -1e-3}, -4)
         self.assertAlmostEqual(centre, -10e-3)
