@@ -1255,7 +1255,12 @@ def measure_trim_tables(env, references, ev_width):
 
     trims = measured_trims()
     before = resource.getrusage(resource.RUSAGE_SELF)
-    against_line, kick = offset.trim_thresholds(env, references, ev_width, trims)
+    # lane.py runs as __main__, a module apart from the lane that offset imports, so its retries
+    # and failures are taken over here
+    try:
+        against_line, kick = offset.trim_thresholds(env, references, ev_width, trims, retried=RETRIED)
+    except offset.BenchError as e:
+        raise BenchError(str(e)) from None
     after = resource.getrusage(resource.RUSAGE_SELF)
     CPU.append(("trims", after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime))
     lost = [f"{s} at {t:+d}" for s in SLICERS for t in trims if (s, t) not in against_line or (s, t) not in kick]

@@ -560,10 +560,11 @@ def write_decisions(folder, decisions, name="decisions.txt"):
             out.write(f"{slot} {s} {code} {level * 1e3:.3f} {excess * 1e3:.3f} {int(reads)}\n")
 
 
-def session(env, name, lines, ev_width, slots, work, open_session=None):
+def session(env, name, lines, ev_width, slots, work, open_session=None, retried=None):
     """Runs work(bench) on a session of the deck in folder name. A time step that collapses runs it all
-    once more on the same circuit at lane's RETRY_RELTOL, as lane's decks do, booked in
-    lane.RETRIED. The kit's models cannot be loaded twice in one process, so the circuit stays."""
+    once more on the same circuit at lane's RETRY_RELTOL, as lane's decks do, booked in retried
+    (lane.RETRIED unless given). The kit's models cannot be loaded twice in one process, so the
+    circuit stays."""
     folder = prepare(env, name, lines, ev_width, slots)
     spice = (open_session or Spice)(folder)
     bench = Bench(spice, env["vdd"], POLARITY, lines)
@@ -576,7 +577,7 @@ def session(env, name, lines, ev_width, slots, work, open_session=None):
                 raise
             print(f"{name}: time step collapsed at {bench.slot} ns, run again at reltol {lane.RETRY_RELTOL:g}",
                   file=sys.stderr)
-            lane.RETRIED.append(name)
+            (lane.RETRIED if retried is None else retried).append(name)
             write_decisions(folder, bench.decisions, "collapsed_decisions.txt")
             bench.restart(lane.RETRY_RELTOL)
             return work(bench)
@@ -633,10 +634,10 @@ def prior(measured, trim):
     return centre, TABLE_SPAN + max(abs(centre - measured[a]) * TABLE_SHARE, LSB_GUESS * step / 2)
 
 
-def trim_thresholds(env, lines, ev_width, trims, open_session=None):
+def trim_thresholds(env, lines, ev_width, trims, open_session=None, retried=None):
     """Each slicer's threshold against its line before the evaluation edge, and the line's excess over
     its DC level there, at every signed trim of trims, all four slicers on one trim at a time: two
-    dicts keyed (slicer, trim)."""
+    dicts keyed (slicer, trim). A run again after a collapsed time step is booked in retried."""
     def work(bench):
         found, kicks = {}, {}
         bench.advance(WARM_UP)
@@ -653,7 +654,7 @@ def trim_thresholds(env, lines, ev_width, trims, open_session=None):
         return found, kicks
 
     slots = WARM_UP + 3 + len(trims) * (len(GROUP) * ROUNDS + 2)
-    return session(env, "trims", lines, ev_width, slots, work, open_session)
+    return session(env, "trims", lines, ev_width, slots, work, open_session, retried)
 
 
 def main():

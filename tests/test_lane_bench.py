@@ -968,8 +968,9 @@ class TrimTables(unittest.TestCase):
         self.calls = []
 
     def fake(self, against, kick):
-        def trim_thresholds(env, lines, ev_width, trims, spice=None):
+        def trim_thresholds(env, lines, ev_width, trims, open_session=None, retried=None):
             self.calls.append((lines, ev_width, list(trims)))
+            self.assertIs(retried, lane.RETRIED)
             return ({(s, t): against(s, t) for s in lane.SLICERS for t in trims},
                     {(s, t): kick(s, t) for s in lane.SLICERS for t in trims})
         self.offset.trim_thresholds = trim_thresholds
@@ -985,7 +986,7 @@ class TrimTables(unittest.TestCase):
         self.assertEqual(lane.CPU[-1][0], "trims")
 
     def test_missing_trim_fails(self):
-        def trim_thresholds(env, lines, ev_width, trims, spice=None):
+        def trim_thresholds(env, lines, ev_width, trims, open_session=None, retried=None):
             kept = [t for t in trims if t != 31]
             return ({(s, t): 0.0 for s in lane.SLICERS for t in kept},
                     {(s, t): 0.0 for s in lane.SLICERS for t in kept})

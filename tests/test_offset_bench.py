@@ -423,6 +423,16 @@ class WholeBench(unittest.TestCase):
         self.assertEqual(result, self.run_bench(self.SLICERS))
         self.assertTrue(os.path.isfile(os.path.join(self.folder, "offset", "collapsed_decisions.txt")))
 
+    def test_collapse_booked_where_asked(self):
+        front_end = FakeFrontEnd(1.2, self.SLICERS)
+        front_end.collapse_at = 50e-9
+        saved = list(lane.RETRIED)
+        self.addCleanup(lambda: lane.RETRIED.__setitem__(slice(None), saved))
+        retried = []
+        offset.trim_thresholds(self.env, offset.bench_lines(1.2), 0.53e-9, [0, 1], lambda folder: front_end, retried)
+        self.assertEqual(retried, ["trims"])
+        self.assertEqual(lane.RETRIED, saved)
+
     def test_second_collapse_fails(self):
         front_end = FakeFrontEnd(1.2, self.SLICERS)
         front_end.collapse_at = 30e-9
