@@ -833,6 +833,256 @@ P slicer proposals
    a current referred to the bias, through a resistor in each follower's path) and followers that
    settle within the UI.
 
+Slicer set with followers and a resistor trim
+   Both slicer kinds use one NMOS StrongARM core. It has a 6u/0.13u input pair on an 8u tail,
+   1.5u cross-coupled pairs, 0.8u precharge devices on the outputs and 1u on the pair's drains,
+   PMOS-heavy buffer inverters and a NOR latch with 1u set devices. The N slicer compares the node
+   with a reference gate that sits on RefH through a 4 kohm rppd (0.5u x 7.7u). A 400 fF cmim from
+   that gate to vss makes it dip with the node at each evaluation. The offset trim is a
+   bench-referred current through the rppd. A 5-bit PMOS source and a 5-bit NMOS sink of 0.5 uA
+   units (l = 2u) feed it through an H-bridge, so code 0 carries no current and the LSB follows
+   only the rppd and ibsf. The N trim's sink and the P trim's source are cascoded, so the line
+   carries only the small difference of the two DACs. The P slicer puts the same core between two
+   matched 8u PMOS source followers, one on the node and one on a trimmed copy of RefL, and each
+   phase has its own pair. Each follower runs at 40 uA from its own PMOS diode with 200 fF of decap.
+   A matched clamp device on its source, gated from the clamp string's tl6 through its own rppd and
+   8 fF filter, keeps the current source in saturation while the node sits high. ibsf (20 uA into
+   an NMOS diode, 1u/2u, m = 40) biases the DAC units and, through cascoded copies, the PMOS diodes.
+   Sign 0 raises the threshold in both kinds, so both polarity bits stay clear. In clk_delay the
+   pulse-ending load grew from 1.95u to 2.7u, the NOR's PMOS went from 4u to 2u, and two inverters
+   (1u/2u, then 4u/8u) now drive ev.
+
+   This set is not in the product, and neither are the exploratory decks below. It is recorded
+   here with every figure we have, so the next round starts from them. All figures are ngspice on
+   the set's schematic, one thread a run, with corner headers from benches/dev_header.sh. The
+   decks are a threshold and a capture testbench and variants of them, with the same sources and
+   loads (the real clk_delay at 20 uA, every slicer on its ev, RefH and RefL behind 3.7 kohm
+   with 1 pF, each node behind 100 ohm with 400 fF, rx_pick as the next stage).
+
+   ===============  =============================================================================
+   Deck             What it does
+   ===============  =============================================================================
+   bis.sp           bisects each slicer's threshold on one evaluation (``kth``), both phases
+                    clocked, decision read on the core's outputs 5 ps before ev falls
+   cap.sp           steps the node by +-dx about each slicer's threshold, alternating or held,
+                    over three evaluations from ``kth``, and measures decision, latch and reset
+   kick.sp          holds the node still and records one phase's kick on the other's inputs
+   cin.sp           pad ramp of 0.1 V over 1 ns with ev low, C = -Q / 0.1 V
+   en.sp            operating point of the bias, followers and trims on their own supply
+   clk_delay_tb     the project's delay testbench (ev loaded by 25 fF of cmim)
+   ===============  =============================================================================
+
+   Decision time runs from ev rising through 50% until the buffer outputs differ by half the supply
+   in the right direction. Capture time is the later of that and the latch's pulled-down node (qb
+   for a 1, q for a 0) crossing 50%. A capture counts only if it comes before ev falls through 50%.
+   Reset time runs from ev falling until outa, outb and the pair's drains are within 5% of the
+   rail.
+
+   **Findings of the review of the slicer proposal.**
+
+   ==  ======================================  ==========================  ====================================
+   ID  Failing case                            Fix                         Result (deck, corner)
+   ==  ======================================  ==========================  ====================================
+   Q1  N reference gate dipped 93 to 143 mV    400 fF cmim on each         code 0 threshold -0.86 to -1.80 mV
+       behind the rppd, code 0 near -100 mV    reference gate              for N and -0.42 to +0.02 mV for P
+                                                                           at all four corners (bis.sp)
+   Q2  one RefL follower and both P trim legs  one matched follower pair   P reach +54 to +74 / -59 to -70 mV,
+       on sfr, reach +74/-94 mV, signs 1.3,    per phase, I*R ahead of     signs within 1.01 to 1.24 (bis.sp,
+       P1's code moved P0 by up to 4.9 mV      the RefL follower's gate    table below); the cross-effect of
+                                                                           one phase's code was not isolated
+   Q3  P threshold -2.9 mV after an own 1 to   clamp on each follower's    -1.8 mV at ss_cold, -1.9 mV at
+       0 step with ev 400 ps later             source, own diode and       ss_hot (bis.sp), still over the
+                                               decap per follower          1 mV that the budget allows
+   Q4  the model bench's ev load is a 25 fF    two-inverter ev driver;     real-load pulses at ss_cold code 2
+       cmim, narrower pulse and faster edge    the capture deck loads ev   are 559 to 565 ps on phase 0 and
+       than the real cores                     with every slicer           597 to 604 ps on phase 1, against
+                                                                           599 to 608 ps on the cmim load; the
+                                                                           model bench is not updated
+   Q5  N trims moved RefH by -7.6 mV per       cascoded sink, source       RefH moves +1.6 mV at ss_cold and
+       slicer at full code                     diode at the DAC's drain    +3.1 mV at ss_hot with one N slicer
+                                               voltage, cascoded copies    at +31 and the other at -31, about
+                                                                           0.8 to 1.6 mV a slicer; RefL moves
+                                                                           +5.5 mV at ss_cold with the P
+                                                                           slicers so (bis.sp)
+   ==  ======================================  ==========================  ====================================
+
+   **Thresholds at code 0 and their start-up drift.** bis.sp on the second evaluation gives the
+   thresholds below to 0.03 mV, against each line's source. The N figures are not yet settled
+   there. The reference gate holds a kick residual of 2.6 to 3.8 mV above its line, which builds up
+   over the first evaluations with the 1.6 ns of the rppd and the 400 fF, and the bench's RefH line
+   (3.7 kohm, 1 pF) still recovers from the start by about 0.25 mV every 2 ns. On the fourth
+   evaluation the N thresholds sit 0.9 to 1.4 mV higher (ss_cold -0.04 and +0.23 mV, ss_hot -0.24
+   and +0.01 mV), while P moves by at most 0.03 mV. Held and alternating inputs show the same gate
+   and line levels to 0.01 mV, so the drift is the bench's start-up and not a memory of the previous
+   decision. Any capture figure at +-1 mV taken during the first 15 ns is limited by it.
+
+   ========  ====  ==============================  ============  =============
+   Corner    Code  Threshold n0 / n1 / p0 / p1 mV  Pulse ps      Deck
+   ========  ====  ==============================  ============  =============
+   ss_cold   2     -0.95 / -1.20 / +0.02 / -0.02   559 / 597     bis.sp
+   ss_cold   6     -0.98 / -1.20 / +0.02 / +0.02   556 / 594     bis.sp
+   ss_hot    2     -1.11 / -1.33 / -0.39 / -0.42   549 / 587     bis.sp
+   ss_hot    5     -1.11 / -1.30 / -0.39 / -0.42   548 / 586     bis.sp
+   tt        9     -0.86 / -1.11 / -0.08 / -0.08   536 / 563     bis.sp
+   ff_cold   11    -1.45 / -1.80 / -0.08 / -0.11   527 / 548     bis.sp
+   ff_cold   8     -1.52 / -1.80 / -0.08 / -0.11   531 / 552     bis.sp
+   ========  ====  ==============================  ============  =============
+
+   **Capture and reset.** cap.sp at +-1 mV about the thresholds above, on evaluations 4 to 6 about
+   the fourth-evaluation thresholds at the slow corners. Each row covers both phases and both
+   patterns given.
+
+   =======  ====  =======  ===========  ============  ==========  ========  =======  ===========
+   Corner   Code  Input    Decision     Capture       Missed      Pulse ps  Reset    Pulse plus
+                           N / P ps     N / P ps                            ps       reset ps
+   =======  ====  =======  ===========  ============  ==========  ========  =======  ===========
+   ss_cold  2     +-1 alt  529 / 526    579 / 585     4 of 12     563-603   183      786
+   ss_cold  2     +1 held  592 / 526    592 / 526     1 of 12     563-601   183      784
+   ss_cold  2     -1 held  487 / 526    487 / 526     0 of 12     563-602   183      785
+   ss_cold  2     +-2 alt  443 / 465    493 / 525     0 of 12     563-604   184      787
+   ss_hot   2     +-1 alt  375 / 374    414 / 427     0 of 12     552-594   203      797
+   ss_hot   2     +1 held  404 / 373    404 / 373     0 of 12     552-592   203      796
+   ss_hot   2     -1 held  350 / 374    350 / 374     0 of 12     552-594   202      796
+   tt       9     +-1 alt  347 / 261    (see note)    0 of 12     536-569   149      717
+   tt       9     +1 held  338 / 261    338 / 261     1 of 12     536-568   150      716
+   tt       9     -1 held  244 / 261    278 / 261     0 of 12     536-569   149      717
+   ff_cold  11    +-1 alt  226 / 188    239 / 213     0 of 12     516-553   107      659
+   =======  ====  =======  ===========  ============  ==========  ========  =======  ===========
+
+   The slow rows use the fourth-evaluation thresholds. The tt rows use evaluations 2 to 4 about the
+   second-evaluation thresholds, and ff_cold evaluations 1 to 3. The tt alternating run timed the
+   latch on q rising (432 ps worst for N, 374 ps for P), which is slower than the set node. At ss_cold
+   the P core decides at 524 to 527 ps every time, but on phase 0 (pulse 563 to 565 ps) its latch
+   node crosses 50% 10 to 22 ps after ev falls, so alternating +-1 mV misses there by the strict
+   rule. The latch still completes on the falling ev, and q holds the right bit at the next
+   evaluation. Every N miss at ss_cold and tt comes from the drift above, which leaves the held +1
+   mV input within about 0.4 mV of the threshold by the sixth evaluation (decision 577 ps with a
+   0.42 V split). capture_mv is therefore 2 mV at ss_cold (38 ps to spare for P, 73 ps for N) and
+   at most 1 mV at ss_hot (124 ps to spare), tt and ff_cold. The die R codes (ss_cold 6, ss_hot 5,
+   ff_cold 8) have thresholds and pulses above, but no capture run.
+
+   **clk_delay with the new ev driver.** clk_delay_tb, every code, ev on 25 fF of cmim.
+
+   ========  =======  ========  ========  ===============  ===================  ======================
+   Corner    Span ps  Largest   Smallest  ev width ps      ev after ck ps       ev after ck ps, real
+                      step ps   step ps   (cmim load)      (cmim load)          load (cap.sp)
+   ========  =======  ========  ========  ===============  ===================  ======================
+   ss_cold   1159     97.4      67.3      599-608          141                  178
+   ss_hot    1110     96.3      63.6      591-598          142                  185
+   tt        1134     100.7     54.4      564-574          102                  131
+   ff_cold   1145     101.5     61.5      547-557          75                   97
+   ========  =======  ========  ========  ===============  ===================  ======================
+
+   The span holds at ff_cold and the largest step holds at ss (96 to 97 ps). At tt and ff_cold one
+   step is 101 ps. The two inverters put ev 75 to 185 ps behind its
+   ck edge. rx_pick selects phase 0's slicer with the own bit that ck0 samples and retimes it on the
+   next ck1 edge 1 ns later, so the set node must settle before that edge. cap.sp leaves 263 ps to
+   ck1 at ss_cold, 419 ps at ss_hot, 520 ps at tt and 718 ps at ff_cold, before the select gate's
+   own delay. Phase 1 is retimed a whole period later. Note that the own-bit sampler still samples
+   at ck0, so the slicer samples the node 75 to 185 ps after the own bit was taken.
+
+   **Trim as a transient threshold.** bis.sp on the second evaluation, code +c on phase 0 and -c
+   on phase 1 in one run, all four slicers clocked. Reach is measured from each phase's own code 0.
+   The resolution is 0.44 mV at +-31, 0.25 mV at +-15 and +-16, and 0.19 mV at +-1.
+
+   =======  ====  ===========  ============  ============  ========  =========  ==========  ==========
+   Corner   Kind  Code 0 mV    +31 from 0    -31 from 0    Signs     Mean LSB   +1 / -1     RefL or
+                  ph0 / ph1    mV (ph0)      mV (ph1)                mV         step mV     RefH moves
+   =======  ====  ===========  ============  ============  ========  =========  ==========  ==========
+   ss_cold  N     -0.95/-1.20  +69.7         -66.2         1.05      2.19       2.09/2.47   +1.6 mV
+   ss_cold  P     +0.02/-0.02  +73.6         -59.2         1.24      2.14       2.47/2.09   +5.5 mV
+   ss_hot   N     -1.11/-1.33  +73.2         -66.2         1.11      2.25       2.09/2.84   +3.1 mV
+   ss_hot   P     -0.39/-0.42  +70.5         -69.7         1.01      2.26       2.28/2.66   +0.4 mV
+   tt       N     -0.86/-1.11  +65.7         -59.6         1.10      2.02       1.91/2.28   n/a
+   tt       P     -0.08/-0.08  +62.2         -63.5         1.02      2.03       2.09/2.28   n/a
+   ff_cold  N     -1.45/-1.80  +60.0         -53.0         1.13      1.82       1.72/1.91   n/a
+   ff_cold  P     -0.08/-0.11  +54.3         -60.0         1.10      1.84       1.72/2.09   n/a
+   =======  ====  ===========  ============  ============  ========  =========  ==========  ==========
+
+   Every code measured steps the threshold the right way, across the sign change too, and each sign
+   reaches at least 53 mV. The mean LSB is 1.8 to 2.3 mV. The last column is the line's move at the
+   slicers' input end with one slicer at +31 and the other at -31, against code 0, on the second
+   evaluation. It is common to both slicers of a kind, and the thresholds above include it. Taken
+   against the line instead, the ss_cold P reach is +68.1 / -64.7 mV (signs within 1.05), so the P
+   sign imbalance there is the trim current moving RefL and not the trim itself. The code-0 line
+   level for that comparison was taken only at ss_cold and ss_hot. Codes +-15 and +-16 were not run,
+   so the carry from 15 to 16 has not been shown on this set.
+
+   **Untrimmed offset.** bis.sp at tt, code 9, with the kit's mismatch sections
+   (mos_tt_mismatch, res_typ_mismatch, cap_typ_mismatch) and ``.option seed`` 1 to 8, every trim at
+   code 0, bisected on the second evaluation to 1.25 mV. Each seed gives one sample per slicer, so
+   each kind has 16.
+
+   ====  =========================  =========================
+   Seed  N phase 0 / phase 1 mV     P phase 0 / phase 1 mV
+   ====  =========================  =========================
+   1     -19.1 / -5.4               +15.6 / -6.9
+   2     -10.4 / -4.1               +6.9 / +8.1
+   3     -10.4 / +5.9               -14.4 / +5.6
+   4     -17.9 / -1.6               +13.1 / +14.4
+   5     +5.9 / +3.4                -6.9 / -8.1
+   6     +7.1 / -6.6                -5.6 / -3.1
+   7     -9.1 / -4.1                +4.4 / -1.9
+   8     +3.4 / -5.4                +4.4 / -10.6
+   ====  =========================  =========================
+
+   The N slicers have a mean of -4.3 mV and a sigma of 8.1 mV, and the P slicers a mean of +0.9 mV
+   and a sigma of 9.4 mV. Sixteen samples give sigma to within about 20%. The mean and 4 sigma come
+   to 36.5 mV for N and 38.4 mV for P, inside the smallest reach in the table above (53.0 mV, N at
+   ff_cold in the negative sign).
+
+   **P threshold after an own 1 to 0 step.** bis.sp with the node 0.52 V high for one UI, falling
+   400 ps before phase 0's evaluation, at code 2. The P threshold moves to -1.77 mV against +0.02
+   mV static at ss_cold (-1.8 mV) and to -2.30 mV against -0.39 mV at ss_hot (-1.9 mV). That is
+   better than -2.9 mV before the clamps, but over the 1 mV of the budget.
+
+   **Kick of one phase on the other.** kick.sp with the node held still, code 2. Phase 0's
+   evaluation pulls the bench's node down by 8.7 to 8.9 mV and then up by 4.1 to 4.9 mV, and the
+   other N slicer's reference gate by at most 1.1 mV. At the other phase's sampling edge the N input
+   difference is back within -0.58 to -0.08 mV at ss_cold and -0.39 to +0.06 mV at ss_hot. For P the
+   other phase's follower outputs move together, and their difference peaks at -0.49 / +0.30 mV and
+   is within 0.05 mV at the sampling edge. Note that the bench's node sits behind 100 ohm, whereas
+   the lane's node floats, so the node figures are the bench's.
+
+   **Node capacitance and supply current.** cin.sp and en.sp at tt.
+
+   ===========  ==================  ========================
+   Node level   Four slicers alone  Whole front end (slicers,
+                                    tie switches, clamp)
+   ===========  ==================  ========================
+   RefL         23.8 fF             28.4 fF
+   vmid         29.9 fF             34.4 fF
+   RefH         29.7 fF             34.6 fF
+   ===========  ==================  ========================
+
+   The old four slicers put 8.5 fF on the node, so the set adds 15 to 21 fF. The specification's
+   150 fF holds the slicer inputs, so the pad and its wiring would have that much less of it; counted
+   on top of the 150 fF instead it would cost 4 to 5 mV of eye at 0.25 mV a fF. No run has split it up, but the new gates on the node are the two node followers (one per
+   phase) and the two 6u N input devices. The bias, followers and trims draw 474 uA with the node at RefH and 478 uA at RefL at
+   code 0, and 490 and 494 uA with every trim at code 8, ibsf included. For both dies over 2 Gb/s
+   that is 0.57 to 0.59 pJ per bit per direction. The four followers and their diodes are 320 uA of
+   it by design.
+
+   **What still fails.**
+
+   - Capture of +-1 mV at ss_cold. The P latch sets 10 to 22 ps after ev falls on phase 0, and N
+     has no margin left once its threshold has moved by a few tenths of a mV. capture_mv is 2 mV
+     there against the 1 mV that V5 of the design review asks for.
+   - The P threshold after an own 1 to 0 step is 1.8 to 1.9 mV off at the slow corners, against 1
+     mV in the eye budget.
+   - The N reference gate carries a kick residual of 2.6 to 3.8 mV, which takes several
+     evaluations to settle, and each P slicer's trim moves RefL by about 2.7 mV at full code at
+     ss_cold, which makes the P signs differ by 1.24 there when measured against the line's source.
+   - The set adds 15 to 21 fF of slicer input to the node, and costs 0.57 to 0.59 pJ
+     per bit per direction, which leaves the rest of the slice 3.4 pJ of the 4 pJ limit.
+   - Not run: capture at the die R codes, the transient trim at +-15 and +-16 (the carry),
+     the settled (fourth-evaluation) thresholds at tt and ff_cold, ev widths over every code with
+     the real load, the lane and the model bench with this set.
+
+   For these reasons the set stays out of the product in this round. The product keeps its present
+   slicers until capture at ss_cold and the P step error are met and the set has run in the
+   model bench and the lane at every corner.
+
 Lane bench CPU
    The lane bench took 1551 to 1956 CPU s a corner in the last sign-off run, against the 1600 s of
    design review L7. About 400 s of it is the characterisation. Its largest decks are data_shift

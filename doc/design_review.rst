@@ -422,3 +422,179 @@ Cases that held: runs of equal bits (0.12 to 0.35 mV), the zero's independence o
 (it sits at the taps' midpoint), the large-signal approach from 100 mV with both dies running,
 pattern density, crosstalk and skew with fixed taps, leakage at 125 C (fA to tens of pA), the added
 node capacitance (0.65 fF at tt), su and sd kicks, IR drop through the tie, and clamp noise.
+
+Review of the corners work
+--------------------------
+
+The lane as it stood after the slow clamp and the restore code was read again, with two short
+slicer decks at ss_cold, a six-node solve of the bond model with and without cancellation
+capacitors, and a ``.ci/run`` on a clean clone on another machine of the same kind. A further
+reading of the revised plan added P1 to P4. The plan was mended in each case and no limit was
+eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - V1
+     - The bench takes everything the front end puts on the node (slicer inputs, tie switches,
+       clamp: 12.9 to 13.2 fF) out of the bond's 150 fF, so the node total stays 150 fF whatever
+       the slice adds, and an extraction could not move the eye.
+     - fails eye_slow, blinds the extraction
+     - The bond carries 150 fF less the slicer inputs' gate capacitance alone; everything else
+       reaches the lane; C_D's bottom plate goes on txp.
+     - Not built. The model and lane benches still print slicer_in_ff as the whole front end's
+       load. Open.
+   * - V2
+     - CI used about 190 CPU minutes before the offset bench, the model-row fault, the flow and the
+       drawn front end; with them about 330, some 165 minutes on a machine of two cores.
+     - breaks the landing on a small machine
+     - A CPU budget from measured figures; the offset bench at most 60 s a sample; the model-row
+       fault on a project row at tt only; the lane bench at most 1800 s a corner.
+     - The offset bench runs the 20 samples in CI at 44 to 90 CPU s a sample on a loaded machine
+       (over its 60 s). The trim tables take one session instead of ten decks (250 against 413 s
+       at tt side by side). The lane starts from its operating point in reset, which drops 100 ns
+       of power-up. ``.ci/run`` prints each bench's CPU and the sum; the lane bench is still over
+       1800 s a corner (README). Partly met.
+   * - V3
+     - No circuit fault moves a row of the model.
+     - misses a part of the specification
+     - A project row on model.train_us at tt alone with a circuit fault aimed at it.
+     - Not built; signoff/pending lists fault_circuit_model. Open.
+   * - V4
+     - The model trains from the exact restore code of each corner, which silicon cannot know, and
+       the lane's references sit off their classes by up to 15 mV at tt.
+     - costs margin, hides a training risk
+     - A fixed restore code; the node error at the coarse search and at the reference scan and the
+       trained references' offset from the settled class centres printed (ref_centre_error_mv).
+     - Not built. Open.
+   * - V5
+     - At ss_cold a 1 mV input splits the StrongARM's outputs but never sets its latch inside the
+       571 ps pulse, so the slicer repeats its last bit within about 1 mV and the trim search reads
+       stale bits.
+     - biases the offset search
+     - Judge each slicer by the smallest input captured within the pulse at ss_cold (at most
+       1 mV); make the StrongARM faster rather than the pulse wider.
+     - A new slicer set was worked out and measured in decks (design notes, Slicer set with
+       followers and a resistor trim): capture_mv at most 1 mV at tt, ss_hot and ff_cold and
+       2 mV at ss_cold. It is not in the product, and the model bench does not print capture_mv
+       yet. Open.
+   * - V6
+     - The training figure is lane 0's two dies only; 4 of the 32 dies stopped in the reference
+       scan while lane 0 trained.
+     - hides a training failure
+     - train_us is the worst of the 32 dies, dies_trained printed, the reference scan mended.
+     - Not built. A direct model bench run at tt on the offset bench's trim tables again left
+       lane 4 die R untrained. Open.
+   * - V7
+     - With C_X counted and about 5 fF of extracted wiring, the eye at ss is about 55 mV; the
+       near-die crosstalk (24 mV) is the largest loss.
+     - fails eye_slow
+     - Near-end cancellation through C_K = a C_N from each slice's inverted bit.
+     - Not built. Open.
+   * - V8
+     - On another machine of the same kind the model bench passed its 20-minute limit at every
+       corner while still characterising, and the lane bench took 3244 to 3844 CPU s a corner.
+     - breaks the landing
+     - Every bench's time limit at least 2.5 times its wall time in the whole run; the
+       characterisation's CPU cut.
+     - Time limits raised from the whole run's wall times (README, CPU). The characterisation decks
+       that were cut are plain decks in benches/characterisation; their cuts are small (design
+       notes, Characterisation decks as files), and CI does not yet come within 40 minutes here.
+       Partly met.
+   * - P1
+     - The follower P slicer's first prototype reaches only 95% of a step in 300 ps, and a trim
+       resistor in its source leg adds 40 to 60 ps.
+     - costs margin
+     - Node follower sized for a time constant of at most 60 ps at ss; trim in the RefL side only;
+       the P threshold after a 1 to 0 step as an eye-budget item.
+     - In the slicer set of the design notes the node follower settles 1 mV of a 0.52 V step in
+       340 to 389 ps with a clamp that keeps its source saturated, and the P threshold after an
+       own step moves 1.8 to 1.9 mV at the slow corners against 1 mV budgeted. Not in the
+       product. Open.
+   * - P2
+     - The first CPU budget left the lane at 1600 s and the offset bench at 60 s a sample against
+       measured 1883 to 2714 s and 215 s.
+     - breaks the landing on a small machine
+     - Budget from measured figures; an operating point in reset counts only once shown at every
+       corner.
+     - The lane's operating point in reset, found by the sparse solver and passed as nodesets,
+       ran at all four corners in CI (README). Partly met, with V2.
+   * - P3
+     - Pulses up to 700 ps with every reset 150 ps before the other phase's edge leave 120 ps for
+       the reset at ss_cold, while the precharge takes 200 to 270 ps.
+     - costs margin (data-dependent kick)
+     - Pulses at most 650 ps; pulse plus reset within 820 ps at ss_cold; faster precharge.
+     - In the slicer set of the design notes pulse plus reset is 659 to 797 ps at the four
+       corners. Not in the product. Open.
+   * - P4
+     - With a fixed restore code and the fast leg off under data, the references are centred only
+       while the slow clamp is fast.
+     - costs margin
+     - Slow clamp tau at most 7 us at every corner; ref_centre_error_mv as a project row.
+     - The slow clamp's large-signal tau is 3.9 to 6.1 us at the four corners (README). The row is
+       not built. Open.
+
+Review of the slicer proposal
+-----------------------------
+
+A slicer set in which both kinds share one NMOS StrongARM, trimmed by a current through an rppd
+in series with the reference gate, and the P kind sits behind PMOS source followers, was given
+to one reviewer who had no part in it. The reviewer read it against the specification and the
+architecture and confirmed each case with one of three short decks at ss_cold and ss_hot. The
+set was then mended and measured (design notes, Slicer set with followers and a resistor trim);
+it is not in the product.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - Q1
+     - The reference gate behind the 4 kohm rppd dips 93 to 143 mV at each evaluation while the
+       node dips a few mV, so the N threshold sits near -100 mV at code 0 and +31 brings it back
+       only to -33 mV.
+     - fails offset_trimmed
+     - A cmim on the reference gate that gives it the node's kick.
+     - 400 fF on each reference gate: code 0 at -0.86 to -1.80 mV for N and -0.42 to +0.02 mV for
+       P at the four corners (threshold deck). Met in decks.
+   * - Q2
+     - Both P trims hang on one RefL follower: reach +74/-94 mV, signs 1.3 apart, and one phase's
+       code moves the other's threshold by up to 4.9 mV.
+     - costs margin
+     - One matched follower pair per phase, the I*R ahead of the RefL follower's gate.
+     - Reach 54 to 74 mV in each sign, signs within 1.24 against the line's source and 1.05
+       against the line itself at ss_cold. The cross-effect was not measured again. Partly met in
+       decks.
+   * - Q3
+     - The P threshold moves -6.8 mV with ev 200 ps after an own 1 to 0 step and -2.9 mV at
+       400 ps, because the followers' shared bias is kicked.
+     - costs margin (eye_slow)
+     - A clamp that keeps the node follower's source saturated; a filtered bias per follower.
+     - -1.8 mV at ss_cold and -1.9 mV at ss_hot at 400 ps, over the 1 mV budgeted. Open.
+   * - Q4
+     - The model bench loads ev with 25 fF of cmim, which gives a narrower pulse and a faster edge
+       than the real slicers.
+     - costs margin (model_agreement)
+     - Load ev with the slicers themselves.
+     - The capture deck loads ev with every slicer; the model bench is not changed yet. Open.
+   * - Q5
+     - The N trim DACs' current difference moves RefH by -7.6 mV a slicer at full code.
+     - costs margin (model_agreement, eye)
+     - Cascoded units with matched headroom, or RefH characterised with the trims loaded.
+     - RefH moves 0.8 to 1.6 mV a slicer at full code; RefL 2.7 mV a slicer at ss_cold. Partly
+       met in decks.
+
+Cases that held: the followers' operating points at the node's RefL-side levels, the mismatch
+budget (6u pair 6.2 mV sigma from the kit's coefficients, followers 3.2 mV more), the reference
+line's kick for a static input, power-up (every trim node has a DC path at every code) and the
+energy of the set.
