@@ -1165,3 +1165,44 @@ Restore code and the lane's class offset
    The next attempt looks at the RefL line, which steps by 27 to 28 codes from the restore
    code to the trained code 1 ns after the release, 27 ns before the compared window opens, and
    whose settling the budget puts at 3.4 to 3.5 mV at the slow corners.
+
+Characterisation decks as files
+   The characterisation decks that were cut for CPU are now plain ngspice decks in
+   ``benches/characterisation``: one deck for all sixteen delay codes (a control loop over the
+   code pins), the timing deck, the clamp's PRBS7 deck and the release and data shift deck. Each
+   includes ``header.spice``, ``cells.spice`` and ``params.spice`` from its run folder, where the
+   bench links the corner's header and netlist and writes every number that it fills as a
+   ``.param`` and a ``.csparam``. The PRBS7 streams are built by small control blocks
+   (``prbs7_drivers.spice`` and ``prbs7_words.spice``) from their seeds, so a run folder holds
+   everything needed to run a deck again by hand (``ngspice -b`` on the deck from that folder). A
+   deck's ``reltol`` is a parameter as well, so the bench's second run of a deck whose time step
+   collapsed works as before.
+
+   Each length was kept where the figure needs it, and the time steps were opened where the
+   figure does not move.
+
+   - The delay decks measure every edge at the line's fourth clock edge, because at the third the
+     delays still read 2 to 11 ps shorter, and a 20 ps step moved them by up to 7.6 ps. The loop
+     keeps both, so its figures are those of the sixteen decks. It saves no CPU, since nearly all
+     of a delay deck's time is its transient and not the netlist's parsing.
+   - The timing deck reads from 58.5 ns because the forwarded clock's delay drifts for tens of
+     nanoseconds after the clock starts (504.1 ps at 20 ns, 501.4 ps at 58.5 ns and 500.4 ps at
+     65 ns at tt). Its step is now capped at 10 ps instead of 5 ps, which moved the clock path and
+     the transmit latency by at most 0.2 ps at tt and ss_cold, against 1.0 and 2.4 ps at tt with
+     a 20 ps cap.
+   - The clamp's PRBS7 deck still counts from 250 ns after PRBS starts, because the pairs' gate
+     nodes settle over about 100 ns (su moves 18 mV on die L and 37 mV on die R at tt), and it
+     still takes two whole periods. Over the first period at ss_cold, runs capped at 100 and
+     200 ps put the class-averaged means within 0.20 mV of a run capped at 20 ps, and the old
+     50 ps cap 0.48 mV away, so the deck's cap is now 200 ps, with 26% fewer steps.
+   - The data shift deck's step cap went from 20 to 50 ps (31% fewer steps). A 100 ps cap took
+     more Newton iterations than 50 ps. Cutting its 64 PRBS7 bits to 48 moved data_shift by
+     0.08 mV and its time constant from 7.7 to 15 ns, so the length stays.
+
+   The offset rounds and offset_kick became one session of the offset bench's deck (Reference kick in
+   the offset tables). Not cut: the aperture rounds (three decks of 7 to 9 groups,
+   about 6% of the characterisation, and each round needs the last one's bracket), the link deck,
+   clamp_sweep, tx_reset and the ladder deck. Each of the ladder's 64 operating points takes about
+   190 Newton iterations through gmin stepping, and a DC sweep over the codes took 315 a point,
+   because the unselected branches of the trees float. Halving the fast clamp deck's span moved
+   tau_fast_ns by 1.2% at ss_cold, so it stays too.
