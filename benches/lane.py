@@ -1803,7 +1803,7 @@ def lane_deck(env, ch, codes):
     edges = " ".join(net for name, net in EDGE_NETS.items() if not name.startswith("own"))
     files = {"rx.txt": rx, "node.txt": node, "edges.txt": edges, "supply.txt": "i(vvddl) i(vvddr)"}
 
-    # Without a maximum step ngspice caps the step at tstep, where 76% of the power-up's steps sat.
+    # Without a maximum step ngspice caps the step at tstep, where 76% of a power-up's steps sat.
     # A 100 ps cap with trtol 10 stalled at ff_cold on tx_mux21's latch without reset, 20 ns in.
     lines += [".options method=gear"]
     lines += lane_control(f"20p {T_STOP:.4e} 0 {LANE_MAX_STEP * 1e12:.0f}p", files)

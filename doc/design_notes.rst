@@ -862,3 +862,101 @@ Restore code and the lane's class offset
    The next attempt looks at the RefL line, which steps by 27 to 28 codes from the restore
    code to the trained code 1 ns after the release, 27 ns before the compared window opens, and
    whose settling the budget puts at 3.4 to 3.5 mV at the slow corners.
+
+Characterisation decks as files
+   The characterisation decks that were cut for CPU are now plain ngspice decks in
+   ``benches/characterisation``: one deck for all sixteen delay codes (a control loop over the
+   code pins), the timing deck, the clamp's PRBS7 deck and the release and data shift deck. Each
+   includes ``header.spice``, ``cells.spice`` and ``params.spice`` from its run folder, where the
+   bench links the corner's header and netlist and writes every number that it fills as a
+   ``.param`` and a ``.csparam``. The PRBS7 streams are built by small control blocks
+   (``prbs7_drivers.spice`` and ``prbs7_words.spice``) from their seeds, so a run folder holds
+   everything needed to run a deck again by hand (``ngspice -b`` on the deck from that folder). A
+   deck's ``reltol`` is a parameter as well, so the bench's second run of a deck whose time step
+   collapsed works as before.
+
+   Each length was kept where the figure needs it, and the time steps were opened where the
+   figure does not move.
+
+   - The delay decks measure every edge at the line's fourth clock edge, because at the third the
+     delays still read 2 to 11 ps shorter, and a 20 ps step moved them by up to 7.6 ps. The loop
+     keeps both, so its figures are those of the sixteen decks. It saves no CPU, since nearly all
+     of a delay deck's time is its transient and not the netlist's parsing.
+   - The timing deck reads from 58.5 ns because the forwarded clock's delay drifts for tens of
+     nanoseconds after the clock starts (504.1 ps at 20 ns, 501.4 ps at 58.5 ns and 500.4 ps at
+     65 ns at tt). Its step is now capped at 10 ps instead of 5 ps, which moved the clock path and
+     the transmit latency by at most 0.2 ps at tt and ss_cold, against 1.0 and 2.4 ps at tt with
+     a 20 ps cap.
+   - The clamp's PRBS7 deck still counts from 250 ns after PRBS starts, because the pairs' gate
+     nodes settle over about 100 ns (su moves 18 mV on die L and 37 mV on die R at tt), and it
+     still takes two whole periods and a 50 ps step cap. A 200 ps cap took 26% fewer steps and
+     moved nothing at tt, but it put die R's mean error 1.3 mV lower at ss_hot, which moved the
+     trained RefL codes by one and the ss_hot lane's eye by -2.7 mV. Over the first period, the
+     class-averaged means of runs capped at 50, 100 and 200 ps lay 0.4 to 0.7, 1.1 to 1.7 and
+     1.1 to 1.7 mV below a run capped at 20 ps at ss_hot, and 0.26 to 0.48, 0.07 to 0.10 and 0.05
+     to 0.20 mV above it at ss_cold. The deck's node means are therefore uncertain by about half
+     a millivolt from the time step alone. The 20 ps runs took twice the steps, and both stopped
+     at 135 ns with a collapsed time step, so they are no remedy as they stand.
+   - The data shift deck's step cap went from 20 to 50 ps (31% fewer steps). A 100 ps cap took
+     more Newton iterations than 50 ps. Cutting its 64 PRBS7 bits to 48 moved data_shift by
+     0.08 mV and its time constant from 7.7 to 15 ns, so the length stays.
+
+   Not cut: the offset rounds and offset_kick, the aperture rounds (three decks of 7 to 9 groups,
+   about 6% of the characterisation, and each round needs the last one's bracket), the link deck,
+   clamp_sweep, tx_reset and the ladder deck. Each of the ladder's 64 operating points takes about
+   190 Newton iterations through gmin stepping, and a DC sweep over the codes took 315 a point,
+   because the unselected branches of the trees float. Halving the fast clamp deck's span moved
+   tau_fast_ns by 1.2% at ss_cold, so it stays too.
+
+Lane start from its operating point
+   The lane now starts from its operating point with the supplies at VDD, reset asserted on both
+   dies, both nodes tied to RefL at the restore code and the bench clock held low until 0.5 ns.
+   The ladder's decoupling is then at its level from the start, so the 100 ns that the power-up
+   from zero spent on it are gone (Lane power-up from zero). Reset is released at 3.5 ns on die L
+   and 13.5 ns on die R, the tie opens at 45 ns, bits are compared from 73 ns and the run stops at
+   209 ns, so every time after the power-up is what it was, less 100 ns. The slow clamp's bias
+   nodes also start at their tied-state levels instead of from zero, which is what the lane
+   needed for design review C7.
+
+   The nodes without a DC path in reset (the slicers' trim branches, clk_delay's NOR, the
+   precharged flip-flops of rx_pick and rx_demux12) still make the operating point hard. We tried
+   four solver settings on the lane deck at the tt codes, with ``op`` alone:
+
+   .. list-table:: Operating point of the lane in reset (tt codes at every corner)
+      :header-rows: 1
+
+      * - Solver
+        - tt
+        - ss_hot
+        - ss_cold
+        - ff_cold
+      * - KLU
+        - fails
+        - not run
+        - fails
+        - not run
+      * - KLU, 10 Tohm from every node to ground
+        - fails
+        - converges
+        - converges
+        - not run
+      * - Sparse
+        - converges
+        - not run
+        - fails
+        - not run
+      * - Sparse, 10 Tohm from every node to ground
+        - converges
+        - converges
+        - converges
+        - converges
+
+   The bench therefore solves the operating point with the sparse solver and the 10 Tohm rshunt
+   (38 to 71 CPU s in the runs below) and gives every node's level to the KLU transient as
+   nodesets, with the same rshunt, so KLU's own operating point takes four Newton iterations. If
+   the sparse solver fails, KLU is tried, and a lane without an operating point fails the bench.
+   A 10 Tohm shunt is a time constant of seconds on the floating node and about a millionth of the
+   clamp's conductance. In the tt lane the tied node moves by 0.17 mV over the last 10 ns before the
+   release (0.02 to 0.22 mV at the other corners), against 0.04 to 0.51 mV after the power-up.
+   The lines still settle to the slicers' mean kick then (RefH rises by 1.2 mV from 27 to 43 ns at
+   tt), because the clocks have run for 45 ns instead of 145 ns.

@@ -83,13 +83,11 @@ vagrb agrb 0 dc 0
 .include prbs7_drivers.spice
 
 .control
-* At reltol 1e-3 the mean current at tt came within 0.07 nA of a run at 1e-5. The driver edges set
-* the time step, so the 200 ps cap only lengthens the steps between them, and it takes 26% fewer
-* steps than a 50 ps cap. Over the first period at ss_cold the nodes' means came within 0.20 mV of a
-* run capped at 20 ps, against 0.48 mV with a 50 ps cap. wrdata's default eight digits print the
-* femtosecond steps that ngspice takes at some PWL corners as repeated times, which the bench
-* refuses.
-tran 20p $&t_stop 0 200p
+* At reltol 1e-3 the mean current at tt came within 0.07 nA of a run at 1e-5. The nodes' means over
+* a period move by up to 1.7 mV between step caps of 20, 50, 100 and 200 ps at ss_hot, so the cap
+* stays at 50 ps, the closest to 20 ps there. wrdata's default eight digits print the femtosecond
+* steps that ngspice takes at some PWL corners as repeated times, which the bench refuses.
+tran 20p $&t_stop 0 50p
 set wr_singlescale
 set wr_vecnames
 set numdgt=15

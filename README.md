@@ -28,11 +28,13 @@ is signed off. Today's verdict is OPEN, and everything unmet or unbuilt is liste
 `signoff/pending`.
 
 The figures below come from one `signoff run signoff/lane.toml`, run by `.ci/run` on a clean clone
-of commit 4ffd86b, which ended SIGNOFF OPEN with all three planted faults caught. The lane powers
-up from zero supplies with reset asserted, releases its nodes at 145 ns and simulates 309 ns per
-corner: both dies, the forwarded clock, four aggressor electrodes, and 136 bits compared in each
-direction from the release, on the codes that the logic found by training on the link model at
-the same corner. A short transistor run proves no low error rate, and ngspice's devices are silent
+of commit 4ffd86b, which ended SIGNOFF OPEN with all three planted faults caught. In that run the
+lane powered up from zero supplies with reset asserted, released its nodes at 145 ns and simulated
+309 ns per corner: both dies, the forwarded clock, four aggressor electrodes, and 136 bits compared
+in each direction from the release, on the codes that the logic found by training on the link
+model at the same corner. The lane now starts from its operating point in reset, releases its
+nodes at 45 ns and simulates 209 ns (design notes, Lane start from its operating point), and the
+table has not been run again since. A short transistor run proves no low error rate, and ngspice's devices are silent
 in transient, so "0 errors" means 0 of the 136 bits compared.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
@@ -108,10 +110,15 @@ line, is signed off. Rows that are not met yet, and parts that are not built yet
 | Bench | What it runs |
 |---|---|
 | model | `benches/lane.py model`: block characterisation through the corner's models and netlists (step responses of own, far and neighbour drivers, the clamp's DC current and its data-averaged current in a PRBS7 deck of both front ends, node capacitance, ladder levels and settling, each slicer's offset against its trim code, delay per code, forwarded-clock delay, transmit latency, the transmit path's level after a power-up in reset with the clock stopped), written to `link_params.txt` in the run folder, then the link model (`build/model/link_model train`), which trains both dies of 16 lanes through the Verilated logic and runs lane 0 for 1 ms of scrambled user words and 1 ms of PRBS7. |
-| lane | The same, then the whole two-die transistor lane on the codes that the logic found, with PRBS7 both ways, four aggressor electrodes and the forwarded clock, judged by `build/measure` (bits with a latency search, eye at the sampling instant, energy), and the model's margin on the same codes and edges (`link_model margin`). |
+| lane | The same, then the whole two-die transistor lane from its operating point in reset on the codes that the logic found, with PRBS7 both ways, four aggressor electrodes and the forwarded clock, judged by `build/measure` (bits with a latency search, eye at the sampling instant, energy), and the model's margin on the same codes and edges (`link_model margin`). |
 | logic | `tests/logic/run_bench.sh` (no corners): the logic bench around the link model on the cases in `tests/cases`, and the Icarus reset test. |
 | frontend | `benches/lane.py frontend`: the front end alone, its node tied to RefH, then RefL, then RefH again, and read 40 ns after each tie closes. |
 | ladder | `benches/lane.py ladder`: the reference ladder alone, the levels of all 64 codes, one LSB's settling across the MSB, and vmid. |
+
+The characterisation decks that the bench fills with parameters rather than writing them are
+plain ngspice decks in `benches/characterisation`. Each run folder holds links to the corner's
+header and netlist and the `params.spice` of that run, so `ngspice -b` on the deck from the folder
+runs it again by hand.
 
 The lane bench also prints an eye budget (design review L4). It takes the far step of a node
 without the slice and subtracts, in mV, the slice, each neighbour's settled crosstalk, the
