@@ -880,8 +880,10 @@ Characterisation decks as files
 
    - The delay decks measure every edge at the line's fourth clock edge, because at the third the
      delays still read 2 to 11 ps shorter, and a 20 ps step moved them by up to 7.6 ps. The loop
-     keeps both, so its figures are those of the sixteen decks. It saves no CPU, since nearly all
-     of a delay deck's time is its transient and not the netlist's parsing.
+     keeps both, so its figures are those of the sixteen decks. The loop itself saves no CPU,
+     since nearly all of a delay deck's time is its transient and not the netlist's parsing, but
+     each transient now stops at 11 ns instead of 12 ns, after the last edge (10.3 ns at
+     ss_cold).
    - The timing deck reads from 58.5 ns because the forwarded clock's delay drifts for tens of
      nanoseconds after the clock starts (504.1 ps at 20 ns, 501.4 ps at 58.5 ns and 500.4 ps at
      65 ns at tt). Its step is now capped at 10 ps instead of 5 ps, which moved the clock path and

@@ -39,8 +39,9 @@ xl1 ck1 0 cap_cmim w=3.2u l=3.2u
 xe0 ev0 0 cap_cmim w=4.1u l=4.1u
 xe1 ev1 0 cap_cmim w=4.1u l=4.1u
 
-* Every edge is the fourth of its net, by which the line has nearly settled. A measure that fails
-* leaves no vector in the new plot, so its echo stops the run with an error.
+* Every edge is the fourth of its net, by which the line has nearly settled, and the last of them
+* comes 10.3 ns in at ss_cold. A measure that fails leaves no vector in the new plot, so its echo
+* stops the run with an error.
 .control
 let half = vdd/2
 let low = vdd/10
@@ -55,7 +56,7 @@ while code < 16
   alter vc1_src dc = $&b1
   alter vc2_src dc = $&b2
   alter vc3_src dc = $&b3
-  tran 10p 12n
+  tran 10p 11n
   meas tran tck when v(ck)=$&half rise=4
   meas tran tckb when v(ckb)=$&half rise=4
   meas tran t0 when v(ck0)=$&half rise=4
