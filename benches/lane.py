@@ -46,6 +46,8 @@ AC_FREQUENCY = 100e6
 # Slicer trim codes measured, as signed magnitudes; the rest of the 64 codes are interpolated
 TRIM_MAGNITUDES = (0, 1, 4, 8, 16, 31)
 SLICERS = ("n0", "n1", "p0", "p1")
+OFFSET_BRACKET = 0.128
+OFFSET_ROUNDS = 9
 
 
 class BenchError(Exception):
@@ -1143,7 +1145,23 @@ def trim_table(measured):
     return table
 
 
-# One group of a slicer deck: four 1 ns segments (n0, n1, p0, p1), each holding the node for one
+def narrow(bracket, level, above):
+    """One bisection step on a threshold bracket (low, high, low tested, high tested): a slicer that
+    read 1 at level has its threshold below it."""
+    low, high, low_tested, high_tested = bracket
+    if above:
+        return (low, level, low_tested, True)
+    return (level, high, True, high_tested)
+
+
+def threshold(bracket, what):
+    low, high, low_tested, high_tested = bracket
+    if not (low_tested and high_tested):
+        raise BenchError(f"{what}: threshold lies beyond +-{OFFSET_BRACKET * 1e3:.0f} mV of the reference")
+    return (low + high) / 2
+
+
+# One group of the offset deck: four 1 ns segments (n0, n1, p0, p1), each holding the node for one
 # evaluation of that slicer's phase. Phase 0 evaluates 0.3 ns into a group, so the node and trims
 # change while both phases are in reset. The first group of a deck is not judged.
 GROUP = 4e-9
@@ -1151,12 +1169,37 @@ FIRST_GROUP = 2e-9
 EV_DELAY = 0.3e-9
 READ_AFTER = 1.6e-9
 
+# The slicers kick their reference line through its 1 pF by about 25 mV peak to peak at tt, and the
+# trim devices, whose gates sit on the line, make the kick grow with the trim. After a trim change
+# the line takes several of its 3.7 ns time constants to find its new level at the evaluation edges,
+# so the search takes each threshold against the line's level at that edge, and a second deck
+# holds each trim for KICK_GROUPS groups and takes the line's settled level there from the last two.
+KICK_GROUPS = 4
+KICK_SWING = 25e-3
+
 
 def segment_times(group, slicer):
     """Start of a slicer's segment in a group, its evaluation edge, and the time its decision is read."""
     index = SLICERS.index(slicer)
     start = FIRST_GROUP + group * GROUP + index * 1e-9
     return start, start + EV_DELAY, start + EV_DELAY + READ_AFTER
+
+
+def offset_deck(vdd, references, ev_width, groups):
+    """A deck of groups [(signed trim, {slicer: node minus its line's DC level})], all four slicers
+    on the group's trim."""
+    reference = {"n": references[0], "p": references[1]}
+    points = []
+    for g, (_, levels) in enumerate(groups):
+        for slicer in SLICERS:
+            start, _, _ = segment_times(g, slicer)
+            level = reference[slicer[0]] + levels[slicer]
+            if points:
+                points.append((start, points[-1][1]))
+            points.append((start + 50e-12, level))
+    points.insert(0, (0.0, points[0][1]))
+    return slicer_deck(vdd, references, ev_width, [t for t, _ in groups], points,
+                       "v(qn0) v(qn1) v(qp0) v(qp1) v(refh) v(refl)")
 
 
 def ev_edge_fits(edge, width):
@@ -1245,33 +1288,66 @@ def decision(wave, vdd, group, slicer):
     return q > vdd / 2
 
 
+def line_excess(wave, references, group, slicer):
+    """The slicer's reference line at its evaluation edge in a group, less the line's DC level."""
+    line, level = ("v(refh)", references[0]) if slicer[0] == "n" else ("v(refl)", references[1])
+    return value_at(wave["scale"], column(wave, line), segment_times(group, slicer)[1]) - level
+
+
 def measure_trim_tables(env, references, ev_width):
-    """Each slicer's threshold against its line's DC level at every code, and its line's kick (the
+    """Threshold of each slicer against its line's DC level at every code, and its line's kick (the
     line at the slicer's evaluation edges less its DC level) at every code.
 
-    One session of the offset bench's deck, without the search, bisects all four slicers at each
-    measured trim to 0.5 mV with both phases clocked and the node floating on C_D, as in the lane.
-    Each threshold is taken against the line as the edge starts, and the line's settled kick there,
-    over the last rounds at that trim, is added back. The other codes are interpolated along the
-    magnitude within each sign."""
-    import offset
-
+    The thresholds at the measured trims come from a bisection over OFFSET_ROUNDS decks from
+    +-OFFSET_BRACKET, every deck visiting every trim once with both phases clocked as in the lane.
+    Each is taken against the line at the evaluation edge, and the line's settled kick at that trim
+    is added back. The other codes are interpolated along the magnitude within each sign."""
+    vdd = env["vdd"]
     trims = measured_trims()
-    before = resource.getrusage(resource.RUSAGE_SELF)
-    # lane.py runs as __main__, a module apart from the lane that offset imports, so its retries
-    # and failures are taken over here
-    try:
-        against_line, kick = offset.trim_thresholds(env, references, ev_width, trims, retried=RETRIED)
-    except offset.BenchError as e:
-        raise BenchError(str(e)) from None
-    after = resource.getrusage(resource.RUSAGE_SELF)
-    CPU.append(("trims", after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime))
-    lost = [f"{s} at {t:+d}" for s in SLICERS for t in trims if (s, t) not in against_line or (s, t) not in kick]
-    if lost:
-        raise BenchError("trim tables: no threshold for " + ", ".join(lost))
+    first = [(0, {s: 0.0 for s in SLICERS})]
+    brackets = {(s, t): (-OFFSET_BRACKET, OFFSET_BRACKET, False, False) for s in SLICERS for t in trims}
+    excess = {}
+    for round_index in range(OFFSET_ROUNDS):
+        schedule = [(t, {s: (brackets[s, t][0] + brackets[s, t][1]) / 2 for s in SLICERS}) for t in trims]
+        body = offset_deck(vdd, references, ev_width, first + schedule)
+        _, folder = simulate(env, f"offset_{round_index:02d}", body, [])
+        wave = read_waveform(os.path.join(folder, "decisions.txt"))
+        for g, (t, levels) in enumerate(schedule, start=1):
+            for s in SLICERS:
+                brackets[s, t] = narrow(brackets[s, t], levels[s], decision(wave, vdd, g, s))
+                excess[s, t] = line_excess(wave, references, g, s)
+    against_line = {(s, t): threshold(brackets[s, t], f"slicer {s} at trim {t:+d}") - excess[s, t]
+                    for s in SLICERS for t in trims}
+
+    # settled kick, node swinging across each threshold, trims in order so the line moves little between them
+    order = sorted(trims)
+    groups = list(first)
+    for t in order:
+        for k in range(KICK_GROUPS):
+            swing = KICK_SWING if k % 2 else -KICK_SWING
+            groups.append((t, {s: against_line[s, t] + excess[s, t] + swing for s in SLICERS}))
+    _, folder = simulate(env, "offset_kick", offset_deck(vdd, references, ev_width, groups), [])
+    wave = read_waveform(os.path.join(folder, "decisions.txt"))
+    kick = settled_kick(wave, vdd, references, order)
+
     tables = {s: trim_table({t: against_line[s, t] + kick[s, t] for t in trims}) for s in SLICERS}
     kicks = {s: trim_table({t: kick[s, t] for t in trims}) for s in SLICERS}
     return tables, kicks
+
+
+def settled_kick(wave, vdd, references, trims):
+    """Each slicer's line at its evaluation edges, less the DC level, over the last two groups of each
+    trim in the kick deck; the node must have crossed the threshold both ways there."""
+    kick = {}
+    for i, t in enumerate(trims):
+        last = 1 + (i + 1) * KICK_GROUPS
+        for s in SLICERS:
+            read = [decision(wave, vdd, g, s) for g in (last - 2, last - 1)]
+            if read != [False, True]:
+                raise BenchError(f"slicer {s} at trim {t:+d} did not follow the node "
+                                 f"{KICK_SWING * 1e3:.0f} mV either side of its threshold")
+            kick[s, t] = 0.5 * sum(line_excess(wave, references, g, s) for g in (last - 2, last - 1))
+    return kick
 
 
 # Sampling aperture. In each segment the node steps APERTURE_STEP either side of the slicer's threshold

@@ -35,10 +35,6 @@ SPAN = 6e-3
 LSB_GUESS = 2e-3
 RAIL_MARGIN = 0.05
 ROUNDS = 20
-FIRST_REACH = 0.032         # the trim tables' first bracket, code 0 without mismatch
-TABLE_SPAN = 7e-3
-TABLE_SHARE = 0.6           # of the extrapolated move, widening the trim tables' brackets
-KICK_ROUNDS = 2
 
 # Bench timing. A slot is one UI and holds one evaluation edge, phase 0 in even slots. Trims, ties and
 # txp change at the start of a slot, while both phases are in reset.
@@ -366,7 +362,6 @@ class Bench:
         self.slot = 0
         self.wave = {}
         self.decisions = []
-        self.kicks = {}
         self.aiming = Aiming()
 
     def restart(self, reltol):
@@ -380,7 +375,6 @@ class Bench:
         self.slot = 0
         self.wave = {}
         self.decisions = []
-        self.kicks = {}
         self.aiming = Aiming()
 
     # sources and reads
@@ -491,14 +485,12 @@ class Bench:
         """Each slicer's threshold at its code, all four found together from their first brackets
         {slicer: (low, high)}, one slot a slicer and round. txp sits near 1 in the N slots and near 0
         in the P slots, as the own bit that picks the slicer, and a small offset on it aims the node.
-        Each decision is read a slot later, before the slicer's next aim. The line's mean excess over
-        its DC level in the last KICK_ROUNDS rounds goes to self.kicks."""
+        Each decision is read a slot later, before the slicer's next aim."""
         if self.slot % 2:
             raise BenchError(f"threshold rounds start in slot {self.slot}, which holds no phase-0 evaluation")
         brackets = {s: Bracket(*priors[s], *self.rails(s[0])) for s in SLICERS}
         self.set_trims(codes)
         self.aiming.new_code()
-        first = len(self.decisions)
         waiting = []
         for count in range(ROUNDS * len(GROUP)):
             s = GROUP[count % len(GROUP)]
@@ -515,11 +507,7 @@ class Bench:
             self.judge(waiting.pop(), codes, brackets)
         self.advance(self.slot % 2)
 
-        found = {s: brackets[s].threshold(f"slicer {s} at code {codes[s]}") for s in SLICERS}
-        for s in SLICERS:
-            excesses = [d[4] for d in self.decisions[first:] if d[1] == s][-KICK_ROUNDS:]
-            self.kicks[s] = sum(excesses) / len(excesses)
-        return found
+        return {s: brackets[s].threshold(f"slicer {s} at code {codes[s]}") for s in SLICERS}
 
     def judge(self, waiting, codes, brackets):
         slot, s, now, step = waiting
@@ -560,11 +548,10 @@ def write_decisions(folder, decisions, name="decisions.txt"):
             out.write(f"{slot} {s} {code} {level * 1e3:.3f} {excess * 1e3:.3f} {int(reads)}\n")
 
 
-def session(env, name, lines, ev_width, slots, work, open_session=None, retried=None):
+def session(env, name, lines, ev_width, slots, work, open_session=None):
     """Runs work(bench) on a session of the deck in folder name. A time step that collapses runs it all
-    once more on the same circuit at lane's RETRY_RELTOL, as lane's decks do, booked in retried
-    (lane.RETRIED unless given). The kit's models cannot be loaded twice in one process, so the
-    circuit stays."""
+    once more on the same circuit at lane's RETRY_RELTOL, as lane's decks do, booked in lane.RETRIED.
+    The kit's models cannot be loaded twice in one process, so the circuit stays."""
     folder = prepare(env, name, lines, ev_width, slots)
     spice = (open_session or Spice)(folder)
     bench = Bench(spice, env["vdd"], POLARITY, lines)
@@ -577,7 +564,7 @@ def session(env, name, lines, ev_width, slots, work, open_session=None, retried=
                 raise
             print(f"{name}: time step collapsed at {bench.slot} ns, run again at reltol {lane.RETRY_RELTOL:g}",
                   file=sys.stderr)
-            (lane.RETRIED if retried is None else retried).append(name)
+            lane.RETRIED.append(name)
             write_decisions(folder, bench.decisions, "collapsed_decisions.txt")
             bench.restart(lane.RETRY_RELTOL)
             return work(bench)
@@ -611,50 +598,6 @@ def run(env, polarity, open_session=None):
 
     slots = WARM_UP + TIE_SETTLE + 2 * SEARCH_STEPS * (STEP_SLOTS + 1) + 3 + 2 * len(GROUP) * ROUNDS
     return session(env, "offset", bench_lines(env["vdd"]), EV_WIDTH, slots, work, open_session)
-
-
-# Trim tables of the model bench, without mismatch
-
-def prior(measured, trim):
-    """Centre and half width of the first bracket at a signed trim, from the thresholds measured at
-    other trims {signed trim: threshold}: a straight line through the two nearest measured magnitudes
-    of the same sign (code 0 belongs to both), or the nearest one alone. The N trims are not
-    monotonic near code 0, so the width grows with the step in magnitude as well as with the
-    line's reach."""
-    if not measured:
-        return 0.0, FIRST_REACH
-    side = [m for m in measured if m == 0 or (m > 0) == (trim > 0)] or list(measured)
-    nearest = sorted(side, key=lambda m: (abs(abs(m) - abs(trim)), abs(m)))
-    a = nearest[0]
-    step = abs(abs(trim) - abs(a))
-    centre = measured[a]
-    if len(nearest) > 1:
-        b = nearest[1]
-        centre += (measured[a] - measured[b]) / (abs(a) - abs(b)) * (abs(trim) - abs(a))
-    return centre, TABLE_SPAN + max(abs(centre - measured[a]) * TABLE_SHARE, LSB_GUESS * step / 2)
-
-
-def trim_thresholds(env, lines, ev_width, trims, open_session=None, retried=None):
-    """Each slicer's threshold against its line before the evaluation edge, and the line's excess over
-    its DC level there, at every signed trim of trims, all four slicers on one trim at a time: two
-    dicts keyed (slicer, trim). A run again after a collapsed time step is booked in retried."""
-    def work(bench):
-        found, kicks = {}, {}
-        bench.advance(WARM_UP)
-        bench.release()
-        for t in trims:
-            priors = {}
-            for s in SLICERS:
-                centre, reach = prior({m: found[s, m] for m in trims if (s, m) in found}, t)
-                priors[s] = (centre - reach, centre + reach)
-            thresholds = bench.thresholds({s: lane.trim_code(t) for s in SLICERS}, priors)
-            for s in SLICERS:
-                found[s, t] = thresholds[s]
-                kicks[s, t] = bench.kicks[s]
-        return found, kicks
-
-    slots = WARM_UP + 3 + len(trims) * (len(GROUP) * ROUNDS + 2)
-    return session(env, "trims", lines, ev_width, slots, work, open_session, retried)
 
 
 def main():

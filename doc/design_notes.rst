@@ -318,8 +318,8 @@ Node drive for thresholds
    With the node driven from a bench source through 100 ohm, the N slicers' thresholds sat 2 to
    6 mV from those with the node floating on C_D (sample 1, n0 at code 0: -8.75 against -4.1 mV;
    tt without mismatch, n0 at -16: -30.4 against -24.5 mV), and only the floating node agreed with
-   the tied search's own decisions. Both the offset bench and the trim tables leave the node
-   floating and aim it with txp, which moves it as the own bit does.
+   the tied search's own decisions. The offset bench leaves the node floating and aims it with
+   txp, which moves it as the own bit does.
 
 Slicer memory
    Decisions at one node level depend on what the slicer decided before, by up to about 1 mV for
@@ -327,14 +327,14 @@ Slicer memory
    (design review V5). The bisection lets two decisions disagree by up to 3 mV and narrows between
    them. The double-tail P slicers' thresholds move by up to 3 mV with the order of the probes
    alone (sample 1, p0 after trim: 58.6 and 61.4 mV in two runs), and at code -31 the N slicer n0's
-   moved by 16 mV between three runs of the trim tables at tt and at ss_cold. A trim switch that is
+   moved by 16 mV between three runs of the one-session trim tables at tt and at ss_cold. A trim switch that is
    off leaves the node behind it floating, and what it holds depends on the codes before.
 
 Time step at node ib
-   The trim-table session at tt without mismatch stopped at 24.5 ns with a time step too small at
-   node ib. With rshunt at 1e12 or 1e14 the same run went through, and 100 fF on ib did not help.
-   As with the slicer decks before, the session then runs again at reltol 5e-4; sample 11 of the
-   offset bench did so as well.
+   The one-session trim tables at tt without mismatch (since taken back) stopped at 24.5 ns with a
+   time step too small at node ib. With rshunt at 1e12 or 1e14 the same run went through, and 100 fF on ib did not help.
+   As with the slicer decks, the offset bench's session then runs again at reltol 5e-4; sample 11
+   did so in the CI runs of commits c986b2a and 0e0ffd4.
 
 Logic and link model
 --------------------
@@ -353,14 +353,24 @@ N trim at small codes
 
 Reference kick in the offset tables
    The slicers kick their reference line at every evaluation, and the trim devices make the kick
-   grow with the code (RefH about 9 mV above its DC level at code 0 and 16 to 21 mV at the ends,
-   tt). Each threshold is measured against the line as the evaluation edge starts, with the trim
-   held for some 25 ns, and the line's level there over the last two rounds is added back, so the
-   offset tables are relative to the line's DC level. The first tables came from decks that changed
-   every slicer's trim each 4 ns, read the next edge 0.3 ns later and drove the node through
-   100 ohm. Against the tables with each trim held and the node floating, their N entries differ by
-   up to 10 mV at +31 and 14 mV at -31 (tt), and by 8 mV at +31 and -16 (ss_cold); the P entries
-   and the kicks agree within 2 mV.
+   grow with the code (RefH 9.4 mV above its DC level at trim 0 and about 20 mV at 31, tt). Each
+   threshold is therefore measured against the line at the evaluation edge, and a second deck with
+   each trim held longer adds back the settled kick, so the offset tables are relative to the
+   line's DC level.
+
+Trim tables in one session, taken back
+   One libngspice session that held each trim for some 25 ns and found all four slicers'
+   thresholds with the node floating replaced the nine offset rounds and the kick deck in a
+   worktree run (250 against 413 CPU s at tt side by side). Its N entries differed from the nine
+   decks' by up to 10 mV at +31 and 14 mV at -31 (tt), and by 8 mV at +31 and -16 (ss_cold); the P
+   entries and the kicks agreed within 2 mV. In the clean-clone CI run of commit 0e0ffd4 the
+   session stopped at ss_hot in both the model and the lane bench: after a collapsed time step and
+   the run again at reltol 5e-4, slicer n0 at code 31 read 0 at 47.77 mV and 1 at 38.92 mV, so
+   the bisection had no bracket and the two benches gave no value. Cause: the slicer's memory of
+   its decisions before (Slicer memory) is larger than the bracket's tolerance at the ends of the
+   N trim at ss_hot. Fix: the characterisation is back on the nine offset rounds and the kick
+   deck, which ran at all four corners in the CI runs before; the one-session tables wait for a
+   slicer whose decisions do not depend on the bits before (design review V5, L2).
 
 Restore code without the neighbours
    With the restore code at vmid - (a+b)V/2, the model's node mean under data sat 16.5 mV above

@@ -457,8 +457,8 @@ eased.
      - A CPU budget from measured figures; the offset bench at most 60 s a sample; the model-row
        fault on a project row at tt only; the lane bench at most 1800 s a corner.
      - The offset bench runs the 20 samples in CI at 44 to 90 CPU s a sample on a loaded machine
-       (over its 60 s). The trim tables take one session instead of ten decks (250 against 413 s
-       at tt side by side). The lane starts from its operating point in reset, which drops 100 ns
+       (over its 60 s). A one-session trim table in place of the ten decks was taken back after it
+       stopped at ss_hot in CI (design notes, Trim tables in one session, taken back). The lane starts from its operating point in reset, which drops 100 ns
        of power-up. ``.ci/run`` prints each bench's CPU and the sum; the lane bench is still over
        1800 s a corner (README). Partly met.
    * - V3
@@ -489,8 +489,8 @@ eased.
        scan while lane 0 trained.
      - hides a training failure
      - train_us is the worst of the 32 dies, dies_trained printed, the reference scan mended.
-     - Not built. A direct model bench run at tt on the offset bench's trim tables again left
-       lane 4 die R untrained. Open.
+     - Not built. A direct model bench run at tt on the one-session trim tables (since taken back)
+       again left lane 4 die R untrained. Open.
    * - V7
      - With C_X counted and about 5 fF of extracted wiring, the eye at ss is about 55 mV; the
        near-die crosstalk (24 mV) is the largest loss.

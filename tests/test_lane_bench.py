@@ -1113,7 +1113,22 @@ class TrimTable(unittest.TestCase):
         self.assertAlmostEqual(figures["trim_lsb_down_n1_mv"], 3.0)
 
 
-class SlicerDecisions(unittest.TestCase):
+class OffsetSearch(unittest.TestCase):
+    def test_bisection_finds_known_threshold(self):
+        for true in (7.3e-3, -41.7e-3):
+            bracket = (-lane.OFFSET_BRACKET, lane.OFFSET_BRACKET, False, False)
+            for _ in range(lane.OFFSET_ROUNDS):
+                level = (bracket[0] + bracket[1]) / 2
+                bracket = lane.narrow(bracket, level, level > true)
+            self.assertAlmostEqual(lane.threshold(bracket, "test"), true, delta=0.25e-3)
+
+    def test_threshold_beyond_bracket_fails(self):
+        bracket = (-lane.OFFSET_BRACKET, lane.OFFSET_BRACKET, False, False)
+        for _ in range(lane.OFFSET_ROUNDS):
+            bracket = lane.narrow(bracket, (bracket[0] + bracket[1]) / 2, False)
+        with self.assertRaises(lane.BenchError):
+            lane.threshold(bracket, "test")
+
     def deck_wave(self, decided, undecided=None, kick=0.0):
         """Latch outputs that hold each group's decision from its start on, and reference lines off
         their DC levels by kick."""
@@ -1143,44 +1158,42 @@ class SlicerDecisions(unittest.TestCase):
         with self.assertRaises(lane.BenchError):
             lane.decision(wave, 1.2, 1, "p0")
 
+    def test_line_excess_by_kind(self):
+        wave = self.deck_wave([{s: True for s in lane.SLICERS}] * 2, kick=15e-3)
+        self.assertAlmostEqual(lane.line_excess(wave, (0.87, 0.33), 1, "n1"), 15e-3)
+        self.assertAlmostEqual(lane.line_excess(wave, (0.87, 0.33), 1, "p0"), -15e-3)
 
-class TrimTables(unittest.TestCase):
-    """measure_trim_tables on a stand-in for the offset bench's session."""
+    def kick_groups(self, follows=True):
+        trims = [0, 5]
+        decided = [{s: False for s in lane.SLICERS}]
+        for _ in trims:
+            for k in range(lane.KICK_GROUPS):
+                decided.append({s: bool(k % 2) == follows for s in lane.SLICERS})
+        return trims, self.deck_wave(decided, kick=9e-3)
 
-    def setUp(self):
-        import offset
-        self.offset = offset
-        self.saved = offset.trim_thresholds
-        self.addCleanup(setattr, offset, "trim_thresholds", self.saved)
-        self.calls = []
+    def test_settled_kick(self):
+        trims, wave = self.kick_groups()
+        kick = lane.settled_kick(wave, 1.2, (0.87, 0.33), trims)
+        self.assertAlmostEqual(kick["n0", 5], 9e-3)
+        self.assertAlmostEqual(kick["p1", 0], -9e-3)
 
-    def fake(self, against, kick):
-        def trim_thresholds(env, lines, ev_width, trims, open_session=None, retried=None):
-            self.calls.append((lines, ev_width, list(trims)))
-            self.assertIs(retried, lane.RETRIED)
-            return ({(s, t): against(s, t) for s in lane.SLICERS for t in trims},
-                    {(s, t): kick(s, t) for s in lane.SLICERS for t in trims})
-        self.offset.trim_thresholds = trim_thresholds
+    def test_kick_needs_the_slicer_to_follow(self):
+        trims, wave = self.kick_groups(follows=False)
+        with self.assertRaises(lane.BenchError):
+            lane.settled_kick(wave, 1.2, (0.87, 0.33), trims)
 
-    def test_tables_add_the_kick_back(self):
-        self.fake(lambda s, t: 1e-3 + 2e-3 * t, lambda s, t: 4e-3 + 0.1e-3 * abs(t))
-        tables, kicks = lane.measure_trim_tables({}, (0.865, 0.335), 0.53e-9)
-        self.assertEqual(self.calls, [((0.865, 0.335), 0.53e-9, lane.measured_trims())])
-        self.assertAlmostEqual(tables["n0"][lane.trim_code(0)], 5e-3)
-        self.assertAlmostEqual(tables["p1"][lane.trim_code(8)], 1e-3 + 16e-3 + 4.8e-3)
-        self.assertAlmostEqual(tables["n1"][lane.trim_code(-31)], 1e-3 - 62e-3 + 7.1e-3)
-        self.assertAlmostEqual(kicks["p0"][lane.trim_code(-16)], 5.6e-3)
-        self.assertEqual(lane.CPU[-1][0], "trims")
-
-    def test_missing_trim_fails(self):
-        def trim_thresholds(env, lines, ev_width, trims, open_session=None, retried=None):
-            kept = [t for t in trims if t != 31]
-            return ({(s, t): 0.0 for s in lane.SLICERS for t in kept},
-                    {(s, t): 0.0 for s in lane.SLICERS for t in kept})
-        self.offset.trim_thresholds = trim_thresholds
-        with self.assertRaisesRegex(lane.BenchError, "n0 at \\+31"):
-            lane.measure_trim_tables({}, (0.865, 0.335), 0.53e-9)
-
+    def test_deck_holds_levels_at_evaluation(self):
+        groups = [(0, {s: 0.0 for s in lane.SLICERS}), (-8, {"n0": 2e-3, "n1": -3e-3, "p0": 4e-3, "p1": 0.0})]
+        deck = lane.offset_deck(1.2, (0.867, 0.333), 0.53e-9, groups)
+        pad = next(l for l in deck.splitlines() if l.startswith("vpad "))
+        words = pad[pad.index("(") + 1:pad.rindex(")")].split()
+        points = [(float(words[i][:-1]) * 1e-12, float(words[i + 1])) for i in range(0, len(words), 2)]
+        for slicer, level in (("n0", 0.869), ("n1", 0.864), ("p0", 0.337), ("p1", 0.333)):
+            _, edge, _ = lane.segment_times(1, slicer)
+            held = [v for t, v in points if t <= edge][-1]
+            self.assertAlmostEqual(held, level, delta=1e-6)
+        sign = next(l for l in deck.splitlines() if l.startswith("vtn1_5_src"))
+        self.assertIn(f"{(lane.FIRST_GROUP + lane.GROUP):.4e} 0 ", sign)
 
 
 class EvaluationEdge(FakeDeck):

@@ -423,16 +423,6 @@ class WholeBench(unittest.TestCase):
         self.assertEqual(result, self.run_bench(self.SLICERS))
         self.assertTrue(os.path.isfile(os.path.join(self.folder, "offset", "collapsed_decisions.txt")))
 
-    def test_collapse_booked_where_asked(self):
-        front_end = FakeFrontEnd(1.2, self.SLICERS)
-        front_end.collapse_at = 50e-9
-        saved = list(lane.RETRIED)
-        self.addCleanup(lambda: lane.RETRIED.__setitem__(slice(None), saved))
-        retried = []
-        offset.trim_thresholds(self.env, offset.bench_lines(1.2), 0.53e-9, [0, 1], lambda folder: front_end, retried)
-        self.assertEqual(retried, ["trims"])
-        self.assertEqual(lane.RETRIED, saved)
-
     def test_second_collapse_fails(self):
         front_end = FakeFrontEnd(1.2, self.SLICERS)
         front_end.collapse_at = 30e-9
@@ -455,40 +445,6 @@ class WholeBench(unittest.TestCase):
         self.assertEqual(rows[1], "4 n0 0 -1.000 0.000 0")
         self.assertEqual(rows[2], "5 n1 0 -1.000 0.000 1")
         self.assertGreater(len(rows), 1 + 4 * offset.SEARCH_STEPS + 4 * 8)
-
-
-class TrimTables(unittest.TestCase):
-    SLICERS = {"n0": (8.3e-3, 2e-3, 0), "n1": (-4.6e-3, 1.4e-3, 0), "p0": (31.2e-3, 0.1e-3, 0),
-               "p1": (-12.7e-3, 0.15e-3, 0)}
-
-    def test_prior_from_the_nearest_trims(self):
-        self.assertEqual(offset.prior({}, 0), (0.0, offset.FIRST_REACH))
-        centre, reach = offset.prior({0: 2e-3}, 1)
-        self.assertAlmostEqual(centre, 2e-3)
-        self.assertAlmostEqual(reach, offset.TABLE_SPAN + offset.LSB_GUESS / 2)
-        # 2 mV a step from 1 to 4, so 8 mV more at 8, of which a share widens the bracket
-        centre, reach = offset.prior({0: 2e-3, 1: 4e-3, 4: 10e-3}, 8)
-        self.assertAlmostEqual(centre, 18e-3)
-        self.assertAlmostEqual(reach, offset.TABLE_SPAN + max(8e-3 * offset.TABLE_SHARE, offset.LSB_GUESS * 2))
-        # the other sign's trims stay out of it
-        centre, _ = offset.prior({0: 2e-3, 1: 4e-3, 4: 10e-3, -1: -1e-3}, -4)
-        self.assertAlmostEqual(centre, -10e-3)
-
-    def test_known_thresholds_and_kicks(self):
-        folder = tempfile.mkdtemp()
-        self.addCleanup(shutil.rmtree, folder)
-        saved = lane.spiceinit
-        lane.spiceinit = lambda folder: None
-        self.addCleanup(setattr, lane, "spiceinit", saved)
-        env = {"dir": folder, "header": "header.spice", "netlist": "cells.spice", "vdd": 1.2}
-        trims = lane.measured_trims()
-        found, kicks = offset.trim_thresholds(env, offset.bench_lines(1.2), 0.53e-9, trims,
-                                              lambda folder: FakeFrontEnd(1.2, self.SLICERS))
-        for s, (o, lsb, polarity) in self.SLICERS.items():
-            for t in trims:
-                expected = comparator_threshold(o, lsb, lane.trim_code(t), polarity)
-                self.assertAlmostEqual(found[s, t], expected, delta=0.25e-3, msg=(s, t))
-                self.assertAlmostEqual(kicks[s, t], 0.0)
 
 
 class Session(unittest.TestCase):
