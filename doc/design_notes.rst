@@ -1093,6 +1093,58 @@ Slicer set with followers and a resistor trim
    slicers until capture at ss_cold and the P step error are met and the set has run in the
    model bench and the lane at every corner.
 
+Slicer set, second round: faster core, steered trim and the benches
+   This round is not in the product either. Its circuits and bench changes were run on their own
+   copies of the tree, one ngspice thread a run, and every figure below names its deck and corner.
+
+   At ss_cold the StrongARM's outputs fall to about 0.57 V and stall there, where both
+   cross-coupled pairs are barely on, so regeneration ran with a time constant near 85 ps. The
+   tail, the latch and the buffers each moved a 1 mV decision by at most 9 ps. Widening both
+   cross-coupled pairs to 3u together with an 8u input pair, and 1.4u and 1.6u precharge devices,
+   took the core's 1 mV decision at ss_cold from 484 to 442 ps for 11% more core current (four
+   cores on the real clk_delay, alternating +-1 mV). The two phases' pulses differed by 38 ps at
+   ss_cold, because the pulse's ramp started from ck and the next stages load ck1 more than ck0.
+   The ramp now starts from its own inverter on ckb, and the pulses agree within 2 ps.
+
+   With thresholds bisected on the fourth evaluation, all four slicers capture +-1 mV on that
+   evaluation at ss_cold, codes 2 and 6, P 38 to 41 ps and N about 80 ps before ev falls. Pulses
+   are 567 to 572 ps, reset 182 ps, and pulse plus reset 751 to 754 ps. At ss_hot, tt and ff_cold
+   pulse plus reset is 764, 699 and 651 ps. The held +1 mV input still misses on the sixth
+   evaluation at ss_cold and ff_cold (up to 2 of 12), because the bench's RefH line is still
+   rising there by 0.3 to 0.5 mV an evaluation. The code-0 N thresholds sit at -1.6 to -3.1 mV on
+   the second evaluation and within 0.85 mV on the fourth, as the kick residual on the reference
+   gate builds up. The trim reaches +53.3 to +73.6 mV and -53.3 to -69.7 mV at ss_hot, tt and
+   ff_cold, and every 15-to-16 step goes the right way (1.74 to 2.25 mV). The trim was not run at
+   ss_cold with this core, and neither were the P step error, the phase-to-phase kick and the
+   node capacitance.
+
+   The first bench runs with the set found that a trim code change upset the trim's bias for over
+   150 ns. Each DAC unit was switched by its gate, and a unit turning on shared its gate charge with
+   a bias diode of 4 uA. Stepping four slicers from code 0 to 31 at tt moved pbn from 0.77 to
+   1.12 V, and 150 ns later the N reference gate stood 15 mV short of its settled level, while the
+   logic reads a slicer some 50 ns after each code change. The units now keep their gates on the
+   bias and steer their current between the output and the line, with a cascode each, in 0.25 uA
+   units on an 8 kohm rppd. All four slicers stepped together through 0, +31, -31, +15, +16 and +24
+   with the clocks running settle within 0.5 mV in 32 to 39 ns at tt. At ss_cold the sign flip
+   leaves 0.73 mV and the step from 0 to +31 0.64 mV at 40 ns, set by the line's recovery from the
+   gate's 400 fF rather than by the bias. Reach is +61.1 / -59.5 mV (N) and +61.5 / -58.4 mV (P)
+   at tt, signs within 1.10, LSB 1.93 to 2.06 mV, as settled gate levels. The always-on DACs add
+   33 uA a die at tt. ss_hot and ff_cold were not run. The doubled rppd raises the N gate's kick
+   residual to 6.4 to 6.6 mV at tt.
+
+   Before the steered DACs, the benches were made to hold every code from an operating point. On
+   that set, the offset bench over the 20 samples at tt gave before_mv 8.5 to 50.2 mV and after_mv
+   8.1 to 11.6 mV, worst of four (n0 and n1 +6.2 to +11.6 mV, p0 -0.4 to +2.9 mV, p1 +0.8 to
+   +4.7 mV), at 119 to 298 CPU s a sample. The N slicers end high because the tied node sits 6.6 to
+   6.9 mV above RefH at their evaluation edges in the search. That bench did not change codes
+   within a transient, so it does not yet show the logic's search on the circuit. The model bench
+   with the set stopped twice at tt in the aperture rounds, because the set's evaluation kick makes
+   the node's lag behind a scheduled step depend on the step's direction and delay, and the
+   characterisation took about 1750 CPU s there. The lane has not run on the set.
+
+   The set therefore stays out of the product until the model bench and the lane pass with it at
+   every corner and the offset bench runs the search with codes changing inside the transient.
+
 Lane bench CPU
    The lane bench took 1551 to 1956 CPU s a corner in the last sign-off run, against the 1600 s of
    design review L7. About 400 s of it is the characterisation. Its largest decks are data_shift

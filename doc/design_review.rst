@@ -149,7 +149,10 @@ DC sweep of the clamp at the four corners and a six-node solve of the bond model
        worst of four, all of it the P slicers', in 18 samples, and two stop with a P threshold
        beyond the rails. Open: the calibration ends the P slicers at magnitude 31. Two
        replacements of the P slicer were worked out in decks and neither meets decision time and
-       trim at every corner yet (design notes, P slicer proposals).
+       trim at every corner yet (design notes, P slicer proposals). The slicer set with followers
+       and a resistor trim reaches 53 to 74 mV each way with a 1.7 to 2.7 mV step, and with every
+       code held from an operating point the offset bench on it gave 8.1 to 11.6 mV after trim over
+       the 20 samples; it is not built in (design notes, Slicer set, second round).
    * - L3
      - The lane has no operating point at ss_cold and ff_cold.
      - fails prbs_corners
@@ -482,8 +485,10 @@ eased.
        1 mV); make the StrongARM faster rather than the pulse wider.
      - A new slicer set was worked out and measured in decks (design notes, Slicer set with
        followers and a resistor trim): capture_mv at most 1 mV at tt, ss_hot and ff_cold and
-       2 mV at ss_cold. It is not in the product, and the model bench does not print capture_mv
-       yet. Open.
+       2 mV at ss_cold. Its second round, with a faster core and matched pulses, captures +-1 mV
+       at ss_cold on both phases 38 ps or more before ev falls, on the evaluation where each
+       threshold was bisected (design notes, Slicer set, second round). It is not in the product,
+       and the model bench does not print capture_mv yet. Open.
    * - V6
      - The training figure is lane 0's two dies only; 4 of the 32 dies stopped in the reference
        scan while lane 0 trained.
@@ -531,7 +536,8 @@ eased.
      - costs margin (data-dependent kick)
      - Pulses at most 650 ps; pulse plus reset within 820 ps at ss_cold; faster precharge.
      - In the slicer set of the design notes pulse plus reset is 659 to 797 ps at the four
-       corners. Not in the product. Open.
+       corners, and 651 to 764 ps with the second round's core, pulses 540 to 572 ps. Not in the
+       product. Open.
    * - P4
      - With a fixed restore code and the fast leg off under data, the references are centred only
        while the slow clamp is fast.
