@@ -459,11 +459,11 @@ eased.
      - breaks the landing on a small machine
      - A CPU budget from measured figures; the offset bench at most 60 s a sample; the model-row
        fault on a project row at tt only; the lane bench at most 1800 s a corner.
-     - The offset bench runs the 20 samples in CI at 44 to 90 CPU s a sample on a loaded machine
-       (over its 60 s). A one-session trim table in place of the ten decks was taken back after it
+     - The offset bench runs the 20 samples in CI at 39 to 129 CPU s a sample (CI run of commit
+       8b462d2, over its 60 s). A one-session trim table in place of the ten decks was taken back after it
        stopped at ss_hot in CI (design notes, Trim tables in one session, taken back). The lane starts from its operating point in reset, which drops 100 ns
        of power-up. ``.ci/run`` prints each bench's CPU and the sum; the lane bench is still over
-       1800 s a corner (README). Partly met.
+       1800 s a corner (2779 to 3832 s in the CI run of commit 8b462d2, README). Partly met.
    * - V3
      - No circuit fault moves a row of the model.
      - misses a part of the specification
@@ -508,9 +508,11 @@ eased.
      - breaks the landing
      - Every bench's time limit at least 2.5 times its wall time in the whole run; the
        characterisation's CPU cut.
-     - Time limits raised from the whole run's wall times (README, CPU). The characterisation decks
-       that were cut are plain decks in benches/characterisation; their cuts are small (design
-       notes, Characterisation decks as files), and CI does not yet come within 40 minutes here.
+     - Time limits raised from the whole run's wall times: the CI run of commit 8b462d2 took 86
+       minutes of wall time and 357 CPU minutes here, the lane bench 56 to 73 minutes a corner and
+       the model bench 25 to 33, so their limits are 200 and 90 minutes. The characterisation
+       decks that were cut are plain decks in benches/characterisation; their cuts are small
+       (design notes, Characterisation decks as files), and CI is still over its 40 minutes.
        Partly met.
    * - P1
      - The follower P slicer's first prototype reaches only 95% of a step in 300 ps, and a trim
@@ -529,7 +531,7 @@ eased.
      - Budget from measured figures; an operating point in reset counts only once shown at every
        corner.
      - The lane's operating point in reset, found by the sparse solver and passed as nodesets,
-       ran at all four corners in CI (README). Partly met, with V2.
+       ran at all four corners in the CI run of commit 8b462d2 (README). Partly met, with V2.
    * - P3
      - Pulses up to 700 ps with every reset 150 ps before the other phase's edge leave 120 ps for
        the reset at ss_cold, while the precharge takes 200 to 270 ps.
