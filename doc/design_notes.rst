@@ -303,7 +303,7 @@ Maximum time step
 
 Offset bench on the shared library
    The logic's search needs each decision before it sets the next trim, so the offset bench runs
-   one ngspice session inside its own process through libngspice. It stops the transient at every
+   one ngspice run inside its own process through libngspice. It stops the transient at every
    slot, alters the bench sources and resumes. The kit's models cannot be loaded a second time in
    one process, so a run whose time step collapses starts again on the same circuit, with every
    altered source set back to its start.
@@ -327,13 +327,13 @@ Slicer memory
    (design review V5). The bisection lets two decisions disagree by up to 3 mV and narrows between
    them. The double-tail P slicers' thresholds move by up to 3 mV with the order of the probes
    alone (sample 1, p0 after trim: 58.6 and 61.4 mV in two runs), and at code -31 the N slicer n0's
-   moved by 16 mV between three runs of the one-session trim tables at tt and at ss_cold. A trim switch that is
+   moved by 16 mV between three runs of the single-run trim tables at tt and at ss_cold. A trim switch that is
    off leaves the node behind it floating, and what it holds depends on the codes before.
 
 Time step at node ib
-   The one-session trim tables at tt without mismatch (since taken back) stopped at 24.5 ns with a
+   The single-run trim tables at tt without mismatch (since taken back) stopped at 24.5 ns with a
    time step too small at node ib. With rshunt at 1e12 or 1e14 the same run went through, and 100 fF on ib did not help.
-   As with the slicer decks, the offset bench's session then runs again at reltol 5e-4; sample 11
+   As with the slicer decks, the offset bench's run starts again at reltol 5e-4; sample 11
    did so in the CI runs of commits c986b2a and 0e0ffd4.
 
 Logic and link model
@@ -358,18 +358,18 @@ Reference kick in the offset tables
    each trim held longer adds back the settled kick, so the offset tables are relative to the
    line's DC level.
 
-Trim tables in one session, taken back
-   One libngspice session that held each trim for some 25 ns and found all four slicers'
+Trim tables in one run, taken back
+   One libngspice run that held each trim for some 25 ns and found all four slicers'
    thresholds with the node floating replaced the nine offset rounds and the kick deck in a
-   worktree run (250 against 413 CPU s at tt side by side). Its N entries differed from the nine
+   trial run (250 against 413 CPU s at tt side by side). Its N entries differed from the nine
    decks' by up to 10 mV at +31 and 14 mV at -31 (tt), and by 8 mV at +31 and -16 (ss_cold); the P
    entries and the kicks agreed within 2 mV. In the clean-clone CI run of commit 0e0ffd4 the
-   session stopped at ss_hot in both the model and the lane bench: after a collapsed time step and
+   run stopped at ss_hot in both the model and the lane bench: after a collapsed time step and
    the run again at reltol 5e-4, slicer n0 at code 31 read 0 at 47.77 mV and 1 at 38.92 mV, so
    the bisection had no bracket and the two benches gave no value. Cause: the slicer's memory of
    its decisions before (Slicer memory) is larger than the bracket's tolerance at the ends of the
    N trim at ss_hot. Fix: the characterisation is back on the nine offset rounds and the kick
-   deck, which ran at all four corners in the CI runs before; the one-session tables wait for a
+   deck, which ran at all four corners in the CI run of commit 8b462d2; the single-run tables wait for a
    slicer whose decisions do not depend on the bits before (design review V5, L2).
 
 Restore code without the neighbours

@@ -460,9 +460,9 @@ eased.
      - A CPU budget from measured figures; the offset bench at most 60 s a sample; the model-row
        fault on a project row at tt only; the lane bench at most 1800 s a corner.
      - The offset bench runs the 20 samples in CI at 39 to 129 CPU s a sample (CI run of commit
-       8b462d2, over its 60 s). A one-session trim table in place of the ten decks was taken back after it
-       stopped at ss_hot in CI (design notes, Trim tables in one session, taken back). The lane starts from its operating point in reset, which drops 100 ns
-       of power-up. ``.ci/run`` prints each bench's CPU and the sum; the lane bench is still over
+       8b462d2, over its 60 s). A single-run trim table in place of the ten decks was taken back
+       after it stopped at ss_hot in CI (design notes, Trim tables in one run, taken back). The
+       lane starts from its operating point in reset, which drops 100 ns of power-up. ``.ci/run`` prints each bench's CPU and the sum; the lane bench is still over
        1800 s a corner (2779 to 3832 s in the CI run of commit 8b462d2, README). Partly met.
    * - V3
      - No circuit fault moves a row of the model.
@@ -494,7 +494,7 @@ eased.
        scan while lane 0 trained.
      - hides a training failure
      - train_us is the worst of the 32 dies, dies_trained printed, the reference scan mended.
-     - Not built. A direct model bench run at tt on the one-session trim tables (since taken back)
+     - Not built. A direct model bench run at tt on the single-run trim tables (since taken back)
        again left lane 4 die R untrained. Open.
    * - V7
      - With C_X counted and about 5 fF of extracted wiring, the eye at ss is about 55 mV; the

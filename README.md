@@ -86,7 +86,7 @@ sampling jitter. At tt three of the model's 32 dies (die R of lanes 1 and 4 amon
 the reference scan, and the training time is lane 0's (design review V6).
 
 The whole `.ci/run` took 86 minutes of wall time and 357 CPU minutes on the 8-core development
-machine, the benches 20,386 CPU s. A second worktree ran two simulations beside it, so its CPU
+machine, the benches 20,386 CPU s. Two other simulations ran beside it, so its CPU
 figures are somewhat high, and it is over the 40 minutes and 230 CPU minutes that CI aims at
 (design review V8). In this run the lane bench took 56 to 73 minutes of wall time a corner and
 the model bench 25 to 33, so their time limits are now 200 and 90 minutes, at least 2.5 times
@@ -127,7 +127,7 @@ line, is signed off. Rows that are not met yet, and parts that are not built yet
 | logic | `tests/logic/run_bench.sh` (no corners): the logic bench around the link model on the cases in `tests/cases`, and the Icarus reset test. |
 | frontend | `benches/lane.py frontend`: the front end alone, its node tied to RefH, then RefL, then RefH again, and read 40 ns after each tie closes. |
 | ladder | `benches/lane.py ladder`: the reference ladder alone, the levels of all 64 codes, one LSB's settling across the MSB, and vmid. |
-| offset | `benches/offset.py`, once for each mismatch sample at tt: the front end alone in one ngspice session through its shared library (`benches/offset.spice`). The logic's six-step trim search runs on the four slicers through the tie switch, the N slicers tied to RefH with txp at 1, then the P slicers tied to RefL with txp at 0. Each slicer's threshold is then bisected to 0.5 mV at its final code and at code 0, with the node floating on C_D and txp aiming it. It prints after_mv and before_mv (worst of the four) and each slicer's thresholds and code. |
+| offset | `benches/offset.py`, once for each mismatch sample at tt: the front end alone in one ngspice run through its shared library (`benches/offset.spice`). The logic's six-step trim search runs on the four slicers through the tie switch, the N slicers tied to RefH with txp at 1, then the P slicers tied to RefL with txp at 0. Each slicer's threshold is then bisected to 0.5 mV at its final code and at code 0, with the node floating on C_D and txp aiming it. It prints after_mv and before_mv (worst of the four) and each slicer's thresholds and code. |
 
 The characterisation decks that the bench fills with parameters rather than writing them are
 plain ngspice decks in `benches/characterisation`. Each run folder holds links to the corner's
