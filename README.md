@@ -86,9 +86,9 @@ sampling jitter. At tt three of the model's 32 dies (die R of lanes 1 and 4 amon
 the reference scan, and the training time is lane 0's (design review V6).
 
 The whole `.ci/run` took 86 minutes of wall time and 357 CPU minutes on the 8-core development
-machine, the benches 20,386 CPU s. Two other simulations ran beside it, so its CPU
-figures are somewhat high, and it is over the 40 minutes and 230 CPU minutes that CI aims at
-(design review V8). In this run the lane bench took 56 to 73 minutes of wall time a corner and
+machine, the benches 20,386 CPU s. Two other simulations ran beside it, so its CPU figures
+are somewhat high. The run is over the 40 minutes and 230 CPU minutes that CI aims at (design
+review V8). In this run the lane bench took 56 to 73 minutes of wall time a corner and
 the model bench 25 to 33, so their time limits are now 200 and 90 minutes, at least 2.5 times
 that.
 
