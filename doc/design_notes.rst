@@ -1142,8 +1142,20 @@ Slicer set, second round: faster core, steered trim and the benches
    the node's lag behind a scheduled step depend on the step's direction and delay, and the
    characterisation took about 1750 CPU s there. The lane has not run on the set.
 
+   With the faster core and the steered DACs together, the offset bench ran the logic's search in
+   one transient, each step reading one decision a phase 48 ns after its code change, as the logic
+   waits. Sample 1 at tt gave before_mv 25.5 mV and after_mv 12.4 mV (n0), over the 12 mV of
+   offset_trimmed, because the tied node now sits 9.4 to 9.5 mV above RefH and 4.0 to 4.1 mV above
+   RefL during the search. That sample simulated 762 ns in 998 CPU s, so the bench at one deck a
+   sample is some 16 times over its 60 s, and samples 2 to 20 were not run. The model bench's
+   aperture rounds failed twice on the set at tt: the 8u input pair kicks the node down by 22 mV,
+   more than the rounds' 20 mV step, and p1 never counted an up step within -18 to 283 ps. With a
+   40 mV step and rounds from -120 ps the rounds went through, but that run was stopped in the
+   clamp decks, and neither the model bench nor the lane has run to the end on the set.
+
    The set therefore stays out of the product until the model bench and the lane pass with it at
-   every corner and the offset bench runs the search with codes changing inside the transient.
+   every corner, the tied node sits at its line during the search, and the offset bench runs the
+   search with codes changing inside the transient within its CPU.
 
 Lane bench CPU
    The lane bench took 1551 to 1956 CPU s a corner in the last sign-off run, against the 1600 s of
