@@ -3,6 +3,7 @@
 
 import argparse
 import ctypes
+import ctypes.util
 import math
 import os
 import shutil
@@ -13,7 +14,7 @@ from lane import BenchError
 
 DECK = os.path.join(lane.ROOT, "benches", "offset.spice")
 BOND = os.path.join(lane.ROOT, "benches", "bond.spice")
-LIBRARY = os.environ.get("NGSPICE_LIBRARY", "/usr/local/lib/libngspice.so")
+LIBRARY = os.environ.get("NGSPICE_LIBRARY") or ctypes.util.find_library("ngspice")
 
 SLICERS = ("n0", "n1", "p0", "p1")
 KINDS = {"n": ("n0", "n1"), "p": ("p0", "p1")}
@@ -253,8 +254,8 @@ class Spice:
     ends or voids an analysis fails the bench at the command that printed it."""
 
     def __init__(self, folder):
-        if not os.path.isfile(LIBRARY):
-            raise BenchError(f"no ngspice library at {LIBRARY}")
+        if not LIBRARY or (os.sep in LIBRARY and not os.path.isfile(LIBRARY)):
+            raise BenchError(f"no ngspice shared library ({LIBRARY or 'none found'}); set NGSPICE_LIBRARY")
         self.log = open(os.path.join(folder, "run.log"), "w")
         self.errors = []
         self.exited = None
@@ -264,7 +265,10 @@ class Spice:
         here = os.getcwd()
         os.chdir(folder)
         try:
-            self.library = ctypes.CDLL(LIBRARY)
+            try:
+                self.library = ctypes.CDLL(LIBRARY)
+            except OSError as e:
+                raise BenchError(f"ngspice shared library {LIBRARY} does not load: {e}") from None
             self.callbacks = (PRINT(self.printed), PRINT(lambda text, ident, user: 0), EXIT(self.exit))
             self.library.ngSpice_Init(*self.callbacks, None, None, None, None)
         finally:

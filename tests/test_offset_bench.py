@@ -458,6 +458,15 @@ class Session(unittest.TestCase):
             out.write(text)
         return folder, path
 
+    def test_missing_or_broken_library_fails(self):
+        folder, path = self.deck("* rc\n.end\n")
+        saved = offset.LIBRARY
+        self.addCleanup(setattr, offset, "LIBRARY", saved)
+        for library in (None, os.path.join(folder, "nowhere.so"), path):
+            offset.LIBRARY = library
+            with self.assertRaises(lane.BenchError):
+                offset.Spice(folder)
+
     def test_stops_where_asked_and_resumes(self):
         folder, path = self.deck("* rc\nv1 a 0 pwl(0 0)\nr1 a b 1k\nc1 b 0 1p\n.tran 10p 20n\n.end\n")
         spice = offset.Spice(folder)
