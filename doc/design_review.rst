@@ -514,6 +514,12 @@ eased.
        decks that were cut are plain decks in benches/characterisation; their cuts are small
        (design notes, Characterisation decks as files), and CI is still over its 40 minutes.
        Partly met.
+   * - V9
+     - The tie figure of the README was read with the slicers idle, while the calibration ties the
+       node with them clocking.
+     - misleads a reader
+     - The row and tie_error's definition name the idle slicers and point to offset_trimmed.
+     - README. Done.
    * - P1
      - The follower P slicer's first prototype reaches only 95% of a step in 300 ps, and a trim
        resistor in its source leg adds 40 to 60 ps.

@@ -63,7 +63,7 @@ silent in transient, so "0 errors" means 0 of the 136 bits compared.
 | Fast clamp time constant, small signal (model) |  | 136 ns | 157 ns | 148 ns | 118 ns |
 | Slicer inputs on the node; node total, R5 (model) | 150 total | 13.1; 150 fF | 13.0; 150 fF | 12.9; 150 fF | 13.2; 150 fF |
 | txp after power-up in reset, clock stopped (model bench) | 50 mV (project) | 0.080 uV | 0.976 uV | 0.0016 uV | 0.055 uV |
-| Node against the tied line after 40 ns (frontend bench) | 1 mV (project) | 12 uV | 41 uV | 46 uV | 4 uV |
+| Node against the tied line after 40 ns, slicers idle (frontend bench) | 1 mV (project) | 12 uV | 41 uV | 46 uV | 4 uV |
 | Ladder monotonic; one LSB across the MSB settles in (ladder bench) | monotonic (project) | yes; 43.8 ns | yes; 54.2 ns | yes; 53.1 ns | yes; 35.9 ns |
 | CPU of the lane bench, of it the characterisation | 1800 (plan) | 3253 / 1223 s | 2779 / 1044 s | 3193 / 1306 s | 3832 / 1384 s |
 | CPU of the model bench | | 1337 s | 1158 s | 1396 s | 1498 s |
@@ -146,7 +146,9 @@ budget_error_mv is eye_mv less the lowest of the four phases' sums, which the ar
 The project adds rows of its own: node_wander (the node's mean error after 1 ms of data, at most
 5 mV, from the model), tx_reset (txp within 50 mV of ground after a power-up in reset with the
 clock stopped at either level), tie_error (the node within 1 mV of the line it is tied to, 40 ns
-after the tie closes) and ladder_monotonic. Three planted faults stand in `tests/faults`, each a
+after the tie closes, with the slicers idle) and ladder_monotonic. With the slicers clocking, as in
+the offset calibration, the tied node sits 3 to 14 mV below RefH at the N slicers' edges
+(offset_trimmed in signoff/pending). Three planted faults stand in `tests/faults`, each a
 patch that signoff applies to a copy and aims at a short bench: a crossed pair of error counters
 in the PRBS checker (logic bench), a RefH code buffer wired one pin off (ladder bench,
 ladder_monotonic) and the RefL tie switch landing on the RefH line (frontend bench, tie_error).
