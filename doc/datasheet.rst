@@ -306,9 +306,10 @@ cycles (47.9 us) to done_o, with 64 reference points; a typical training takes a
      - 250
      - PRBS7 both ways, fast leg off
    * - Coarse phase
-     - 483
-     - every delay code at the default references, 128 self-synchronised comparisons; the middle
-       of the best run wins
+     - 501
+     - every delay code at the default references, 128 self-synchronised comparisons; the best
+       run is the longest within COARSE_SPREAD of the fewest errors, and the middle of its longest
+       stretch at its own fewest errors wins
    * - Reference scan
      - 54 a point, up to 64 points
      - RefH and RefL stepped outward from their defaults until two failing codes after a pass,
@@ -422,7 +423,8 @@ Configuration
    * - 0x2A
      - COARSE_SPREAD
      - 6
-     - coarse codes within this many errors of the fewest count as best
+     - coarse codes within this many errors of the fewest count as best, and the winner is taken
+       from the best run's codes with its fewest errors
    * - 0x2B
      - DRAIN
      - 10

@@ -390,6 +390,25 @@ Training figures lost with a die that did not train
    run now prints what it could measure, names what it could not, and exits non-zero only when
    the simulation itself fails. A die that never trains gives train_us at the 100 us time-out.
 
+Coarse phase on a far crossing
+   In the model bench at tt three of the 32 dies stopped in the reference scan with no RefL code
+   passing (signoff sim of the model bench at tt on commit aa2136e). On those dies the coarse
+   errors were 0 at codes 2 to 5 and 7 to 11, and 2 to 6 at code 6, where a far transition
+   crosses the P slicers' decision 44 ps after the N slicers'. Code 6 stayed within COARSE_SPREAD
+   (6) of the fewest, so codes 1 to 12 formed one run whose middle was code 6, and there the
+   own-bit-0 class failed at every RefL code. The coarse search now takes a second pass over its
+   best run and picks the middle of the longest stretch at the run's fewest errors (code 9 on
+   those dies), 18 word cycles more. All 32 dies then train at every corner on the parameter files
+   of the same four model bench runs, worst 32.0 to 34.2 us. The logic bench's case far_crossing
+   puts a far transition with 6 errors at code 11 inside a run of error-free codes and fails with
+   the former choice.
+
+   Left as it is: the phase scan still takes the middle of the widest passing run, and a crossing
+   code that passes its 127 bits of each class joins two windows. In the same tt run one die ends
+   at delay code 6, next to the crossing, and the same synthetic case with the forwarded clock at
+   436 ps trains die L at code 11 next to a crossing at code 12, with 11 wrong user words of 365.
+   At 435 ps the former logic does the same, so this is not new with the coarse change.
+
 Slicer input capacitance from a copy of C_D
    The bench took the slicer inputs' node capacitance as the charge on a pad ramp less that of a
    copy of the front end's C_D, so a C_D that differed from the copy gave a negative capacitance

@@ -286,9 +286,9 @@ findings below were built into the logic before its bench was written.
      - With several error-free coarse codes, taking the first puts the reference scan at a window
        edge.
      - costs margin
-     - The coarse winner is the middle of the longest run within COARSE_SPREAD of the fewest
-       errors.
-     - Logic bench cases nominal and closed_default.
+     - The coarse winner is the middle of the longest stretch at the fewest errors inside the
+       longest run within COARSE_SPREAD of the fewest errors.
+     - Logic bench cases nominal, closed_default and far_crossing.
    * - G8
      - A reference scan that starts at a failing default code ends each side after two failing
        codes and finds no passing code.
@@ -494,8 +494,10 @@ eased.
        scan while lane 0 trained.
      - hides a training failure
      - train_us is the worst of the 32 dies, dies_trained printed, the reference scan mended.
-     - Not built. A direct model bench run at tt on the single-run trim tables (since taken back)
-       again left lane 4 die R untrained. Open.
+     - Project row training_time_all holds the worst die (train_16_us) to 50 us at every corner.
+       The coarse winner is now taken from its best run's fewest-error codes, so it no longer sits
+       on a far crossing; all 32 dies train at the four corners (design notes, Coarse phase on a
+       far crossing; logic bench case far_crossing). Met.
    * - V7
      - With C_X counted and about 5 fF of extracted wiring, the eye at ss is about 55 mV; the
        near-die crosstalk (24 mV) is the largest loss.

@@ -6,6 +6,9 @@
 // once at its entry, then steps RefH and RefL with the checker running free, each reference on
 // its own path (up from its default, then down) and judged on its own class. The coarse and phase
 // winners are the middle of the longest run of good delay codes, which never wraps from 15 to 0.
+// The coarse search then takes a second pass over its best run, because a far transition inside
+// the run costs only a few errors at the code it crosses: the winner is the middle of the longest
+// stretch at the run's fewest errors, so it never sits on that crossing.
 
 module slice_margin_scan
   import slice_pkg::*;
@@ -154,6 +157,10 @@ module slice_margin_scan
   logic [3:0]   index_q, index_d;
   logic [4:0]   run_start_q, run_start_d, run_length_q, run_length_d;
   logic [4:0]   best_start_q, best_start_d, best_length_q, best_length_d;
+  logic [7:0]   run_min_q, run_min_d, best_min_q, best_min_d;
+  logic         refine_q, refine_d;
+  logic [4:0]   region_start_q, region_start_d, region_end_q, region_end_d;
+  logic [7:0]   region_min_q, region_min_d;
   logic [3:0]   centre_q, centre_d;
   logic         done_q, done_d, fail_q, fail_d;
   error_cause_e cause_q, cause_d;
@@ -255,6 +262,12 @@ module slice_margin_scan
     run_length_d    = run_length_q;
     best_start_d    = best_start_q;
     best_length_d   = best_length_q;
+    run_min_d       = run_min_q;
+    best_min_d      = best_min_q;
+    refine_d        = refine_q;
+    region_start_d  = region_start_q;
+    region_end_d    = region_end_q;
+    region_min_d    = region_min_q;
     centre_d        = centre_q;
     done_d          = 1'b0;
     fail_d          = 1'b0;
@@ -297,8 +310,14 @@ module slice_margin_scan
       // neighbours, an even run takes its lower middle and the first of equal runs wins.
       PointMask: begin
         for (int code = 0; code < 16; code++) begin
-          mask_d[code] = (stage_q == ScanCoarse) ?
-                         (9'(coarse_errors_q[code]) <= coarse_ceiling) : pass_q[code];
+          if (stage_q != ScanCoarse) begin
+            mask_d[code] = pass_q[code];
+          end else if (!refine_q) begin
+            mask_d[code] = 9'(coarse_errors_q[code]) <= coarse_ceiling;
+          end else begin
+            mask_d[code] = 5'(code) >= region_start_q && 5'(code) < region_end_q &&
+                           coarse_errors_q[code] == region_min_q;
+          end
         end
         index_d       = '0;
         run_length_d  = '0;
@@ -310,11 +329,15 @@ module slice_margin_scan
         if (mask_q[index_q]) begin
           if (run_length_q == 5'd0) begin
             run_start_d = {1'b0, index_q};
+            run_min_d   = coarse_errors_q[index_q];
+          end else if (coarse_errors_q[index_q] < run_min_q) begin
+            run_min_d = coarse_errors_q[index_q];
           end
           run_length_d = run_length_q + 5'd1;
           if (run_length_d > best_length_q) begin
             best_length_d = run_length_d;
             best_start_d  = run_start_d;
+            best_min_d    = run_min_d;
           end
         end else begin
           run_length_d = '0;
@@ -328,7 +351,13 @@ module slice_margin_scan
         state_d  = PointIdle;
         centre_d = 4'(best_start_q + ((best_length_q - 5'd1) >> 1));
         unique case (stage_q)
-          ScanCoarse: begin
+          ScanCoarse: if (!refine_q) begin
+            state_d        = PointMask;
+            refine_d       = 1'b1;
+            region_start_d = best_start_q;
+            region_end_d   = best_start_q + best_length_q;
+            region_min_d   = best_min_q;
+          end else begin
             coarse_code_d = centre_d;
             delay_d       = centre_d;
             if (coarse_min_q > coarse_limit_i) begin
@@ -429,6 +458,7 @@ module slice_margin_scan
       unique case (stage_i)
         ScanCoarse: begin
           delay_d      = '0;
+          refine_d     = 1'b0;
           refh_d       = ref_path_start(refh_default_i);
           refl_d       = ref_path_start(refl_default_i);
           coarse_min_d = 8'hFF;
@@ -486,6 +516,12 @@ module slice_margin_scan
       run_length_q    <= '0;
       best_start_q    <= '0;
       best_length_q   <= '0;
+      run_min_q       <= '0;
+      best_min_q      <= '0;
+      refine_q        <= 1'b0;
+      region_start_q  <= '0;
+      region_end_q    <= '0;
+      region_min_q    <= '0;
       centre_q        <= '0;
       done_q          <= 1'b0;
       fail_q          <= 1'b0;
@@ -522,6 +558,12 @@ module slice_margin_scan
       run_length_q    <= run_length_d;
       best_start_q    <= best_start_d;
       best_length_q   <= best_length_d;
+      run_min_q       <= run_min_d;
+      best_min_q      <= best_min_d;
+      refine_q        <= refine_d;
+      region_start_q  <= region_start_d;
+      region_end_q    <= region_end_d;
+      region_min_q    <= region_min_d;
       centre_q        <= centre_d;
       done_q          <= done_d;
       fail_q          <= fail_d;

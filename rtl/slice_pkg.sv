@@ -105,7 +105,7 @@ package slice_pkg;
   // Longest legal stay in each scan state at the reset values of SETTLE and DRAIN
   localparam int unsigned PointWaitCycles = int'(SettleReset) + int'(DrainReset);
   localparam int unsigned CoarseMax       = CoarseWords * (FifoClearCycles + FifoRefillCycles +
-                                            1 + CoarseWords) + SearchCycles;
+                                            1 + CoarseWords) + 2 * SearchCycles;
   localparam int unsigned RefMax          = FifoClearCycles + FifoRefillCycles + EntryCycles +
                                             RefPointsMax * (PointWaitCycles + CountWordsMax) + 2;
   localparam int unsigned PhaseMax        = PointWaitCycles + SearchCycles +
