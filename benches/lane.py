@@ -1675,6 +1675,74 @@ def link_model(args, timeout=900):
     return figures
 
 
+# The model bench trains at every seed from 1 to TRAIN_SEEDS. A seed draws each die's noise, jitter,
+# word boundary and receive-divider phase, which a chip takes afresh at every power-up, so every
+# seed is a start that the logic must survive. Each figure over the runs is the worst of them,
+# counts add up, and figures that the seed cannot move must agree. Lane 0's codes and registers
+# are those of seed 1, the run that the lane bench takes its codes from.
+TRAIN_SEEDS = 16
+OVER_SEEDS_MAX = ["train_us", "train_us_l", "train_us_r", "train_16_us", "node_wander_mv",
+                  "node_wander_l_mv", "node_wander_r_mv"]
+OVER_SEEDS_MIN = ["dies_trained", "margin_16_mv", "margin_mv", "eye_mv", "margin_decision_mv",
+                  "margin_l0_mv", "margin_l1_mv", "margin_r0_mv", "margin_r1_mv"]
+OVER_SEEDS_SUM = ["decisions_16", "decision_errors_16", "user_words", "user_word_errors",
+                  "bits_compared", "bit_errors", "bits_simulated", "cpu_s"]
+OVER_SEEDS_LARGEST = ["node_error_user_l_mv", "node_error_user_r_mv", "node_error_prbs_l_mv",
+                      "node_error_prbs_r_mv"]
+OVER_SEEDS_SAME = ["lanes", "skew_us", "restore_code", "clamp_mean_error_mv", "clamp_tau_us",
+                   "fast_mean_error_mv", "fast_tau_ns", "clamp_data_mean_error_mv", "clamp_data_tau_us",
+                   "wander_run_us", "noise_mv", "jitter_ps"]
+SEED_ONE = [f"{k}_{s}" for s in "lr" for k in ("state", "error", "refh_code", "refl_code", "delay_code",
+                                                "trim_n0", "trim_n1", "trim_p0", "trim_p1")]
+
+
+def over_seeds(runs):
+    """The model bench's figures over train runs (a dict from seed to its figures, seed 1 among
+    them), with the reasons for those that are left out. A figure that one run printed and another
+    did not is left out, so its row fails as not measured."""
+    if 1 not in runs:
+        raise BenchError("the train runs hold no seed 1")
+    names = [k for k in runs[1] if k != "seed"]
+    for run in runs.values():
+        names += [k for k in run if k not in names and k != "seed"]
+    known = OVER_SEEDS_MAX + OVER_SEEDS_MIN + OVER_SEEDS_SUM + OVER_SEEDS_LARGEST + OVER_SEEDS_SAME
+    known += SEED_ONE + ["ber_estimate"]
+    figures, missing = {"seeds": float(len(runs))}, {}
+    for name in names:
+        if name == "bits_per_cpu_s":
+            continue
+        if name not in known:
+            raise BenchError(f"link_model train printed {name}, which the bench does not know how "
+                             "to take over seeds")
+        if name in SEED_ONE:
+            if name in runs[1]:
+                figures[name] = runs[1][name]
+            else:
+                missing[name] = "seed 1 printed none"
+            continue
+        lacking = sorted(seed for seed, run in runs.items() if name not in run)
+        if lacking:
+            missing[name] = "not printed at seed " + ", ".join(str(seed) for seed in lacking)
+            continue
+        values = [runs[seed][name] for seed in sorted(runs)]
+        if name in OVER_SEEDS_MAX or name == "ber_estimate":
+            figures[name] = max(values)
+        elif name in OVER_SEEDS_MIN:
+            figures[name] = min(values)
+        elif name in OVER_SEEDS_SUM:
+            figures[name] = sum(values)
+        elif name in OVER_SEEDS_LARGEST:
+            figures[name] = max(values, key=abs)
+        elif name in OVER_SEEDS_SAME:
+            if any(v != values[0] for v in values):
+                raise BenchError(f"{name} differs between seeds ({min(values):g} to {max(values):g}), "
+                                 "although no seed draws it")
+            figures[name] = values[0]
+    if "bits_simulated" in figures and "cpu_s" in figures:
+        figures["bits_per_cpu_s"] = figures["bits_simulated"] / max(figures["cpu_s"], 1e-3)
+    return figures, missing
+
+
 CODE_RANGES = {"restore_code": 63, "refh_code": 63, "refl_code": 63, "delay_code": 15,
                "trim_n0": 63, "trim_n1": 63, "trim_p0": 63, "trim_p1": 63}
 CODE_NAMES = ["restore_code"] + [f"{k}_{side}" for side in "lr" for k in list(CODE_RANGES)[1:]]
@@ -2345,7 +2413,13 @@ def run_bench(kind):
             out.write(parameter_text(link_parameters(env, ch)))
         trained = link_model(["train", params])
         if kind == "model":
-            for k, v in trained.items():
+            runs = {1: trained}
+            for seed in range(2, TRAIN_SEEDS + 1):
+                runs[seed] = link_model(["train", params, "--seed", str(seed)])
+            figures, missing = over_seeds(runs)
+            for k, why in missing.items():
+                print(f"lane bench: no {k} over the seeds, {why}", file=sys.stderr)
+            for k, v in figures.items():
                 print(f"{'train_' + k if k in MODEL_FIGURES else k} = {v:.6g}")
             return 0
 

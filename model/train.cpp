@@ -217,6 +217,45 @@ int run_train(const std::vector<std::string>& args, std::ostream& out, std::ostr
         }
         bool user_data = in_user_data();
 
+        // Every trained die has collected since collect_delay after its done_o; its decisions are
+        // judged against the far bit in force at each decision. Lane 0 goes on collecting in the
+        // long run below, so the sums are taken here, before it.
+        long decisions_16 = 0, decision_errors_16 = 0;
+        for (int lane = 0; lane < link.lanes(); ++lane)
+            for (Side side : {die_l, die_r}) {
+                Die& d = link.die(lane, side);
+                const LogicPins& pins = d.pins();
+                char line[256];
+                std::snprintf(line, sizeof line, "# lane %d die %c: state %d, error %d, ", lane,
+                              side == die_l ? 'L' : 'R', pins.state_o, pins.error_o);
+                out << line;
+                if (d.done_time() < 0.0) {
+                    out << "not trained\n";
+                    continue;
+                }
+                const DieStatistics& st = d.statistics();
+                decisions_16 += st.bits;
+                decision_errors_16 += st.errors;
+                std::snprintf(line, sizeof line,
+                              "trained in %.2f us, delay code %d, RefH %d, RefL %d, %ld wrong of %ld "
+                              "decisions", (d.done_time() - d.release_time()) * 1e6,
+                              pins.delay_code_o, pins.refh_code_o, pins.refl_code_o, st.errors, st.bits);
+                out << line;
+                std::vector<EyeResult> decision;
+                std::string why;
+                if (die_eyes(d, true, decision, why)) {
+                    std::snprintf(line, sizeof line, ", decision margin %.1f mV",
+                                  worst_of(decision).margin * 1e3);
+                    out << line;
+                }
+                out << "\n";
+            }
+        print_integer(out, "decisions_16", decisions_16);
+        if (decisions_16 > 0)
+            print_integer(out, "decision_errors_16", decision_errors_16);
+        else
+            shortfall.add("decision_errors_16: no trained die made a decision after training");
+
         for (Side side : {die_l, die_r}) {
             const LogicPins& pins = link.die(0, side).pins();
             std::string tag = side_tag[side];

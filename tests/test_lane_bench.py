@@ -1598,6 +1598,55 @@ class LaneCodes(unittest.TestCase):
                 lane.lane_codes(t)
 
 
+class OverSeeds(unittest.TestCase):
+    def run_of(self, seed, train_16=33.0, trained=32.0, wrong=0.0, margin=24.0, wander=0.8):
+        return {"seed": float(seed), "lanes": 16.0, "restore_code": 55.0, "train_us": 32.0 + seed,
+                "train_16_us": train_16, "dies_trained": trained, "decisions_16": 1000.0,
+                "decision_errors_16": wrong, "margin_16_mv": margin, "node_wander_mv": wander,
+                "node_error_user_l_mv": -wander, "delay_code_l": 9.0 + seed, "bits_simulated": 100.0,
+                "cpu_s": 2.0}
+
+    def test_worst_of_each_kind_in_either_order(self):
+        for a, b in ((1, 2), (2, 1)):
+            runs = {a: self.run_of(a, train_16=40.0, trained=32.0, wrong=0.0, margin=24.0, wander=0.5),
+                    b: self.run_of(b, train_16=100.0, trained=31.0, wrong=107.0, margin=20.0, wander=-1.5)}
+            figures, missing = lane.over_seeds(runs)
+            self.assertEqual(missing, {})
+            self.assertEqual(figures["seeds"], 2)
+            self.assertEqual(figures["train_16_us"], 100.0)
+            self.assertEqual(figures["train_us"], 34.0)
+            self.assertEqual(figures["dies_trained"], 31.0)
+            self.assertEqual(figures["decision_errors_16"], 107.0)
+            self.assertEqual(figures["decisions_16"], 2000.0)
+            self.assertEqual(figures["margin_16_mv"], 20.0)
+            self.assertEqual(figures["node_wander_mv"], 0.5)
+            self.assertEqual(figures["node_error_user_l_mv"], 1.5)
+            self.assertEqual(figures["bits_per_cpu_s"], 50.0)
+
+    def test_codes_are_seed_one(self):
+        figures, _ = lane.over_seeds({2: self.run_of(2), 1: self.run_of(1)})
+        self.assertEqual(figures["delay_code_l"], 10.0)
+        with self.assertRaises(lane.BenchError):
+            lane.over_seeds({2: self.run_of(2), 3: self.run_of(3)})
+
+    def test_figure_missing_at_one_seed_is_left_out(self):
+        runs = {1: self.run_of(1), 2: self.run_of(2)}
+        del runs[2]["margin_16_mv"]
+        figures, missing = lane.over_seeds(runs)
+        self.assertNotIn("margin_16_mv", figures)
+        self.assertIn("seed 2", missing["margin_16_mv"])
+
+    def test_unknown_or_unequal_figure_fails(self):
+        runs = {1: self.run_of(1), 2: self.run_of(2)}
+        runs[2]["restore_code"] = 54.0
+        with self.assertRaises(lane.BenchError):
+            lane.over_seeds(runs)
+        runs = {1: self.run_of(1)}
+        runs[1]["new_figure"] = 1.0
+        with self.assertRaises(lane.BenchError):
+            lane.over_seeds(runs)
+
+
 class LaneStimulus(unittest.TestCase):
     STEP = 20e-12
 

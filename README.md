@@ -122,7 +122,7 @@ line, is signed off. Rows that are not met yet, and parts that are not built yet
 
 | Bench | What it runs |
 |---|---|
-| model | `benches/lane.py model`: block characterisation through the corner's models and netlists (step responses of own, far and neighbour drivers, the clamp's DC current and its data-averaged current in a PRBS7 deck of both front ends, node capacitance, ladder levels and settling, each slicer's offset against its trim code, delay per code, forwarded-clock delay, transmit latency, the transmit path's level after a power-up in reset with the clock stopped), written to `link_params.txt` in the run folder, then the link model (`build/model/link_model train`), which trains both dies of 16 lanes through the Verilated logic and runs lane 0 for 1 ms of scrambled user words and 1 ms of PRBS7. |
+| model | `benches/lane.py model`: block characterisation through the corner's models and netlists (step responses of own, far and neighbour drivers, the clamp's DC current and its data-averaged current in a PRBS7 deck of both front ends, node capacitance, ladder levels and settling, each slicer's offset against its trim code, delay per code, forwarded-clock delay, transmit latency, the transmit path's level after a power-up in reset with the clock stopped), written to `link_params.txt` in the run folder, then the link model (`build/model/link_model train`), which trains both dies of 16 lanes through the Verilated logic and runs lane 0 for 1 ms of scrambled user words and 1 ms of PRBS7, at seeds 1 to 16 (each die's noise, jitter, word boundary and receive-divider phase). It prints the worst of each figure over the seeds, sums the counts, and lane 0's codes from seed 1, which the lane bench uses. |
 | lane | The same, then the whole two-die transistor lane from its operating point in reset on the codes that the logic found, with PRBS7 both ways, four aggressor electrodes and the forwarded clock, judged by `build/measure` (bits with a latency search, eye at the sampling instant, energy), and the model's margin on the same codes and edges (`link_model margin`). |
 | logic | `tests/logic/run_bench.sh` (no corners): the logic bench around the link model on the cases in `tests/cases`, and the Icarus reset test. |
 | frontend | `benches/lane.py frontend`: the front end alone, its node tied to RefH, then RefL, then RefH again, and read 40 ns after each tie closes. |
