@@ -278,8 +278,12 @@ whole words crosses into the word clock. The strap master_i is 1 on die L.
 Training sequence
 ~~~~~~~~~~~~~~~~~
 
-Every step has a time-out whose limit is a register. The longest legal stays come to 5985 word
-cycles (47.9 us) to done_o, with 64 reference points; a typical training takes about 40 points.
+Every step has a time-out whose limit is a register. A typical training takes about 40
+reference points, and the README's results give the model's training times at each corner. The
+longest legal stays add up to 6761 word cycles (54.1 us) to done_o, which is beyond the 50 us of
+the specification. That sum needs both moves of the reference scan, 64 reference points after them
+and every delay code passing the first phase pass, all in one training. The logic bench's case
+scan_lengths, with 64 reference points and 14 codes passing, trains in 48.0 us.
 
 .. list-table::
    :header-rows: 1
@@ -311,17 +315,22 @@ cycles (47.9 us) to done_o, with 64 reference points; a typical training takes a
        run is the longest within COARSE_SPREAD of the fewest errors, and the middle of its longest
        stretch at its own fewest errors wins
    * - Reference scan
-     - 54 a point, up to 64 points
+     - 54 a point, up to 64 points, and up to two restarts of 168
      - RefH and RefL stepped outward from their defaults until two failing codes after a pass,
        each point counted until each own-bit class holds 127 bits; each reference centred on its
-       own class
+       own class. If the first point passes one class and fails the other, the delay moves to the
+       middle of the coarse stretch above the coarse code (of the coarse run, for a stretch of one
+       code) and the scan starts again with a new entry lock. If a class still fails at the
+       defaults there, the scan goes back to the coarse code and starts once more
    * - Phase scan, centring
-     - about 630
-     - every delay code at the centre references, relocking after each change; the middle of the
-       widest passing run is applied and done_o rises
+     - about 900
+     - every delay code with both reference codes raised by a quarter of their passing span
+       (rounded), then every code that passed with both lowered by as much, 64 bits of each class
+       a point and a relock after each change; a code passes only if it passed both times, and the
+       middle of the widest passing run is applied and done_o rises
    * - Word alignment
      - after the PRBS hold
-     - PRBS7 runs until 170 x 32 cycles after PRBS start on both dies, then 160 marker words
+     - PRBS7 runs until 194 x 32 cycles after PRBS start on both dies, then 160 marker words
        (0x2D) and the start word (0x56); the receiver slips 0 to 7 bits on the marker
    * - User data
      -
@@ -391,10 +400,11 @@ Configuration
    * - 0x08
      - PASS_LIMIT
      - 0
-     - most errors a class may have at a passing reference or phase point
+     - most errors a class may have at a passing reference or phase point. The phase scan's margin
+       relies on 0, because a code next to a far transition errs on only a few of its bits
    * - 0x09
      - PRBS_HOLD
-     - 170
+     - 194
      - PRBS7 time after PRBS start before the marker words, in units of 32 word cycles
    * - 0x0A
      - OVERRIDE
@@ -418,7 +428,7 @@ Configuration
      - 5:0 trim while its OVERRIDE bit is set
    * - 0x20 to 0x29
      - TIMEOUT_1 to TIMEOUT_10
-     - 2, 6, 3, 3, 5, 10, 63, 17, 1, 92
+     - 2, 6, 3, 3, 5, 10, 69, 25, 1, 105
      - time-out of states 1 to 10 in units of 64 word cycles
    * - 0x2A
      - COARSE_SPREAD
@@ -435,7 +445,8 @@ An override replaces the code on its output pin at all times, and the sequencer'
 sees the overridden code.
 
 A reference point waits SETTLE plus DRAIN cycles after its code change before it counts, and so
-does the first phase point, which follows the move to the centre codes. A calibration step waits
+does the first point of each phase pass, which follows a move of both references. The references
+return to their centres when the second pass ends, at least 19 cycles before done_o. A calibration step waits
 DRAIN plus 6 cycles for the trim to settle. The loopback testbench measures 8 to 9 cycles of
 latency, so DRAIN is 10.
 
@@ -443,8 +454,8 @@ The time-out of a state fires once the state has lasted the limit times 64 cycle
 fires on the state's first cycle. Each reset limit is the state's longest legal stay plus an
 eighth, rounded up to a whole unit. The longest legal stays, and PRBS_HOLD, are computed in
 slice_pkg at SETTLE 11 and DRAIN 10, so the limits and PRBS_HOLD must be raised if either is. For
-example, the reference scan may take 3572 cycles (the entry lock, then 64 points of 54), so its
-limit is 63 units.
+example, the reference scan may take 3908 cycles (three entry locks of 114, then 66 points of 54),
+so its limit is 69 units.
 
 Results and status (read only)
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
@@ -469,7 +480,7 @@ Results and status (read only)
      - 5:0 highest passing RefL code
    * - 0x16
      - PHASE_PASS_LOW
-     - passing delay codes 0 to 7 of the phase scan, bit n for code n
+     - delay codes 0 to 7 that passed the phase scan at both margins, bit n for code n
    * - 0x17
      - PHASE_PASS_HIGH
      - passing delay codes 8 to 15
@@ -481,7 +492,8 @@ Results and status (read only)
      - fewest errors of a coarse point, out of 128 comparisons (255 if no point had a fair share of ones)
    * - 0x1A
      - ERRORS_H
-     - errors on own bit 1 (RefH) at the last reference or phase point
+     - errors on own bit 1 (RefH) at the last reference or phase point (after training, the last
+       code of the second phase pass, with the references lowered)
    * - 0x1B
      - ERRORS_L
      - errors on own bit 0 (RefL) at the last point

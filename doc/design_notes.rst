@@ -398,16 +398,48 @@ Coarse phase on a far crossing
    (6) of the fewest, so codes 1 to 12 formed one run whose middle was code 6, and there the
    own-bit-0 class failed at every RefL code. The coarse search now takes a second pass over its
    best run and picks the middle of the longest stretch at the run's fewest errors (code 9 on
-   those dies), 18 word cycles more. All 32 dies then train at every corner on the parameter files
-   of the same four model bench runs, worst 32.0 to 34.2 us. The logic bench's case far_crossing
-   puts a far transition with 6 errors at code 11 inside a run of error-free codes and fails with
-   the former choice.
+   those dies), 18 word cycles more. The logic bench's case far_crossing puts a far transition
+   with 6 errors at code 11 inside a run of error-free codes and fails with the former choice.
+   That run had one seed, and a crossing that counts no coarse error at all is the next note.
 
-   Left as it is: the phase scan still takes the middle of the widest passing run, and a crossing
-   code that passes its 127 bits of each class joins two windows. In the same tt run one die ends
-   at delay code 6, next to the crossing, and the same synthetic case with the forwarded clock at
-   436 ps trains die L at code 11 next to a crossing at code 12, with 11 wrong user words of 365.
-   At 435 ps the former logic does the same, so this is not new with the coarse change.
+Training on a far crossing at other seeds
+   The model's seed draws each die's noise, jitter, word boundary and receive-divider phase, which
+   a chip takes afresh at every power-up. With the coarse change above, link_model train at seeds
+   1 to 16 on the parameter file of the model bench at tt left a die stopped in the reference scan
+   (cause 5) at 8 seeds, and 1 to 5 dies a seed that trained at delay code 6 or 7 and then decided
+   2940 of 9,258,750 bits wrong in all (signoff sim of the model bench at tt on commit e758cf3).
+   Both come from a far transition that falls between the N and the P slicers' decisions at about
+   code 6. There one class errs on only 0.1 to 5 % of its bits, so a short count can pass it. On
+   the stopped dies the coarse phase counted no error at code 6, the middle of its zero-error
+   stretch, and the reference scan found no RefL code that passes there. On the others the phase
+   scan passed code 6, so the windows either side of it joined into one run whose middle it was.
+
+   We took two measures. The reference scan's first point, at the default references, now tells a
+   crossing: if it passes one class and fails the other, the delay moves to the middle of the
+   coarse stretch above the coarse code and the scan starts again, and it goes back to the coarse
+   code if a class still fails there, because then the defaults and not the phase were the cause
+   (logic bench cases coarse_crossing and closed_default). The phase scan now judges every code
+   with both reference codes a quarter of their passing span above their centres, then the codes
+   that passed once more with both below, and a code passes only if it passes both times. A code
+   on a crossing has too many bits of one class within that margin (case phase_join).
+
+   Two earlier forms of the margin fell short. A fixed margin of 4 codes with 127 bits a pass
+   trained every die at tt over 24 seeds in up to 41.8 us, but it failed every code of closed_default's
+   narrow RefH window, and its two full passes took the 64-point case scan_lengths to 50.96 us.
+   A margin of an eighth of the span with 64 bits a pass still left 3 dies on code 6 or 7 that
+   erred, over 24 seeds at tt. With a quarter of the span and 64 bits, and the second pass over the
+   codes that passed the first only, link_model train at seeds 1 to 24 on the parameter files that
+   the model bench wrote at the four corners with the characterisation of commit a6089f0 trained
+   all 32 dies with no wrong decision after training, in at most 37.8 us (ff_cold), and seeds 25 to
+   80 at tt did the same. Most dies at tt now train at delay code 3, in the window
+   before the crossing, with decision margins of 32.0 mV or more, where the former logic took code 9
+   with 26.6 mV or more.
+
+   Left as it is: a reference scan that runs next to a crossing, where the weak class passes its
+   first point, centres that class on a narrow window. In 3 of 168 variants of far_crossing with
+   other forwarded-clock delays and seeds, RefL ended 2 codes from the model's class centre, with
+   no wrong user word. The longest legal stays now add up to 54.1 us to done_o, beyond the 50 us,
+   though no measured training comes near it (datasheet, Training sequence).
 
 Slicer input capacitance from a copy of C_D
    The bench took the slicer inputs' node capacitance as the charge on a pad ramp less that of a

@@ -78,8 +78,8 @@ signoff/lane.toml (cases in tests/cases), and "model bench" the bench ``model``.
      - rx_pick passes the own-bit samples on; the checker runs free after lock; a point counts until
        each own-bit class holds 127 bits; references swept outward until two failing codes.
      - rx_pick and rx_demux12 carry own0..own3 in the lane. Logic bench case refh_offset: at least
-       127 bits of each class at every point, no error charged to a class without a wrong
-       decision, RefH moved by the offset and RefL not. Passes. model.train_us at every corner.
+       127 bits of each class at every reference point and 64 at each margin of every phase point,
+       no error charged to a class without a wrong decision, RefH moved by the offset and RefL not. Passes. model.train_us at every corner.
    * - R8
      - Plain inverter delay stages give steps 2.2 to 2.7 times larger at ss than at ff_cold.
      - costs sampling margin
@@ -494,10 +494,10 @@ eased.
        scan while lane 0 trained.
      - hides a training failure
      - train_us is the worst of the 32 dies, dies_trained printed, the reference scan mended.
-     - Project row training_time_all holds the worst die (train_16_us) to 50 us at every corner.
-       The coarse winner is now taken from its best run's fewest-error codes, so it no longer sits
-       on a far crossing; all 32 dies train at the four corners (design notes, Coarse phase on a
-       far crossing; logic bench case far_crossing). Met.
+     - Project rows training_time_all and decision_errors_all hold the worst die and the trained
+       dies' wrong decisions over the model's seeds 1 to 16 at every corner (V10; logic bench
+       cases far_crossing, coarse_crossing and phase_join). Open until the model bench meets both
+       at every corner.
    * - V7
      - With C_X counted and about 5 fF of extracted wiring, the eye at ss is about 55 mV; the
        near-die crosstalk (24 mV) is the largest loss.
@@ -522,6 +522,12 @@ eased.
      - misleads a reader
      - The row and tie_error's definition name the idle slicers and point to offset_trimmed.
      - README. Done.
+   * - V10
+     - One seed hid it: at tt over 16 seeds, dies stopped in the reference scan or trained on a
+       far crossing and erred.
+     - breaks training
+     - Reference scan leaves a crossing; phase scan judges two margins.
+     - V6 rows. Open.
    * - P1
      - The follower P slicer's first prototype reaches only 95% of a step in 300 ps, and a trim
        resistor in its source leg adds 40 to 60 ps.
@@ -614,3 +620,79 @@ Cases that held: the followers' operating points at the node's RefL-side levels,
 budget (6u pair 6.2 mV sigma from the kit's coefficients, followers 3.2 mV more), the reference
 line's kick for a static input, power-up (every trim node has a DC path at every code) and the
 energy of the set.
+
+Review of the training's margin and move
+----------------------------------------
+
+The reference scan's move off a far crossing and the phase scan's two margins were given, as a
+diff of the logic with the package, checker, sequencer and datasheet, to one reviewer who had no
+part in them. The reviewer read it, linted the two changed files with Verilator and ran no
+simulation. The form reviewed had a fixed margin of 4 codes, 127 bits of each class a pass and
+both passes over every code. The findings were built in before the benches ran on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - T1
+     - Two full passes of 127 bits take a training with 64 reference points past 50 us.
+     - breaks training
+     - 64 bits of each class a pass, and the second pass only over the codes that passed the
+       first.
+     - Logic bench case scan_lengths trains in 48.0 us. The longest legal stays add up to 54.1 us
+       to done_o (datasheet, Training sequence). Partly met.
+   * - T2
+     - A fixed margin of 4 codes fails every delay code when a reference's window is narrow.
+     - breaks training
+     - The margin is a quarter of each reference's passing span, rounded.
+     - Logic bench case closed_default failed with the fixed margin, where the move of T3 left
+       die R a RefH window of one code. Passes.
+   * - T3
+     - The move fires when a default reference lies outside one class's window, and then measures
+       the windows away from the coarse code.
+     - costs margin
+     - If a class still fails at the defaults after the move, the scan goes back to the coarse
+       code.
+     - Logic bench case closed_default, rtl-loopback (RefH default 2 codes below die R's window).
+       Pass.
+   * - T4
+     - A stretch of one code cannot move, and a crossing whose weak class passes the first point
+       centres that class on a narrow window.
+     - costs margin
+     - A stretch of one code moves within the coarse run instead.
+     - 3 of 168 variants of far_crossing end with RefL 2 codes off the class centre and no wrong
+       user word (design notes, Training on a far crossing at other seeds). Open.
+   * - T5
+     - With PASS_LIMIT above a few errors a crossing code passes both margins again.
+     - costs margin
+     - PASS_LIMIT stays 0 at reset, and the datasheet says the margin relies on it.
+     - Datasheet. Done.
+   * - T6
+     - After an error in the phase scan the references stay at a margin code, ERRORS and BITS
+       describe the last phase point, and nothing shows that the reference scan moved.
+     - misleads a reader
+     - The datasheet says what ERRORS and BITS hold after training. The register map is kept, so
+       no register shows the move.
+     - Datasheet. Done, the move left unshown.
+   * - T7
+     - SETTLE plus DRAIN of 0 wraps a point's wait, and now at each phase pass as well.
+     - misleads a reader
+     - None: SETTLE and DRAIN stay at their reset values in every bench.
+     - Open.
+   * - T8
+     - The passes judge a code about 4 us apart while the slow clamp's time constant is 5 us, so
+       the node may drift between the two margins.
+     - costs margin
+     - None.
+     - The model trains every die at the four corners over 24 seeds with no wrong decision
+       (design notes, Training on a far crossing at other seeds). Open.
+
+Cases that held: the saturation of the margin codes at 0 and 63, the moved code within the stretch
+at the top of the range, the wrap from code 15 to 0 between the passes, the settling wait before
+each pass, the references back at their centres before done_o, no unknown after reset, the new
+time-outs bounding the state machine, and PRBS_HOLD covering the far die's longest scans.

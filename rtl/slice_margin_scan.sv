@@ -8,7 +8,12 @@
 // winners are the middle of the longest run of good delay codes, which never wraps from 15 to 0.
 // The coarse search then takes a second pass over its best run, because a far transition inside
 // the run costs only a few errors at the code it crosses: the winner is the middle of the longest
-// stretch at the run's fewest errors, so it never sits on that crossing.
+// stretch at the run's fewest errors.
+//
+// A far transition between the N and the P slicers' decisions can still pass a short count. So
+// the reference scan moves off the coarse code once when its first point passes one class only
+// (and goes back if a class still fails there), and the phase scan passes a code only at both
+// margins, each reference code a quarter of its passing span above its centre and then below.
 
 module slice_margin_scan
   import slice_pkg::*;
@@ -55,6 +60,12 @@ module slice_margin_scan
   output logic [15:0]  phase_pass_o
 );
 
+  typedef enum logic [1:0] {
+    MoveNone = 2'd0,
+    MoveAway = 2'd1,
+    MoveBack = 2'd2
+  } move_e;
+
   typedef enum logic [2:0] {
     PointIdle   = 3'd0,
     PointWait   = 3'd1,
@@ -77,6 +88,20 @@ module slice_margin_scan
 
   function automatic logic [5:0] middle(logic [5:0] low, logic [5:0] high);
     return 6'((7'(low) + 7'(high)) >> 1);
+  endfunction
+
+  // A reference for the phase scan: its centre code moved by a quarter of its passing span,
+  // rounded, and held within the ladder
+  function automatic logic [5:0] margin_code(logic [5:0] low, logic [5:0] high, logic up);
+    logic [5:0] centre;
+    logic [6:0] margin, moved;
+    centre = middle(low, high);
+    margin = (7'(high - low) + 7'd2) >> 2;
+    if (up) begin
+      moved = 7'(centre) + margin;
+      return moved > 7'd63 ? 6'd63 : moved[5:0];
+    end
+    return 7'(centre) > margin ? centre - margin[5:0] : 6'd0;
   endfunction
 
   function automatic ref_path_t ref_path_start(logic [5:0] default_code);
@@ -128,6 +153,18 @@ module slice_margin_scan
     return next;
   endfunction
 
+  // lowest code from first on that the mask holds
+  function automatic logic [4:0] next_code(logic [15:0] mask, logic [4:0] first);
+    logic [4:0] found;
+    found = 5'd16;
+    for (int code = 15; code >= 0; code--) begin
+      if (mask[code] && 5'(code) >= first) begin
+        found = 5'(code);
+      end
+    end
+    return found;
+  endfunction
+
   function automatic logic [7:0] add_saturated(logic [7:0] total, logic [3:0] amount);
     logic [8:0] sum;
     sum = {1'b0, total} + {5'd0, amount};
@@ -159,16 +196,21 @@ module slice_margin_scan
   logic [4:0]   best_start_q, best_start_d, best_length_q, best_length_d;
   logic [7:0]   run_min_q, run_min_d, best_min_q, best_min_d;
   logic         refine_q, refine_d;
+  move_e        move_q, move_d;
+  logic         below_q, below_d;
+  logic [4:0]   upper_end, next_phase;
+  logic [3:0]   moved_code;
   logic [4:0]   region_start_q, region_start_d, region_end_q, region_end_d;
   logic [7:0]   region_min_q, region_min_d;
   logic [3:0]   centre_q, centre_d;
   logic         done_q, done_d, fail_q, fail_d;
   error_cause_e cause_q, cause_d;
 
-  // A reference point counts after SETTLE plus DRAIN, and so does the first phase point, which
-  // follows the move to the centre codes. Every other point starts with a FIFO clear, which
+  // A reference point counts after SETTLE plus DRAIN, and so does the first point of each phase
+  // pass, which follows a move of both references. Every other point starts with a FIFO clear, which
   // flushes the bits of the old code, so it only waits out the clear and then the checker.
-  logic [8:0] settled, count_from, lock_deadline;
+  logic [8:0] settled, count_from, lock_deadline, class_bits;
+  logic [5:0] count_words;
 
   // point results, valid while point_end is set
   logic        point_end, point_locked, point_full, ones_fair, pass_h, pass_l;
@@ -185,6 +227,8 @@ module slice_margin_scan
       ScanPhase:  count_from = first_q ? settled : 9'(FifoClearCycles);
       default:    count_from = 9'(FifoClearCycles);
     endcase
+    class_bits  = (stage_q == ScanPhase) ? 9'(PhaseClassBits) : 9'(ClassBits);
+    count_words = (stage_q == ScanPhase) ? 6'(PhaseWordsMax) : 6'(CountWordsMax);
     unique case (stage_q)
       ScanRef:   lock_deadline = 9'(FifoClearCycles + FifoRefillCycles + EntryCycles);
       ScanPhase: lock_deadline = (first_q ? settled : 9'd0) + 9'(PhaseLockCycles);
@@ -211,15 +255,15 @@ module slice_margin_scan
       if (stage_q == ScanCoarse) begin
         point_end = (words_q == 6'(CoarseWords - 1));
       end else begin
-        point_end = (point_bits_h >= 9'(ClassBits) && point_bits_l >= 9'(ClassBits)) ||
-                    words_q == 6'(CountWordsMax - 1);
+        point_end = (point_bits_h >= class_bits && point_bits_l >= class_bits) ||
+                    words_q == count_words - 6'd1;
       end
     end
 
     // a point counts only if 25 to 75 % of its bits are ones
     ones_fair  = ({point_ones, 2'b00} >= {2'b00, point_total}) &&
                  ({point_ones, 2'b00} <= {1'b0, point_total, 1'b0} + {2'b00, point_total});
-    point_full = point_locked && point_bits_h >= 9'(ClassBits) && point_bits_l >= 9'(ClassBits);
+    point_full = point_locked && point_bits_h >= class_bits && point_bits_l >= class_bits;
     pass_h     = point_full && ones_fair && point_errors_h <= pass_limit_i;
     pass_l     = point_full && ones_fair && point_errors_l <= pass_limit_i;
 
@@ -229,6 +273,17 @@ module slice_margin_scan
   end
 
   assign coarse_ceiling = 9'(coarse_min_q) + 9'(coarse_spread_i);
+
+  // next code of the second phase pass, 16 for none
+  assign next_phase = next_code(pass_q | (16'(pass_h && pass_l) << delay_q),
+                                below_q ? 5'(delay_q) + 5'd1 : 5'd0);
+
+  // The coarse stretch stays in best_start and best_length, and the coarse run in region_end,
+  // until the phase scan's search. The coarse code is the stretch's lower middle, so the part
+  // above it is the longer one.
+  assign upper_end  = (best_start_q + best_length_q - 5'd1 > 5'(centre_q)) ?
+                      best_start_q + best_length_q - 5'd1 : region_end_q - 5'd1;
+  assign moved_code = 4'(5'(centre_q) + 5'd1 + ((upper_end - 5'(centre_q) - 5'd1) >> 1));
 
   always_comb begin
     state_d         = state_q;
@@ -265,6 +320,8 @@ module slice_margin_scan
     run_min_d       = run_min_q;
     best_min_d      = best_min_q;
     refine_d        = refine_q;
+    move_d          = move_q;
+    below_d         = below_q;
     region_start_d  = region_start_q;
     region_end_d    = region_end_q;
     region_min_d    = region_min_q;
@@ -424,6 +481,17 @@ module slice_margin_scan
             state_d = PointIdle;
             fail_d  = 1'b1;
             cause_d = ErrNoLock;
+          end else if (points_q == 7'd0 && move_q == MoveNone && pass_h != pass_l &&
+                       upper_end > 5'(centre_q)) begin
+            move_d  = MoveAway;
+            delay_d = moved_code;
+            clear_d = 1'b1;
+            first_d = 1'b1;
+          end else if (points_q == 7'd0 && move_q == MoveAway && !(pass_h && pass_l)) begin
+            move_d  = MoveBack;
+            delay_d = coarse_code_q;
+            clear_d = 1'b1;
+            first_d = 1'b1;
           end else begin
             refh_d   = ref_path_step(refh_q, pass_h, refh_default_i);
             refl_d   = ref_path_step(refl_q, pass_l, refl_default_i);
@@ -434,13 +502,24 @@ module slice_margin_scan
           end
         end
 
+        // every code with the reference codes raised, then those that passed with them lowered
         ScanPhase: begin
-          pass_d[delay_q] = pass_h && pass_l;
+          pass_d[delay_q] = pass_h && pass_l && (!below_q || pass_q[delay_q]);
           clear_d         = 1'b1;
-          delay_d         = delay_q + 4'd1;
-          if (delay_q == 4'd15) begin
-            state_d = PointMask;
-            delay_d = delay_q;
+          if (!below_q && delay_q != 4'd15) begin
+            delay_d = delay_q + 4'd1;
+          end else if (next_phase != 5'd16) begin
+            delay_d = next_phase[3:0];
+            if (!below_q) begin
+              below_d     = 1'b1;
+              first_d     = 1'b1;
+              refh_d.code = margin_code(refh_q.low, refh_q.high, 1'b0);
+              refl_d.code = margin_code(refl_q.low, refl_q.high, 1'b0);
+            end
+          end else begin
+            state_d     = PointMask;
+            refh_d.code = middle(refh_q.low, refh_q.high);
+            refl_d.code = middle(refl_q.low, refl_q.high);
           end
         end
 
@@ -459,6 +538,7 @@ module slice_margin_scan
         ScanCoarse: begin
           delay_d      = '0;
           refine_d     = 1'b0;
+          move_d       = MoveNone;
           refh_d       = ref_path_start(refh_default_i);
           refl_d       = ref_path_start(refl_default_i);
           coarse_min_d = 8'hFF;
@@ -469,8 +549,11 @@ module slice_margin_scan
           points_d = '0;
         end
         ScanPhase: begin
-          delay_d = '0;
-          pass_d  = '0;
+          delay_d     = '0;
+          pass_d      = '0;
+          below_d     = 1'b0;
+          refh_d.code = margin_code(refh_q.low, refh_q.high, 1'b1);
+          refl_d.code = margin_code(refl_q.low, refl_q.high, 1'b1);
         end
         ScanCentre: begin
           delay_d = centre_q;
@@ -519,6 +602,8 @@ module slice_margin_scan
       run_min_q       <= '0;
       best_min_q      <= '0;
       refine_q        <= 1'b0;
+      move_q          <= MoveNone;
+      below_q         <= 1'b0;
       region_start_q  <= '0;
       region_end_q    <= '0;
       region_min_q    <= '0;
@@ -561,6 +646,8 @@ module slice_margin_scan
       run_min_q       <= run_min_d;
       best_min_q      <= best_min_d;
       refine_q        <= refine_d;
+      move_q          <= move_d;
+      below_q         <= below_d;
       region_start_q  <= region_start_d;
       region_end_q    <= region_end_d;
       region_min_q    <= region_min_d;

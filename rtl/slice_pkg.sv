@@ -102,14 +102,20 @@ package slice_pkg;
   localparam int unsigned PhaseLockCycles = 24;
   localparam int unsigned SearchCycles    = 19;
 
+  // A phase point counts each class to 64 bits, once with the reference codes raised by the
+  // margin and once lowered, and PRBS7 fills both classes to 64 bits within 17 words.
+  localparam int unsigned PhaseClassBits = 64;
+  localparam int unsigned PhaseWordsMax  = 17;
+
   // Longest legal stay in each scan state at the reset values of SETTLE and DRAIN
   localparam int unsigned PointWaitCycles = int'(SettleReset) + int'(DrainReset);
   localparam int unsigned CoarseMax       = CoarseWords * (FifoClearCycles + FifoRefillCycles +
                                             1 + CoarseWords) + 2 * SearchCycles;
-  localparam int unsigned RefMax          = FifoClearCycles + FifoRefillCycles + EntryCycles +
-                                            RefPointsMax * (PointWaitCycles + CountWordsMax) + 2;
-  localparam int unsigned PhaseMax        = PointWaitCycles + SearchCycles +
-                                            16 * (PhaseLockCycles + CountWordsMax);
+  localparam int unsigned EntryMax        = FifoClearCycles + FifoRefillCycles + EntryCycles;
+  localparam int unsigned RefMax          = 3 * EntryMax + (RefPointsMax + 2) *
+                                            (PointWaitCycles + CountWordsMax) + 2;
+  localparam int unsigned PhaseMax        = 2 * (PointWaitCycles + 16 * (PhaseLockCycles +
+                                            PhaseWordsMax)) + SearchCycles;
   localparam int unsigned CentringMax     = FifoClearCycles + 2;
   localparam int unsigned ScanMax         = CoarseMax + RefMax + PhaseMax + CentringMax;
   localparam int unsigned ScanMin         = CoarseWords * (FifoClearCycles + CoarseWords);

@@ -426,7 +426,8 @@ struct Expectations {
     int cal_failure_die = -1;
     int slips = -1;
     bool prbs_to_end = false;
-    int class_bits = -1;
+    int class_bits = -1;        // every reference point
+    int phase_class_bits = -1;  // every phase point, at each margin
     bool attribution = false;
     bool sweep_words = false;
     bool phase_mask = false;
@@ -473,6 +474,9 @@ Expectations read_expectations(CaseFile& c) {
     e.slips = c.integer("expect_slips", 1, 8, -1);
     e.prbs_to_end = c.integer("expect_prbs_to_end", 0, 1, 0) == 1;
     e.class_bits = c.integer("expect_class_bits", 1, 255, -1);
+    e.phase_class_bits = c.integer("expect_phase_class_bits", 1, 255, -1);
+    if ((e.class_bits > 0) != (e.phase_class_bits > 0))
+        throw CaseError(c.name() + ": expect_class_bits and expect_phase_class_bits go together");
     e.attribution = c.integer("expect_attribution", 0, 1, 0) == 1;
     e.sweep_words = c.integer("expect_sweep_words", 0, 1, 0) == 1;
     e.phase_mask = c.integer("expect_phase_mask", 0, 1, 0) == 1;
@@ -661,7 +665,8 @@ void check_points(Tally& tally, Run& run, const Expectations& e, const std::stri
             std::string where = "state " + std::to_string(point.state) + " RefH " +
                                 std::to_string(point.refh) + " RefL " + std::to_string(point.refl) +
                                 " delay " + std::to_string(point.delay);
-            if (e.class_bits > 0 && (point.bits_h < e.class_bits || point.bits_l < e.class_bits)) {
+            int bits = point.state == state_phase_scan ? e.phase_class_bits : e.class_bits;
+            if (e.class_bits > 0 && (point.bits_h < bits || point.bits_l < bits)) {
                 ++short_points;
                 if (first_short.empty())
                     first_short = where + ": " + std::to_string(point.bits_h) + " and " +
@@ -885,7 +890,11 @@ Outcome run_train_case(const TrainCase& k, Tally& tally) {
                           << d.read_register(reg_refl_high) << ", codes " << refh[side] << " "
                           << refl[side] << " " << delay[side] << ", coarse code "
                           << d.read_register(reg_coarse_code) << " with " << d.read_register(reg_coarse_errors)
-                          << " errors, " << d.read_register(reg_ref_points) << " reference points, trims";
+                          << " errors, " << d.read_register(reg_ref_points) << " reference points, phase pass "
+                          << std::hex << std::uppercase
+                          << (d.read_register(reg_phase_pass_high) << 8 | d.read_register(reg_phase_pass_low))
+                          << std::dec
+                          << ", trims";
                 for (int k = 0; k < 4; ++k)
                     std::cout << " " << d.read_register(reg::trim_n0 + k);
                 std::cout << ", error register " << d.read_register(reg::error) << ", done at "

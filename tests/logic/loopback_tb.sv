@@ -660,7 +660,8 @@ module loopback_tb;
   logic [7:0] value;
   int transitions;
 
-  // the last point either locked and holds 127 bits of each class, or reads as never locked
+  // the last point, a phase point, either locked and holds its bits of each class, or reads as
+  // never locked
   task automatic check_last_point(input int die);
     logic [7:0] errors_h, errors_l, bits_h, bits_l;
     reg_read(die, RegErrorsH, errors_h);
@@ -674,8 +675,8 @@ module loopback_tb;
         $display("FAIL unlocked point with counts");
         failures++;
       end
-    end else if (bits_h < 127 || bits_l < 127) begin
-      $display("FAIL fewer than 127 bits in a class");
+    end else if (bits_h < PhaseClassBits || bits_l < PhaseClassBits) begin
+      $display("FAIL fewer than %0d bits in a class", PhaseClassBits);
       failures++;
     end
   endtask

@@ -50,7 +50,7 @@ A key ending in `_l` or `_r` applies to one die, and `registers` without a suffi
 | expect_cal_failure | a slicer of this die flagged at its trim limit and the die in error (the figure cal_failure_flagged) |
 | expect_slips | distinct word slips that each die's receiver must show over the runs |
 | expect_prbs_to_end | each die's scans end before the far die's training PRBS7 does, and the two reference scans differ by 10 points or more |
-| expect_class_bits | every counted reference or phase point holds this many bits of each own-bit class |
+| expect_class_bits, expect_phase_class_bits | every counted reference point holds the first number of bits of each own-bit class, and every phase point the second at each of its two margins; the two go together |
 | expect_attribution | no reference point charges errors to a class whose decisions were all right |
 | expect_coarse_errors | the best coarse phase counted at least this many errors (an eye closed at the default codes) |
 | expect_polynomials_differ | the two dies' training streams follow different PRBS7 polynomials |
