@@ -496,8 +496,9 @@ eased.
      - train_us is the worst of the 32 dies, dies_trained printed, the reference scan mended.
      - Project rows training_time_all and decision_errors_all hold the worst die and the trained
        dies' wrong decisions over the model's seeds 1 to 16 at every corner (V10; logic bench
-       cases far_crossing, coarse_crossing and phase_join). Open until the model bench meets both
-       at every corner.
+       cases far_crossing, coarse_crossing and phase_join). In the CI run of commit dc439c7 every
+       die trains at every corner and seed in 35.6 to 37.8 us, with 0 wrong decisions after
+       training. Met.
    * - V7
      - With C_X counted and about 5 fF of extracted wiring, the eye at ss is about 55 mV; the
        near-die crosstalk (24 mV) is the largest loss.
@@ -514,8 +515,10 @@ eased.
        minutes of wall time and 357 CPU minutes here, the lane bench 56 to 73 minutes a corner and
        the model bench 25 to 33, so their limits are 200 and 90 minutes. The characterisation
        decks that were cut are plain decks in benches/characterisation; their cuts are small
-       (design notes, Characterisation decks as files), and CI is still over its 40 minutes.
-       Partly met.
+       (design notes, Characterisation decks as files). The CI run of commit dc439c7 took 39
+       minutes of wall time and 180 CPU minutes, the lane bench 24 to 33 minutes a corner and the
+       model bench 11 to 13, but the lane bench still took 1933 CPU s at ff_cold against the plan's
+       1800. Partly met.
    * - V9
      - The tie figure of the README was read with the slicers idle, while the calibration ties the
        node with them clocking.
@@ -527,7 +530,7 @@ eased.
        far crossing and erred.
      - breaks training
      - Reference scan leaves a crossing; phase scan judges two margins.
-     - V6 rows. Open.
+     - V6 rows. Met.
    * - P1
      - The follower P slicer's first prototype reaches only 95% of a step in 300 ps, and a trim
        resistor in its source leg adds 40 to 60 ps.

@@ -28,29 +28,33 @@ is signed off. Today's verdict is OPEN, and everything unmet or unbuilt is liste
 `signoff/pending`.
 
 The figures below come from one `signoff run signoff/lane.toml`, run by `.ci/run` on a clean clone
-of commit 8b462d2, which ended SIGNOFF OPEN with all three planted faults caught. In that run the
+of commit dc439c7, which ended SIGNOFF OPEN with all three planted faults caught. In that run the
 lane started from its operating point in reset, released its nodes at 45 ns and simulated 209 ns
 per corner: both dies, the forwarded clock, four aggressor electrodes, and 136 bits compared in
 each direction from the release, on the codes that the logic found by training on the link model
-at the same corner. A short transistor run proves no low error rate, and ngspice's devices are
-silent in transient, so "0 errors" means 0 of the 136 bits compared.
+at the same corner (seed 1). A short transistor run proves no low error rate, and ngspice's
+devices are silent in transient, so "0 errors" means 0 of the 136 bits compared. The model bench
+trains the 32 dies of 16 lanes at seeds 1 to 16, and its rows give the worst over them.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | Bit errors, both ways (lane) | 0 | 0 | 0 | 0 | 0 |
 | Bits compared each way (lane) | 127 | 136 | 136 | 136 | 136 |
-| Far-data eye at the node, worst phase (lane) | 60 at ss | 61.9 mV | 58.4 mV | 58.9 mV | 70.5 mV |
-| Lowest eye of one own-bit class alone (lane) |  | 78.0 mV | 65.9 mV | 65.7 mV | 85.9 mV |
-| Eye budget, sum of its items at the worst phase (short decks and the model) | within 3 of the eye | 61.9 mV | 52.9 mV | 53.9 mV | 70.1 mV |
-| Sampling margin, worst phase (lane) |  | 23.8 mV | 27.1 mV | 26.5 mV | 26.8 mV |
-| The same from the model, on the lane's codes and edges |  | 25.9 mV | 25.4 mV | 26.5 mV | 27.2 mV |
-| Model against lane, margin | 20% | 9.0% | 6.2% | 0.1% | 1.5% |
-| Node mean error against the picked reference (lane) |  | 8.4 mV | 3.1 mV | 4.0 mV | 9.9 mV |
-| Energy per bit per direction (lane) | 4 (stretch 2) | 1.34 pJ | 1.10 pJ | 1.07 pJ | 1.56 pJ |
-| Training time, lane 0 (model with the logic) | 50 | 31.7 us | 30.7 us | 30.9 us | 32.7 us |
-| Dies trained of the model's 32 |  | 29 | 32 | 32 | 32 |
-| Restore code; RefH, RefL and delay codes, die L / die R (model) |  | 55; 29, 26, 9 / 28, 25, 9 | 60; 34, 33, 2 / 34, 33, 5 | 61; 34, 34, 2 / 34, 34, 6 | 49; 22, 17, 11 / 21, 18, 8 |
-| Node mean error after 1 ms of PRBS7 and 1 ms of user words (model) | 5 (project) | 0.83 mV | 1.08 mV | 0.05 mV | 1.77 mV |
+| Far-data eye at the node, worst phase (lane) | 60 at ss | 63.5 mV | 55.5 mV | 58.9 mV | 68.9 mV |
+| Lowest eye of one own-bit class alone (lane) |  | 76.8 mV | 66.2 mV | 65.7 mV | 85.9 mV |
+| Eye budget, sum of its items at the worst phase (short decks and the model) | within 3 of the eye | 60.1 mV | 50.4 mV | 53.9 mV | 67.3 mV |
+| Sampling margin, worst phase (lane) |  | 24.2 mV | 25.0 mV | 26.5 mV | 26.8 mV |
+| The same from the model, on the lane's codes and edges |  | 25.5 mV | 23.6 mV | 26.5 mV | 27.2 mV |
+| Model against lane, margin | 20% | 5.7% | 5.4% | 0.06% | 1.6% |
+| Node mean error against the picked reference (lane) |  | 9.3 mV | 4.6 mV | 4.0 mV | 8.5 mV |
+| Energy per bit per direction (lane) | 4 (stretch 2) | 1.26 pJ | 1.11 pJ | 1.07 pJ | 1.56 pJ |
+| Training time, worst of the 32 dies over seeds 1 to 16 (model with the logic) | 50 | 36.6 us | 36.0 us | 35.6 us | 37.8 us |
+| Training time, lane 0, worst over the seeds (model) | 50 | 34.0 us | 32.8 us | 32.8 us | 35.2 us |
+| Dies trained of the 32, fewest at one seed (model) |  | 32 | 32 | 32 | 32 |
+| Wrong decisions of the trained dies after training, all seeds (model) | 0 (project) | 0 of 12.3 M | 0 of 12.8 M | 0 of 12.7 M | 0 of 11.4 M |
+| Lane 0's wrong user words; wrong PRBS7 bits, all seeds (model) |  | 0 of 4.0 M; 0 of 64.8 M | 0 of 4.0 M; 0 of 64.8 M | 0 of 4.0 M; 0 of 64.8 M | 0 of 4.0 M; 0 of 64.7 M |
+| Restore code; RefH, RefL and delay codes, die L / die R, seed 1 (model) |  | 55; 29, 25, 3 / 28, 25, 3 | 60; 35, 33, 2 / 34, 34, 6 | 61; 34, 34, 2 / 34, 34, 6 | 49; 22, 18, 11 / 21, 18, 8 |
+| Node mean error after 1 ms of PRBS7 and 1 ms of user words, worst seed (model) | 5 (project) | 0.83 mV | 1.08 mV | 0.05 mV | 1.77 mV |
 | Slow clamp under PRBS7: large-signal tau (model bench) | 3 to 30 us (plan) | 5.2 us | 6.1 us | 3.9 us | 5.5 us |
 | Node shift at the release (model bench) |  | -2.7 mV | -2.3 mV | -1.9 mV | -3.2 mV |
 | Delay span, 16 codes (model) | 1000 | 1135 ps | 1111 ps | 1160 ps | 1139 ps |
@@ -60,48 +64,42 @@ silent in transient, so "0 errors" means 0 of the 136 bits compared.
 | Forwarded clock path delay (model) |  | 501 ps | 688 ps | 658 ps | 393 ps |
 | Own echo / far step at the node (model) |  | 536 / 114 mV | 542 / 102 mV | 542 / 102 mV | 524 / 125 mV |
 | Crosstalk, one neighbour on each die (model) |  | 12.5 / 5.1 mV | 12.1 / 4.4 mV | 12.1 / 4.4 mV | 12.8 / 5.8 mV |
-| Fast clamp time constant, small signal (model) |  | 136 ns | 157 ns | 148 ns | 118 ns |
+| Fast clamp time constant, small signal (model) |  | 133 ns | 171 ns | 437 ns | 108 ns |
 | Slicer inputs on the node; node total, R5 (model) | 150 total | 13.1; 150 fF | 13.0; 150 fF | 12.9; 150 fF | 13.2; 150 fF |
 | txp after power-up in reset, clock stopped (model bench) | 50 mV (project) | 0.080 uV | 0.976 uV | 0.0016 uV | 0.055 uV |
 | Node against the tied line after 40 ns, slicers idle (frontend bench) | 1 mV (project) | 12 uV | 41 uV | 46 uV | 4 uV |
 | Ladder monotonic; one LSB across the MSB settles in (ladder bench) | monotonic (project) | yes; 43.8 ns | yes; 54.2 ns | yes; 53.1 ns | yes; 35.9 ns |
-| CPU of the lane bench, of it the characterisation | 1800 (plan) | 3253 / 1223 s | 2779 / 1044 s | 3193 / 1306 s | 3832 / 1384 s |
-| CPU of the model bench | | 1337 s | 1158 s | 1396 s | 1498 s |
+| CPU of the lane bench, of it the characterisation | 1800 (plan) | 1602 / 629 s | 1391 / 554 s | 1525 / 611 s | 1933 / 676 s |
+| CPU of the model bench, of it the 16 train runs | | 687 / 144 s | 654 / 144 s | 750 / 139 s | 741 / 135 s |
 
 The offset bench of the same run ran the logic's trim search on the 20 fixed-seed mismatch
 samples at tt. Before trim the four slicers' worst offset was 61 to 281 mV and after trim 59 to
-288 mV over 18 samples, against 12 mV for offset_trimmed. The N slicers end at -11.4 to -1.7 mV
-after trim (before, -26.4 to +20.4 mV), and the double-tail P slicers at -280 to +288 mV, because
-their trim moves them by a few mV. Samples 6 and 15 stop with a P threshold beyond the rails, so
+288 mV over 18 samples, against 12 mV for offset_trimmed. The double-tail P slicers' trim moves
+them by a few mV only. Samples 6 and 15 stop with a P threshold beyond the rails, so
 offset_trimmed, offset_trimmed_stretch and offset_untrimmed give no value and stay pending. The
-bench took 39 to 129 CPU s a sample (sample 11 ran again at reltol 5e-4 after a collapsed time
-step), against the 60 s of the plan.
+bench took 23 to 73 CPU s a sample, against the 60 s of the plan.
 
 The logic bench of the same run closes the logic's loops around synthetic model cases (tests/cases):
-14 cases and 2203 checks, 0 failures, the nominal case's two checks listed as misses (design
+17 cases and 2260 checks, 0 failures, the nominal case's three checks listed as misses (design
 notes, "Start-up walk of a linear clamp"), the calibration that cannot succeed flagged, and 0 unknown
-outputs after reset in the Icarus test. The link model simulated 264,000 to 329,000 bits per CPU
+outputs after reset in the Icarus test. The link model simulated 648,000 to 691,000 bits per CPU
 second. Its bit error rate estimate assumes 1 mV rms of noise at each decision and 5 ps rms of
-sampling jitter. At tt three of the model's 32 dies (die R of lanes 1 and 4 among them) stop in
-the reference scan, and the training time is lane 0's (design review V6).
+sampling jitter, and the seed draws both, with each die's word boundary and receive-divider phase.
 
-The whole `.ci/run` took 86 minutes of wall time and 357 CPU minutes on the 8-core development
-machine, the benches 20,386 CPU s. Two other simulations ran beside it, so its CPU figures
-are somewhat high. The run is over the 40 minutes and 230 CPU minutes that CI aims at (design
-review V8). In this run the lane bench took 56 to 73 minutes of wall time a corner and
-the model bench 25 to 33, so their time limits are now 200 and 90 minutes, at least 2.5 times
-that.
+The whole `.ci/run` took 39 minutes of wall time and 180 CPU minutes on the 8-core development
+machine, the benches 10,303 CPU s. In this run the lane bench took 24 to 33 minutes of wall time a
+corner and the model bench 11 to 13, within their time limits of 200 and 90 minutes.
 
-The lane carries PRBS7 with no error at all four corners on the schematic front end. The slow
-clamp steers towards the two own-bit class centres, and the model carries its current as a
-PRBS7 deck of both front ends measures it, so the node's mean after 2 ms of data stays within
-1.8 mV of target in the model, and the model's margin agrees with the lane's within 0.1 to
-9.0%. The eye still misses 60 mV at both slow corners: each own-bit class alone has 66 to 73 mV
-there, but the two classes sit off their trained references in opposite directions (design
-notes, Restore code and the lane's class offset). At the slow corners the budget's items add up
-to 5 to 5.4 mV less than the lane's eye, against the 3 mV that the architecture allows. Energy
-counts both dies' slices, the forwarded clock and the bench bias currents at VDD, over 2 Gb/s,
-and the logic is not included.
+The lane carries PRBS7 with no error at all four corners on the schematic front end, and in the
+model every die of 16 lanes trains within 38 us at every corner and seed, with no wrong decision
+after training. The slow clamp steers towards the two own-bit class centres, so the node's mean
+after 2 ms of data stays within 1.8 mV of target in the model, and the model's margin agrees with
+the lane's within 0.06 to 5.7%. The eye still misses 60 mV at both slow corners: each own-bit class
+alone has 65.7 mV or more there, but the two classes sit off their trained references in opposite
+directions (design notes, Restore code and the lane's class offset). At the slow corners the
+budget's items add up to 4.9 to 5.1 mV less than the lane's eye, against the 3 mV that the
+architecture allows. Energy counts both dies' slices, the forwarded clock and the bench bias
+currents at VDD, over 2 Gb/s, and the logic is not included.
 
 ![Floating nodes at tt, folded on the phase-0 evaluation edge](doc/eye_tt.png)
 
