@@ -1692,8 +1692,6 @@ OVER_SEEDS_LARGEST = ["node_error_user_l_mv", "node_error_user_r_mv", "node_erro
 OVER_SEEDS_SAME = ["lanes", "skew_us", "restore_code", "clamp_mean_error_mv", "clamp_tau_us",
                    "fast_mean_error_mv", "fast_tau_ns", "clamp_data_mean_error_mv", "clamp_data_tau_us",
                    "wander_run_us", "noise_mv", "jitter_ps"]
-SEED_ONE = [f"{k}_{s}" for s in "lr" for k in ("state", "error", "refh_code", "refl_code", "delay_code",
-                                                "trim_n0", "trim_n1", "trim_p0", "trim_p1")]
 
 
 def over_seeds(runs):
@@ -1746,6 +1744,7 @@ def over_seeds(runs):
 CODE_RANGES = {"restore_code": 63, "refh_code": 63, "refl_code": 63, "delay_code": 15,
                "trim_n0": 63, "trim_n1": 63, "trim_p0": 63, "trim_p1": 63}
 CODE_NAMES = ["restore_code"] + [f"{k}_{side}" for side in "lr" for k in list(CODE_RANGES)[1:]]
+SEED_ONE = [f"{k}_{side}" for side in "lr" for k in ("state", "error")] + CODE_NAMES[1:]
 
 
 def lane_codes(trained):

@@ -221,6 +221,7 @@ int run_train(const std::vector<std::string>& args, std::ostream& out, std::ostr
         // judged against the far bit in force at each decision. Lane 0 goes on collecting in the
         // long run below, so the sums are taken here, before it.
         long decisions_16 = 0, decision_errors_16 = 0;
+        bool every_die_decided = true;
         for (int lane = 0; lane < link.lanes(); ++lane)
             for (Side side : {die_l, die_r}) {
                 Die& d = link.die(lane, side);
@@ -234,6 +235,11 @@ int run_train(const std::vector<std::string>& args, std::ostream& out, std::ostr
                     continue;
                 }
                 const DieStatistics& st = d.statistics();
+                if (st.bits == 0) {
+                    every_die_decided = false;
+                    shortfall.add("decision_errors_16: lane " + std::to_string(lane) + " die " +
+                                  (side == die_l ? "L" : "R") + " made no decision after training");
+                }
                 decisions_16 += st.bits;
                 decision_errors_16 += st.errors;
                 std::snprintf(line, sizeof line,
@@ -251,9 +257,9 @@ int run_train(const std::vector<std::string>& args, std::ostream& out, std::ostr
                 out << "\n";
             }
         print_integer(out, "decisions_16", decisions_16);
-        if (decisions_16 > 0)
+        if (decisions_16 > 0 && every_die_decided)
             print_integer(out, "decision_errors_16", decision_errors_16);
-        else
+        else if (decisions_16 == 0)
             shortfall.add("decision_errors_16: no trained die made a decision after training");
 
         for (Side side : {die_l, die_r}) {

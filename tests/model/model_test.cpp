@@ -1590,6 +1590,49 @@ void test_program(const std::string& program, const std::string& folder) {
     near(t["node_error_prbs_r_mv"], 2.0, 0.1, "die R's mean ends at the table's zero after PRBS7");
     near(t["node_wander_mv"], 2.0, 0.1, "node wander at the table's zero");
 
+    // Every die's decisions after training are the lane's compared bits less the long run's two
+    // 20 us parts on both dies at 1 Gb/s, and the per-die lines add up to the sums.
+    auto per_die = [](const std::string& text, long& wrong, long& decisions) {
+        wrong = decisions = 0;
+        std::istringstream lines(text);
+        std::string line;
+        int dies = 0;
+        while (std::getline(lines, line)) {
+            long w = 0, n = 0;
+            std::size_t at = line.find(" wrong of ");
+            if (line.rfind("# lane ", 0) != 0 || at == std::string::npos)
+                continue;
+            std::size_t start = line.rfind(", ", at);
+            w = std::stol(line.substr(start + 2, at - start - 2));
+            n = std::stol(line.substr(at + 10));
+            wrong += w;
+            decisions += n;
+            ++dies;
+        }
+        return dies;
+    };
+    long wrong = 0, decisions = 0;
+    check(t["decision_errors_16"] == 0 && t["decisions_16"] > 8000,
+          "trained dies decide without error: " + show(t["decision_errors_16"]) + " of " +
+              show(t["decisions_16"]));
+    near(t["bits_compared"] - t["decisions_16"], 80000, 0.5, "decisions after training, long run apart");
+    check(per_die(output, wrong, decisions) == 2 && wrong == 0 && decisions == t["decisions_16"],
+          "the per-die lines add up to decisions_16");
+
+    // with 20 mV of decision noise some decisions go wrong, a few of them and on both dies' lines
+    status = run_program(program + " train " + folder + "/train_params.txt --lanes 1 --wander-us 20 --noise-mv 20",
+                         folder, output);
+    t = figures(output);
+    check(status == 0 && t["dies_trained"] == 2, "train with 20 mV of noise exits 0 with both dies trained");
+    near(t["bits_compared"] - t["decisions_16"], 80000, 0.5, "decisions after training with noise");
+    check(t["decision_errors_16"] > 0 && t["decision_errors_16"] < t["decisions_16"] / 50 &&
+              t["decision_errors_16"] <= t["bit_errors"],
+          "a few wrong decisions with noise: " + show(t["decision_errors_16"]) + " of " +
+              show(t["decisions_16"]));
+    check(per_die(output, wrong, decisions) == 2 && wrong == t["decision_errors_16"] &&
+              decisions == t["decisions_16"],
+          "the per-die lines add up with noise");
+
     MarginCase c = write_margin_case(folder, 0, 0);
     status = run_program(program + " margin " + c.params + " --codes " + c.codes + " --bits " + c.stimulus, folder, output);
     auto f = figures(output);

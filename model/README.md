@@ -98,7 +98,7 @@ after printing every figure that could, and says why.
 |---|---|
 | train_us, train_us_l, train_us_r | lane 0, from each die's own reset release to the first rise of done_o, for the worse die and for each. A die that never gets there counts the run's time-out of 100 us |
 | train_16_us, dies_trained | the worst die of all lanes, and how many dies raised done_o |
-| decisions_16, decision_errors_16 | every trained die's decisions from 0.2 us after its done_o until lane 0 is in user data and every die has collected 4 us, and those that differ from the far bit in force at the decision instant, summed over all lanes and dies. Lane 0's long run is not in them. A comment line before them gives each die's state, error, training time, delay and reference codes, its wrong decisions and its decision margin |
+| decisions_16, decision_errors_16 | every trained die's decisions from 0.2 us after its done_o until lane 0 is in user data and every die has collected 4 us, and those that differ from the far bit in force at the decision instant, summed over all lanes and dies. Lane 0's long run is not in them, and decision_errors_16 is left out when a trained die made no decision. A comment line before them gives each die's state, error, training time, delay and reference codes, its wrong decisions and its decision margin |
 | state_l, error_l, ... trim_p1_r | lane 0's logic outputs at the end of the all-lane run: state, error, codes and trims (trims as 6-bit codes, bit 5 the sign) |
 | restore_code | the preset restore code |
 | margin_16_mv | worst over every lane, die and phase of min(node - ref over far 1, ref - node over far 0) at the ev instant, with ref the DC level of the line that the own bit picks plus that slicer's kick, from 0.2 us after each die's done_o |
