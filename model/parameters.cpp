@@ -394,6 +394,18 @@ const std::set<std::string>& synthetic_names() {
     return names;
 }
 
+const std::set<std::string>& characterised_names() {
+    static const std::set<std::string> names = {
+        "synthetic", "corner", "vdd", "ui", "step_dt", "step_t0",
+        "own_rise", "own_fall", "far_rise", "far_fall", "xtalk_near_rise", "xtalk_far_rise",
+        "clamp_dv", "clamp_i", "fast_i", "node_cap", "clamp_data_error", "clamp_data_i",
+        "release_shift", "data_shift", "data_shift_tau", "vmid", "refh_level", "refl_level",
+        "ladder_tau", "offset_n0", "offset_n1", "offset_p0", "offset_p1",
+        "kick_n0", "kick_n1", "kick_p0", "kick_p1", "aperture_n", "aperture_p",
+        "delay_ev", "ev_width", "clock_path", "tx_latency"};
+    return names;
+}
+
 int compute_restore_code(const Parameters& p, int neighbours) {
     // Under data each neighbour electrode sits half a step up on both dies, so the node's mean
     // carries half its settled crosstalk as well as half the own and far steps. The node also

@@ -111,6 +111,8 @@ Parameters load_parameters(const ParameterFile& file);
 
 // every name that a synthetic set may hold (synthetic = 1), required and optional
 const std::set<std::string>& synthetic_names();
+// every name of a characterised set, as the model bench writes it
+const std::set<std::string>& characterised_names();
 Parameters read_parameters(const std::string& path);
 
 // RefL code nearest vmid - (a+b)V/2 less the mean crosstalk of the given number of neighbour

@@ -32,8 +32,6 @@ CaseFile::CaseFile(const linkmodel::ParameterFile& file, const std::string& name
 
 void CaseFile::load() {
     try {
-        if (!file_.has("synthetic") || file_.integer("synthetic", 0, 1) != 1)
-            throw CaseError(file_.source + ": a case holds a synthetic set (synthetic = 1)");
         parameters_ = linkmodel::load_parameters(file_);
     } catch (const linkmodel::ParameterError& e) {
         throw CaseError(e.what());
@@ -123,7 +121,10 @@ std::string CaseFile::text(const std::string& key, const std::string& otherwise)
 void CaseFile::check_all_read() const {
     for (const auto& entry : file_.entries) {
         const std::string& key = entry.first;
-        if (!linkmodel::synthetic_names().count(key) && !read_.count(key))
+        const std::set<std::string>& model_names = parameters_.synthetic
+                                                        ? linkmodel::synthetic_names()
+                                                        : linkmodel::characterised_names();
+        if (!model_names.count(key) && !read_.count(key))
             throw CaseError(file_.source + ": line " + std::to_string(entry.second.line) +
                             ": '" + key + "' is neither a model parameter nor a key of this case");
     }

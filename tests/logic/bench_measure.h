@@ -29,6 +29,16 @@ private:
 
 int nearest_code(const std::array<double, 64>& levels, double level);
 
+// Decisions against the far bit in force
+struct DecisionCount {
+    long decisions = 0;
+    long wrong = 0;
+    void add(int decision, int far) {
+        ++decisions;
+        wrong += decision != far;
+    }
+};
+
 // Received words against the sent list, the first received word against sent[first]
 struct WordComparison {
     long compared = 0;

@@ -1,5 +1,6 @@
 // Tests of the logic bench's measurements and of its case files
 #include <cmath>
+#include <fstream>
 #include <iostream>
 #include <sstream>
 #include <string>
@@ -221,6 +222,20 @@ void transitions() {
     expect(transitions_crossed(0.2e-9, 2.3e-9, 0.329e-9, ui) == 2, "two UIs and more cross two");
 }
 
+void decision_counts() {
+    DecisionCount count;
+    expect(count.decisions == 0 && count.wrong == 0, "no decision counted yet");
+    const int decided[] = {1, 0, 0, 1, 1};
+    const int far[] = {1, 1, 0, 0, 0};
+    for (int i = 0; i < 5; ++i)
+        count.add(decided[i], far[i]);
+    expect(count.decisions == 5 && count.wrong == 3, "three of five decisions differ from the far bit");
+    DecisionCount right;
+    for (int i = 0; i < 5; ++i)
+        right.add(far[i], far[i]);
+    expect(right.decisions == 5 && right.wrong == 0, "decisions equal to the far bit are right");
+}
+
 void latency() {
     std::vector<long> cycles = {100, 101, 102, 103, 104, 105};
     std::vector<bool> wrong = {true, false, false, true, true, false};
@@ -268,9 +283,43 @@ void case_files() {
     no_delay.erase(no_delay.find("delay_step"), no_delay.find('\n', no_delay.find("delay_step")) + 1 -
                                                     no_delay.find("delay_step"));
     expect(case_fails(no_delay), "a missing model parameter fails");
-    std::string characterised = base_set;
-    characterised.replace(characterised.find("synthetic = 1"), 13, "synthetic = 0");
-    expect(case_fails(characterised), "a case that is not synthetic fails");
+    std::string not_synthetic = base_set;
+    not_synthetic.replace(not_synthetic.find("synthetic = 1"), 13, "synthetic = 0");
+    expect(case_fails(not_synthetic), "a synthetic set marked synthetic = 0 fails");
+
+    // the characterised case of the bench, as written by tools/crossing_case.sh
+    std::ifstream file("tests/cases/fast_hot_crossing.case");
+    std::stringstream whole;
+    whole << file.rdbuf();
+    std::string characterised = whole.str();
+    expect(!characterised.empty(), "tests/cases/fast_hot_crossing.case reads");
+    if (!characterised.empty()) {
+        std::string keys = "listed_miss user_us expect_done expect_error expect_train_us_max expect_centres "
+                           "expect_user_errors expect_decision_errors scenario lanes seeds "
+                           "clock_path_ps skew_us";
+        bool read = false;
+        try {
+            std::istringstream in(characterised);
+            CaseFile c(linkmodel::parse_parameter_file(in, "test.case"), "test");
+            std::istringstream names(keys);
+            for (std::string key; names >> key;)
+                c.text(key, "");
+            c.check_all_read();
+            read = !c.parameters().synthetic && c.parameters().corner == "ff_hot_low";
+        } catch (const CaseError&) {
+        } catch (const linkmodel::ParameterError&) {
+        }
+        expect(read, "a characterised case reads as characterised, corner ff_hot_low");
+        expect(case_fails(characterised + "a = 0.445\n", "user_us"),
+               "a synthetic key in a characterised case fails");
+        std::string no_delay_ev = characterised;
+        std::size_t at = no_delay_ev.find("\ndelay_ev");
+        expect(at != std::string::npos, "the characterised case holds delay_ev");
+        if (at != std::string::npos) {
+            no_delay_ev.erase(at + 1, no_delay_ev.find('\n', at + 1) - at);
+            expect(case_fails(no_delay_ev), "a characterised case without delay_ev fails");
+        }
+    }
     expect(case_fails("# nothing here\n"), "an empty case fails");
     bool thrown = false;
     try {
@@ -292,6 +341,7 @@ int main() {
     masks();
     transitions();
     latency();
+    decision_counts();
     case_files();
     std::cout << "bench_measure_test: " << failures << " failures\n";
     return failures == 0 ? 0 : 1;

@@ -188,6 +188,7 @@ struct Track {
     std::vector<double> decision_time;
 
     std::array<ClassEye, 2> eye, eye_plain;  // by own bit, over the eye window after done_o
+    DecisionCount after_done;  // every decision from done_o on, while no error
 
     int sweep_code = -1;
     double sweep_from = 0.0;
@@ -290,6 +291,9 @@ void Track::sample(const Sample& s) {
         decision_time.push_back(s.time);
     }
     double done = die->done_time();
+    if (done >= 0.0 && s.time >= done && !die->pins().error_o) {
+        after_done.add(s.decision, s.far);
+    }
     if (done >= 0.0 && s.time >= done + eye_delay && s.time < done + eye_delay + eye_window &&
         !die->pins().error_o) {
         double x = s.node - (s.threshold - s.reference);
@@ -423,6 +427,7 @@ struct Expectations {
     bool centres = false;
     bool offset_centring = false;
     long user_errors = -1;
+    long decision_errors = -1;
     int cal_failure_die = -1;
     int slips = -1;
     bool prbs_to_end = false;
@@ -469,6 +474,7 @@ Expectations read_expectations(CaseFile& c) {
     e.centres = c.integer("expect_centres", 0, 1, 0) == 1;
     e.offset_centring = c.integer("expect_offset_centring", 0, 1, 0) == 1;
     e.user_errors = c.integer("expect_user_errors", 0, 0, -1);
+    e.decision_errors = c.integer("expect_decision_errors", 0, 0, -1);
     if (c.has("expect_cal_failure"))
         e.cal_failure_die = die_index(c.token("expect_cal_failure"), "expect_cal_failure");
     e.slips = c.integer("expect_slips", 1, 8, -1);
@@ -584,6 +590,22 @@ void check_offset_centring(Tally& tally, Run& run, const Parameters& p, const st
                             std::to_string(plain) + ", so code " + std::to_string(plain + shift) +
                             " expected");
         }
+    }
+}
+
+// Every decision of a trained die from its done_o to the end of the run, against the far bit
+void check_decisions(Tally& tally, Run& run, const Expectations& e, const std::string& tag) {
+    for (int side = 0; side < 2; ++side) {
+        const Track& t = run.track(side);
+        std::string who = tag + "die " + die_name[side];
+        if (e.done[side] == 0)
+            continue;
+        tally.check(t.after_done.decisions > 0, who + " made no decision after done_o");
+        tally.check(t.after_done.wrong <= e.decision_errors,
+                    who + " made " + std::to_string(t.after_done.wrong) + " wrong decisions of " +
+                        std::to_string(t.after_done.decisions) + " after done_o, at the delay code " +
+                        std::to_string(run.die(side).pins().delay_code_o) + ", " +
+                        std::to_string(e.decision_errors) + " allowed");
     }
 }
 
@@ -783,6 +805,7 @@ struct TrainCase {
     Conditions conditions;
     std::vector<double> skews, clock_paths;
     std::vector<std::array<int, 4>> dividers;
+    std::vector<int> seeds;
     double user_us = 0.0;
     int sweep_side = -1;
     double sweep_hold = 0.0;
@@ -808,6 +831,10 @@ CaseRun prepare_train_case(CaseFile& c) {
         skews.push_back(1.0);
     std::vector<double> clock_paths =
         c.has("clock_path_ps") ? c.numbers("clock_path_ps") : std::vector<double>{p.clock_path * 1e12};
+    if (c.has("seed") && c.has("seeds"))
+        throw CaseError(c.name() + ": 'seed' and 'seeds' exclude each other");
+    std::vector<int> seeds = c.has("seeds") ? c.integers("seeds", 0, 1000000)
+                                            : std::vector<int>{static_cast<int>(conditions.seed)};
     std::vector<std::array<int, 4>> dividers;
     if (c.has("dividers")) {
         std::vector<int> v = c.integers("dividers", 0, 3, 4);
@@ -821,12 +848,13 @@ CaseRun prepare_train_case(CaseFile& c) {
     Expectations e = read_expectations(c);
     c.check_all_read();
 
-    if ((e.user_errors >= 0 || e.sweep_words || latency_side >= 0) && user_us <= 0.0)
+    if ((e.user_errors >= 0 || e.decision_errors >= 0 || e.sweep_words || latency_side >= 0) &&
+        user_us <= 0.0)
         throw CaseError(c.name() + ": user words, the sweep and the latency need user_us");
     if (e.phase_mask && sweep_side < 0)
         throw CaseError(c.name() + ": expect_phase_mask needs a sweep");
 
-    TrainCase k{c.name(), p, conditions, skews, clock_paths, dividers, user_us, sweep_side,
+    TrainCase k{c.name(), p, conditions, skews, clock_paths, dividers, seeds, user_us, sweep_side,
                  sweep_hold, latency_side, e};
     return [k](Tally& tally) { return run_train_case(k, tally); };
 }
@@ -849,19 +877,25 @@ Outcome run_train_case(const TrainCase& k, Tally& tally) {
     struct Setting {
         double clock_path_ps, skew_us;
         std::size_t dividers;
+        int seed;
     };
     std::vector<Setting> settings;
-    for (double clock_path_ps : clock_paths)
-        for (double skew_us : skews)
-            for (std::size_t r = 0; r < runs; ++r)
-                settings.push_back({clock_path_ps, skew_us, r});
+    for (int seed : k.seeds)
+        for (double clock_path_ps : clock_paths)
+            for (double skew_us : skews)
+                for (std::size_t r = 0; r < runs; ++r)
+                    settings.push_back({clock_path_ps, skew_us, r, seed});
 
     for (const Setting& setting : settings) {
         double skew_us = setting.skew_us;
         std::size_t r = setting.dividers;
         Parameters run_p = p;
         run_p.clock_path = setting.clock_path_ps * 1e-12;
+        Conditions run_conditions = conditions;
+        run_conditions.seed = static_cast<uint64_t>(setting.seed);
         std::ostringstream name;
+        if (k.seeds.size() > 1)
+            name << "seed " << setting.seed << ", ";
         if (clock_paths.size() > 1)
             name << "clock path " << setting.clock_path_ps << " ps, ";
         if (skews.size() > 1)
@@ -871,7 +905,7 @@ Outcome run_train_case(const TrainCase& k, Tally& tally) {
                  << " " << dividers[r][3] << ", ";
         std::string tag = name.str();
 
-        Run run(run_p, conditions, skew_us * 1e-6, dividers.empty() ? nullptr : &dividers[r]);
+        Run run(run_p, run_conditions, skew_us * 1e-6, dividers.empty() ? nullptr : &dividers[r]);
         for (int side = 0; side < 2; ++side) {
             run.track(side).watch_points = e.class_bits > 0 || e.attribution;
             run.track(side).record_decisions = e.sweep_words && side == sweep_side;
@@ -968,6 +1002,8 @@ Outcome run_train_case(const TrainCase& k, Tally& tally) {
             run.step(user_us * 1e-6);
             if (e.user_errors >= 0)
                 check_user_words(tally, run, tag, user_us);
+            if (e.decision_errors >= 0)
+                check_decisions(tally, run, e, tag);
             if (e.slips > 0)
                 for (int side = 0; side < 2; ++side) {
                     int link = run.die(side).read_register(reg::link);

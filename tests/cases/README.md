@@ -1,9 +1,9 @@
 # Logic bench cases
 
 Each `.case` file is one case of the logic bench (`make logic-bench`, built from tests/logic/). It
-holds a synthetic parameter set in the link model's format (`synthetic = 1`, see the model's README)
-together with the case's conditions and expectations, so the model reads the file as it is and
-ignores the bench's keys. A key that neither the model nor the case's scenario reads stops the
+holds a parameter set in the link model's format, either a synthetic set (`synthetic = 1`, see the
+model's README) or a characterised set as the model bench writes it, together with the case's
+conditions and expectations, so the model reads the file as it is and ignores the bench's keys. A key that neither the model nor the case's scenario reads stops the
 bench, as does a garbled value, because a misspelt expectation would otherwise drop its check.
 Every run trains lane 0 of a link whose other lanes, if any, train alongside it.
 
@@ -11,7 +11,7 @@ The scenario picks what the bench does with the file.
 
 | Scenario | What runs |
 |---|---|
-| train | both dies from reset through training, then user words, and the optional latency measurement and delay sweep, once for each skew, clock path and divider set |
+| train | both dies from reset through training, then user words, and the optional latency measurement and delay sweep, once for each seed, skew, clock path and divider set |
 | clock_detect | the first microseconds after reset at every transmit and receive divider phase and each receive delay given, then one run with a stopped receive clock |
 | timeouts | one run a state, with that state's time-out limit written at reset release |
 
@@ -22,6 +22,7 @@ A key ending in `_l` or `_r` applies to one die, and `registers` without a suffi
 | Key | Meaning |
 |---|---|
 | lanes, seed, noise_mv, jitter_ps | link options (1 lane, seed 1, 1 mV and 5 ps by default) |
+| seeds | train: the seeds to run, a list, in place of seed |
 | skew_us, skew_sweep_us | die R's release after die L's, a list; the sweep adds first, step and count |
 | clock_path_ps | forwarded clock delays to run, a list, in place of clock_path |
 | dividers | transmit and receive divider phases, four a run (tx_l rx_l tx_r rx_r) |
@@ -47,6 +48,7 @@ A key ending in `_l` or `_r` applies to one die, and `registers` without a suffi
 | expect_centres | RefH and RefL of each trained die within one code of the model's eye centre of its class, taken over 4 us from 0.2 us after done_o |
 | expect_offset_centring | with offset_after_cal, RefH and RefL moved from the centre without the offset by exactly the offset, within one code |
 | expect_user_errors | every user word received both ways equals the word sent, from the far die's first user word on |
+| expect_decision_errors | every decision of each trained die from its done_o to the end of the run equals the far bit in force |
 | expect_cal_failure | a slicer of this die flagged at its trim limit and the die in error (the figure cal_failure_flagged) |
 | expect_slips | distinct word slips that each die's receiver must show over the runs |
 | expect_prbs_to_end | each die's scans end before the far die's training PRBS7 does, and the two reference scans differ by 10 points or more |
