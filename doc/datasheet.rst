@@ -278,6 +278,15 @@ whole words crosses into the word clock. The strap master_i is 1 on die L.
 Training sequence
 ~~~~~~~~~~~~~~~~~
 
+The coarse phase and the first pass of the phase scan keep the PRBS7 checker's state at the end of
+the last delay code where it was known (the checker locked, or self-synchronised after two words in
+a row without a wrong bit), and advance it by one word each cycle. At the end of the next code whose
+state is known the two are compared: between two codes on one far bit's eye the received stream
+moves only by whole delayed edges, receive nibbles and words, an even number of bits (up to 24
+either way are taken), while the far transition moves it by one. A run of codes ends at an odd
+shift or one beyond 24 bits, so that its middle never lies on a far transition that both own-bit
+classes cross within one delay step. This adds no cycle to training.
+
 Every step has a time-out whose limit is a register. A typical training takes about 40
 reference points, and the README's results give the model's training times at each corner. The
 longest legal stays add up to 6761 word cycles (54.1 us) to done_o, which is beyond the 50 us of
@@ -313,7 +322,8 @@ scan_lengths, with 64 reference points and 14 codes passing, trains in 48.0 us.
      - 501
      - every delay code at the default references, 128 self-synchronised comparisons; the best
        run is the longest within COARSE_SPREAD of the fewest errors, and the middle of its longest
-       stretch at its own fewest errors wins
+       stretch at its own fewest errors wins. A run ends where the received stream moves by an odd
+       number of bits from the code before, the far transition (see below)
    * - Reference scan
      - 54 a point, up to 64 points, and up to two restarts of 168
      - RefH and RefL stepped outward from their defaults until two failing codes after a pass,
@@ -327,7 +337,8 @@ scan_lengths, with 64 reference points and 14 codes passing, trains in 48.0 us.
      - every delay code with both reference codes raised by a quarter of their passing span
        (rounded), then every code that passed with both lowered by as much, 64 bits of each class
        a point and a relock after each change; a code passes only if it passed both times, and the
-       middle of the widest passing run is applied and done_o rises
+       middle of the widest passing run is applied and done_o rises. As in the coarse phase, a run
+       ends where the first pass saw the received stream move by an odd number of bits
    * - Word alignment
      - after the PRBS hold
      - PRBS7 runs until 194 x 32 cycles after PRBS start on both dies, then 160 marker words

@@ -531,6 +531,12 @@ eased.
      - breaks training
      - Reference scan leaves a crossing; phase scan judges two margins.
      - V6 rows. Met.
+   * - V11
+     - At ff, 1.14 V, 125 C both classes cross die L's far transition at one code, so runs joined
+       two bits' eyes and dies erred.
+     - breaks training
+     - Runs end where the received stream shifts an odd bit count.
+     - Case fast_hot_crossing. Met.
    * - P1
      - The follower P slicer's first prototype reaches only 95% of a step in 300 ps, and a trim
        resistor in its source leg adds 40 to 60 ps.
@@ -699,3 +705,65 @@ Cases that held: the saturation of the margin codes at 0 and 63, the moved code 
 at the top of the range, the wrap from code 15 to 0 between the passes, the settling wait before
 each pass, the references back at their centres before done_o, no unknown after reset, the new
 time-outs bounding the state machine, and PRBS_HOLD covering the far die's longest scans.
+
+Review of the alignment step
+----------------------------
+
+The runs' end at an odd shift of the received stream (datasheet, Training sequence) was given, as
+a diff of the logic, to one reviewer who had no part in it. The reviewer read it with the FIFO and
+the link model's receive path, built and ran the logic bench, and tested prbs7_even_shift on all
+127 states of both polynomials at shifts of -40 to +40 bits. A copy of the logic that logged the
+true shift at every code end saw 0 about 8,700 times between known neighbours, +1 about 770 times
+at far transitions, and -4 once (far_window, nibble pairing). No signoff, ngspice or other corner
+was run. The form reviewed took a code's state as known after one clean word and compared only
+neighbours; S1, S2 and S6 were built in before the benches ran on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - S1
+     - A coarse code whose last word held a wrong bit skipped the next code's comparison, so a
+       step after it went unseen (5 of 96 coarse phases of fast_hot_crossing).
+     - costs margin
+     - A code whose state is not known keeps the last known state running, and the next known
+       code is compared with it.
+     - Logic bench. Done.
+   * - S2
+     - In the coarse phase one clean word after a wrong history can pass when the errors follow
+       the recurrence, at codes with 46 to 63 errors.
+     - costs margin
+     - Two clean words in a row make the state known, and the comment says why.
+     - Logic bench. Done.
+   * - S3
+     - No bench moves the FIFO's start by a word or a nibble between two codes of one eye, so the
+       even window of 24 bits is never exercised by a real latency change.
+     - untested
+     - A directed case that restarts the FIFO late between two codes.
+     - Not built. Open.
+   * - S4
+     - slice_margin_scan grows from 4284 to 5048 cells, slice_logic by 9.7%.
+     - costs area
+     - None: the even shifts are kept, as whole delayed edges also move the stream.
+     - Open.
+   * - S5
+     - The step mask cannot be read and the step cannot be turned off, so a false step in silicon
+       has no workaround.
+     - misleads a reader
+     - None: the register map is kept.
+     - Open.
+   * - S6
+     - A misaligned assignment, and a comment that named the phase scan alone.
+     - misleads a reader
+     - Both mended.
+     - Done.
+   * - S7
+     - fast_hot_crossing doubles the logic bench's CPU, from 14 to 30 s.
+     - costs time
+     - None: the bench's limit is 10 minutes.
+     - Done.

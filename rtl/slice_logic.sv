@@ -76,6 +76,7 @@ module slice_logic
   logic [7:0] rx_data, rx_own;
   logic       locked, count_valid;
   logic [3:0] errors_h, errors_l, bits_h, bits_l, ones;
+  logic [6:0] check_state;
   logic       aligned, far_user;
   logic [2:0] slip;
 
@@ -241,6 +242,8 @@ module slice_logic
     .bits_h_i        (bits_h),
     .bits_l_i        (bits_l),
     .ones_i          (ones),
+    .check_state_i   (check_state),
+    .alternate_i     (master_i),
     .refh_code_o     (scan_refh),
     .refl_code_o     (scan_refl),
     .delay_code_o    (scan_delay),
@@ -295,7 +298,8 @@ module slice_logic
     .errors_l_o    (errors_l),
     .bits_h_o      (bits_h),
     .bits_l_o      (bits_l),
-    .ones_o        (ones)
+    .ones_o        (ones),
+    .state_o       (check_state)
   );
 
   slice_word_align u_word_align (

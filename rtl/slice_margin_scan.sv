@@ -14,6 +14,14 @@
 // the reference scan moves off the coarse code once when its first point passes one class only
 // (and goes back if a class still fails there), and the phase scan passes a code only at both
 // margins, each reference code a quarter of its passing span above its centre and then below.
+//
+// Neither pass sees a far transition whose step moves both classes within one delay step, since
+// the checker takes whichever bit it is given and a code just past the transition errs on a few
+// patterns only. So the coarse phase and the first phase pass keep the checker's state at the end
+// of the last code where it was known (locked, or self-synchronised after two clean words),
+// advance it a word every cycle, and compare the next known code's with it. Between two codes of
+// one far bit's eye the stream moves by an even number of bits; an odd shift is the far
+// transition, and a run of codes ends there.
 
 module slice_margin_scan
   import slice_pkg::*;
@@ -37,6 +45,8 @@ module slice_margin_scan
   input  logic [3:0]   bits_h_i,
   input  logic [3:0]   bits_l_i,
   input  logic [3:0]   ones_i,
+  input  logic [6:0]   check_state_i,
+  input  logic         alternate_i,
   output logic [5:0]   refh_code_o,
   output logic [5:0]   refl_code_o,
   output logic [3:0]   delay_code_o,
@@ -198,6 +208,11 @@ module slice_margin_scan
   logic         refine_q, refine_d;
   move_e        move_q, move_d;
   logic         below_q, below_d;
+  logic [6:0]   align_q, align_d;
+  logic         aligned_q, aligned_d;
+  logic [15:0]  step_q, step_d;
+  logic         prior_clean_q, prior_clean_d;
+  logic         run_new, align_known;
   logic [4:0]   upper_end, next_phase;
   logic [3:0]   moved_code;
   logic [4:0]   region_start_q, region_start_d, region_end_q, region_end_d;
@@ -267,6 +282,13 @@ module slice_margin_scan
     pass_h     = point_full && ones_fair && point_errors_h <= pass_limit_i;
     pass_l     = point_full && ones_fair && point_errors_l <= pass_limit_i;
 
+    // The checker's state follows the far stream once locked. While it self-synchronises, two
+    // words in a row without a wrong bit make it known: a wrong bit in its history would have to
+    // follow the PRBS7 recurrence for sixteen predictions to all hold.
+    align_known = (stage_q == ScanCoarse) ? (prior_clean_q && errors_h_i == 4'd0 &&
+                                             errors_l_i == 4'd0)
+                                          : point_locked;
+
     // a coarse point that fails the ones rule ranks last
     error_sum   = 9'(point_errors_h) + 9'(point_errors_l);
     point_value = (!ones_fair || error_sum[8]) ? 8'hFF : error_sum[7:0];
@@ -322,6 +344,11 @@ module slice_margin_scan
     refine_d        = refine_q;
     move_d          = move_q;
     below_d         = below_q;
+    align_d         = prbs7_after(prbs7_word(align_q, alternate_i));
+    aligned_d       = aligned_q;
+    step_d          = step_q;
+    prior_clean_d   = prior_clean_q;
+    run_new         = 1'b0;
     region_start_d  = region_start_q;
     region_end_d    = region_end_q;
     region_min_d    = region_min_q;
@@ -343,24 +370,26 @@ module slice_margin_scan
             done_d  = 1'b1;
           end else if (locked_i || stage_q == ScanCoarse ||
                        (stage_q == ScanRef && !first_q)) begin
-            state_d    = PointCount;
-            words_d    = '0;
-            errors_h_d = '0;
-            errors_l_d = '0;
-            bits_h_d   = '0;
-            bits_l_d   = '0;
-            ones_d     = '0;
+            state_d       = PointCount;
+            prior_clean_d = 1'b0;
+            words_d       = '0;
+            errors_h_d    = '0;
+            errors_l_d    = '0;
+            bits_h_d      = '0;
+            bits_l_d      = '0;
+            ones_d        = '0;
           end
         end
       end
       PointCount: begin
         if (count_valid_i) begin
-          words_d    = words_q + 6'd1;
-          errors_h_d = point_errors_h;
-          errors_l_d = point_errors_l;
-          bits_h_d   = point_bits_h;
-          bits_l_d   = point_bits_l;
-          ones_d     = point_ones;
+          prior_clean_d = errors_h_i == 4'd0 && errors_l_i == 4'd0;
+          words_d       = words_q + 6'd1;
+          errors_h_d    = point_errors_h;
+          errors_l_d    = point_errors_l;
+          bits_h_d      = point_bits_h;
+          bits_l_d      = point_bits_l;
+          ones_d        = point_ones;
         end
       end
       // Middle of the longest run in the mask, one code a cycle. Codes 0 and 15 are not
@@ -383,14 +412,18 @@ module slice_margin_scan
         state_d       = PointSearch;
       end
       PointSearch: begin
+        run_new = run_length_q == 5'd0 || step_q[index_q];
         if (mask_q[index_q]) begin
-          if (run_length_q == 5'd0) begin
-            run_start_d = {1'b0, index_q};
-            run_min_d   = coarse_errors_q[index_q];
-          end else if (coarse_errors_q[index_q] < run_min_q) begin
-            run_min_d = coarse_errors_q[index_q];
+          if (run_new) begin
+            run_start_d  = {1'b0, index_q};
+            run_min_d    = coarse_errors_q[index_q];
+            run_length_d = 5'd1;
+          end else begin
+            if (coarse_errors_q[index_q] < run_min_q) begin
+              run_min_d = coarse_errors_q[index_q];
+            end
+            run_length_d = run_length_q + 5'd1;
           end
-          run_length_d = run_length_q + 5'd1;
           if (run_length_d > best_length_q) begin
             best_length_d = run_length_d;
             best_start_d  = run_start_d;
@@ -460,6 +493,17 @@ module slice_margin_scan
       clear_d         = 1'b0;
       first_d         = 1'b0;
 
+      // This code's stream against the last code's whose state was known, in the coarse phase
+      // and the first phase pass; a code whose state is not known keeps the last one running.
+      if (stage_q == ScanCoarse || (stage_q == ScanPhase && !below_q)) begin
+        step_d[delay_q] = align_known && aligned_q &&
+                          !prbs7_even_shift(check_state_i, align_q, alternate_i);
+        if (align_known) begin
+          align_d   = prbs7_after(prbs7_word(check_state_i, alternate_i));
+          aligned_d = 1'b1;
+        end
+      end
+
       unique case (stage_q)
         ScanCoarse: begin
           coarse_errors_d[delay_q] = point_value;
@@ -502,7 +546,8 @@ module slice_margin_scan
           end
         end
 
-        // every code with the reference codes raised, then those that passed with them lowered
+        // every code with the reference codes raised, then those that passed with them lowered;
+        // the first pass notes where the received stream steps by an odd number of bits
         ScanPhase: begin
           pass_d[delay_q] = pass_h && pass_l && (!below_q || pass_q[delay_q]);
           clear_d         = 1'b1;
@@ -538,6 +583,8 @@ module slice_margin_scan
         ScanCoarse: begin
           delay_d      = '0;
           refine_d     = 1'b0;
+          aligned_d    = 1'b0;
+          step_d       = '0;
           move_d       = MoveNone;
           refh_d       = ref_path_start(refh_default_i);
           refl_d       = ref_path_start(refl_default_i);
@@ -552,6 +599,8 @@ module slice_margin_scan
           delay_d     = '0;
           pass_d      = '0;
           below_d     = 1'b0;
+          aligned_d   = 1'b0;
+          step_d      = '0;
           refh_d.code = margin_code(refh_q.low, refh_q.high, 1'b1);
           refl_d.code = margin_code(refl_q.low, refl_q.high, 1'b1);
         end
@@ -604,6 +653,10 @@ module slice_margin_scan
       refine_q        <= 1'b0;
       move_q          <= MoveNone;
       below_q         <= 1'b0;
+      align_q         <= '0;
+      aligned_q       <= 1'b0;
+      step_q          <= '0;
+      prior_clean_q   <= 1'b0;
       region_start_q  <= '0;
       region_end_q    <= '0;
       region_min_q    <= '0;
@@ -648,6 +701,10 @@ module slice_margin_scan
       refine_q        <= refine_d;
       move_q          <= move_d;
       below_q         <= below_d;
+      align_q         <= align_d;
+      aligned_q       <= aligned_d;
+      step_q          <= step_d;
+      prior_clean_q   <= prior_clean_d;
       region_start_q  <= region_start_d;
       region_end_q    <= region_end_d;
       region_min_q    <= region_min_d;

@@ -107,6 +107,13 @@ package slice_pkg;
   localparam int unsigned PhaseClassBits = 64;
   localparam int unsigned PhaseWordsMax  = 17;
 
+  // Between two delay codes on one far bit's eye the received stream moves only by whole delayed
+  // edges of two bits, receive nibbles and words, so by an even number of bits; the far
+  // transition alone moves it by one. The coarse phase and the phase scan take a shift of up to
+  // 24 bits either way, three words, as the FIFO's start and the nibble pairing move it by at
+  // most a word and a nibble from one code to the next.
+  localparam int unsigned AlignShiftMax = 24;
+
   // Longest legal stay in each scan state at the reset values of SETTLE and DRAIN
   localparam int unsigned PointWaitCycles = int'(SettleReset) + int'(DrainReset);
   localparam int unsigned CoarseMax       = CoarseWords * (FifoClearCycles + FifoRefillCycles +
@@ -236,6 +243,24 @@ package slice_pkg;
       lfsr[i] = word[7 - i];
     end
     return lfsr;
+  endfunction
+
+  // Whether two PRBS7 states of one polynomial lie an even number of bits apart, up to
+  // AlignShiftMax either way
+  function automatic logic prbs7_even_shift(logic [6:0] a, logic [6:0] b, logic alternate);
+    logic [6:0] ahead_a, ahead_b;
+    logic       even;
+    ahead_a = a;
+    ahead_b = b;
+    even    = (a == b);
+    for (int i = 1; i <= int'(AlignShiftMax); i++) begin
+      ahead_a = {ahead_a[5:0], prbs7_bit(ahead_a, alternate)};
+      ahead_b = {ahead_b[5:0], prbs7_bit(ahead_b, alternate)};
+      if (i % 2 == 0) begin
+        even = even || (ahead_a == b) || (ahead_b == a);
+      end
+    end
+    return even;
   endfunction
 
 endpackage

@@ -6,7 +6,8 @@
 // starts a free-running trial, which the reference scan's entry passes at up to 24 wrong bits in
 // 64 and the phase scan only after a clean word and at up to 2 wrong bits in 16. Once locked every
 // wrong bit is counted once and charged to the reference of its own-bit class (own bit 1 RefH,
-// own bit 0 RefL), and a relock starts over.
+// own bit 0 RefL), and a relock starts over. The state of the last seven bits goes out: once
+// locked it follows the far die's stream, right or wrong bits alike.
 
 module slice_prbs_checker
   import slice_pkg::*;
@@ -25,7 +26,8 @@ module slice_prbs_checker
   output logic [3:0]  errors_l_o,
   output logic [3:0]  bits_h_o,
   output logic [3:0]  bits_l_o,
-  output logic [3:0]  ones_o
+  output logic [3:0]  ones_o,
+  output logic [6:0]  state_o
 );
 
   typedef enum logic [2:0] {
@@ -163,5 +165,6 @@ module slice_prbs_checker
   assign bits_h_o      = bits_h_q;
   assign bits_l_o      = bits_l_q;
   assign ones_o        = ones_q;
+  assign state_o       = history_q;
 
 endmodule

@@ -49,7 +49,6 @@ commit=$(git rev-parse --short HEAD 2>/dev/null || echo unknown)
 # characterised one, and 467 ps puts the transition later into code 8. All 16 lanes train, and
 # lane 0's two dies are judged: each must train within 50 us, centre its references and decide
 # every bit after done_o right.
-listed_miss = on the logic of this commit die L trains at delay code 8 on the far transition at seeds 1 and 30 with the 467 ps clock path, and decides wrong bits there; at 459 ps its RefH sits 2 codes off the class centre
 scenario = train
 lanes = 16
 seeds = 1 13 30
