@@ -441,6 +441,54 @@ Training on a far crossing at other seeds
    no wrong user word. The longest legal stays now add up to 54.1 us to done_o, beyond the 50 us,
    though no measured training comes near it (datasheet, Training sequence).
 
+A far transition that both classes cross at one code
+   At ff, 1.14 V, 125 C with bcs passives and C_C 110 fF the model bench on commit 2b00e62 gave
+   decision_errors_all 1 (signoff sim of the model bench with that crossing added as a corner).
+   Die L's far transition falls near delay code 8 there, and the N and P decisions lie 41 ps
+   apart (apertures 42.4 and 83.0 ps), less than one delay step of about 67 ps, so both classes
+   cross the transition at one code. Code 8, just past it, passed its 64 bits of each class at
+   both margins on most dies, because the far step has not settled at the N decision and only a
+   few patterns err. The PRBS7 checker locks to whichever bit it is given, so codes 3 to 14 passed
+   as one run over two far bits' eyes, and its middle was code 8. The coarse phase joined the same
+   eyes, so the reference scan often ran at code 8 as well. The logic bench's case
+   fast_hot_crossing (commit 9a151c1) trains 16 lanes on that parameter file and judges lane 0.
+   Over seeds 1 to 16 with the forwarded clock path at 459 and 467 ps, that logic took code 8 on
+   die L in 23 of 32 runs, and at 467 ps decided 2 to 19 of about 27,000 bits wrong after
+   training at 8 seeds; RefH sat 2 to 3 codes off its class centre in 13 runs.
+
+   Between two delay codes on one far bit's eye, the received stream moves only by whole delayed
+   edges (2 bits), receive nibbles (4) and words (8); crossing the far transition moves it by one
+   bit. So the coarse phase and the first phase pass now keep the checker's state at the end of
+   the last code where it was known, advance it a word every cycle, and compare the next known
+   code's state with it. A run of codes ends at an odd shift or one beyond 24 bits (datasheet,
+   Training sequence). The first form applied this to the phase scan alone. Die L then trained at
+   code 11 in every run, but where the reference scan had run at coarse code 8 its RefH sat 2 to
+   3 codes off the class centre, at 4 of 16 seeds with 467 ps. Applied to the coarse phase as well,
+   the reference scan runs at code 11 and every check of the sweep passed (736 checks, logic of
+   commit ca24e51). A reviewer found that a coarse code whose last word erred skipped the next
+   comparison, and that one clean word can follow a wrong history (design review A1, A2); a code
+   whose state is not known now keeps the last known state running, and two clean words in a row
+   make a self-synchronised state known.
+
+   link_model train of commit ca24e51 at seeds 1 to 16, on the parameter files that the model
+   bench wrote at the four locked corners and at the eight paired crossings that it characterises
+   (see Crossed corners), trained every die with no wrong decision after training, in at most
+   38.09 us (ff, 1.26 V, 125 C), with decision margins of 26.6 mV or more (ss_cold). Die L at ff,
+   1.14 V, 125 C trains at code 11 on every die. At ff_cold die R now trains at delay code 6 on
+   most dies where the former logic took code 8, with the same margin (42.1 against 42.0 mV on
+   lane 0 at seed 1), and the lane bench on those codes gave 0 errors, a 68.7 mV eye and 2.2%
+   model agreement (signoff sim of the lane bench at ff_cold on commit ca24e51). At tt, ss_hot
+   and ss_cold lane 0's codes at seed 1 are unchanged. At tt, 1.26 V, -40 C the former logic
+   trained die R at code 7 instead of 4 in 3 of its 256 lanes over the 16 seeds (seeds 4, 7 and
+   8), with decision margins down to -24.8 mV and 479 wrong decisions in all; the new logic
+   trains every die R there at code 4. Why those dies took code 7 was not examined.
+
+   The logic bench's case dropped_edges makes the model's receive clock lose one edge on die L
+   and three on die R after every delay-code change, so that the stream moves by 2 or 6 bits
+   between codes of one eye, and both dies still train at the codes of far_crossing. A copy of
+   the logic that took only shifts of a multiple of 4, or of 8, trained both dies at other codes
+   on it (design review A3).
+
 Slicer input capacitance from a copy of C_D
    The bench took the slicer inputs' node capacitance as the charge on a pad ramp less that of a
    copy of the front end's C_D, so a C_D that differed from the copy gave a negative capacitance
@@ -755,54 +803,115 @@ Slicer decks that lost their time step
 
 Crossed corners
    `make crossed-corners` runs the model bench (every block's characterisation, then training on
-   the link model) at eight crossings of the specification's ranges that the locked corners leave
-   out, outside CI. The first pass ran on the slow clamp of the first cut, before the tx_mux21
-   reset and the deck retry had landed:
+   the link model at seeds 1 to 16), the frontend bench and the ladder bench at sixteen crossings
+   of the specification's ranges that the locked corners leave out, outside CI: the nine crossings
+   of supply and temperature with tt, ss and ff transistors whose passives and C_C pair with the
+   transistors as in the locked corners (typical with 100 fF, wcs with 90 fF, bcs with 110 fF),
+   three with the other passives, and the skewed transistors at 1.2 V. Its run on commit ca24e51
+   (build/crossed, 7 benches at once, 30 minutes):
 
-   .. list-table:: Crossed corners, first pass (model bench, build/crossed)
+   .. list-table:: Crossed corners (make crossed-corners, commit ca24e51)
       :header-rows: 1
 
       * - Crossing
-        - Training
+        - Training, worst of 32 dies over 16 seeds
+        - Wrong decisions after training
         - node_wander_mv
-      * - ss, 1.14 V, -40 C, bcs
-        - 30.5 us
-        - 97.8
-      * - ss, 1.14 V, 125 C, bcs
-        - 31.1 us (after the retry of aperture_2)
-        - 151.3
+        - tie_error
+      * - tt, 1.14 V, -40 C
+        - stopped in characterisation
+        - none
+        - none
+        - 0.018 mV
+      * - tt, 1.26 V, -40 C
+        - 36.64 us
+        - 0 of 12.2 M
+        - 0.99 mV
+        - 0.007 mV
+      * - tt, 1.14 V, 125 C
+        - 36.69 us
+        - 0 of 12.2 M
+        - 1.49 mV
+        - 0.022 mV
+      * - tt, 1.26 V, 125 C
+        - 36.72 us
+        - 0 of 12.2 M
+        - 1.80 mV
+        - 0.012 mV
+      * - ss, 1.26 V, -40 C, wcs
+        - 36.03 us
+        - 0 of 12.5 M
+        - 0.02 mV
+        - 0.019 mV
+      * - ss, 1.26 V, 125 C, wcs
+        - 35.59 us
+        - 0 of 12.7 M
+        - 1.27 mV
+        - 0.023 mV
+      * - ff, 1.14 V, -40 C, bcs
+        - 37.33 us
+        - 0 of 11.7 M
+        - 1.71 mV
+        - 0.009 mV
       * - ff, 1.14 V, 125 C, bcs
-        - failed, coarse phase search timed out
-        - none
+        - 37.95 us
+        - 0 of 11.6 M
+        - 0.51 mV
+        - 0.014 mV
+      * - ff, 1.26 V, 125 C, bcs
+        - 38.09 us
+        - 0 of 11.4 M
+        - 0.94 mV
+        - 0.007 mV
+      * - ss, 1.14 V, -40 C, bcs
+        - 35.48 us
+        - 0 of 12.8 M
+        - 1.57 mV
+        - 0.021 mV
+      * - ss, 1.14 V, 125 C, bcs
+        - 35.56 us
+        - 0 of 12.9 M
+        - 3.75 mV
+        - 0.024 mV
       * - ff, 1.26 V, -40 C, wcs
-        - 33.2 us
-        - 66.7
+        - 37.96 us
+        - 0 of 11.3 M
+        - 0.15 mV
+        - 0.009 mV
       * - sf, 1.2 V, -40 C
-        - 31.6 us
-        - 32.8
+        - 36.19 us
+        - 0 of 12.2 M
+        - 1.21 mV
+        - 0.012 mV
       * - sf, 1.2 V, 125 C
-        - 33.4 us
-        - 190.4
+        - 36.29 us
+        - 0 of 12.2 M
+        - 2.52 mV
+        - 0.017 mV
       * - fs, 1.2 V, -40 C
-        - 31.6 us
-        - 70.2
+        - 37.28 us
+        - 0 of 11.9 M
+        - 0.79 mV
+        - 0.010 mV
       * - fs, 1.2 V, 125 C
-        - failed, reference scan timed out
-        - none
+        - 36.94 us
+        - 0 of 12.0 M
+        - 0.55 mV
+        - 0.014 mV
 
-   At ss, 125 C with bcs passives the aperture deck first stopped with a collapsed time step (see
-   Slicer decks that lost their time step) and trained once it was run again. The two failures at
-   the hot fast-NMOS crossings come with the first cut's clamp: at fs_hot its data-averaged current
-   is zero only 199 mV off target, so the node leaves the eye during the scans. The bench's other
-   rows held at every crossing (delay span 1042 to 1216 ps, tx_reset below 0.02 mV).
+   At tt, 1.14 V, -40 C the model bench stops in its offset kick deck: slicer n0 at trim -31 did
+   not follow the node 25 mV either side of the threshold that the bisection found, so no
+   parameter file was written and nothing trained there. The same stop came on commit 2b00e62;
+   its cause was not examined. At every other crossing every die trained at every seed, and the
+   bench's other rows held (delay span 1042 to 1216 ps, tx_reset at most 0.026 mV), as did the
+   ladder. Eleven of the crossings ran a deck once more at reltol 5e-4 after its time step
+   collapsed (see Slicer decks that lost their time step). On commit 2b00e62 the model bench
+   gave 1 wrong decision at ff, 1.14 V, 125 C and 479 at tt, 1.26 V, -40 C (see A far transition
+   that both classes cross at one code). The transistor lane was not run at the crossings.
 
-   The second pass ran the model, frontend and ladder benches at the same crossings on the new
-   slow clamp (commit 4424e82 with the crossed-corner script of the next commit, build/crossed).
-   Every row was met at every crossing: training 30.5 to 32.8 us, node_wander_mv 0.15 to 3.75
-   (largest at ss, 1.14 V, 125 C with bcs passives), delay span 1042 to 1216 ps, tx_reset at most
-   0.026 mV, tie_error at most 0.024 mV, and the ladder monotonic. Both crossings that failed to
-   train on the first cut's clamp now train in 31.6 to 32.8 us. The transistor lane itself was not
-   run at the crossings.
+   On the first cut's slow clamp, ff, 1.14 V, 125 C and fs, 1.2 V, 125 C did not train, because
+   that clamp's data-averaged current was zero up to 199 mV off target at fs_hot (see Clamp
+   mended after review).
 
 Clamp mended after review
    The review of the slow clamp (design review, C1 to C8) found that mismatch would move its zero

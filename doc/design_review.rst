@@ -716,7 +716,7 @@ the link model's receive path, built and ran the logic bench, and tested prbs7_e
 true shift at every code end saw 0 about 8,700 times between known neighbours, +1 about 770 times
 at far transitions, and -4 once (far_window, nibble pairing). No signoff, ngspice or other corner
 was run. The form reviewed took a code's state as known after one clean word and compared only
-neighbours; S1, S2 and S6 were built in before the benches ran on it.
+neighbours; A1, A2 and A6 were built in before the benches ran on it.
 
 .. list-table::
    :header-rows: 1
@@ -727,42 +727,45 @@ neighbours; S1, S2 and S6 were built in before the benches ran on it.
      - Severity
      - Fix
      - Covered by, status
-   * - S1
+   * - A1
      - A coarse code whose last word held a wrong bit skipped the next code's comparison, so a
        step after it went unseen (5 of 96 coarse phases of fast_hot_crossing).
      - costs margin
      - A code whose state is not known keeps the last known state running, and the next known
        code is compared with it.
-     - Logic bench. Done.
-   * - S2
+     - Logic bench, and fast_hot_crossing over seeds 1 to 16 (design notes, A far transition
+       that both classes cross at one code). Done.
+   * - A2
      - In the coarse phase one clean word after a wrong history can pass when the errors follow
        the recurrence, at codes with 46 to 63 errors.
      - costs margin
      - Two clean words in a row make the state known, and the comment says why.
-     - Logic bench. Done.
-   * - S3
-     - No bench moves the FIFO's start by a word or a nibble between two codes of one eye, so the
-       even window of 24 bits is never exercised by a real latency change.
+     - Logic bench. Done, with no case that makes such a capture.
+   * - A3
+     - No bench moves the received stream by an even count between two codes of one eye, so the
+       even window is never exercised by a real latency change.
      - untested
-     - A directed case that restarts the FIFO late between two codes.
-     - Not built. Open.
-   * - S4
+     - The model's receive clock loses one edge (two bits) on die L and three (six bits) on die R
+       after every delay-code change, and each die must train at the code it takes without them.
+     - Logic bench case dropped_edges passes; a copy of the logic that took only shifts of a
+       multiple of 4, or of 8, trained both dies at other codes on it. Done.
+   * - A4
      - slice_margin_scan grows from 4284 to 5048 cells, slice_logic by 9.7%.
      - costs area
      - None: the even shifts are kept, as whole delayed edges also move the stream.
      - Open.
-   * - S5
+   * - A5
      - The step mask cannot be read and the step cannot be turned off, so a false step in silicon
        has no workaround.
      - misleads a reader
      - None: the register map is kept.
      - Open.
-   * - S6
+   * - A6
      - A misaligned assignment, and a comment that named the phase scan alone.
      - misleads a reader
      - Both mended.
      - Done.
-   * - S7
+   * - A7
      - fast_hot_crossing doubles the logic bench's CPU, from 14 to 30 s.
      - costs time
      - None: the bench's limit is 10 minutes.

@@ -206,7 +206,11 @@ void Die::schedule_delayed_edge(double t) {
     const Parameters& p = link_.p_;
     if (forces_.rx_clock_stopped)
         return;
-    double delayed = t + p.delay_ev[pins_.delay_code_o & 15];
+    int code = pins_.delay_code_o & 15;
+    if (last_code_ >= 0 && code != last_code_)
+        rx_skip_ += forces_.edges_dropped_at_code_change;
+    last_code_ = code;
+    double delayed = t + p.delay_ev[code];
     if (delayed >= last_delayed_ + 1.5 * p.ui) {
         link_.push(delayed, link_.index_of(*this), Link::delayed_edge);
         last_delayed_ = delayed;

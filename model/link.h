@@ -40,6 +40,7 @@ struct Forces {
     double far_scale = 1.0;                 // far step scale; 0 closes the eye
     double node_offset = 0.0;               // added to the node at every decision (V)
     bool rx_clock_stopped = false;          // no receive clock: no decisions, rx_clk_i holds
+    int edges_dropped_at_code_change = 0;   // delayed edges lost after each delay-code change
 };
 
 // One decision. The own bit in force at the ev instant (time) picks the slicer, which compares
@@ -164,6 +165,7 @@ private:
 
     long delayed_edges_ = 0;
     double last_delayed_ = -1.0;
+    int last_code_ = -1;
     struct Decisions {
         uint8_t bit[2];
         uint8_t own[2];

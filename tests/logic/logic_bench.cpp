@@ -99,6 +99,7 @@ struct DieConditions {
     double far_scale = 1.0;
     double node_offset = 0.0;
     bool rx_clock_stopped = false;
+    int edges_dropped = 0;  // delayed edges lost after each delay-code change
     std::vector<int> user;  // constant user words, each held for user_hold cycles in turn; none: random
     long user_hold = 0;
 };
@@ -134,6 +135,7 @@ void read_die(CaseFile& c, Conditions& conditions) {
         d.far_scale = c.number("far_scale" + s, 1.0);
         d.node_offset = c.number("node_offset" + s, 0.0);
         d.rx_clock_stopped = c.integer("rx_clock_stopped" + s, 0, 1, 0) == 1;
+        d.edges_dropped = c.integer("edges_dropped" + s, 0, 7, 0);
         if (c.has("user" + s)) {
             d.user = c.integers("user" + s, 0, 255);
             double hold_us = d.user.size() > 1 ? c.number("user_hold_us") : 1.0;
@@ -365,6 +367,7 @@ Run::Run(const Parameters& p, const Conditions& conditions, double skew,
         d.forces().far_scale = dc.far_scale;
         d.forces().node_offset = dc.node_offset;
         d.forces().rx_clock_stopped = dc.rx_clock_stopped;
+        d.forces().edges_dropped_at_code_change = dc.edges_dropped;
         d.on_word = [&t](Die&) { t.word(); };
         d.on_sample = [&t](const Sample& s) { t.sample(s); };
     }
@@ -423,6 +426,7 @@ struct Expectations {
     std::array<int, 2> state{-1, -1};
     std::array<int, 2> cause{-1, -1};
     std::array<int, 2> flags{-1, -1};
+    std::array<int, 2> delay_code{-1, -1};
     double train_us_max = -1.0;
     bool centres = false;
     bool offset_centring = false;
@@ -469,6 +473,12 @@ Expectations read_expectations(CaseFile& c) {
         e.cause[side] = c.integer("expect_cause" + s, 0, 7, -1);
         e.flags[side] = c.integer("expect_flags" + s, 0, 15, -1);
         e.coarse_errors[side] = c.integer("expect_coarse_errors" + s, 1, 255, -1);
+    }
+    if (c.has("expect_delay_code")) {
+        std::vector<int> v = c.integers("expect_delay_code", 0, 15, 2);
+        if (v.size() != 2)
+            throw CaseError("'expect_delay_code' takes one code a die (L R)");
+        e.delay_code = {v[0], v[1]};
     }
     e.train_us_max = c.number("expect_train_us_max", -1.0);
     e.centres = c.integer("expect_centres", 0, 1, 0) == 1;
@@ -523,6 +533,10 @@ void check_training(Tally& tally, Run& run, const Expectations& e, const std::st
             tally.check(pins.state_o == e.state[side],
                         who + " ended in state " + std::to_string(pins.state_o) + ", state " +
                             std::to_string(e.state[side]) + " expected");
+        if (e.delay_code[side] >= 0)
+            tally.check(done && pins.delay_code_o == e.delay_code[side],
+                        who + " trained at delay code " + std::to_string(pins.delay_code_o) +
+                            ", code " + std::to_string(e.delay_code[side]) + " expected");
         if (e.train_us_max > 0.0 && e.done[side] == 1) {
             double train_us = done ? (d.done_time() - d.release_time()) * 1e6 : training_limit * 1e6;
             tally.check(done && train_us < e.train_us_max,

@@ -151,9 +151,12 @@ patch that signoff applies to a copy and aims at a short bench: a crossed pair o
 in the PRBS checker (logic bench), a RefH code buffer wired one pin off (ladder bench,
 ladder_monotonic) and the RefL tie switch landing on the RefH line (frontend bench, tie_error).
 
-`make crossed-corners` runs the model, frontend and ladder benches once at eight crossings of the
-specification's ranges that the locked corners leave out (design notes, Crossed corners). It is
-not part of CI.
+`make crossed-corners` runs the model, frontend and ladder benches once at sixteen crossings of
+the specification's ranges that the locked corners leave out: every crossing of supply and
+temperature with tt, ss and ff transistors, passives and C_C paired as in the locked corners, then
+other passives and the skewed transistors (design notes, Crossed corners). It is not part of CI.
+`tools/crossing_case.sh` writes the logic bench's case fast_hot_crossing from the model bench's
+parameter file at ff, 1.14 V, 125 C.
 
 ## Set-up on a fresh machine
 

@@ -176,7 +176,7 @@ A testbench links build/model/libmodel.a and the Verilated objects as link_model
 | `pins()` | every port of its slice_logic as last evaluated |
 | `write_register(address, value)`, `read_register(address)` | register port (registers.h has the addresses). A read runs the whole link on by one or two word cycles |
 | `set_user_word(w)`, `on_word` | the user word sent, and a hook after every rising clk_i edge |
-| `forces()` | slicer_offset[n0, n1, p0, p1] added to the thresholds, far_scale (0 closes the eye), node_offset, rx_clock_stopped |
+| `forces()` | slicer_offset[n0, n1, p0, p1] added to the thresholds, far_scale (0 closes the eye), node_offset, rx_clock_stopped, edges_dropped_at_code_change (delayed edges lost after each delay-code change) |
 | `set_divider_phases(tx, rx)` | word boundaries, before the first step |
 | `node(t)`, `node_now()`, `mean_level()`, `tied()`, `reference(1 or 0, t)` | the node, V0, the tie state and the RefH or RefL line (DC level) |
 | `last_sample(phase)`, `on_sample` | the latest decision of each phase, and a hook on every decision (Sample, below) |

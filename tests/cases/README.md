@@ -30,6 +30,7 @@ A key ending in `_l` or `_r` applies to one die, and `registers` without a suffi
 | slicer_offset | offsets added to the n0, n1, p0 and p1 thresholds from power-up (V) |
 | offset_after_cal | the same, added once the die leaves offset calibration |
 | far_scale, node_offset, rx_clock_stopped | the model's other forces on one die |
+| edges_dropped | delayed edges that one die's receive clock loses after each delay-code change |
 | user, user_hold_us | constant user words, each held in turn; random words without them |
 | user_us | user data time after both dies reach it |
 | latency | the die whose trims and then references are stepped in user data |
@@ -44,6 +45,7 @@ A key ending in `_l` or `_r` applies to one die, and `registers` without a suffi
 |---|---|
 | expect_done, expect_error | done_o and error_o of each die at the end of training (L R) |
 | expect_state, expect_cause, expect_flags | state_o, the ERROR cause and its slicer flags of one die |
+| expect_delay_code | the delay code of each trained die (L R) |
 | expect_train_us_max | each trained die's time from its reset release to done_o, below this |
 | expect_centres | RefH and RefL of each trained die within one code of the model's eye centre of its class, taken over 4 us from 0.2 us after done_o |
 | expect_offset_centring | with offset_after_cal, RefH and RefL moved from the centre without the offset by exactly the offset, within one code |
