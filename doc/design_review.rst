@@ -496,9 +496,9 @@ eased.
      - train_us is the worst of the 32 dies, dies_trained printed, the reference scan mended.
      - Project rows training_time_all and decision_errors_all hold the worst die and the trained
        dies' wrong decisions over the model's seeds 1 to 16 at every corner (V10; logic bench
-       cases far_crossing, coarse_crossing and phase_join). In the CI run of commit dc439c7 every
-       die trains at every corner and seed in 35.6 to 37.8 us, with 0 wrong decisions after
-       training. Met.
+       cases far_crossing, coarse_crossing, phase_join and fast_hot_crossing). In the CI run of
+       commit 57159d9 every die trains at every corner and seed in 35.6 to 37.8 us, with 0 wrong
+       decisions after training. Met.
    * - V7
      - With C_X counted and about 5 fF of extracted wiring, the eye at ss is about 55 mV; the
        near-die crosstalk (24 mV) is the largest loss.
@@ -515,10 +515,10 @@ eased.
        minutes of wall time and 357 CPU minutes here, the lane bench 56 to 73 minutes a corner and
        the model bench 25 to 33, so their limits are 200 and 90 minutes. The characterisation
        decks that were cut are plain decks in benches/characterisation; their cuts are small
-       (design notes, Characterisation decks as files). The CI run of commit dc439c7 took 39
-       minutes of wall time and 180 CPU minutes, the lane bench 24 to 33 minutes a corner and the
-       model bench 11 to 13, but the lane bench still took 1933 CPU s at ff_cold against the plan's
-       1800. Partly met.
+       (design notes, Characterisation decks as files). The CI run of commit 57159d9 took 33
+       minutes of wall time and 155 CPU minutes, the lane bench 19 to 26 minutes a corner and the
+       model bench 8 to 10, and the lane bench at most 1597 CPU s (ff_cold) against the plan's
+       1800; the CI run of commit dc439c7 took 1933 CPU s there. Met in the latest run.
    * - V9
      - The tie figure of the README was read with the slicers idle, while the calibration ties the
        node with them clocking.

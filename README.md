@@ -28,7 +28,7 @@ is signed off. Today's verdict is OPEN, and everything unmet or unbuilt is liste
 `signoff/pending`.
 
 The figures below come from one `signoff run signoff/lane.toml`, run by `.ci/run` on a clean clone
-of commit dc439c7, which ended SIGNOFF OPEN with all three planted faults caught. In that run the
+of commit 57159d9, which ended SIGNOFF OPEN with all three planted faults caught. In that run the
 lane started from its operating point in reset, released its nodes at 45 ns and simulated 209 ns
 per corner: both dies, the forwarded clock, four aggressor electrodes, and 136 bits compared in
 each direction from the release, on the codes that the logic found by training on the link model
@@ -40,20 +40,20 @@ trains the 32 dies of 16 lanes at seeds 1 to 16, and its rows give the worst ove
 |---|---|---|---|---|---|
 | Bit errors, both ways (lane) | 0 | 0 | 0 | 0 | 0 |
 | Bits compared each way (lane) | 127 | 136 | 136 | 136 | 136 |
-| Far-data eye at the node, worst phase (lane) | 60 at ss | 63.5 mV | 55.5 mV | 58.9 mV | 68.9 mV |
-| Lowest eye of one own-bit class alone (lane) |  | 76.8 mV | 66.2 mV | 65.7 mV | 85.9 mV |
+| Far-data eye at the node, worst phase (lane) | 60 at ss | 63.5 mV | 55.5 mV | 58.9 mV | 68.7 mV |
+| Lowest eye of one own-bit class alone (lane) |  | 76.8 mV | 66.2 mV | 65.7 mV | 87.0 mV |
 | Eye budget, sum of its items at the worst phase (short decks and the model) | within 3 of the eye | 60.1 mV | 50.4 mV | 53.9 mV | 67.3 mV |
-| Sampling margin, worst phase (lane) |  | 24.2 mV | 25.0 mV | 26.5 mV | 26.8 mV |
-| The same from the model, on the lane's codes and edges |  | 25.5 mV | 23.6 mV | 26.5 mV | 27.2 mV |
-| Model against lane, margin | 20% | 5.7% | 5.4% | 0.06% | 1.6% |
+| Sampling margin, worst phase (lane) |  | 24.2 mV | 25.0 mV | 26.5 mV | 26.7 mV |
+| The same from the model, on the lane's codes and edges |  | 25.5 mV | 23.6 mV | 26.5 mV | 27.3 mV |
+| Model against lane, margin | 20% | 5.7% | 5.4% | 0.06% | 2.2% |
 | Node mean error against the picked reference (lane) |  | 9.3 mV | 4.6 mV | 4.0 mV | 8.5 mV |
-| Energy per bit per direction (lane) | 4 (stretch 2) | 1.26 pJ | 1.11 pJ | 1.07 pJ | 1.56 pJ |
+| Energy per bit per direction (lane) | 4 (stretch 2) | 1.26 pJ | 1.11 pJ | 1.07 pJ | 1.54 pJ |
 | Training time, worst of the 32 dies over seeds 1 to 16 (model with the logic) | 50 | 36.6 us | 36.0 us | 35.6 us | 37.8 us |
-| Training time, lane 0, worst over the seeds (model) | 50 | 34.0 us | 32.8 us | 32.8 us | 35.2 us |
+| Training time, lane 0, worst over the seeds (model) | 50 | 33.6 us | 32.8 us | 32.8 us | 35.2 us |
 | Dies trained of the 32, fewest at one seed (model) |  | 32 | 32 | 32 | 32 |
 | Wrong decisions of the trained dies after training, all seeds (model) | 0 (project) | 0 of 12.3 M | 0 of 12.8 M | 0 of 12.7 M | 0 of 11.4 M |
 | Lane 0's wrong user words; wrong PRBS7 bits, all seeds (model) |  | 0 of 4.0 M; 0 of 64.8 M | 0 of 4.0 M; 0 of 64.8 M | 0 of 4.0 M; 0 of 64.8 M | 0 of 4.0 M; 0 of 64.7 M |
-| Restore code; RefH, RefL and delay codes, die L / die R, seed 1 (model) |  | 55; 29, 25, 3 / 28, 25, 3 | 60; 35, 33, 2 / 34, 34, 6 | 61; 34, 34, 2 / 34, 34, 6 | 49; 22, 18, 11 / 21, 18, 8 |
+| Restore code; RefH, RefL and delay codes, die L / die R, seed 1 (model) |  | 55; 29, 25, 3 / 28, 25, 3 | 60; 35, 33, 2 / 34, 34, 6 | 61; 34, 34, 2 / 34, 34, 6 | 49; 22, 18, 11 / 21, 18, 6 |
 | Node mean error after 1 ms of PRBS7 and 1 ms of user words, worst seed (model) | 5 (project) | 0.83 mV | 1.08 mV | 0.05 mV | 1.77 mV |
 | Slow clamp under PRBS7: large-signal tau (model bench) | 3 to 30 us (plan) | 5.2 us | 6.1 us | 3.9 us | 5.5 us |
 | Node shift at the release (model bench) |  | -2.7 mV | -2.3 mV | -1.9 mV | -3.2 mV |
@@ -69,26 +69,26 @@ trains the 32 dies of 16 lanes at seeds 1 to 16, and its rows give the worst ove
 | txp after power-up in reset, clock stopped (model bench) | 50 mV (project) | 0.080 uV | 0.976 uV | 0.0016 uV | 0.055 uV |
 | Node against the tied line after 40 ns, slicers idle (frontend bench) | 1 mV (project) | 12 uV | 41 uV | 46 uV | 4 uV |
 | Ladder monotonic; one LSB across the MSB settles in (ladder bench) | monotonic (project) | yes; 43.8 ns | yes; 54.2 ns | yes; 53.1 ns | yes; 35.9 ns |
-| CPU of the lane bench, of it the characterisation | 1800 (plan) | 1602 / 629 s | 1391 / 554 s | 1525 / 611 s | 1933 / 676 s |
-| CPU of the model bench, of it the 16 train runs | | 687 / 144 s | 654 / 144 s | 750 / 139 s | 741 / 135 s |
+| CPU of the lane bench, of it the characterisation | 1800 (plan) | 1361 / 463 s | 1166 / 411 s | 1344 / 503 s | 1597 / 527 s |
+| CPU of the model bench, of it the 16 train runs | | 596 / 135 s | 538 / 137 s | 629 / 136 s | 659 / 141 s |
 
 The offset bench of the same run ran the logic's trim search on the 20 fixed-seed mismatch
 samples at tt. Before trim the four slicers' worst offset was 61 to 281 mV and after trim 59 to
 288 mV over 18 samples, against 12 mV for offset_trimmed. The double-tail P slicers' trim moves
 them by a few mV only. Samples 6 and 15 stop with a P threshold beyond the rails, so
 offset_trimmed, offset_trimmed_stretch and offset_untrimmed give no value and stay pending. The
-bench took 23 to 73 CPU s a sample, against the 60 s of the plan.
+bench took 18 to 62 CPU s a sample, against the 60 s of the plan.
 
 The logic bench of the same run closes the logic's loops around synthetic model cases (tests/cases):
-17 cases and 2260 checks, 0 failures, the nominal case's three checks listed as misses (design
+19 cases and 2423 checks, 0 failures, the nominal case's three checks listed as misses (design
 notes, "Start-up walk of a linear clamp"), the calibration that cannot succeed flagged, and 0 unknown
-outputs after reset in the Icarus test. The link model simulated 648,000 to 691,000 bits per CPU
+outputs after reset in the Icarus test. The link model simulated 665,000 to 693,000 bits per CPU
 second. Its bit error rate estimate assumes 1 mV rms of noise at each decision and 5 ps rms of
 sampling jitter, and the seed draws both, with each die's word boundary and receive-divider phase.
 
-The whole `.ci/run` took 39 minutes of wall time and 180 CPU minutes on the 8-core development
-machine, the benches 10,303 CPU s. In this run the lane bench took 24 to 33 minutes of wall time a
-corner and the model bench 11 to 13, within their time limits of 200 and 90 minutes.
+The whole `.ci/run` took 33 minutes of wall time and 155 CPU minutes on the 8-core development
+machine, the benches 8778 CPU s. In this run the lane bench took 19 to 26 minutes of wall time a
+corner and the model bench 8 to 10, within their time limits of 200 and 90 minutes.
 
 The lane carries PRBS7 with no error at all four corners on the schematic front end, and in the
 model every die of 16 lanes trains within 38 us at every corner and seed, with no wrong decision
