@@ -250,7 +250,7 @@ EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool
 
 
 class Spice:
-    """One ngspice session in this process. Every command's output goes to run.log, and a line that
+    """One ngspice instance in this process. Every command's output goes to run.log, and a line that
     ends or voids an analysis fails the bench at the command that printed it."""
 
     def __init__(self, folder):
@@ -351,8 +351,9 @@ def bench_lines(vdd):
 
 
 class Bench:
-    """The front end on one session. Every decision is kept in self.decisions as (slot, slicer, code,
-    node minus line, line less its DC level, reads one), all read before the evaluation edge."""
+    """The front end on one ngspice instance. Every decision is kept in self.decisions as (slot,
+    slicer, code, node minus line, line less its DC level, reads one), all read before the
+    evaluation edge."""
 
     def __init__(self, spice, vdd, polarity, lines):
         self.spice = spice
@@ -552,12 +553,13 @@ def write_decisions(folder, decisions, name="decisions.txt"):
             out.write(f"{slot} {s} {code} {level * 1e3:.3f} {excess * 1e3:.3f} {int(reads)}\n")
 
 
-def session(env, name, lines, ev_width, slots, work, open_session=None):
-    """Runs work(bench) on a session of the deck in folder name. A time step that collapses runs it all
-    once more on the same circuit at lane's RETRY_RELTOL, as lane's decks do, booked in lane.RETRIED.
-    The kit's models cannot be loaded twice in one process, so the circuit stays."""
+def spice_run(env, name, lines, ev_width, slots, work, open_spice=None):
+    """Runs work(bench) on an ngspice instance of the deck in folder name. A time step that
+    collapses runs it all once more on the same circuit at lane's RETRY_RELTOL, as lane's decks do,
+    booked in lane.RETRIED. The kit's models cannot be loaded twice in one process, so the circuit
+    stays."""
     folder = prepare(env, name, lines, ev_width, slots)
-    spice = (open_session or Spice)(folder)
+    spice = (open_spice or Spice)(folder)
     bench = Bench(spice, env["vdd"], POLARITY, lines)
     try:
         spice.load(os.path.join(folder, "deck.sp"))
@@ -586,7 +588,7 @@ def after_trim(code, level, reads_one, rails):
     return (rails[0], level + SPAN) if reads_one else (level - SPAN, rails[1])
 
 
-def run(env, polarity, open_session=None):
+def run(env, polarity, open_spice=None):
     """The offset bench on one mismatch sample: codes, thresholds after and before trim."""
     def work(bench):
         bench.polarity = polarity
@@ -601,7 +603,7 @@ def run(env, polarity, open_session=None):
         return figures(codes, after, before)
 
     slots = WARM_UP + TIE_SETTLE + 2 * SEARCH_STEPS * (STEP_SLOTS + 1) + 3 + 2 * len(GROUP) * ROUNDS
-    return session(env, "offset", bench_lines(env["vdd"]), EV_WIDTH, slots, work, open_session)
+    return spice_run(env, "offset", bench_lines(env["vdd"]), EV_WIDTH, slots, work, open_spice)
 
 
 def main():

@@ -231,9 +231,10 @@ class Aim(unittest.TestCase):
 
 
 class FakeFrontEnd:
-    """Stands in for the ngspice session: the bench sources as the bench alters them, the node tied to
-    a line or, with the tie open, following txp through C_D, and four slicers whose thresholds move
-    with their codes as comparator_threshold has it. Vectors are sampled every 10 ps."""
+    """Stands in for the ngspice instance: the bench sources as the bench alters them, the node
+    tied to a line or, with the tie open, following txp through C_D, and four slicers whose
+    thresholds move with their codes as comparator_threshold has it. Vectors are sampled every
+    10 ps."""
 
     STEP = 10e-12
 
@@ -406,19 +407,19 @@ class WholeBench(unittest.TestCase):
             self.run_bench(dict(self.SLICERS, n1=(0.32, 1e-3, 0)))
 
     def test_collapsed_time_step_runs_once_more(self):
-        sessions = []
+        instances = []
 
-        def open_session(folder):
+        def open_spice(folder):
             front_end = FakeFrontEnd(1.2, self.SLICERS)
             front_end.collapse_at = 50e-9
-            sessions.append(front_end)
+            instances.append(front_end)
             return front_end
 
         saved = list(lane.RETRIED)
         self.addCleanup(lambda: lane.RETRIED.__setitem__(slice(None), saved))
-        result = offset.run(self.env, offset.POLARITY, open_session)
-        self.assertEqual(len(sessions), 1)
-        self.assertEqual(sessions[0].options, [f"option reltol={lane.RETRY_RELTOL:g}"])
+        result = offset.run(self.env, offset.POLARITY, open_spice)
+        self.assertEqual(len(instances), 1)
+        self.assertEqual(instances[0].options, [f"option reltol={lane.RETRY_RELTOL:g}"])
         self.assertEqual(lane.RETRIED[-1], "offset")
         self.assertEqual(result, self.run_bench(self.SLICERS))
         self.assertTrue(os.path.isfile(os.path.join(self.folder, "offset", "collapsed_decisions.txt")))
@@ -447,7 +448,7 @@ class WholeBench(unittest.TestCase):
         self.assertGreater(len(rows), 1 + 4 * offset.SEARCH_STEPS + 4 * 8)
 
 
-class Session(unittest.TestCase):
+class SharedLibrary(unittest.TestCase):
     """The ngspice library itself, on decks of a resistor and a capacitor."""
 
     def deck(self, text):
